@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""Ring bench: every band at both ends of the vctrl window, regulator and level shifters included."""
+
+import csv
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from weymark.measure import MeasureError, check_log, read_table  # noqa: E402
+from weymark.ring import BANDS, frequency_ghz, gain_ghz_per_v, pick_band, range_figures  # noqa: E402
+
+TARGET_GHZ = 5.5
+KVCO_STEP = 0.010
+
+# Each run holds vctrl at a first level, then steps it to a second one. The ring
+# starts from the clamp at 50 ps and the regulator needs about 2 ns to take up its load.
+STEP_AT = 4e-9
+STOP_AT = 8e-9
+FIRST = (1.8e-9, 4.0e-9)
+SECOND = (6.0e-9, 8.0e-9)
+
+DECK = """\
+* ring bench, {title}
+.include {header}
+.include {netlist}
+.param vfirst=0.34 vsecond=0.42 b0=0 b1=0 b2=0 b3=0
+
+* supplies and bias
+Vcore vcore 0 {{vdd}}
+Vio vio 0 {{vdd}}
+Ibias vcore ibias 10u
+Ven en 0 {{vdd}}
+
+* vctrl and logic lines through a source impedance
+Vctrl ctrlsrc 0 pwl(0 {{vfirst}} {step_at} {{vfirst}} {step_end} {{vsecond}})
+Rctrl ctrlsrc vctrl 1k
+Vband0 bandsrc0 0 {{vdd*b0}}
+Vband1 bandsrc1 0 {{vdd*b1}}
+Vband2 bandsrc2 0 {{vdd*b2}}
+Vband3 bandsrc3 0 {{vdd*b3}}
+Rband0 bandsrc0 band0 200
+Rband1 bandsrc1 band1 200
+Rband2 bandsrc2 band2 200
+Rband3 bandsrc3 band3 200
+Vstop stopsrc 0 pwl(0 {{vdd}} 50p {{vdd}} 65p 0)
+Rstop stopsrc stop 200
+
+* device under test
+Xreg vctrl en ibias vreg vcore 0 reg
+Xring vreg band0 band1 band2 band3 stop p1 p2 p3 vcore 0 ring
+Xdiv p1 en div vio 0 lshift
+Xclk p2 en clk vio 0 lshift
+Xdummy p3 en dummy vio 0 lshift
+
+* next stages: divider input, output buffer input, and a divider copy on the dummy
+Ndivp divb div vio vio pmos_lvt l=20n nfin=2
+Ndivn divb div 0 0 nmos_lvt l=20n nfin=2
+Cdiv divb 0 1f
+Nclkp clkb clk vio vio pmos_lvt l=20n nfin=4
+Nclkn clkb clk 0 0 nmos_lvt l=20n nfin=4
+Cclk clkb 0 2f
+Ndump dummyb dummy vio vio pmos_lvt l=20n nfin=2
+Ndumn dummyb dummy 0 0 nmos_lvt l=20n nfin=2
+Cdum dummyb 0 1f
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(div) v(vreg) v(p1) i(vcore)
+{runs}
+quit
+.endc
+.end
+"""
+
+RUN = """\
+alterparam vfirst={first}
+alterparam vsecond={second}
+alterparam b0={b0}
+alterparam b1={b1}
+alterparam b2={b2}
+alterparam b3={b3}
+reset
+tran 1p {stop_at} 0 3p
+wrdata {table} v(div) v(vreg) v(p1) i(vcore)
+destroy all
+"""
+
+
+def fail(message):
+    print(f"ring: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(f"environment not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def run_deck(folder, name, header, netlist, runs):
+    """Write one deck with the given (table, first, second, band) runs and simulate it."""
+    body = ""
+    for table, first, second, band in runs:
+        bits = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
+        body += RUN.format(first=f"{first:.5f}", second=f"{second:.5f}", stop_at=STOP_AT,
+                           table=folder / table, **bits)
+    deck = folder / f"{name}.sp"
+    deck.write_text(DECK.format(title=name, header=header, netlist=netlist, step_at=STEP_AT,
+                                step_end=STEP_AT + 20e-12, runs=body))
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}")
+    check_log(text)
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def measure(folder, table, vdd):
+    data = read_table(folder / table)
+    time, div = data["time"], data["v(div)"]
+    level = vdd / 2
+    # Three edges (two periods) so that the slowest band at the slow corner still reads.
+    first = frequency_ghz(time, div, level, *FIRST, least=3)
+    second = frequency_ghz(time, div, level, *SECOND, least=3)
+    return first, second, data
+
+
+def mean_between(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no samples between {start} and {stop}")
+    return float(values[inside].mean())
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+    v_low, v_high = 0.486 * vdd, 0.6 * vdd
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+
+    try:
+        # all bands, vlo then vhi
+        runs = [(f"band{band:02d}.txt", v_low, v_high, band) for band in range(BANDS)]
+        cpu = run_deck(folder, "ring_bands", header, netlist, runs)
+        points = {}
+        vreg = {}
+        for table, _, _, band in runs:
+            low, high, data = measure(folder, table, vdd)
+            points[band] = (low, high)
+            vreg[band] = (mean_between(data["time"], data["v(vreg)"], *FIRST),
+                          mean_between(data["time"], data["v(vreg)"], *SECOND))
+        figures = range_figures(points)
+
+        # gain at the lock point
+        band, vctrl = pick_band(points, v_low, v_high, TARGET_GHZ)
+        lower, upper = vctrl - KVCO_STEP, vctrl + KVCO_STEP
+        cpu = run_deck(folder, "ring_kvco", header, netlist, [("kvco.txt", lower, upper, band)])
+        f_lower, f_upper, data = measure(folder, "kvco.txt", vdd)
+        kvco = gain_ghz_per_v(lower, f_lower, upper, f_upper)
+        current = -mean_between(data["time"], data["i(vcore)"], *FIRST)
+        vreg_lock = mean_between(data["time"], data["v(vreg)"], *FIRST)
+    except MeasureError as err:
+        fail(str(err))
+
+    with open(folder / "ring_curves.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["band", "vctrl", "f_ghz"])
+        for band_number in range(BANDS):
+            writer.writerow([band_number, f"{v_low:.4f}", f"{points[band_number][0]:.4f}"])
+            writer.writerow([band_number, f"{v_high:.4f}", f"{points[band_number][1]:.4f}"])
+        writer.writerow([band, f"{lower:.4f}", f"{f_lower:.4f}"])
+        writer.writerow([band, f"{upper:.4f}", f"{f_upper:.4f}"])
+
+    for band_number in range(BANDS):
+        low, high = points[band_number]
+        print(f"band{band_number:02d}_ghz_vlo = {low:.4f}")
+        print(f"band{band_number:02d}_ghz_vhi = {high:.4f}")
+    print(f"vreg_vlo_band15_v = {vreg[15][0]:.4f}")
+    print(f"vreg_vhi_band0_v = {vreg[0][1]:.4f}")
+    print(f"f_low_ghz = {figures['f_low_ghz']:.4f}")
+    print(f"f_high_ghz = {figures['f_high_ghz']:.4f}")
+    print(f"overlap_pct = {figures['overlap_pct']:.2f}")
+    print(f"span_over_step = {figures['span_over_step']:.3f}")
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    print(f"lock_vreg_v = {vreg_lock:.4f}")
+    print(f"kvco_ghz_per_v = {kvco:.2f}")
+    print(f"ring_reg_power_mw = {current * vdd * 1e3:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

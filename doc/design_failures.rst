@@ -1,0 +1,107 @@
+Design failures
+===============
+
+Each entry is a failure met while building the design, with its cause and the fix that was kept.
+
+Modulator and co-simulation
+---------------------------
+
+Exact mean over 65536 cycles
+   The modulator's output over the first 65536 cycles after reset sums to F + 1 for every odd F,
+   not to F. Cause: for odd F the second accumulator gains 32768 on each pass of the first, so the
+   state repeats every 131072 cycles and the differentiators leave an edge term of one count. No
+   65536-cycle window is exact for every odd F. Fix: the testbench checks the exact forms that do
+   hold (first pass F + F[0], second pass F - F[0], both together exactly 2F), so the mean over
+   131072 cycles is exactly F/65536.
+
+Reset missed at time zero
+   The first modulator testbench started with rst_n low, so the asynchronous-reset flops never saw a
+   falling edge and started unknown. Fix: the testbench drives a real 1 to 0 edge on rst_n, and the
+   co-simulated decks hold rst_n low for at least one clock period.
+
+One-nanosecond bridge delays
+   d_cosim, adc_bridge and dac_bridge each default to a 1 ns delay, a quarter of the reference
+   period, which moved P late into the divider's cycle. Fix: every delay is set explicitly (1 ps on
+   the input bridge, 10 ps on the modulator and its output bridges).
+
+Bit order across d_cosim
+   ivlng hands a vector port over most significant bit first, so P came out reversed. Fix: the
+   output list names p3 first.
+
+Time step too small at the bridges
+   With a maximum step of 10 ps or more, runs stopped with "Timestep too small" near a dac_bridge
+   edge driving kit inverters. The root cause was not found. Fix: benches that co-simulate the
+   modulator use a maximum step of 5 ps or less.
+
+Icarus crash on an automatic task
+   vvp crashed on an automatic task whose output argument was an array element. Fix: the task
+   writes a temporary variable, which the caller copies.
+
+Charge pump and bias
+--------------------
+
+Pump mismatch under threshold offsets (open)
+   With a 15 mV sigma threshold offset on every device, eight seeds of the pump alone (tt, code 3,
+   0.38 V) gave up/down mismatch of -59 to +26 percent, 27 percent rms, and Icp from 30 to 70 uA.
+   Cause: the current sources run in weak inversion at 0.7 V, so each device's offset becomes about
+   40 percent of its current, and the replica loop removes only the systematic part. Not fixed. A
+   slow servo that nulls the dummy-node buffer's average output current in lock would match the two
+   sides directly, and needs review because it changes the pump.
+
+Bias mirror spread
+   With the same offsets the four bias outputs spread from 5.3 to 19.2 uA over eight seeds. Fix:
+   0.136 V of source degeneration on every PMOS mirror device narrowed this to 8.1 to 12.8 uA. The
+   rest is the amplifier's offset, common to all outputs.
+
+Bias without start-up
+   A power-up ramp ended in the zero-current state. Fix: a start-up leg, checked at every corner
+   and the two crossings, and checked to fail with the leg disabled.
+
+Time step too small at the stop time
+   The pump transient aborted with "Timestep too small" exactly at its stop time, after every
+   measurement had completed. Fix: a stop time off the step grid.
+
+PMOS device names
+   Devices named P... were rejected with "model type mismatch". Every OSDI device must start with
+   N, PMOS included.
+
+Regulator, ring and level shifters
+----------------------------------
+
+Unloaded bench nodes
+   The first ring bench stopped with "Timestep too small", naming a node inside the ring. Cause: the
+   bench's load inverters had outputs with no capacitance. Fix: each load output carries 1 fF.
+
+Regulator collapse
+   With a 64-fin pass device and 12 kOhm amplifier loads the regulator could not supply 0.2 mA and
+   vreg went negative in the DC check. Fix: 192 fins on the pass device and 20 kOhm on the
+   pass-gate side.
+
+Regulator gain of 0.83
+   The gain came out at 0.83 instead of 1.3. Cause: the unused half of the error amplifier had the
+   same 20 kOhm load and went into triode, which clipped the tail current, and with the ring
+   stopped the pass device's leakage held vreg high. Fix: 5 kOhm on the unused side and a 40 uA
+   bleed on vreg, so vreg settles within 2 ns.
+
+Slow bands at slow and cold
+   The ring bench failed at the slow-and-cold crossing because the slowest bands run under 2 GHz
+   there and gave only three edges in the first window. Fix: the bench accepts two whole periods.
+
+Regulator targets (open)
+   At tt the regulator passes 0.30 mV of a 10 mV, 50 MHz rail sine to vreg (0.25 mV budget), and at
+   ss_hot vreg sits 38 mV above 1.3 vctrl at vlo. Both come from the error amplifier's low gain. Not
+   fixed. A cascode or a second stage would raise it.
+
+Sampler and loop filter
+-----------------------
+
+Charge sharing too slow
+   The first switch size (24 and 28 fins) shared Cs with the filter with a 310 ps time constant at
+   tt. Fix: 28 and 32 fins give 262 ps, and the ripple rises only from 8 to 10 uV. At ss the
+   constant is still 398 to 467 ps (open), which leaves about 1.7 percent of the charge unshared
+   when the switch opens at ss_hot.
+
+Preset release measured too early
+   The first kick figure included leftover preset settling at ss. Fix: the bench releases the
+   preset at 5 us. The preset needs up to 3.4 us at ss to come within 1 mV, so the sequencer must
+   hold it for about 1024 reference cycles.

@@ -1,0 +1,39 @@
+// Divider modulus control, P = n_int + y - 16, registered on the divided clock.
+
+module modulus (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic [4:0]  n_int,
+    input  logic [15:0] frac,
+    output logic [3:0]  p
+);
+
+    logic signed [3:0] y;
+
+    mash111 modulator (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .en    (en),
+        .frac  (frac),
+        .y     (y)
+    );
+
+    logic signed [6:0] next_p;
+
+    assign next_p = $signed({2'b0, n_int}) + 7'(y) - 7'sd16;
+
+    // We clamp to the cells' range of 0 to 15 so that an n_int outside 20 to 24 can never wrap P
+    // and send the divider to the far end of its range. Inside 20 to 24 the clamp never acts.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            p <= '0;
+        else if (next_p < 0)
+            p <= 4'd0;
+        else if (next_p > 15)
+            p <= 4'd15;
+        else
+            p <= next_p[3:0];
+    end
+
+endmodule
