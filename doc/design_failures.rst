@@ -105,3 +105,52 @@ Preset release measured too early
    The first kick figure included leftover preset settling at ss. Fix: the bench releases the
    preset at 5 us. The preset needs up to 3.4 us at ss to come within 1 mV, so the sequencer must
    hold it for about 1024 reference cycles.
+
+Phase detector and non-overlapping clock
+----------------------------------------
+
+Enable released the reset
+   The first reset gate gave rst = q_up q_dn en, so en low released the reset and up latched high.
+   Fix: rst = NAND(NAND(q_up, q_dn), en), which holds both flip-flops in reset while en is low.
+
+Reset pulse too long
+   A four-gate reset chain gave 54 ps at tt and 72 ps at ss_hot. Fix: a two-gate NAND-NAND reset
+   with trimmed fins gives 33 to 57 ps over corners and crossings. With every wire load doubled it
+   still reaches 72 ps at ss_hot (open), because the 0.15 fF wire dominates a path of 1 to 3 fin
+   devices.
+
+refd delay spread
+   Plain RC sections gave 0.63 to 1.13 ns, because R and C both follow the passive spread and the
+   gates move the same way. Fix: about half of each section's capacitance is a PMOS gate capacitor,
+   which moves against the passive corner, for 0.74 to 0.94 ns. A weak long-L driver had also made
+   the delay 1.15 ns at tt, so each R is driven from a 2-fin buffer.
+
+Operating point at -40 C
+   The operating point failed on the gate-only en node at -40 C. Fix: the benches set
+   .options rshunt=1e12.
+
+Divider and output buffer
+-------------------------
+
+First cell stopped swallowing at ss_hot
+   With p and modin high the TSPC cell divided by 2. Cause: the clocked PMOS sat at the supply end
+   of the input stack, so charge in the stack lifted the input node to 0.33 V while the clock was
+   high. Fix: the clocked PMOS is placed next to the input node.
+
+Swallow-branch charge sharing
+   A rising qb shared stray charge from a floating middle node onto the input node (0.25 V) and
+   bumped qa in divide-by-2. Fix: the static swallow device is placed next to the input node.
+
+Buffer duty cycle
+   With equal PMOS and NMOS fins the output buffer gave 44.1 percent duty at ss_hot and 6 GHz.
+   Fix: every PMOS is a third wider, for 48.9 percent.
+
+Operating point at -40 C in the divider bench
+   The operating point failed with a 1e12 shunt. Fix: 1e10, which gives the first cell's dynamic
+   nodes a path to ground.
+
+Modulus timing budget
+   The plan let P settle up to 1.2 ns after the divided edge at 6 GHz. At ss_hot the divider reads
+   its first bit 8 VCO periods less its 0.18 to 0.24 ns delay after that edge, so the real limit is
+   about 1.09 to 1.15 ns at 6 GHz and 0.90 ns at 7 GHz. The flow must time the modulator against
+   about 0.9 ns.
