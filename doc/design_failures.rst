@@ -154,3 +154,14 @@ Modulus timing budget
    its first bit 8 VCO periods less its 0.18 to 0.24 ns delay after that edge, so the real limit is
    about 1.09 to 1.15 ns at 6 GHz and 0.90 ns at 7 GHz. The flow must time the modulator against
    about 0.9 ns.
+
+Band hold over temperature
+--------------------------
+
+Band switched inside one transient
+   The hold bench first switched bands inside one transient and saw no change. Cause: the band
+   lines reach the bank through a 120 kOhm, 1 pF filter (120 ns). Fix: one transient per band.
+
+Slow downward vctrl steps
+   A 40 mV downward step of vctrl was still 2 to 3 percent off after 1.5 ns, because the regulator
+   pulls vreg down only through the ring's load. Fix: every bench run steps vctrl upward.

@@ -141,7 +141,8 @@ Second review
      - serious
      - A ring-bench row picks the band at each temperature extreme, keeps it, moves to the other
        extreme and requires vctrl to stay in the linear range for N = 20 to 24.
-     - Ring bench (this row is not built yet).
+     - ``band_hold_over_temperature`` of the hold bench (built), which measures both directions
+       for N = 20 to 24 at every corner.
    * - R2-6
      - A start request written in standby can run band search with the loop stopped, accept band 8
        at once and set cal_done with untested codes.

@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""Hold bench: a band calibrated at one end of the temperature range must keep lock at the other."""
+
+import csv
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from weymark.hold import LINEAR_BEYOND_V, hold_case, side_needed, worst  # noqa: E402
+from weymark.measure import MeasureError, check_log, read_table  # noqa: E402
+from weymark.ring import BANDS, frequency_ghz  # noqa: E402
+
+F_REF_GHZ = 0.25
+MODULI = range(20, 25)
+COLD, HOT = -40, 125
+DIRECTIONS = (("cold_to_hot", COLD, HOT), ("hot_to_cold", HOT, COLD))
+
+# Points past the window, out to the end of the linear range. Beyond that the
+# ring at the slow corner may run too slowly to read, so a target out there is
+# found by extending the last segment, which still gives the right sign.
+OUTSIDE_V = (LINEAR_BEYOND_V / 2, LINEAR_BEYOND_V)
+
+# Every run climbs through its vctrl levels, because the regulator only sinks its
+# output through the ring's load and takes several ns to settle a step down. Each
+# level lasts LEVEL and is read over its final MEASURE, and the first one is longer
+# by WARMUP while the ring starts.
+LEVEL = 3.0e-9
+MEASURE = 1.2e-9
+WARMUP = 1.5e-9
+EDGE = 20e-12
+
+# A slow band near vlo at the slow corner gives fewer than three edges in MEASURE.
+# Such a level is read over SLOW_MEASURE instead, which takes in some of the settling
+# but only happens far below any target.
+SLOW_MEASURE = 2.4e-9
+
+DECK = """\
+* hold bench, {title}
+.include {header}
+.temp {temp}
+.include {netlist}
+.param b0=0 b1=0 b2=0 b3=0 {levels}
+
+* supplies and bias
+Vcore vcore 0 {{vdd}}
+Vio vio 0 {{vdd}}
+Ibias vcore ibias 10u
+Ven en 0 {{vdd}}
+
+* vctrl and logic lines through a source impedance
+Vctrl ctrlsrc 0 pwl({staircase})
+Rctrl ctrlsrc vctrl 1k
+Vband0 bandsrc0 0 {{vdd*b0}}
+Vband1 bandsrc1 0 {{vdd*b1}}
+Vband2 bandsrc2 0 {{vdd*b2}}
+Vband3 bandsrc3 0 {{vdd*b3}}
+Rband0 bandsrc0 band0 200
+Rband1 bandsrc1 band1 200
+Rband2 bandsrc2 band2 200
+Rband3 bandsrc3 band3 200
+Vstop stopsrc 0 pwl(0 {{vdd}} 50p {{vdd}} 65p 0)
+Rstop stopsrc stop 200
+
+* device under test
+Xreg vctrl en ibias vreg vcore 0 reg
+Xring vreg band0 band1 band2 band3 stop p1 p2 p3 vcore 0 ring
+Xdiv p1 en div vio 0 lshift
+Xclk p2 en clk vio 0 lshift
+Xdummy p3 en dummy vio 0 lshift
+
+* next stages: divider input, output buffer input, and a divider copy on the dummy
+Ndivp divb div vio vio pmos_lvt l=20n nfin=2
+Ndivn divb div 0 0 nmos_lvt l=20n nfin=2
+Cdiv divb 0 1f
+Nclkp clkb clk vio vio pmos_lvt l=20n nfin=4
+Nclkn clkb clk 0 0 nmos_lvt l=20n nfin=4
+Cclk clkb 0 2f
+Ndump dummyb dummy vio vio pmos_lvt l=20n nfin=2
+Ndumn dummyb dummy 0 0 nmos_lvt l=20n nfin=2
+Cdum dummyb 0 1f
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(div)
+{runs}
+quit
+.endc
+.end
+"""
+
+RUN = """\
+{levels}
+alterparam b0={b0}
+alterparam b1={b1}
+alterparam b2={b2}
+alterparam b3={b3}
+reset
+tran 1p {stop} 0 3p
+wrdata {table} v(div)
+destroy all
+"""
+
+TEMPERATURE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+.\deE]+)")
+
+
+def fail(message):
+    print(f"hold: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(f"environment not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def label(temp):
+    return "cold" if temp == COLD else "hot"
+
+
+def level_ends(count):
+    """End time of each level."""
+    return [WARMUP + LEVEL * (index + 1) for index in range(count)]
+
+
+def staircase(count):
+    """PWL points through the level parameters l1 to l<count>."""
+    points = ["0 {l1}"]
+    for index, end in enumerate(level_ends(count)[:-1], 1):
+        points.append(f"{end:.4e} {{l{index}}} {end + EDGE:.4e} {{l{index + 1}}}")
+    return " ".join(points)
+
+
+def run_levels(folder, name, header, netlist, temp, runs, vdd):
+    """Simulate one deck of (band, levels) runs at temp and return each run's frequencies.
+
+    The band lines are filtered far more slowly than a run lasts, so every band
+    gets its own run from a fresh operating point.
+    """
+    count = len(runs[0][1])
+    if any(len(levels) != count for _, levels in runs):
+        raise MeasureError(f"{name}: runs differ in their number of levels")
+    ends = level_ends(count)
+
+    body = ""
+    for index, (band, levels) in enumerate(runs):
+        values = "\n".join(f"alterparam l{number}={level:.5f}"
+                           for number, level in enumerate(levels, 1))
+        bits = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
+        body += RUN.format(levels=values, stop=f"{ends[-1]:.4e}", table=f"{name}_{index:02d}.txt",
+                           **bits)
+    defaults = " ".join(f"l{number}=0" for number in range(1, count + 1))
+    deck = folder / f"{name}.sp"
+    deck.write_text(DECK.format(title=name, header=header, netlist=netlist, temp=temp,
+                                levels=defaults, staircase=staircase(count), runs=body))
+
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}")
+    check_log(text)
+
+    # The corner header sets its own .temp, so make sure ours is the one used.
+    used = [float(value) for value in TEMPERATURE.findall(text)]
+    if len(used) != len(runs) or any(abs(value - temp) > 1e-6 for value in used):
+        raise MeasureError(f"{deck.name}: simulated at {used} C, expected {temp} C")
+
+    found = []
+    for index, (band, levels) in enumerate(runs):
+        data = read_table(folder / f"{name}_{index:02d}.txt")
+        time, div = data["time"], data["v(div)"]
+        frequencies = []
+        for level, end in zip(levels, ends):
+            try:
+                frequencies.append(frequency_ghz(time, div, vdd / 2, end - MEASURE, end, least=3))
+                continue
+            except MeasureError:
+                pass
+            try:
+                frequencies.append(frequency_ghz(time, div, vdd / 2, end - SLOW_MEASURE, end,
+                                                 least=3))
+            except MeasureError as err:
+                raise MeasureError(f"{deck.name}: band {band} at {level:.4f} V: {err}") from None
+        found.append(frequencies)
+    return found
+
+
+def outside_levels(side, v_low, v_high):
+    if side == "low":
+        return tuple(v_low - step for step in reversed(OUTSIDE_V))
+    return tuple(v_high + step for step in OUTSIDE_V)
+
+
+def measure(folder, name, header, netlist, temp, runs, vdd, curves):
+    found = run_levels(folder, name, header, netlist, temp, runs, vdd)
+    for (band, levels), frequencies in zip(runs, found):
+        curves[temp].setdefault(band, {}).update(zip(levels, frequencies))
+
+
+def cases(curves, v_low, v_high):
+    results = {}
+    for n in MODULI:
+        for direction, calibrated, other in DIRECTIONS:
+            results[(n, direction)] = hold_case(curves[calibrated], curves[other], n * F_REF_GHZ,
+                                                v_low, v_high)
+    return results
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+    v_low, v_high = 0.486 * vdd, 0.6 * vdd
+    window = (v_low, (v_low + v_high) / 2, v_high)
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    curves = {COLD: {}, HOT: {}}
+
+    try:
+        # every band inside the window at both extremes
+        for temp in (COLD, HOT):
+            runs = [(band, window) for band in range(BANDS)]
+            measure(folder, f"hold_window_{label(temp)}", header, netlist, temp, runs, vdd, curves)
+
+        # picked bands beyond the window where the other extreme needs it
+        needs = {COLD: set(), HOT: set()}
+        for (n, direction), case in cases(curves, v_low, v_high).items():
+            other = HOT if direction == "cold_to_hot" else COLD
+            side = side_needed(curves[other][case.band], n * F_REF_GHZ)
+            if side:
+                needs[other].add((case.band, side))
+        for temp in (COLD, HOT):
+            if needs[temp]:
+                runs = [(band, outside_levels(side, v_low, v_high))
+                        for band, side in sorted(needs[temp])]
+                measure(folder, f"hold_outside_{label(temp)}", header, netlist, temp, runs, vdd,
+                        curves)
+
+        results = cases(curves, v_low, v_high)
+        (worst_n, worst_direction), worst_case = worst(results)
+    except MeasureError as err:
+        fail(str(err))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    with open(folder / "hold_curves.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["temp_c", "band", "vctrl", "f_ghz"])
+        for temp in (COLD, HOT):
+            for band in sorted(curves[temp]):
+                for level, frequency in sorted(curves[temp][band].items()):
+                    writer.writerow([temp, band, f"{level:.4f}", f"{frequency:.4f}"])
+
+    print(f"linear_low_v = {v_low - LINEAR_BEYOND_V:.4f}")
+    print(f"linear_high_v = {v_high + LINEAR_BEYOND_V:.4f}")
+    for (n, direction), case in results.items():
+        calibrated, other = (COLD, HOT) if direction == "cold_to_hot" else (HOT, COLD)
+        name = f"n{n}_{direction}"
+        print(f"{name}_band = {case.band}")
+        print(f"{name}_vctrl_{label(calibrated)}_v = {case.vctrl_calibrated:.4f}")
+        print(f"{name}_vctrl_{label(other)}_v = {case.vctrl_other:.4f}")
+        print(f"{name}_margin_mv = {case.margin_mv:.1f}")
+        if case.extrapolated:
+            print(f"hold: {name} extrapolated past the last measured point", file=sys.stderr)
+    print(f"hold_worst_n = {worst_n}")
+    print(f"hold_worst_calibrated_cold = {int(worst_direction == 'cold_to_hot')}")
+    print(f"hold_margin_mv = {worst_case.margin_mv:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()
