@@ -149,6 +149,20 @@ Operating point at -40 C in the divider bench
    The operating point failed with a 1e12 shunt. Fix: 1e10, which gives the first cell's dynamic
    nodes a path to ground.
 
+Divider too costly to simulate
+   The first static cells (86 devices each) made the divider more than half of the loop deck's
+   devices, and a 400 ns lock run took an hour of CPU. Fix: the later cells are TSPC flip-flops with
+   a shared clock foot, and the stored qb flip-flop is replaced by the registered modout, which holds
+   the same value through the next period. The divider went from 315 to 133 devices and counts every
+   modulus at every corner and crossing.
+
+Dynamic nodes at FF and 125 C
+   A lone TSPC cell lost its divide-by-3 with a 5 ns clock-high phase at FF, 125 C, because the
+   precharged nodes leak by 300 to 600 mV. In the loop the last cell's high phase is at most about
+   1.8 ns, and the whole divider counts correctly at a 3 GHz input there. Weak keepers removed the
+   droop but made one cycle count 28 instead of 22 at tt, and an RVT clock device made the bench
+   stop with "Timestep too small", so both were dropped and the limit is stated in the cell.
+
 Modulus timing budget
    The plan let P settle up to 1.2 ns after the divided edge at 6 GHz. At ss_hot the divider reads
    its first bit 8 VCO periods less its 0.18 to 0.24 ns delay after that edge, so the real limit is
