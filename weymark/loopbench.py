@@ -16,8 +16,11 @@ N = 22
 F_TARGET = N * F_REF
 P_BITS = [(N - 16) >> bit & 1 for bit in range(4)]
 ICP_CODE = 2
+KVCO_DESIGN = 31e9
 MAX_STEP = "3p"
-OPTIONS = "method=trap"
+# The shunt gives the divider's dynamic nodes an operating point at -40 C. Its leak on vctrl and Cs
+# (38 pA at 0.38 V) costs about 4 ps of static phase offset.
+OPTIONS = "method=trap rshunt=1e10"
 EDGE = "15p"
 REF_OHMS = 200
 CLOCK_LOAD = "100f"
@@ -31,7 +34,7 @@ class Point:
     band: int
     vctrl: float
     f_ghz: float = float("nan")
-    latency_periods: float = float("nan")
+    first_div_s: float = float("nan")
     refd_delay_s: float = float("nan")
 
 
@@ -41,9 +44,10 @@ class Start:
 
     band: int
     vctrl: float
-    latency_periods: float
+    first_div_s: float
     refd_delay_s: float
     f_hz: float = F_TARGET
+    icp_code: int = ICP_CODE
     extra: dict = field(default_factory=dict)
 
 
@@ -93,12 +97,12 @@ def build_cosim(repo, folder):
 
 
 def cosim_lines(image, vdd):
-    """The modulator in Icarus, clocked by div and reset with the divider, driving p0..p3 through kit inverters."""
+    """The modulator in Icarus, clocked by div, driving p0..p3 through kit inverters."""
     return [
         "* The bridges default to 1 ns, so every delay is set. ivlng hands p[3] over first.",
-        "Alogic [div rstb] [div_logic rstb_logic] logic_in",
+        "Alogic [div modreset] [div_logic modreset_logic] logic_in",
         f".model logic_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
-        "Amodulator [div_logic rstb_logic] [p3_logic p2_logic p1_logic p0_logic] modulator",
+        "Amodulator [div_logic modreset_logic] [p3_logic p2_logic p1_logic p0_logic] modulator",
         f'.model modulator d_cosim simulation="ivlng" delay=10p sim_args=["{image}" "+n_int={N}" "+frac=0"]',
         "Alogic_out [p0_logic p1_logic p2_logic p3_logic] [psource0 psource1 psource2 psource3] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise=10p t_fall=10p",
@@ -131,6 +135,10 @@ def bench_circuit(includes, vdd, band, icp_code=ICP_CODE, ref_delay=1e-9, stop_r
         "Xstop stopsource stop vbench 0 benchdrive",
         f"Vrstb rstbsource 0 pwl(0 0 {rstb_release:.6e} 0 {rstb_release + 15e-12:.6e} {{vdd}})",
         "Xrstb rstbsource rstb vbench 0 benchdrive",
+        "",
+        "* The modulator's asynchronous reset must see a falling edge, because div is still while rstb",
+        "* is low and the reset branch would never run.",
+        f"Vmodreset modreset 0 pwl(0 {{vdd}} 50p {{vdd}} 65p 0 {rstb_release:.6e} 0 {rstb_release + 15e-12:.6e} {{vdd}})",
     ]
 
     # Static codes come from bench sources so that their current stays out of the power figure.
@@ -204,7 +212,7 @@ def frequency_ghz(edges, start, stop):
 
 
 def measure_sweep(table, band, voltages, vdd):
-    """The two points of one band's run, with the divider latency and refd delay on the first."""
+    """The two points of one band's run, with the first div edge and the refd delay on the first."""
     time = table["time"]
     half = vdd / 2
     clock = measure.crossings(time, table["v(clk_out)"], half, "rise")
@@ -225,7 +233,7 @@ def measure_sweep(table, band, voltages, vdd):
     refd = refd[refd > ref[0]]
     if len(divided) < 1 or len(refd) < 1:
         raise measure.MeasureError(f"band {band}: div or refd never rises")
-    first.latency_periods = (divided[0] - release[0]) / vco_period
+    first.first_div_s = divided[0]
     first.refd_delay_s = refd[0] - ref[0]
     return points
 
@@ -260,6 +268,14 @@ def lock_vctrl(first, second, target_ghz=F_TARGET / 1e9):
     return first.vctrl + (target_ghz - first.f_ghz) / slope, slope
 
 
+def pump_code(kvco_ghz_per_v):
+    """The pump code that keeps Icp times Kvco at its design value, as the pump calibration would."""
+    if not np.isfinite(kvco_ghz_per_v) or kvco_ghz_per_v <= 0:
+        raise measure.MeasureError(f"no pump code for a gain of {kvco_ghz_per_v} GHz/V")
+    wanted = icp_amps(ICP_CODE) * KVCO_DESIGN / (kvco_ghz_per_v * 1e9)
+    return int(np.clip(round((wanted - icp_amps(0)) / (icp_amps(1) - icp_amps(0))), 0, 7))
+
+
 def predict_band(locks, middle):
     """Band whose lock vctrl should be nearest the middle, from the lock points of a few bands."""
     bands = np.array(sorted(locks), dtype=float)
@@ -287,6 +303,7 @@ def search_band(folder, includes, vdd, cosim=None, log=print):
             points[band] = pair[0]
 
     measure_bands("search1", [(band, (middle - 0.01, middle + 0.01)) for band in (4, 8, 12)])
+    runs = 1
 
     # Up to two more bands, each measured around its predicted lock point. A slower band (higher
     # code) locks at a higher vctrl.
@@ -299,16 +316,23 @@ def search_band(folder, includes, vdd, cosim=None, log=print):
             if not 0 <= nearer <= 15 or nearer in locks:
                 break
             band, predicted = nearer, locks[band] + (nearer - band) * spacing
-        predicted = float(np.clip(predicted, low + 0.01, high - 0.01))
-        measure_bands(f"search{stage}", [(band, (predicted - 0.008, predicted + 0.008))])
+        predicted = float(np.clip(predicted, low, high - 0.01))
+        runs += 1
+        measure_bands(f"search{runs}", [(band, (predicted, predicted + 0.01))])
 
+    # The lock run places its first reference edge from the first div edge of an open-loop run, so
+    # that run must sit at the lock point itself. Off by 1 mV, the first edge moves by about 6 ps.
     chosen = min(locks, key=lambda band: (abs(locks[band] - middle), band))
+    if abs(locks[chosen] - points[chosen].vctrl) > 0.001:
+        runs += 1
+        measure_bands(f"search{runs}", [(chosen, (locks[chosen], locks[chosen] + 0.01))])
     vctrl = locks[chosen]
     if not low <= vctrl <= high:
         raise measure.MeasureError(f"band {chosen} locks at {vctrl:.4f} V, outside the window")
     first = points[chosen]
-    start = Start(chosen, vctrl, first.latency_periods, first.refd_delay_s)
-    start.extra = {"kvco_ghz_per_v": slopes[chosen], "div_latency_periods": first.latency_periods,
+    start = Start(chosen, vctrl, first.first_div_s, first.refd_delay_s, icp_code=pump_code(slopes[chosen]))
+    start.extra = {"kvco_ghz_per_v": slopes[chosen], "icp_code": start.icp_code,
+                   "first_div_ns": first.first_div_s * 1e9,
                    "refd_delay_ns": first.refd_delay_s * 1e9}
     return start, seconds
 
@@ -317,13 +341,16 @@ def lock_deck(includes, vdd, start, stop_time, timing_mark, data_file, cosim=Non
     """The closed loop from the preset state, paused once to time its first stretch."""
     ref_delay, rstb_release = first_edges(start)
     lines = ["* weymark-pll closed loop from the preset state"]
-    lines += bench_circuit(includes, vdd, start.band, ref_delay=ref_delay, rstb_release=rstb_release, cosim=cosim)
+    lines += bench_circuit(includes, vdd, start.band, start.icp_code, ref_delay, rstb_release=rstb_release,
+                           cosim=cosim)
     lines += [
         "",
         "* preset state, with the detector cleared",
         f".ic v(xpll.vctrl)={start.vctrl:.6f} v(xpll.xlpf.zero)={start.vctrl:.6f} v(xpll.vs)={start.vctrl:.6f}",
         ".ic v(xpll.up)=0 v(xpll.dn)=0",
         "",
+        "* The pause at the timing mark is logged as 'Too many iterations without convergence'. It is",
+        "* only the pause, and the run goes on after 'delete all' clears the stop condition.",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -345,8 +372,7 @@ def lock_deck(includes, vdd, start, stop_time, timing_mark, data_file, cosim=Non
 def first_edges(start, release=0.3e-9):
     """Reference delay and rstb release that put the first div edge a quarter VCO period after refd."""
     vco_period = 1 / start.f_hz
-    first_div = release + start.latency_periods * vco_period
-    ref_delay = first_div - vco_period / 4 - start.refd_delay_s
+    ref_delay = start.first_div_s - vco_period / 4 - start.refd_delay_s
     while ref_delay < 0.5e-9:
         ref_delay += PERIOD
     return ref_delay, release
@@ -425,10 +451,22 @@ def crossover(kvco, icp, r1, c1, c2, **options):
     return f_c, float(180 + phase) if phase < 0 else float(phase - 180)
 
 
-def run_lock(folder, includes, vdd, start, settle=400e-9, cycles=40, cosim=None, timing_mark=100e-9):
+SETTLE = 240e-9
+LOCK_CYCLES = 40
+
+
+def lock_length(start, settle=None, cycles=None):
+    """Simulated time of the lock run: the first reference edge, the settling and the counted cycles."""
+    settle = SETTLE if settle is None else settle
+    cycles = LOCK_CYCLES if cycles is None else cycles
+    return first_edges(start)[0] + settle + (cycles + 1) * PERIOD
+
+
+def run_lock(folder, includes, vdd, start, settle=None, cycles=None, cosim=None, timing_mark=100e-9):
     """The lock run; returns its figures, its CPU seconds and the CPU seconds of its first stretch."""
     folder = Path(folder)
-    stop_time = first_edges(start)[0] + settle + (cycles + 1) * PERIOD
+    cycles = LOCK_CYCLES if cycles is None else cycles
+    stop_time = lock_length(start, settle, cycles)
     deck = folder / "lock.sp"
     deck.write_text(lock_deck(includes, vdd, start, stop_time, timing_mark, "lock.txt", cosim))
     text, seconds = run_ngspice(deck, folder / "lock.log")
@@ -436,3 +474,116 @@ def run_lock(folder, includes, vdd, start, settle=400e-9, cycles=40, cosim=None,
     if len(marks) != 2:
         raise measure.MeasureError(f"lock run: {len(marks)} timing marks, expected 2")
     return lock_figures(measure.read_table(folder / "lock.txt"), vdd, cycles), seconds, marks[0]
+
+
+BEHAVIOURAL = ("reg", "ring", "div23", "div23_tspc")
+STANDINS = Path(__file__).resolve().parents[1] / "benches" / "standins"
+
+
+def strip_subckts(text, names):
+    """The netlist without the named subcircuits."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept) + "\n"
+
+
+def fitted_oscillator(vctrl, slope_ghz_per_v, f_hz=F_TARGET):
+    """Behavioural reg and ring that follow the measured line of the chosen band through its lock point."""
+    return f"""* Behavioural reg and ring fitted to the open-loop runs of this corner, used only in benches
+.subckt reg vctrl en ibias vreg vdd vss
+.func lv(x) {{0.5*(1+tanh((x)/0.02))}}
+Rbias ibias vss 30k
+* unity gain with the regulator's 150 MHz pole, so vreg stands for vctrl in the ring below
+Btarget target vss V = v(vctrl)*lv(v(en)-v(vdd)/2)
+Rpole target vreg 100
+Cpole vreg vss 10.6p
+.ends reg
+
+.subckt ring vreg band0 band1 band2 band3 stop p1 p2 p3 vdd vss
+.func lv(x) {{0.5*(1+tanh((x)/0.02))}}
+Bfreq freq vss V = max({f_hz:.6e} + {slope_ghz_per_v * 1e9:.6e}*(v(vreg)-{vctrl:.6f}), 0.5e9)*(1-lv(v(stop)-v(vdd)/2))
+Rfreq freq vss 1g
+Bphase vss phase I = 1p*v(freq)*u(time-1f)
+Cphase phase vss 1p
+Rphase phase vss 1e15
+Bp1 p1 vss V = v(vdd)*0.6*0.5*(1+tanh(sin(2*pi*v(phase))/0.2))
+Bp2 p2 vss V = v(vdd)*0.6*0.5*(1+tanh(sin(2*pi*(v(phase)-1/3))/0.2))
+Bp3 p3 vss V = v(vdd)*0.6*0.5*(1+tanh(sin(2*pi*(v(phase)-2/3))/0.2))
+.ends ring
+"""
+
+
+def behavioural_netlist(folder, netlist, start):
+    """The leaf cells with the oscillator and divider cells replaced by behavioural ones."""
+    text = strip_subckts(Path(netlist).read_text(), BEHAVIOURAL)
+    text += fitted_oscillator(start.vctrl, start.extra["kvco_ghz_per_v"])
+    for name in ("div23_tspc", "div23"):
+        text += (STANDINS / f"{name}.sp").read_text() + "\n"
+    path = Path(folder) / "cells_behavioural.spice"
+    path.write_text(text)
+    return path
+
+
+@dataclass
+class ShortFigures:
+    count_ok: bool
+    correction_ok: bool
+    first_phase_ps: float
+    last_phase_ps: float
+    vctrl_step_mv: float
+    power_mw: float
+    phis_gap_ps: float
+
+
+def short_figures(table, vdd, cycles):
+    """Count and correction sign of a short run that starts in lock with div a quarter period late."""
+    time = table["time"]
+    half = vdd / 2
+    divided = measure.crossings(time, table["v(div)"], half, "rise")
+    refd = measure.crossings(time, table["v(xpll.refd)"], half, "rise")
+    clock = measure.crossings(time, table["v(clk_out)"], half, "rise")
+    if len(divided) < cycles + 1:
+        raise measure.MeasureError(f"{len(divided)} divider edges, need {cycles + 1}")
+    divided = divided[-cycles - 1:]
+
+    counts = [int(np.count_nonzero((clock >= early) & (clock < late))) for early, late in zip(divided, divided[1:])]
+    phases = measure.phase_errors_ps(refd, divided)
+    vctrl = np.interp(divided, time, table["v(xpll.vctrl)"])
+    power = measure.average_power_mw(time, -table["vdd#branch"], vdd, divided[0], divided[-1])
+
+    opens = measure.crossings(time, table["v(xpll.phis)"], half, "fall")
+    pumps = np.unique(np.concatenate([measure.crossings(time, table[name], half, "rise")
+                                      for name in ("v(xpll.up)", "v(xpll.dn)")]))
+    opens = opens[(opens >= divided[0]) & (opens < divided[-1])]
+    gap = min(measure.gap_ps(opens, pumps[pumps >= divided[0]], PERIOD))
+
+    # A late divider must pump up, so vctrl rises and the phase error shrinks.
+    late = phases[0] > 0
+    correction = (vctrl[-1] > vctrl[0]) == late and abs(phases[-1]) < abs(phases[0])
+    return ShortFigures(all(count == N for count in counts), correction, phases[0], phases[-1],
+                        (vctrl[-1] - vctrl[0]) * 1e3, power, gap)
+
+
+def run_short(folder, includes, vdd, start, cycles=10, cosim=None):
+    """Ten reference cycles on transistors from the lock point; returns the figures, the CPU seconds and
+    the transient's CPU seconds for each 100 ns simulated."""
+    folder = Path(folder)
+    stop_time = first_edges(start)[0] + (cycles + 1) * PERIOD
+    deck = folder / "short.sp"
+    text = lock_deck(includes, vdd, start, stop_time, stop_time / 2, "short.txt", cosim)
+    text = text.replace("save v(div)", "save v(clk_out) v(div)").replace("wrdata short.txt v(div)",
+                                                                         "wrdata short.txt v(clk_out) v(div)")
+    deck.write_text(text)
+    log, seconds = run_ngspice(deck, folder / "short.log")
+    marks = analysis_marks(log)
+    if len(marks) != 2:
+        raise measure.MeasureError(f"short run: {len(marks)} timing marks, expected 2")
+    per_100ns = marks[-1] * 100e-9 / stop_time
+    return short_figures(measure.read_table(folder / "short.txt"), vdd, cycles), seconds, per_100ns
