@@ -39,6 +39,8 @@ EDGE = 20e-12
 # but only happens far below any target.
 SLOW_MEASURE = 2.4e-9
 
+FIXTURE = Path(__file__).resolve().parent / "ring_fixture.sp"
+
 DECK = """\
 * hold bench, {title}
 .include {header}
@@ -46,43 +48,9 @@ DECK = """\
 .include {netlist}
 .param b0=0 b1=0 b2=0 b3=0 {levels}
 
-* supplies and bias
-Vcore vcore 0 {{vdd}}
-Vio vio 0 {{vdd}}
-Ibias vcore ibias 10u
-Ven en 0 {{vdd}}
-
-* vctrl and logic lines through a source impedance
+* vctrl through a source impedance
 Vctrl ctrlsrc 0 pwl({staircase})
-Rctrl ctrlsrc vctrl 1k
-Vband0 bandsrc0 0 {{vdd*b0}}
-Vband1 bandsrc1 0 {{vdd*b1}}
-Vband2 bandsrc2 0 {{vdd*b2}}
-Vband3 bandsrc3 0 {{vdd*b3}}
-Rband0 bandsrc0 band0 200
-Rband1 bandsrc1 band1 200
-Rband2 bandsrc2 band2 200
-Rband3 bandsrc3 band3 200
-Vstop stopsrc 0 pwl(0 {{vdd}} 50p {{vdd}} 65p 0)
-Rstop stopsrc stop 200
-
-* device under test
-Xreg vctrl en ibias vreg vcore 0 reg
-Xring vreg band0 band1 band2 band3 stop p1 p2 p3 vcore 0 ring
-Xdiv p1 en div vio 0 lshift
-Xclk p2 en clk vio 0 lshift
-Xdummy p3 en dummy vio 0 lshift
-
-* next stages: divider input, output buffer input, and a divider copy on the dummy
-Ndivp divb div vio vio pmos_lvt l=20n nfin=2
-Ndivn divb div 0 0 nmos_lvt l=20n nfin=2
-Cdiv divb 0 1f
-Nclkp clkb clk vio vio pmos_lvt l=20n nfin=4
-Nclkn clkb clk 0 0 nmos_lvt l=20n nfin=4
-Cclk clkb 0 2f
-Ndump dummyb dummy vio vio pmos_lvt l=20n nfin=2
-Ndumn dummyb dummy 0 0 nmos_lvt l=20n nfin=2
-Cdum dummyb 0 1f
+.include {fixture}
 
 .options method=trap
 .control
@@ -160,7 +128,7 @@ def run_levels(folder, name, header, netlist, temp, runs, vdd):
                            **bits)
     defaults = " ".join(f"l{number}=0" for number in range(1, count + 1))
     deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(title=name, header=header, netlist=netlist, temp=temp,
+    deck.write_text(DECK.format(fixture=FIXTURE, title=name, header=header, netlist=netlist, temp=temp,
                                 levels=defaults, staircase=staircase(count), runs=body))
 
     log = folder / f"{name}.log"

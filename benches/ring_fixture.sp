@@ -1,0 +1,37 @@
+* regulator, ring and level shifters with their sources and next stages
+* supplies and bias
+Vcore vcore 0 {vdd}
+Vio vio 0 {vdd}
+Ibias vcore ibias 10u
+Ven en 0 {vdd}
+
+* vctrl resistor and logic lines
+Rctrl ctrlsrc vctrl 1k
+Vband0 bandsrc0 0 {vdd*b0}
+Vband1 bandsrc1 0 {vdd*b1}
+Vband2 bandsrc2 0 {vdd*b2}
+Vband3 bandsrc3 0 {vdd*b3}
+Rband0 bandsrc0 band0 200
+Rband1 bandsrc1 band1 200
+Rband2 bandsrc2 band2 200
+Rband3 bandsrc3 band3 200
+Vstop stopsrc 0 pwl(0 {vdd} 50p {vdd} 65p 0)
+Rstop stopsrc stop 200
+
+* device under test
+Xreg vctrl en ibias vreg vcore 0 reg
+Xring vreg band0 band1 band2 band3 stop p1 p2 p3 vcore 0 ring
+Xdiv p1 en div vio 0 lshift
+Xclk p2 en clk vio 0 lshift
+Xdummy p3 en dummy vio 0 lshift
+
+* next stages: divider input, output buffer input, and a divider copy on the dummy
+Ndivp divb div vio vio pmos_lvt l=20n nfin=2
+Ndivn divb div 0 0 nmos_lvt l=20n nfin=2
+Cdiv divb 0 1f
+Nclkp clkb clk vio vio pmos_lvt l=20n nfin=4
+Nclkn clkb clk 0 0 nmos_lvt l=20n nfin=4
+Cclk clkb 0 2f
+Ndump dummyb dummy vio vio pmos_lvt l=20n nfin=2
+Ndumn dummyb dummy 0 0 nmos_lvt l=20n nfin=2
+Cdum dummyb 0 1f
