@@ -10,7 +10,7 @@ sys.path.insert(0, str(REPO))
 
 from weymark import loopbench, measure  # noqa: E402
 
-# The specification allows the two-run form where the whole run would take over 30 minutes.
+# Past this the specification allows the two-run form, kept here as WEYMARK_LOOP_FORM=split.
 FULL_RUN_LIMIT_S = 1800
 
 
@@ -18,7 +18,7 @@ def environment():
     try:
         return (Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                 Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                os.environ.get("SIGNOFF_CORNER", "unnamed"), os.environ.get("WEYMARK_LOOP_FORM", "auto"))
+                os.environ.get("SIGNOFF_CORNER", "unnamed"), os.environ.get("WEYMARK_LOOP_FORM", "full"))
     except (KeyError, ValueError) as error:
         raise measure.MeasureError(f"signoff environment incomplete: {error}") from None
 
@@ -102,6 +102,8 @@ def main():
     per_ns = seconds["cpu_search1_s"] / (3 * loopbench.STOP_OPEN * 1e9)
     projected = per_ns * loopbench.lock_length(start) * 1e9
     show("cpu_lock_projected_s", projected)
+    if projected > FULL_RUN_LIMIT_S:
+        print("loop: the whole transistor run is projected over 30 minutes of CPU", flush=True)
     if form == "full" or form == "auto" and projected <= FULL_RUN_LIMIT_S:
         full_form(folder, includes, vdd, start, cosim)
     else:

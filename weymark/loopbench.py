@@ -451,7 +451,7 @@ def crossover(kvco, icp, r1, c1, c2, **options):
     return f_c, float(180 + phase) if phase < 0 else float(phase - 180)
 
 
-SETTLE = 240e-9
+SETTLE = 360e-9
 LOCK_CYCLES = 40
 
 
