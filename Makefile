@@ -12,7 +12,7 @@ all: test
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
 
-test: test-python test-rtl lint-rtl
+test: deps test-python test-rtl lint-rtl
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -39,10 +39,10 @@ lint-rtl:
 	verilator --lint-only -Wall rtl/mash111.sv rtl/modulus.sv --top-module modulus
 
 # Typical-corner lock on transistors, with its plots
-lock:
+lock: deps cosim
 	signoff sim $(CONFIG) ring --corner tt
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plots.py $(BUILD)/signoff/weymark.sim.ring/spec/ring/tt $(BUILD)/signoff/weymark.sim.loop/spec/loop/tt
+	$(PYTHON) benches/plots.py $(BUILD)/signoff/weymark.sim.ring/spec/ring/tt $(BUILD)/signoff/weymark.sim.loop/spec/loop/tt "signoff sim at tt"
 
 sim-ring:
 	signoff sim $(CONFIG) ring --corner tt

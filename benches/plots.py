@@ -33,7 +33,7 @@ def run_name(folder):
         return str(folder)
 
 
-def ring_plot(folder, target):
+def ring_plot(folder, target, label=None):
     rows = read_rows(Path(folder) / "ring_curves.csv", ("band", "vctrl", "f_ghz"))
     bands = sorted({int(row["band"]) for row in rows})
 
@@ -47,13 +47,13 @@ def ring_plot(folder, target):
     axes.set_title("Ring tuning by band, transistors", fontsize=10)
     axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="upper left")
     axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, f"ring bench run {run_name(folder)}", fontsize=7)
+    figure.text(0.01, 0.01, f"ring bench, schematic, {label or run_name(folder)}", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(target, dpi=110)
     plt.close(figure)
 
 
-def lock_plot(folder, target):
+def lock_plot(folder, target, label=None):
     rows = read_rows(Path(folder) / "lock_transient.csv", ("time_ns", "vctrl_v", "error_ppm"))
     time = [row["time_ns"] for row in rows]
 
@@ -72,22 +72,23 @@ def lock_plot(folder, target):
     lower.set_xlabel("time (ns)")
     for axes in (upper, lower):
         axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, f"loop bench, {kind}, {run_name(folder)}", fontsize=7)
+    figure.text(0.01, 0.01, f"loop bench, {kind}, schematic, {label or run_name(folder)}", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(target, dpi=110)
     plt.close(figure)
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python3 benches/plots.py RING_DIR LOOP_DIR", file=sys.stderr)
+    if len(arguments) not in (2, 3):
+        print("usage: python3 benches/plots.py RING_DIR LOOP_DIR [RUN_LABEL]", file=sys.stderr)
         return 2
-    ring_folder, loop_folder = arguments
+    ring_folder, loop_folder = arguments[:2]
+    label = arguments[2] if len(arguments) == 3 else None
     output = REPO / "plots"
     output.mkdir(exist_ok=True)
     try:
-        ring_plot(ring_folder, output / "ring_curves.png")
-        lock_plot(loop_folder, output / "lock_transient.png")
+        ring_plot(ring_folder, output / "ring_curves.png", label)
+        lock_plot(loop_folder, output / "lock_transient.png", label)
     except (OSError, ValueError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

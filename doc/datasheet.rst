@@ -140,6 +140,58 @@ were copied with the corner's model file, supply, temperature and passive scale 
      - 50.2
      - 49.6
 
+Ring and band bank
+------------------
+
+From the ring bench (regulator, ring, bank and the three level shifters with their loads, every
+band at both ends of the window) in the sign-off run named in the README. Every corner reaches
+5.0 to 6.0 GHz inside the window with bands that overlap by 73 to 88 percent of a band's span. The
+gain from vctrl to frequency at the 5.5 GHz lock point is 31 GHz/V at tt, 18 at ss_hot, 35 at
+ff_cold and 41 at the slow-and-cold crossing. A band chosen at either temperature end keeps vctrl
+65 to 81 mV inside the linear range at the other end for N = 20 to 24 (hold bench).
+
+Closed loop
+-----------
+
+The loop values are R1 = 680 Ohm, C1 = 180 pF, C2 = 1.5 pF, Cs = 1 pF and pump code 2 (about
+37 uA) at tt. With the measured gain this gives a crossover of about 5.7 MHz and a zero at
+1.3 MHz, a continuous-time phase margin estimate near 65 degrees. The loop bench picks the pump code
+at each corner from the measured gain, as the pump calibration will.
+
+The loop bench finds the band and preset vctrl from short open-loop runs of the whole deck, then
+runs the whole transistor deck closed from that preset with the first divided edge placed about a
+quarter VCO period off the reference, with the modulator co-simulated from its SystemVerilog
+source. Figures from the sign-off run on commit 3f05b4f (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Band, preset vctrl
+     - 5, 0.382 V
+     - 0, 0.352 V
+   * - Worst per-cycle frequency error over the last 40 reference cycles
+     - 31.8 ppm (limit 100)
+     - 203 ppm, not settled within the run
+   * - Last cycle outside 100 ppm
+     - 134 ns
+     - 462 ns
+   * - Power over the same cycles
+     - 0.78 mW
+     - 0.62 mW
+   * - Least time from phis opening to the first pump edge
+     - 801 ps
+     - 927 ps
+   * - CPU of the first 100 ns, of the whole lock run
+     - 696 s, 3632 s
+     - 637 s, 3304 s
+
+At ff_cold the whole deck's operating point does not converge, so no loop figure exists there yet.
+The lock transient at tt is in ``plots/lock_transient.png`` and the tuning curves in
+``plots/ring_curves.png``.
+
 Known limits of this edition, each listed in ``signoff/pending`` or ``doc/design_failures.rst``:
 with a 15 mV sigma threshold offset the pump's up/down mismatch is 27 percent rms at tt (eight
 seeds of ``cp`` alone), the regulator passes 0.30 mV of a 10 mV, 50 MHz rail sine at tt against a

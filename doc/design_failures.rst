@@ -179,3 +179,51 @@ Band switched inside one transient
 Slow downward vctrl steps
    A 40 mV downward step of vctrl was still 2 to 3 percent off after 1.5 ns, because the regulator
    pulls vreg down only through the ring's load. Fix: every bench run steps vctrl upward.
+
+Closed loop
+-----------
+
+Stand-in divider edges on the time grid
+   With behavioural stand-ins the per-cycle periods read 0 or plus and minus 750 ppm. Cause: the
+   B-source latches switched within one 3 ps step, so every divided edge sat on the time grid.
+   Fix: an RC on every stand-in logic output and trtol=1 for stand-in runs. About 400 ppm of
+   numerical jitter remains in the stand-in divider, so stand-in runs are never used for lock
+   figures. The transistor divider's edges are smooth.
+
+Pause that never resumed
+   The 100 ns timing mark (stop when time > 100n, then resume) stopped again at once, because the
+   condition stays true. Fix: delete all before resume.
+
+CPU time read as wall time
+   ngspice's rusage cputime line printed elapsed time. Fix: CPU seconds come from the operating
+   system for each ngspice call, and the 100 ns figure from the transient analysis time at the
+   pause.
+
+First divided cycle after reset
+   The modulus register resets P to 0, so the first divided cycle after rstb counts 16, not 22, and
+   the first edge came early. Fix: the open-loop runs that place the reference use the same
+   co-simulated modulator, so their first edge includes that cycle.
+
+Regulator settling in the open-loop runs
+   The regulator needs about 3 ns to settle a vctrl step, so the first frequency windows read low.
+   Fix: the windows sit at 3 to 5 ns and 8 to 11 ns.
+
+Whole transistor run too long (open)
+   The first deck had about 600 devices and a 400 ns lock run took 60 minutes of CPU at tt, with
+   lock_ppm at 93, close to the 100 ppm limit because of the slow tail of the filter's zero. The
+   divider rework brought the projection to about 43 minutes for 400 ns. The settling time was
+   raised to 360 ns so the counted cycles start well inside the tail. The run is still over the
+   30-minute aim.
+
+Two-run form at tt (open)
+   The plan's two-run form was built: a settling run with the oscillator and divider replaced by
+   behavioural models fitted at the corner, and ten transistor cycles started in lock. At tt the
+   settling run took 27 minutes of CPU and ended at 206 ppm, and the transistor cycles moved the
+   phase from +16 ps to -76 ps while vctrl fell 4 mV, a correction of the wrong sign. Cause not
+   found. The whole transistor run is the default, and the two-run form stays selectable for study.
+
+Operating point at ff_cold (open)
+   At ff_cold (FF, -40 C) the whole deck's operating point fails with a singular matrix at an
+   internal drain node of a sampler dummy. rshunt of 1e9 and gmin of 1e-11 did not help. A
+   transient with uic starts, which shows the deck itself is sound, but it changes every block's
+   start-up and was not adopted.

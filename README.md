@@ -23,6 +23,60 @@ ref ─► novl ─┬─ refd ─► pfd ─ up/dn ─► cp ─► Cs ─[samp
 ## Results
 
 <!-- results begin -->
+Figures from `signoff run signoff/weymark.toml` on commit 3f05b4f, 2026-12-20, verdict OPEN. Rows marked schematic come from transistor-level simulation of the hand-written netlists; no figure here comes from the model or an extracted layout.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Lowest frequency reached inside the band-search window (transistors) | at most 5 | 3.5328 | GHz | ff_cold | met on the schematic |
+| Highest frequency reached inside the band-search window, regulator dropout included (transistors) | at least 6 | 6.769 | GHz | ss_hot | met on the schematic |
+| Least overlap of neighbouring bands inside the window, in percent of a band's span (transistors) | at least 0 | 73.14 | % | ss_hot | met on the schematic |
+| Phase margin (model) | at least 50 |  | deg |  | not measured |
+| Loop bandwidth, the open-loop unity-gain frequency (model) | at least 3, at most 9 |  | MHz |  | not measured |
+| Relock to within 100 ppm after 10 us of standby (model) | at most 0.4 |  | us |  | not measured |
+| Integrated jitter, 10 kHz to 125 MHz, N = 22 (model estimate) | at most 4 |  | ps |  | not measured |
+| Integrated jitter, 10 kHz to 125 MHz, N.F = 22.3 (model estimate) | at most 20 |  | ps |  | not measured |
+| Fractional jitter, stretch goal (model estimate) | at most 12 |  | ps |  | not measured (stretch) |
+| Reference spur at N = 22, pump mismatch, no trim (transistors, pump-and-sampler bench) | at most -33 |  | dBc |  | not measured |
+| Reference spur, stretch goal (transistors) | at most -35 |  | dBc |  | not measured (stretch) |
+| Peak-to-peak jitter from a 50 MHz, 10 mV sine on the rail (transistors, loop rejection from the model) | at most 12 |  | ps |  | not measured |
+| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 31.81 | ppm | tt | met on the schematic |
+| The same at every corner (transistors) | at most 100 |  | ppm |  | not measured |
+| Power at N = 22 (transistors, loop run) | at most 20 | 0.7814 | mW | tt | met on the schematic |
+| Model against transistors on the response to a phase step | at most 20 |  | % |  | not measured |
+| Area estimate from device sizes, reported and never binding | no limit |  | um2 |  | not measured (stretch) |
+| Failed checks and assertions of the logic bench closed around the model | at most 0 |  |  |  | not measured |
+| A request outside every band ends in a flagged calibration failure (1 if it did) | at least 1 |  |  |  | not measured |
+| Outputs that are unknown after reset in Icarus | at most 0 |  |  |  | not measured |
+| Worst setup slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not measured |
+| Worst hold slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not measured |
+| Routing and antenna violations left in the routed logic | at most 0 |  |  |  | not measured |
+| range_high at the slow process and -40 C (transistors) | at least 6 | 6.8222 | GHz | ss_hot temp=-40 | met on the schematic |
+| range_low at the fast process, 125 C and 0.665 V (transistors) | at most 5 | 3.6666 | GHz | ff_cold temp=125 vdd=0.665 | met on the schematic |
+| range_low with wire loads doubled | at most 5 | 3.522 | GHz | ff_cold cwire=3e-16 | met on the schematic |
+| range_high with wire loads doubled | at least 6 | 6.6238 | GHz | ss_hot cwire=3e-16 | met on the schematic |
+| band_overlap with wire loads doubled | at least 0 | 74.12 | % | ss_hot cwire=3e-16 | met on the schematic |
+| phase_margin with wire loads doubled (model) | at least 50 |  | deg |  | not measured |
+| loop_bandwidth with wire loads doubled (model) | at least 3, at most 9 |  | MHz |  | not measured |
+| relock with wire loads doubled (model) | at most 0.4 |  | us |  | not measured |
+| jitter_integer with wire loads doubled (model estimate) | at most 4 |  | ps |  | not measured |
+| jitter_fractional with wire loads doubled (model estimate) | at most 20 |  | ps |  | not measured |
+| reference_spur with wire loads doubled (transistors) | at most -33 |  | dBc |  | not measured |
+| supply_jitter with wire loads doubled (transistors) | at most 12 |  | ps |  | not measured |
+| range_low at the fast process, 125 C and 0.735 V (transistors) | at most 5 | 4.3959 | GHz | ff_cold temp=125 vdd=0.735 | met on the schematic |
+| Least distance of vctrl inside the linear range after a band chosen at -40 C or 125 C moves to the other end, N = 20 to 24 (transistors) | at least 0 | 65.3 | mV | ss_hot | met on the schematic |
+
+The typical-corner loop run of the same sign-off (schematic):
+
+| Figure | Value |
+|---|---|
+| band | 5 |
+| vctrl_preset | 0.38226 |
+| lock_ppm | 31.81 |
+| power_mw | 0.7814 |
+| phis_gap_ps | 800.7 |
+| settle_ns | 133.8 |
+| cpu_100ns_s | 696.4 |
+| cpu_lock_s | 3632 |
 <!-- results end -->
 
 ## Running it
