@@ -219,11 +219,16 @@ Two-run form at tt (open)
    The plan's two-run form was built: a settling run with the oscillator and divider replaced by
    behavioural models fitted at the corner, and ten transistor cycles started in lock. At tt the
    settling run took 27 minutes of CPU and ended at 206 ppm, and the transistor cycles moved the
-   phase from +16 ps to -76 ps while vctrl fell 4 mV, a correction of the wrong sign. Cause not
-   found. The whole transistor run is the default, and the two-run form stays selectable for study.
+   phase from +16 ps to -76 ps while vctrl fell 4 mV, a correction of the wrong sign. Cause: the PFD's up latch starts set at the
+   operating point, so the pump runs for 1.8 ns before the first divided edge and kicks vctrl by
+   4 mV. Holding only up and dn low does not reach the latch. Fix, not yet in the committed bench:
+   an initial condition on the PFD's own q_up and q_dn nodes, which cut the kick to 0.009 mV and
+   gave a correction of the right sign. The whole transistor run stays the default.
 
 Operating point at ff_cold (open)
-   At ff_cold (FF, -40 C) the whole deck's operating point fails with a singular matrix at an
-   internal drain node of a sampler dummy. rshunt of 1e9 and gmin of 1e-11 did not help. A
-   transient with uic starts, which shows the deck itself is sound, but it changes every block's
-   start-up and was not adopted.
+   At ff_cold (FF, -40 C) the whole deck's operating point fails. ngspice names an internal drain
+   of a sampler dummy, but bisection shows the level shifters and the divider fail alone. Cause:
+   the self-biased shifter output sits at its trip point at DC, so the first divider cell sees a
+   mid-rail clock at -40 C. rshunt of 1e9 and gmin of 1e-11 did not help. Fix, not yet in the
+   committed bench: an initial condition of 0 V on the three shifter outputs, with which the
+   operating point converges at ff_cold (open-loop run only).
