@@ -5,21 +5,33 @@ VVP ?= vvp
 BUILD := build
 CONFIG := signoff/weymark.toml
 
-.PHONY: all deps cosim test test-python test-rtl lint-rtl lock plots signoff sim-ring clean
+.PHONY: all deps cosim test test-python test-rtl lint-rtl synth-rtl lock plots signoff sim-ring clean
 
 all: test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
 
-test: deps test-python test-rtl lint-rtl
+test: deps test-python test-rtl lint-rtl synth-rtl
 
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test-rtl: $(BUILD)/tb/mash111_tb.vvp $(BUILD)/tb/modulus_tb.vvp
+test-rtl: $(BUILD)/tb/mash111_tb.vvp $(BUILD)/tb/modulus_tb.vvp $(BUILD)/tb/ctrl_reset_tb.vvp $(BUILD)/tb/ctrl_seq_tb.vvp
 	$(VVP) -n $(BUILD)/tb/mash111_tb.vvp
 	$(VVP) -n $(BUILD)/tb/modulus_tb.vvp
+	$(VVP) -n $(BUILD)/tb/ctrl_reset_tb.vvp > $(BUILD)/tb/ctrl_reset_tb.log; status=$$?; cat $(BUILD)/tb/ctrl_reset_tb.log; exit $$status
+	grep -qx 'unknown_outputs = 0' $(BUILD)/tb/ctrl_reset_tb.log
+	$(VVP) -n $(BUILD)/tb/ctrl_seq_tb.vvp > $(BUILD)/tb/ctrl_seq_tb.log; status=$$?; cat $(BUILD)/tb/ctrl_seq_tb.log; exit $$status
+	! grep -q ERROR $(BUILD)/tb/ctrl_seq_tb.log
+
+$(BUILD)/tb/ctrl_reset_tb.vvp: $(wildcard rtl/*.sv) tb/ctrl_reset_tb.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s ctrl_reset_tb $^
+
+$(BUILD)/tb/ctrl_seq_tb.vvp: $(wildcard rtl/*.sv) tb/ctrl_seq_tb.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s ctrl_seq_tb $^
 
 $(BUILD)/tb/mash111_tb.vvp: rtl/mash111.sv tb/mash111_tb.sv
 	mkdir -p $(dir $@)
@@ -36,7 +48,13 @@ $(BUILD)/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash111.sv rtl/mo
 	sh benches/cosim/build.sh
 
 lint-rtl:
-	verilator --lint-only -Wall rtl/mash111.sv rtl/modulus.sv --top-module modulus
+	verilator --lint-only -Wall $(wildcard rtl/*.sv) --top-module weymark_ctrl
+
+# Any latch or error fails the target.
+synth-rtl:
+	mkdir -p $(BUILD)/synth
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/weymark_ctrl.log -p "read_slang $(wildcard rtl/*.sv) --top weymark_ctrl; synth -top weymark_ctrl -latches error; stat"
+	! grep -E 'ERROR|Latch inferred|\$$dlatch|\$$_DLATCH' $(BUILD)/synth/weymark_ctrl.log
 
 # Typical-corner lock on transistors, with its plots
 lock: deps cosim

@@ -20,20 +20,44 @@ module modulus (
     );
 
     logic signed [6:0] next_p;
+    logic signed [6:0] base_p;
+    logic [3:0]        p_reg;
+    logic              started;
 
     assign next_p = $signed({2'b0, n_int}) + 7'(y) - 7'sd16;
+    assign base_p = $signed({2'b0, n_int}) - 7'sd16;
 
     // We clamp to the cells' range of 0 to 15 so that an n_int outside 20 to 24 can never wrap P
     // and send the divider to the far end of its range. Inside 20 to 24 the clamp never acts.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            p <= '0;
+            p_reg <= '0;
         else if (next_p < 0)
-            p <= 4'd0;
+            p_reg <= 4'd0;
         else if (next_p > 15)
-            p <= 4'd15;
+            p_reg <= 4'd15;
         else
-            p <= next_p[3:0];
+            p_reg <= next_p[3:0];
+    end
+
+    // Until the first div edge after reset the divider sees the plain N_int, so the first divided
+    // period after a release is N_int VCO periods, not 16. n_int is static while reset is held.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            started <= 1'b0;
+        else
+            started <= 1'b1;
+    end
+
+    always_comb begin
+        if (started)
+            p = p_reg;
+        else if (base_p < 0)
+            p = 4'd0;
+        else if (base_p > 15)
+            p = 4'd15;
+        else
+            p = base_p[3:0];
     end
 
 endmodule
