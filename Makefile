@@ -59,8 +59,13 @@ synth-rtl:
 # Typical-corner lock on transistors, with its plots
 lock: deps cosim
 	signoff sim $(CONFIG) ring --corner tt
-	signoff sim $(CONFIG) loop --corner tt
+	WEYMARK_LOOP_FORM=full signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plots.py $(BUILD)/signoff/weymark.sim.ring/spec/ring/tt $(BUILD)/signoff/weymark.sim.loop/spec/loop/tt "signoff sim at tt"
+
+# Whole transistor lock at every corner, about an hour of CPU each, side by side
+lock-corners: deps cosim
+	WEYMARK_LOOP_FORM=full signoff sim $(CONFIG) loop --corner tt,ss_hot,ff_cold -j 3 --out $(BUILD)/lock-corners
+	cat $(BUILD)/lock-corners/spec/table.md
 
 sim-ring:
 	signoff sim $(CONFIG) ring --corner tt

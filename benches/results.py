@@ -32,8 +32,9 @@ def bench_figures(log_text, names):
 
 
 def table(rows, run):
-    lines = [f"Figures from {run}. Rows marked schematic come from transistor-level simulation of the "
-             "hand-written netlists; no figure here comes from the model or an extracted layout.", "",
+    lines = [f"Figures from {run}. Each row's text says where its figure comes from: rows marked "
+             "transistors come from transistor-level simulation of the hand-written netlists, rows marked "
+             "model from the model fitted at the same corner, and no figure comes from an extracted layout.", "",
              "| Row | Limit | Worst | Unit | Where | Status |", "|---|---|---|---|---|---|"]
     for row in rows:
         about, limit, worst, unit, where, *_, status = row

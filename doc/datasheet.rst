@@ -2,11 +2,13 @@ weymark-pll datasheet
 =====================
 
 weymark-pll synthesizes 5.0 to 6.0 GHz from a 250 MHz reference, N.F = 20 to 24, on ASAP7 at
-0.7 V plus or minus 5 percent and -40 to 125 C. This edition covers the first closed loop: every
-analog block on transistors and the modulator in SystemVerilog. The control logic (sequencer, band
-search, pump calibration, lock detection, standby and registers), the window comparators, the guard
-follower, the pulse-width detector and the fitted model are not built yet, so no figure below
-depends on them.
+0.7 V plus or minus 5 percent and -40 to 125 C. This edition covers the first closed loop, with
+every analog block on transistors and the modulator in SystemVerilog, and the control logic
+(sequencer, band search, pump calibration, lock detection, standby and registers) in RTL, which is
+checked by its own self-checking testbench in Icarus. The fitted model, the new analog blocks
+(window comparators, guard follower, pulse-width detector and the bias ladder's select) and the
+repairs of the loop that its review asked for are being added. No figure below depends on them or on
+the control logic, and the sequencing described here is that of the RTL.
 
 Every figure names the run that made it. All of them come from the schematic, that is
 transistor-level ngspice runs of the hand-written netlists with estimated wire loads. None comes
@@ -32,6 +34,10 @@ bench.
 Ports
 -----
 
+The IP's ports are listed below. The control logic's top (weymark_ctrl) carries the reference, the
+reset, the standby request, the register bus and the two flags, and the analog top level carries the
+reference, the output clock and the supplies. In the logic the reference is named ref_clk.
+
 .. list-table::
    :header-rows: 1
 
@@ -40,34 +46,381 @@ Ports
      - Function
    * - ref
      - in
+     - 250 MHz reference, which also clocks the logic
+   * - clk_out
+     - out
+     - 5.0 to 6.0 GHz into a 100 fF spine, stopped in standby
+   * - rst_n
+     - in
+     - reset, active low. Leaving reset starts the loop.
+   * - standby
+     - in
+     - request to stop the clock and hold the band, the pump code and vctrl
+   * - reg_sel, reg_we
+     - in
+     - register bus select and write enable, sampled on ref
+   * - reg_addr[2:0]
+     - in
+     - register address
+   * - reg_wdata[15:0]
+     - in
+     - write data
+   * - reg_rdata[15:0]
+     - out
+     - read data, registered on the edge that takes the read
+   * - lock
+     - out
+     - lock flag, registered on ref
+   * - cal_fail
+     - out
+     - calibration failure, registered on ref and held until the next start
+   * - vdd, vss
+     - supply
+     - 0.7 V plus or minus 5 percent
+
+rst_n acts asynchronously on every flop of the logic, and there is no reset synchroniser, so its
+release must meet the recovery time to a ref edge. The standby request is asynchronous and passes
+two flops on ref.
+
+Analog top level
+----------------
+
+The analog top level (``pll``) contains every analog block and the divider. The logic drives its
+control pins from outputs of the same names, with two exceptions. rstb is driven from div_rstb, and
+frac from frac_mode. The bus pins (band0 to band3, icp0 to icp2, sel0 and sel1, p0 to p3) take
+their bits in order, so band0 is band[0]. div clocks the modulator and the pump calibration's
+counter, and above, below and wide are synchronised in the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ref
+     - in
      - 250 MHz reference
    * - clk_out
      - out
-     - 5.0 to 6.0 GHz into a 100 fF spine
+     - output clock into the 100 fF spine
    * - div
      - out
-     - divided clock, for the modulator
+     - divided clock
    * - en
      - in
-     - enables bias, pump path, regulator and level shifters
+     - enables the bias, the non-overlapping clock and the regulator. The logic raises it on the
+       first ref edge after reset and keeps it high, standby included.
    * - band0 to band3
      - in
      - capacitor code of the ring bank
    * - icp0 to icp2
      - in
-     - pump current code, 20 to 80 uA
-   * - stop, hold, preset
+     - pump current code, 20 to 80 uA in 8 steps
+   * - stop
      - in
-     - ring stop, sampler hold and filter preset, for standby and start-up
+     - stops the ring, with one stage tri-state and its output clamped
+   * - lsen
+     - in
+     - enables the level shifters. It follows the ring's run state and is low whenever stop is high.
+   * - hold
+     - in
+     - opens the sampler and connects the guard follower to Cs and the T-switch middles
+   * - preset
+     - in
+     - drives vctrl through the preset switch from the ladder tap chosen by sel
+   * - sel0, sel1
+     - in
+     - preset level, as sel1 sel0 = 00 for the middle tap, 01 for vlo and 10 for vhi
    * - rstb
      - in
      - divider reset, active low
+   * - pfd_rstb
+     - in
+     - the PFD's reset, active low
+   * - frac
+     - in
+     - pulse-width detector mode, tau 0.15 ns when low and 0.6 ns when high (modulator running)
+   * - above
+     - out
+     - high while vctrl is above vhi
+   * - below
+     - out
+     - high while vctrl is below vlo
+   * - wide
+     - out
+     - pulses in a cycle whose UP or DN pulse is wider than tau
    * - p0 to p3
      - in
      - modulus minus 16, from the modulator
    * - vdd, vss
      - supply
      - 0.7 V
+
+The PFD has a reset of its own because the pump calibration must hold it alone while the divider
+counts. Its latches take an arbitrary state at power-up, so pfd_rstb rises only on an edge that
+also releases the divider, and in start-up and wake both leave reset on that one ref edge.
+
+Registers
+---------
+
+The registers sit on a synchronous bus clocked by ref. A write is taken on the edge where reg_sel
+and reg_we are both high. A read is taken on the edge where reg_sel is high and reg_we low, and
+reg_rdata holds the value from that edge until the next read. Every register returns to its reset
+value while rst_n is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Function
+   * - 0
+     - N_INT
+     - 4:0
+     - 22
+     - integer part N_int, 20 to 24
+   * - 1
+     - FRAC
+     - 15:0
+     - 0
+     - fraction F, so N.F = N_int + F/65536. A nonzero F runs the modulator and puts the pulse-width
+       detector in fractional mode.
+   * - 2
+     - CTRL
+     - 0
+     - 0
+     - start. Writing 1 starts the loop again with the values in the other registers. Reads 0.
+   * - 2
+     - CTRL
+     - 1
+     - 0
+     - band override. Starts use BAND_OVR and skip the band search.
+   * - 2
+     - CTRL
+     - 2
+     - 0
+     - pump code override. Starts use ICP_OVR and skip the pump calibration.
+   * - 3
+     - BAND_OVR
+     - 3:0
+     - 8
+     - band under the band override
+   * - 4
+     - ICP_OVR
+     - 2:0
+     - 2
+     - pump code under the pump code override
+   * - 5
+     - LOCK_COUNT
+     - 9:0
+     - 256
+     - clean cycles before lock after a start or a loss of lock
+   * - 6
+     - WAKE_COUNT
+     - 9:0
+     - 90
+     - clean cycles before lock after a wake
+   * - 7
+     - STATUS
+     - 15:0
+     - -
+     - status, read only. A write of any value clears err.
+
+A write of N_INT outside 20 to 24 is refused. The register keeps its value and err (STATUS bit 15)
+is set. The whole 16-bit word is compared, so 54 is refused although its low five bits read 22. A
+new N.F reaches the loop only in the preset of the next start, because the divider and the
+modulator are held in reset there. Until a start is written the loop keeps its frequency, and N_INT
+and FRAC read back the values written, not the running ones. To move to N.F = 22.3, for example, we
+write 22 to N_INT, 19661 to FRAC and 1 to CTRL. The override bits should be written together with
+the start bit, because the sequencer reads them as it moves from step to step.
+
+The reset value of WAKE_COUNT, 90 cycles (360 ns), comes from the slowest integer settling to
+100 ppm estimated in Design review (Review of the revised plan, RV2-2). The model's worst settling
+over corners and droop will set it, so that lock rises after the loop is within 100 ppm and close
+to that moment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - STATUS bits
+     - Field
+     - Meaning
+   * - 0
+     - lock
+     - the lock flag
+   * - 1
+     - cal_done
+     - set when the lock watch begins after a start that did not fail
+   * - 2
+     - cal_fail
+     - band search or pump calibration failed
+   * - 3
+     - recal
+     - vctrl left the window while locked. Cleared by a start.
+   * - 7:4
+     - band
+     - band in use
+   * - 10:8
+     - icp
+     - pump code in use
+   * - 14:11
+     - state
+     - sequencer state, coded as below
+   * - 15
+     - err
+     - a write of N_INT was refused
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - Sequencer state
+   * - 0
+     - start preset
+   * - 1
+     - band search, waiting for the window check
+   * - 2
+     - band step (vctrl preset)
+   * - 3
+     - pump calibration, preset at vlo
+   * - 4
+     - pump calibration, counting at vlo
+   * - 5
+     - pump calibration, preset at vhi
+   * - 6
+     - pump calibration, counting at vhi and picking the code
+   * - 7
+     - closing preset
+   * - 8
+     - lock watch
+   * - 9
+     - entering standby
+   * - 10
+     - standby
+   * - 11
+     - waking
+   * - 15
+     - failed
+
+Control sequence
+----------------
+
+Everything in the logic runs on ref except the modulator, which runs on div and is reset with the
+divider. Every control that reaches the analog top level leaves a register, which keeps a handover
+between the sequencer's parts from glitching a pin. The waits are parameters of the RTL, and their
+defaults are given here in reference cycles of 4 ns. A preset waits 512 cycles (2.05 us).
+
+Leaving reset starts the loop. On the first ref edge after rst_n rises the logic raises en, starts
+the ring at band 8 and presets vctrl to the middle tap, with the PFD and the divider held in reset.
+The level shifters follow two edges later. After the preset wait the preset is released and the PFD
+and the divider leave reset, all on one edge, which closes the loop. The window is read 256 cycles
+later, never while the preset holds vctrl. Above the window the search steps to the next faster band
+(one code lower), below it to the next slower one, and each step presets vctrl again with the PFD
+and the divider held. A vctrl that the previous band drove to a rail therefore never reads as out of
+range after the step. A step takes 771 cycles from one release to the next. The search ends when
+vctrl is inside the window. It fails at the end of the bank, on a reversal of direction, after 32
+steps, or when both comparators are high at once.
+
+Once the band is found the pump calibration holds the PFD alone in reset and lets the divider
+count with the loop open. It presets vctrl to vlo, waits out the preset and counts div edges over
+1024 cycles, then does the same at vhi. The difference of the two counts is proportional to Kvco/N,
+and the calibration picks the code whose current brings the product of that difference and Icp
+closest to the design value. At tt and N = 22 the first loop's 31 GHz/V gives a difference of
+about 461 counts over the 80 mV between vlo and vhi, which picks code 2 (37 uA). Both counts must
+lie between 438 and 2410, the span that the bands allow, and RTL assertions check this in
+simulation. A high count that is not above the low one, including a zero count from a silent
+divider, fails the calibration. The logic then presets vctrl to the middle tap once more and
+releases the loop into the lock watch. A cold start whose search steps from band 8 to band 3
+raises lock about 8490 cycles (34 us) after reset when no cycle is flagged.
+
+In the lock watch, lock rises after LOCK_COUNT consecutive reference cycles in which the pulse-width
+detector flags nothing. It falls after 4 flagged cycles in a row, and the count then starts again
+from LOCK_COUNT. The window plays no part in lock. If vctrl leaves the window while the loop is
+locked, the recal bit is set for the host, and the band and lock are left as they are. A failed
+search or calibration sets cal_fail and leaves the loop closed at the last band, with lock low,
+until the next start.
+
+A standby request is taken only in the lock watch. One made during start-up or calibration waits
+for its end, and none is taken after a failure. Entering standby, the logic sets hold and
+clears lock first, puts the PFD, the divider and the modulator in reset on the next edge, and stops
+the ring and the level shifters on the edge after that. The regulator and the bias stay on, and the
+band, the pump code and vctrl are held. Waking, the ring restarts first, the level shifters follow
+two edges later, and two edges after that the PFD and the divider leave reset together with hold,
+on one ref edge. The modulator restarts from its reset state, so the first div edges carry none of
+the phase that it had accumulated. The lock flag then rises after WAKE_COUNT clean cycles.
+
+Writing the start bit runs the whole sequence again from the start preset, with the N.F and
+overrides held in the registers. A start written in standby waits for the wake, which then runs
+straight into the start preset. With the band override the start preset leads directly to the pump
+calibration, with the pump code override the found band leads directly to the lock watch, and with
+both the start preset releases straight into the lock watch.
+
+The table gives the edges. E is the first ref edge after rst_n rises, R an edge that releases the
+preset, S and W the fourth edges after standby rises and falls, and w the edge on which a start is
+written. The numbers are the RTL defaults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Step
+     - Pins
+     - When
+   * - Reset
+     - en 0, stop 1, lsen 0, hold 0, preset 0, sel 00, pfd_rstb 0, rstb 0, band 8, icp 2, frac 0,
+       lock 0, cal_fail 0
+     - while rst_n is low
+   * - Start preset
+     - en 1, stop 0, preset 1 at the middle tap, PFD and divider held, band 8 (or BAND_OVR). lsen 1
+       two edges later. N.F is loaded.
+     - from E, for 512 cycles
+   * - Release
+     - preset 0, pfd_rstb 1, rstb 1
+     - R = E + 512
+   * - Window check
+     - decision on the comparators' level at R + 256
+     - R + 258
+   * - Band step
+     - band one lower (above the window) or higher (below), preset 1 at the middle tap, PFD and
+       divider held
+     - R + 259, for 512 cycles, then a release
+   * - Calibration at vlo
+     - preset 1, sel 01, pfd_rstb 0, the divider running
+     - R + 260 after the check that finds the band. 512 cycles to settle, 1024 counting, at most
+       64 to collect the count.
+   * - Calibration at vhi
+     - sel 10, preset still 1
+     - the same
+   * - Code choice
+     - icp takes the new code
+     - 9 cycles, ending one edge before the closing preset
+   * - Closing preset
+     - preset 1, sel 00, PFD and divider held
+     - 512 cycles, then a release
+   * - Lock
+     - lock 1
+     - R + LOCK_COUNT + 2 (R + 258) with no flagged cycle
+   * - Loss of lock
+     - lock 0
+     - after 4 flagged cycles in a row
+   * - Search failure
+     - cal_fail 1, state 15, loop closed at the last band
+     - until the next start
+   * - Calibration failure
+     - cal_fail 1, the closing preset, then state 15 with the loop closed
+     - until the next start
+   * - Standby entry
+     - hold 1 and lock 0, then pfd_rstb 0 and rstb 0, then stop 1 and lsen 0. en stays 1.
+     - S, S + 1, S + 2
+   * - Wake
+     - stop 0, then lsen 1, then pfd_rstb 1, rstb 1 and hold 0 on one edge
+     - W, W + 2, W + 4. lock at W + WAKE_COUNT + 6 (W + 96).
+   * - Start
+     - preset 1 with the PFD and divider held, then lock 0, then band 8 (or BAND_OVR), icp 2 (or
+       ICP_OVR), N.F and frac loaded
+     - w + 2, w + 3, w + 4. The preset lasts 513 cycles.
 
 Block figures
 -------------
@@ -156,7 +509,7 @@ Closed loop
 The loop values are R1 = 680 Ohm, C1 = 180 pF, C2 = 1.5 pF, Cs = 1 pF and pump code 2 (about
 37 uA) at tt. With the measured gain this gives a crossover of about 5.7 MHz and a zero at
 1.3 MHz, a continuous-time phase margin estimate near 65 degrees. The loop bench picks the pump code
-at each corner from the measured gain, as the pump calibration will.
+at each corner from the measured gain, as the pump calibration of the logic does on the chip.
 
 The loop bench finds the band and preset vctrl from short open-loop runs of the whole deck, then
 runs the whole transistor deck closed from that preset with the first divided edge placed about a
@@ -189,11 +542,13 @@ source. Figures from the sign-off run on commit 3f05b4f (schematic):
      - 637 s, 3304 s
 
 At ff_cold the whole deck's operating point does not converge, so no loop figure exists there yet.
-The lock transient at tt is in ``plots/lock_transient.png`` and the tuning curves in
-``plots/ring_curves.png``.
+Design review (Review of the first loop, RV-1 and RV-2) traces this failure, and the start-up kick
+that lengthens these runs, to the level shifters' enable and the PFD's reset. Their fixes are among
+the repairs being added. The lock transient at tt is in ``plots/lock_transient.png`` and the tuning
+curves in ``plots/ring_curves.png``.
 
-Known limits of this edition, each listed in ``signoff/pending`` or ``doc/design_failures.rst``:
-with a 15 mV sigma threshold offset the pump's up/down mismatch is 27 percent rms at tt (eight
-seeds of ``cp`` alone), the regulator passes 0.30 mV of a 10 mV, 50 MHz rail sine at tt against a
-0.25 mV budget, the sharing time constant misses 0.3 ns at ss, and the PFD reset pulse reaches
-72 ps at ss_hot with every wire load doubled.
+The known limits of this edition are listed among the open items of the sign-off, and the pump's
+mismatch also in Design failures (Charge pump and bias). With a 15 mV sigma threshold offset the
+pump's up/down mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone), the regulator passes
+0.30 mV of a 10 mV, 50 MHz rail sine at tt against a 0.25 mV budget, the sharing time constant
+misses 0.3 ns at ss, and the PFD reset pulse reaches 72 ps at ss_hot with every wire load doubled.

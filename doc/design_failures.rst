@@ -223,12 +223,60 @@ Two-run form at tt (open)
    operating point, so the pump runs for 1.8 ns before the first divided edge and kicks vctrl by
    4 mV. Holding only up and dn low does not reach the latch. Fix, not yet in the committed bench:
    an initial condition on the PFD's own q_up and q_dn nodes, which cut the kick to 0.009 mV and
-   gave a correction of the right sign. The whole transistor run stays the default.
+   gave a correction of the right sign. That fix was not kept, because no deck may set an initial
+   condition on a latch. The PFD now has its own reset input (rstb), held low until the release
+   edge, so its latches start cleared in every deck as in the product.
 
 Operating point at ff_cold (open)
    At ff_cold (FF, -40 C) the whole deck's operating point fails. ngspice names an internal drain
    of a sampler dummy, but bisection shows the level shifters and the divider fail alone. Cause:
    the self-biased shifter output sits at its trip point at DC, so the first divider cell sees a
-   mid-rail clock at -40 C. rshunt of 1e9 and gmin of 1e-11 did not help. Fix, not yet in the
-   committed bench: an initial condition of 0 V on the three shifter outputs, with which the
-   operating point converges at ff_cold (open-loop run only).
+   mid-rail clock at -40 C. rshunt of 1e9 and gmin of 1e-11 did not help. An initial condition of
+   0 V on the three shifter outputs let it converge, but such a condition is not allowed in a deck.
+   The shifters now follow their own enable (lsen), low while the ring is stopped, so their outputs
+   are held low at the operating point. With that and no rshunt the whole deck still has no
+   operating point at ff_cold: Newton, gmin and source stepping fail on the divider's dynamic nodes
+   in reset, and ngspice's transient fallback ends after 1 ns with the bias not yet started, so
+   those runs are refused. Still open.
+
+Top level with the new blocks
+-----------------------------
+
+Guard follower slows the whole deck (open)
+   With the guard follower, the window comparators and the pulse-width detector in pll.sp, the loop
+   deck grew from about 420 to about 900 devices, and a simulated nanosecond cost 25 to 80 times
+   more than without the guard (0.3 ns in 60 to 160 CPU-s against 2 ns in 6 s). The follower is
+   built from 64 unit devices a side so that each unit carries its own threshold offset, which
+   brings many small internal nodes into every time step. The loop bench now prices a simulated
+   nanosecond with a 2 ns open-loop probe first and refuses to start runs that it cannot finish
+   inside its share of CI. At tt the probe itself stopped with a time step too small at 52 ps.
+   Still open: a lighter or slower follower output, or a capacitor on vguard, is the first thing to
+   try.
+
+Trap aborts after the release
+   With no rshunt, trapezoidal integration aborted on a Newton failure just after the release edge
+   in band 0 at ss_hot. Fix: the loop decks use gear.
+
+Co-simulated modulator at the operating point
+   The d_cosim modulator's event passes made the ff_cold operating point loop and slowed every step,
+   and before its first clock its unknown output put a mid-rail level on a p line. Fix: at N = 22
+   with F = 0 the modulator's output is constant, so the loop deck ties p to 6 through bench
+   drivers.
+
+Divider's first edge after a release
+   A retimer that releases the divider and the PFD on refd was built to land the first div edge
+   within half a VCO period of the next refd edge. Its testbench showed the first div edge 2.3 ns
+   (13 VCO periods) early at every corner, because the divider's first output edge comes about nine
+   VCO periods after its reset is released, not N. The retimer is not wired in. The model's relock
+   now releases the divider as the logic does, straight on a ref edge with the first edge nine VCO
+   periods later. Still open: a divider that resets into a full first cycle, then the retimer.
+
+Window comparator convergence (open)
+   The window comparator's block testbench stops with a time step too small at node vhi in 3 of 16
+   mismatch sweeps at tt and 7 of 16 at ss, -40 C, 0.665 V. Shorter steps, more iterations and
+   100 fF on the ladder taps did not cure it. The cause is not found yet.
+
+Standby deck at -40 C (open)
+   The standby hold deck has no operating point at ff_cold. The sampler dummies' and the preset
+   switch's internal nodes are singular, with either way into standby and three solver settings.
+   The bench fails there, and the model bench, which reads its drift, fails with it.

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, from the requirements and th
 readers who had no part in it. Each worked concrete cases with numbers at the worst corner and
 reported only the faults it could show. The plan was then fixed. A second reading of the fixed plan
 found six more cases (R2-1 to R2-6 below). Neither reading simulated anything, so each case also
-names the bench or run that must show it fixed.
+names the bench or run that must show it fixed. Later the first closed loop was reviewed from its
+netlists and its sign-off run (RV-1 to RV-6), and the plan as revised after it was read once more
+(RV2-1 to RV2-6).
 
 The column "Carried by" names the part whose bench holds the test. Where that part is not built yet
 the case also stands in ``signoff/pending``.
@@ -30,7 +32,7 @@ First review
        PFD and divider are released together, delayed by the divider latency. icp_cal raises the
        slowest crossover to about 4.5 MHz.
      - Model relock at every corner over 16 restart phases, vctrl droop of plus and minus 0.3 mV
-       and passives at 0.85 and 1.15, worst printed. Carried by the model bench (not built).
+       and passives at 0.85 and 1.15, worst printed. Carried by the model bench (being built).
    * - DR-2
      - The agreement row could not be measured where a lock run exceeds 30 minutes, since the
        fallback's transistor cycles start in lock with no step.
@@ -38,7 +40,7 @@ First review
      - The agreement gets its own transistor run at every corner: 60 reference cycles from lock
        with a 50 ps reference step.
      - The loop bench prints the CPU time of each run (built). The agreement measure and its
-       known-answer tests come with the model (not built).
+       known-answer tests come with the model (being built).
    * - DR-3
      - Reading the loop bandwidth as the closed-loop -3 dB figure fails the row above a 5.4 MHz
        crossover, because that figure is 1.5 to 1.9 times the crossover.
@@ -46,14 +48,16 @@ First review
      - The bandwidth row is the open-loop unity-gain frequency Kvco Icp R1 / (2 pi N). The model
        prints the -3 dB figure beside it.
      - Known-answer test of the bandwidth measure (5 MHz reads 4.9 to 5.1 MHz). Carried by the model
-       (not built).
+       (being built).
    * - DR-4
      - The window was checked while the preset still held vctrl inside it, so band search ended at
        band 8 at once and an unreachable request ended in cal_done.
      - blocking
      - Preset at band 8, release and close the loop, first window check 256 cycles later.
-     - Logic bench cases with a target in band 3 and one outside every band, and an assertion that
-       no window check happens under preset. Carried by the logic bench (not built).
+     - An assertion in ``rtl/sequencer.sv`` that no window check happens while the preset is high,
+       and cases in ``tb/ctrl_seq_tb.sv`` with a target in band 3 and one outside every band, which
+       must end in cal_fail at band 15 (built). The logic bench (``benches/logic.py``) repeats both
+       cases closed around the model (being built).
    * - DR-5
      - vctrl and Cs drifted over 10 us of standby at 125 C through the preset switch's leakage and
        the floating pump node, with a 95 mV kick on wake.
@@ -61,30 +65,37 @@ First review
      - A guard follower drives Cs and the middles of the T-switches in standby, and the preset
        switch is at twice minimum length. The sampler and lpf carry the T-switches and the guard
        ports now.
-     - Transistor hold bench at every corner and the fast-and-hot crossing. Carried by the guard
-       (not built).
+     - The standby bench prints drift_mv, the drift of vctrl over 10 us of standby, at every corner
+       and the fast-and-hot crossing. Carried by the guard and the standby bench (being built).
    * - DR-6
      - Waking, the divider left reset one edge before the PFD was enabled, so the PFD could miss a
        reference edge and slip a cycle.
      - serious
      - PFD and divider leave reset together on one ref edge, at least half a reference period
        before the first edge pair.
-     - Model relock over first-edge offsets of -0.5 to +1 VCO period and a logic-bench assertion.
-       Carried by standby_ctrl and the logic bench (not built).
+     - An assertion in ``rtl/sequencer.sv`` that pfd_rstb never rises without the divider's reset
+       on the same edge, and checks of the wake order on every edge in ``tb/ctrl_seq_tb.sv``.
+       Carried by standby_ctrl and the sequencer (built). The logic bench repeats them around the
+       model, and the model bench sweeps relock over first-edge offsets of -0.5 to +1 VCO period
+       (being built).
    * - DR-7
      - The lock detector was blind to a fast VCO and kept lock through standby, and it dropped lock
        on a small rail or temperature move near the window edge.
      - serious
      - pwdet flags a pulse wider than tau (0.15 ns integer, 0.6 ns fractional). Lock is cleared on
        entering standby. The window sets a recal bit and leaves lock alone.
-     - Logic bench cases (VCO 2000 ppm fast, standby with a Cs offset, lock 2 mV inside vhi followed
-       by a rail step). Carried by pwdet and lock_detect (not built).
+     - ``tb/ctrl_seq_tb.sv`` keeps lock and the band with vctrl held above the window (recal set),
+       keeps lock through three flagged cycles and drops it after four, and clears lock on entering
+       standby. Carried by lock_detect (built). The logic bench runs the loop cases (VCO 2000 ppm
+       fast, standby with a Cs offset, lock 2 mV inside vhi followed by a rail step) around the
+       model (being built), and pwdet is not built.
    * - DR-8
      - Phase margin fell to 46.9 deg at an 8.7 MHz crossover with slow passives, because Cs sits
        beside C2 while phis is closed.
      - serious
      - C2 is 1.5 pF, so C2 plus Cs is 2.5 pF.
-     - Model bench at ss_hot in the highest-gain band at N.F = 20. Carried by the model (not built).
+     - Model bench at ss_hot in the highest-gain band at N.F = 20. Carried by the model (being
+       built).
    * - DR-9
      - phis opened by a long open-loop delay, so at ss the sampler was still closed when the pump
        fired, and in fractional mode pulses started up to 0.4 ns early.
@@ -120,21 +131,26 @@ Second review
      - serious
      - band_search presets vctrl to vpre at every band step and then releases it. The wait per step
        lets vctrl leave the window at the lowest Icp/C1.
-     - Logic bench with the fitted slow-corner model. Carried by band_search (not built).
+     - ``tb/ctrl_seq_tb.sv`` checks on every edge that the band changes only under the preset.
+       Carried by band_search (built). The logic bench runs the search with the fitted slow-corner
+       model (being built).
    * - R2-3
      - icp_cal needs vctrl preset to vlo and vhi, but the bias ladder offers only vpre, so on
        transistors both counts are equal and the pump code runs to its end.
      - serious
      - bias gains a select input that puts vlo, vhi or the middle tap on vpre, driven by the logic.
-     - Block bench of all three preset levels on transistors. Carried by bias and icp_cal (the
-       select is not built).
+     - Block bench of all three preset levels on transistors. Carried by bias, whose select is being
+       added, and icp_cal, which drives it (built).
    * - R2-4
      - After a wake, 64 clean cycles (256 ns) can pass while the loop is still about 150 ppm off,
        since pwdet does not flag the small phase errors of a nearly aligned restart.
      - serious
      - lock_detect waits more than 100 clean cycles after a wake, the count set from the slowest
        settling, and the lock assertion runs with every corner's fitted model and the largest droop.
-     - Logic bench at every corner's model. Carried by lock_detect (not built).
+       RV2-2 revises the count.
+     - ``tb/ctrl_seq_tb.sv`` checks that lock rises after the wake count. Carried by lock_detect,
+       whose count is the WAKE_COUNT register (built). The logic bench runs at every corner's model
+       (being built).
    * - R2-5
      - A band chosen at -40 C and kept while the die heats to 125 C may need more than the 60 mV of
        linear range below vlo, and the loop then loses lock in service.
@@ -149,4 +165,183 @@ Second review
      - serious
      - A start request made in standby waits for the wake. A standby request made during start-up
        or calibration waits until that ends.
-     - Logic bench, both orders. Carried by the sequencer and standby_ctrl (not built).
+     - ``tb/ctrl_seq_tb.sv`` runs both orders, a start written in standby and a standby request
+       made during calibration. Carried by the sequencer and standby_ctrl (built). The logic bench
+       repeats both around the model (being built).
+
+Review of the first loop
+------------------------
+
+The first closed loop was reviewed from its netlists and decks, from the lock transient and the
+tuning curves of the sign-off run on 3f05b4f, and from one rerun of the ring bench at 60 C. Six
+cases were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, carried by
+   * - RV-1
+     - The PFD's reset followed the global enable, so the loop deck enabled it at power-up. Its
+       latches settled with the up side set, and the pump ran from 0.5 to 1.8 ns, before the first
+       div edge and while the sampler was still closed. The charge reached vctrl directly (382.3 to
+       395.8 mV within 4 ns at tt, about 5 percent in frequency), and settling ended at 134 ns at tt
+       and after 462 ns at ss_hot.
+     - serious
+     - The PFD has its own reset (pfd_rstb), released by the logic on the same rising ref edge as
+       the divider's, just as phis opens, in every deck as in the product. No deck sets an initial
+       condition on a latch.
+     - The loop bench prints start_kick_mv, the move of vctrl before the first div edge, and
+       settle_ns at every corner. Carried by the PFD and the loop bench.
+   * - RV-2
+     - The level shifters ran from the global enable, so they stayed on with the ring stopped. A
+       self-biased inverter on a stopped tap idles at its trip point, so the divider's first cell
+       saw a mid-rail clock and the ff_cold operating point did not converge. In standby the
+       shifters would also draw crowbar current and could clock the divider on wake.
+     - serious
+     - The shifters have their own enable (lsen), which follows the ring's run state and rises two
+       cycles after the ring restarts.
+     - The loop bench's ff_cold operating point, solved with no .ic and no rshunt. Carried by the
+       loop bench. ``tb/ctrl_seq_tb.sv`` checks on every edge that lsen is low while stop is high
+       (built).
+   * - RV-3
+     - The loop deck set rshunt=1e10, 10 GOhm from every node to ground. It leaks 38 pA from vctrl,
+       2.1 mV over 10 us of standby on about 182 pF, seven times the 0.3 mV hold budget, so any
+       hold, droop or relock figure taken with it is wrong.
+     - serious
+     - No deck uses rshunt. The defined states of RV-1 and RV-2 give the operating point instead.
+     - The loop bench's ff_cold operating point, solved with no .ic and no rshunt. Carried by the
+       loop bench.
+   * - RV-4
+     - Band 0 reaches 9.3 GHz at vhi at tt and about 10 GHz at 0.735 V, more with vctrl above the
+       window, but the first divider cell was sized for 7 GHz. An overshoot of vctrl in a fast band
+       (at start-up, a band step or a new N) makes the divider drop edges. The PFD then pumps up,
+       vctrl rises further and the loop latches at its top.
+     - serious
+     - The first cell outruns the fastest frequency that any selectable band reaches with vctrl at
+       the pump's compliance limit, or the selectable bands and vctrl's top are bounded below the
+       divider's measured limit.
+     - The divider bench prints div_margin_ghz at every corner, the divider's highest exact
+       frequency less the fastest band's frequency with vctrl at its top, which must be positive.
+       Carried by the divider bench (being built).
+   * - RV-5
+     - The pump's sources run in weak inversion. With 15 mV offsets (8 seeds, tt) Icp spreads from
+       30 to 70 uA and the up/down mismatch from -59 to +26 percent. The crossover spreads by the
+       same plus or minus 40 percent on top of the corners, which icp_cal cannot see because it
+       measures Kvco and not Icp. The mismatch also sets about 16 ps of static phase offset and
+       folds the modulator's noise.
+     - serious
+     - Degenerate the sources with resistors and raise their overdrive, or build each source from
+       unit devices as it would be laid out. The PMOS cascode stays if the headroom at ss and
+       0.665 V allows it.
+     - A pump bench over 8 fixed seeds at every corner, printing the Icp spread and the mismatch as
+       rows of the project. That bench is not built, and the case stays open.
+   * - RV-6
+     - The whole transistor lock took 3632 s of CPU at tt (696 s for a simulated 100 ns), and CI
+       took 66 minutes on 8 cores with three such runs. With the model, spur, supply and agreement
+       runs at every corner and their doubled-wire repeats, CI on a two-core machine would pass its
+       two-hour limit.
+     - serious
+     - Lock runs whose length follows the settling, the two-run form at any corner whose whole run
+       would take over 30 CPU-minutes, the agreement from the short step runs, and CI printing its
+       total CPU. Whole runs at every corner become a make target with recorded results.
+     - The loop bench's two-run form, and the total CPU that CI prints (aim 30 minutes of wall time
+       on 8 cores and under 150 CPU-minutes). Carried by the loop bench and CI.
+
+The same review noted, without a failing case, that the regulator passes 0.30 mV of a 10 mV, 50 MHz
+rail sine at tt against the 0.25 mV budget and that the PFD reset pulse reaches 72 ps at ss_hot with
+doubled wires against a 60 ps aim. The supply row will judge the first, and the second stands among
+the open items of the sign-off.
+
+Review of the revised plan
+--------------------------
+
+The plan as revised after the first loop was read again from the requirements and the plan alone,
+with the first loop's measured values (Kvco 30.9 GHz/V, R1 680 Ohm, C1 180 pF, 134 ns settling at
+tt and 7 CPU-s per simulated nanosecond). Five cases were shown, and a sixth (RV2-6) came from
+checking one of the reader's suspicions against the bias netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, carried by
+   * - RV2-1
+     - icp_cal holds the PFD in reset while it counts div cycles, but RV-1 had put the PFD on the
+       divider's reset, so the divider stopped too. Both counts read 0, and the code either clamps
+       to 80 uA (a 12.2 MHz crossover) or every request ends in cal_fail.
+     - blocking
+     - The PFD has its own reset input from the logic. It is released on the same ref edge as the
+       divider's in start-up and wake (DR-6), and held alone while icp_cal counts.
+     - An assertion in ``rtl/icp_cal.sv`` that both counts are nonzero and inside 438 to 2410 at
+       1024 cycles, and ``tb/ctrl_seq_tb.sv`` running the calibration with the PFD held and the
+       divider counting. Carried by icp_cal and the sequencer (built). The logic bench
+       (``benches/logic.py``) repeats it closed around the model (being built).
+   * - RV2-2
+     - A fixed wake count of more than 100 clean cycles raises lock no earlier than 424 ns after the
+       wake, after the 0.4 us relock, although the worst integer case is within 100 ppm at about
+       360 ns. A 172 ps first up pulse at ss_hot with doubled wires (half a VCO period plus the
+       72 ps reset pulse) also restarts the count.
+     - serious
+     - The wake count is set from the model's worst settling to 100 ppm over corners and droop, so
+       that lock rises after it and close to it (about 85 to 95 cycles for 360 ns). WAKE_COUNT
+       resets to 90.
+     - The model bench prints lock_rise_us beside the relock time and counts lock_before_settled,
+       the runs in which lock rises before 100 ppm. Carried by the model bench (being built).
+   * - RV2-3
+     - In fractional lock the div edges sit at refd plus the modulator's accumulated phase, up to
+       about 2 VCO periods. A wake that puts the first edge at refd while the modulator continues
+       from its held state makes a phase step of up to 400 ps at 5 GHz (about 11000 ppm), and relock
+       takes 397 to 444 ns at a 4.5 MHz crossover. DR-1's sweep over the ring's restart phase never
+       finds it.
+     - serious
+     - The modulator is held in reset through standby and restarts from its reset state with the
+       divider, so the first edges carry no accumulated phase. In the logic the modulator's reset is
+       the divider's.
+     - Model relock at N.F = 20.1 and 22.3 as well as N = 22. Carried by the model bench (being
+       built).
+   * - RV2-4
+     - The agreement's transistor run started in lock from a lock point found by fitted open-loop
+       runs. A start 0.1 mV off (560 ppm) adds a hidden frequency step whose transient (11.8 ps
+       peak) makes a perfect model read 46 percent against a 50 ps step. A 20-cycle window also
+       misses the integral path, so a model with C1 doubled reads only 10.6 percent.
+     - serious
+     - The transistor step response is the difference of two runs from the same start, one with the
+       step and one without, and the model starts from the same state. The window is long enough
+       that a model with C1 doubled reads over 20 percent.
+     - The loop bench's paired step runs and agreement_pct, with known-answer tests of the measure
+       (identical responses read 0 percent, twice the response 100 percent, C1 doubled over 20
+       percent, and a missing cycle fails). Carried by the loop bench.
+   * - RV2-5
+     - At 7 CPU-s per nanosecond, 150 CPU-minutes buy about 1290 ns of the whole deck. A whole tt
+       run of about 294 ns is already over the 30-minute rule, and paired step runs at three corners
+       add about 480 ns, before the model, ring, spur, supply, hold and fault runs.
+     - serious
+     - In CI the loop bench runs the two-run form at every corner where a whole run would take over
+       30 CPU-minutes. Whole runs at every corner are a make target with recorded results, and the
+       loop rows have no doubled-wire repeats, so no loop run is paid twice.
+     - The loop bench's two-run form and the CPU that it prints for each run, and the total CPU that
+       CI prints. Carried by the loop bench and CI.
+   * - RV2-6
+     - vpre was a bare tap of the 700 kOhm bias ladder, about 174 kOhm Thevenin. Presetting C1 and
+       C2 (181.5 pF) through it has a time constant of about 31 us, so each preset would need some
+       100 us to settle within 1 mV, and counts taken sooner read a moving vctrl. The first loop
+       never showed it because its deck set vctrl by an initial condition.
+     - serious
+     - A preset buffer (the guard's amplifier with an input select) drives vctrl through the preset
+       switch from the selected tap and settles within the sequencer's 512-cycle wait.
+     - The preset bench prints preset_err_mv, the distance of vctrl from each preset level at the
+       end of the wait, at every corner. Carried by the guard and the preset bench (being built).
+
+Two suspicions were not shown. The 256-cycle band wait may be short for C1 at 1.15 times its value
+with the lowest pump code (about 207 to 259 cycles to leave the window), and a 5 mV guard offset at
+125 C may still let 0.9 mV of drift through in 10 us. The wait and the guard are sized from their
+benches.

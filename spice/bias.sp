@@ -1,6 +1,6 @@
 * bias: resistor-defined reference current, start-up, and window/preset ladder
 
-.subckt bias en ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd vss
+.subckt bias en sel0 sel1 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd vss
 
 * enable inverter
 Nenn enb en vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
@@ -9,9 +9,43 @@ Nenp enb en vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
 * ladder
 * The ladder stays on with en low, so the window and preset levels are always valid.
 Rtop vdd vhi {280k*rscale} $ 700 kohm in all, about 1 uA
-Rhigh vhi vpre {39.9k*rscale} $ 0.057 of the ladder
-Rlow vpre vlo {39.9k*rscale} $ 0.057 of the ladder
+Rhigh vhi vmid {39.9k*rscale} $ 0.057 of the ladder
+Rlow vmid vlo {39.9k*rscale} $ 0.057 of the ladder
 Rbottom vlo vss {340.2k*rscale} $ 0.486 of the ladder
+
+* preset select decode, 01 vlo, 10 vhi, 00 and 11 the middle tap
+Nsel0n sel0b sel0 vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
+Nsel0p sel0b sel0 vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
+Nsel1n sel1b sel1 vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
+Nsel1p sel1b sel1 vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
+Nlon1 golo sel0b vss vss nmos_lvt l=20n nfin=1 $ NOR of sel0b and sel1, minimum size
+Nlon2 golo sel1 vss vss nmos_lvt l=20n nfin=1 $ NOR of sel0b and sel1, minimum size
+Nlop1 lostack sel0b vdd vdd pmos_lvt l=20n nfin=1 $ NOR of sel0b and sel1, minimum size
+Nlop2 golo sel1 lostack vdd pmos_lvt l=20n nfin=1 $ NOR of sel0b and sel1, minimum size
+Nhin1 gohi sel0 vss vss nmos_lvt l=20n nfin=1 $ NOR of sel0 and sel1b, minimum size
+Nhin2 gohi sel1b vss vss nmos_lvt l=20n nfin=1 $ NOR of sel0 and sel1b, minimum size
+Nhip1 histack sel0 vdd vdd pmos_lvt l=20n nfin=1 $ NOR of sel0 and sel1b, minimum size
+Nhip2 gohi sel1b histack vdd pmos_lvt l=20n nfin=1 $ NOR of sel0 and sel1b, minimum size
+Nmin1 gomid golo vss vss nmos_lvt l=20n nfin=1 $ NOR of golo and gohi, minimum size
+Nmin2 gomid gohi vss vss nmos_lvt l=20n nfin=1 $ NOR of golo and gohi, minimum size
+Nmip1 midstack golo vdd vdd pmos_lvt l=20n nfin=1 $ NOR of golo and gohi, minimum size
+Nmip2 gomid gohi midstack vdd pmos_lvt l=20n nfin=1 $ NOR of golo and gohi, minimum size
+Nlobn golob golo vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
+Nlobp golob golo vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
+Nhibn gohib gohi vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
+Nhibp gohib gohi vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
+Nmibn gomidb gomid vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
+Nmibp gomidb gomid vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
+
+* preset select switches
+* vpre drives only a gate, so one fin at twice minimum length is enough. The off gates see at
+* most the 80 mV between vlo and vhi, and their leakage through the 174 kOhm tap is microvolts.
+Nlon vlo golo vpre vss nmos_lvt l=40n nfin=1 $ gate load only, long for leakage
+Nlop vlo golob vpre vdd pmos_lvt l=40n nfin=1 $ gate load only, long for leakage
+Nhin vhi gohi vpre vss nmos_lvt l=40n nfin=1 $ gate load only, long for leakage
+Nhip vhi gohib vpre vdd pmos_lvt l=40n nfin=1 $ gate load only, long for leakage
+Nmin vmid gomid vpre vss nmos_lvt l=40n nfin=1 $ gate load only, long for leakage
+Nmip vmid gomidb vpre vdd pmos_lvt l=40n nfin=1 $ gate load only, long for leakage
 
 * reference current
 * The amplifier holds xref at vlo, so the current is 0.486*vdd/Rref and follows 1/R.
@@ -62,6 +96,18 @@ Rdguard vdd sguard {68k*rscale} $ degeneration
 Cw_enb enb vss {cwire}
 Cw_vhi vhi vss {cwire}
 Cw_vpre vpre vss {cwire}
+Cw_vmid vmid vss {cwire}
+Cw_sel0b sel0b vss {cwire}
+Cw_sel1b sel1b vss {cwire}
+Cw_golo golo vss {cwire}
+Cw_gohi gohi vss {cwire}
+Cw_gomid gomid vss {cwire}
+Cw_golob golob vss {cwire}
+Cw_gohib gohib vss {cwire}
+Cw_gomidb gomidb vss {cwire}
+Cw_lostack lostack vss {cwire}
+Cw_histack histack vss {cwire}
+Cw_midstack midstack vss {cwire}
 Cw_vlo vlo vss {cwire}
 Cw_xref xref vss {cwire}
 Cw_pgate pgate vss {cwire}

@@ -1,5 +1,5 @@
 * weymark-pll tri-state phase-frequency detector
-.subckt pfd refd div en up upb dn dnb vdd vss
+.subckt pfd refd div rstb up upb dn dnb vdd vss
 
 * up flop, clocked by refd
 Npu1 pre_up rst vdd vdd pmos_lvt l=20n nfin=2 $ precharge path, 2 fins to rearm X inside the low phase
@@ -37,15 +37,15 @@ Npdk2 x_dn y_dn vdd vdd pmos_rvt l=40n nfin=1 $ mirror of the up keepers
 Nndk2 x_dn y_dn keep_dn vss nmos_rvt l=40n nfin=1 $ mirror of the up keepers
 Nndk3 keep_dn div vss vss nmos_rvt l=40n nfin=1 $ mirror of the up keepers
 
-* reset AND with enable
+* reset AND, forced while rstb is low
 Npa1 both q_up vdd vdd pmos_lvt l=20n nfin=1 $ minimum NAND, its delay is part of the reset pulse
 Npa2 both q_dn vdd vdd pmos_lvt l=20n nfin=1 $ minimum NAND
 Nna1 both q_up both_mid vss nmos_lvt l=20n nfin=2 $ 2 fins in the stack to match the pull-up
 Nna2 both_mid q_dn vss vss nmos_lvt l=20n nfin=2 $ 2 fins in the stack
 Npr1 rst both vdd vdd pmos_lvt l=20n nfin=1 $ one fin, its rise into the four rst gates sets most of the reset delay
-Npr2 rst en vdd vdd pmos_lvt l=20n nfin=1 $ en=0 forces reset
+Npr2 rst rstb vdd vdd pmos_lvt l=20n nfin=1 $ rstb low forces reset
 Nnr1 rst both rst_mid vss nmos_lvt l=20n nfin=3 $ releases reset, 3 fins in the stack
-Nnr2 rst_mid en vss vss nmos_lvt l=20n nfin=3 $ stack of 3 fins
+Nnr2 rst_mid rstb vss vss nmos_lvt l=20n nfin=3 $ stack of 3 fins
 
 * up outputs
 Npuo1 upb q_up vdd vdd pmos_lvt l=20n nfin=3 $ pump switch gate load of a few fins

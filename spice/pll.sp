@@ -1,33 +1,39 @@
 * pll: weymark-pll analog top level, leaf blocks connected directly
-.subckt pll ref clk_out div en band0 band1 band2 band3 icp0 icp1 icp2 stop hold preset rstb p0 p1 p2 p3 vdd vss
+.subckt pll ref clk_out div en band0 band1 band2 band3 icp0 icp1 icp2 stop lsen hold preset sel0 sel1 rstb
++ pfd_rstb frac above below wide p0 p1 p2 p3 vdd vss
 
 * reference path and detector
 Xnovl ref en phis phisb refd vdd vss novl
-Xpfd refd div en up upb dn dnb vdd vss pfd
+Xpfd refd div pfd_rstb up upb dn dnb vdd vss pfd
+Xpwdet up dn frac wide vdd vss pwdet
 
 * pump, sampler and filter
-* The guard follower is not built yet, so vguard is tied to vpre. The switches that reach it are open
-* in normal operation, and only standby would need the follower.
 Xcp up upb dn dnb icp0 icp1 icp2 ibias_cp vs vdd vss cp
-Xsampler vs vctrl vpre phis phisb hold vdd vss sampler
-Xlpf vctrl vpre vpre preset vdd vss lpf r1=680 c1=180p c2=1.5p
+Xsampler vs vctrl vguard phis phisb hold vdd vss sampler
+Xlpf vctrl vpdrv vguard preset vdd vss lpf r1=680 c1=180p c2=1.5p
+
+* guard follower and preset driver, and the window on vctrl
+Xguard vctrl vpre hold preset en ibias_guard vguard vpdrv vdd vss guard
+Xwindow vctrl vlo vhi ibias_cmp above below vdd vss window
 
 * regulated ring
 Xreg vctrl en ibias_reg vreg vdd vss reg
 Xring vreg band0 band1 band2 band3 stop tap1 tap2 tap3 vdd vss ring
 
 * level shifters, the third a dummy that keeps the taps equally loaded
-Xshift_div tap1 en clk_div vdd vss lshift
-Xshift_out tap2 en clk_buf vdd vss lshift
-Xshift_dummy tap3 en clk_dummy vdd vss lshift
+* Their enable follows the ring's run state, because a self-biased inverter on a stopped tap idles
+* at its trip point and would hand the divider a mid-rail clock.
+Xshift_div tap1 lsen clk_div vdd vss lshift
+Xshift_out tap2 lsen clk_buf vdd vss lshift
+Xshift_dummy tap3 lsen clk_dummy vdd vss lshift
 Cdummy clk_dummy vss {1f*cscale} $ about the divider input on the other shifter
 
 * divider and output
 Xdiv clk_div p0 p1 p2 p3 rstb div vdd vss div
 Xoutbuf clk_buf clk_out vdd vss outbuf
 
-* bias, with the comparator and guard outputs unused until those blocks exist
-Xbias en ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd vss bias
+* bias
+Xbias en sel0 sel1 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd vss bias
 
 * wire load
 Cw_phis phis vss {cwire}
@@ -40,6 +46,8 @@ Cw_dnb dnb vss {cwire}
 Cw_vs vs vss {cwire}
 Cw_vctrl vctrl vss {cwire}
 Cw_vpre vpre vss {cwire}
+Cw_vpdrv vpdrv vss {cwire}
+Cw_vguard vguard vss {cwire}
 Cw_vreg vreg vss {cwire}
 Cw_tap1 tap1 vss {cwire}
 Cw_tap2 tap2 vss {cwire}

@@ -5,14 +5,21 @@ from weymark import loopbench as lb
 from weymark.measure import MeasureError, Table
 
 VDD = 0.7
+RELEASE = 0.5e-9
 
 
 def square(time, edges, width):
     """0/VDD pulses of the given width starting at each edge, with 10 ps ramps."""
     wave = np.zeros_like(time)
     for edge in edges:
-        wave = np.maximum(wave, np.clip(np.minimum(time - edge, edge + width - time) / 10e-12 + 0.5, 0, 1))
+        inside = slice(np.searchsorted(time, edge - 10e-12), np.searchsorted(time, edge + width + 10e-12))
+        pulse = np.clip(np.minimum(time[inside] - edge, edge + width - time[inside]) / 10e-12 + 0.5, 0, 1)
+        wave[inside] = np.maximum(wave[inside], pulse)
     return wave * VDD
+
+
+def release_wave(time):
+    return np.clip((time - RELEASE) / 10e-12 + 0.5, 0, 1) * VDD
 
 
 def lock_table(late_ps=0.0, current=-5e-3, gap=0.8e-9, cycles=50):
@@ -24,6 +31,7 @@ def lock_table(late_ps=0.0, current=-5e-3, gap=0.8e-9, cycles=50):
     return Table({
         "time": time,
         "v(div)": square(time, divided, 0.5e-9),
+        "v(rstb)": release_wave(time),
         "v(xpll.refd)": square(time, ref + 0.8e-9, 2e-9),
         "v(xpll.vctrl)": np.full_like(time, 0.38),
         "v(xpll.phis)": VDD - square(time, opens, 1.9e-9),
@@ -41,11 +49,40 @@ def test_lock_figures_known_answer():
     assert figures.power_mw == pytest.approx(3.5, rel=1e-3)
     assert figures.phis_gap_ps == pytest.approx(800, abs=1)
     assert figures.first_phase_ps == pytest.approx(0, abs=0.1)
+    assert figures.start_kick_mv == pytest.approx(0, abs=1e-9)
 
 
 def test_lock_figures_short_record_fails():
     with pytest.raises(MeasureError):
         lb.lock_figures(lock_table(cycles=30), VDD)
+
+
+def test_div_edge_at_the_release_is_not_counted():
+    table = lock_table()
+    # a divider that rises as it leaves reset
+    table["v(div)"] = np.maximum(table["v(div)"], square(table["time"], [RELEASE + 5e-12], 50e-12))
+    edges = lb.released_edges(table, VDD)
+    assert edges[0] == pytest.approx(lb.PERIOD + 0.8e-9, abs=1e-12)
+
+
+def test_released_edges_need_one_release():
+    table = lock_table()
+    table["v(rstb)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        lb.released_edges(table, VDD)
+
+
+def test_start_kick_reads_vctrl_at_the_first_div_edge():
+    table = lock_table()
+    time = table["time"]
+    # 2 mV a nanosecond from 0.38 V, and the first div edge at 4.8 ns
+    table["v(xpll.vctrl)"] = 0.38 + 2e-3 * time / 1e-9
+    divided = lb.released_edges(table, VDD)
+    assert lb.start_kick_mv(table, divided) == pytest.approx(9.6, abs=0.01)
+    table["v(xpll.vctrl)"] = 0.38 - 2e-3 * time / 1e-9
+    assert lb.start_kick_mv(table, divided) == pytest.approx(-9.6, abs=0.01)
+    with pytest.raises(MeasureError):
+        lb.start_kick_mv(table, np.array([]))
 
 
 def test_lock_vctrl_interpolates_and_checks_sign():
@@ -71,22 +108,17 @@ def test_predict_band_picks_nearest_middle():
         lb.predict_band({8: 0.39}, 0.38)
 
 
-def test_crossover_matches_the_simple_formula():
-    # Far above the zero and below the C2 pole, the crossover is Kvco Icp R1 / (2 pi N).
-    kvco, icp, r1 = 12e9, 40e-6, 1.5e3
-    f_c, margin = lb.crossover(kvco, icp, r1, 10e-9, 1e-15, delay=0, f_reg=1e15)
-    assert f_c == pytest.approx(kvco * icp * r1 / (2 * np.pi * lb.N), rel=0.01)
-    assert margin == pytest.approx(90, abs=2)
-
-
-def test_first_edges_put_div_a_quarter_period_late():
-    first_div = 2.02e-9
-    start = lb.Start(5, 0.38, first_div_s=first_div, refd_delay_s=0.8e-9)
-    ref_delay, release = lb.first_edges(start)
+def test_first_edges_pair_div_with_refd_after_the_release():
+    start = lb.Start(5, 0.38, first_div_s=lb.RELEASE + 4.3e-9, refd_delay_s=0.8e-9)
     vco = 1 / lb.F_TARGET
-    first_refd = ref_delay + 0.8e-9
-    assert (first_div - first_refd) % lb.PERIOD == pytest.approx(vco / 4)
-    assert ref_delay >= 0.5e-9
+    ref_delay, paired = lb.first_edges(start)
+    assert start.first_div_s - (paired + 0.8e-9) == pytest.approx(vco / 4)
+    assert (paired - ref_delay) / lb.PERIOD == pytest.approx(round((paired - ref_delay) / lb.PERIOD), abs=1e-6)
+    # the ref edge before the pair and its refd come before the release
+    assert ref_delay + 0.8e-9 < lb.RELEASE < paired
+    assert lb.first_edges(start, 0.0)[1] + 0.8e-9 == pytest.approx(start.first_div_s)
+    with pytest.raises(MeasureError):
+        lb.first_edges(lb.Start(5, 0.38, first_div_s=lb.RELEASE - 0.2e-9, refd_delay_s=0.8e-9))
 
 
 def test_strip_subckts_removes_only_the_named_cells():
@@ -96,25 +128,58 @@ def test_strip_subckts_removes_only_the_named_cells():
     assert "ring" not in kept and "N1" not in kept
 
 
-def short_table(late_ps, vctrl_end, count=22):
-    table = lock_table(cycles=12)
+def pair_table(phases_ps, vctrl_end, count=22, cycles=30):
+    """A run whose div edges sit phases_ps after each refd edge, with count VCO edges a cycle."""
+    table = lock_table(cycles=cycles + 2)
     time = table["time"]
-    ref = np.arange(1, 13) * lb.PERIOD
-    divided = ref + 0.8e-9 + np.linspace(late_ps, late_ps / 4, 12) * 1e-12
+    refd = np.arange(1, cycles + 2) * lb.PERIOD + 0.8e-9
+    divided = refd + np.asarray(phases_ps) * 1e-12
     table["v(div)"] = square(time, divided, 0.5e-9)
     clocks = np.concatenate([edge + np.arange(count) * lb.PERIOD / count for edge in divided])
     table["v(clk_out)"] = square(time, clocks, 60e-12)
-    table["v(xpll.vctrl)"] = np.linspace(0.38, vctrl_end, len(time))
+    table["v(xpll.vctrl)"] = np.interp(time, [0, 10e-9], [0.38, vctrl_end])
     return table
 
 
-def test_short_figures_count_and_sign():
-    good = lb.short_figures(short_table(45, 0.381), VDD, 10)
-    assert good.count_ok and good.correction_ok
-    assert good.first_phase_ps > good.last_phase_ps > 0
-    # vctrl falling while div is late is a correction of the wrong sign
-    assert not lb.short_figures(short_table(45, 0.379), VDD, 10).correction_ok
-    assert not lb.short_figures(short_table(45, 0.381, count=21), VDD, 10).count_ok
+def decay(first_ps, cycles=31):
+    return first_ps * 0.85 ** np.arange(cycles)
+
+
+def test_step_response_is_the_difference_of_the_runs():
+    still = pair_table(20 + decay(10), 0.3800)
+    stepped = pair_table(20 + decay(10) + decay(-50), 0.3795)
+    pair = lb.step_response(stepped, still, VDD, 30, 50e-12)
+    assert pair.response_s * 1e12 == pytest.approx(decay(-50)[:30], abs=0.05)
+    assert pair.count_ok and pair.correction_ok
+    assert pair.vctrl_step_mv == pytest.approx(-0.5, abs=0.01)
+    assert pair.power_mw == pytest.approx(3.5, rel=1e-3)
+    # the runs in the other order read as a step of the other sign, which a 50 ps step is not
+    assert not lb.step_response(still, stepped, VDD, 30, 50e-12).correction_ok
+
+
+def test_step_response_catches_a_wrong_sign_or_count():
+    still = pair_table(20 + decay(10), 0.3800)
+    # vctrl rising after a later reference is a correction of the wrong sign
+    rising = pair_table(20 + decay(10) + decay(-50), 0.3805)
+    assert not lb.step_response(rising, still, VDD, 30, 50e-12).correction_ok
+    # an error that grows is no correction
+    growing = pair_table(20 + decay(10) - 50 * 1.02 ** np.arange(31), 0.3795)
+    assert not lb.step_response(growing, still, VDD, 30, 50e-12).correction_ok
+    # one VCO edge short in every cycle
+    short = pair_table(20 + decay(10) + decay(-50), 0.3795, count=21)
+    assert not lb.step_response(short, still, VDD, 30, 50e-12).count_ok
+
+
+def test_step_response_needs_the_cycles_and_a_step():
+    still = pair_table(20 + decay(10), 0.3800)
+    stepped = pair_table(20 + decay(10) + decay(-50), 0.3795)
+    with pytest.raises(MeasureError):
+        lb.step_response(stepped, still, VDD, 40, 50e-12)
+    with pytest.raises(MeasureError):
+        lb.step_response(stepped, still, VDD, 30, 0.0)
+    del still["v(clk_out)"]
+    with pytest.raises(KeyError):
+        lb.step_response(stepped, still, VDD, 30, 50e-12)
 
 
 def test_pump_code_follows_the_gain():
@@ -125,3 +190,13 @@ def test_pump_code_follows_the_gain():
     assert lb.pump_code(5) == 7
     with pytest.raises(MeasureError):
         lb.pump_code(0)
+
+
+def test_deck_sets_every_fixture_parameter(tmp_path):
+    start = lb.Start(5, 0.381, first_div_s=lb.RELEASE + 4.3e-9, refd_delay_s=0.8e-9, icp_code=3)
+    text = lb.closed_deck("check", [tmp_path / "cells.spice"], start, 100e-9, "out.txt", step=50e-12)
+    for name in ("band=5", "icp_code=3", "vstart=0.381", "step=5e-11", f"release={lb.RELEASE:.9g}"):
+        assert f".param {name}\n" in text
+    assert "rshunt" not in text and "\n.ic" not in text
+    # the fixture's own parameters come first, so the deck's override them
+    assert text.index(str(lb.FIXTURE)) < text.index(".param band")

@@ -1,7 +1,7 @@
 """Decks and figures for the closed-loop bench."""
 
+import os
 import re
-import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,17 +14,22 @@ F_REF = 250e6
 PERIOD = 1 / F_REF
 N = 22
 F_TARGET = N * F_REF
-P_BITS = [(N - 16) >> bit & 1 for bit in range(4)]
 ICP_CODE = 2
 KVCO_DESIGN = 31e9
-MAX_STEP = "3p"
-# The shunt gives the divider's dynamic nodes an operating point at -40 C. Its leak on vctrl and Cs
-# (38 pA at 0.38 V) costs about 4 ps of static phase offset.
-OPTIONS = "method=trap rshunt=1e10"
-EDGE = "15p"
-REF_OHMS = 200
-CLOCK_LOAD = "100f"
+MAX_STEP = 3e-12
+BEHAVIOURAL_MAX_STEP = 10e-12
 WINDOWS_FRACTION = (0.486, 0.6)
+
+# The divider and the PFD leave reset here in every run, so the ring's phase at the release is
+# the same in the open-loop runs that place the reference and in the runs that use the placement.
+RELEASE = 6e-9
+
+# Filter values as instanced in the pll, before rscale and cscale
+R1, C1, C2, CS = 680.0, 180e-12, 1.5e-12, 1e-12
+
+REPO = Path(__file__).resolve().parents[1]
+FIXTURE = REPO / "benches" / "loop_fixture.sp"
+STANDINS = REPO / "benches" / "standins"
 
 
 @dataclass
@@ -40,7 +45,7 @@ class Point:
 
 @dataclass
 class Start:
-    """Where the lock run begins."""
+    """Where the closed-loop runs begin."""
 
     band: int
     vctrl: float
@@ -55,24 +60,40 @@ def bits(value, count):
     return [value >> bit & 1 for bit in range(count)]
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_ngspice(deck_path, log_path, may_fail=()):
     """Run one deck in its own folder; returns its log and CPU seconds, raising on any ngspice failure."""
-    deck_path, log_path = Path(deck_path), Path(log_path)
-    before = child_cpu()
-    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                          capture_output=True, text=True)
-    seconds = child_cpu() - before
-    text = done.stdout + done.stderr
-    log_path.write_text(text)
-    if done.returncode != 0:
-        raise measure.MeasureError(f"ngspice exit code {done.returncode}, see {log_path}")
-    measure.check_log(text, may_fail)
-    return text, seconds
+    return run_together([(deck_path, log_path)], may_fail)[0]
+
+
+def run_together(runs, may_fail=()):
+    """Run (deck, log) pairs side by side, each in its deck's folder; returns (log text, CPU seconds) of
+    each, raising on any ngspice failure."""
+    started = []
+    for deck_path, log_path in runs:
+        deck_path, log_path = Path(deck_path), Path(log_path)
+        output = open(log_path, "w")
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        started.append((process, output, log_path))
+
+    results = []
+    for process, output, log_path in started:
+        _, status, usage = os.wait4(process.pid, 0)
+        output.close()
+        text = log_path.read_text(errors="replace")
+        results.append((text, usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status), log_path))
+
+    for text, _, code, log_path in results:
+        if code != 0:
+            raise measure.MeasureError(f"ngspice exit code {code}, see {log_path}")
+        measure.check_log(text, may_fail)
+        if "could not be simulated" in text:
+            raise measure.MeasureError(f"no operating point, see {log_path}")
+        # The transient step ends after 1 ns, long before the bias's start-up has run, so a run that
+        # needed it starts from a dead bias and its figures mean nothing.
+        if "Transient op finished" in text:
+            raise measure.MeasureError(f"the operating point came only from ngspice's transient step, see {log_path}")
+    return [(text, seconds) for text, seconds, _, _ in results]
 
 
 def analysis_marks(text):
@@ -80,128 +101,51 @@ def analysis_marks(text):
     return [float(value) for value in re.findall(r"Transient analysis time\s*=\s*([-+.\deE]+)", text)]
 
 
-COSIM_SOURCES = ("benches/cosim/mash_cosim.sv", "rtl/mash111.sv", "rtl/modulus.sv")
-
-
-def build_cosim(repo, folder):
-    """Compile the modulator's co-simulation image into the run folder; None if its sources are absent."""
-    sources = [Path(repo) / name for name in COSIM_SOURCES]
-    if not all(path.exists() for path in sources):
-        return None
-    image = Path(folder).resolve() / "mash_cosim.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "mash_cosim", *map(str, sources)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise measure.MeasureError(f"iverilog failed: {done.stderr.strip()[:300]}")
-    return image
-
-
-def cosim_lines(image, vdd):
-    """The modulator in Icarus, clocked by div, driving p0..p3 through kit inverters."""
-    return [
-        "* The bridges default to 1 ns, so every delay is set. ivlng hands p[3] over first.",
-        "Alogic [div modreset] [div_logic modreset_logic] logic_in",
-        f".model logic_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
-        "Amodulator [div_logic modreset_logic] [p3_logic p2_logic p1_logic p0_logic] modulator",
-        f'.model modulator d_cosim simulation="ivlng" delay=10p sim_args=["{image}" "+n_int={N}" "+frac=0"]',
-        "Alogic_out [p0_logic p1_logic p2_logic p3_logic] [psource0 psource1 psource2 psource3] logic_out",
-        f".model logic_out dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise=10p t_fall=10p",
-    ] + [f"Xp{bit} psource{bit} p{bit} vbench 0 benchdrive" for bit in range(4)]
-
-
-def bench_circuit(includes, vdd, band, icp_code=ICP_CODE, ref_delay=1e-9, stop_release=0.1e-9,
-                  rstb_release=0.3e-9, cosim=None):
-    """Sources, drivers, loads and the pll instance shared by every deck of the bench."""
-    lines = [f".include {Path(path).resolve()}" for path in includes]
-    lines += [
-        f".options {OPTIONS}",
-        "",
-        "* supplies, the IP's own and the bench drivers'",
-        "Vdd vdd 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        "",
-        "* reference through its source impedance",
-        f"Vref refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} {EDGE} {EDGE} {PERIOD / 2 - 15e-12:.6e} {PERIOD:.6e})",
-        f"Rref refsource ref {REF_OHMS}",
-        "",
-        "* bench logic drivers",
-        ".subckt benchdrive a y vdd vss",
-        "Nn1 mid a vss vss nmos_lvt l=20n nfin=2",
-        "Np1 mid a vdd vdd pmos_lvt l=20n nfin=2",
-        "Nn2 y mid vss vss nmos_lvt l=20n nfin=2",
-        "Np2 y mid vdd vdd pmos_lvt l=20n nfin=2",
-        ".ends benchdrive",
-        f"Vstop stopsource 0 pwl(0 {{vdd}} {stop_release:.6e} {{vdd}} {stop_release + 15e-12:.6e} 0)",
-        "Xstop stopsource stop vbench 0 benchdrive",
-        f"Vrstb rstbsource 0 pwl(0 0 {rstb_release:.6e} 0 {rstb_release + 15e-12:.6e} {{vdd}})",
-        "Xrstb rstbsource rstb vbench 0 benchdrive",
-        "",
-        "* The modulator's asynchronous reset must see a falling edge, because div is still while rstb",
-        "* is low and the reset branch would never run.",
-        f"Vmodreset modreset 0 pwl(0 {{vdd}} 50p {{vdd}} 65p 0 {rstb_release:.6e} 0 {rstb_release + 15e-12:.6e} {{vdd}})",
-    ]
-
-    # Static codes come from bench sources so that their current stays out of the power figure.
-    ties = {"en": 1, "hold": 0, "preset": 0}
-    ties |= {f"icp{bit}": value for bit, value in enumerate(bits(icp_code, 3))}
-    lines += ["", "* static controls"]
-    lines += [f"V{name} {name} 0 {{vdd*{value}}}" for name, value in ties.items()]
-    lines += [f".param bandbit{bit}={value}" for bit, value in enumerate(bits(band, 4))]
-    lines += [f"Vband{bit} band{bit} 0 {{vdd*bandbit{bit}}}" for bit in range(4)]
-
-    lines += ["", "* modulus for N = 22"]
-    if cosim:
-        lines += cosim
-    else:
-        for bit, value in enumerate(P_BITS):
-            lines += [f"Vpsource{bit} psource{bit} 0 {{vdd*{value}}}", f"Xp{bit} psource{bit} p{bit} vbench 0 benchdrive"]
-
-    lines += [
-        "",
-        "* the IP and its clock load",
-        "Xpll ref clk_out div en band0 band1 band2 band3 icp0 icp1 icp2 stop hold preset rstb p0 p1 p2 p3 vdd 0 pll",
-        f"Cload clk_out 0 {CLOCK_LOAD}",
-        "Cdivload div 0 1f",
-    ]
-    return lines
+def deck(title, includes, params, body=(), control=()):
+    """A deck on the fixture: the cells, the parameters that the fixture reads, and a control block."""
+    lines = [f"* weymark-pll loop bench, {title}"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    lines += [f".include {FIXTURE}"]
+    lines += [f".param {name}={value:.9g}" if isinstance(value, float) else f".param {name}={value}"
+              for name, value in params.items()]
+    # Trap aborts on a Newton failure in band 0 at ss_hot once no shunt props up the matrix, and
+    # gear runs through it.
+    lines += [".options method=gear", *body, "", ".control", "set num_threads=1",
+              # Newton, gmin and source stepping all fail at ff_cold on the divider's
+              # reset state, so the operating point comes from ngspice's transient step.
+              "optran 1 1 1 1p 1n 0",
+              "set wr_singlescale", "set wr_vecnames", "set numdgt=12", *control, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 SEGMENT = 5e-9
 STOP_OPEN = 11e-9
 WINDOWS = ((3e-9, 5e-9), (8e-9, 11e-9))
+OPEN_SAVES = "v(clk_out) v(div) v(ref) v(xpll.refd) v(rstb)"
 
 
-def open_loop_deck(includes, vdd, sweeps, data_prefix, cosim=None):
+def open_loop_deck(includes, sweeps, data_prefix, stop=STOP_OPEN):
     """Deck with one transient a band, vctrl forced to two levels in turn."""
     band, (first, second) = sweeps[0]
-    lines = ["* weymark-pll open loop with vctrl forced"]
-    lines += bench_circuit(includes, vdd, band, cosim=cosim)
-    lines += [
-        "",
+    params = {"band": band, "icp_code": ICP_CODE, "vstart": first, "release": RELEASE,
+              "vfirst": first, "vsecond": second}
+    body = [
         "* vctrl forced through a small resistor, so the sampler's kicks barely move it",
         f"Vforce force 0 pwl(0 {{vfirst}} {SEGMENT:.4e} {{vfirst}} {SEGMENT + 50e-12:.4e} {{vsecond}})",
         "Rforce force xpll.vctrl 1",
-        f".param vfirst={first:.6f} vsecond={second:.6f}",
-        ".ic v(xpll.vctrl)={vfirst} v(xpll.xlpf.zero)={vfirst} v(xpll.vs)={vfirst}",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        "save v(clk_out) v(div) v(ref) v(xpll.refd) v(rstb)",
     ]
+    control = [f"save {OPEN_SAVES}"]
     for index, (band, (first, second)) in enumerate(sweeps):
-        lines += [f"alterparam vfirst={first:.6f}", f"alterparam vsecond={second:.6f}"]
-        lines += [f"alterparam bandbit{bit}={value}" for bit, value in enumerate(bits(band, 4))]
-        lines += [
+        control += [f"alterparam vfirst={first:.6f}", f"alterparam vsecond={second:.6f}",
+                    f"alterparam vstart={first:.6f}", f"alterparam band={band}"]
+        control += [
             "reset" if index else "",
-            f"tran 1p {STOP_OPEN:.4e} 0 {MAX_STEP}",
-            f"wrdata {data_prefix}{index}.txt v(clk_out) v(div) v(ref) v(xpll.refd) v(rstb)",
+            f"tran 1p {stop:.4e} 0 {MAX_STEP:.4e}",
+            f"wrdata {data_prefix}{index}.txt {OPEN_SAVES}",
             "rusage all",
             "destroy all",
         ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return deck("open loop with vctrl forced", includes, params, body, control)
 
 
 def frequency_ghz(edges, start, stop):
@@ -211,12 +155,12 @@ def frequency_ghz(edges, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0]) / 1e9
 
 
-def measure_sweep(table, band, voltages, vdd):
+def measure_sweep(table, band, voltages, vdd, clock="v(clk_out)"):
     """The two points of one band's run, with the first div edge and the refd delay on the first."""
     time = table["time"]
     half = vdd / 2
-    clock = measure.crossings(time, table["v(clk_out)"], half, "rise")
-    points = [Point(band, volts, frequency_ghz(clock, *window)) for volts, window in zip(voltages, WINDOWS)]
+    edges = measure.crossings(time, table[clock], half, "rise")
+    points = [Point(band, volts, frequency_ghz(edges, *window)) for volts, window in zip(voltages, WINDOWS)]
 
     first = points[0]
     release = measure.crossings(time, table["v(rstb)"], half, "rise")
@@ -238,19 +182,39 @@ def measure_sweep(table, band, voltages, vdd):
     return points
 
 
-def run_sweeps(folder, name, includes, vdd, sweeps, cosim=None):
+def run_sweeps(folder, name, includes, vdd, sweeps, clock="v(clk_out)"):
     """Run each (band, (v1, v2)) in one ngspice call; returns the points by band and the CPU seconds."""
     folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(open_loop_deck(includes, vdd, sweeps, f"{name}_", cosim))
-    text, seconds = run_ngspice(deck, folder / f"{name}.log")
+    path = folder / f"{name}.sp"
+    path.write_text(open_loop_deck(includes, sweeps, f"{name}_"))
+    text, seconds = run_ngspice(path, folder / f"{name}.log")
     marks = analysis_marks(text)
     if len(marks) != len(sweeps):
         raise measure.MeasureError(f"{name}: {len(marks)} runs finished of {len(sweeps)}")
     found = {}
     for index, (band, voltages) in enumerate(sweeps):
-        found[band] = measure_sweep(measure.read_table(folder / f"{name}_{index}.txt"), band, voltages, vdd)
+        found[band] = measure_sweep(measure.read_table(folder / f"{name}_{index}.txt"), band, voltages, vdd, clock)
     return found, seconds
+
+
+def run_placement(folder, name, includes, vdd, start, cycles=4):
+    """First div edge, refd delay and divided frequency of an open-loop run at the lock point; for the
+    stand-ins, whose output clock is not a waveform."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    stop = RELEASE + (cycles + 2) * PERIOD
+    path.write_text(open_loop_deck(includes, [(start.band, (start.vctrl, start.vctrl))], f"{name}_", stop))
+    _, seconds = run_ngspice(path, folder / f"{name}.log")
+    table = measure.read_table(folder / f"{name}_0.txt")
+    divided = released_edges(table, vdd)
+    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    refd = measure.crossings(table["time"], table["v(xpll.refd)"], vdd / 2, "rise")
+    if len(divided) < cycles + 1 or len(ref) < 1 or len(refd) < 1:
+        raise measure.MeasureError(f"{name}: {len(divided)} div edges, need {cycles + 1}")
+    refd = refd[refd > ref[0]]
+    f_hz = N * cycles / (divided[cycles] - divided[0])
+    placed = Start(start.band, start.vctrl, divided[0], refd[0] - ref[0], icp_code=start.icp_code, f_hz=F_TARGET)
+    return placed, f_hz, seconds
 
 
 def window(vdd):
@@ -266,6 +230,10 @@ def lock_vctrl(first, second, target_ghz=F_TARGET / 1e9):
     if not np.isfinite(slope) or slope <= 0:
         raise measure.MeasureError(f"band {first.band}: frequency does not rise with vctrl")
     return first.vctrl + (target_ghz - first.f_ghz) / slope, slope
+
+
+def icp_amps(code):
+    return 20e-6 + code * 60e-6 / 7
 
 
 def pump_code(kvco_ghz_per_v):
@@ -289,13 +257,13 @@ def predict_band(locks, middle):
     return best, float(predicted[best]), float(abs(np.polyval(np.polyder(fit), best)))
 
 
-def search_band(folder, includes, vdd, cosim=None, log=print):
+def search_band(folder, includes, vdd, log=print):
     """Band and vctrl for N = 22 at this corner, nearest the window middle, with the CPU seconds of each run."""
     low, middle, high = window(vdd)
     seconds, locks, slopes, points = {}, {}, {}, {}
 
     def measure_bands(name, sweeps):
-        found, seconds[f"cpu_{name}_s"] = run_sweeps(folder, name, includes, vdd, sweeps, cosim)
+        found, seconds[f"cpu_{name}_s"] = run_sweeps(folder, name, includes, vdd, sweeps)
         for band, pair in found.items():
             for point in pair:
                 log(f"search: band {band} vctrl {point.vctrl:.4f} V -> {point.f_ghz:.4f} GHz")
@@ -307,7 +275,7 @@ def search_band(folder, includes, vdd, cosim=None, log=print):
 
     # Up to two more bands, each measured around its predicted lock point. A slower band (higher
     # code) locks at a higher vctrl.
-    for stage in (2, 3):
+    for _ in (2, 3):
         band, predicted, spacing = predict_band(locks, middle)
         if band in locks:
             if abs(locks[band] - middle) <= spacing / 2:
@@ -320,7 +288,7 @@ def search_band(folder, includes, vdd, cosim=None, log=print):
         runs += 1
         measure_bands(f"search{runs}", [(band, (predicted, predicted + 0.01))])
 
-    # The lock run places its first reference edge from the first div edge of an open-loop run, so
+    # The closed-loop runs place the reference from the first div edge of an open-loop run, so
     # that run must sit at the lock point itself. Off by 1 mV, the first edge moves by about 6 ps.
     chosen = min(locks, key=lambda band: (abs(locks[band] - middle), band))
     if abs(locks[chosen] - points[chosen].vctrl) > 0.001:
@@ -337,45 +305,71 @@ def search_band(folder, includes, vdd, cosim=None, log=print):
     return start, seconds
 
 
-def lock_deck(includes, vdd, start, stop_time, timing_mark, data_file, cosim=None):
-    """The closed loop from the preset state, paused once to time its first stretch."""
-    ref_delay, rstb_release = first_edges(start)
-    lines = ["* weymark-pll closed loop from the preset state"]
-    lines += bench_circuit(includes, vdd, start.band, start.icp_code, ref_delay, rstb_release=rstb_release,
-                           cosim=cosim)
-    lines += [
-        "",
-        "* preset state, with the detector cleared",
-        f".ic v(xpll.vctrl)={start.vctrl:.6f} v(xpll.xlpf.zero)={start.vctrl:.6f} v(xpll.vs)={start.vctrl:.6f}",
-        ".ic v(xpll.up)=0 v(xpll.dn)=0",
-        "",
-        "* The pause at the timing mark is logged as 'Too many iterations without convergence'. It is",
-        "* only the pause, and the run goes on after 'delete all' clears the stop condition.",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        "save v(div) v(ref) v(xpll.refd) v(xpll.vctrl) v(xpll.phis) v(xpll.up) v(xpll.dn) vdd#branch",
-        f"stop when time > {timing_mark:.4e}",
-        f"tran 1p {stop_time:.4e} 0 {MAX_STEP}",
-        "rusage all",
-        "delete all",
-        "resume",
-        "rusage all",
-        f"wrdata {data_file} v(div) v(ref) v(xpll.refd) v(xpll.vctrl) v(xpll.phis) v(xpll.up) v(xpll.dn) vdd#branch",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def first_edges(start, late_s=None):
+    """Reference delay that puts the first div edge late_s after a refd edge, and that refd edge's ref
+    edge. At least one ref edge and its refd come before the release, as the logic releases the
+    divider and the PFD a fixed delay after a rising ref edge."""
+    late_s = 1 / start.f_hz / 4 if late_s is None else late_s
+    if not start.first_div_s > RELEASE:
+        raise measure.MeasureError(f"the first div edge at {start.first_div_s * 1e9:.3f} ns is not after the release")
+    paired = start.first_div_s - late_s - start.refd_delay_s
+    ref_delay = paired - PERIOD
+    while ref_delay + start.refd_delay_s > RELEASE - 0.2e-9:
+        ref_delay -= PERIOD
+    if ref_delay < 0.1e-9:
+        raise measure.MeasureError(f"the first div edge comes {(start.first_div_s - RELEASE) * 1e9:.3f} ns "
+                                   "after the release, too soon to place a ref edge before it")
+    return ref_delay, paired
 
 
-def first_edges(start, release=0.3e-9):
-    """Reference delay and rstb release that put the first div edge a quarter VCO period after refd."""
-    vco_period = 1 / start.f_hz
-    ref_delay = start.first_div_s - vco_period / 4 - start.refd_delay_s
-    while ref_delay < 0.5e-9:
-        ref_delay += PERIOD
-    return ref_delay, release
+LOCK_SAVES = "v(div) v(rstb) v(ref) v(xpll.refd) v(xpll.vctrl) v(xpll.phis) v(xpll.up) v(xpll.dn) vdd#branch"
+
+
+def closed_deck(title, includes, start, stop_time, data_file, late_s=None, step=0.0, clock=False,
+                max_step=MAX_STEP, timing_mark=None):
+    """The closed loop from the preset state, with the reference moved by step from the first edge pair on."""
+    ref_delay, paired = first_edges(start, late_s)
+    params = {"band": start.band, "icp_code": start.icp_code, "vstart": start.vctrl, "ref_delay": ref_delay,
+              "release": RELEASE, "step": step}
+    saves = ("v(clk_out) " if clock else "") + LOCK_SAVES
+    control = [f"save {saves}"]
+    if timing_mark is not None:
+        # The pause is logged as 'Too many iterations without convergence'. It is only the
+        # pause, and the run goes on after 'delete all' clears the stop condition.
+        control += [f"stop when time > {timing_mark:.4e}", f"tran 1p {stop_time:.4e} 0 {max_step:.4e}",
+                    "rusage all", "delete all", "resume"]
+    else:
+        control += [f"tran 1p {stop_time:.4e} 0 {max_step:.4e}"]
+    control += ["rusage all", f"wrdata {data_file} {saves}"]
+    return deck(title, includes, params, control=control)
+
+
+def released_edges(table, vdd):
+    """Rising div edges from one VCO period after the divider's release on."""
+    time, half = table["time"], vdd / 2
+    release = measure.crossings(time, table["v(rstb)"], half, "rise")
+    if len(release) != 1:
+        raise measure.MeasureError(f"rstb rises {len(release)} times, expected once")
+    divided = measure.crossings(time, table["v(div)"], half, "rise")
+    return divided[divided > release[0] + 1 / F_TARGET]
+
+
+def start_kick_mv(table, divided):
+    """How far vctrl moved from its preset before the first div edge, in mV."""
+    time, vctrl = table["time"], table["v(xpll.vctrl)"]
+    if len(divided) < 1:
+        raise measure.MeasureError("no div edge")
+    return float((np.interp(divided[0], time, vctrl) - vctrl[0]) * 1e3)
+
+
+def sampler_gap(table, vdd, start, stop):
+    """Least time from phis opening to the next pump edge between start and stop, in ps."""
+    time, half = table["time"], vdd / 2
+    opens = measure.crossings(time, table["v(xpll.phis)"], half, "fall")
+    pumps = np.unique(np.concatenate([measure.crossings(time, table[name], half, "rise")
+                                      for name in ("v(xpll.up)", "v(xpll.dn)")]))
+    opens = opens[(opens >= start) & (opens < stop)]
+    return min(measure.gap_ps(opens, pumps[pumps >= start], PERIOD))
 
 
 @dataclass
@@ -385,6 +379,7 @@ class LockFigures:
     phis_gap_ps: float
     first_phase_ps: float
     settle_ns: float
+    start_kick_mv: float
     rows: list
 
 
@@ -392,7 +387,7 @@ def lock_figures(table, vdd, cycles=40, limit_ppm=100):
     """Lock, power and sampler gap over the last `cycles` reference cycles of the lock run."""
     time = table["time"]
     half = vdd / 2
-    divided = measure.crossings(time, table["v(div)"], half, "rise")
+    divided = released_edges(table, vdd)
     refd = measure.crossings(time, table["v(xpll.refd)"], half, "rise")
     if len(divided) < cycles + 2:
         raise measure.MeasureError(f"{len(divided)} divider edges, need {cycles + 2}")
@@ -404,19 +399,13 @@ def lock_figures(table, vdd, cycles=40, limit_ppm=100):
     # The supply current is read as flowing into the IP, hence the sign.
     window_start, window_stop = divided[-cycles - 1], divided[-1]
     power = measure.average_power_mw(time, -table["vdd#branch"], vdd, window_start, window_stop)
-
-    opens = measure.crossings(time, table["v(xpll.phis)"], half, "fall")
-    pumps = np.unique(np.concatenate([measure.crossings(time, table[name], half, "rise")
-                                      for name in ("v(xpll.up)", "v(xpll.dn)")]))
-    opens = opens[(opens >= window_start) & (opens < window_stop)]
-    pumps = pumps[pumps >= window_start]
-    gap = min(measure.gap_ps(opens, pumps, PERIOD))
+    gap = sampler_gap(table, vdd, window_start, window_stop)
 
     outside = np.nonzero(np.abs(errors) > limit_ppm)[0]
     settle = divided[outside[-1] + 1] if len(outside) else divided[0]
     vctrl = np.interp(divided[1:], time, table["v(xpll.vctrl)"])
     rows = list(zip(divided[1:], vctrl, errors))
-    return LockFigures(worst, power, gap, first_phase, settle * 1e9, rows)
+    return LockFigures(worst, power, gap, first_phase, settle * 1e9, start_kick_mv(table, divided), rows)
 
 
 def write_transient(path, rows):
@@ -426,58 +415,41 @@ def write_transient(path, rows):
             out.write(f"{time * 1e9:.4f},{vctrl:.6f},{error:.2f}\n")
 
 
-def icp_amps(code):
-    return 20e-6 + code * 60e-6 / 7
-
-
-def open_loop_gain(freq, kvco, icp, r1, c1, c2, n=N, delay=3.3e-9, f_reg=150e6):
-    """Continuous-time open-loop gain with the sampling delay and the regulator's pole."""
-    s = 2j * np.pi * np.asarray(freq, dtype=float)
-    impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
-    return icp * kvco / n * impedance / s * np.exp(-s * delay) / (1 + s / (2 * np.pi * f_reg))
-
-
-def crossover(kvco, icp, r1, c1, c2, **options):
-    """Unity-gain frequency in Hz and the phase margin in degrees."""
-    grid = np.logspace(4, 10, 6001)
-    gain = np.abs(open_loop_gain(grid, kvco, icp, r1, c1, c2, **options))
-    below = np.nonzero(gain < 1)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise measure.MeasureError("no unity-gain crossing between 10 kHz and 10 GHz")
-    upper = below[0]
-    fraction = np.log(gain[upper - 1]) / (np.log(gain[upper - 1]) - np.log(gain[upper]))
-    f_c = float(np.exp(np.log(grid[upper - 1]) + fraction * (np.log(grid[upper]) - np.log(grid[upper - 1]))))
-    phase = np.degrees(np.angle(open_loop_gain(f_c, kvco, icp, r1, c1, c2, **options)))
-    return f_c, float(180 + phase) if phase < 0 else float(phase - 180)
-
-
 SETTLE = 360e-9
 LOCK_CYCLES = 40
 
 
 def lock_length(start, settle=None, cycles=None):
-    """Simulated time of the lock run: the first reference edge, the settling and the counted cycles."""
+    """Simulated time of the lock run: up to the first edge pair, the settling and the counted cycles."""
     settle = SETTLE if settle is None else settle
     cycles = LOCK_CYCLES if cycles is None else cycles
-    return first_edges(start)[0] + settle + (cycles + 1) * PERIOD
+    return first_edges(start)[1] + start.refd_delay_s + settle + (cycles + 1) * PERIOD
 
 
-def run_lock(folder, includes, vdd, start, settle=None, cycles=None, cosim=None, timing_mark=100e-9):
-    """The lock run; returns its figures, its CPU seconds and the CPU seconds of its first stretch."""
+def run_lock(folder, name, includes, vdd, start, settle=None, cycles=None, max_step=MAX_STEP):
+    """One lock run; returns its figures, its CPU seconds and the CPU seconds of its first 100 ns."""
     folder = Path(folder)
     cycles = LOCK_CYCLES if cycles is None else cycles
     stop_time = lock_length(start, settle, cycles)
-    deck = folder / "lock.sp"
-    deck.write_text(lock_deck(includes, vdd, start, stop_time, timing_mark, "lock.txt", cosim))
-    text, seconds = run_ngspice(deck, folder / "lock.log")
+    path = folder / f"{name}.sp"
+    path.write_text(closed_deck(name, includes, start, stop_time, f"{name}.txt", max_step=max_step,
+                                timing_mark=100e-9))
+    text, seconds = run_ngspice(path, folder / f"{name}.log")
     marks = analysis_marks(text)
     if len(marks) != 2:
-        raise measure.MeasureError(f"lock run: {len(marks)} timing marks, expected 2")
-    return lock_figures(measure.read_table(folder / "lock.txt"), vdd, cycles), seconds, marks[0]
+        raise measure.MeasureError(f"{name}: {len(marks)} timing marks, expected 2")
+    return lock_figures(measure.read_table(folder / f"{name}.txt"), vdd, cycles), seconds, marks[0]
 
 
-BEHAVIOURAL = ("reg", "ring", "div23", "div23_tspc")
-STANDINS = Path(__file__).resolve().parents[1] / "benches" / "standins"
+def behavioural_cells(folder, netlist, fit):
+    """The leaf cells without the oscillator, shifters, buffer and divider cells, then their stand-ins
+    with the fitted values."""
+    text = strip_subckts(Path(netlist).read_text(), ("reg", "ring", "lshift", "outbuf", "div23", "div23_tspc"))
+    text += (STANDINS / "oscillator.sp").read_text()
+    text += "".join(f".param {name}={value:.9g}\n" for name, value in fit.items())
+    path = Path(folder) / "cells_behavioural.spice"
+    path.write_text(text)
+    return path
 
 
 def strip_subckts(text, names):
@@ -494,96 +466,72 @@ def strip_subckts(text, names):
     return "\n".join(kept) + "\n"
 
 
-def fitted_oscillator(vctrl, slope_ghz_per_v, f_hz=F_TARGET):
-    """Behavioural reg and ring that follow the measured line of the chosen band through its lock point."""
-    return f"""* Behavioural reg and ring fitted to the open-loop runs of this corner, used only in benches
-.subckt reg vctrl en ibias vreg vdd vss
-.func lv(x) {{0.5*(1+tanh((x)/0.02))}}
-Rbias ibias vss 30k
-* unity gain with the regulator's 150 MHz pole, so vreg stands for vctrl in the ring below
-Btarget target vss V = v(vctrl)*lv(v(en)-v(vdd)/2)
-Rpole target vreg 100
-Cpole vreg vss 10.6p
-.ends reg
-
-.subckt ring vreg band0 band1 band2 band3 stop p1 p2 p3 vdd vss
-.func lv(x) {{0.5*(1+tanh((x)/0.02))}}
-Bfreq freq vss V = max({f_hz:.6e} + {slope_ghz_per_v * 1e9:.6e}*(v(vreg)-{vctrl:.6f}), 0.5e9)*(1-lv(v(stop)-v(vdd)/2))
-Rfreq freq vss 1g
-Bphase vss phase I = 1p*v(freq)*u(time-1f)
-Cphase phase vss 1p
-Rphase phase vss 1e15
-Bp1 p1 vss V = v(vdd)*0.6*0.5*(1+tanh(sin(2*pi*v(phase))/0.2))
-Bp2 p2 vss V = v(vdd)*0.6*0.5*(1+tanh(sin(2*pi*(v(phase)-1/3))/0.2))
-Bp3 p3 vss V = v(vdd)*0.6*0.5*(1+tanh(sin(2*pi*(v(phase)-2/3))/0.2))
-.ends ring
-"""
-
-
-def behavioural_netlist(folder, netlist, start):
-    """The leaf cells with the oscillator and divider cells replaced by behavioural ones."""
-    text = strip_subckts(Path(netlist).read_text(), BEHAVIOURAL)
-    text += fitted_oscillator(start.vctrl, start.extra["kvco_ghz_per_v"])
-    for name in ("div23_tspc", "div23"):
-        text += (STANDINS / f"{name}.sp").read_text() + "\n"
-    path = Path(folder) / "cells_behavioural.spice"
-    path.write_text(text)
-    return path
+def divided_count(start):
+    """VCO cycles from the release to the first div edge in the chosen band's open-loop run."""
+    return (start.first_div_s - RELEASE) * start.f_hz
 
 
 @dataclass
-class ShortFigures:
+class PairFigures:
     count_ok: bool
     correction_ok: bool
-    first_phase_ps: float
-    last_phase_ps: float
+    response_s: np.ndarray
     vctrl_step_mv: float
     power_mw: float
     phis_gap_ps: float
+    start_kick_mv: float
 
 
-def short_figures(table, vdd, cycles):
-    """Count and correction sign of a short run that starts in lock with div a quarter period late."""
-    time = table["time"]
-    half = vdd / 2
-    divided = measure.crossings(time, table["v(div)"], half, "rise")
+def pair_edges(table, vdd, cycles):
+    """div edges from the first edge pair on, their refd edges, and the VCO edge counts between them."""
+    time, half = table["time"], vdd / 2
+    divided = released_edges(table, vdd)
     refd = measure.crossings(time, table["v(xpll.refd)"], half, "rise")
     clock = measure.crossings(time, table["v(clk_out)"], half, "rise")
     if len(divided) < cycles + 1:
         raise measure.MeasureError(f"{len(divided)} divider edges, need {cycles + 1}")
-    divided = divided[-cycles - 1:]
-
+    divided = divided[:cycles + 1]
     counts = [int(np.count_nonzero((clock >= early) & (clock < late))) for early, late in zip(divided, divided[1:])]
-    phases = measure.phase_errors_ps(refd, divided)
-    vctrl = np.interp(divided, time, table["v(xpll.vctrl)"])
-    power = measure.average_power_mw(time, -table["vdd#branch"], vdd, divided[0], divided[-1])
-
-    opens = measure.crossings(time, table["v(xpll.phis)"], half, "fall")
-    pumps = np.unique(np.concatenate([measure.crossings(time, table[name], half, "rise")
-                                      for name in ("v(xpll.up)", "v(xpll.dn)")]))
-    opens = opens[(opens >= divided[0]) & (opens < divided[-1])]
-    gap = min(measure.gap_ps(opens, pumps[pumps >= divided[0]], PERIOD))
-
-    # A late divider must pump up, so vctrl rises and the phase error shrinks.
-    late = phases[0] > 0
-    correction = (vctrl[-1] > vctrl[0]) == late and abs(phases[-1]) < abs(phases[0])
-    return ShortFigures(all(count == N for count in counts), correction, phases[0], phases[-1],
-                        (vctrl[-1] - vctrl[0]) * 1e3, power, gap)
+    return divided, refd, counts
 
 
-def run_short(folder, includes, vdd, start, cycles=10, cosim=None):
-    """Ten reference cycles on transistors from the lock point; returns the figures, the CPU seconds and
-    the transient's CPU seconds for each 100 ns simulated."""
+def step_response(stepped, still, vdd, cycles, step_s):
+    """Phase error of the stepped run minus the run without the step, cycle by cycle from the first
+    edge pair, with the count and sign checks and the sampler gap and power of the still run."""
+    if step_s == 0:
+        raise measure.MeasureError("the step must not be zero")
+    tables = (stepped, still)
+    edges = [pair_edges(table, vdd, cycles) for table in tables]
+    phases = [measure.phase_errors_ps(refd, divided[:cycles]) * 1e-12 for divided, refd, _ in edges]
+    response = phases[0] - phases[1]
+    counts_ok = all(count == N for _, _, counts in edges for count in counts)
+
+    # A later reference makes div early, so the pump must pull vctrl down and shrink the error.
+    vctrl = [np.interp(divided[cycles], table["time"], table["v(xpll.vctrl)"])
+             for table, (divided, _, _) in zip(tables, edges)]
+    vctrl_step = vctrl[0] - vctrl[1]
+    first, last = response[0], response[-1]
+    correction = (abs(first + step_s) < abs(step_s) / 2 and np.sign(vctrl_step) == -np.sign(step_s)
+                  and abs(last) < abs(first) / 2)
+
+    divided = edges[1][0]
+    power = measure.average_power_mw(still["time"], -still["vdd#branch"], vdd, divided[0], divided[-1])
+    gap = sampler_gap(still, vdd, divided[0], divided[-1])
+    kick = start_kick_mv(still, divided)
+    return PairFigures(counts_ok, bool(correction), response, vctrl_step * 1e3, power, gap, kick)
+
+
+def run_pair(folder, includes, vdd, start, cycles, step_s):
+    """Two transistor runs from the lock point, one with a reference step at the first edge pair; returns
+    the figures and the CPU seconds of each run."""
     folder = Path(folder)
-    stop_time = first_edges(start)[0] + (cycles + 1) * PERIOD
-    deck = folder / "short.sp"
-    text = lock_deck(includes, vdd, start, stop_time, stop_time / 2, "short.txt", cosim)
-    text = text.replace("save v(div)", "save v(clk_out) v(div)").replace("wrdata short.txt v(div)",
-                                                                         "wrdata short.txt v(clk_out) v(div)")
-    deck.write_text(text)
-    log, seconds = run_ngspice(deck, folder / "short.log")
-    marks = analysis_marks(log)
-    if len(marks) != 2:
-        raise measure.MeasureError(f"short run: {len(marks)} timing marks, expected 2")
-    per_100ns = marks[-1] * 100e-9 / stop_time
-    return short_figures(measure.read_table(folder / "short.txt"), vdd, cycles), seconds, per_100ns
+    stop_time = first_edges(start, 0.0)[1] + start.refd_delay_s + (cycles + 0.5) * PERIOD
+    runs = []
+    for name, step in (("step", step_s), ("still", 0.0)):
+        path = folder / f"{name}.sp"
+        path.write_text(closed_deck(name, includes, start, stop_time, f"{name}.txt", late_s=0.0, step=step,
+                                    clock=True))
+        runs.append((path, folder / f"{name}.log"))
+    seconds = [cpu for _, cpu in run_together(runs)]
+    tables = [measure.read_table(folder / f"{name}.txt") for name in ("step", "still")]
+    return step_response(*tables, vdd, cycles, step_s), seconds

@@ -1,4 +1,4 @@
-bias block testbench: output currents, ladder, disable and power-up start
+bias block testbench: output currents, ladder, preset select, disable and power-up start
 
 * corner, tt as written
 * For ss_hot use 7nm_SS.pm, vdd=0.665, rscale=cscale=1.15 and .temp 125.
@@ -16,7 +16,12 @@ Vss vss 0 0
 Vdd vdd 0 {vdd}
 Ven ensrc 0 {vdd}
 Ren ensrc en 200
-Xbias en ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd vss bias
+Vsel0 sel0src 0 0
+Rsel0 sel0src sel0 200
+Vsel1 sel1src 0 0
+Rsel1 sel1src sel1 200
+Xbias en sel0 sel1 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd vss bias
+Nvpre vss vpre vss vss nmos_slvt l=40n nfin=16 $ the preset driver's input gate
 
 * loads: diode-connected nmos_lvt, 2 fins, l=40n, with sense sources
 Vscp ibias_cp lcp 0
@@ -31,7 +36,7 @@ Nlguard lguard lguard vss vss nmos_lvt l=40n nfin=2
 * power-up copy: vdd ramps from 0 in 1 us with en tied to the rail through 200 ohm
 Vddramp vddramp 0 pwl(0 0 1u {vdd})
 Renramp vddramp enramp 200
-Xramp enramp rcp rreg rcmp rguard rlo rhi rpre vddramp vss bias
+Xramp enramp vss vss rcp rreg rcmp rguard rlo rhi rpre vddramp vss bias
 Vrcp rcp mcp 0
 Nmcp mcp mcp vss vss nmos_lvt l=40n nfin=2
 Vrreg rreg mreg 0
@@ -67,6 +72,32 @@ echo "vlo_ratio = $&ratio_lo"
 echo "vhi_ratio = $&ratio_hi"
 echo "vpre_ratio = $&ratio_pre"
 echo "idd_ua = $&idd"
+
+* preset select, every code
+foreach code 00 01 10 11
+  if $code = 00
+    alter vsel0 dc = 0
+    alter vsel1 dc = 0
+  end
+  if $code = 01
+    alter vsel0 dc = $&vsupply
+    alter vsel1 dc = 0
+  end
+  if $code = 10
+    alter vsel0 dc = 0
+    alter vsel1 dc = $&vsupply
+  end
+  if $code = 11
+    alter vsel0 dc = $&vsupply
+    alter vsel1 dc = $&vsupply
+  end
+  op
+  let ratio = v(vpre)/vsupply
+  echo "vpre_ratio_sel$code = $&ratio"
+end
+alter vsel0 dc = 0
+alter vsel1 dc = 0
+op
 
 * disabled
 alter ven dc = 0

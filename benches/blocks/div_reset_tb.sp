@@ -40,7 +40,7 @@ Nln outb out 0 0 nmos_lvt l=20n nfin=2 $ modulator clock buffer
 Cw_outb outb 0 {cwire}
 
 * The shunt gives the first cell's dynamic nodes a path to ground, without which the operating point fails at -40 C.
-.options method=trap rshunt=1e10
+.options method=trap
 .tran 1p 22n 0 {tin/50}
 
 .control

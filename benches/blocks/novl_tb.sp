@@ -6,7 +6,7 @@ weymark-pll novl block testbench
 .temp 25
 * A shunt of 1 Tohm on every node is needed for the operating point at -40 C, where it
 * otherwise fails on the en input, which sees only gates.
-.options method=trap rshunt=1e12
+.options method=trap
 
 * supplies, the PFD load on its own rail
 Vvdd vdd 0 {vdd}

@@ -3,20 +3,18 @@ weymark-pll pfd block testbench
 .include ../../spice/pfd.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f vtsigma=0.015
 .temp 25
-* A shunt of 1 Tohm on every node is needed for the operating point at -40 C, where it
-* otherwise fails on the en input, which sees only gates.
-.options method=trap rshunt=1e12
+.options method=trap
 
 * supplies
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 
-* enable held low for the first nanosecond and again from 18 ns
-Ven en_src 0 pwl(0 0 1n 0 1.015n {vdd} 18n {vdd} 18.015n 0)
-Ren en_src en 200
+* reset held for the first nanosecond and again from 18 ns
+Vrstb rstb_src 0 pwl(0 0 1n 0 1.015n {vdd} 18n {vdd} 18.015n 0)
+Rrstb rstb_src rstb 200
 
 * clocks through 200 ohm with 15 ps edges
-* cycle at 4 ns aligned, 8 ns refd leads by 50 ps, 12 ns div leads by 50 ps, 16 ns aligned, 20 ns disabled
+* cycle at 4 ns aligned, 8 ns refd leads by 50 ps, 12 ns div leads by 50 ps, 16 ns aligned, 20 ns held in reset
 Vrefd refd_src 0 pwl(0 0
 + 4n 0 4.015n {vdd} 6n {vdd} 6.015n 0
 + 8n 0 8.015n {vdd} 10n {vdd} 10.015n 0
@@ -32,7 +30,7 @@ Vdiv div_src 0 pwl(0 0
 Rrefd refd_src refd 200
 Rdiv div_src div 200
 
-Xpfd refd div en up upb dn dnb vdd vss pfd
+Xpfd refd div rstb up upb dn dnb vdd vss pfd
 
 * pump switch gates, about 1 fF each plus wire
 Cup up 0 1f
@@ -62,7 +60,7 @@ meas tran up_off trig v(up) val=$&half fall=1 td=7.5n targ v(upb) val=$&half ris
 meas tran dn_on trig v(dn) val=$&half rise=1 td=11.5n targ v(dnb) val=$&half fall=1 td=11.5n
 meas tran dn_off trig v(dn) val=$&half fall=1 td=11.5n targ v(dnb) val=$&half rise=1 td=11.5n
 
-* disabled cycle
+* cycle held in reset
 meas tran up_max_off max v(up) from=18.5n to=22n
 meas tran dn_max_off max v(dn) from=18.5n to=22n
 meas tran upb_min_off min v(upb) from=18.5n to=22n

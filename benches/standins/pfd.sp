@@ -1,5 +1,5 @@
 * Behavioural stand-in for the pfd, used only in benches
-.subckt pfd refd div en up upb dn dnb vdd vss
+.subckt pfd refd div rstb up upb dn dnb vdd vss
 .func lv(x) {0.5*(1+tanh((x)/0.02))}
 .param g=1m
 
@@ -20,10 +20,10 @@ Bqd vss qd I = g*(lv(v(div)-v(vdd)/2)*(v(vdd)*lv(v(md)-v(vdd)/2)-v(qd)) - v(rst)
 Cqd qd vss 5f
 Rhqd qd vss 1g
 
-* reset through a 40 ps lag, forced while disabled
+* reset through a 40 ps lag, forced while rstb is low
 Band vss anded I = g*(v(vdd)*lv(v(qu)-v(vdd)/2)*lv(v(qd)-v(vdd)/2) - v(anded))
 Cand anded vss 40f
-Brst rst vss V = v(vdd)*(1-(1-lv(v(anded)-v(vdd)/2))*lv(v(en)-v(vdd)/2))
+Brst rst vss V = v(vdd)*(1-(1-lv(v(anded)-v(vdd)/2))*lv(v(rstb)-v(vdd)/2))
 
 * outputs
 Bup up_drive vss V = v(vdd)*lv(v(qu)-v(vdd)/2)

@@ -1,0 +1,84 @@
+* weymark-pll closed-loop fixture: reference, logic drivers, loads and the IP
+* The including deck reads the cells and sets the parameters below.
+
+.param band=5 icp_code=2 vstart=0.38 ref_delay=1n release=6n step=0
+.param stop_release=0.1n lsen_on=0.5n
+.param period=4n edge=15p
+.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
+
+* supplies, the IP's own and the bench drivers'
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* reference through its source impedance
+* step moves every ref edge. The edges before the release meet a PFD held in reset, so the loop
+* first sees the step at the first edge pair.
+Vref refsource 0 pulse(0 {vdd} {ref_delay+step} {edge} {edge} {period/2-edge} {period})
+Rref refsource ref 200
+
+* bench logic drivers, standing for the control logic's outputs
+.subckt benchdrive a y vdd vss
+Nn1 mid a vss vss nmos_lvt l=20n nfin=2
+Np1 mid a vdd vdd pmos_lvt l=20n nfin=2
+Nn2 y mid vss vss nmos_lvt l=20n nfin=2
+Np2 y mid vdd vdd pmos_lvt l=20n nfin=2
+.ends benchdrive
+
+* logic inputs that read the IP's flags
+.subckt benchinput a vdd vss
+Nn ab a vss vss nmos_lvt l=20n nfin=1
+Np ab a vdd vdd pmos_lvt l=20n nfin=1
+.ends benchinput
+
+* ring restart, then the shifters
+Vstop stopsource 0 pwl(0 {vdd} {stop_release} {vdd} {stop_release+edge} 0)
+Xstop stopsource stop vbench 0 benchdrive
+Vlsen lsensource 0 pwl(0 0 {lsen_on} 0 {lsen_on+edge} {vdd})
+Xlsen lsensource lsen vbench 0 benchdrive
+
+* The divider and the PFD leave reset on one edge, each on its own line.
+Vrelease releasesource 0 pwl(0 0 {release} 0 {release+edge} {vdd})
+Xrstb releasesource rstb vbench 0 benchdrive
+Xpfd_rstb releasesource pfd_rstb vbench 0 benchdrive
+
+* static controls from bench sources, so that their current stays out of the power figure
+Ven en 0 {vdd}
+Vhold hold 0 0
+Vpreset preset 0 0
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+Vfrac frac 0 0
+Vicp0 icp0 0 {vdd*bit(icp_code, 0)}
+Vicp1 icp1 0 {vdd*bit(icp_code, 1)}
+Vicp2 icp2 0 {vdd*bit(icp_code, 2)}
+Vband0 band0 0 {vdd*bit(band, 0)}
+Vband1 band1 0 {vdd*bit(band, 1)}
+Vband2 band2 0 {vdd*bit(band, 2)}
+Vband3 band3 0 {vdd*bit(band, 3)}
+
+* modulus register at N = 22 and F = 0, the modulator's constant output
+* The modulator in co-simulation adds event-driven passes to the operating point, which loop at
+* ff_cold, and its output never moves at F = 0. The first divided cycle counts 22, not the 16 of
+* the register's reset, and the open-loop runs that place the reference see the same.
+Vpsource0 psource0 0 0
+Vpsource1 psource1 0 {vdd}
+Vpsource2 psource2 0 {vdd}
+Vpsource3 psource3 0 0
+Xp0 psource0 p0 vbench 0 benchdrive
+Xp1 psource1 p1 vbench 0 benchdrive
+Xp2 psource2 p2 vbench 0 benchdrive
+Xp3 psource3 p3 vbench 0 benchdrive
+
+* the IP
+Xpll ref clk_out div en band0 band1 band2 band3 icp0 icp1 icp2 stop lsen hold preset sel0 sel1 rstb
++ pfd_rstb frac above below wide p0 p1 p2 p3 vdd 0 pll
+
+* loads: the clock spine, the modulator's clock input and the logic's flag inputs
+Cload clk_out 0 100f
+Cdivload div 0 1f
+Xabove above vbench 0 benchinput
+Xbelow below vbench 0 benchinput
+Xwide wide vbench 0 benchinput
+
+* preset state of the filter, not a latch
+.ic v(xpll.vctrl)={vstart} v(xpll.xlpf.zero)={vstart} v(xpll.vs)={vstart}

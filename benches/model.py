@@ -1,0 +1,624 @@
+#!/usr/bin/env python3
+"""Model bench: block figures at the corner, the sampled loop, and the real-number model around the logic."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+
+from weymark import model  # noqa: E402
+from weymark.measure import MeasureError, check_log, crossings, read_table  # noqa: E402
+from weymark.ring import BANDS, frequency_ghz  # noqa: E402
+from weymark.standby import value_at  # noqa: E402
+
+DECKS = REPO / "benches" / "model"
+F_REF = 250e6
+MODULI = (20, 22, 24)
+CODES = 8
+
+# ring runs: vlo read before the step at 4 ns, vhi after it, and the small step at 10 ns
+FIRST = (1.8e-9, 4.0e-9)
+SECOND = (6.0e-9, 8.0e-9)
+STEP_AT = 10.02e-9
+SMALL_STEP = 5e-3
+
+# Pump compliance, as in the pump's own testbench: both currents within 3% of their value at the
+# middle tap.
+COMPLIANCE = 0.03
+
+# Values the bench does not measure, with the design's own figures.
+TYPED = {
+    "div_latency": (0.15e-9, "divider's last VCO edge to div edge, s (design value)"),
+    "window_offset": (0.0, "comparator offset, V (design value)"),
+    "pwdet_tau_int": (0.15e-9, "s (design value)"),
+    "pwdet_tau_frac": (0.6e-9, "s (design value)"),
+    "preset_tau": (360e-9, "vctrl towards the preset level through driver and switch, s (design value)"),
+}
+
+RELOCK_TB = REPO / "tb" / "relock_tb.sv"
+STANDBY_FIXTURE = REPO / "benches" / "standby_fixture.sp"
+
+# The hold is timed from 200 ns, once Cs and the switch middles have settled onto the guard.
+HOLD_START = 200e-9
+HOLD = 10e-6
+
+
+def fail(message):
+    print(f"model: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def note(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def show(name, value, digits=5):
+    if isinstance(value, (int, np.integer)):
+        print(f"{name} = {value}", flush=True)
+    else:
+        print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(f"environment not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# decks
+
+def run_deck(name, folder, corner_files):
+    """Copy one deck into the run folder with the corner's files and run it."""
+    text = (DECKS / f"{name}.sp").read_text()
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = corner_files.get(words[1])
+            if target is None:
+                target = (DECKS / words[1]).resolve()
+                if not target.exists():
+                    raise MeasureError(f"{name}.sp includes {words[1]}, which does not exist")
+            line = f".include {target}"
+        lines.append(line)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasureError(f"{name}.sp: ngspice exited with {done.returncode}")
+    check_log(log)
+    return log
+
+
+def echoed(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{name} printed {len(found)} times")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def filter_values(netlist):
+    """R1, C1 and C2 as the top level sets them on the filter instance."""
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and "lpf" in [word.lower() for word in words]:
+            values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            if {"r1", "c1", "c2"} <= values.keys():
+                return values["r1"], values["c1"], values["c2"]
+    raise MeasureError(f"{netlist}: no lpf instance with r1, c1 and c2")
+
+
+# ring and regulator
+
+def ring_figures(folder, vdd):
+    f_lo, f_hi = [], []
+    for band in range(BANDS):
+        data = read_table(folder / f"ring_band{band}.txt")
+        f_lo.append(frequency_ghz(data["time"], data["v(div)"], vdd / 2, *FIRST, least=3) * 1e9)
+        f_hi.append(frequency_ghz(data["time"], data["v(div)"], vdd / 2, *SECOND, least=3) * 1e9)
+        if f_hi[-1] <= f_lo[-1]:
+            raise MeasureError(f"band {band}: {f_hi[-1]:.4g} Hz at vhi is not above {f_lo[-1]:.4g} Hz at vlo")
+    return f_lo, f_hi
+
+
+def regulator_pole(folder, vdd):
+    """Single-pole figure of vreg's step response, averaged over one ring period."""
+    data = read_table(folder / "ring_step.txt")
+    time, vreg = data["time"], data["v(vreg)"]
+    edges = crossings(time, data["v(div)"], vdd / 2, "rise")
+    edges = edges[edges > 2e-9]
+    if len(edges) < 10:
+        raise MeasureError("the ring does not run in the regulator step")
+    period = float(np.median(np.diff(edges)))
+
+    grid = np.arange(time[0], time[-1], 0.5e-12)
+    width = max(1, int(round(period / 0.5e-12)))
+    smooth = np.convolve(np.interp(grid, time, vreg), np.ones(width) / width, mode="valid")
+    grid = grid[width // 2:width // 2 + len(smooth)]
+
+    def level(start, stop):
+        inside = (grid >= start) & (grid <= stop)
+        if not inside.any():
+            raise MeasureError(f"the regulator step has no samples between {start:.3g} and {stop:.3g} s")
+        return float(np.mean(smooth[inside]))
+
+    before = level(9.0e-9, 9.9e-9)
+    after = level(13.0e-9, 13.9e-9)
+    rise = after - before
+    if not rise > 0:
+        raise MeasureError(f"vreg does not follow the vctrl step ({rise * 1e3:.3f} mV)")
+    if not 0.5 < rise / SMALL_STEP < 2:
+        raise MeasureError(f"vreg moves {rise * 1e3:.2f} mV for a {SMALL_STEP * 1e3:.0f} mV step")
+    after_step = grid > STEP_AT
+    rising = smooth[after_step] - before
+    low = grid[after_step][np.argmax(rising >= 0.1 * rise)]
+    high = grid[after_step][np.argmax(rising >= 0.9 * rise)]
+    if not high > low:
+        raise MeasureError("vreg's 10 to 90% rise could not be read")
+    return math.log(9) / (2 * math.pi * (high - low)), rise / SMALL_STEP
+
+
+# pump and ladder
+
+def pump_figures(folder):
+    icp, mismatch, lows, highs = [], [], [], []
+    ladder = None
+    for code in range(CODES):
+        data = read_table(folder / f"pump_code{code}.txt")
+        volts = data["v-sweep"]
+        up, down = -data["i(vsenseup)"], data["i(vsensedn)"]
+        vlo, vhi, vmid = (float(np.median(data[name])) for name in ("v(vlo)", "v(vhi)", "v(vpre)"))
+        ladder = ladder or (vlo, vhi, vmid)
+        if not volts[0] < vlo < vmid < vhi < volts[-1]:
+            raise MeasureError(f"code {code}: the ladder {vlo:.4f}, {vmid:.4f}, {vhi:.4f} V is off the sweep")
+
+        up_mid, down_mid = np.interp(vmid, volts, up), np.interp(vmid, volts, down)
+        if not up_mid > 0 or not down_mid > 0:
+            raise MeasureError(f"code {code}: no pump current ({up_mid:.3g}, {down_mid:.3g} A)")
+        icp.append(float(up_mid))
+        mismatch.append(float((down_mid - up_mid) / up_mid))
+
+        inside = (np.abs(up / up_mid - 1) < COMPLIANCE) & (np.abs(down / down_mid - 1) < COMPLIANCE)
+        middle = int(np.argmin(np.abs(volts - vmid)))
+        low = high = middle
+        while low > 0 and inside[low - 1]:
+            low -= 1
+        while high < len(volts) - 1 and inside[high + 1]:
+            high += 1
+        lows.append(float(volts[low]))
+        highs.append(float(volts[high]))
+    if any(later <= earlier for earlier, later in zip(icp, icp[1:])):
+        raise MeasureError(f"pump current does not rise with the code: {icp}")
+    return icp, mismatch, max(lows), min(highs), ladder
+
+
+# detector, pump and sampler
+
+def share_figures(folder, vdd):
+    aligned = read_table(folder / "share_aligned.txt")
+    late = read_table(folder / "share_late.txt")
+    half = vdd / 2
+
+    def edges(table, name, edge):
+        found = crossings(table["time"], table[name], half, edge)
+        if len(found) < 1:
+            raise MeasureError(f"{name} has no {edge} edge")
+        return found
+
+    ref_rise = edges(aligned, "v(ref)", "rise")[0]
+    ref_fall = edges(aligned, "v(ref)", "fall")[0]
+    refd = edges(aligned, "v(refd)", "rise")
+    phis_close = edges(aligned, "v(phis)", "rise")
+    phis_close = phis_close[phis_close > ref_fall][0] - ref_fall
+    refd_delay = refd[refd > ref_rise][0] - ref_rise
+
+    # Both pulses last the reset delay on the lagging side, whichever input leads.
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rise = edges(aligned, name, "rise")[0]
+        fall = edges(aligned, name, "fall")
+        widths.append(fall[fall > rise][0] - rise)
+    pfd_reset = min(widths)
+
+    # The late edge's extra charge sits on Cs alone until phis closes. The gap to vctrl then
+    # closes, and we read its time constant between the 1/e and 1/e^2 points.
+    grid = np.arange(max(aligned["time"][0], late["time"][0]), min(aligned["time"][-1], late["time"][-1]), 0.5e-12)
+
+    def difference(name):
+        return np.interp(grid, late["time"], late[name]) - np.interp(grid, aligned["time"], aligned[name])
+
+    gap = difference("v(vs)") - difference("v(vctrl)")
+    close = ref_fall + phis_close
+    start = gap[np.argmin(np.abs(grid - close))]
+    if not start > 1e-3:
+        raise MeasureError(f"the late edge leaves only {start * 1e3:.3f} mV on Cs")
+    after = grid > close
+    first = grid[after][np.argmax(gap[after] <= start / math.e)]
+    second = grid[after][np.argmax(gap[after] <= start / math.e ** 2)]
+    if not second > first > close:
+        raise MeasureError("the gap between Cs and vctrl does not close")
+    return {"refd_delay": refd_delay, "phis_close": phis_close, "pfd_reset": pfd_reset,
+            "share_interval": second - first}
+
+
+def fitted_share(interval, params):
+    """tau_share that gives the measured 1/e to 1/e^2 interval in the model's own closed phase."""
+    def reading(tau):
+        trial = model.checked(params)
+        trial.tau_share = tau
+        return model.share_interval(trial)
+
+    low, high = interval / 20, interval * 5
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        try:
+            slow = reading(middle) > interval
+        except MeasureError:
+            slow = True
+        if slow:
+            high = middle
+        else:
+            low = middle
+    tau = math.sqrt(low * high)
+    if abs(reading(tau) / interval - 1) > 0.01:
+        raise MeasureError(f"no sharing time constant gives the measured {interval * 1e12:.0f} ps")
+    return tau
+
+
+# standby hold
+
+def hold_figures(folder, corner_files):
+    """vctrl's drift rate over the hold and Cs minus vctrl at its end, from the standby deck."""
+    if not STANDBY_FIXTURE.exists():
+        note("no standby hold deck yet, so droop_rate and cs_offset are 0")
+        return 0.0, 0.0, False
+    run_deck("standby", folder, corner_files)
+    data = read_table(folder / "standby_hold.txt")
+    time, vctrl, cs = data["time"], data["v(vctrl)"], data["v(vs)"]
+    end = HOLD_START + HOLD
+    drift = value_at(time, vctrl, end, "vctrl") - value_at(time, vctrl, HOLD_START, "vctrl")
+    offset = value_at(time, cs, end, "Cs") - value_at(time, vctrl, end, "vctrl")
+    return drift / HOLD, offset, True
+
+
+# parameter file
+
+def write_params(path, values, comments):
+    lines = ["# weymark-pll model parameters at one corner, from the model bench"]
+    for name, value in values.items():
+        text = f"{name} {value:.6g}"
+        if name in comments:
+            text = f"{text:<28}# {comments[name]}"
+        lines.append(text)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# logic picks and relock
+
+def build_relock(folder):
+    if not RELOCK_TB.exists():
+        raise MeasureError(f"{RELOCK_TB.relative_to(REPO)} is missing")
+    sources = sorted((REPO / "model").glob("*.sv")) + sorted((REPO / "rtl").glob("*.sv")) + [RELOCK_TB]
+    image = folder / "relock.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "relock_tb", *map(str, sources)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError(f"iverilog: {done.stderr.strip()[:400]}")
+    return image
+
+
+def run_relock(folder, image, params_file, arguments, name):
+    done = subprocess.run(["vvp", "-n", str(image), f"+params={params_file}", *arguments],
+                          cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasureError(f"{name}: vvp exited with {done.returncode}")
+    if re.search(r"^(ERROR|FATAL|Error)", log, re.MULTILINE):
+        raise MeasureError(f"{name}: the testbench reports an error, see {name}.log")
+    figures = {}
+    for key, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            raise MeasureError(f"{name}: {key} = {value} is not a number") from None
+    return figures
+
+
+# N.F of the relock cases as (N, F of 16 bits): integer, and two fractions whose modulator
+# restarts from its reset state on every wake
+RELOCK_CASES = ((22, 0), (20, 6554), (22, 19661))
+STANDBY_US = 10
+DROOP_SPREAD = 0.3e-3
+
+# The logic releases the divider straight on a ref edge and nothing retimes the release to refd, so
+# the model releases it the same way. The divider's first output edge then comes about nine VCO
+# periods after its reset is released (8.8 to 9.2 in benches/blocks/retime_tb.sp at the three
+# corners), far from the next refd edge, and the first-edge offsets of an aligned release do not apply.
+DIVIDER_FIRST_COUNT = 9
+
+
+def relock_figures(folder, image, params_file, droop_rate):
+    """Worst relock over the cases with the lock rise at that case, and the logic's pick at N = 22.
+
+    Every case starts cold, so the integer case also gives the band and code that the logic picks.
+    """
+    drift = droop_rate * STANDBY_US * 1e-6
+    droops = ",".join(f"{value:.6g}" for value in (drift, drift + DROOP_SPREAD, drift - DROOP_SPREAD))
+    figures = {"lock_before_settled": 0, "failures": 0}
+    for n, fraction in RELOCK_CASES:
+        name = f"relock_n{n}_f{fraction}"
+        found = run_relock(folder, image, params_file,
+                           [f"+n_int={n}", f"+frac={fraction}", f"+standby_us={STANDBY_US}", "+phases=16",
+                            f"+droops={droops}", f"+first_count={DIVIDER_FIRST_COUNT}"], name)
+        for key in ("relock_us", "lock_rise_us", "lock_before_settled", "assertion_failures", "band", "icp"):
+            if key not in found:
+                raise MeasureError(f"{name} prints no {key}")
+        figures["lock_before_settled"] += int(found["lock_before_settled"])
+        figures["failures"] += int(found["assertion_failures"])
+        if "relock_us" not in figures or found["relock_us"] > figures["relock_us"]:
+            figures |= {"relock_us": found["relock_us"], "lock_rise_us": found["lock_rise_us"],
+                        "nf": n + fraction / 65536}
+        if (n, fraction) == (22, 0):
+            figures["pick"] = (int(found["band"]), int(found["icp"]))
+    return figures
+
+
+# area
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", re.IGNORECASE)
+
+
+def spice_value(text, names):
+    """A SPICE number or {expression} over the given parameters."""
+    text = text.strip().strip("{}'")
+
+    def number(match):
+        scale = SUFFIX.get((match.group(2) or "").lower(), 1)
+        return repr(float(match.group(1)) * scale)
+
+    expression = NUMBER.sub(number, text)
+    try:
+        return float(eval(expression, {"__builtins__": {}}, dict(names)))
+    except Exception:
+        raise MeasureError(f"cannot evaluate {text!r}") from None
+
+
+def subcircuits(text):
+    """{name: (ports, defaults, lines)} of every .subckt in a netlist."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
+            current = found.setdefault(words[1].lower(), (ports, defaults, []))
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            current[2].append(words)
+    return found
+
+
+# A fin counts as one fin pitch (27 nm) by its gate length plus one contacted poly pitch (54 nm).
+# A resistor counts as a 0.1 um wide strip of 500 ohm per square with equal spacing, 0.04 um2 a
+# kohm. A capacitor counts at 10 fF/um2 of MOS capacitance. Wire loads are no drawn part.
+FIN_PITCH_UM = 0.027
+POLY_PITCH_UM = 0.054
+RESISTOR_UM2_PER_OHM = 0.04e-3
+CAPACITOR_UM2_PER_F = 1 / 10e-15
+
+
+def area_um2(cells, name, overrides=None, seen=()):
+    if name not in cells:
+        source = REPO / "spice" / f"{name}.sp"
+        if not source.exists():
+            raise MeasureError(f"no subcircuit {name} for the area")
+        note(f"{name} is not among the bench's cells, so its area comes from spice/{name}.sp")
+        cells.update(subcircuits(source.read_text()))
+        if name not in cells:
+            raise MeasureError(f"spice/{name}.sp holds no subcircuit {name}")
+    if name in seen:
+        raise MeasureError(f"{name} contains itself")
+    ports, defaults, lines = cells[name]
+    names = {"rscale": 1.0, "cscale": 1.0, "cwire": 0.0, "vdd": 0.7, "vtsigma": 0.0}
+    for key, value in {**defaults, **(overrides or {})}.items():
+        names[key] = spice_value(value, names)
+
+    total = 0.0
+    for words in lines:
+        kind = words[0][0].lower()
+        options = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        if kind == "n":
+            fins = spice_value(options.get("nfin", "1"), names) * spice_value(options.get("m", "1"), names)
+            length = spice_value(options.get("l", "20n"), names) * 1e6
+            total += fins * FIN_PITCH_UM * (length + POLY_PITCH_UM)
+        elif kind == "r":
+            total += spice_value(words[3], names) * RESISTOR_UM2_PER_OHM
+        elif kind == "c" and "cwire" not in words[3].lower():
+            total += spice_value(words[3], names) * CAPACITOR_UM2_PER_F
+        elif kind == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            child = {key: str(spice_value(value, names)) for key, value in options.items()}
+            total += area_um2(cells, plain[-1].lower(), child, (*seen, name))
+    return total
+
+
+def pll_area(netlist):
+    cells = subcircuits(Path(netlist).read_text())
+    for level in ("div", "pll"):
+        cells.update(subcircuits((REPO / "spice" / f"{level}.sp").read_text()))
+    return area_um2(cells, "pll")
+
+
+# loop
+
+def loop_params(values, band, code, n):
+    gain = (values[f"f_hi_{band}"] - values[f"f_lo_{band}"]) / (values["vhi"] - values["vlo"])
+    return model.LoopParams(
+        kvco=gain, icp=values[f"icp_{code}"], icp_mismatch=values["icp_mismatch"],
+        r1=values["r1"], c1=values["c1"], c2=values["c2"], cs=values["cs"], n=n, f_ref=values["f_ref"],
+        tau_share=values["tau_share"], reg_pole=values["reg_pole"], refd_delay=values["refd_delay"],
+        phis_close=values["phis_close"], pfd_reset=values["pfd_reset"])
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+    netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+    filter_file = folder / "loop.spice"
+    corner_files = {"header.spice": Path(env["SIGNOFF_HEADER"]).resolve(), "cells.spice": netlist,
+                    "loop.spice": filter_file}
+    try:
+        # block figures
+        r1, c1, c2 = filter_values(REPO / "spice" / "pll.sp")
+        filter_file.write_text(f".param filter_r1={r1} filter_c1={c1} filter_c2={c2}\n")
+        run_deck("pump", folder, corner_files)
+        icp, mismatch, vctrl_min, vctrl_max, (vlo, vhi, vmid) = pump_figures(folder)
+        log = run_deck("share", folder, corner_files)
+        shared = share_figures(folder, vdd)
+        run_deck("ring", folder, corner_files)
+        f_lo, f_hi = ring_figures(folder, vdd)
+        reg_pole, reg_gain = regulator_pole(folder, vdd)
+        droop_rate, cs_offset, held = hold_figures(folder, corner_files)
+
+        values = {"vdd": vdd, "f_ref": F_REF}
+        values |= {f"f_lo_{band}": f_lo[band] for band in range(BANDS)}
+        values |= {f"f_hi_{band}": f_hi[band] for band in range(BANDS)}
+        values |= {"vlo": vlo, "vhi": vhi, "vmid": vmid, "vctrl_min": vctrl_min, "vctrl_max": vctrl_max}
+        values |= {f"icp_{code}": icp[code] for code in range(CODES)}
+        values |= {"icp_mismatch": mismatch[2]}
+        values |= {"r1": echoed(log, "filter_r1"), "c1": echoed(log, "filter_c1"),
+                   "c2": echoed(log, "filter_c2"), "cs": echoed(log, "sampler_cs")}
+        values |= {"tau_share": shared["share_interval"], "reg_pole": reg_pole, "pfd_reset": shared["pfd_reset"],
+                   "refd_delay": shared["refd_delay"], "phis_close": shared["phis_close"]}
+        values |= {name: value for name, (value, _) in TYPED.items()}
+        values |= {"droop_rate": droop_rate, "cs_offset": cs_offset}
+
+        comments = {name: text for name, (_, text) in TYPED.items()}
+        comments["icp_mismatch"] = "(dn - up)/up at code 2"
+        comments["vctrl_min"] = "both pump currents within 3% of their value at vmid, worst code"
+        if held:
+            comments["droop_rate"] = "nominal devices, the standby deck"
+        else:
+            comments["droop_rate"] = "no standby hold deck"
+            comments["cs_offset"] = "no standby hold deck"
+
+        # The sharing time constant is fitted in the model's own network, R1 and C1 included.
+        values["tau_share"] = fitted_share(shared["share_interval"], loop_params(values, 5, 2, 22))
+        params_file = folder / "model_params.txt"
+        write_params(params_file, values, comments)
+    except MeasureError as error:
+        fail(str(error))
+
+    for name in ("refd_delay", "phis_close", "pfd_reset", "tau_share"):
+        show(f"{name}_ps", values[name] * 1e12, 4)
+    show("reg_pole_mhz", values["reg_pole"] / 1e6, 4)
+    show("reg_gain", reg_gain, 4)
+    for code in range(CODES):
+        show(f"icp{code}_ua", icp[code] * 1e6, 4)
+    show("icp_mismatch_pct", values["icp_mismatch"] * 100, 3)
+    show("vctrl_min_v", vctrl_min, 4)
+    show("vctrl_max_v", vctrl_max, 4)
+    show("vmid_v", vmid, 4)
+    show("r1_ohm", values["r1"], 4)
+    show("c1_pf", values["c1"] * 1e12, 4)
+    show("c2_pf", values["c2"] * 1e12, 4)
+    show("cs_pf", values["cs"] * 1e12, 4)
+    show("droop_mv_10us", droop_rate * HOLD * 1e3, 3)
+    show("cs_offset_mv", cs_offset * 1e3, 3)
+
+    # band and pump code the logic picks, and relock after standby
+    try:
+        image = build_relock(folder)
+        relocked = relock_figures(folder, image, params_file, droop_rate)
+        picks = {22: relocked.pop("pick")}
+        failures = relocked.pop("failures")
+        for n in MODULI:
+            if n in picks:
+                continue
+            found = run_relock(folder, image, params_file, ["+cold_only=1", f"+n_int={n}", "+frac=0"],
+                               f"cold_n{n}")
+            for name in ("band", "icp", "assertion_failures"):
+                if name not in found:
+                    raise MeasureError(f"cold start at N = {n} prints no {name}")
+            picks[n] = (int(found["band"]), int(found["icp"]))
+            failures += int(found["assertion_failures"])
+        picks = dict(sorted(picks.items()))
+    except MeasureError as error:
+        fail(str(error))
+
+    # loop in discrete time
+    try:
+        results = {}
+        for n, (band, code) in picks.items():
+            results[n] = model.margins(loop_params(values, band, code, n))
+        gains = [(f_hi[band] - f_lo[band]) / (vhi - vlo) for band in range(BANDS)]
+
+        # highest-gain band at N = 20 with the code picked there, the case of least phase margin
+        steepest = int(np.argmax(gains))
+        steep = model.margins(loop_params(values, steepest, picks[20][1], 20))
+    except MeasureError as error:
+        fail(str(error))
+
+    for n, (band, code) in picks.items():
+        show(f"n{n}_band", band)
+        show(f"n{n}_icp_code", code)
+        show(f"n{n}_kvco_ghz_per_v", gains[band] / 1e9, 4)
+        show(f"n{n}_bw_mhz", results[n].bw_mhz, 4)
+        show(f"n{n}_pm_deg", results[n].pm_deg, 4)
+    show("pm_deg", min(result.pm_deg for result in results.values()), 4)
+
+    # The row has both a floor and a ceiling, so both ends over N are printed under its name.
+    bw_values = [result.bw_mhz for result in results.values()]
+    show("bw_mhz", min(bw_values), 4)
+    show("bw_mhz", max(bw_values), 4)
+    show("bw3db_mhz", max(result.bw3db_mhz for result in results.values()), 4)
+    show("high_gain_band", steepest)
+    show("high_gain_kvco_ghz_per_v", gains[steepest] / 1e9, 4)
+    show("high_gain_pm_deg", steep.pm_deg, 4)
+    show("high_gain_bw_mhz", steep.bw_mhz, 4)
+
+    show("relock_us", relocked["relock_us"], 4)
+    show("lock_rise_us", relocked["lock_rise_us"], 4)
+    show("lock_before_settled", relocked["lock_before_settled"])
+    show("relock_worst_nf", relocked["nf"], 4)
+    show("model_assertion_failures", failures)
+
+    try:
+        show("area_est_um2", pll_area(netlist), 4)
+    except MeasureError as error:
+        fail(str(error))
+
+    show("cpu_s", child_cpu(), 4)
+
+
+if __name__ == "__main__":
+    main()

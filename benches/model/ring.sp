@@ -1,0 +1,47 @@
+* model bench: ring frequency of every band at both window ends, and a small regulator step
+.include header.spice
+.include cells.spice
+.param vlo={0.486*vdd} vhi={0.6*vdd} vmid={0.543*vdd}
+.param b0=0 b1=0 b2=0 b3=0 small=0 tstep=4n
+
+* vctrl through a source impedance, from vlo to vhi or 5 mV up from the middle tap
+.param vfirst={vlo + small*(vmid - vlo)} vsecond={vhi + small*(vmid + 5m - vhi)}
+Vctrl ctrlsrc 0 pwl(0 {vfirst} {tstep} {vfirst} {tstep+20p} {vsecond})
+.include ../ring_fixture.sp
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(div) v(vreg)
+
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit0 = $band % 2
+  let bit1 = floor($band / 2) % 2
+  let bit2 = floor($band / 4) % 2
+  let bit3 = floor($band / 8) % 2
+  alterparam b0=$&bit0
+  alterparam b1=$&bit1
+  alterparam b2=$&bit2
+  alterparam b3=$&bit3
+  reset
+  tran 1p 8n 0 3p
+  wrdata ring_band{$band}.txt v(div) v(vreg)
+  destroy all
+end
+
+* The regulator only sinks through the ring, so at the slow corner it is still coming down from
+* its start-up overshoot at 4 ns. The small step waits until 10 ns.
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam small=1
+alterparam tstep=10e-9
+reset
+tran 1p 14n 0 3p
+wrdata ring_step.txt v(div) v(vreg)
+quit
+.endc
+.end

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Standby bench: vctrl and Cs held on transistors for 10 us, nominal and over fixed mismatch seeds."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from weymark.measure import MeasureError, check_log, read_table  # noqa: E402
+from weymark.standby import value_at, with_mismatch, worst_signed  # noqa: E402
+
+SEEDS = range(1, 9)
+HOLD = 10e-6
+
+# The preset driver lets go of vctrl and the pump turns off at 20 ns. The hold is timed from
+# 200 ns, once the switches' charge has spread from C2 onto C1 and Cs is back on the guard.
+START = 200e-9
+
+FIXTURE = Path(__file__).resolve().parent / "standby_fixture.sp"
+
+DECK = """\
+* standby bench, {title}
+.include {header}
+.include {netlist}
+.include {fixture}
+
+.options method=trap {options}
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam pumpon={pumpon}
+reset
+tran 1n {stop} 0 50n
+wrdata {table} v(vctrl) v(vs) v(vguard)
+quit
+.endc
+.end
+"""
+
+# Ways into standby tried in turn, as (pumpon, solver options). With some mismatch draws the
+# operating point fails under one setting or another, with the sampler dummies' or the pump's
+# internal nodes singular, while the circuit is the same under each. A run fails only when every
+# way fails.
+SOLVERS = ("klu", "itl1=1000", "klu itl1=1000 gminsteps=100 srcsteps=100")
+ATTEMPTS = tuple((pumpon, options) for options in SOLVERS for pumpon in (0, 1))
+OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not|initial timepoint")
+
+TEMPERATURE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+.\deE]+)")
+
+
+def fail(message):
+    print(f"standby: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VTSIGMA")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(f"environment not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def simulate(folder, title, header, netlist, temp):
+    """Run one hold and return vctrl's change and Cs minus vctrl at the end, in mV."""
+    deck = folder / f"{title}.sp"
+    table = folder / f"{title}.txt"
+    log = folder / f"{title}.log"
+    for pumpon, options in ATTEMPTS:
+        deck.write_text(DECK.format(title=title, header=header, netlist=netlist, fixture=FIXTURE,
+                                    pumpon=pumpon, options=options, stop=f"{START + HOLD:.4e}",
+                                    table=table.name))
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                    stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if not OPERATING_POINT_FAILED.search(text):
+            break
+        print(f"standby: {title}: operating point failed with pumpon={pumpon} and options {options}",
+              file=sys.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}")
+    check_log(text)
+    used = [float(value) for value in TEMPERATURE.findall(text)]
+    if not used or any(abs(value - temp) > 1e-6 for value in used):
+        raise MeasureError(f"{deck.name}: simulated at {used} C, expected {temp} C")
+
+    data = read_table(table)
+    time, vctrl, cs = data["time"], data["v(vctrl)"], data["v(vs)"]
+    end = START + HOLD
+    drift = value_at(time, vctrl, end, "vctrl") - value_at(time, vctrl, START, "vctrl")
+    offset = value_at(time, cs, end, "Cs") - value_at(time, vctrl, end, "vctrl")
+    return drift * 1e3, offset * 1e3
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    temp = float(env["SIGNOFF_TEMP"])
+    sigma = float(env["SIGNOFF_VTSIGMA"])
+
+    drifts, offsets = {}, {}
+    try:
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+        samples = [("nominal", env["SIGNOFF_NETLIST"])]
+        for seed in SEEDS:
+            path = folder / f"cells_seed{seed}.spice"
+            path.write_text(with_mismatch(netlist, seed, sigma))
+            samples.append((f"seed{seed}", str(path)))
+
+        for label, path in samples:
+            drifts[label], offsets[label] = simulate(folder, f"standby_{label}", env["SIGNOFF_HEADER"],
+                                                     path, temp)
+        drift_label, drift = worst_signed(drifts)
+        offset_label, offset = worst_signed(offsets)
+    except (MeasureError, OSError) as err:
+        fail(str(err))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    for label in drifts:
+        print(f"drift_{label}_mv = {drifts[label]:.5f}")
+        print(f"cs_offset_{label}_mv = {offsets[label]:.4f}")
+    print(f"drift_worst_sample = {list(drifts).index(drift_label)}")
+    print(f"drift_signed_mv = {drift:.5f}")
+    print(f"drift_mv = {abs(drift):.5f}")
+    print(f"drift_rate_v_per_s = {drift * 1e-3 / HOLD:.4g}")
+    print(f"cs_offset_worst_sample = {list(offsets).index(offset_label)}")
+    print(f"cs_offset_signed_mv = {offset:.4f}")
+    print(f"cs_offset_mv = {abs(offset):.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

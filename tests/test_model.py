@@ -1,0 +1,125 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from weymark import model
+from weymark.measure import MeasureError
+
+R1 = 680
+KVCO = 31e9
+N = 22
+
+
+def design():
+    return model.LoopParams(kvco=KVCO, icp=37.1e-6, r1=R1, c1=180e-12, c2=1.5e-12, cs=1e-12, n=N)
+
+
+def five_mhz_loop(**changes):
+    # Icp R1 Kvco / N = 2 pi 5 MHz, the zero at a third of that and C2 large enough for
+    # a realistic peaking
+    icp = 2 * math.pi * 5e6 * N / (R1 * KVCO)
+    c1 = 3 / (2 * math.pi * R1 * 5e6)
+    params = model.LoopParams(kvco=KVCO, icp=icp, r1=R1, c1=c1, c2=5e-12, cs=1e-12, n=N)
+    return dataclasses.replace(params, **changes)
+
+
+def test_bandwidth_is_the_unity_gain_frequency():
+    found = model.margins(five_mhz_loop())
+    assert 4.9 <= found.bw_mhz <= 5.1
+    assert 1.4 <= found.bw3db_mhz / found.bw_mhz <= 2
+
+
+def test_half_the_pump_current_halves_the_bandwidth():
+    # far above the zero and below the C2 pole the crossover is proportional to Icp
+    wide = five_mhz_loop(c1=100e-9, c2=0.1e-12, cs=0.1e-12, tau_share=20e-12)
+    full = model.margins(wide).bw_mhz
+    half = model.margins(dataclasses.replace(wide, icp=wide.icp / 2)).bw_mhz
+    assert full == pytest.approx(5.0, rel=0.02)
+    assert half == pytest.approx(full / 2, rel=0.02)
+
+
+def test_phase_margin_of_a_second_order_loop():
+    # L = K (s + wz) / s^2 crossing at 1 MHz with wz at half of it, so PM = atan(2) less the
+    # half-period hold of the sampled detector
+    crossing = 2 * math.pi * 1e6
+    proportional = crossing / math.sqrt(1.25)
+    params = model.LoopParams(kvco=KVCO, icp=proportional * N / (KVCO * R1), r1=R1, c1=2 / (crossing * R1),
+                              c2=1e-15, cs=1e-15, n=N, tau_share=1e-12, reg_pole=1e12, refd_delay=0,
+                              phis_close=0, pfd_reset=0)
+    found = model.margins(params)
+    expected = math.degrees(math.atan(2)) - 180 * 1e6 / params.f_ref
+    assert found.bw_mhz == pytest.approx(1.0, rel=0.005)
+    assert found.pm_deg == pytest.approx(expected, abs=1)
+
+
+def test_delay_and_pole_cost_phase():
+    base = model.margins(design())
+    slow = model.margins(dataclasses.replace(design(), reg_pole=50e6))
+    assert 60 < base.pm_deg < 75
+    assert slow.pm_deg < base.pm_deg - 3
+
+
+def test_open_loop_response_is_a_double_integrator_far_below_the_zero():
+    low = model.open_loop_response(design(), [1e4, 2e4])
+    assert abs(low[0]) / abs(low[1]) == pytest.approx(4, rel=0.02)
+    assert np.real(low[0]) < 0
+
+
+def test_step_response_starts_at_the_step_and_corrects_it():
+    response = model.phase_step_response(design(), 50e-12, 200)
+    assert response[0] == pytest.approx(-50e-12, abs=1e-16)
+    assert -50e-12 < response[1] < response[0] + 10e-12
+    assert response[1] > response[0]
+    assert abs(response[-1]) < 1e-12
+    assert np.max(response) > 0
+
+
+def test_step_response_is_linear_in_the_step_and_changes_sign_with_it():
+    one = model.phase_step_response(design(), 50e-12, 60)
+    other = model.phase_step_response(design(), -25e-12, 60)
+    assert np.allclose(other, -one / 2, atol=0.1e-12)
+
+
+def test_step_response_holds_its_lock_point_with_pump_mismatch():
+    mismatched = dataclasses.replace(design(), icp_mismatch=0.1)
+    assert np.allclose(model.phase_step_response(mismatched, 0.0, 30), 0, atol=1e-18)
+    stepped = model.phase_step_response(mismatched, 50e-12, 60)
+    assert stepped[0] == pytest.approx(-50e-12, abs=1e-16)
+
+
+def test_continuous_crossover_matches_the_simple_formula():
+    kvco, icp, r1 = 12e9, 40e-6, 1.5e3
+    f_c, margin = model.crossover(kvco, icp, r1, 10e-9, 1e-15, delay=0, f_reg=1e15)
+    assert f_c == pytest.approx(kvco * icp * r1 / (2 * np.pi * model.N), rel=0.01)
+    assert margin == pytest.approx(90, abs=2)
+
+
+@pytest.mark.parametrize("change", [{"c1": -180e-12}, {"cs": 0.0}, {"icp": float("nan")}, {"kvco": "fast"},
+                                    {"icp_mismatch": -1.0}, {"refd_delay": 3e-9}])
+def test_garbled_parameters_raise(change):
+    params = dataclasses.replace(design(), **change)
+    with pytest.raises(MeasureError):
+        model.margins(params)
+    with pytest.raises(MeasureError):
+        model.phase_step_response(params, 50e-12, 10)
+
+
+def test_bad_step_arguments_raise():
+    with pytest.raises(MeasureError):
+        model.phase_step_response(design(), float("nan"), 10)
+    with pytest.raises(MeasureError):
+        model.phase_step_response(design(), 50e-12, 0)
+    with pytest.raises(MeasureError):
+        model.phase_step_response(design(), 2e-9, 10)
+
+
+def test_share_interval_is_the_time_constant_of_cs_against_c2():
+    # With R1 far larger than the switch, the gap closes as one RC.
+    isolated = dataclasses.replace(design(), r1=1e9, tau_share=0.3e-9)
+    assert model.share_interval(isolated) == pytest.approx(0.3e-9, rel=0.01)
+    # vctrl drains into C1 while Cs follows it through the switch, so the tail is slower.
+    assert 0.35e-9 < model.share_interval(dataclasses.replace(design(), tau_share=0.3e-9)) < 0.6e-9
+    with pytest.raises(MeasureError):
+        model.share_interval(dataclasses.replace(design(), tau_share=3e-9))

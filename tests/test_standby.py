@@ -1,0 +1,128 @@
+"""Tests of the mismatch draws and the standby and preset figures."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from weymark.measure import MeasureError
+from weymark.standby import settling_time, value_at, with_mismatch, worst_signed
+
+CELLS = (Path(__file__).parent / "cases" / "standby_cells.sp").read_text()
+
+
+def drawn(text):
+    """delvtrand values in line order, from lines that were given one."""
+    return [float(line.split("delvtrand=")[1].split()[0]) for line in text.splitlines()
+            if "delvtrand=" in line and "agauss" not in line]
+
+
+# mismatch draws
+
+def test_draws_follow_the_seed_in_line_order():
+    expected = np.random.default_rng(3).normal(0.0, 0.015, 2)
+    assert drawn(with_mismatch(CELLS, 3, 0.015)) == pytest.approx(expected, rel=1e-5)
+
+
+def test_same_seed_same_sample_and_seeds_differ():
+    assert with_mismatch(CELLS, 5, 0.015) == with_mismatch(CELLS, 5, 0.015)
+    assert drawn(with_mismatch(CELLS, 5, 0.015)) != drawn(with_mismatch(CELLS, 6, 0.015))
+
+
+def test_draws_scale_with_sigma():
+    single = drawn(with_mismatch(CELLS, 2, 0.015))
+    double = drawn(with_mismatch(CELLS, 2, 0.030))
+    assert double == pytest.approx([2 * value for value in single], rel=1e-5)
+
+
+def test_other_lines_are_kept():
+    lines = with_mismatch(CELLS, 1, 0.015).splitlines()
+    assert lines[0] == CELLS.splitlines()[0]
+    assert "Rload vdd a {10k*rscale}" in lines
+    assert lines[2].startswith("Nlow a b vss vss nmos_lvt l=40n nfin=2 delvtrand=")
+    assert lines[2].endswith("$ first device")
+    assert lines[5] == CELLS.splitlines()[5]
+
+
+def test_continued_device_line_fails():
+    with pytest.raises(MeasureError):
+        with_mismatch("N1 d g s b nmos_lvt\n+ l=20n nfin=1\n", 1, 0.015)
+
+
+def test_netlist_without_devices_fails():
+    with pytest.raises(MeasureError):
+        with_mismatch("* nothing\nR1 a b 1k\n", 1, 0.015)
+
+
+@pytest.mark.parametrize("seed, sigma", [(-1, 0.015), (1.5, 0.015), (True, 0.015), (1, -0.01),
+                                         (1, float("nan")), (1, "wide")])
+def test_bad_seed_or_sigma_fails(seed, sigma):
+    with pytest.raises(MeasureError):
+        with_mismatch(CELLS, seed, sigma)
+
+
+# values and settling
+
+def test_value_between_samples():
+    assert value_at([0, 1e-6, 2e-6], [0.3, 0.4, 0.2], 1.5e-6) == pytest.approx(0.3)
+
+
+def test_value_outside_record_fails():
+    with pytest.raises(MeasureError):
+        value_at([0, 1e-6], [0.3, 0.4], 2e-6)
+
+
+def test_settling_of_an_exponential():
+    tau = 300e-9
+    time = np.linspace(0, 3e-6, 30001)
+    level = 0.42
+    signal = level - 0.08 * np.exp(-time / tau)
+    answer = settling_time(time, signal, level, 1e-3, 0, 3e-6)
+    assert answer == pytest.approx(tau * math.log(80), rel=1e-3)
+
+
+def test_settling_counts_from_start_and_takes_the_last_exit():
+    time = np.array([0, 1, 2, 3, 4, 5, 6]) * 1e-7
+    signal = np.array([0.0, 0.0, 0.5, 0.5, 2.0, 0.5, 0.5]) * 1e-3 + 0.4
+    answer = settling_time(time, signal, 0.4, 1e-3, 1e-7, 6e-7)
+    # 2 mV at 400 ns and 0.5 mV at 500 ns cross 1 mV two thirds of the way
+    assert answer == pytest.approx(4e-7 + 1e-7 * 2 / 3 - 1e-7, rel=1e-6)
+
+
+def test_settling_to_a_moving_target():
+    time = np.linspace(0, 1e-6, 101)
+    target = 0.38 + 0.01 * time / 1e-6
+    assert settling_time(time, target + 0.5e-3, target, 1e-3, 0, 1e-6) == 0.0
+
+
+def test_unsettled_signal_gives_none():
+    time = np.linspace(0, 1e-6, 101)
+    assert settling_time(time, 0.4 + 0.002 * np.ones(101), 0.4, 1e-3, 0, 1e-6) is None
+
+
+@pytest.mark.parametrize("time, signal", [([0, 2e-6, 1e-6], [0.4, 0.4, 0.4]), ([0, 1e-6], [0.4]),
+                                          ([0, 1e-6], [0.4, float("nan")]), ([0, 1e-6], ["a", "b"])])
+def test_garbled_traces_fail(time, signal):
+    with pytest.raises(MeasureError):
+        settling_time(time, signal, 0.4, 1e-3, 0, 1e-6)
+
+
+def test_window_outside_record_fails():
+    with pytest.raises(MeasureError):
+        settling_time([0, 1e-6], [0.4, 0.4], 0.4, 1e-3, 0, 2e-6)
+
+
+# worst value
+
+def test_worst_keeps_sign_in_both_orders():
+    assert worst_signed({"nominal": -3.0, "seed1": 2.0}) == ("nominal", -3.0)
+    assert worst_signed({"nominal": 2.0, "seed1": -3.0}) == ("seed1", -3.0)
+    assert worst_signed({"nominal": 0.5, "seed1": 0.25}) == ("nominal", 0.5)
+    assert worst_signed({"nominal": 0.25, "seed1": 0.5}) == ("seed1", 0.5)
+
+
+@pytest.mark.parametrize("values", [{}, {"seed1": "high"}, {"seed1": float("inf")}, {"seed1": None}])
+def test_worst_of_missing_or_garbled_fails(values):
+    with pytest.raises(MeasureError):
+        worst_signed(values)

@@ -1,0 +1,123 @@
+"""Threshold mismatch for netlists, and the figures of the standby and preset benches."""
+
+import math
+import re
+
+import numpy as np
+
+from weymark.measure import MeasureError
+
+_DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
+_MISMATCH = re.compile(r"\bdelvtrand\s*=", re.IGNORECASE)
+
+
+def with_mismatch(netlist, seed, sigma):
+    """The netlist with a delvtrand drawn for every transistor line.
+
+    Draws are normal with the given sigma in volts, in line order from a
+    generator seeded with seed, so one seed always gives the same sample. A line
+    that sets its own delvtrand keeps it. Lines that continue onto a '+' line
+    are refused, because the parameter would land on the wrong line.
+    """
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise MeasureError(f"seed must be a whole number, got {seed!r}")
+    try:
+        sigma = float(sigma)
+    except (TypeError, ValueError):
+        raise MeasureError(f"sigma: not a number ({sigma!r})") from None
+    if not math.isfinite(sigma) or sigma < 0:
+        raise MeasureError(f"sigma must be finite and not negative, got {sigma!r}")
+
+    generator = np.random.default_rng(seed)
+    lines = netlist.splitlines()
+    result = []
+    count = 0
+    for number, line in enumerate(lines):
+        if _DEVICE.match(line) and not _MISMATCH.search(line):
+            following = lines[number + 1] if number + 1 < len(lines) else ""
+            if following.lstrip().startswith("+"):
+                raise MeasureError(f"line {number + 1} continues on the next line")
+            body, _, comment = line.partition("$")
+            line = f"{body.rstrip()} delvtrand={generator.normal(0.0, sigma):.6g}"
+            if comment:
+                line += f" ${comment}"
+            count += 1
+        result.append(line)
+    if count == 0:
+        raise MeasureError("no transistor lines to draw for")
+    return "\n".join(result) + "\n"
+
+
+def _trace(t, v, what):
+    """Time and signal as float arrays of one length, time in order."""
+    try:
+        t = np.asarray(t, dtype=float)
+        v = np.asarray(v, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what}: not numbers") from None
+    if t.ndim != 1 or v.ndim != 1 or len(t) != len(v):
+        raise MeasureError(f"{what}: time and signal differ in shape")
+    if len(t) < 2:
+        raise MeasureError(f"{what}: need at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError(f"{what}: not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{what}: time steps back")
+    return t, v
+
+
+def value_at(t, v, when, what="signal"):
+    """The signal at time when, interpolated, which must lie inside the record."""
+    t, v = _trace(t, v, what)
+    when = float(when)
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"{what}: {when:.4g} s is outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    return float(np.interp(when, t, v))
+
+
+def settling_time(t, v, target, tolerance, start, stop, what="signal"):
+    """Time from start until v last enters target plus or minus tolerance, up to stop.
+
+    The answer is None when v is still outside the band at stop. target may be
+    a number or a trace on the same time points.
+    """
+    t, v = _trace(t, v, what)
+    target = np.broadcast_to(np.asarray(target, dtype=float), v.shape)
+    if not np.all(np.isfinite(target)):
+        raise MeasureError(f"{what}: target not finite")
+    tolerance = float(tolerance)
+    if not tolerance > 0:
+        raise MeasureError(f"{what}: tolerance must be positive")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"{what}: window {start:.4g} to {stop:.4g} s not inside the record")
+
+    error = np.abs(v - target)
+    if np.interp(stop, t, error) > tolerance:
+        return None
+    inside = (t >= start) & (t <= stop)
+    outside = np.nonzero(inside & (error > tolerance))[0]
+    if len(outside) == 0:
+        return 0.0
+
+    # Interpolate the last exit across the sample that follows it.
+    last = outside[-1]
+    before, after = error[last], error[last + 1]
+    fraction = (before - tolerance) / (before - after)
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def worst_signed(values):
+    """The label and value of largest magnitude, sign kept, from a mapping of label to number."""
+    if not values:
+        raise MeasureError("no values")
+    checked = {}
+    for label, value in values.items():
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{label}: not a number ({value!r})") from None
+        if not math.isfinite(number):
+            raise MeasureError(f"{label}: not finite")
+        checked[label] = number
+    label = max(checked, key=lambda key: abs(checked[key]))
+    return label, checked[label]

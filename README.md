@@ -91,20 +91,23 @@ Two commands do the whole set-up on a fresh machine and run the work:
 | Command | What it does |
 |---|---|
 | `make lock` | installs the Python packages, builds the modulator image, runs the ring bench and the transistor loop at the typical corner, and draws the plots into `plots/` |
-| `make test` | installs the Python packages, runs the measurement tests (pytest), the modulator testbenches in Icarus and the Verilator lint |
+| `make test` | installs the Python packages, runs the measurement tests (pytest), the logic's testbenches and reset test in Icarus, the Verilator lint and a Yosys synthesis that must infer no latch |
 
-CI runs `.ci/run`, which installs what it uses, calls `make test`, then `signoff run
-signoff/weymark.toml` whole, and prints `signoff/pending`.
+`make lock-corners` runs the whole transistor lock at every corner, outside CI because each run
+takes about an hour of CPU. CI runs `.ci/run`, which installs what it uses, calls `make test`, then
+`signoff run signoff/weymark.toml` whole, prints `signoff/pending`, and ends with its wall time
+and total CPU.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the levels above (`div.sp`, `pll.sp`) |
-| `benches/` | command benches (`ring.py`, `loop.py`), block testbenches in `blocks/`, behavioural stand-ins in `standins/` (used only in benches), the modulator's co-simulation wrapper in `cosim/` |
-| `rtl/` | the modulator and the modulus register |
-| `tb/` | self-checking Icarus testbenches |
-| `weymark/` | the Python package for measurement, tested in `tests/` |
+| `benches/` | command benches (`ring.py`, `hold.py`, `loop.py`, `model.py`, `logic.py`, `divider.py`, `preset.py`, `standby.py`) with their plain decks, block testbenches in `blocks/`, behavioural stand-ins in `standins/` (used only in benches), the modulator's co-simulation wrapper in `cosim/` |
+| `rtl/` | the control logic (`weymark_ctrl` and its modules), the modulator and the modulus register |
+| `model/` | the real-number SystemVerilog model of the analog blocks, closed around the logic by the testbenches in `tb/` |
+| `tb/` | self-checking Icarus testbenches, the logic bench's and relock testbenches around the model |
+| `weymark/` | the Python package for measurement and the loop equations, tested in `tests/` (cases written here in `tests/cases/`, planted faults in `tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design failures |
 | `plots/` | small PNG plots made by `benches/plots.py` |
