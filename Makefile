@@ -75,3 +75,15 @@ signoff:
 
 clean:
 	rm -rf $(BUILD)
+
+# Cold start of the model at N = 22, traced per reference cycle, for the datasheet
+.PHONY: cold-start-plot
+cold-start-plot: $(BUILD)/tb/cold_trace_tb.vvp
+	$(VVP) -n $< +params=tests/cases/logic/typical.params +n_int=22 +frac=0 +trace=$(BUILD)/tb/cold_start.csv
+	mkdir -p plots
+	PYTHONPATH=benches $(PYTHON) -c 'import sys, plots; plots.cold_start_plot(*sys.argv[1:])' \
+		$(BUILD)/tb/cold_start.csv tests/cases/logic/typical.params plots/cold_start.png "N = 22, F = 0"
+
+$(BUILD)/tb/cold_trace_tb.vvp: $(sort $(wildcard model/*.sv)) $(wildcard rtl/*.sv) tb/cold_trace_tb.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s cold_trace_tb $^

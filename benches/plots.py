@@ -78,6 +78,58 @@ def lock_plot(folder, target, label=None):
     plt.close(figure)
 
 
+def cold_start_plot(trace, params, target, label=None):
+    rows = read_rows(trace, ("time_us", "band", "preset", "vctrl_v", "lock"))
+    time = [row["time_us"] for row in rows]
+    bands = [row["band"] for row in rows]
+
+    limits = {}
+    for line in Path(params).read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if len(fields) == 2 and fields[0] in ("vlo", "vhi"):
+            limits[fields[0]] = float(fields[1])
+    if len(limits) != 2:
+        raise ValueError(f"{params}: no vlo or vhi")
+
+    figure, (upper, middle, lower) = plt.subplots(3, 1, sharex=True, figsize=(6, 5),
+                                                  gridspec_kw={"height_ratios": (1, 2, 0.7)})
+    upper.step(time, bands, where="post", linewidth=1)
+    upper.set_ylim(min(bands) - 0.5, max(bands) + 0.5)
+    upper.set_yticks(range(int(min(bands)), int(max(bands)) + 1))
+    upper.set_ylabel("band")
+    upper.set_title("Cold start from the start request, model", fontsize=10)
+
+    # preset spans
+    start = None
+    span_label = "preset"
+    for row in rows + [{"time_us": time[-1], "preset": 0}]:
+        if row["preset"] and start is None:
+            start = row["time_us"]
+        elif not row["preset"] and start is not None:
+            middle.axvspan(start, row["time_us"], color="0.9", zorder=0, label=span_label)
+            start = None
+            span_label = None
+    middle.plot(time, [row["vctrl_v"] * 1e3 for row in rows], linewidth=1, label="vctrl")
+    for name, value in limits.items():
+        middle.axhline(value * 1e3, color="0.4", linestyle="--", linewidth=0.8)
+        middle.text(1.01, value * 1e3, name, transform=middle.get_yaxis_transform(), va="center", fontsize=7)
+    middle.set_ylabel("vctrl (mV)")
+    middle.legend(fontsize=7, loc="lower right")
+
+    lower.step(time, [row["lock"] for row in rows], where="post", linewidth=1)
+    lower.set_ylim(-0.2, 1.2)
+    lower.set_yticks((0, 1), ("low", "high"))
+    lower.set_ylabel("lock")
+    lower.set_xlabel("time (us)")
+    for axes in (upper, middle, lower):
+        axes.grid(alpha=0.3)
+    caption = f"cold_trace_tb, real-number model, {run_name(params)}"
+    figure.text(0.01, 0.01, f"{caption}, {label}" if label else caption, fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
 def main(arguments):
     if len(arguments) not in (2, 3):
         print("usage: python3 benches/plots.py RING_DIR LOOP_DIR [RUN_LABEL]", file=sys.stderr)

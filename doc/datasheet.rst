@@ -2,13 +2,15 @@ weymark-pll datasheet
 =====================
 
 weymark-pll synthesizes 5.0 to 6.0 GHz from a 250 MHz reference, N.F = 20 to 24, on ASAP7 at
-0.7 V plus or minus 5 percent and -40 to 125 C. This edition covers the first closed loop, with
-every analog block on transistors and the modulator in SystemVerilog, and the control logic
-(sequencer, band search, pump calibration, lock detection, standby and registers) in RTL, which is
-checked by its own self-checking testbench in Icarus. The fitted model, the new analog blocks
-(window comparators, guard follower, pulse-width detector and the bias ladder's select) and the
-repairs of the loop that its review asked for are being added. No figure below depends on them or on
-the control logic, and the sequencing described here is that of the RTL.
+0.7 V plus or minus 5 percent and -40 to 125 C. This edition covers the top level as reworked
+after the first closed loop, with every analog block on transistors and the modulator in
+SystemVerilog, and the control logic (sequencer, band search, pump calibration, lock detection,
+standby and registers) in RTL, which is checked by its own self-checking testbench in Icarus. The
+PFD now has its own reset and the level shifters their own enable, and the guard follower with the
+preset driver, the bias ladder's select, the window comparators and the pulse-width detector are in
+the top level. Each new block has been measured on its own testbench, but the loop has not yet run
+on transistors with them, so the loop figures below still come from the first loop. The sequencing
+described here is that of the RTL.
 
 Every figure names the run that made it. All of them come from the schematic, that is
 transistor-level ngspice runs of the hand-written netlists with estimated wire loads. None comes
@@ -493,6 +495,196 @@ were copied with the corner's model file, supply, temperature and passive scale 
      - 50.2
      - 49.6
 
+``novl_tb`` was run again at tt after rshunt was removed from every deck, and its refd delay and
+phis figures did not change.
+
+New analog blocks
+-----------------
+
+These blocks joined the top level after the first loop. Each was run from its own testbench in
+``benches/blocks/`` at tt and at the corners named in its table, and every figure below is
+schematic, from transistor-level ngspice runs of the hand-written netlist. Devices are
+nominal unless a seed count is given. In a mismatch run every device carries its own 15 mV sigma
+threshold offset, so the blocks whose offset matters are built from unit devices, as they would be
+laid out, and average it.
+
+Guard follower and preset driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The guard block (``guard``) contains two amplifiers. The follower copies vctrl onto vguard whenever
+en is high. In standby, hold connects vguard to Cs and to the middle of the sampler's T-switch,
+and the preset switch's middle sits on vguard whenever the preset is off. No switch then has a
+voltage across it and the pump node cannot drift, which is the fix of DR-5 in Design review (First
+review). The follower runs at 8 uA. Its input pair has 64 unit devices a side with degenerated
+16-unit loads, which makes the block 193 devices in all.
+
+The preset driver is a two-stage amplifier that is on only while preset and en are both high. It
+drives vctrl through the preset switch to the ladder level on vpre. Its feedback input is vctrl
+itself, not its own output, so the preset switch sits inside its loop and C1 charges through R1
+alone. It replaces the bare ladder tap of about 174 kOhm, through which a preset would have taken
+some 100 us (Design review, Review of the revised plan, RV2-6).
+
+.. list-table:: Guard, from ``guard_tb.sp`` (schematic, transistor-level)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast, hot
+   * - vctrl's distance from the preset level at the end of the 512-cycle wait, mV
+     - 0.10 to 0.12
+     - 0.12 to 0.24
+   * - Preset settling to 1 mV, ns
+     - 334 to 431
+     - 280 to 351
+   * - Follower offset at vlo, at vhi, mV
+     - +0.54, -0.95
+     - +1.8, -0.69
+   * - Supply current in standby, uA
+     - 7.5
+     - 9.0
+   * - Supply current during a preset, uA
+     - 148
+     - 165
+   * - Supply current with en low
+     - 6 nA
+     - 266 nA (leakage)
+
+The testbench presets vctrl from vhi down to vlo and from vlo up to vhi, so the first two rows give
+the range over both directions.
+
+Bias select
+~~~~~~~~~~~
+
+The bias ladder, which sets vlo and vhi at 0.486 and 0.6 of vdd, now also puts one of its taps on
+vpre through a select. This lets the pump calibration preset vctrl at both ends of the window (R2-3
+in Design review, Second review). The ladder stays on with en low, so the window and preset levels
+are valid at all times. At tt the pump's reference output is 9.89 uA and the guard's 2.01 uA.
+
+.. list-table:: Preset level, from ``bias_tb.sp`` at tt (schematic, transistor-level)
+   :header-rows: 1
+
+   * - sel1 sel0
+     - Tap
+     - vpre, fraction of vdd
+   * - 00
+     - middle
+     - 0.543
+   * - 01
+     - vlo
+     - 0.486
+   * - 10
+     - vhi
+     - 0.600
+   * - 11
+     - middle
+     - 0.543
+
+Window comparators
+~~~~~~~~~~~~~~~~~~
+
+The window block contains two continuous-time comparators. One holds above high while vctrl is over
+vhi and the other holds below high while vctrl is under vlo, and the logic synchronizes both. Each
+has three stages. The first pair has 48 unit devices a side, which gives it about 3 mV of offset at
+one sigma where a single pair would give 21 mV, and every tail is degenerated by 0.1 V so that a
+device offset moves its current by about 15 percent. The testbench sweeps vctrl from the middle of
+the window out to each end to find the trip points, and steps it 20 mV past each end for the delays.
+
+.. list-table:: Window comparators, from ``window_tb.sp`` (schematic, transistor-level)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow, cold
+   * - Offset with nominal devices, high and low comparator, mV
+     - -0.5, +0.3
+     - -0.5, +0.3
+   * - Worst offset over 8 seeds, mV
+     - 9.5 (seed 5, high)
+     - 10.3 (seed 7, low)
+   * - Mismatch sweeps that did not converge
+     - 3 of 16
+     - 7 of 16
+   * - Supply current, uA
+     - 5.0
+     - 4.1
+   * - High comparator delay at 20 mV overdrive, rising and falling output, ns
+     - 1.85, 1.36
+     - not measured
+   * - Low comparator delay at 20 mV overdrive, rising and falling output, ns
+     - 2.23, 1.38
+     - not measured
+
+Pulse-width detector
+~~~~~~~~~~~~~~~~~~~~
+
+pwdet flags a reference cycle whose UP or DN pulse is wider than tau. Either pulse starts an RC
+ramp, frac switches in extra capacitance to lengthen tau from 0.15 ns to 0.6 ns while the modulator
+runs, and a NOR latch holds the flag until about 70 ps after the pulse ends. Even a pulse just over
+tau therefore gives the logic's pulse catcher a full-swing flag. Because a resistor and a capacitor
+set tau, it follows the passive spread (0.72 to 1.32 times) and hardly the devices. Each testbench
+run is one reference cycle from rest, with a pulse pair that ends together, as the PFD's reset ends
+both.
+
+.. list-table:: Pulse-width detector, from ``pwdet_tb.sp`` (schematic, transistor-level)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast, hot
+   * - Integer tau on UP, on DN, ps
+     - 148, 144
+     - 116, 112
+   * - Fractional tau on UP, on DN, ps
+     - 608, 600
+     - 448, 448
+   * - Flag width for a pulse at tau, ps
+     - 67 to 78
+     - 70 to 76
+   * - Supply current with lock pulses, uA
+     - 0.89
+     - 1.1
+
+Reset retimer
+~~~~~~~~~~~~~
+
+The retimer (``retime``) is built and measured but not wired into ``pll.sp``. It holds the logic's
+release of the divider's and the PFD's resets until the next rising edge of refd, and lets both go
+together. Two more stages on each output put the release at least 20 ps behind refd, so that the
+PFD cannot take the edge that released it. Every node is static, so a reset held for microseconds
+cannot leak into a release. The retimer was meant to place the first div edge within half a VCO
+period of the next refd edge. Its testbench, with novl, the PFD and the divider clocked at 5.5 GHz
+with p = 6, shows instead that the divider's first output edge comes about nine VCO periods after
+its release, so the first div edge leads the next refd edge by about 13 VCO periods. Open items
+gives the consequence.
+
+.. list-table:: Reset retimer, from ``retime_tb.sp`` (schematic, transistor-level)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - First div edge against the refd edge after the release, ps
+     - -2370
+     - -2292
+     - -2314
+   * - The same in VCO periods
+     - -13.04
+     - -12.60
+     - -12.72
+   * - Release to the first div edge, VCO periods
+     - 8.80
+     - 9.17
+     - 9.15
+   * - Clock to output of the divider's and the PFD's flop, ps
+     - 29.9, 28.0
+     - 40.5, 38.1
+     - 23.0, 21.4
+
+The divider's own reset testbench (``div_reset_tb.sp``, run again at tt without rshunt) agrees. With
+the clock stopped at the release, the first output edge comes 8.41 VCO periods later, and the first
+full period is 22.
+
 Ring and band bank
 ------------------
 
@@ -503,6 +695,103 @@ gain from vctrl to frequency at the 5.5 GHz lock point is 31 GHz/V at tt, 18 at 
 ff_cold and 41 at the slow-and-cold crossing. A band chosen at either temperature end keeps vctrl
 65 to 81 mV inside the linear range at the other end for N = 20 to 24 (hold bench).
 
+Preset, standby and divider benches
+-----------------------------------
+
+These command benches run a group of blocks together at each corner. Their figures are schematic,
+from transistor-level ngspice runs of the hand-written netlists.
+
+The preset bench (``benches/preset.py``) runs bias, the guard's preset driver, the filter and the
+sampler, which is held closed so that Cs adds to the load. vctrl starts from the far end of the
+window, or from vlo for the middle tap, and the bench reads its distance from the ladder's own tap
+at the end of the sequencer's 512-cycle wait (2.05 us). preset_err_mv is the worst of the three
+levels and must stay under 1 mV.
+
+.. list-table:: Preset, from ``benches/preset.py`` (schematic, transistor-level)
+   :header-rows: 1
+
+   * - Corner
+     - preset_err_mv
+     - Slowest settling to 1 mV
+     - Supply current during the preset
+   * - tt
+     - 0.116
+     - 431 ns
+     - 187 uA
+   * - ss_hot
+     - 0.424
+     - 735 ns
+     - 153 uA
+   * - ff_cold
+     - 0.050
+     - 260 ns
+     - 232 uA
+
+The standby bench (``benches/standby.py``) holds vctrl at 0.543 of vdd for 10 us of standby, with
+the pump off, the sampler open, the guard on Cs and the switch middles, and the regulator and the
+window on vctrl. It reports the worst of the nominal devices and eight fixed mismatch seeds.
+drift_mv is the move of vctrl over the hold and must stay under 0.3 mV. cs_offset_mv is the
+distance of Cs from vctrl at the end, which the first share after the wake brings back onto vctrl,
+and must stay under 5 mV.
+
+.. list-table:: Standby hold, from ``benches/standby.py`` (schematic, transistor-level)
+   :header-rows: 1
+
+   * - Corner
+     - drift_mv
+     - cs_offset_mv, worst seed
+   * - tt
+     - 0.0052
+     - 10.2 (seed 6)
+   * - tt at 125 C
+     - 0.0125
+     - 8.8
+   * - ss_hot
+     - 0.0099
+     - 10.0 (seed 6)
+   * - ff_cold at 125 C
+     - 0.0186
+     - 8.2 (seed 6)
+   * - ff_cold
+     - no operating point
+     - no operating point
+
+The divider bench (``benches/divider.py``) checks case RV-4 of Design review (Review of the first
+loop). It finds, by bisection on a 0.5 GHz grid from 8 to 23 GHz, the highest input frequency at
+which the whole divider, clocked through a copy of the level shifter's output stage, counts moduli
+16 and 31 exactly. It then runs the ring in every band with vctrl at the pump's compliance limit,
+0.2 V under vdd, where the up source and its switch run out of headroom. div_margin_ghz is the
+divider's limit less the fastest band's frequency there, which is band 0's at every corner, and
+must be positive.
+
+.. list-table:: Divider against band 0, from ``benches/divider.py`` (schematic, transistor-level)
+   :header-rows: 1
+
+   * - Corner
+     - Divider limit, GHz
+     - Band 0 at the compliance limit, GHz
+     - div_margin_ghz
+     - Band 0 with vctrl at vdd, GHz
+   * - tt
+     - 18.0
+     - 11.23
+     - 6.77
+     - 11.57
+   * - ss_hot
+     - at least 23
+     - 7.69
+     - at least 15.3
+     - 7.88
+   * - ff_cold
+     - at least 23
+     - 16.21
+     - at least 6.79
+     - 16.61
+
+At ss_hot and ff_cold the divider still counts at the top of the grid, so the limit and the margin
+there are lower bounds. Band 0 stays under the divider's limit at every corner even with vctrl at
+the rail.
+
 Closed loop
 -----------
 
@@ -511,12 +800,15 @@ The loop values are R1 = 680 Ohm, C1 = 180 pF, C2 = 1.5 pF, Cs = 1 pF and pump c
 1.3 MHz, a continuous-time phase margin estimate near 65 degrees. The loop bench picks the pump code
 at each corner from the measured gain, as the pump calibration of the logic does on the chip.
 
-The loop bench finds the band and preset vctrl from short open-loop runs of the whole deck, then
-runs the whole transistor deck closed from that preset with the first divided edge placed about a
-quarter VCO period off the reference, with the modulator co-simulated from its SystemVerilog
-source. Figures from the sign-off run on commit 3f05b4f (schematic):
+The figures below come from the first loop, before the PFD had a reset of its own and before the
+guard, the preset driver, the window and the pulse-width detector were in the deck. That deck took
+the PFD's reset from en and set rshunt. For it the loop bench found the band and preset vctrl from
+short open-loop runs of the whole deck, then ran the whole transistor deck closed from that preset
+with the first divided edge placed about a quarter VCO period off the reference, with the modulator
+co-simulated from its SystemVerilog source. Figures from the sign-off run on commit 3f05b4f
+(schematic):
 
-.. list-table::
+.. list-table:: First loop (schematic, transistor-level)
    :header-rows: 1
 
    * - Figure
@@ -541,14 +833,65 @@ source. Figures from the sign-off run on commit 3f05b4f (schematic):
      - 696 s, 3632 s
      - 637 s, 3304 s
 
-At ff_cold the whole deck's operating point does not converge, so no loop figure exists there yet.
-Design review (Review of the first loop, RV-1 and RV-2) traces this failure, and the start-up kick
-that lengthens these runs, to the level shifters' enable and the PFD's reset. Their fixes are among
-the repairs being added. The lock transient at tt is in ``plots/lock_transient.png`` and the tuning
-curves in ``plots/ring_curves.png``.
+The lock figure at tt and the power in this table are therefore those of the first loop, and the
+reworked loop has not yet given a transistor figure to replace them (see Open items). At ff_cold the
+first loop's deck had no operating point, so no loop figure exists there. Design review (Review of
+the first loop, RV-1 and RV-2) traces this failure, and the start-up kick that lengthened these
+runs, to the level shifters' enable and the PFD's reset. Both are repaired in the reworked top
+level, but its operating point at ff_cold still fails on other nodes. The lock transient at tt is in
+``plots/lock_transient.png`` and the tuning curves in ``plots/ring_curves.png``.
 
-The known limits of this edition are listed among the open items of the sign-off, and the pump's
-mismatch also in Design failures (Charge pump and bias). With a 15 mV sigma threshold offset the
-pump's up/down mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone), the regulator passes
-0.30 mV of a 10 mV, 50 MHz rail sine at tt against a 0.25 mV budget, the sharing time constant
-misses 0.3 ns at ss, and the PFD reset pulse reaches 72 ps at ss_hot with every wire load doubled.
+Open items
+----------
+
+The items below are not met yet. Design failures gives most of their causes in more detail.
+
+No transistor loop figure has come from the reworked top level. With the guard follower in the
+deck, a simulated nanosecond costs 25 to 80 times what it did, because the follower's unit devices
+bring many small internal nodes into every time step. The loop bench first prices a nanosecond with
+a 2 ns open-loop probe and refuses runs that it cannot finish within its share of CI. At tt that
+probe itself stops with a time step too small at 52 ps. The lock, settling, start-kick, power and
+agreement figures of the reworked loop therefore do not exist yet, and neither do lock figures at
+the other corners. A lighter or slower follower output, or a capacitor on vguard, is the first
+thing to try.
+
+At ff_cold neither the whole loop deck nor the standby deck has an operating point now that no deck
+uses rshunt. In the loop deck Newton, gmin and source stepping fail on the divider's dynamic nodes
+in reset and on the sampler dummies' internal drains. In the standby deck the sampler dummies' and
+the preset switch's internal nodes are singular, with either way into standby and three solver
+settings. The model bench takes its standby drift from that deck, so it stops at ff_cold as well.
+The divider bench avoids the problem by starting the chain from a power-up with its reset held.
+
+The window comparators' testbench stops with a time step too small at node vhi in some of its
+mismatch sweeps (3 of 16 at tt, more at the slow-and-cold crossing). Shorter steps, more iterations
+and 100 fF on the ladder taps did not cure it, and the cause is not found yet. The transient also
+stops before the kickback on vctrl is reached, so that figure is missing. The worst offset over
+eight seeds is just under the 10 mV limit at tt and just over it at the slow-and-cold crossing.
+
+In standby the guard follower's own offset leaves Cs about 10 mV from vctrl in the worst of eight
+seeds, against 5 mV. vctrl's drift stays far inside its budget, but the first share after the wake
+brings Cs/(Cs + C1 + C2) of this offset onto vctrl, about 55 uV for 10 mV, twice the allowance.
+
+The logic releases the divider and the PFD together, straight on a ref edge. refd follows 0.8 ns
+later, and the divider's first output edge about nine VCO periods after the release, so the first
+div edge trails that refd edge by about 0.8 ns. The release is thus not half a reference period
+ahead of the first edge pair, as DR-6 in Design review (First review) asks. The model's relock now
+releases its divider in the same way, so that its relock figures follow the real first edge. The
+retimer is not wired in, because it would make the first div edge lead the next refd edge by about
+13 VCO periods. It needs a divider that resets into a full first cycle.
+
+Closed around the logic at tt, the model raises lock while the loop is still more than 100 ppm
+off, at -109 ppm in the N = 20 cold start and at -103 ppm in the N = 22 relock.
+
+The pulse-width detector has been run only at tt and at the fast-and-hot crossing. There its
+fractional tau is under the widest fractional lock pulse, about 0.46 ns, so a locked fractional loop
+could see flagged cycles.
+
+Four limits of the first blocks remain. With a 15 mV sigma threshold offset the pump's up/down
+mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone) against a 3 percent aim, and Design
+failures (Charge pump and bias) describes it. The regulator passes 0.30 mV of a 10 mV, 50 MHz rail
+sine at tt against a 0.25 mV budget, the sharing time constant misses 0.3 ns at ss, and the PFD
+reset pulse reaches 72 ps at ss_hot with every wire load doubled, against a 60 ps aim.
+
+The jitter budget, the spur bench, the supply bench and the logic's place-and-route flow are not
+built yet, so the jitter, spur, supply and timing rows have no figure.
