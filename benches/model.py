@@ -17,7 +17,7 @@ sys.path.insert(0, str(REPO))
 from weymark import model  # noqa: E402
 from weymark.measure import MeasureError, check_log, crossings, read_table  # noqa: E402
 from weymark.ring import BANDS, frequency_ghz  # noqa: E402
-from weymark.standby import value_at  # noqa: E402
+from weymark.standby import ATTEMPTS, OPERATING_POINT_FAILED, value_at  # noqa: E402
 
 DECKS = REPO / "benches" / "model"
 F_REF = 250e6
@@ -82,9 +82,14 @@ def child_cpu():
 
 # decks
 
-def run_deck(name, folder, corner_files):
-    """Copy one deck into the run folder with the corner's files and run it."""
+def run_deck(name, folder, corner_files, replace=None, may_fail_op=False):
+    """Copy one deck into the run folder with the corner's files and run it. With may_fail_op, a
+    failed operating point returns None in place of the log."""
     text = (DECKS / f"{name}.sp").read_text()
+    for old, new in (replace or {}).items():
+        if old not in text:
+            raise MeasureError(f"{name}.sp has no line '{old}' to replace")
+        text = text.replace(old, new)
     lines = []
     for line in text.splitlines():
         words = line.split()
@@ -102,6 +107,8 @@ def run_deck(name, folder, corner_files):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    if may_fail_op and OPERATING_POINT_FAILED.search(log):
+        return None
     if done.returncode != 0:
         raise MeasureError(f"{name}.sp: ngspice exited with {done.returncode}")
     check_log(log)
@@ -293,7 +300,17 @@ def hold_figures(folder, corner_files):
     if not STANDBY_FIXTURE.exists():
         note("no standby hold deck yet, so droop_rate and cs_offset are 0")
         return 0.0, 0.0, False
-    run_deck("standby", folder, corner_files)
+    # The same ways into standby as the standby bench, because one setting alone fails at some corners.
+    for pumpon, options in ATTEMPTS:
+        log = run_deck("standby", folder, corner_files,
+                       {".options method=trap klu": f".options method=trap {options}",
+                        "tran 1n": f"alterparam pumpon={pumpon}\nreset\ntran 1n"},
+                       may_fail_op=True)
+        if log is not None:
+            break
+        note(f"standby deck: operating point failed with pumpon={pumpon} and options {options}")
+    else:
+        raise MeasureError("standby deck: the operating point failed in every way into standby")
     data = read_table(folder / "standby_hold.txt")
     time, vctrl, cs = data["time"], data["v(vctrl)"], data["v(vs)"]
     end = HOLD_START + HOLD

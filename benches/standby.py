@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weymark.measure import MeasureError, check_log, read_table  # noqa: E402
-from weymark.standby import value_at, with_mismatch, worst_signed  # noqa: E402
+from weymark.standby import ATTEMPTS, OPERATING_POINT_FAILED, value_at, with_mismatch, worst_signed  # noqa: E402
 
 SEEDS = range(1, 9)
 HOLD = 10e-6
@@ -40,14 +40,6 @@ quit
 .endc
 .end
 """
-
-# Ways into standby tried in turn, as (pumpon, solver options). With some mismatch draws the
-# operating point fails under one setting or another, with the sampler dummies' or the pump's
-# internal nodes singular, while the circuit is the same under each. A run fails only when every
-# way fails.
-SOLVERS = ("klu", "itl1=1000", "klu itl1=1000 gminsteps=100 srcsteps=100")
-ATTEMPTS = tuple((pumpon, options) for options in SOLVERS for pumpon in (0, 1))
-OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not|initial timepoint")
 
 TEMPERATURE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+.\deE]+)")
 

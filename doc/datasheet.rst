@@ -222,7 +222,7 @@ value while rst_n is low.
    * - 6
      - WAKE_COUNT
      - 9:0
-     - 90
+     - 130
      - clean cycles before lock after a wake
    * - 7
      - STATUS
@@ -238,10 +238,13 @@ and FRAC read back the values written, not the running ones. To move to N.F = 22
 write 22 to N_INT, 19661 to FRAC and 1 to CTRL. The override bits should be written together with
 the start bit, because the sequencer reads them as it moves from step to step.
 
-The reset value of WAKE_COUNT, 90 cycles (360 ns), comes from the slowest integer settling to
-100 ppm estimated in Design review (Review of the revised plan, RV2-2). The model's worst settling
-over corners and droop will set it, so that lock rises after the loop is within 100 ppm and close
-to that moment.
+The reset value of WAKE_COUNT, 130 cycles, comes from the model's worst settling to 100 ppm after
+a wake at tt, 0.52 us with the divider released straight on a ref edge (model bench of the sign-off
+run on 70b6fc8, with 90 cycles). With 90 cycles, the estimate of Design review (Review of the revised
+plan, RV2-2), lock rose at 0.42 us in that run, before the loop had settled. With 130 cycles the
+integer case's lock rises at 0.70 to 0.72 us, later than the count alone gives, because the count
+restarts on every cycle that pwdet flags while the loop settles. The fractional case at N.F = 22.3
+still raises lock before its 64-cycle mean frequency is within 100 ppm (see Open items).
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +421,7 @@ written. The numbers are the RTL defaults.
      - S, S + 1, S + 2
    * - Wake
      - stop 0, then lsen 1, then pfd_rstb 1, rstb 1 and hold 0 on one edge
-     - W, W + 2, W + 4. lock at W + WAKE_COUNT + 6 (W + 96).
+     - W, W + 2, W + 4. lock at W + WAKE_COUNT + 6 (W + 136).
    * - Start
      - preset 1 with the PFD and divider held, then lock 0, then band 8 (or BAND_OVR), icp 2 (or
        ICP_OVR), N.F and frac loaded

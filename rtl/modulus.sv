@@ -21,11 +21,13 @@ module modulus (
 
     logic signed [6:0] next_p;
     logic signed [6:0] base_p;
+    logic [3:0]        base_low;
     logic [3:0]        p_reg;
     logic              started;
 
     assign next_p = $signed({2'b0, n_int}) + 7'(y) - 7'sd16;
     assign base_p = $signed({2'b0, n_int}) - 7'sd16;
+    assign base_low = base_p[3:0];
 
     // We clamp to the cells' range of 0 to 15 so that an n_int outside 20 to 24 can never wrap P
     // and send the divider to the far end of its range. Inside 20 to 24 the clamp never acts.
@@ -57,7 +59,7 @@ module modulus (
         else if (base_p > 15)
             p = 4'd15;
         else
-            p = base_p[3:0];
+            p = base_low;
     end
 
 endmodule

@@ -1,7 +1,7 @@
 // Register block on the synchronous host bus, with registered read data
 
 module regs #(
-    parameter int WAKE_LOCK_COUNT = 90
+    parameter int WAKE_LOCK_COUNT = 130
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -3,7 +3,7 @@
 // asynchronously and are synchronised here.
 
 module weymark_ctrl #(parameter int PRESET_WAIT = 512, parameter int BAND_WAIT = 256,
-                      parameter int COUNT_CYCLES = 1024, parameter int WAKE_LOCK_COUNT = 90) (
+                      parameter int COUNT_CYCLES = 1024, parameter int WAKE_LOCK_COUNT = 130) (
     input  logic        ref_clk, rst_n, standby,
     input  logic        reg_sel, reg_we,
     input  logic [2:0]  reg_addr,

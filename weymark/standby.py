@@ -7,6 +7,14 @@ import numpy as np
 
 from weymark.measure import MeasureError
 
+# Ways into standby tried in turn, as (pumpon, solver options). With some mismatch draws and at some
+# corners the operating point fails under one setting or another, with the sampler dummies' or the
+# pump's internal nodes singular, while the circuit is the same under each. A run fails only when
+# every way fails.
+SOLVERS = ("klu", "itl1=1000", "klu itl1=1000 gminsteps=100 srcsteps=100")
+ATTEMPTS = tuple((pumpon, options) for options in SOLVERS for pumpon in (0, 1))
+OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not|initial timepoint")
+
 _DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
 _MISMATCH = re.compile(r"\bdelvtrand\s*=", re.IGNORECASE)
 
