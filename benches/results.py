@@ -58,9 +58,13 @@ def main():
     run = f"`signoff run signoff/weymark.toml` on commit {commit or 'unknown'}, {stamp}" + (f", verdict {verdict}" if verdict else "")
     lines = table(rows, run)
 
+    if any(row[-1].startswith("not measured") for row in rows):
+        lines += ["", "A row that was not measured at every corner shows no figure here. The datasheet gives "
+                  "the figures of the corners that ran, each with the run that made it."]
+
     loop_log = arguments.run / "spec" / "loop" / "tt" / "command.log"
-    if loop_log.is_file():
-        figures = bench_figures(loop_log.read_text(), LOOP_FIGURES)
+    figures = bench_figures(loop_log.read_text(), LOOP_FIGURES) if loop_log.is_file() else {}
+    if figures:
         lines += ["", "The typical-corner loop run of the same sign-off (schematic):", "",
                   "| Figure | Value |", "|---|---|"] + [f"| {name} | {figures[name]} |" for name in LOOP_FIGURES if name in figures]
 

@@ -238,13 +238,13 @@ and FRAC read back the values written, not the running ones. To move to N.F = 22
 write 22 to N_INT, 19661 to FRAC and 1 to CTRL. The override bits should be written together with
 the start bit, because the sequencer reads them as it moves from step to step.
 
-The reset value of WAKE_COUNT, 130 cycles, comes from the model's worst settling to 100 ppm after
-a wake at tt, 0.52 us with the divider released straight on a ref edge (model bench of the sign-off
-run on 70b6fc8, with 90 cycles). With 90 cycles, the estimate of Design review (Review of the revised
-plan, RV2-2), lock rose at 0.42 us in that run, before the loop had settled. With 130 cycles the
-integer case's lock rises at 0.70 to 0.72 us, later than the count alone gives, because the count
-restarts on every cycle that pwdet flags while the loop settles. The fractional case at N.F = 22.3
-still raises lock before its 64-cycle mean frequency is within 100 ppm (see Open items).
+The reset value of WAKE_COUNT is 130 cycles. It was raised from 90, the estimate of Design review
+(Review of the revised plan, RV2-2), because in the sign-off run on 70b6fc8 the model raised lock
+0.42 us after a wake, before its frequency was within 100 ppm (0.52 us at tt, with the divider
+released straight on a ref edge). With 130 cycles the integer case raises lock at 0.70 to 0.72 us,
+after it settles at 0.41 us, because the count restarts on every cycle that pwdet flags. The
+fractional case at N.F = 22.3 still raises lock at 0.58 us, before its 64-cycle mean frequency is
+within 100 ppm at 0.77 us (model bench of the sign-off run on e241478; see Open items).
 
 .. list-table::
    :header-rows: 1
@@ -702,7 +702,11 @@ Preset, standby and divider benches
 -----------------------------------
 
 These command benches run a group of blocks together at each corner. Their figures are schematic,
-from transistor-level ngspice runs of the hand-written netlists.
+from transistor-level ngspice runs of the hand-written netlists, each bench run alone with
+``signoff sim`` at each corner while the design was built. The sign-off run on e241478 gave the same
+preset, standby and divider figures at every corner where it ran (standby at tt 0.0052 mV and
+10.22 mV, at ss_hot 0.0099 mV and 9.99 mV, at ff and 125 C 0.019 mV and 8.20 mV; preset worst
+0.424 mV at ss_hot; divider margin 6.77 GHz at tt).
 
 The preset bench (``benches/preset.py``) runs bias, the guard's preset driver, the filter and the
 sampler, which is held closed so that Cs adds to the load. vctrl starts from the far end of the
@@ -844,6 +848,88 @@ runs, to the level shifters' enable and the PFD's reset. Both are repaired in th
 level, but its operating point at ff_cold still fails on other nodes. The lock transient at tt is in
 ``plots/lock_transient.png`` and the tuning curves in ``plots/ring_curves.png``.
 
+Loop model
+----------
+
+The model bench measures the blocks at each corner on transistors (every band of the ring at vlo and
+vhi, the pump's current at every code, the sampler's sharing constant, the regulator's pole, the PFD
+and novl delays, and the standby drift), writes the model's parameters into its run folder, and runs
+the control logic around the real-number model to find the band and pump code that the logic picks
+at N = 20, 22 and 24. With those it computes the sampled loop in discrete time. The figures below
+come from the model bench of the sign-off run on e241478 (model fitted from schematic block runs).
+``bw_mhz`` is the open-loop unity-gain frequency, and the closed-loop -3 dB bandwidth is printed
+beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss_hot
+     - tt, wires doubled
+     - ss_hot, wires doubled
+   * - band, pump code at N = 20, 22, 24
+     - 8/2, 8/3, 6/3
+     - 4/5, 3/5, 1/5
+     -
+     -
+   * - Kvco at the lock band, N = 20, 22, 24 (GHz/V)
+     - 26.4, 26.4, 29.5
+     - 17.6, 18.5, 20.0
+     -
+     -
+   * - Phase margin, worst over N (deg)
+     - 69.5
+     - 69.9
+     - 69.5
+     - 69.9
+   * - Open-loop unity-gain frequency over N (MHz)
+     - 5.45 to 6.10
+     - 5.09 to 5.37
+     - 5.38 to 6.03
+     - 5.04 to 5.31
+   * - Closed-loop -3 dB bandwidth (MHz)
+     - 8.36
+     - 7.51
+     - 8.26
+     - 7.41
+   * - Highest-gain band (band 0) at N = 20: Kvco, PM, bandwidth
+     - 39.3 GHz/V, 70.5 deg, 7.97 MHz
+     - 20.5 GHz/V, 69.9 deg, 6.21 MHz
+     - 38.5 GHz/V, 70.5 deg, 7.81 MHz
+     - 20.1 GHz/V, 69.9 deg, 6.09 MHz
+   * - Relock after 10 us of standby, worst (us)
+     - 0.769 (N.F = 22.3)
+     - 0.525 (N.F = 20.1)
+     - 0.769
+     - 0.525
+   * - Lock rises after the wake, at the worst case (us)
+     - 0.572
+     - 0.576
+     - 0.572
+     - 0.576
+   * - Assertion failures of the model around the logic
+     - 21
+     - 0
+     - 21
+     - 0
+   * - Standby drift over 10 us, Cs minus vctrl (nominal devices)
+     - -0.005 mV, -0.27 mV
+     - -0.004 mV, 0.06 mV
+     - -0.006 mV, -0.20 mV
+     - -0.003 mV, 0.19 mV
+
+At ff_cold the model bench gives no figure, because its standby deck has no operating point at
+-40 C (see Open items). The relock sweep covers 16 restart phases, the measured drift and plus and
+minus 0.3 mV, at N = 22 and at N.F = 20.1 and 22.3, with the divider released as the logic releases
+it, straight on a ref edge, so its first edge comes about nine VCO periods later. The relock row is
+therefore missed at both corners that run. In the fractional cases the
+frequency is judged as a 64-cycle mean, because the modulator moves each cycle by about 4000 ppm.
+
+The planted fault with the pump's mirror at half its ratio gives 19 uA at code 2 and a unity-gain
+frequency of 2.92 MHz at tt, under the 3 MHz limit. signoff cannot count it as caught yet, because
+the bandwidth row has no figure at ff_cold without the fault.
+
 Open items
 ----------
 
@@ -884,7 +970,9 @@ retimer is not wired in, because it would make the first div edge lead the next 
 13 VCO periods. It needs a divider that resets into a full first cycle.
 
 Closed around the logic at tt, the model raises lock while the loop is still more than 100 ppm
-off, at -109 ppm in the N = 20 cold start and at -103 ppm in the N = 22 relock.
+off in 21 cycles: after a wake at N.F = 22.3, where lock rises at 0.57 us and the 64-cycle mean
+frequency settles at 0.77 us, and once at -109 ppm at the end of the cold start of the N.F = 20.1
+case. At ss_hot there is none.
 
 The pulse-width detector has been run only at tt and at the fast-and-hot crossing. There its
 fractional tau is under the widest fractional lock pulse, about 0.46 ns, so a locked fractional loop

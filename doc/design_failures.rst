@@ -280,3 +280,16 @@ Standby deck at -40 C (open)
    The standby hold deck has no operating point at ff_cold. The sampler dummies' and the preset
    switch's internal nodes are singular, with either way into standby and three solver settings.
    The bench fails there, and the model bench, which reads its drift, fails with it.
+
+Model bench's standby deck at ss_hot
+   The model bench ran its copy of the standby deck on KLU with the pump released off, and at ss_hot
+   that one setting failed its operating point, so the model bench gave no figure there although the
+   standby bench passed. Fix: both benches take the same list of ways into standby (pump released
+   off or on, three solver settings), kept in weymark/standby.py.
+
+Lock before the loop has settled after a wake
+   With the divider released straight on a ref edge, a wake lock count of 90 cycles raised lock
+   0.42 us after a wake at tt, before the model's frequency was within 100 ppm. Fix: WAKE_COUNT
+   resets to 130 cycles, and the integer case now raises lock at 0.70 to 0.72 us, after settling at
+   0.41 us. The fractional case at N.F = 22.3 still raises lock before its 64-cycle mean frequency
+   is within 100 ppm. Still open with the release alignment.

@@ -324,11 +324,13 @@ checking one of the reader's suspicions against the bias netlist.
        72 ps reset pulse) also restarts the count.
      - serious
      - The wake count is set from the model's worst settling to 100 ppm over corners and droop, so
-       that lock rises after it and close to it (about 85 to 95 cycles for 360 ns). WAKE_COUNT
-       resets to 90.
+       that lock rises after it and close to it. WAKE_COUNT resets to 130, raised from 90 after the
+       model with the divider released straight on a ref edge settled at 0.52 us at tt while lock
+       rose at 0.42 us.
      - The model bench prints lock_rise_us beside the relock time and counts lock_before_settled,
-       the runs in which lock rises before 100 ppm. Carried by the model bench (built). It does not
-       reach ff_cold yet (DR-1), and its lock assertion fails at tt (R2-4).
+       the runs in which lock rises before 100 ppm. Carried by the model bench (built). In the sign-off
+       run on e241478 lock_before_settled is 0 at ss_hot and 20 at tt, all in the fractional case at
+       N.F = 22.3, so the case is still open there. It does not reach ff_cold yet (DR-1).
    * - RV2-3
      - In fractional lock the div edges sit at refd plus the modulator's accumulated phase, up to
        about 2 VCO periods. A wake that puts the first edge at refd while the modulator continues

@@ -23,7 +23,7 @@ ref ─► novl ─┬─ refd ─► pfd ─ up/dn ─► cp ─► Cs ─[samp
 ## Results
 
 <!-- results begin -->
-Figures from `signoff run signoff/weymark.toml` on commit 3f05b4f, 2026-12-20, verdict OPEN. Rows marked schematic come from transistor-level simulation of the hand-written netlists; no figure here comes from the model or an extracted layout.
+Figures from `signoff run signoff/weymark.toml` on commit e241478, 2026-12-20, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -39,14 +39,14 @@ Figures from `signoff run signoff/weymark.toml` on commit 3f05b4f, 2026-12-20, v
 | Reference spur at N = 22, pump mismatch, no trim (transistors, pump-and-sampler bench) | at most -33 |  | dBc |  | not measured |
 | Reference spur, stretch goal (transistors) | at most -35 |  | dBc |  | not measured (stretch) |
 | Peak-to-peak jitter from a 50 MHz, 10 mV sine on the rail (transistors, loop rejection from the model) | at most 12 |  | ps |  | not measured |
-| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 31.81 | ppm | tt | met on the schematic |
+| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 |  | ppm |  | not measured |
 | The same at every corner (transistors) | at most 100 |  | ppm |  | not measured |
-| Power at N = 22 (transistors, loop run) | at most 20 | 0.7814 | mW | tt | met on the schematic |
+| Power at N = 22 (transistors, loop run) | at most 20 |  | mW |  | not measured |
 | Model against transistors on the response to a phase step | at most 20 |  | % |  | not measured |
 | Area estimate from device sizes, reported and never binding | no limit |  | um2 |  | not measured (stretch) |
-| Failed checks and assertions of the logic bench closed around the model | at most 0 |  |  |  | not measured |
-| A request outside every band ends in a flagged calibration failure (1 if it did) | at least 1 |  |  |  | not measured |
-| Outputs that are unknown after reset in Icarus | at most 0 |  |  |  | not measured |
+| Failed checks and assertions of the logic bench closed around the model | at most 0 | 0 |  | tt | met |
+| A request outside every band ends in a flagged calibration failure (1 if it did) | at least 1 | 1 |  | tt | met |
+| Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | met |
 | Worst setup slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not measured |
 | Worst hold slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not measured |
 | Routing and antenna violations left in the routed logic | at most 0 |  |  |  | not measured |
@@ -64,19 +64,15 @@ Figures from `signoff run signoff/weymark.toml` on commit 3f05b4f, 2026-12-20, v
 | supply_jitter with wire loads doubled (transistors) | at most 12 |  | ps |  | not measured |
 | range_low at the fast process, 125 C and 0.735 V (transistors) | at most 5 | 4.3959 | GHz | ff_cold temp=125 vdd=0.735 | met on the schematic |
 | Least distance of vctrl inside the linear range after a band chosen at -40 C or 125 C moves to the other end, N = 20 to 24 (transistors) | at least 0 | 65.3 | mV | ss_hot | met on the schematic |
+| Assertion failures of the model closed around the logic at the corner (model) | at most 0 |  |  |  | not measured |
+| vctrl's distance from each preset level at the end of the sequencer's 512-cycle wait (transistors) | at most 1 | 0.4243 | mV | ss_hot | met on the schematic |
+| vctrl's drift over 10 us of standby (transistors) | at most 0.3 |  | mV |  | not measured |
+| Cs minus vctrl after 10 us of standby (transistors) | at most 5 |  | mV |  | not measured |
+| standby_drift at the fast process and 125 C (transistors) | at most 0.3 | 0.01856 | mV | ff_cold temp=125 | met on the schematic |
+| standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 8.2019 | mV | ff_cold temp=125 | missed on the schematic |
+| First divider cell's highest exact toggle frequency minus the fastest frequency of any selectable band at the pump's compliance limit (transistors) | at least 0 | 6.7674 | GHz | tt | met on the schematic |
 
-The typical-corner loop run of the same sign-off (schematic):
-
-| Figure | Value |
-|---|---|
-| band | 5 |
-| vctrl_preset | 0.38226 |
-| lock_ppm | 31.81 |
-| power_mw | 0.7814 |
-| phis_gap_ps | 800.7 |
-| settle_ns | 133.8 |
-| cpu_100ns_s | 696.4 |
-| cpu_lock_s | 3632 |
+A row that was not measured at every corner shows no figure here. The datasheet gives the figures of the corners that ran, each with the run that made it.
 <!-- results end -->
 
 ## Running it
