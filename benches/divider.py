@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Divider bench: the divider's highest exact count frequency against the ring's fastest band."""
 
-import os
 import resource
 import subprocess
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weymark.divider import counts_exact, fastest_band, frequency_grid, highest_passing, margin_ghz  # noqa: E402
-from weymark.measure import MeasureError, check_log, crossings, read_table  # noqa: E402
+from weymark.measure import MeasureError, signoff_environment, check_log, crossings, read_table  # noqa: E402
 from weymark.ring import frequency_ghz  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,11 +87,10 @@ def fail(message):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"environment not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+    try:
+        return signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"))
+    except MeasureError as error:
+        fail(str(error))
 
 
 def simulate(folder, name, text):

@@ -2,7 +2,6 @@
 """Hold bench: a band calibrated at one end of the temperature range must keep lock at the other."""
 
 import csv
-import os
 import re
 import resource
 import subprocess
@@ -12,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weymark.hold import LINEAR_BEYOND_V, hold_case, side_needed, worst  # noqa: E402
-from weymark.measure import MeasureError, check_log, read_table  # noqa: E402
+from weymark.measure import MeasureError, signoff_environment, check_log, read_table  # noqa: E402
 from weymark.ring import BANDS, frequency_ghz  # noqa: E402
 
 F_REF_GHZ = 0.25
@@ -84,11 +83,10 @@ def fail(message):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"environment not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+    try:
+        return signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"))
+    except MeasureError as error:
+        fail(str(error))
 
 
 def label(temp):

@@ -2,7 +2,6 @@
 """Model bench: block figures at the corner, the sampled loop, and the real-number model around the logic."""
 
 import math
-import os
 import re
 import resource
 import subprocess
@@ -15,7 +14,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from weymark import model  # noqa: E402
-from weymark.measure import MeasureError, check_log, crossings, read_table  # noqa: E402
+from weymark.measure import MeasureError, signoff_environment, check_log, crossings, read_table  # noqa: E402
 from weymark.ring import BANDS, frequency_ghz  # noqa: E402
 from weymark.standby import ATTEMPTS, OPERATING_POINT_FAILED, value_at  # noqa: E402
 
@@ -68,11 +67,10 @@ def show(name, value, digits=5):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"environment not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+    try:
+        return signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
+    except MeasureError as error:
+        fail(str(error))
 
 
 def child_cpu():

@@ -2,7 +2,6 @@
 """Ring bench: every band at both ends of the vctrl window, regulator and level shifters included."""
 
 import csv
-import os
 import resource
 import subprocess
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from weymark.measure import MeasureError, check_log, read_table  # noqa: E402
+from weymark.measure import MeasureError, signoff_environment, check_log, read_table  # noqa: E402
 from weymark.ring import BANDS, frequency_ghz, gain_ghz_per_v, pick_band, range_figures  # noqa: E402
 
 TARGET_GHZ = 5.5
@@ -66,11 +65,10 @@ def fail(message):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"environment not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+    try:
+        return signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"))
+    except MeasureError as error:
+        fail(str(error))
 
 
 def run_deck(folder, name, header, netlist, runs):

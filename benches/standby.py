@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Standby bench: vctrl and Cs held on transistors for 10 us, nominal and over fixed mismatch seeds."""
 
-import os
 import re
 import resource
 import subprocess
@@ -10,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from weymark.measure import MeasureError, check_log, read_table  # noqa: E402
+from weymark.measure import MeasureError, signoff_environment, check_log, read_table  # noqa: E402
 from weymark.standby import ATTEMPTS, OPERATING_POINT_FAILED, value_at, with_mismatch, worst_signed  # noqa: E402
 
 SEEDS = range(1, 9)
@@ -50,11 +49,10 @@ def fail(message):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VTSIGMA")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"environment not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+    try:
+        return signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VTSIGMA"))
+    except MeasureError as error:
+        fail(str(error))
 
 
 def simulate(folder, title, header, netlist, temp):

@@ -293,3 +293,24 @@ Lock before the loop has settled after a wake
    resets to 130 cycles, and the integer case now raises lock at 0.70 to 0.72 us, after settling at
    0.41 us. The fractional case at N.F = 22.3 still raises lock before its 64-cycle mean frequency
    is within 100 ppm. Still open with the release alignment.
+
+First divided period after reset
+   The modulus register reset P to 0, so after every release the divider's first period was 16 VCO
+   periods whatever N_int was, which moved the first div edge by up to eight VCO periods. Fix: the
+   register presents N_int - 16 until the first div edge after reset (N_int is static while reset is
+   held), so the first period is N_int.
+
+Guard offset leaves Cs off vctrl (open)
+   With 15 mV threshold offsets the guard follower's own offset leaves Cs 10.2 mV from vctrl at tt in
+   the worst of eight seeds, against 5 mV, although the follower is built from 64 units a side.
+   Reaching 5 mV needs about twice the units, which would slow the whole deck further. Still open.
+
+Pulse-width detector at fast passives (open)
+   The detector's tau follows its RC, so with passives at 0.85 and fast devices at 125 C the
+   fractional tau falls to 448 ps, under the widest fractional lock pulse of about 0.46 ns. Still
+   open: a tau that tracks the reference period, or a wider fractional setting.
+
+Divider limit read from a short window
+   The divider bench first read 16.5 GHz at tt, because its run was too short for four modulus-16
+   intervals and a missing interval read as a miscount. Fix: each trial runs 50 input periods past
+   the release, and the limit is 18.0 GHz.

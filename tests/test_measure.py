@@ -16,6 +16,7 @@ from weymark.measure import (
     lock_ppm,
     phase_errors_ps,
     read_table,
+    signoff_environment,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -253,3 +254,16 @@ def test_check_log_clean_and_cpu_time():
         cpu_seconds("Circuit: deck\n")
     with pytest.raises(MeasureError):
         check_log("")
+
+
+def test_signoff_environment_returns_the_named_variables():
+    environ = {"SIGNOFF_DIR": "/run", "SIGNOFF_VDD": "0.7", "OTHER": "x"}
+    assert signoff_environment(("SIGNOFF_DIR", "SIGNOFF_VDD"), environ) == {"SIGNOFF_DIR": "/run",
+                                                                             "SIGNOFF_VDD": "0.7"}
+
+
+def test_signoff_environment_names_what_is_missing_or_empty():
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
+        signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER"), {"SIGNOFF_DIR": "/run"})
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        signoff_environment(("SIGNOFF_VDD",), {"SIGNOFF_VDD": ""})

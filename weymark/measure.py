@@ -1,5 +1,6 @@
 """Figures from ngspice tables and logs."""
 
+import os
 import re
 from pathlib import Path
 
@@ -19,6 +20,15 @@ class Table(dict):
                 if key.lower() == name.lower():
                     return value
         raise KeyError(name)
+
+
+def signoff_environment(names, environ=None):
+    """The named variables that signoff sets for a command bench, raising if any is missing or empty."""
+    environ = os.environ if environ is None else environ
+    missing = [name for name in names if not environ.get(name)]
+    if missing:
+        raise MeasureError(f"environment not set: {', '.join(missing)}")
+    return {name: environ[name] for name in names}
 
 
 def read_table(path):
