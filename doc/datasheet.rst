@@ -324,7 +324,8 @@ and the divider leave reset, all on one edge, which closes the loop. The window 
 later, never while the preset holds vctrl. Above the window the search steps to the next faster band
 (one code lower), below it to the next slower one, and each step presets vctrl again with the PFD
 and the divider held. A vctrl that the previous band drove to a rail therefore never reads as out of
-range after the step. A step takes 771 cycles from one release to the next. The search ends when
+range after the step. A step takes 771 cycles from one release to the next (RTL timing with the
+default parameters, from a run of the logic alone in Icarus with no analog model). The search ends when
 vctrl is inside the window. It fails at the end of the bank, on a reversal of direction, after 32
 steps, or when both comparators are high at once.
 
@@ -338,7 +339,9 @@ lie between 438 and 2410, the span that the bands allow, and RTL assertions chec
 simulation. A high count that is not above the low one, including a zero count from a silent
 divider, fails the calibration. The logic then presets vctrl to the middle tap once more and
 releases the loop into the lock watch. A cold start whose search steps from band 8 to band 3
-raises lock about 8490 cycles (34 us) after reset when no cycle is flagged.
+raises lock about 8490 cycles (34 us) after reset when no cycle is flagged (the same RTL timing,
+logic alone). The model's own cold start at N = 22, with the typical case's parameters, keeps band 8
+and raises lock at 19.0 us (plots/cold_start.png, from make cold-start-plot).
 
 In the lock watch, lock rises after LOCK_COUNT consecutive reference cycles in which the pulse-width
 detector flags nothing. It falls after 4 flagged cycles in a row, and the count then starts again
