@@ -21,11 +21,11 @@ DIV = ROOT / "spice" / "div.sp"
 # at the top.
 GRID = frequency_grid(8.0, 23.0, 0.5)
 
-# The reset is released after three input periods and the first output edge comes 9 to 12
-# periods later. From there one interval at modulus 31 passes every state of the chain
-# once, and 50 periods hold it and two intervals at 16. An edge that comes later still
-# reads as a miss, never as a pass.
-PERIODS = 50
+# The reset is released after three input periods and the first output edge comes on input
+# edge N - 1, 30 periods later at modulus 31. From there one interval at 31 passes every state
+# of the chain once, and 68 periods hold it and two intervals at 16. An edge that comes later
+# still reads as a miss, never as a pass.
+PERIODS = 68
 RELEASE_PERIODS = 3
 INTERVALS = {16: 2, 31: 1}
 STEPS = 30

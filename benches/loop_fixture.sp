@@ -1,7 +1,10 @@
 * weymark-pll closed-loop fixture: reference, logic drivers, loads and the IP
 * The including deck reads the cells and sets the parameters below.
 
-.param band=5 icp_code=2 vstart=0.38 ref_delay=1n release=6n step=0
+* The logic's release comes in the middle of a refd high phase for any refd delay up to 1.8 ns,
+* so the retimer lets the divider and the PFD go on the refd edge of the 9 ns ref edge. The step
+* moves the ref edges from step_from on, and the first edge pair is at the 13 ns ref edge.
+.param band=5 icp_code=2 vstart=0.38 ref_delay=1n release=6.8n step=0 step_from=12n
 .param stop_release=0.1n lsen_on=0.5n
 .param period=4n edge=15p
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
@@ -11,9 +14,11 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * reference through its source impedance
-* step moves every ref edge. The edges before the release meet a PFD held in reset, so the loop
-* first sees the step at the first edge pair.
-Vref refsource 0 pulse(0 {vdd} {ref_delay+step} {edge} {edge} {period/2-edge} {period})
+* Before step_from the reference is the unmoved copy, so the release, which follows refd, is the
+* same with and without the step. step_from falls in a low phase of both copies.
+Vrefa refa 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {period/2-edge} {period})
+Vrefb refb 0 pulse(0 {vdd} {ref_delay+step} {edge} {edge} {period/2-edge} {period})
+Bref refsource 0 v = time < {step_from} ? v(refa) : v(refb)
 Rref refsource ref 200
 
 * bench logic drivers, standing for the control logic's outputs
@@ -36,7 +41,7 @@ Xstop stopsource stop vbench 0 benchdrive
 Vlsen lsensource 0 pwl(0 0 {lsen_on} 0 {lsen_on+edge} {vdd})
 Xlsen lsensource lsen vbench 0 benchdrive
 
-* The divider and the PFD leave reset on one edge, each on its own line.
+* The logic's release of the divider and the PFD, each on its own line
 Vrelease releasesource 0 pwl(0 0 {release} 0 {release+edge} {vdd})
 Xrstb releasesource rstb vbench 0 benchdrive
 Xpfd_rstb releasesource pfd_rstb vbench 0 benchdrive
@@ -58,9 +63,10 @@ Vband3 band3 0 {vdd*bit(band, 3)}
 
 * modulus register at N = 22 and F = 0, the modulator's constant output
 * The modulator in co-simulation adds event-driven passes to the operating point, which loop at
-* ff_cold, and its output never moves at F = 0. The first divided cycle counts 22, not the 16 of
-* the register's reset, and the open-loop runs that place the reference see the same.
-Vpsource0 psource0 0 0
+* ff_cold, and its output never moves at F = 0. As the register does, P is 7 (N + 1) until the
+* first div edge, which comes near 14 ns, and 6 from 15.5 ns, long before the next read.
+.param p_switch=15.5n
+Vpsource0 psource0 0 pwl(0 {vdd} {p_switch} {vdd} {p_switch+edge} 0)
 Vpsource1 psource1 0 {vdd}
 Vpsource2 psource2 0 {vdd}
 Vpsource3 psource3 0 0

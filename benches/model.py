@@ -2,6 +2,7 @@
 """Model bench: block figures at the corner, the sampled loop, and the real-number model around the logic."""
 
 import math
+import os
 import re
 import resource
 import subprocess
@@ -16,7 +17,7 @@ sys.path.insert(0, str(REPO))
 from weymark import model  # noqa: E402
 from weymark.measure import MeasureError, signoff_environment, check_log, crossings, read_table  # noqa: E402
 from weymark.ring import BANDS, frequency_ghz  # noqa: E402
-from weymark.standby import ATTEMPTS, OPERATING_POINT_FAILED, value_at  # noqa: E402
+from weymark.standby import ATTEMPTS, OPERATING_POINT_FAILED, RAMPED_START, value_at  # noqa: E402
 
 DECKS = REPO / "benches" / "model"
 F_REF = 250e6
@@ -298,15 +299,17 @@ def hold_figures(folder, corner_files):
     if not STANDBY_FIXTURE.exists():
         note("no standby hold deck yet, so droop_rate and cs_offset are 0")
         return 0.0, 0.0, False
-    # The same ways into standby as the standby bench, because one setting alone fails at some corners.
-    for pumpon, options in ATTEMPTS:
+    # The standby bench's ways into standby, because one setting alone fails at some corners, and
+    # the ramped start, which alone serves at -40 C and so goes first there.
+    cold = float(os.environ.get("SIGNOFF_TEMP", "25")) < 0
+    for pumpon, options, start in ((RAMPED_START, *ATTEMPTS) if cold else (*ATTEMPTS, RAMPED_START)):
         log = run_deck("standby", folder, corner_files,
                        {".options method=trap klu": f".options method=trap {options}",
-                        "tran 1n": f"alterparam pumpon={pumpon}\nreset\ntran 1n"},
+                        "tran 1n": f"alterparam pumpon={pumpon}\n{start}\nreset\ntran 1n"},
                        may_fail_op=True)
         if log is not None:
             break
-        note(f"standby deck: operating point failed with pumpon={pumpon} and options {options}")
+        note(f"standby deck: operating point failed with pumpon={pumpon}, options '{options}' and start '{start}'")
     else:
         raise MeasureError("standby deck: the operating point failed in every way into standby")
     data = read_table(folder / "standby_hold.txt")
@@ -367,26 +370,33 @@ RELOCK_CASES = ((22, 0), (20, 6554), (22, 19661))
 STANDBY_US = 10
 DROOP_SPREAD = 0.3e-3
 
-# The logic releases the divider straight on a ref edge and nothing retimes the release to refd, so
-# the model releases it the same way. The divider's first output edge then comes about nine VCO
-# periods after its reset is released (8.8 to 9.2 in benches/blocks/retime_tb.sp at the three
-# corners), far from the next refd edge, and the first-edge offsets of an aligned release do not apply.
-DIVIDER_FIRST_COUNT = 9
+# The retimer releases the divider on a refd edge and its first div edge lands near the next one.
+# The release deck measures that offset at two clock phases half a VCO period apart. Over every
+# phase the offset spans one VCO period, so the relock sweep, from half a period under the least
+# to one period over the greatest, covers every phase.
+RELEASE_STEPS = (0, 4)
 
 
-def relock_figures(folder, image, params_file, droop_rate):
+def first_edge_offsets(folder, corner_files):
+    """First div edge after a retimed release against the next refd edge, VCO periods, one a phase."""
+    log = run_deck("release", folder, corner_files)
+    return [echoed(log, f"first_edge_offset_periods_{step}") for step in RELEASE_STEPS]
+
+
+def relock_figures(folder, image, params_file, droop_rate, offsets):
     """Worst relock over the cases with the lock rise at that case, and the logic's pick at N = 22.
 
     Every case starts cold, so the integer case also gives the band and code that the logic picks.
     """
     drift = droop_rate * STANDBY_US * 1e-6
     droops = ",".join(f"{value:.6g}" for value in (drift, drift + DROOP_SPREAD, drift - DROOP_SPREAD))
+    offsets = ",".join(f"{value:.6g}" for value in model.relock_offsets(offsets, step=0.5))
     figures = {"lock_before_settled": 0, "failures": 0}
     for n, fraction in RELOCK_CASES:
         name = f"relock_n{n}_f{fraction}"
         found = run_relock(folder, image, params_file,
                            [f"+n_int={n}", f"+frac={fraction}", f"+standby_us={STANDBY_US}", "+phases=16",
-                            f"+droops={droops}", f"+first_count={DIVIDER_FIRST_COUNT}"], name)
+                            f"+droops={droops}", f"+offsets={offsets}"], name)
         for key in ("relock_us", "lock_rise_us", "lock_before_settled", "assertion_failures", "band", "icp"):
             if key not in found:
                 raise MeasureError(f"{name} prints no {key}")
@@ -523,6 +533,7 @@ def main():
         f_lo, f_hi = ring_figures(folder, vdd)
         reg_pole, reg_gain = regulator_pole(folder, vdd)
         droop_rate, cs_offset, held = hold_figures(folder, corner_files)
+        offsets = first_edge_offsets(folder, corner_files)
 
         values = {"vdd": vdd, "f_ref": F_REF}
         values |= {f"f_lo_{band}": f_lo[band] for band in range(BANDS)}
@@ -569,11 +580,13 @@ def main():
     show("cs_pf", values["cs"] * 1e12, 4)
     show("droop_mv_10us", droop_rate * HOLD * 1e3, 3)
     show("cs_offset_mv", cs_offset * 1e3, 3)
+    show("first_edge_offset_min_periods", min(offsets), 4)
+    show("first_edge_offset_max_periods", max(offsets), 4)
 
     # band and pump code the logic picks, and relock after standby
     try:
         image = build_relock(folder)
-        relocked = relock_figures(folder, image, params_file, droop_rate)
+        relocked = relock_figures(folder, image, params_file, droop_rate, offsets)
         picks = {22: relocked.pop("pick")}
         failures = relocked.pop("failures")
         for n in MODULI:

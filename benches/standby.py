@@ -32,6 +32,7 @@ DECK = """\
 set wr_singlescale
 set wr_vecnames
 alterparam pumpon={pumpon}
+{start}
 reset
 tran 1n {stop} 0 50n
 wrdata {table} v(vctrl) v(vs) v(vguard)
@@ -60,9 +61,9 @@ def simulate(folder, title, header, netlist, temp):
     deck = folder / f"{title}.sp"
     table = folder / f"{title}.txt"
     log = folder / f"{title}.log"
-    for pumpon, options in ATTEMPTS:
+    for pumpon, options, start in ATTEMPTS:
         deck.write_text(DECK.format(title=title, header=header, netlist=netlist, fixture=FIXTURE,
-                                    pumpon=pumpon, options=options, stop=f"{START + HOLD:.4e}",
+                                    pumpon=pumpon, options=options, start=start, stop=f"{START + HOLD:.4e}",
                                     table=table.name))
         with open(log, "w") as out:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
@@ -70,8 +71,8 @@ def simulate(folder, title, header, netlist, temp):
         text = log.read_text(errors="replace")
         if not OPERATING_POINT_FAILED.search(text):
             break
-        print(f"standby: {title}: operating point failed with pumpon={pumpon} and options {options}",
-              file=sys.stderr)
+        print(f"standby: {title}: operating point failed with pumpon={pumpon}, options '{options}' and "
+              f"start '{start}'", file=sys.stderr)
     if result.returncode != 0:
         raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}")
     check_log(text)

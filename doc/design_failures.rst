@@ -242,16 +242,17 @@ Operating point at ff_cold (open)
 Top level with the new blocks
 -----------------------------
 
-Guard follower slows the whole deck (open)
-   With the guard follower, the window comparators and the pulse-width detector in pll.sp, the loop
-   deck grew from about 420 to about 900 devices, and a simulated nanosecond cost 25 to 80 times
-   more than without the guard (0.3 ns in 60 to 160 CPU-s against 2 ns in 6 s). The follower is
-   built from 64 unit devices a side so that each unit carries its own threshold offset, which
-   brings many small internal nodes into every time step. The loop bench now prices a simulated
-   nanosecond with a 2 ns open-loop probe first and refuses to start runs that it cannot finish
-   inside its share of CI. At tt the probe itself stopped with a time step too small at 52 ps.
-   Still open: a lighter or slower follower output, or a capacitor on vguard, is the first thing to
-   try.
+Guard follower slows the whole deck
+   With the guard follower, the window comparators and the pulse-width detector in pll.sp, a
+   simulated nanosecond of the loop deck cost 25 to 80 times what it did, and at tt the loop bench's
+   2 ns probe stopped with a time step too small at 52 ps. Three causes were found by taking the
+   blocks out of the deck one at a time. The follower's output vguard carried only wire and junction
+   charge, so its pole sat near the mirror's and the deck needed tiny steps around it. At the
+   default absolute tolerance of 1 pA, Newton chased the leakage of the follower's weak-inversion
+   units and took about ten iterations a step. And its 160 unit devices were each evaluated on
+   their own. Fix: 100 fF on vguard, an absolute tolerance of 100 pA and 10 uV in the loop decks only
+   (the hold decks keep the defaults), and each group of units written as one device with m units,
+   whose mismatch draw has sigma over the square root of m. A 2 ns probe now costs 14 s at tt.
 
 Trap aborts after the release
    With no rshunt, trapezoidal integration aborted on a Newton failure just after the release edge
@@ -264,22 +265,33 @@ Co-simulated modulator at the operating point
    drivers.
 
 Divider's first edge after a release
-   A retimer that releases the divider and the PFD on refd was built to land the first div edge
-   within half a VCO period of the next refd edge. Its testbench showed the first div edge 2.3 ns
-   (13 VCO periods) early at every corner, because the divider's first output edge comes about nine
-   VCO periods after its reset is released, not N. The retimer is not wired in. The model's relock
-   now releases the divider as the logic does, straight on a ref edge with the first edge nine VCO
-   periods later. Still open: a divider that resets into a full first cycle, then the retimer.
+   The divider's first output edge came about nine VCO periods after its reset was released, not
+   N, so a retimed release left the first div edge 13 VCO periods early, and a release straight on
+   a ref edge left it 0.8 ns late. Either way the loop had a large phase error to pull in after
+   every wake. Fix: the cells now reset into the state one input edge after an output edge in
+   normal counting (qa = 0, 1, 1, 0 and modout = 0, 0, 0, 1), which gives a first period of N - 1
+   for every p, the modulus register presents N_int + 1 until the first div edge, and the retimer
+   is wired. Offset N would need cell 0 to hold its state against the running 7 GHz clock, which
+   costs either a ratioed fight or a device on its critical path.
+
+Sampler dummies at the operating point
+   With the guard written as m-multiplied devices, the loop deck's operating point at tt failed in
+   gmin and source stepping on the internal nodes of the sampler's dummies, whose drain and source
+   are one node. Fix: each dummy's source reaches its node through a 1 ohm strap, and the loop
+   decks try plain Newton before gmin stepping. At ff_cold the whole loop deck still has no
+   operating point.
 
 Window comparator convergence (open)
    The window comparator's block testbench stops with a time step too small at node vhi in 3 of 16
    mismatch sweeps at tt and 7 of 16 at ss, -40 C, 0.665 V. Shorter steps, more iterations and
    100 fF on the ladder taps did not cure it. The cause is not found yet.
 
-Standby deck at -40 C (open)
-   The standby hold deck has no operating point at ff_cold. The sampler dummies' and the preset
-   switch's internal nodes are singular, with either way into standby and three solver settings.
-   The bench fails there, and the model bench, which reads its drift, fails with it.
+Standby deck at -40 C (partly open)
+   The standby hold deck has no operating point at ff_cold with any solver setting. The sampler
+   dummies' and the preset switch's internal nodes are singular there. Fix, for the model bench's
+   nominal deck: ngspice's own transient start with the supplies ramped over 100 ns, which lets the
+   model bench give its figures at ff_cold. With mismatch drawn, the transient after that start
+   stopped at the preset's release (seed 1), so the standby bench still fails at ff_cold.
 
 Model bench's standby deck at ss_hot
    The model bench ran its copy of the standby deck on KLU with the pump released off, and at ss_hot

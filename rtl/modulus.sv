@@ -26,7 +26,7 @@ module modulus (
     logic              started;
 
     assign next_p = $signed({2'b0, n_int}) + 7'(y) - 7'sd16;
-    assign base_p = $signed({2'b0, n_int}) - 7'sd16;
+    assign base_p = $signed({2'b0, n_int}) - 7'sd15;
     assign base_low = base_p[3:0];
 
     // We clamp to the cells' range of 0 to 15 so that an n_int outside 20 to 24 can never wrap P
@@ -42,8 +42,9 @@ module modulus (
             p_reg <= next_p[3:0];
     end
 
-    // Until the first div edge after reset the divider sees the plain N_int, so the first divided
-    // period after a release is N_int VCO periods, not 16. n_int is static while reset is held.
+    // Until the first div edge after reset the divider sees N_int + 1. Its reset state counts one
+    // input edge fewer in the first period, so that period is N_int VCO periods and the first div
+    // edge lands within a VCO period of refd. n_int is static while reset is held.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             started <= 1'b0;

@@ -1,5 +1,5 @@
 * div23: dynamic 2/3 cell for the three slower stages of the divider
-.subckt div23 clk modin p modout out rstb vdd vss
+.subckt div23 clk modin p modout out rst_hi rstb_hi rst_lo rstb_lo vdd vss
 
 * swallow enable, swb = not(modout and p)
 * modout stands in for a stored qb. modin only moves in the period after qa rises, so the registered
@@ -39,9 +39,22 @@ Nm10 km ym vss vss nmos_lvt l=20n nfin=1 $ two in series
 Nft foot clk vss vss nmos_lvt l=20n nfin=2 $ two fins, it may sink both precharged nodes at once
 
 * reset
-* Reset only pulls the held nodes high. That is enough because the cell above holds this clk low in reset.
-Na11 qab rstb vdd vdd pmos_rvt l=20n nfin=1 $ regular VT to keep leakage off a held low level
-Nm11 modoutb rstb vdd vdd pmos_rvt l=20n nfin=1 $ regular VT, as above
+* The parent straps each cell to one of two reset states through the _hi or the _lo pair and ties
+* the other pair off. hi holds qa = 1 and modout = 0, lo holds qa = 0 and modout = 1. Each state is
+* held statically with clk at either level, because the cell before may hold this clk high through
+* a whole standby. The devices on xa, ya, xm and ym go to the clocked foot, so they act only while
+* clk is high and never fight the precharge or the xa and xm pull-ups. Every reset device only holds
+* a static level, so one fin of regular VT does, and it keeps leakage off the dynamic nodes.
+Nh1 qab rst_hi vss vss nmos_rvt l=20n nfin=1 $ static hold of qab low with clk low, one fin
+Nh2 ya rstb_hi vdd vdd pmos_rvt l=20n nfin=1 $ static hold of ya high with clk high, so qab stays low
+Nh3 xa rst_hi foot vss nmos_rvt l=20n nfin=1 $ static hold of xa low with clk high, one fin
+Nh4 modoutb rstb_hi vdd vdd pmos_rvt l=20n nfin=1 $ static hold of modoutb high with clk low, one fin
+Nh5 ym rst_hi foot vss nmos_rvt l=20n nfin=1 $ holds ym low with clk high, where modin and out would set modout
+Nl1 qab rstb_lo vdd vdd pmos_rvt l=20n nfin=1 $ static hold of qab high with clk low, one fin
+Nl2 ya rst_lo foot vss nmos_rvt l=20n nfin=1 $ static hold of ya low with clk high, so qab stays high
+Nl3 modoutb rst_lo vss vss nmos_rvt l=20n nfin=1 $ static hold of modoutb low with clk low, one fin
+Nl4 ym rstb_lo vdd vdd pmos_rvt l=20n nfin=1 $ static hold of ym high with clk high, so modoutb stays low
+Nl5 xm rst_lo foot vss nmos_rvt l=20n nfin=1 $ static hold of xm low with clk high, one fin
 
 * outputs
 Nop out qab vdd vdd pmos_lvt l=20n nfin=3 $ drives the next cell's clock

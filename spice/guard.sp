@@ -22,182 +22,24 @@ Rbias sbias vss {25k*rscale} $ 50 mV at 2 uA
 Nbiasoff ibias enb vss vss nmos_lvt l=20n nfin=1 $ parks every mirror off when disabled
 
 * follower tail
-Nftail1 ftail ibias sftail vss nmos_lvt l=40n nfin=1 $ unit of the 8 uA tail, four times the input
-Nftail2 ftail ibias sftail vss nmos_lvt l=40n nfin=1 $ unit of the 8 uA tail, four times the input
-Nftail3 ftail ibias sftail vss nmos_lvt l=40n nfin=1 $ unit of the 8 uA tail, four times the input
-Nftail4 ftail ibias sftail vss nmos_lvt l=40n nfin=1 $ unit of the 8 uA tail, four times the input
-Nftail5 ftail ibias sftail vss nmos_lvt l=40n nfin=1 $ unit of the 8 uA tail, four times the input
-Nftail6 ftail ibias sftail vss nmos_lvt l=40n nfin=1 $ unit of the 8 uA tail, four times the input
-Nftail7 ftail ibias sftail vss nmos_lvt l=40n nfin=1 $ unit of the 8 uA tail, four times the input
-Nftail8 ftail ibias sftail vss nmos_lvt l=40n nfin=1 $ unit of the 8 uA tail, four times the input
+Nftail ftail ibias sftail vss nmos_lvt l=40n nfin=1 m=8 $ 8 uA tail, four times the input
 Rftail sftail vss {6.25k*rscale} $ 50 mV at 8 uA
 
-* follower pair, 64 unit devices a side
-* Every device carries its own threshold offset, so the pair is split into units to average it.
-Nfin1 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin2 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin3 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin4 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin5 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin6 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin7 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin8 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin9 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin10 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin11 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin12 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin13 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin14 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin15 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin16 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin17 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin18 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin19 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin20 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin21 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin22 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin23 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin24 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin25 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin26 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin27 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin28 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin29 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin30 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin31 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin32 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin33 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin34 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin35 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin36 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin37 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin38 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin39 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin40 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin41 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin42 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin43 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin44 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin45 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin46 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin47 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin48 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin49 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin50 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin51 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin52 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin53 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin54 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin55 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin56 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin57 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin58 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin59 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin60 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin61 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin62 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin63 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfin64 fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 $ unit of the vctrl side
-Nfout1 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout2 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout3 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout4 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout5 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout6 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout7 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout8 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout9 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout10 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout11 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout12 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout13 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout14 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout15 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout16 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout17 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout18 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout19 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout20 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout21 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout22 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout23 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout24 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout25 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout26 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout27 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout28 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout29 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout30 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout31 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout32 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout33 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout34 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout35 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout36 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout37 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout38 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout39 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout40 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout41 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout42 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout43 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout44 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout45 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout46 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout47 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout48 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout49 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout50 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout51 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout52 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout53 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout54 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout55 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout56 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout57 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout58 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout59 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout60 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout61 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout62 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout63 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
-Nfout64 vguard vguard ftail vss nmos_lvt l=40n nfin=1 $ unit of the vguard side
+* follower pair, 64 units a side
+* Each side is 64 parallel units, so its threshold offset is the mean of 64 draws.
+Nfin fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 m=64 $ vctrl side, offset averaged over 64 units
+Nfout vguard vguard ftail vss nmos_lvt l=40n nfin=1 m=64 $ vguard side, as Nfin
 
-* follower mirror load, 16 unit devices a side on a shared source resistor
-Nfld1 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld2 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld3 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld4 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld5 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld6 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld7 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld8 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld9 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld10 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld11 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld12 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld13 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld14 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld15 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nfld16 fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 $ unit of the diode side
-Nflo1 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo2 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo3 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo4 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo5 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo6 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo7 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo8 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo9 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo10 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo11 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo12 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo13 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo14 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo15 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
-Nflo16 vguard fdiode sout vdd pmos_lvt l=40n nfin=1 $ unit of the output side
+* follower mirror load, 16 units a side on a shared source resistor
+Nfld fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 m=16 $ diode side, offset averaged over 16 units
+Nflo vguard fdiode sout vdd pmos_lvt l=40n nfin=1 m=16 $ output side, as Nfld
 Rfdiode vdd sdiode {25k*rscale} $ 0.1 V at 4 uA divides the load offset by about four
 Rfout vdd sout {25k*rscale} $ matches Rfdiode
+
+* follower compensation
+* Without it vguard carries only wire and junction charge, the mirror's pole near 1 GHz sits close
+* to the output pole, and the follower rings at every sampler edge.
+Cguard vguard vss {100f*cscale} $ output pole near 0.2 GHz, well under the mirror's
 
 * preset driver bias while preset is high
 Ndtail dtail ibias dfoot vss nmos_lvt l=40n nfin=10 $ 10 uA for the first stage

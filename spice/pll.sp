@@ -4,8 +4,11 @@
 
 * reference path and detector
 Xnovl ref en phis phisb refd vdd vss novl
-Xpfd refd div pfd_rstb up upb dn dnb vdd vss pfd
+Xpfd refd div pfd_rstb_refd up upb dn dnb vdd vss pfd
 Xpwdet up dn frac wide vdd vss pwdet
+
+* divider and detector releases, retimed to the next rising edge of refd
+Xretime refd rstb pfd_rstb rstb_refd pfd_rstb_refd vdd vss retime
 
 * pump, sampler and filter
 Xcp up upb dn dnb icp0 icp1 icp2 ibias_cp vs vdd vss cp
@@ -29,7 +32,7 @@ Xshift_dummy tap3 lsen clk_dummy vdd vss lshift
 Cdummy clk_dummy vss {1f*cscale} $ about the divider input on the other shifter
 
 * divider and output
-Xdiv clk_div p0 p1 p2 p3 rstb div vdd vss div
+Xdiv clk_div p0 p1 p2 p3 rstb_refd div vdd vss div
 Xoutbuf clk_buf clk_out vdd vss outbuf
 
 * bias
@@ -39,6 +42,8 @@ Xbias en sel0 sel1 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd vss
 Cw_phis phis vss {cwire}
 Cw_phisb phisb vss {cwire}
 Cw_refd refd vss {cwire}
+Cw_rstb_refd rstb_refd vss {cwire}
+Cw_pfd_rstb_refd pfd_rstb_refd vss {cwire}
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}

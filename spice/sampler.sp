@@ -13,12 +13,20 @@ Nsn2 mid phis vctrl vss nmos_slvt l=20n nfin=28 $ same as Nsn1
 Nsp2 mid phisb vctrl vdd pmos_slvt l=20n nfin=32 $ same as Nsp1
 
 * dummies on the opposite phase
-Ndn1 vs phisb vs vss nmos_slvt l=20n nfin=14 $ half of Nsn1, absorbs its charge on the Cs side
-Ndp1 vs phis vs vdd pmos_slvt l=20n nfin=16 $ half of Nsp1
-Ndn2 mid phisb mid vss nmos_slvt l=20n nfin=28 $ two halves, one for each gate that meets at mid
-Ndp2 mid phis mid vdd pmos_slvt l=20n nfin=32 $ two halves, as Ndn2
-Ndn3 vctrl phisb vctrl vss nmos_slvt l=20n nfin=14 $ half of Nsn2, absorbs its charge on the vctrl side
-Ndp3 vctrl phis vctrl vdd pmos_slvt l=20n nfin=16 $ half of Nsp2
+* Each dummy's source reaches its node through the strap as 1 ohm. With drain and source on one
+* node, ngspice finds the device's internal nodes singular and the operating point fails.
+Ndn1 vs phisb vs_ndn1 vss nmos_slvt l=20n nfin=14 $ half of Nsn1, absorbs its charge on the Cs side
+Ndp1 vs phis vs_ndp1 vdd pmos_slvt l=20n nfin=16 $ half of Nsp1
+Ndn2 mid phisb mid_ndn2 vss nmos_slvt l=20n nfin=28 $ two halves, one for each gate that meets at mid
+Ndp2 mid phis mid_ndp2 vdd pmos_slvt l=20n nfin=32 $ two halves, as Ndn2
+Ndn3 vctrl phisb vctrl_ndn3 vss nmos_slvt l=20n nfin=14 $ half of Nsn2, absorbs its charge on the vctrl side
+Ndp3 vctrl phis vctrl_ndp3 vdd pmos_slvt l=20n nfin=16 $ half of Nsp2
+Rstrap1 vs vs_ndn1 1
+Rstrap2 vs vs_ndp1 1
+Rstrap3 mid mid_ndn2 1
+Rstrap4 mid mid_ndp2 1
+Rstrap5 vctrl vctrl_ndn3 1
+Rstrap6 vctrl vctrl_ndp3 1
 
 * hold complement
 Nhn holdb hold vss vss nmos_lvt l=20n nfin=1 $ minimum, drives only the guard gates

@@ -29,7 +29,7 @@ module modulus_tb;
     task automatic restart();
         rst_n = 1'b0;
         #1;
-        check(int'(p) == (int'(n_int) < 16 ? 0 : int'(n_int) > 31 ? 15 : int'(n_int) - 16), "P is N_int - 16 in reset");
+        check(int'(p) == (int'(n_int) < 15 ? 0 : int'(n_int) > 30 ? 15 : int'(n_int) - 15), "P is N_int - 15 in reset");
         @(negedge clk);
         rst_n = 1'b1;
     endtask

@@ -5,7 +5,10 @@ from weymark import loopbench as lb
 from weymark.measure import MeasureError, Table
 
 VDD = 0.7
-RELEASE = 0.5e-9
+RELEASE = lb.RELEASE
+REF_DELAY = 1e-9
+REFD = 0.8e-9
+FIRST_DIV = lb.FIRST_PAIR_REF + REFD
 
 
 def square(time, edges, width):
@@ -22,17 +25,20 @@ def release_wave(time):
     return np.clip((time - RELEASE) / 10e-12 + 0.5, 0, 1) * VDD
 
 
-def lock_table(late_ps=0.0, current=-5e-3, gap=0.8e-9, cycles=50):
-    time = np.arange(0, (cycles + 2) * lb.PERIOD, 1e-12)
-    ref = np.arange(1, cycles + 1) * lb.PERIOD
-    divided = ref + 0.8e-9
+def lock_table(late_ps=0.0, current=-5e-3, gap=0.8e-9, cycles=50, first_div=FIRST_DIV):
+    """ref edges from 1 ns on, refd 0.8 ns later, the release at the fixture's time, and div edges on
+    the refd edges from the first pair on."""
+    time = np.arange(0, first_div + (cycles + 1) * lb.PERIOD, 1e-12)
+    ref = REF_DELAY + np.arange(0, int(time[-1] / lb.PERIOD) + 1) * lb.PERIOD
+    divided = first_div + np.arange(cycles) * lb.PERIOD
     divided[-1] += late_ps * 1e-12
     opens = ref + 1e-12
     return Table({
         "time": time,
         "v(div)": square(time, divided, 0.5e-9),
         "v(rstb)": release_wave(time),
-        "v(xpll.refd)": square(time, ref + 0.8e-9, 2e-9),
+        "v(ref)": square(time, ref, 2e-9),
+        "v(xpll.refd)": square(time, ref + REFD, 2e-9),
         "v(xpll.vctrl)": np.full_like(time, 0.38),
         "v(xpll.phis)": VDD - square(time, opens, 1.9e-9),
         "v(xpll.up)": square(time, opens + gap, 50e-12),
@@ -62,7 +68,7 @@ def test_div_edge_at_the_release_is_not_counted():
     # a divider that rises as it leaves reset
     table["v(div)"] = np.maximum(table["v(div)"], square(table["time"], [RELEASE + 5e-12], 50e-12))
     edges = lb.released_edges(table, VDD)
-    assert edges[0] == pytest.approx(lb.PERIOD + 0.8e-9, abs=1e-12)
+    assert edges[0] == pytest.approx(FIRST_DIV, abs=1e-12)
 
 
 def test_released_edges_need_one_release():
@@ -75,12 +81,12 @@ def test_released_edges_need_one_release():
 def test_start_kick_reads_vctrl_at_the_first_div_edge():
     table = lock_table()
     time = table["time"]
-    # 2 mV a nanosecond from 0.38 V, and the first div edge at 4.8 ns
+    # 2 mV a nanosecond from 0.38 V, and the first div edge at 13.8 ns
     table["v(xpll.vctrl)"] = 0.38 + 2e-3 * time / 1e-9
     divided = lb.released_edges(table, VDD)
-    assert lb.start_kick_mv(table, divided) == pytest.approx(9.6, abs=0.01)
+    assert lb.start_kick_mv(table, divided) == pytest.approx(27.6, abs=0.01)
     table["v(xpll.vctrl)"] = 0.38 - 2e-3 * time / 1e-9
-    assert lb.start_kick_mv(table, divided) == pytest.approx(-9.6, abs=0.01)
+    assert lb.start_kick_mv(table, divided) == pytest.approx(-27.6, abs=0.01)
     with pytest.raises(MeasureError):
         lb.start_kick_mv(table, np.array([]))
 
@@ -108,36 +114,37 @@ def test_predict_band_picks_nearest_middle():
         lb.predict_band({8: 0.39}, 0.38)
 
 
-def test_first_edges_pair_div_with_refd_after_the_release():
-    start = lb.Start(5, 0.38, first_div_s=lb.RELEASE + 4.3e-9, refd_delay_s=0.8e-9)
-    vco = 1 / lb.F_TARGET
-    ref_delay, paired = lb.first_edges(start)
-    assert start.first_div_s - (paired + 0.8e-9) == pytest.approx(vco / 4)
-    assert (paired - ref_delay) / lb.PERIOD == pytest.approx(round((paired - ref_delay) / lb.PERIOD), abs=1e-6)
-    # the ref edge before the pair and its refd come before the release
-    assert ref_delay + 0.8e-9 < lb.RELEASE < paired
-    assert lb.first_edges(start, 0.0)[1] + 0.8e-9 == pytest.approx(start.first_div_s)
-    with pytest.raises(MeasureError):
-        lb.first_edges(lb.Start(5, 0.38, first_div_s=lb.RELEASE - 0.2e-9, refd_delay_s=0.8e-9))
+def test_first_div_edge_must_pair_with_the_first_pair_refd():
+    divided, refd = lb.paired_edges(lock_table(), VDD)
+    assert divided[0] == pytest.approx(FIRST_DIV, abs=1e-12)
+    # a release one reference cycle early or late moves the first div edge to another refd edge
+    for shift in (-lb.PERIOD, lb.PERIOD):
+        with pytest.raises(MeasureError):
+            lb.paired_edges(lock_table(first_div=FIRST_DIV + shift), VDD)
+    # a VCO period early still pairs with the first pair's refd edge
+    early, _ = lb.paired_edges(lock_table(first_div=FIRST_DIV - 1 / lb.F_TARGET), VDD)
+    assert early[0] == pytest.approx(FIRST_DIV - 1 / lb.F_TARGET, abs=1e-12)
 
 
-def test_strip_subckts_removes_only_the_named_cells():
-    text = ".subckt ring a b\nN1 a b b b nmos_lvt\n.ends ring\n.subckt pfd x y\nR1 x y 1k\n.ends\n"
-    kept = lb.strip_subckts(text, ("ring",))
-    assert ".subckt pfd" in kept and "R1 x y 1k" in kept
-    assert "ring" not in kept and "N1" not in kept
+def test_open_loop_deck_forces_vctrl_on_the_oscillator(tmp_path):
+    text = lb.open_loop_deck([tmp_path / "cells.spice"], [(4, (0.37, 0.39)), (8, (0.37, 0.39))], "search_")
+    assert str(lb.OSCILLATOR) in text and str(lb.FIXTURE) not in text
+    assert "Vforce vctrl 0 pwl" in text
+    assert text.count("tran 1p") == 2 and "alterparam band=8" in text
+    assert "search_1.txt" in text
 
 
 def pair_table(phases_ps, vctrl_end, count=22, cycles=30):
-    """A run whose div edges sit phases_ps after each refd edge, with count VCO edges a cycle."""
+    """A run whose div edges sit phases_ps after each refd edge from the first pair on, with count VCO
+    edges a cycle."""
     table = lock_table(cycles=cycles + 2)
     time = table["time"]
-    refd = np.arange(1, cycles + 2) * lb.PERIOD + 0.8e-9
+    refd = FIRST_DIV + np.arange(cycles + 1) * lb.PERIOD
     divided = refd + np.asarray(phases_ps) * 1e-12
     table["v(div)"] = square(time, divided, 0.5e-9)
     clocks = np.concatenate([edge + np.arange(count) * lb.PERIOD / count for edge in divided])
     table["v(clk_out)"] = square(time, clocks, 60e-12)
-    table["v(xpll.vctrl)"] = np.interp(time, [0, 10e-9], [0.38, vctrl_end])
+    table["v(xpll.vctrl)"] = np.interp(time, [0, 20e-9], [0.38, vctrl_end])
     return table
 
 
@@ -152,7 +159,6 @@ def test_step_response_is_the_difference_of_the_runs():
     assert pair.response_s * 1e12 == pytest.approx(decay(-50)[:30], abs=0.05)
     assert pair.count_ok and pair.correction_ok
     assert pair.vctrl_step_mv == pytest.approx(-0.5, abs=0.01)
-    assert pair.power_mw == pytest.approx(3.5, rel=1e-3)
     # the runs in the other order read as a step of the other sign, which a 50 ps step is not
     assert not lb.step_response(still, stepped, VDD, 30, 50e-12).correction_ok
 
@@ -193,9 +199,10 @@ def test_pump_code_follows_the_gain():
 
 
 def test_deck_sets_every_fixture_parameter(tmp_path):
-    start = lb.Start(5, 0.381, first_div_s=lb.RELEASE + 4.3e-9, refd_delay_s=0.8e-9, icp_code=3)
+    start = lb.Start(5, 0.381, icp_code=3)
     text = lb.closed_deck("check", [tmp_path / "cells.spice"], start, 100e-9, "out.txt", step=50e-12)
-    for name in ("band=5", "icp_code=3", "vstart=0.381", "step=5e-11", f"release={lb.RELEASE:.9g}"):
+    for name in ("band=5", "icp_code=3", "vstart=0.381", "step=5e-11", f"release={lb.RELEASE:.9g}",
+                 f"step_from={lb.STEP_FROM:.9g}"):
         assert f".param {name}\n" in text
     assert "rshunt" not in text and "\n.ic" not in text
     # the fixture's own parameters come first, so the deck's override them

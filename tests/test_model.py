@@ -123,3 +123,21 @@ def test_share_interval_is_the_time_constant_of_cs_against_c2():
     assert 0.35e-9 < model.share_interval(dataclasses.replace(design(), tau_share=0.3e-9)) < 0.6e-9
     with pytest.raises(MeasureError):
         model.share_interval(dataclasses.replace(design(), tau_share=3e-9))
+
+
+def test_relock_offsets_run_half_a_period_under_to_one_over():
+    found = model.relock_offsets([0.2, -0.1, 0.6])
+    assert found[0] == pytest.approx(-0.6)
+    assert found[-1] == pytest.approx(1.6)
+    assert -0.1 in found and 0.6 in found
+    assert all(0 < later - earlier <= 0.25 + 1e-9 for earlier, later in zip(found, found[1:]))
+
+
+def test_relock_offsets_do_not_depend_on_the_order():
+    assert model.relock_offsets([0.6, 0.2, -0.1]) == model.relock_offsets([-0.1, 0.2, 0.6])
+
+
+@pytest.mark.parametrize("measured", [[], [0.1, math.nan], ["late"], None])
+def test_garbled_offsets_raise(measured):
+    with pytest.raises(MeasureError):
+        model.relock_offsets(measured)

@@ -36,6 +36,22 @@ def test_draws_scale_with_sigma():
     assert double == pytest.approx([2 * value for value in single], rel=1e-5)
 
 
+def test_a_multiplied_line_draws_the_mean_of_its_units():
+    # the same draw order, with the second line standing for 64 units
+    cells = "N1 a b c c nmos_lvt l=40n nfin=1\nN2 d e f f nmos_lvt l=40n nfin=1 m=64 $ pair\n"
+    plain = drawn(with_mismatch(cells.replace(" m=64", ""), 4, 0.015))
+    units = drawn(with_mismatch(cells, 4, 0.015))
+    assert units[0] == pytest.approx(plain[0], rel=1e-5)
+    assert units[1] == pytest.approx(plain[1] / 8, rel=1e-4)
+    assert with_mismatch(cells, 4, 0.015).splitlines()[1].endswith("$ pair")
+
+
+@pytest.mark.parametrize("multiplier", ["m=0", "m=half", "m={units}"])
+def test_a_garbled_multiplier_fails(multiplier):
+    with pytest.raises(MeasureError):
+        with_mismatch(f"N1 a b c c nmos_lvt l=40n nfin=1 {multiplier}\n", 1, 0.015)
+
+
 def test_other_lines_are_kept():
     lines = with_mismatch(CELLS, 1, 0.015).splitlines()
     assert lines[0] == CELLS.splitlines()[0]

@@ -17,19 +17,20 @@ F_TARGET = N * F_REF
 ICP_CODE = 2
 KVCO_DESIGN = 31e9
 MAX_STEP = 3e-12
-BEHAVIOURAL_MAX_STEP = 10e-12
 WINDOWS_FRACTION = (0.486, 0.6)
 
-# The divider and the PFD leave reset here in every run, so the ring's phase at the release is
-# the same in the open-loop runs that place the reference and in the runs that use the placement.
-RELEASE = 6e-9
+# The fixture's timing: the logic's release, the moment from which the step applies, and the ref
+# edge of the first edge pair, which the retimer's release on the 9 ns edge leads to.
+RELEASE = 6.8e-9
+STEP_FROM = 12e-9
+FIRST_PAIR_REF = 13e-9
 
 # Filter values as instanced in the pll, before rscale and cscale
 R1, C1, C2, CS = 680.0, 180e-12, 1.5e-12, 1e-12
 
 REPO = Path(__file__).resolve().parents[1]
 FIXTURE = REPO / "benches" / "loop_fixture.sp"
-STANDINS = REPO / "benches" / "standins"
+OSCILLATOR = REPO / "benches" / "oscillator_fixture.sp"
 
 
 @dataclass
@@ -39,8 +40,6 @@ class Point:
     band: int
     vctrl: float
     f_ghz: float = float("nan")
-    first_div_s: float = float("nan")
-    refd_delay_s: float = float("nan")
 
 
 @dataclass
@@ -49,9 +48,6 @@ class Start:
 
     band: int
     vctrl: float
-    first_div_s: float
-    refd_delay_s: float
-    f_hz: float = F_TARGET
     icp_code: int = ICP_CODE
     extra: dict = field(default_factory=dict)
 
@@ -101,51 +97,48 @@ def analysis_marks(text):
     return [float(value) for value in re.findall(r"Transient analysis time\s*=\s*([-+.\deE]+)", text)]
 
 
-def deck(title, includes, params, body=(), control=()):
-    """A deck on the fixture: the cells, the parameters that the fixture reads, and a control block."""
+def deck(title, includes, params, body=(), control=(), fixture=FIXTURE):
+    """A deck on a fixture: the cells, the parameters that the fixture reads, and a control block."""
     lines = [f"* weymark-pll loop bench, {title}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += [f".include {FIXTURE}"]
+    lines += [f".include {fixture}"]
     lines += [f".param {name}={value:.9g}" if isinstance(value, float) else f".param {name}={value}"
               for name, value in params.items()]
-    # Trap aborts on a Newton failure in band 0 at ss_hot once no shunt props up the matrix, and
-    # gear runs through it.
-    lines += [".options method=gear", *body, "", ".control", "set num_threads=1",
-              # Newton, gmin and source stepping all fail at ff_cold on the divider's
-              # reset state, so the operating point comes from ngspice's transient step.
-              "optran 1 1 1 1p 1n 0",
+    # Every figure here is an edge time or a supply current of microamps. At the default absolute
+    # tolerance of 1 pA, Newton chases the leakage of the guard's weak-inversion units and takes
+    # several times the iterations, so 100 pA and 10 uV are used. The hold decks keep the defaults.
+    # Trap aborts on a Newton failure in band 0 at ss_hot, and gear runs through it.
+    lines += [".options method=gear abstol=1e-10 vntol=1e-5", *body, "", ".control", "set num_threads=1",
+              # Plain Newton first, then gmin and source stepping. Started straight at gmin
+              # stepping, the operating point at tt fails on the sampler dummies' internal nodes.
+              "optran 0 1 1 1p 1n 0",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=12", *control, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+# open-loop search on the oscillator alone
+
 SEGMENT = 5e-9
 STOP_OPEN = 11e-9
 WINDOWS = ((3e-9, 5e-9), (8e-9, 11e-9))
-OPEN_SAVES = "v(clk_out) v(div) v(ref) v(xpll.refd) v(rstb)"
 
 
 def open_loop_deck(includes, sweeps, data_prefix, stop=STOP_OPEN):
-    """Deck with one transient a band, vctrl forced to two levels in turn."""
+    """Oscillator deck with one transient a band, vctrl forced to two levels in turn."""
     band, (first, second) = sweeps[0]
-    params = {"band": band, "icp_code": ICP_CODE, "vstart": first, "release": RELEASE,
-              "vfirst": first, "vsecond": second}
-    body = [
-        "* vctrl forced through a small resistor, so the sampler's kicks barely move it",
-        f"Vforce force 0 pwl(0 {{vfirst}} {SEGMENT:.4e} {{vfirst}} {SEGMENT + 50e-12:.4e} {{vsecond}})",
-        "Rforce force xpll.vctrl 1",
-    ]
-    control = [f"save {OPEN_SAVES}"]
+    params = {"band": band, "vfirst": first, "vsecond": second}
+    body = [f"Vforce vctrl 0 pwl(0 {{vfirst}} {SEGMENT:.4e} {{vfirst}} {SEGMENT + 50e-12:.4e} {{vsecond}})"]
+    control = ["save v(clk_out)"]
     for index, (band, (first, second)) in enumerate(sweeps):
-        control += [f"alterparam vfirst={first:.6f}", f"alterparam vsecond={second:.6f}",
-                    f"alterparam vstart={first:.6f}", f"alterparam band={band}"]
+        control += [f"alterparam vfirst={first:.6f}", f"alterparam vsecond={second:.6f}", f"alterparam band={band}"]
         control += [
             "reset" if index else "",
             f"tran 1p {stop:.4e} 0 {MAX_STEP:.4e}",
-            f"wrdata {data_prefix}{index}.txt {OPEN_SAVES}",
+            f"wrdata {data_prefix}{index}.txt v(clk_out)",
             "rusage all",
             "destroy all",
         ]
-    return deck("open loop with vctrl forced", includes, params, body, control)
+    return deck("oscillator with vctrl forced", includes, params, body, control, fixture=OSCILLATOR)
 
 
 def frequency_ghz(edges, start, stop):
@@ -155,34 +148,13 @@ def frequency_ghz(edges, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0]) / 1e9
 
 
-def measure_sweep(table, band, voltages, vdd, clock="v(clk_out)"):
-    """The two points of one band's run, with the first div edge and the refd delay on the first."""
-    time = table["time"]
-    half = vdd / 2
-    edges = measure.crossings(time, table[clock], half, "rise")
-    points = [Point(band, volts, frequency_ghz(edges, *window)) for volts, window in zip(voltages, WINDOWS)]
-
-    first = points[0]
-    release = measure.crossings(time, table["v(rstb)"], half, "rise")
-    divided = measure.crossings(time, table["v(div)"], half, "rise")
-    ref = measure.crossings(time, table["v(ref)"], half, "rise")
-    refd = measure.crossings(time, table["v(xpll.refd)"], half, "rise")
-    if len(release) < 1 or len(ref) < 1:
-        raise measure.MeasureError(f"band {band}: rstb or ref has no edge")
-
-    # Take the first rising edge a VCO period or more after the release, so that a divider whose
-    # output sits high in reset does not count its own release.
-    vco_period = 1 / (first.f_ghz * 1e9)
-    divided = divided[divided > release[0] + vco_period]
-    refd = refd[refd > ref[0]]
-    if len(divided) < 1 or len(refd) < 1:
-        raise measure.MeasureError(f"band {band}: div or refd never rises")
-    first.first_div_s = divided[0]
-    first.refd_delay_s = refd[0] - ref[0]
-    return points
+def measure_sweep(table, band, voltages, vdd):
+    """The two points of one band's run."""
+    edges = measure.crossings(table["time"], table["v(clk_out)"], vdd / 2, "rise")
+    return [Point(band, volts, frequency_ghz(edges, *window)) for volts, window in zip(voltages, WINDOWS)]
 
 
-def run_sweeps(folder, name, includes, vdd, sweeps, clock="v(clk_out)"):
+def run_sweeps(folder, name, includes, vdd, sweeps):
     """Run each (band, (v1, v2)) in one ngspice call; returns the points by band and the CPU seconds."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
@@ -193,28 +165,8 @@ def run_sweeps(folder, name, includes, vdd, sweeps, clock="v(clk_out)"):
         raise measure.MeasureError(f"{name}: {len(marks)} runs finished of {len(sweeps)}")
     found = {}
     for index, (band, voltages) in enumerate(sweeps):
-        found[band] = measure_sweep(measure.read_table(folder / f"{name}_{index}.txt"), band, voltages, vdd, clock)
+        found[band] = measure_sweep(measure.read_table(folder / f"{name}_{index}.txt"), band, voltages, vdd)
     return found, seconds
-
-
-def run_placement(folder, name, includes, vdd, start, cycles=4):
-    """First div edge, refd delay and divided frequency of an open-loop run at the lock point; for the
-    stand-ins, whose output clock is not a waveform."""
-    folder = Path(folder)
-    path = folder / f"{name}.sp"
-    stop = RELEASE + (cycles + 2) * PERIOD
-    path.write_text(open_loop_deck(includes, [(start.band, (start.vctrl, start.vctrl))], f"{name}_", stop))
-    _, seconds = run_ngspice(path, folder / f"{name}.log")
-    table = measure.read_table(folder / f"{name}_0.txt")
-    divided = released_edges(table, vdd)
-    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
-    refd = measure.crossings(table["time"], table["v(xpll.refd)"], vdd / 2, "rise")
-    if len(divided) < cycles + 1 or len(ref) < 1 or len(refd) < 1:
-        raise measure.MeasureError(f"{name}: {len(divided)} div edges, need {cycles + 1}")
-    refd = refd[refd > ref[0]]
-    f_hz = N * cycles / (divided[cycles] - divided[0])
-    placed = Start(start.band, start.vctrl, divided[0], refd[0] - ref[0], icp_code=start.icp_code, f_hz=F_TARGET)
-    return placed, f_hz, seconds
 
 
 def window(vdd):
@@ -260,7 +212,7 @@ def predict_band(locks, middle):
 def search_band(folder, includes, vdd, log=print):
     """Band and vctrl for N = 22 at this corner, nearest the window middle, with the CPU seconds of each run."""
     low, middle, high = window(vdd)
-    seconds, locks, slopes, points = {}, {}, {}, {}
+    seconds, locks, slopes = {}, {}, {}
 
     def measure_bands(name, sweeps):
         found, seconds[f"cpu_{name}_s"] = run_sweeps(folder, name, includes, vdd, sweeps)
@@ -268,7 +220,6 @@ def search_band(folder, includes, vdd, log=print):
             for point in pair:
                 log(f"search: band {band} vctrl {point.vctrl:.4f} V -> {point.f_ghz:.4f} GHz")
             locks[band], slopes[band] = lock_vctrl(*pair)
-            points[band] = pair[0]
 
     measure_bands("search1", [(band, (middle - 0.01, middle + 0.01)) for band in (4, 8, 12)])
     runs = 1
@@ -288,49 +239,26 @@ def search_band(folder, includes, vdd, log=print):
         runs += 1
         measure_bands(f"search{runs}", [(band, (predicted, predicted + 0.01))])
 
-    # The closed-loop runs place the reference from the first div edge of an open-loop run, so
-    # that run must sit at the lock point itself. Off by 1 mV, the first edge moves by about 6 ps.
     chosen = min(locks, key=lambda band: (abs(locks[band] - middle), band))
-    if abs(locks[chosen] - points[chosen].vctrl) > 0.001:
-        runs += 1
-        measure_bands(f"search{runs}", [(chosen, (locks[chosen], locks[chosen] + 0.01))])
     vctrl = locks[chosen]
     if not low <= vctrl <= high:
         raise measure.MeasureError(f"band {chosen} locks at {vctrl:.4f} V, outside the window")
-    first = points[chosen]
-    start = Start(chosen, vctrl, first.first_div_s, first.refd_delay_s, icp_code=pump_code(slopes[chosen]))
-    start.extra = {"kvco_ghz_per_v": slopes[chosen], "icp_code": start.icp_code,
-                   "first_div_ns": first.first_div_s * 1e9,
-                   "refd_delay_ns": first.refd_delay_s * 1e9}
+    start = Start(chosen, vctrl, icp_code=pump_code(slopes[chosen]))
+    start.extra = {"kvco_ghz_per_v": slopes[chosen], "icp_code": start.icp_code}
     return start, seconds
 
 
-def first_edges(start, late_s=None):
-    """Reference delay that puts the first div edge late_s after a refd edge, and that refd edge's ref
-    edge. At least one ref edge and its refd come before the release, as the logic releases the
-    divider and the PFD a fixed delay after a rising ref edge."""
-    late_s = 1 / start.f_hz / 4 if late_s is None else late_s
-    if not start.first_div_s > RELEASE:
-        raise measure.MeasureError(f"the first div edge at {start.first_div_s * 1e9:.3f} ns is not after the release")
-    paired = start.first_div_s - late_s - start.refd_delay_s
-    ref_delay = paired - PERIOD
-    while ref_delay + start.refd_delay_s > RELEASE - 0.2e-9:
-        ref_delay -= PERIOD
-    if ref_delay < 0.1e-9:
-        raise measure.MeasureError(f"the first div edge comes {(start.first_div_s - RELEASE) * 1e9:.3f} ns "
-                                   "after the release, too soon to place a ref edge before it")
-    return ref_delay, paired
-
+# closed loop from the lock point
 
 LOCK_SAVES = "v(div) v(rstb) v(ref) v(xpll.refd) v(xpll.vctrl) v(xpll.phis) v(xpll.up) v(xpll.dn) vdd#branch"
 
 
-def closed_deck(title, includes, start, stop_time, data_file, late_s=None, step=0.0, clock=False,
-                max_step=MAX_STEP, timing_mark=None):
-    """The closed loop from the preset state, with the reference moved by step from the first edge pair on."""
-    ref_delay, paired = first_edges(start, late_s)
-    params = {"band": start.band, "icp_code": start.icp_code, "vstart": start.vctrl, "ref_delay": ref_delay,
-              "release": RELEASE, "step": step}
+def closed_deck(title, includes, start, stop_time, data_file, step=0.0, clock=False, max_step=MAX_STEP,
+                timing_mark=None):
+    """The closed loop from the preset state at the lock point, with the reference moved by step from
+    the first edge pair on."""
+    params = {"band": start.band, "icp_code": start.icp_code, "vstart": start.vctrl, "release": RELEASE,
+              "step": step, "step_from": STEP_FROM}
     saves = ("v(clk_out) " if clock else "") + LOCK_SAVES
     control = [f"save {saves}"]
     if timing_mark is not None:
@@ -344,14 +272,41 @@ def closed_deck(title, includes, start, stop_time, data_file, late_s=None, step=
     return deck(title, includes, params, control=control)
 
 
+def run_length(cycles):
+    """Simulated time up to the first edge pair and `cycles` reference cycles after it."""
+    return FIRST_PAIR_REF + PERIOD / 2 + cycles * PERIOD
+
+
 def released_edges(table, vdd):
-    """Rising div edges from one VCO period after the divider's release on."""
+    """Rising div edges from one VCO period after the logic's release on."""
     time, half = table["time"], vdd / 2
     release = measure.crossings(time, table["v(rstb)"], half, "rise")
     if len(release) != 1:
         raise measure.MeasureError(f"rstb rises {len(release)} times, expected once")
     divided = measure.crossings(time, table["v(div)"], half, "rise")
     return divided[divided > release[0] + 1 / F_TARGET]
+
+
+def paired_edges(table, vdd):
+    """div edges from the first edge pair on, checked to pair with the refd edge of the fixture's
+    first-pair ref edge, and the refd edges."""
+    time, half = table["time"], vdd / 2
+    divided = released_edges(table, vdd)
+    ref = measure.crossings(time, table["v(ref)"], half, "rise")
+    refd = measure.crossings(time, table["v(xpll.refd)"], half, "rise")
+    if len(divided) < 1 or len(ref) < 1 or len(refd) < 1:
+        raise measure.MeasureError("div, ref or refd never rises after the release")
+    first_ref = ref[np.argmin(np.abs(ref - FIRST_PAIR_REF))]
+    if abs(first_ref - FIRST_PAIR_REF) > PERIOD / 4:
+        raise measure.MeasureError(f"no ref edge near the first pair's {FIRST_PAIR_REF * 1e9:.1f} ns")
+    first_refd = refd[refd > first_ref][:1]
+    if len(first_refd) == 0:
+        raise measure.MeasureError("no refd edge after the first pair's ref edge")
+    nearest = refd[np.argmin(np.abs(refd - divided[0]))]
+    if nearest != first_refd[0]:
+        raise measure.MeasureError(f"the first div edge at {divided[0] * 1e9:.3f} ns pairs with the refd edge at "
+                                   f"{nearest * 1e9:.3f} ns, not with the first pair's at {first_refd[0] * 1e9:.3f} ns")
+    return divided, refd
 
 
 def start_kick_mv(table, divided):
@@ -384,11 +339,9 @@ class LockFigures:
 
 
 def lock_figures(table, vdd, cycles=40, limit_ppm=100):
-    """Lock, power and sampler gap over the last `cycles` reference cycles of the lock run."""
+    """Lock, power and sampler gap over the last `cycles` reference cycles of a run from the lock point."""
     time = table["time"]
-    half = vdd / 2
-    divided = released_edges(table, vdd)
-    refd = measure.crossings(time, table["v(xpll.refd)"], half, "rise")
+    divided, refd = paired_edges(table, vdd)
     if len(divided) < cycles + 2:
         raise measure.MeasureError(f"{len(divided)} divider edges, need {cycles + 2}")
 
@@ -415,25 +368,16 @@ def write_transient(path, rows):
             out.write(f"{time * 1e9:.4f},{vctrl:.6f},{error:.2f}\n")
 
 
-SETTLE = 360e-9
 LOCK_CYCLES = 40
 
 
-def lock_length(start, settle=None, cycles=None):
-    """Simulated time of the lock run: up to the first edge pair, the settling and the counted cycles."""
-    settle = SETTLE if settle is None else settle
-    cycles = LOCK_CYCLES if cycles is None else cycles
-    return first_edges(start)[1] + start.refd_delay_s + settle + (cycles + 1) * PERIOD
-
-
-def run_lock(folder, name, includes, vdd, start, settle=None, cycles=None, max_step=MAX_STEP):
-    """One lock run; returns its figures, its CPU seconds and the CPU seconds of its first 100 ns."""
+def run_lock(folder, name, includes, vdd, start, settle_cycles, cycles=LOCK_CYCLES, max_step=MAX_STEP):
+    """One run from the lock point; returns its figures over its last `cycles` cycles, its CPU seconds and
+    the CPU seconds of its first 100 ns."""
     folder = Path(folder)
-    cycles = LOCK_CYCLES if cycles is None else cycles
-    stop_time = lock_length(start, settle, cycles)
     path = folder / f"{name}.sp"
-    path.write_text(closed_deck(name, includes, start, stop_time, f"{name}.txt", max_step=max_step,
-                                timing_mark=100e-9))
+    path.write_text(closed_deck(name, includes, start, run_length(settle_cycles + cycles + 1), f"{name}.txt",
+                                max_step=max_step, timing_mark=100e-9))
     text, seconds = run_ngspice(path, folder / f"{name}.log")
     marks = analysis_marks(text)
     if len(marks) != 2:
@@ -441,35 +385,7 @@ def run_lock(folder, name, includes, vdd, start, settle=None, cycles=None, max_s
     return lock_figures(measure.read_table(folder / f"{name}.txt"), vdd, cycles), seconds, marks[0]
 
 
-def behavioural_cells(folder, netlist, fit):
-    """The leaf cells without the oscillator, shifters, buffer and divider cells, then their stand-ins
-    with the fitted values."""
-    text = strip_subckts(Path(netlist).read_text(), ("reg", "ring", "lshift", "outbuf", "div23", "div23_tspc"))
-    text += (STANDINS / "oscillator.sp").read_text()
-    text += "".join(f".param {name}={value:.9g}\n" for name, value in fit.items())
-    path = Path(folder) / "cells_behavioural.spice"
-    path.write_text(text)
-    return path
-
-
-def strip_subckts(text, names):
-    """The netlist without the named subcircuits."""
-    kept, skipping = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in names:
-            skipping = True
-        if not skipping:
-            kept.append(line)
-        if skipping and words and words[0].lower() == ".ends":
-            skipping = False
-    return "\n".join(kept) + "\n"
-
-
-def divided_count(start):
-    """VCO cycles from the release to the first div edge in the chosen band's open-loop run."""
-    return (start.first_div_s - RELEASE) * start.f_hz
-
+# transistor step pair
 
 @dataclass
 class PairFigures:
@@ -477,16 +393,12 @@ class PairFigures:
     correction_ok: bool
     response_s: np.ndarray
     vctrl_step_mv: float
-    power_mw: float
-    phis_gap_ps: float
-    start_kick_mv: float
 
 
 def pair_edges(table, vdd, cycles):
-    """div edges from the first edge pair on, their refd edges, and the VCO edge counts between them."""
+    """div edges from the first edge pair on, the refd edges, and the VCO edge counts between div edges."""
     time, half = table["time"], vdd / 2
-    divided = released_edges(table, vdd)
-    refd = measure.crossings(time, table["v(xpll.refd)"], half, "rise")
+    divided, refd = paired_edges(table, vdd)
     clock = measure.crossings(time, table["v(clk_out)"], half, "rise")
     if len(divided) < cycles + 1:
         raise measure.MeasureError(f"{len(divided)} divider edges, need {cycles + 1}")
@@ -497,7 +409,7 @@ def pair_edges(table, vdd, cycles):
 
 def step_response(stepped, still, vdd, cycles, step_s):
     """Phase error of the stepped run minus the run without the step, cycle by cycle from the first
-    edge pair, with the count and sign checks and the sampler gap and power of the still run."""
+    edge pair, with the count and sign checks."""
     if step_s == 0:
         raise measure.MeasureError("the step must not be zero")
     tables = (stepped, still)
@@ -513,25 +425,20 @@ def step_response(stepped, still, vdd, cycles, step_s):
     first, last = response[0], response[-1]
     correction = (abs(first + step_s) < abs(step_s) / 2 and np.sign(vctrl_step) == -np.sign(step_s)
                   and abs(last) < abs(first) / 2)
-
-    divided = edges[1][0]
-    power = measure.average_power_mw(still["time"], -still["vdd#branch"], vdd, divided[0], divided[-1])
-    gap = sampler_gap(still, vdd, divided[0], divided[-1])
-    kick = start_kick_mv(still, divided)
-    return PairFigures(counts_ok, bool(correction), response, vctrl_step * 1e3, power, gap, kick)
+    return PairFigures(counts_ok, bool(correction), response, vctrl_step * 1e3)
 
 
-def run_pair(folder, includes, vdd, start, cycles, step_s):
-    """Two transistor runs from the lock point, one with a reference step at the first edge pair; returns
-    the figures and the CPU seconds of each run."""
+def run_pair(folder, includes, vdd, start, cycles, step_s, figure_cycles):
+    """Two transistor runs from the lock point, one with a reference step at the first edge pair. Returns
+    the pair's figures, the still run's figures over its last figure_cycles cycles and the CPU seconds
+    of each run."""
     folder = Path(folder)
-    stop_time = first_edges(start, 0.0)[1] + start.refd_delay_s + (cycles + 0.5) * PERIOD
     runs = []
     for name, step in (("step", step_s), ("still", 0.0)):
         path = folder / f"{name}.sp"
-        path.write_text(closed_deck(name, includes, start, stop_time, f"{name}.txt", late_s=0.0, step=step,
+        path.write_text(closed_deck(name, includes, start, run_length(cycles + 1), f"{name}.txt", step=step,
                                     clock=True))
         runs.append((path, folder / f"{name}.log"))
     seconds = [cpu for _, cpu in run_together(runs)]
-    tables = [measure.read_table(folder / f"{name}.txt") for name in ("step", "still")]
-    return step_response(*tables, vdd, cycles, step_s), seconds
+    stepped, still = (measure.read_table(folder / f"{name}.txt") for name in ("step", "still"))
+    return step_response(stepped, still, vdd, cycles, step_s), lock_figures(still, vdd, figure_cycles), seconds

@@ -287,3 +287,23 @@ def _run(loop, step, cycles):
 
         state = loop.cycle @ state + loop.charge_in * charge
     return np.array(errors)
+
+
+def relock_offsets(measured, below=0.5, above=1.0, step=0.25):
+    """First-edge offsets for the relock sweep in VCO periods, from below under the least measured
+    offset to above over the greatest, in steps, with both measured ends on the list."""
+    try:
+        values = [float(value) for value in measured]
+    except (TypeError, ValueError):
+        raise measure.MeasureError("first-edge offsets: not a list of numbers") from None
+    if not values:
+        raise measure.MeasureError("first-edge offsets: none measured")
+    if not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError("first-edge offsets: not finite")
+    if not (below >= 0 and above >= 0 and step > 0):
+        raise measure.MeasureError("first-edge offsets: below and above must not be negative, step positive")
+
+    least, greatest = min(values), max(values)
+    low, high = least - below, greatest + above
+    grid = [low + index * step for index in range(math.ceil((high - low) / step - 1e-9))]
+    return sorted({round(value, 4) for value in (*grid, least, greatest, high)})

@@ -12,11 +12,20 @@ from weymark.measure import MeasureError
 # pump's internal nodes singular, while the circuit is the same under each. A run fails only when
 # every way fails.
 SOLVERS = ("klu", "itl1=1000", "klu itl1=1000 gminsteps=100 srcsteps=100")
-ATTEMPTS = tuple((pumpon, options) for options in SOLVERS for pumpon in (0, 1))
+
+ATTEMPTS = tuple((pumpon, options, "") for options in SOLVERS for pumpon in (0, 1))
+
+# At -40 C every solver setting fails on the sampler dummies' internal nodes. This way in takes the
+# operating point from ngspice's own transient, with the supplies ramped over 100 ns. C1 is not
+# fully charged by its end, so vctrl settles some millivolts under vstart after the release, long
+# before the hold starts. It gives the nominal netlist at ff_cold, but with mismatch drawn the
+# transient after it can stop at the release, so only the model bench's nominal deck uses it.
+RAMPED_START = (1, "", "optran 1 0 0 10p 300n 100n")
 OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not|initial timepoint")
 
 _DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
 _MISMATCH = re.compile(r"\bdelvtrand\s*=", re.IGNORECASE)
+_MULTIPLIER = re.compile(r"\bm\s*=\s*(\S+)", re.IGNORECASE)
 
 
 def with_mismatch(netlist, seed, sigma):
@@ -24,6 +33,8 @@ def with_mismatch(netlist, seed, sigma):
 
     Draws are normal with the given sigma in volts, in line order from a
     generator seeded with seed, so one seed always gives the same sample. A line
+    with m=K stands for K parallel units on the same nodes, so its draw has sigma
+    over the square root of K, the spread of the units' mean offset. A line
     that sets its own delvtrand keeps it. Lines that continue onto a '+' line
     are refused, because the parameter would land on the wrong line.
     """
@@ -46,7 +57,15 @@ def with_mismatch(netlist, seed, sigma):
             if following.lstrip().startswith("+"):
                 raise MeasureError(f"line {number + 1} continues on the next line")
             body, _, comment = line.partition("$")
-            line = f"{body.rstrip()} delvtrand={generator.normal(0.0, sigma):.6g}"
+            units = _MULTIPLIER.search(body)
+            try:
+                count_units = 1 if units is None else int(units.group(1))
+            except ValueError:
+                count_units = 0
+            if count_units < 1:
+                raise MeasureError(f"line {number + 1}: m must be a whole number of one or more")
+            draw = generator.normal(0.0, sigma / math.sqrt(count_units))
+            line = f"{body.rstrip()} delvtrand={draw:.6g}"
             if comment:
                 line += f" ${comment}"
             count += 1

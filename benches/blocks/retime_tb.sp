@@ -1,4 +1,4 @@
-retime_tb: reset release through the retimer, first divided edge against refd, N = 22
+retime_tb: reset release through the retimer, first divided edge against refd
 
 * corner, tt here (ss_hot takes 7nm_SS.pm, vdd=0.665, 125 C, rscale=cscale=1.15, ff_cold takes
 * 7nm_FF.pm, vdd=0.735, -40 C, rscale=cscale=0.85)
@@ -15,12 +15,15 @@ retime_tb: reset release through the retimer, first divided edge against refd, N
 * timing
 * The logic releases both resets at release_delay after the ref edge at 6 ns, clears them at 22 ns,
 * then releases the divider after the edge at 26 ns and the PFD alone after the edge at 34 ns.
-.param fin=5.5g tin={1/fin} tref=4n edge=15p ramp=200p release_delay=0.3n
+.param modulus=22 fin={modulus*250meg} tin={1/fin} tref=4n edge=15p ramp=200p release_delay=0.3n
+.param phase=0 tphase=12.5n
+.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 .param release_both={6n+release_delay} clear={22n+release_delay}
 .param release_div={26n+release_delay} release_pfd={34n+release_delay} tstop=41n
 .csparam period={tin}
 .csparam supply={vdd}
 .csparam stop_time={tstop}
+.csparam phase_stop={tphase}
 
 * supplies, the bench drivers on their own rail
 * Every rail and static level ramps up from zero, because the divider's dynamic nodes give no
@@ -62,8 +65,9 @@ Cupb upb 0 1f
 Cdn dn 0 1f
 Cdnb dnb 0 1f
 
-* 5.5 GHz ring clock through 200 ohm and a kit inverter chain, 22 periods to a reference period
-Vclock clocksource 0 pulse(0 {vdd} 0 {edge} {edge} {0.5*tin-edge} {tin})
+* ring clock at exactly N times the reference through 200 ohm and a kit inverter chain
+* phase moves it against the reference in fractions of its period.
+Vclock clocksource 0 pulse(0 {vdd} {phase*tin} {edge} {edge} {0.5*tin-edge} {tin})
 Rclock clocksource clockin 200
 Ncp1 clockmid clockin vdd vdd pmos_lvt l=20n nfin=2
 Ncn1 clockmid clockin 0 0 nmos_lvt l=20n nfin=2
@@ -72,11 +76,11 @@ Ncn2 clk clockmid 0 0 nmos_lvt l=20n nfin=4
 Cw_clockmid clockmid 0 {cwire}
 Cw_clk clk 0 {cwire}
 
-* divider at p = 6
-Vp0 p0 0 0
-Vp1 p1 0 pwl(0 0 {ramp} {vdd})
-Vp2 p2 0 pwl(0 0 {ramp} {vdd})
-Vp3 p3 0 0
+* divider at p = N - 16
+Vp0 p0 0 pwl(0 0 {ramp} {vdd*bit(modulus-16, 0)})
+Vp1 p1 0 pwl(0 0 {ramp} {vdd*bit(modulus-16, 1)})
+Vp2 p2 0 pwl(0 0 {ramp} {vdd*bit(modulus-16, 2)})
+Vp3 p3 0 pwl(0 0 {ramp} {vdd*bit(modulus-16, 3)})
 Xdiv clk p0 p1 p2 p3 div_rstb div vdd 0 div
 
 * modulator clock input
@@ -91,6 +95,13 @@ Cw_divb divb 0 {cwire}
 .control
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
+
+* the phase sweep's vectors live in the constants plot, which every later run can see
+setplot const
+let offset_ps = vector(8)
+let level = 0.5*supply
+let k = 0
+
 let reached = 0
 run
 let reached = time[length(time)-1]
@@ -168,6 +179,45 @@ echo "pfd_alone_clock_to_output_ps = $&pfd_alone_clock_to_output_ps"
 echo "pfd_held_mv = $&pfd_held_mv"
 echo "up_alone_mv = $&up_alone_mv"
 echo "dn_alone_mv = $&dn_alone_mv"
+
+* first edge against the next refd edge over eight clock phases, the run above as phase 0
+* Each further phase runs only up to the first div edge after the first release.
+let offset_ps[0] = first_edge_ps
+setplot const
+let k = 1
+while k < 8
+  alterparam phase = $&k/8
+  reset
+  tran 1p $&phase_stop 0 1p
+  let reached = time[length(time)-1]
+  if reached < 0.999*phase_stop
+    echo "error: transient at phase $&k did not reach its stop time"
+    quit 1
+  end
+  meas tran t_request when v(div_rstb_in)=$&level rise=1
+  meas tran t_edge_next when v(refd)=$&level rise=2 from=$&t_request
+  meas tran t_div_release when v(div_rstb)=$&level rise=1
+  meas tran t_first when v(div)=$&level rise=1 from=$&t_div_release
+  let offset_ps[k] = 1e12*(t_first - t_edge_next)
+  setplot const
+  let k = k + 1
+end
+let k = 0
+while k < 8
+  let value_ps = offset_ps[k]
+  let value_periods = value_ps*1e-12/period
+  echo "first_edge_offset_ps_phase$&k = $&value_ps"
+  echo "first_edge_offset_periods_phase$&k = $&value_periods"
+  let k = k + 1
+end
+let low_ps = vecmin(offset_ps)
+let high_ps = vecmax(offset_ps)
+let low_periods = low_ps*1e-12/period
+let high_periods = high_ps*1e-12/period
+echo "first_edge_offset_ps = $&low_ps"
+echo "first_edge_offset_ps = $&high_ps"
+echo "first_edge_offset_periods = $&low_periods"
+echo "first_edge_offset_periods = $&high_periods"
 quit 0
 .endc
 .end
