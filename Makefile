@@ -17,13 +17,15 @@ test: deps test-python test-rtl lint-rtl synth-rtl
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test-rtl: $(BUILD)/tb/mash111_tb.vvp $(BUILD)/tb/modulus_tb.vvp $(BUILD)/tb/ctrl_reset_tb.vvp $(BUILD)/tb/ctrl_seq_tb.vvp
+test-rtl: $(BUILD)/tb/mash111_tb.vvp $(BUILD)/tb/modulus_tb.vvp $(BUILD)/tb/ctrl_reset_tb.vvp $(BUILD)/tb/ctrl_seq_tb.vvp $(BUILD)/tb/monitor_tb.vvp
 	$(VVP) -n $(BUILD)/tb/mash111_tb.vvp
 	$(VVP) -n $(BUILD)/tb/modulus_tb.vvp
 	$(VVP) -n $(BUILD)/tb/ctrl_reset_tb.vvp > $(BUILD)/tb/ctrl_reset_tb.log; status=$$?; cat $(BUILD)/tb/ctrl_reset_tb.log; exit $$status
 	grep -qx 'unknown_outputs = 0' $(BUILD)/tb/ctrl_reset_tb.log
 	$(VVP) -n $(BUILD)/tb/ctrl_seq_tb.vvp > $(BUILD)/tb/ctrl_seq_tb.log; status=$$?; cat $(BUILD)/tb/ctrl_seq_tb.log; exit $$status
 	! grep -q ERROR $(BUILD)/tb/ctrl_seq_tb.log
+	$(VVP) -n $(BUILD)/tb/monitor_tb.vvp > $(BUILD)/tb/monitor_tb.log; status=$$?; cat $(BUILD)/tb/monitor_tb.log; exit $$status
+	grep -qx 'check_failures = 0' $(BUILD)/tb/monitor_tb.log
 
 $(BUILD)/tb/ctrl_reset_tb.vvp: $(wildcard rtl/*.sv) tb/ctrl_reset_tb.sv
 	mkdir -p $(dir $@)
@@ -32,6 +34,10 @@ $(BUILD)/tb/ctrl_reset_tb.vvp: $(wildcard rtl/*.sv) tb/ctrl_reset_tb.sv
 $(BUILD)/tb/ctrl_seq_tb.vvp: $(wildcard rtl/*.sv) tb/ctrl_seq_tb.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ -s ctrl_seq_tb $^
+
+$(BUILD)/tb/monitor_tb.vvp: model/analog_params.sv model/pll_monitor.sv tb/monitor_tb.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s monitor_tb $^
 
 $(BUILD)/tb/mash111_tb.vvp: rtl/mash111.sv tb/mash111_tb.sv
 	mkdir -p $(dir $@)
@@ -62,7 +68,7 @@ lock: deps cosim
 	WEYMARK_LOOP_FORM=full signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plots.py $(BUILD)/signoff/weymark.sim.ring/spec/ring/tt $(BUILD)/signoff/weymark.sim.loop/spec/loop/tt "signoff sim at tt"
 
-# Whole transistor lock at every corner, about an hour of CPU each, side by side
+# Whole transistor lock at every corner, two to three hours of CPU each, side by side
 lock-corners: deps cosim
 	WEYMARK_LOOP_FORM=full signoff sim $(CONFIG) loop --corner tt,ss_hot,ff_cold -j 3 --out $(BUILD)/lock-corners
 	cat $(BUILD)/lock-corners/spec/table.md

@@ -71,7 +71,7 @@ def simulate(folder, title, header, netlist, temp):
         text = log.read_text(errors="replace")
         if not OPERATING_POINT_FAILED.search(text):
             break
-        print(f"standby: {title}: operating point failed with pumpon={pumpon}, options '{options}' and "
+        print(f"standby: {title}: failed to start or stopped with pumpon={pumpon}, options '{options}' and "
               f"start '{start}'", file=sys.stderr)
     if result.returncode != 0:
         raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}")

@@ -8,9 +8,10 @@ SystemVerilog, and the control logic (sequencer, band search, pump calibration, 
 standby and registers) in RTL, which is checked by its own self-checking testbench in Icarus. The
 PFD now has its own reset and the level shifters their own enable, and the guard follower with the
 preset driver, the bias ladder's select, the window comparators and the pulse-width detector are in
-the top level. Each new block has been measured on its own testbench, but the loop has not yet run
-on transistors with them, so the loop figures below still come from the first loop. The sequencing
-described here is that of the RTL.
+the top level. The divider and the PFD now leave reset through a retimer on refd, and the divider
+resets into a state that gives a full first period. Each new block has been measured on its own
+testbench, and the reworked loop has run on transistors in its short two-run form at tt (see Closed
+loop). The sequencing described here is that of the RTL.
 
 Every figure names the run that made it. All of them come from the schematic, that is
 transistor-level ngspice runs of the hand-written netlists with estimated wire loads. None comes
@@ -135,10 +136,10 @@ counter, and above, below and wide are synchronised in the logic.
      - preset level, as sel1 sel0 = 00 for the middle tap, 01 for vlo and 10 for vhi
    * - rstb
      - in
-     - divider reset, active low
+     - divider reset, active low. The retimer passes its release on at the next rising edge of refd.
    * - pfd_rstb
      - in
-     - the PFD's reset, active low
+     - the PFD's reset, active low, retimed with rstb
    * - frac
      - in
      - pulse-width detector mode, tau 0.15 ns when low and 0.6 ns when high (modulator running)
@@ -160,7 +161,9 @@ counter, and above, below and wide are synchronised in the logic.
 
 The PFD has a reset of its own because the pump calibration must hold it alone while the divider
 counts. Its latches take an arbitrary state at power-up, so pfd_rstb rises only on an edge that
-also releases the divider, and in start-up and wake both leave reset on that one ref edge.
+also releases the divider, and in start-up and wake both leave reset on that one ref edge. Inside
+``pll`` the retimer holds both releases until the next rising edge of refd and lets them go
+together, about 0.8 ns after the logic's edge (see Reset retimer and divider reset).
 
 Registers
 ---------
@@ -244,7 +247,8 @@ The reset value of WAKE_COUNT is 130 cycles. It was raised from 90, the estimate
 released straight on a ref edge). With 130 cycles the integer case raises lock at 0.70 to 0.72 us,
 after it settles at 0.41 us, because the count restarts on every cycle that pwdet flags. The
 fractional case at N.F = 22.3 still raises lock at 0.58 us, before its 64-cycle mean frequency is
-within 100 ppm at 0.77 us (model bench of the sign-off run on e241478; see Open items).
+within 100 ppm at 0.77 us (model bench of the sign-off run on e241478; see Open items). Both runs
+came before the retimer was wired.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +324,8 @@ defaults are given here in reference cycles of 4 ns. A preset waits 512 cycles (
 Leaving reset starts the loop. On the first ref edge after rst_n rises the logic raises en, starts
 the ring at band 8 and presets vctrl to the middle tap, with the PFD and the divider held in reset.
 The level shifters follow two edges later. After the preset wait the preset is released and the PFD
-and the divider leave reset, all on one edge, which closes the loop. The window is read 256 cycles
+and the divider leave reset, all on one edge, which closes the loop. In the analog top level the
+retimer passes both releases on at the next rising edge of refd. The window is read 256 cycles
 later, never while the preset holds vctrl. Above the window the search steps to the next faster band
 (one code lower), below it to the next slower one, and each step presets vctrl again with the PFD
 and the divider held. A vctrl that the previous band drove to a rail therefore never reads as out of
@@ -502,17 +507,20 @@ were copied with the corner's model file, supply, temperature and passive scale 
      - 49.6
 
 ``novl_tb`` was run again at tt after rshunt was removed from every deck, and its refd delay and
-phis figures did not change.
+phis figures did not change. The divider row was taken before the divider's new reset state, and
+``div_tb``'s runs with that state are given under Reset retimer and divider reset.
 
 New analog blocks
 -----------------
 
 These blocks joined the top level after the first loop. Each was run from its own testbench in
 ``benches/blocks/`` at tt and at the corners named in its table, and every figure below is
-schematic, from transistor-level ngspice runs of the hand-written netlist. Devices are
-nominal unless a seed count is given. In a mismatch run every device carries its own 15 mV sigma
-threshold offset, so the blocks whose offset matters are built from unit devices, as they would be
-laid out, and average it.
+schematic, from transistor-level ngspice runs of the hand-written netlist. Devices are nominal
+unless a seed count is given. In a mismatch run every device carries its own 15 mV sigma threshold
+offset, so the blocks whose offset matters are built from unit devices, as they would be laid out,
+and average it. In the guard follower a group of units is written as one device with m units, and
+its draw has a sigma of 15 mV over the square root of m. That is the spread of the units' mean
+offset, which matches m separate draws to first order.
 
 Guard follower and preset driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -521,8 +529,13 @@ The guard block (``guard``) contains two amplifiers. The follower copies vctrl o
 en is high. In standby, hold connects vguard to Cs and to the middle of the sampler's T-switch,
 and the preset switch's middle sits on vguard whenever the preset is off. No switch then has a
 voltage across it and the pump node cannot drift, which is the fix of DR-5 in Design review (First
-review). The follower runs at 8 uA. Its input pair has 64 unit devices a side with degenerated
-16-unit loads, which makes the block 193 devices in all.
+review). The follower runs at 8 uA. Its input pair has 64 units a side, with degenerated 16-unit
+loads and an 8-unit tail. Each group is one device with m units (m = 64, 16 and 8), so the whole
+block is 30 devices, where it was 193 when every unit was its own device. vguard carries 100 fF,
+which puts the follower's output pole near 0.2 GHz, well under the mirror's near 1 GHz. Without it
+the two poles sat close together and the loop deck needed tiny time steps around them. A step deck
+of the guard alone gives the same output to 0.1 uV as the unit-by-unit netlist, at a quarter of the
+CPU.
 
 The preset driver is a two-stage amplifier that is on only while preset and en are both high. It
 drives vctrl through the preset switch to the ladder level on vpre. Its feedback input is vctrl
@@ -556,7 +569,8 @@ some 100 us (Design review, Review of the revised plan, RV2-6).
      - 266 nA (leakage)
 
 The testbench presets vctrl from vhi down to vlo and from vlo up to vhi, so the first two rows give
-the range over both directions.
+the range over both directions. This table was made before the 100 fF on vguard and the m-unit
+devices, with every unit drawn as its own device.
 
 Bias select
 ~~~~~~~~~~~
@@ -650,46 +664,137 @@ both.
      - 0.89
      - 1.1
 
-Reset retimer
-~~~~~~~~~~~~~
+Reset retimer and divider reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The retimer (``retime``) is built and measured but not wired into ``pll.sp``. It holds the logic's
-release of the divider's and the PFD's resets until the next rising edge of refd, and lets both go
-together. Two more stages on each output put the release at least 20 ps behind refd, so that the
-PFD cannot take the edge that released it. Every node is static, so a reset held for microseconds
-cannot leak into a release. The retimer was meant to place the first div edge within half a VCO
-period of the next refd edge. Its testbench, with novl, the PFD and the divider clocked at 5.5 GHz
-with p = 6, shows instead that the divider's first output edge comes about nine VCO periods after
-its release, so the first div edge leads the next refd edge by about 13 VCO periods. Open items
-gives the consequence.
+The retimer (``retime``) sits in ``pll.sp`` between the logic's rstb and pfd_rstb and the divider
+and the PFD (nets rstb_refd and pfd_rstb_refd). It holds the logic's release until the next rising
+edge of refd and then lets both resets go together. Two more stages on each output put the release
+at least 20 ps behind refd, so that the PFD cannot take the edge that released it. Every node is
+static, so a reset held for microseconds cannot leak into a release. The divider's reset rises
+30 ps after refd at tt, 41 ps at ss_hot and 23 ps at ff_cold.
 
-.. list-table:: Reset retimer, from ``retime_tb.sp`` (schematic, transistor-level)
+For the first div edge to land near the next refd edge, the divider must count a full period from
+its release. Its four 2/3 cells therefore reset into the state that normal counting reaches one
+input edge after an output edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - 0
+     - 1
+     - 2
+     - 3
+   * - qa in reset
+     - 0
+     - 1
+     - 1
+     - 0
+   * - modout in reset
+     - 0
+     - 0
+     - 0
+     - 1
+
+From that state the first output edge comes on input edge N - 1 for every p. Cell 0 and its
+critical path are unchanged. Each ``div23`` cell has ten 1-fin regular-VT reset devices, strapped
+one way for qa = 1 and modout = 0 (cells 1 and 2) and the other way for qa = 0 and modout = 1
+(cell 3), and they hold every node statically with the clock at either level. The reset inverter
+in ``div.sp`` went from 1 to 2 fins to drive them. We stopped at N - 1 because a first edge on
+input edge N would need cell 0 to hold its state against the running clock, which costs either a
+ratioed fight or a device on its critical path.
+
+The missing edge is made up in the logic. Until the first div edge after reset the modulus register
+(``rtl/modulus.sv``) presents N_int + 1, that is P = N_int - 15, so the first divided period is
+N VCO periods and the first div edge lands within about a VCO period of refd. After that edge P
+follows the modulator as before. ``tb/modulus_tb.sv`` checks P = N_int - 15 in reset (24 checks
+passed). At N = 22 and 5.5 GHz, for example, the retimer releases the divider about 30 ps after a
+refd edge, the divider counts 22 VCO periods (4.0 ns) with P = 7, and the first div edge lands
+within about a VCO period of the next refd edge. From then on P = 6 and every period is 22.
+
+The divider's reset testbench (``div_reset_tb.sp``) releases the divider at N = 22 with a static
+p = 6, once with the clock stopped at the release and once with it running. The latency is the time
+from the input edge that causes the first output edge to that edge.
+
+.. list-table:: Divider reset at N = 22, from ``div_reset_tb.sp`` (schematic, transistor-level)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
-   * - First div edge against the refd edge after the release, ps
-     - -2370
-     - -2292
-     - -2314
-   * - The same in VCO periods
-     - -13.04
-     - -12.60
-     - -12.72
-   * - Release to the first div edge, VCO periods
-     - 8.80
-     - 9.17
-     - 9.15
-   * - Clock to output of the divider's and the PFD's flop, ps
-     - 29.9, 28.0
-     - 40.5, 38.1
-     - 23.0, 21.4
+   * - First output edge, clock stopped and running
+     - input edge 21
+     - input edge 21
+     - input edge 21
+   * - Next two periods, input edges
+     - 22, 22
+     - 22, 22
+     - 22, 22
+   * - Latency, ps
+     - 75.5
+     - 99.2
+     - 59.5
+   * - Cell outputs in reset
+     - at the rails
+     - at the rails
+     - at the rails
 
-The divider's own reset testbench (``div_reset_tb.sp``, run again at tt without rshunt) agrees. With
-the clock stopped at the release, the first output edge comes 8.41 VCO periods later, and the first
-full period is 22.
+At tt and N = 31 the first edge comes on input edge 30 and the next two periods are 31. The 10 us
+reset at FF, 125 C and 0.665 V, where leakage is worst, was not completed. ngspice stops with a
+time step too small right after the clock starts, but up to that point cells 1 to 3 held every
+output at the rail through the 10 us.
+
+``div_tb.sp`` releases the divider with the modulus at N and then runs one output cycle at each
+modulus from 16 to 31. It gave modulus_errors = 0 at tt for N = 20, 22, 24 and 31, and at ss_hot
+and ff_cold for N = 22 and 31, with a worst period error of 0.11 ps. The testbench now starts from
+power-up with its reset held (uic), because its operating point failed at ff_cold.
+
+``retime_tb.sp`` runs novl, the retimer, the PFD and the divider together and measures the first
+div edge against the next refd edge, over eight phases of the 5.5 GHz clock against the reference.
+It holds p static at N - 16, so the first period there is N - 1, and every offset below moves one
+VCO period later with the register presenting N + 1. A negative offset is a div edge ahead of refd.
+
+.. list-table:: First div edge against the next refd edge, from ``retime_tb.sp`` (schematic, transistor-level)
+   :header-rows: 1
+
+   * - Corner
+     - N
+     - Offset over eight phases, ps
+     - The same in VCO periods
+   * - tt
+     - 20
+     - -258 to -83
+     - -1.29 to -0.41
+   * - tt
+     - 22
+     - -233 to -74
+     - -1.28 to -0.40
+   * - tt
+     - 24
+     - -191 to -45
+     - -1.15 to -0.27
+   * - ss_hot
+     - 22
+     - -199 to -40
+     - -1.10 to -0.22
+   * - ff_cold
+     - 22
+     - -267 to -108
+     - -1.47 to -0.60
+
+Moved one period later, the offsets run from 0.47 VCO periods ahead of refd (ff_cold) to 0.78
+behind it (ss_hot) over every phase, corner and N above. The model bench measures the same offset
+with the register's N + 1 in its own release deck (see Loop model).
+
+Sampler dummies
+~~~~~~~~~~~~~~~
+
+Each of the sampler's dummy switches has its drain and source on one node. ngspice found the
+device's internal nodes singular there, and the loop deck's operating point failed at tt. Each
+dummy's source therefore reaches its node through a 1 ohm strap. The sampler_tb figures under Block
+figures were taken before the straps.
 
 Ring and band bank
 ------------------
@@ -709,7 +814,8 @@ from transistor-level ngspice runs of the hand-written netlists, each bench run 
 ``signoff sim`` at each corner while the design was built. The sign-off run on e241478 gave the same
 preset, standby and divider figures at every corner where it ran (standby at tt 0.0052 mV and
 10.22 mV, at ss_hot 0.0099 mV and 9.99 mV, at ff and 125 C 0.019 mV and 8.20 mV; preset worst
-0.424 mV at ss_hot; divider margin 6.77 GHz at tt).
+0.424 mV at ss_hot; divider margin 6.77 GHz at tt). The divider bench has since been run again with
+the divider's new reset state, and its table below gives that run.
 
 The preset bench (``benches/preset.py``) runs bias, the guard's preset driver, the filter and the
 sampler, which is held closed so that Cs adds to the load. vctrl starts from the far end of the
@@ -742,7 +848,8 @@ the pump off, the sampler open, the guard on Cs and the switch middles, and the 
 window on vctrl. It reports the worst of the nominal devices and eight fixed mismatch seeds.
 drift_mv is the move of vctrl over the hold and must stay under 0.3 mV. cs_offset_mv is the
 distance of Cs from vctrl at the end, which the first share after the wake brings back onto vctrl,
-and must stay under 5 mV.
+and must stay under 5 mV. The figures below were taken before the guard's units became m-unit
+devices, whose mismatch draws differ from those of separate units.
 
 .. list-table:: Standby hold, from ``benches/standby.py`` (schematic, transistor-level)
    :header-rows: 1
@@ -769,10 +876,10 @@ and must stay under 5 mV.
 The divider bench (``benches/divider.py``) checks case RV-4 of Design review (Review of the first
 loop). It finds, by bisection on a 0.5 GHz grid from 8 to 23 GHz, the highest input frequency at
 which the whole divider, clocked through a copy of the level shifter's output stage, counts moduli
-16 and 31 exactly. It then runs the ring in every band with vctrl at the pump's compliance limit,
-0.2 V under vdd, where the up source and its switch run out of headroom. div_margin_ghz is the
-divider's limit less the fastest band's frequency there, which is band 0's at every corner, and
-must be positive.
+16 and 31 exactly, each trial lasting 68 input periods past the release. It then runs the ring in
+every band with vctrl at the pump's compliance limit, 0.2 V under vdd, where the up source and its
+switch run out of headroom. div_margin_ghz is the divider's limit less the fastest band's frequency
+there, which is band 0's at every corner, and must be positive.
 
 .. list-table:: Divider against band 0, from ``benches/divider.py`` (schematic, transistor-level)
    :header-rows: 1
@@ -783,14 +890,14 @@ must be positive.
      - div_margin_ghz
      - Band 0 with vctrl at vdd, GHz
    * - tt
-     - 18.0
+     - at least 23
      - 11.23
-     - 6.77
+     - at least 11.77
      - 11.57
    * - ss_hot
      - at least 23
      - 7.69
-     - at least 15.3
+     - at least 15.31
      - 7.88
    * - ff_cold
      - at least 23
@@ -798,9 +905,10 @@ must be positive.
      - at least 6.79
      - 16.61
 
-At ss_hot and ff_cold the divider still counts at the top of the grid, so the limit and the margin
-there are lower bounds. Band 0 stays under the divider's limit at every corner even with vctrl at
-the rail.
+The divider still counts at the top of the grid at every corner, so the limits and the margins are
+lower bounds, and the row is met everywhere. Before the new reset state the limit at tt read
+18.0 GHz, a margin of 6.77 GHz. Band 0 stays under the divider's limit at every corner even with
+vctrl at the rail.
 
 Closed loop
 -----------
@@ -810,13 +918,140 @@ The loop values are R1 = 680 Ohm, C1 = 180 pF, C2 = 1.5 pF, Cs = 1 pF and pump c
 1.3 MHz, a continuous-time phase margin estimate near 65 degrees. The loop bench picks the pump code
 at each corner from the measured gain, as the pump calibration of the logic does on the chip.
 
-The figures below come from the first loop, before the PFD had a reset of its own and before the
-guard, the preset driver, the window and the pulse-width detector were in the deck. That deck took
-the PFD's reset from en and set rshunt. For it the loop bench found the band and preset vctrl from
-short open-loop runs of the whole deck, then ran the whole transistor deck closed from that preset
-with the first divided edge placed about a quarter VCO period off the reference, with the modulator
-co-simulated from its SystemVerilog source. Figures from the sign-off run on commit 3f05b4f
-(schematic):
+The loop bench (``benches/loop.py``) runs the whole top level on transistors at N = 22, starting
+from a lock point that it finds first. The band search runs on the oscillator alone
+(``oscillator_fixture.sp``: bias, regulator, ring, level shifters and output buffer, loaded with the
+divider's 1 fF and the 100 fF clock spine). At tt it costs about 60 CPU-s, where the same search on
+the whole deck took about 550, and it agreed with the whole deck to 0.01 percent (5.4472 against
+5.4467 GHz, band 4 at vctrl = 0.370 V).
+
+The closed decks (``loop_fixture.sp``) start from that band with vctrl preset, and the reference is
+built so that a step leaves the start alone. It is a plain pulse until step_from (12 ns) and after
+that a copy of it moved by the step, so the retimed release is the same in a run with the step and
+in one without. The logic's release comes at 6.8 ns, the retimer lets go on the refd edge that
+follows the 9 ns reference edge, and the first edge pair meets at the 13 ns reference edge. P is 7
+until 15.5 ns and 6 after it, as the modulus register presents it. The loop decks integrate with
+gear at an absolute current tolerance of 100 pA, where the hold decks keep the default, and they
+try plain Newton before gmin stepping.
+
+In CI the bench takes its two-run form. Two transistor runs of 28 reference cycles start from the
+lock point, one with a 50 ps reference step and one without, and their difference is the step
+response that agreement_pct compares with the model's. count_ok says that every divided period in
+both runs held exactly 22 VCO periods. correction_ok says that the response started within half a
+step of the full step, moved vctrl the right way and shrank to under half its first size. Power and
+phis_gap_ps are read over the last 16 cycles of the run without the step, and start_kick_mv and
+settle_ns come from the same run. No lock figure is printed, because the lock row asks for the last
+40 cycles of a settled run. CI runs the form at the corners listed in WEYMARK_LOOP_CORNERS, tt by
+default. At any other corner the bench says that its runs are left out and stops.
+
+``make lock-corners`` runs the whole form at every corner. Each run goes from the lock point through
+90 settling cycles and then counts 40. The bench prints lock_ppm, power_mw and phis_gap_ps over
+those 40 cycles, and start_kick_mv and settle_ns from the same run.
+
+At ff_cold the whole loop deck has no operating point. Newton, gmin and source stepping fail, the
+transient start with the supplies ramped stops at its first point, and the short transient start
+ignores the filter's initial condition and leaves vctrl near 0, which the bench refuses. No loop
+figure exists at ff_cold.
+
+The table below gives the first pair run at tt. Its figures come from a run before the final
+modulus change, with the first div edge about one VCO period early and the 193-device guard, so
+they are not those of the present design. The run without the step was continued to 61 cycles to
+see the lock figure. It read 237 ppm worst over its last 40 cycles, and its last cycle outside
+100 ppm came at 254 ns. The start one VCO period early leaves a tail of 100 to 240 ppm from 130 ns
+on, which the filter's zero (R1 C1 = 122 ns) clears slowly.
+
+.. list-table:: First pair run at tt, before the final modulus change (schematic, transistor-level)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - agreement_pct (limit 20)
+     - 3.99
+   * - count_ok, correction_ok
+     - 1, 1
+   * - Step response, first and last cycle, ps
+     - -52.5, +6.6
+   * - icp, uA
+     - 37.1
+   * - power_mw
+     - 0.796
+   * - phis_gap_ps
+     - 805
+   * - CPU of the step run (127 ns), s
+     - 1737
+   * - Run without the step continued to 61 cycles: worst over the last 40, last cycle outside
+       100 ppm
+     - 237 ppm, 254 ns
+
+The figures of the next table come from the two-run form at tt in the sign-off run named in the
+README.
+
+.. list-table:: Sign-off run
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Band, preset vctrl
+     -
+   * - icp, uA
+     -
+   * - agreement_pct (limit 20)
+     -
+   * - count_ok, correction_ok
+     -
+   * - Step response, first and last cycle, ps
+     -
+   * - start_kick_mv
+     -
+   * - settle_ns
+     -
+   * - power_mw
+     -
+   * - phis_gap_ps
+     -
+   * - CPU of the step run and of the run without the step, s
+     -
+
+The figures of the next table will come from the whole runs of ``make lock-corners`` at tt and
+ss_hot.
+
+.. list-table:: Whole transistor runs (make lock-corners)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Band, preset vctrl
+     -
+     -
+   * - lock_ppm, worst over the last 40 cycles (limit 100)
+     -
+     -
+   * - settle_ns
+     -
+     -
+   * - start_kick_mv
+     -
+     -
+   * - power_mw
+     -
+     -
+   * - phis_gap_ps
+     -
+     -
+   * - CPU of the whole run, s
+     -
+     -
+
+First loop
+~~~~~~~~~~
+
+The first loop ran before the PFD had a reset of its own and before the guard, the preset driver,
+the window and the pulse-width detector were in the deck. That deck took the PFD's reset from en
+and set rshunt. The loop bench found the band and preset vctrl from short open-loop runs of the
+whole deck, then ran the whole transistor deck closed from that preset with the first divided edge
+placed about a quarter VCO period off the reference, with the modulator co-simulated from its
+SystemVerilog source. Figures from the sign-off run on commit 3f05b4f (schematic):
 
 .. list-table:: First loop (schematic, transistor-level)
    :header-rows: 1
@@ -843,25 +1078,44 @@ co-simulated from its SystemVerilog source. Figures from the sign-off run on com
      - 696 s, 3632 s
      - 637 s, 3304 s
 
-The lock figure at tt and the power in this table are therefore those of the first loop, and the
-reworked loop has not yet given a transistor figure to replace them (see Open items). At ff_cold the
-first loop's deck had no operating point, so no loop figure exists there. Design review (Review of
-the first loop, RV-1 and RV-2) traces this failure, and the start-up kick that lengthened these
+The lock figure at tt, 31.8 ppm, is still the only one from a whole transistor run (see Open items).
+At ff_cold the first loop's deck had no operating point either. Design review (Review
+of the first loop, RV-1 and RV-2) traces that failure, and the start-up kick that lengthened these
 runs, to the level shifters' enable and the PFD's reset. Both are repaired in the reworked top
-level, but its operating point at ff_cold still fails on other nodes. The lock transient at tt is in
-``plots/lock_transient.png`` and the tuning curves in ``plots/ring_curves.png``.
+level, but its operating point at ff_cold still fails on other nodes. The lock transient of this
+run at tt is in ``plots/lock_transient.png`` (``make lock`` redraws it from its own run), and the
+tuning curves are in ``plots/ring_curves.png``.
 
 Loop model
 ----------
 
 The model bench measures the blocks at each corner on transistors (every band of the ring at vlo and
 vhi, the pump's current at every code, the sampler's sharing constant, the regulator's pole, the PFD
-and novl delays, and the standby drift), writes the model's parameters into its run folder, and runs
-the control logic around the real-number model to find the band and pump code that the logic picks
-at N = 20, 22 and 24. With those it computes the sampled loop in discrete time. The figures below
-come from the model bench of the sign-off run on e241478 (model fitted from schematic block runs).
-``bw_mhz`` is the open-loop unity-gain frequency, and the closed-loop -3 dB bandwidth is printed
-beside it.
+and novl delays, the standby drift and the first div edge after a release), writes the model's
+parameters into its run folder, and runs the control logic around the real-number model to find the
+band and pump code that the logic picks at N = 20, 22 and 24. With those it computes the sampled
+loop in discrete time. ``bw_mhz`` is the open-loop unity-gain frequency, and the closed-loop -3 dB
+bandwidth is printed beside it.
+
+The first-edge offset comes from the release deck (``benches/model/release.sp``), which runs novl,
+the retimer, the PFD and the divider on transistors with the register's N + 1 for the first period.
+It measures the first div edge against the next refd edge at two phases of the clock half a VCO
+period apart and prints first_edge_offset_min_periods and first_edge_offset_max_periods. Over every
+phase the offset spans one VCO period, so the relock sweep runs from half a VCO period under the
+least offset to one period over the greatest, in steps of half a period. Each offset is combined
+with 16 restart phases of the ring and with the measured droop and the droop plus and minus 0.3 mV,
+at N = 22 and at N.F = 20.1 and 22.3. In the fractional cases the frequency is judged as a 64-cycle
+mean, because the modulator moves each cycle by about 4000 ppm.
+
+The standby drift comes from a copy of the standby deck. At -40 C that deck takes ngspice's
+transient start with the supplies ramped over 100 ns (optran 1 0 0 10p 300n 100n), which gives the
+nominal deck an operating point. The standby bench's mismatch seeds still fail there (see Open
+items).
+
+The table below comes from the model bench of the sign-off run on e241478 (model fitted from
+schematic block runs). That run came before the retimer was wired, and its relock released the
+divider straight on a ref edge, so the divider's first edge came about nine VCO periods after the
+release.
 
 .. list-table::
    :header-rows: 1
@@ -922,64 +1176,135 @@ beside it.
      - -0.006 mV, -0.20 mV
      - -0.003 mV, 0.19 mV
 
-At ff_cold the model bench gives no figure, because its standby deck has no operating point at
--40 C (see Open items). The relock sweep covers 16 restart phases, the measured drift and plus and
-minus 0.3 mV, at N = 22 and at N.F = 20.1 and 22.3, with the divider released as the logic releases
-it, straight on a ref edge, so its first edge comes about nine VCO periods later. The relock row is
-therefore missed at both corners that run. In the fractional cases the
-frequency is judged as a 64-cycle mean, because the modulator moves each cycle by about 4000 ppm.
+In that run the model bench gave no figure at ff_cold, because its standby deck had no operating
+point at -40 C.
+
+The next two tables come from the model bench run by hand after the retimer was wired, with the
+first div edge N - 1 input edges after the release, that is before the register presented N + 1.
+The relock sweep used the first-edge offsets of that divider state.
+
+.. list-table:: Model at ff_cold, retimed release, before the N + 1 change (run by hand)
+   :header-rows: 1
+
+   * - Figure (model)
+     - ff_cold
+   * - Phase margin over N (deg)
+     - 66.9 (N = 24) to 68.4
+   * - Open-loop unity-gain frequency over N (MHz)
+     - 5.82 to 6.89
+   * - Highest-gain band: PM, unity-gain frequency
+     - 69.8 deg, 9.50 MHz
+   * - Standby drift over 10 us, Cs minus vctrl (nominal devices)
+     - 0.009 mV, -0.29 mV
+
+The phase margin and bandwidth rows read the bands that the logic picks at N = 20, 22 and 24, and
+both are inside their limits at ff_cold. The highest-gain band is not judged by a row, but its
+9.50 MHz there is over the 9 MHz bandwidth limit.
+
+.. list-table:: Relock after 10 us of standby, retimed release, before the N + 1 change (model, run by hand)
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - N = 22, us
+     - 0.353
+     - not recorded
+     - 0.30
+   * - N.F = 20.1, us
+     - 0.405
+     - not recorded
+     - 0.82
+   * - N.F = 22.3, us
+     - 0.7687
+     - not recorded
+     - not recorded
+   * - Worst, us (limit 0.4)
+     - 0.7687 (N.F = 22.3)
+     - 0.389
+     - 0.82 (N.F = 20.1)
+   * - Assertion failures of the model around the logic
+     - 31
+     - 0
+     - 200
+
+At N.F = 22.3 the relock read 0.7687 us for every offset, restart phase and droop, and the
+assertion failures were all of one kind, lock rising at about 0.56 us while the 64-cycle figure was
+still over 100 ppm. Both came from the monitor's figure, not the loop. It read the VCO phase at the
+two end edges of its window, and while the loop tracks the modulator that phase moves by about
+30 ps peak to peak at tt, which reads as up to 120 ppm on a loop whose mean frequency is exact (see
+Design failures). The monitor now takes the slope between the mean div edge of each half window.
+
+.. list-table:: Relock after 10 us of standby, first period N, monitor with the weighted window (model, run by hand before the sign-off run)
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - First-edge offset measured at two clock phases, VCO periods
+     - -0.02, +0.48
+     - +0.41, +0.91
+     - -0.22, +0.28
+   * - Worst relock, us (limit 0.4), and its case
+     - 0.329 (N.F = 20.1)
+     - 0.313 (N.F = 20.1)
+     - 0.305
+   * - The same with every wire load doubled, us
+     - 0.337
+     - 0.341
+     - 0.309
+   * - Assertion failures of the model around the logic
+     - 0
+     - 0
+     - 0
+
+Lock rises 0.56 us after a wake in every case, after the relock.
 
 The planted fault with the pump's mirror at half its ratio gives 19 uA at code 2 and a unity-gain
-frequency of 2.92 MHz at tt, under the 3 MHz limit. signoff cannot count it as caught yet, because
-the bandwidth row has no figure at ff_cold without the fault.
+frequency of 2.92 MHz at tt, under the 3 MHz limit. With the bandwidth row now measured at every
+corner, signoff counts it as caught.
 
 Open items
 ----------
 
 The items below are not met yet. Design failures gives most of their causes in more detail.
 
-No transistor loop figure has come from the reworked top level. With the guard follower in the
-deck, a simulated nanosecond costs 25 to 80 times what it did, because the follower's unit devices
-bring many small internal nodes into every time step. The loop bench first prices a nanosecond with
-a 2 ns open-loop probe and refuses runs that it cannot finish within its share of CI. At tt that
-probe itself stops with a time step too small at 52 ps. The lock, settling, start-kick, power and
-agreement figures of the reworked loop therefore do not exist yet, and neither do lock figures at
-the other corners. A lighter or slower follower output, or a capacitor on vguard, is the first
-thing to try.
+The lock rows are not measured in CI. A whole transistor run costs two to three CPU-hours at tt, so
+CI runs the two-run form, which prints no lock figure, and the whole runs are left to
+``make lock-corners`` (see Closed loop). Three recorded attempts have not met the lock row at every
+corner: the first loop (31.8 ppm at tt, 203 ppm and unsettled at ss_hot), the two-run form with
+behavioural stand-ins (no figure), and the pair from the lock point continued to 61 cycles at tt
+(237 ppm over its last 40, with the first div edge a VCO period early). The best is 31.8 ppm, at tt.
+The agreement of the model with the transistors is measured at tt only. The transistor pair costs
+about 45 CPU-minutes a corner, so CI holds it to tt, and at ss_hot and ff_cold the bench says so
+and stops. The pair run before the final divider change read 4.0 percent at tt.
 
-At ff_cold neither the whole loop deck nor the standby deck has an operating point now that no deck
-uses rshunt. In the loop deck Newton, gmin and source stepping fail on the divider's dynamic nodes
-in reset and on the sampler dummies' internal drains. In the standby deck the sampler dummies' and
-the preset switch's internal nodes are singular, with either way into standby and three solver
-settings. The model bench takes its standby drift from that deck, so it stops at ff_cold as well.
-The divider bench avoids the problem by starting the chain from a power-up with its reset held.
+At ff_cold neither the whole loop deck nor the standby deck with mismatch has an operating point,
+now that no deck uses rshunt and no latch has an initial condition. In the loop deck Newton, gmin
+and source stepping fail, the ramped transient start stops at its first point, and the short
+transient start ignores the filter's initial condition and leaves vctrl near 0. The model bench's
+nominal standby deck gets through with the ramped start, but with mismatch drawn the transient stops
+at the preset's release (seed 1), so the standby bench gives no drift or Cs offset at ff_cold.
 
-The window comparators' testbench stops with a time step too small at node vhi in some of its
-mismatch sweeps (3 of 16 at tt, more at the slow-and-cold crossing). Shorter steps, more iterations
-and 100 fF on the ladder taps did not cure it, and the cause is not found yet. The transient also
-stops before the kickback on vctrl is reached, so that figure is missing. The worst offset over
-eight seeds is just under the 10 mV limit at tt and just over it at the slow-and-cold crossing.
+In standby the guard follower's own offset leaves Cs 6.83 mV from vctrl at ss_hot in the worst of
+eight seeds (seed 3), and 12.2 mV at ff and 125 C, against 5 mV, in the sign-off run on 3a1925e
+(schematic). Before the guard's units became m-unit devices the same bench read 10.2 mV at tt. vctrl's
+drift stays far inside its budget, but the first share after the wake brings Cs/(Cs + C1 + C2) of
+this offset onto vctrl, about 55 uV for 10 mV, twice the allowance. At tt seed 4 stops with a time
+step too small at the preset's release in every way into standby, and at ff_cold no seed has an
+operating point, so those corners give no standby figure.
 
-In standby the guard follower's own offset leaves Cs about 10 mV from vctrl in the worst of eight
-seeds, against 5 mV. vctrl's drift stays far inside its budget, but the first share after the wake
-brings Cs/(Cs + C1 + C2) of this offset onto vctrl, about 55 uV for 10 mV, twice the allowance.
+The window comparators' worst offset over eight seeds is 9.5 mV at tt and 10.3 mV at SS, -40 C and
+0.665 V, against 10 mV. Their testbench stops with a time step too small at node vhi in 3 of 16
+mismatch sweeps at tt and 7 of 16 at that crossing. Shorter steps, more iterations and 100 fF on the
+ladder taps did not cure it, and the cause is not found yet. The kickback on vctrl has therefore not
+been measured.
 
-The logic releases the divider and the PFD together, straight on a ref edge. refd follows 0.8 ns
-later, and the divider's first output edge about nine VCO periods after the release, so the first
-div edge trails that refd edge by about 0.8 ns. The release is thus not half a reference period
-ahead of the first edge pair, as DR-6 in Design review (First review) asks. The model's relock now
-releases its divider in the same way, so that its relock figures follow the real first edge. The
-retimer is not wired in, because it would make the first div edge lead the next refd edge by about
-13 VCO periods. It needs a divider that resets into a full first cycle.
-
-Closed around the logic at tt, the model raises lock while the loop is still more than 100 ppm
-off in 21 cycles: after a wake at N.F = 22.3, where lock rises at 0.57 us and the 64-cycle mean
-frequency settles at 0.77 us, and once at -109 ppm at the end of the cold start of the N.F = 20.1
-case. At ss_hot there is none.
-
-The pulse-width detector has been run only at tt and at the fast-and-hot crossing. There its
-fractional tau is under the widest fractional lock pulse, about 0.46 ns, so a locked fractional loop
-could see flagged cycles.
+The pulse-width detector has been run only at tt and at FF, 125 C and 0.665 V with fast passives.
+There its fractional tau is 448 ps, under the widest fractional lock pulse of about 0.46 ns, so a
+locked fractional loop could see flagged cycles.
 
 Four limits of the first blocks remain. With a 15 mV sigma threshold offset the pump's up/down
 mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone) against a 3 percent aim, and Design
@@ -987,5 +1312,9 @@ failures (Charge pump and bias) describes it. The regulator passes 0.30 mV of a 
 sine at tt against a 0.25 mV budget, the sharing time constant misses 0.3 ns at ss, and the PFD
 reset pulse reaches 72 ps at ss_hot with every wire load doubled, against a 60 ps aim.
 
-The jitter budget, the spur bench, the supply bench and the logic's place-and-route flow are not
-built yet, so the jitter, spur, supply and timing rows have no figure.
+The jitter budget (the ring's ISF, the pump's .noise and the modulator's noise), the
+pump-and-sampler spur bench and the regulator-and-ring supply bench are not built, so the jitter,
+spur and supply rows have no figure. The planted sampler slip that must fail the spur row waits for
+the spur bench. The logic has not been through the OpenROAD flow, so the setup, hold and routing
+rows have no figure either, and the planted one-corner repair that must fail the hold-slack row
+waits for the flow.

@@ -250,9 +250,10 @@ Guard follower slows the whole deck
    charge, so its pole sat near the mirror's and the deck needed tiny steps around it. At the
    default absolute tolerance of 1 pA, Newton chased the leakage of the follower's weak-inversion
    units and took about ten iterations a step. And its 160 unit devices were each evaluated on
-   their own. Fix: 100 fF on vguard, an absolute tolerance of 100 pA and 10 uV in the loop decks only
+   their own. Fix: 100 fF on vguard, an absolute current tolerance of 100 pA in the loop decks only
    (the hold decks keep the defaults), and each group of units written as one device with m units,
-   whose mismatch draw has sigma over the square root of m. A 2 ns probe now costs 14 s at tt.
+   whose mismatch draw has sigma over the square root of m. The transistor loop now costs about
+   10 to 13 CPU-s a simulated nanosecond at tt.
 
 Trap aborts after the release
    With no rshunt, trapezoidal integration aborted on a Newton failure just after the release edge
@@ -301,10 +302,38 @@ Model bench's standby deck at ss_hot
 
 Lock before the loop has settled after a wake
    With the divider released straight on a ref edge, a wake lock count of 90 cycles raised lock
-   0.42 us after a wake at tt, before the model's frequency was within 100 ppm. Fix: WAKE_COUNT
-   resets to 130 cycles, and the integer case now raises lock at 0.70 to 0.72 us, after settling at
-   0.41 us. The fractional case at N.F = 22.3 still raises lock before its 64-cycle mean frequency
-   is within 100 ppm. Still open with the release alignment.
+   0.42 us after a wake at tt, before the model's frequency was within 100 ppm. WAKE_COUNT was reset
+   to 130 cycles, and the integer case then raised lock at 0.70 to 0.72 us, after settling at
+   0.41 us. The fractional cases still raised lock at 0.56 us before the 64-cycle figure was within
+   100 ppm. That figure turned out to be wrong (next entry).
+
+Relock read from the end points of a 64-cycle window
+   With the modulator running, the model's monitor judged a cycle by the window's VCO count over the
+   time between its two end div edges, which reads the VCO phase at just those two edges. While the
+   loop tracks the modulator that phase moves by about 30 ps peak to peak at tt, and over 256 ns this
+   reads as up to 120 ppm on a loop whose mean frequency is exact (-0.16 ppm over 3000 cycles after
+   a wake). The relock at N.F = 22.3 read 0.7687 us in every condition for that reason, because the
+   modulator restarts from reset and repeats the same pattern after every wake. Fix: the monitor
+   takes the slope between the mean div edge of each half window, a triangle weighting of the same
+   64 cycles, credited to the same middle cycle, against the same 100 ppm. tb/monitor_tb.sv checks it
+   on synthetic edges: exactly plus and minus 150 ppm for real offsets, and within 12 and 30 ppm for
+   15 ps of phase wander at 50 and 13 MHz on an exact frequency. Run by hand at tt with the N - 1
+   first edge, the worst relock went from 0.7687 to 0.349 us, with no assertion failure.
+
+Lock tail after a start a VCO period early
+   The first pair run from the lock point with the retimed release, whose first div edge came a VCO
+   period early, still read 100 to 240 ppm a cycle from 130 to 257 ns. The phase error pulled in
+   within 12 cycles, but the filter's zero at R1 C1 (122 ns) leaves a slow tail whose size follows
+   the starting error. Fix: the modulus register presents N_int + 1 for the first period, which
+   moves the first edge a VCO period later, and the whole run allows 90 cycles before its counted
+   40.
+
+Settling run with stand-ins no longer cheap
+   The loop bench's settling run replaced the ring, shifters and divider with fitted stand-ins. With
+   the guard, window, pulse-width detector and retimer in the deck, the rest still cost about 6 CPU-s
+   a simulated nanosecond, so a settling run of 500 ns cost more than the transistor pair, and it
+   stopped with a time step too small at the release. Fix: the stand-ins are dropped, and the
+   two-run form gives its figures from the transistor pair alone, with no lock figure.
 
 First divided period after reset
    The modulus register reset P to 0, so after every release the divider's first period was 16 VCO
@@ -313,9 +342,16 @@ First divided period after reset
    held), so the first period is N_int.
 
 Guard offset leaves Cs off vctrl (open)
-   With 15 mV threshold offsets the guard follower's own offset leaves Cs 10.2 mV from vctrl at tt in
-   the worst of eight seeds, against 5 mV, although the follower is built from 64 units a side.
-   Reaching 5 mV needs about twice the units, which would slow the whole deck further. Still open.
+   With 15 mV threshold offsets the guard follower's own offset left Cs 10.2 mV from vctrl at tt in
+   the worst of eight seeds, against 5 mV, although the follower is built from 64 units a side. With
+   the units drawn as m-multiplied devices the seeds give other samples: 6.83 mV at ss_hot and
+   12.2 mV at ff and 125 C in the sign-off run on 3a1925e. Still open.
+
+Standby seed that stops at the preset's release (open)
+   With the new draws, seed 4 at tt stops with a time step too small just after the preset's release
+   in all six ways into standby and with the ramped start, with or without the 100 fF on vguard and
+   with a 1 ns maximum step. The bench now treats a stall like a failed operating point and tries
+   the next way, but no way gets through, so the standby bench gives no figure at tt.
 
 Pulse-width detector at fast passives (open)
    The detector's tau follows its RC, so with passives at 0.85 and fast devices at 125 C the
@@ -325,4 +361,5 @@ Pulse-width detector at fast passives (open)
 Divider limit read from a short window
    The divider bench first read 16.5 GHz at tt, because its run was too short for four modulus-16
    intervals and a missing interval read as a miscount. Fix: each trial runs 50 input periods past
-   the release, and the limit is 18.0 GHz.
+   the release, and the limit read 18.0 GHz. With the divider's new reset state the first edge
+   comes later, so the trials now run 68 periods, and the limit reads 23 GHz, the top of the grid.

@@ -32,22 +32,24 @@ First review
      - The regulator stays on in standby and a clamp stops the ring, so waking takes about 20 ns.
        PFD and divider are released together, delayed by the divider latency. icp_cal raises the
        slowest crossover to about 4.5 MHz.
-     - Model relock in ``tb/relock_tb.sv`` at N = 22, 20.1 and 22.3, over 16 restart phases and
-       vctrl droops of plus and minus 0.3 mV, with each corner's passives, worst relock_us printed.
-       The divider is released as the logic releases it (DR-6). Carried by the model bench (built).
-       It does not reach ff_cold yet, because the standby deck that gives it the droop has no
-       operating point there.
+     - Model relock in ``tb/relock_tb.sv`` at N = 22, 20.1 and 22.3, over 16 restart phases, vctrl
+       droops of plus and minus 0.3 mV and the first-edge offsets that the model bench's release
+       deck measures on transistors, with each corner's passives, worst relock_us printed. Carried
+       by the model bench (built), which now reaches ff_cold through a ramped start of its standby
+       deck. The relock row is still open. In runs by hand with the retimed release and a first
+       period of N - 1 the worst was 0.77 us at tt (N.F = 22.3, the same for every offset, phase
+       and droop, cause not found) and 0.82 us at ff_cold, against 0.4 us.
    * - DR-2
      - The agreement row could not be measured where a lock run exceeds 30 minutes, since the
        fallback's transistor cycles start in lock with no step.
      - serious
      - The agreement gets its own transistor run at every corner: 60 reference cycles from lock
        with a 50 ps reference step.
-     - The loop bench prints the CPU time of each run. The agreement measure with its known-answer
-       tests (``tests/test_agreement.py``) and the transistor step pair are built. The case is still
-       open, because the loop bench does not reach its transistor runs. Its cost probe at tt stops
-       with a time step too small, and the guard follower makes the deck 25 to 80 times slower
-       (RV-6).
+     - The loop bench's transistor step pair at tt in CI, which prints agreement_pct and the CPU
+       time of each run, with the measure's known-answer tests in ``tests/test_agreement.py``
+       (built). The first pair run at tt, made before the final modulus change, read 3.99 percent.
+       At ss_hot and ff_cold the pair is held out of CI for CPU (about 45 CPU-minutes a corner), and
+       at ff_cold the loop deck has no operating point, so the agreement is measured at tt only.
    * - DR-3
      - Reading the loop bandwidth as the closed-loop -3 dB figure fails the row above a 5.4 MHz
        crossover, because that figure is 1.5 to 1.9 times the crossover.
@@ -74,7 +76,8 @@ First review
        ports now.
      - The standby bench prints drift_mv, the drift of vctrl over 10 us of standby, at every corner
        and the fast-and-hot crossing. Carried by the guard and the standby bench (built). At ff_cold
-       the standby deck has no operating point yet.
+       the standby deck with mismatch has no operating point yet, so drift_mv is not measured
+       there.
    * - DR-6
      - Waking, the divider left reset one edge before the PFD was enabled, so the PFD could miss a
        reference edge and slip a cycle.
@@ -84,13 +87,14 @@ First review
      - An assertion in ``rtl/sequencer.sv`` that pfd_rstb never rises without the divider's reset on
        the same edge, and checks of the wake order on every edge in ``tb/ctrl_seq_tb.sv``. Carried
        by standby_ctrl and the sequencer (built). The logic bench repeats them around the model,
-       whose monitor also flags a first refd or div edge met with the PFD in reset (built). The case
-       is still open. Both resets leave on a ref edge, 0.8 ns before that cycle's refd edge, and the
-       divider's first edge comes about nine VCO periods later, so the release is not half a
-       reference period ahead of the first edge pair. The model's relock follows that first edge
-       instead of sweeping first-edge offsets. The retimer (``spice/retime.sp``) is built but not
-       wired, because with it the first div edge leads the next refd edge by about 13 VCO periods
-       until the divider resets into a full first cycle.
+       whose monitor also flags a first refd or div edge met with the PFD in reset (built). The
+       retimer (``spice/retime.sp``) is wired in ``pll.sp`` and releases both resets together just
+       after a refd edge (the divider's 23 to 41 ps after it over the corners), a whole reference
+       period before the first edge pair. The divider resets into a first period of N - 1 and the
+       modulus register adds one for that period. ``retime_tb.sp`` measures the first div edge
+       against the next refd edge over eight clock phases at tt, ss_hot and ff_cold, and the model
+       bench's release deck (``benches/model/release.sp``) measures it with the register's N + 1
+       for the relock sweep (built).
    * - DR-7
      - The lock detector was blind to a fast VCO and kept lock through standby, and it dropped lock
        on a small rail or temperature move near the window edge.
@@ -120,8 +124,9 @@ First review
        0.8 ns.
      - ``phis_gap_ps`` of the loop bench, the time from phis opening to the first pump edge in the
        settled cycles, must be positive (built). It was 801 ps at tt and 927 ps at ss_hot in the
-       first loop, and the reworked loop has not reached its transistor runs yet (RV-6). The spur
-       bench that repeats it with the div edge moved by plus and minus 2 VCO periods is not built.
+       first loop, and 805 ps at tt in the first pair run of the reworked loop. The case is still
+       open, because the spur bench that repeats it with the div edge moved by plus and minus 2 VCO
+       periods is not built.
 
 Second review
 -------------
@@ -170,9 +175,10 @@ Second review
        RV2-2 revises the count.
      - ``tb/ctrl_seq_tb.sv`` checks that lock rises after the wake count. Carried by lock_detect,
        whose count is the WAKE_COUNT register (built). The model bench runs the lock assertion in
-       relock around each corner's fitted model with the droop spread (built). It does not reach
-       ff_cold yet, and at tt the assertion fails, with lock rising at -103 ppm in the N = 22
-       relock.
+       relock around each corner's fitted model with the droop spread (built). The case is still
+       open. In the fractional cases lock rises about 0.56 us after a wake while the 64-cycle mean
+       is over 100 ppm, 31 times at tt and 200 times at ff_cold in runs by hand with the retimed
+       release and a first period of N - 1.
    * - R2-5
      - A band chosen at -40 C and kept while the die heats to 125 C may need more than the 60 mV of
        linear range below vlo, and the loop then loses lock in service.
@@ -218,9 +224,9 @@ cases were shown.
        the divider's, just as phis opens, in every deck as in the product. No deck sets an initial
        condition on a latch.
      - The loop bench prints start_kick_mv, the move of vctrl before the first div edge, and
-       settle_ns at every corner. Carried by the PFD and the loop bench. The case is still open. The
-       PFD has its own reset and no deck sets an initial condition on a latch, but the loop bench
-       does not reach its transistor runs (RV-6), so neither figure exists yet.
+       settle_ns at tt in CI (two-run form) and at tt and ss_hot in the whole runs of
+       ``make lock-corners``. Carried by the PFD and the loop bench (built). The case is still open
+       at ff_cold, where the loop deck has no operating point, and CI does not run ss_hot.
    * - RV-2
      - The level shifters ran from the global enable, so they stayed on with the ring stopped. A
        self-biased inverter on a stopped tap idles at its trip point, so the divider's first cell
@@ -231,9 +237,9 @@ cases were shown.
        cycles after the ring restarts.
      - The loop bench's ff_cold operating point, solved with no .ic and no rshunt. Carried by the
        loop bench. ``tb/ctrl_seq_tb.sv`` checks on every edge that lsen is low while stop is high
-       (built). The case is still open. The shifters follow lsen, but the whole deck still has no
-       operating point at ff_cold, which now fails on the divider's dynamic nodes in reset and the
-       sampler dummies' internal drains.
+       (built). The case is still open. The shifters follow lsen, but the whole loop deck still has
+       no operating point at ff_cold. Newton, gmin and source stepping fail, and neither transient
+       start gives a usable state.
    * - RV-3
      - The loop deck set rshunt=1e10, 10 GOhm from every node to ground. It leaks 38 pA from vctrl,
        2.1 mV over 10 us of standby on about 182 pF, seven times the 0.3 mV hold budget, so any
@@ -253,7 +259,9 @@ cases were shown.
        divider's measured limit.
      - The divider bench prints div_margin_ghz at every corner, the divider's highest exact
        frequency less the fastest band's frequency with vctrl at its top, which must be positive.
-       Carried by the divider bench (built). The least margin is 6.77 GHz, at tt.
+       Carried by the divider bench (built). With the divider's new reset state the divider counts
+       at the top of the 23 GHz grid at every corner, and the least margin is at least 6.79 GHz, at
+       ff_cold.
    * - RV-5
      - The pump's sources run in weak inversion. With 15 mV offsets (8 seeds, tt) Icp spreads from
        30 to 70 uA and the up/down mismatch from -59 to +26 percent. The crossover spreads by the
@@ -277,11 +285,10 @@ cases were shown.
      - Lock runs whose length follows the settling, the two-run form at any corner whose whole run
        would take over 30 CPU-minutes, the agreement from the short step runs, and CI printing its
        total CPU. Whole runs at every corner become a make target with recorded results.
-     - The loop bench's two-run form, and the total CPU that CI prints (aim 30 minutes of wall time
-       on 8 cores and under 150 CPU-minutes). Carried by the loop bench and CI. Both are built, but
-       the case is still open because the two-run form does not run. The guard follower makes the
-       deck 25 to 80 times slower per simulated nanosecond, and the loop bench's cost probe at tt
-       stops with a time step too small.
+     - The loop bench's two-run form at tt in CI, and the total CPU that CI prints (aim 30 minutes
+       of wall time on 8 cores and under 150 CPU-minutes). Carried by the loop bench and CI (built).
+       The step run of the first pair at tt took 1737 CPU-s. The case is still open at ss_hot and
+       ff_cold, whose pair runs are held out of CI for CPU (WEYMARK_LOOP_CORNERS).
 
 The same review noted, without a failing case, that the regulator passes 0.30 mV of a 10 mV, 50 MHz
 rail sine at tt against the 0.25 mV budget and that the PFD reset pulse reaches 72 ps at ss_hot with
@@ -330,7 +337,8 @@ checking one of the reader's suspicions against the bias netlist.
      - The model bench prints lock_rise_us beside the relock time and counts lock_before_settled,
        the runs in which lock rises before 100 ppm. Carried by the model bench (built). In the sign-off
        run on e241478 lock_before_settled is 0 at ss_hot and 20 at tt, all in the fractional case at
-       N.F = 22.3, so the case is still open there. It does not reach ff_cold yet (DR-1).
+       N.F = 22.3, so the case is still open there. With the retimed release the model still raises
+       lock early in the fractional cases at tt and ff_cold (R2-4).
    * - RV2-3
      - In fractional lock the div edges sit at refd plus the modulator's accumulated phase, up to
        about 2 VCO periods. A wake that puts the first edge at refd while the modulator continues
@@ -354,9 +362,10 @@ checking one of the reader's suspicions against the bias netlist.
        that a model with C1 doubled reads over 20 percent.
      - The loop bench's paired step runs and agreement_pct, with known-answer tests of the measure
        (identical responses read 0 percent, twice the response 100 percent, C1 doubled over 20
-       percent, and a missing cycle fails). Carried by the loop bench. The measure, its tests in
-       ``tests/test_agreement.py`` and the step pair (28 cycles, cycles 2 to 27 compared) are built,
-       but the case is still open because the loop bench does not reach the pair (RV-6).
+       percent, and a missing cycle fails). Carried by the loop bench's transistor pair at tt in CI
+       (28 cycles, cycles 2 to 27 compared) and the measure's tests in ``tests/test_agreement.py``
+       (built). The first pair run at tt, before the final modulus change, read 3.99 percent. The
+       pair is not run at ss_hot or ff_cold (RV-6, RV-2).
    * - RV2-5
      - At 7 CPU-s per nanosecond, 150 CPU-minutes buy about 1290 ns of the whole deck. A whole tt
        run of about 294 ns is already over the 30-minute rule, and paired step runs at three corners
@@ -366,8 +375,9 @@ checking one of the reader's suspicions against the bias netlist.
        30 CPU-minutes. Whole runs at every corner are a make target with recorded results, and the
        loop rows have no doubled-wire repeats, so no loop run is paid twice.
      - The loop bench's two-run form and the CPU that it prints for each run, and the total CPU that
-       CI prints. Carried by the loop bench and CI. The case is still open for the reason given
-       under RV-6. The two-run form is built, but the deck is too slow to run it.
+       CI prints. Carried by the loop bench and CI (built), with the two-run form running at tt in
+       CI. The case is still open at ss_hot and ff_cold, whose pair runs are held out of CI for CPU
+       (RV-6).
    * - RV2-6
      - vpre was a bare tap of the 700 kOhm bias ladder, about 174 kOhm Thevenin. Presetting C1 and
        C2 (181.5 pF) through it has a time constant of about 31 us, so each preset would need some
@@ -385,4 +395,5 @@ with the lowest pump code (about 207 to 259 cycles to leave the window), and a 5
 125 C may still let 0.9 mV of drift through in 10 us. The wait and the guard are sized from their
 benches. Over eight mismatch seeds the standby bench has since measured at most 0.019 mV of drift in
 10 us, at ff_cold and 125 C, although the guard's larger offset leaves Cs 8 to 10 mV from vctrl
-(weymark-pll datasheet, Open items).
+(weymark-pll datasheet, Open items). Both figures were measured before the guard's units became
+m-unit devices.

@@ -3,7 +3,7 @@
 // Every check counts its misses and never stops the run. The frequency of a reference cycle is
 // the modulus that the divider used over the div period. With the modulator running that figure
 // swings by a few thousand ppm from cycle to cycle (the quantization error through R1), so we
-// judge the mean over FRAC_WINDOW cycles there.
+// judge a weighted mean over FRAC_WINDOW cycles there.
 `timescale 1ps / 1fs
 
 module pll_monitor #(
@@ -90,9 +90,15 @@ module pll_monitor #(
         end
 
     // frequency of each cycle
-    // With the modulator running we judge the mean over FRAC_WINDOW cycles and give it to the cycle
-    // in the middle of the window, so a settling transient is not smeared half a window late. Cycles
-    // that no full window covers yet count as unsettled.
+    // With the modulator running we judge FRAC_WINDOW cycles at a time and give the figure to the
+    // cycle in the middle of the window, so a settling transient is not smeared half a window late.
+    // Cycles that no full window covers yet count as unsettled.
+    //
+    // The figure is the slope between the mean div edge of each half window (mean VCO count over
+    // mean time), which weights the cycles as a triangle. We avoid the plain mean (count over time
+    // between the two end edges) because it reads the VCO phase at just those two edges. The loop
+    // moves that phase by about 30 ps peak to peak at 40 to 120 MHz while it tracks the
+    // modulator, and the plain mean over 256 ns read that as up to 100 ppm on a settled loop at tt.
     real times [FRAC_WINDOW];
     bit  locks [FRAC_WINDOW];
 
@@ -103,8 +109,8 @@ module pll_monitor #(
     end
 
     always @(posedge div) begin : cycle_frequency
-        real now, sum_time, judged_time;
-        int  sum_count, width, slot, judged;
+        real now, judged_time, edge_time, edge_count, early_time, early_count, late_time, late_count;
+        int  width, slot, judged, half;
         bit  judged_lock;
         string detail;
 
@@ -118,15 +124,36 @@ module pll_monitor #(
                 times[slot] = now;
                 locks[slot] = lock === 1'b1;
                 width = frac_mode ? FRAC_WINDOW : 1;
-                if (cycles >= width) begin
-                    sum_time = 0.0;
-                    sum_count = 0;
-                    for (int back = 0; back < width; back++) begin
-                        sum_time += periods[(cycles - 1 - back) % FRAC_WINDOW];
-                        sum_count += moduli[(cycles - 1 - back) % FRAC_WINDOW];
+                if (cycles >= width && width == 1) begin
+                    judged = slot;
+                    error_ppm = (moduli[slot] / periods[slot] / target - 1.0) * 1e6;
+                    settled = $abs(error_ppm) <= PPM_LIMIT;
+                end else if (cycles >= width) begin
+
+                    // edges 0 to half and half to width, from the oldest cycle of the window
+                    half = width / 2;
+                    edge_time = 0.0;
+                    edge_count = 0.0;
+                    early_time = 0.0;
+                    early_count = 0.0;
+                    late_time = 0.0;
+                    late_count = 0.0;
+                    for (int point = 0; point <= width; point++) begin
+                        if (point > 0) begin
+                            edge_time += periods[(cycles - 1 - width + point) % FRAC_WINDOW];
+                            edge_count += moduli[(cycles - 1 - width + point) % FRAC_WINDOW];
+                        end
+                        if (point <= half) begin
+                            early_time += edge_time;
+                            early_count += edge_count;
+                        end
+                        if (point >= half) begin
+                            late_time += edge_time;
+                            late_count += edge_count;
+                        end
                     end
-                    judged = (cycles - 1 - width / 2) % FRAC_WINDOW;
-                    error_ppm = (sum_count / sum_time / target - 1.0) * 1e6;
+                    judged = (cycles - 1 - half) % FRAC_WINDOW;
+                    error_ppm = ((late_count - early_count) / (late_time - early_time) / target - 1.0) * 1e6;
                     settled = $abs(error_ppm) <= PPM_LIMIT;
                 end else begin
                     judged = slot;

@@ -61,24 +61,50 @@ def run_ngspice(deck_path, log_path, may_fail=()):
     return run_together([(deck_path, log_path)], may_fail)[0]
 
 
+# A run that stalls with a time step too small is started again at once with a shorter maximum
+# step, and once more with another. The stall comes and goes with the step sequence, not with the
+# circuit: at tt the run without the step stopped at 18 ns, 5 ns after the first edge pair, while
+# its twin with the step ran through, and at 2.4 ps it ran through too.
+STALL = "Timestep too small"
+RETRY_STEPS = (2.4e-12, 2.7e-12)
+
+
+def start_run(deck_path, log_path):
+    output = open(log_path, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=output,
+                               stderr=subprocess.STDOUT)
+    return process, output
+
+
 def run_together(runs, may_fail=()):
     """Run (deck, log) pairs side by side, each in its deck's folder; returns (log text, CPU seconds) of
     each, raising on any ngspice failure."""
-    started = []
-    for deck_path, log_path in runs:
+    active, done = {}, {}
+    for index, (deck_path, log_path) in enumerate(runs):
         deck_path, log_path = Path(deck_path), Path(log_path)
-        output = open(log_path, "w")
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=output,
-                                   stderr=subprocess.STDOUT)
-        started.append((process, output, log_path))
+        process, output = start_run(deck_path, log_path)
+        active[process.pid] = [index, deck_path, log_path, process, output, 0.0, list(RETRY_STEPS)]
 
-    results = []
-    for process, output, log_path in started:
-        _, status, usage = os.wait4(process.pid, 0)
+    while active:
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in active:
+            continue
+        index, deck_path, log_path, process, output, seconds, retries = active.pop(pid)
         output.close()
+        seconds += usage.ru_utime + usage.ru_stime
         text = log_path.read_text(errors="replace")
-        results.append((text, usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status), log_path))
-
+        code = os.waitstatus_to_exitcode(status)
+        deck = deck_path.read_text()
+        current = re.search(r"^tran 1p \S+ 0 (\S+)$", deck, re.MULTILINE)
+        if code == 0 and STALL in text and retries and current:
+            log_path.replace(log_path.with_name(f"{log_path.stem}_stalled_{current.group(1)}.log"))
+            step = retries.pop(0)
+            deck_path.write_text(deck.replace(f" 0 {current.group(1)}\n", f" 0 {step:.4e}\n"))
+            process, output = start_run(deck_path, log_path)
+            active[process.pid] = [index, deck_path, log_path, process, output, seconds, retries]
+            continue
+        done[index] = (text, seconds, code, log_path)
+    results = [done[index] for index in sorted(done)]
     for text, _, code, log_path in results:
         if code != 0:
             raise measure.MeasureError(f"ngspice exit code {code}, see {log_path}")
@@ -106,9 +132,10 @@ def deck(title, includes, params, body=(), control=(), fixture=FIXTURE):
               for name, value in params.items()]
     # Every figure here is an edge time or a supply current of microamps. At the default absolute
     # tolerance of 1 pA, Newton chases the leakage of the guard's weak-inversion units and takes
-    # several times the iterations, so 100 pA and 10 uV are used. The hold decks keep the defaults.
+    # several times the iterations, so 100 pA is used. The hold decks keep the default. A 10 uV
+    # voltage tolerance saved a little more but stalled the run without the step at 18 ns at tt.
     # Trap aborts on a Newton failure in band 0 at ss_hot, and gear runs through it.
-    lines += [".options method=gear abstol=1e-10 vntol=1e-5", *body, "", ".control", "set num_threads=1",
+    lines += [".options method=gear abstol=1e-10", *body, "", ".control", "set num_threads=1",
               # Plain Newton first, then gmin and source stepping. Started straight at gmin
               # stepping, the operating point at tt fails on the sampler dummies' internal nodes.
               "optran 0 1 1 1p 1n 0",

@@ -7,10 +7,10 @@ import numpy as np
 
 from weymark.measure import MeasureError
 
-# Ways into standby tried in turn, as (pumpon, solver options). With some mismatch draws and at some
-# corners the operating point fails under one setting or another, with the sampler dummies' or the
-# pump's internal nodes singular, while the circuit is the same under each. A run fails only when
-# every way fails.
+# Ways into standby tried in turn, as (pumpon, solver options, start). With some mismatch draws and
+# at some corners the operating point fails, or the transient stops with a time step too small at
+# the preset's release, under one setting or another, while the circuit is the same under each. A
+# run fails only when every way fails.
 SOLVERS = ("klu", "itl1=1000", "klu itl1=1000 gminsteps=100 srcsteps=100")
 
 ATTEMPTS = tuple((pumpon, options, "") for options in SOLVERS for pumpon in (0, 1))
@@ -18,10 +18,11 @@ ATTEMPTS = tuple((pumpon, options, "") for options in SOLVERS for pumpon in (0, 
 # At -40 C every solver setting fails on the sampler dummies' internal nodes. This way in takes the
 # operating point from ngspice's own transient, with the supplies ramped over 100 ns. C1 is not
 # fully charged by its end, so vctrl settles some millivolts under vstart after the release, long
-# before the hold starts. It gives the nominal netlist at ff_cold, but with mismatch drawn the
-# transient after it can stop at the release, so only the model bench's nominal deck uses it.
+# before the hold starts. Only the model bench's nominal deck takes it, last, and first at -40 C.
+# With mismatch drawn (the standby bench's seeds at tt and ff_cold) the transient after it can still
+# stop at the preset's release, so the standby bench leaves it out for CI's CPU.
 RAMPED_START = (1, "", "optran 1 0 0 10p 300n 100n")
-OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not|initial timepoint")
+OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not|initial timepoint|Timestep too small")
 
 _DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
 _MISMATCH = re.compile(r"\bdelvtrand\s*=", re.IGNORECASE)

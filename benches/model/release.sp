@@ -77,7 +77,7 @@ foreach step 0 4
   let fraction = $step/8
   alterparam phase=$&fraction
   reset
-  tran 1p $&stop_time 0 1p
+  tran 1p $&stop_time 0 3p
   let reached = time[length(time)-1]
   if reached < 0.999*stop_time
     echo "error: the run at phase $step did not reach its stop time"
