@@ -24,9 +24,10 @@ WHOLE_SETTLE_CYCLES = 90
 # the step, and no lock figure is printed, because the pair is far shorter than the whole run.
 PAIR_POWER_CYCLES = 16
 
-# The transistor runs cost about an hour of CPU at each corner, so CI runs them where this list
-# says (tt by default) and `make lock-corners` runs them everywhere.
-DEFAULT_CORNERS = "tt"
+# The transistor runs cost about an hour of CPU at each corner, more than CI's whole share, so by
+# default no corner runs them and the bench stops after the cost probe and the band search.
+# `make loop-pair` runs the two-run form at tt and ss_hot, `make lock-corners` the whole runs.
+DEFAULT_CORNERS = ""
 
 
 def environment():
@@ -40,7 +41,8 @@ def environment():
         raise measure.MeasureError(f"signoff environment garbled: {error}") from None
     env["corner"] = os.environ.get("SIGNOFF_CORNER", "unnamed")
     env["form"] = os.environ.get("WEYMARK_LOOP_FORM", "auto")
-    env["corners"] = [name.strip() for name in os.environ.get("WEYMARK_LOOP_CORNERS", DEFAULT_CORNERS).split(",")]
+    env["corners"] = [name.strip() for name in os.environ.get("WEYMARK_LOOP_CORNERS", DEFAULT_CORNERS).split(",")
+                      if name.strip()]
     return env
 
 
@@ -135,10 +137,6 @@ def main():
         raise measure.MeasureError(f"WEYMARK_LOOP_FORM must be auto, full or split, not {env['form']}")
     folder.mkdir(parents=True, exist_ok=True)
     print(f"loop: corner {env['corner']}", flush=True)
-    if env["form"] != "full" and env["corner"] not in env["corners"]:
-        raise measure.MeasureError(f"the transistor runs at {env['corner']} are left out of this run, which holds "
-                                   f"them to {', '.join(env['corners'])} (WEYMARK_LOOP_CORNERS) for CPU; "
-                                   "make lock-corners runs them at every corner")
 
     per_ns = probe(folder, env)
     whole_s = per_ns * loopbench.run_length(WHOLE_SETTLE_CYCLES + loopbench.LOCK_CYCLES + 1) * 1e9
@@ -152,6 +150,10 @@ def main():
         show(name, value)
     for name, value in seconds.items():
         show(name, value)
+    if env["form"] != "full" and env["corner"] not in env["corners"]:
+        held = ", ".join(env["corners"]) or "none"
+        raise measure.MeasureError(f"the transistor runs at {env['corner']} are left out of this run for CPU "
+                                   f"(WEYMARK_LOOP_CORNERS: {held}); make loop-pair and make lock-corners run them")
 
     if env["form"] == "full" or env["form"] == "auto" and whole_s <= FULL_RUN_LIMIT_S:
         whole_run(folder, env, start)

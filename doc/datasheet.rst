@@ -934,15 +934,17 @@ until 15.5 ns and 6 after it, as the modulus register presents it. The loop deck
 gear at an absolute current tolerance of 100 pA, where the hold decks keep the default, and they
 try plain Newton before gmin stepping.
 
-In CI the bench takes its two-run form. Two transistor runs of 28 reference cycles start from the
-lock point, one with a 50 ps reference step and one without, and their difference is the step
+The bench's two-run form is two transistor runs of 28 reference cycles from the lock point, one with a 50 ps reference step and one without, and their difference is the step
 response that agreement_pct compares with the model's. count_ok says that every divided period in
 both runs held exactly 22 VCO periods. correction_ok says that the response started within half a
 step of the full step, moved vctrl the right way and shrank to under half its first size. Power and
 phis_gap_ps are read over the last 16 cycles of the run without the step, and start_kick_mv and
 settle_ns come from the same run. No lock figure is printed, because the lock row asks for the last
-40 cycles of a settled run. CI runs the form at the corners listed in WEYMARK_LOOP_CORNERS, tt by
-default. At any other corner the bench says that its runs are left out and stops.
+40 cycles of a settled run. The form runs at the corners listed in WEYMARK_LOOP_CORNERS, and
+``make loop-pair`` lists tt and ss_hot. By default the list is empty, because the pair costs about
+an hour of CPU at each corner and CI must finish within 150 CPU-minutes. In CI the bench therefore
+runs its cost probe and band search at each corner, then says that its transistor runs are left
+out and stops.
 
 ``make lock-corners`` runs the whole form at every corner. Each run goes from the lock point through
 90 settling cycles and then counts 40. The bench prints lock_ppm, power_mw and phis_gap_ps over
@@ -983,10 +985,10 @@ on, which the filter's zero (R1 C1 = 122 ns) clears slowly.
        100 ppm
      - 237 ppm, 254 ns
 
-The figures of the next table come from the two-run form at tt in the sign-off run named in the
-README.
+The figures of the next table come from the two-run form at tt and ss_hot in the runs of
+``make loop-pair`` on the present design, outside CI.
 
-.. list-table:: Sign-off run
+.. list-table:: Two-run form (make loop-pair, schematic)
    :header-rows: 1
 
    * - Figure
@@ -1271,15 +1273,15 @@ Open items
 
 The items below are not met yet. Design failures gives most of their causes in more detail.
 
-The lock rows are not measured in CI. A whole transistor run costs two to three CPU-hours at tt, so
-CI runs the two-run form, which prints no lock figure, and the whole runs are left to
+The transistor loop rows (lock, power and agreement) are not measured in CI, which must finish
+within 150 CPU-minutes. The two-run form costs about an hour of CPU at each corner and prints no lock
+figure, and a whole run costs two to three CPU-hours, so both are left to ``make loop-pair`` and
 ``make lock-corners`` (see Closed loop). Three recorded attempts have not met the lock row at every
 corner: the first loop (31.8 ppm at tt, 203 ppm and unsettled at ss_hot), the two-run form with
 behavioural stand-ins (no figure), and the pair from the lock point continued to 61 cycles at tt
 (237 ppm over its last 40, with the first div edge a VCO period early). The best is 31.8 ppm, at tt.
-The agreement of the model with the transistors is measured at tt only. The transistor pair costs
-about 45 CPU-minutes a corner, so CI holds it to tt, and at ss_hot and ff_cold the bench says so
-and stops. The pair run before the final divider change read 4.0 percent at tt.
+The agreement of the model with the transistors read 4.0 percent at tt in the pair run before the
+final divider change.
 
 At ff_cold neither the whole loop deck nor the standby deck with mismatch has an operating point,
 now that no deck uses rshunt and no latch has an initial condition. In the loop deck Newton, gmin

@@ -45,11 +45,11 @@ First review
      - serious
      - The agreement gets its own transistor run at every corner: 60 reference cycles from lock
        with a 50 ps reference step.
-     - The loop bench's transistor step pair at tt in CI, which prints agreement_pct and the CPU
-       time of each run, with the measure's known-answer tests in ``tests/test_agreement.py``
-       (built). The first pair run at tt, made before the final modulus change, read 3.99 percent.
-       At ss_hot and ff_cold the pair is held out of CI for CPU (about 45 CPU-minutes a corner), and
-       at ff_cold the loop deck has no operating point, so the agreement is measured at tt only.
+     - The loop bench's transistor step pair (``make loop-pair``, outside CI), which prints
+       agreement_pct and the CPU time of each run, with the measure's known-answer tests in
+       ``tests/test_agreement.py`` (built). The first pair run at tt, made before the final modulus
+       change, read 3.99 percent. Open in CI: the pair costs about an hour of CPU a corner, more than
+       CI's share, and at ff_cold the loop deck has no operating point.
    * - DR-3
      - Reading the loop bandwidth as the closed-loop -3 dB figure fails the row above a 5.4 MHz
        crossover, because that figure is 1.5 to 1.9 times the crossover.
@@ -224,9 +224,9 @@ cases were shown.
        the divider's, just as phis opens, in every deck as in the product. No deck sets an initial
        condition on a latch.
      - The loop bench prints start_kick_mv, the move of vctrl before the first div edge, and
-       settle_ns at tt in CI (two-run form) and at tt and ss_hot in the whole runs of
-       ``make lock-corners``. Carried by the PFD and the loop bench (built). The case is still open
-       at ff_cold, where the loop deck has no operating point, and CI does not run ss_hot.
+       settle_ns in its transistor runs (``make loop-pair`` and ``make lock-corners``, outside CI).
+       Carried by the PFD and the loop bench (built). The case is still open in CI, which runs no
+       transistor loop run for CPU, and at ff_cold, where the loop deck has no operating point.
    * - RV-2
      - The level shifters ran from the global enable, so they stayed on with the ring stopped. A
        self-biased inverter on a stopped tap idles at its trip point, so the divider's first cell
@@ -285,10 +285,10 @@ cases were shown.
      - Lock runs whose length follows the settling, the two-run form at any corner whose whole run
        would take over 30 CPU-minutes, the agreement from the short step runs, and CI printing its
        total CPU. Whole runs at every corner become a make target with recorded results.
-     - The loop bench's two-run form at tt in CI, and the total CPU that CI prints (aim 30 minutes
-       of wall time on 8 cores and under 150 CPU-minutes). Carried by the loop bench and CI (built).
-       The step run of the first pair at tt took 1737 CPU-s. The case is still open at ss_hot and
-       ff_cold, whose pair runs are held out of CI for CPU (WEYMARK_LOOP_CORNERS).
+     - The loop bench's two-run form (``make loop-pair``) and the total CPU that CI prints (aim 30
+       minutes of wall time on 8 cores and under 150 CPU-minutes). Carried by the loop bench and CI
+       (built). The step run of the first pair at tt took 1737 CPU-s. The case is still open: with
+       the pair at tt, CI on 3a1925e took 159 CPU-minutes, so CI runs no transistor loop run.
 
 The same review noted, without a failing case, that the regulator passes 0.30 mV of a 10 mV, 50 MHz
 rail sine at tt against the 0.25 mV budget and that the PFD reset pulse reaches 72 ps at ss_hot with
@@ -362,10 +362,10 @@ checking one of the reader's suspicions against the bias netlist.
        that a model with C1 doubled reads over 20 percent.
      - The loop bench's paired step runs and agreement_pct, with known-answer tests of the measure
        (identical responses read 0 percent, twice the response 100 percent, C1 doubled over 20
-       percent, and a missing cycle fails). Carried by the loop bench's transistor pair at tt in CI
-       (28 cycles, cycles 2 to 27 compared) and the measure's tests in ``tests/test_agreement.py``
+       percent, and a missing cycle fails). Carried by the loop bench's transistor pair outside CI
+       (``make loop-pair``, 28 cycles, cycles 2 to 27 compared) and the measure's tests in ``tests/test_agreement.py``
        (built). The first pair run at tt, before the final modulus change, read 3.99 percent. The
-       pair is not run at ss_hot or ff_cold (RV-6, RV-2).
+       pair is not run in CI (RV-6), and at ff_cold the loop deck has no operating point (RV-2).
    * - RV2-5
      - At 7 CPU-s per nanosecond, 150 CPU-minutes buy about 1290 ns of the whole deck. A whole tt
        run of about 294 ns is already over the 30-minute rule, and paired step runs at three corners

@@ -89,10 +89,11 @@ Two commands do the whole set-up on a fresh machine and run the work:
 | `make lock` | installs the Python packages, builds the modulator image, runs the ring bench and the transistor loop at the typical corner, and draws the plots into `plots/` |
 | `make test` | installs the Python packages, runs the measurement tests (pytest), the logic's testbenches and reset test in Icarus, the Verilator lint and a Yosys synthesis that must infer no latch |
 
-`make lock-corners` runs the whole transistor lock at every corner, outside CI because each run
-takes two to three hours of CPU. In CI the loop bench runs its two-run form (a transistor step pair
-of 28 reference cycles from the lock point) at the corners named in `WEYMARK_LOOP_CORNERS`, tt by
-default, and says so at the others. CI runs `.ci/run`, which installs what it uses, calls `make
+`make loop-pair` runs the loop bench's two-run form (a transistor step pair of 28 reference cycles
+from the lock point) at tt and ss_hot, and `make lock-corners` runs the whole transistor lock at
+every corner. Both stay outside CI: the pair costs about an hour of CPU at each corner and a whole
+run two to three hours, and CI must finish within 150 CPU-minutes. In CI the loop bench runs its
+cost probe and band search, then stops and says why. CI runs `.ci/run`, which installs what it uses, calls `make
 test`, then `signoff run signoff/weymark.toml` whole, prints `signoff/pending`, and ends with its
 wall time and total CPU.
 
