@@ -64,7 +64,8 @@ def main():
 
     loop_log = arguments.run / "spec" / "loop" / "tt" / "command.log"
     figures = bench_figures(loop_log.read_text(), LOOP_FIGURES) if loop_log.is_file() else {}
-    if figures:
+    # In CI the loop bench stops after its band search, and then there is no loop run to show.
+    if {"lock_ppm", "power_mw"} & set(figures):
         lines += ["", "The typical-corner loop run of the same sign-off (schematic):", "",
                   "| Figure | Value |", "|---|---|"] + [f"| {name} | {figures[name]} |" for name in LOOP_FIGURES if name in figures]
 
