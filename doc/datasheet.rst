@@ -985,65 +985,45 @@ on, which the filter's zero (R1 C1 = 122 ns) clears slowly.
        100 ppm
      - 237 ppm, 254 ns
 
-The figures of the next table come from the two-run form at tt and ss_hot in the runs of
-``make loop-pair`` on the present design, outside CI.
+The next table gives the two-run form at ss_hot on commit 032d09f, the present design, run by the
+loop bench as ``make loop-pair`` runs it, outside CI. Both runs stalled once at the 3 ps step and
+ran through at 2.4 ps. The pair fails its own checks there. One divided period in the two runs did
+not hold 22 VCO periods (count_ok 0), and the agreement reads 29.3 percent, over the 20 percent
+limit. The cause is not found yet. The first div edge comes 180 ps late at ss_hot, from the
+measured offset of 0.41 to 0.91 VCO periods, and a late start may meet P's change from 7 to 6 at
+15.5 ns. No pair has run at tt on the present design.
 
-.. list-table:: Two-run form (make loop-pair, schematic)
+.. list-table:: Two-run form at ss_hot (schematic, commit 032d09f)
    :header-rows: 1
 
    * - Figure
-     - tt
-   * - Band, preset vctrl
-     -
-   * - icp, uA
-     -
-   * - agreement_pct (limit 20)
-     -
-   * - count_ok, correction_ok
-     -
-   * - Step response, first and last cycle, ps
-     -
-   * - start_kick_mv
-     -
-   * - settle_ns
-     -
-   * - power_mw
-     -
-   * - phis_gap_ps
-     -
-   * - CPU of the step run and of the run without the step, s
-     -
-
-The figures of the next table will come from the whole runs of ``make lock-corners`` at tt and
-ss_hot.
-
-.. list-table:: Whole transistor runs (make lock-corners)
-   :header-rows: 1
-
-   * - Figure
-     - tt
      - ss_hot
-   * - Band, preset vctrl
-     -
-     -
-   * - lock_ppm, worst over the last 40 cycles (limit 100)
-     -
-     -
-   * - settle_ns
-     -
-     -
+   * - Band, preset vctrl, icp code
+     - 0, 0.353 V, 5
+   * - icp, uA
+     - 51.9
+   * - agreement_pct (limit 20)
+     - 29.3
+   * - count_ok, correction_ok
+     - 0, 1
+   * - Step response, first and last cycle, ps
+     - -53.3, +5.1
+   * - Phase at the first edge pair, ps
+     - +179.6
    * - start_kick_mv
-     -
-     -
-   * - power_mw
-     -
-     -
+     - 0.008
+   * - settle_ns
+     - 130
+   * - power_mw (last 16 cycles)
+     - 0.636
    * - phis_gap_ps
-     -
-     -
-   * - CPU of the whole run, s
-     -
-     -
+     - 931
+   * - CPU of the step run and of the run without the step, s
+     - 2253, 2500
+
+The whole runs of ``make lock-corners`` on the design of commit 3a1925e stopped with a time step too small, at
+18 ns at tt and at 82 ns at ss_hot, before the loop bench started a stalled run again with a shorter
+step. They were not run again, so no whole-run figure exists for the present design.
 
 First loop
 ~~~~~~~~~~

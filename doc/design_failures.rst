@@ -328,6 +328,19 @@ Lock tail after a start a VCO period early
    moves the first edge a VCO period later, and the whole run allows 90 cycles before its counted
    40.
 
+Loop runs that stall
+   The transistor loop runs stop now and then with a time step too small, naming a bench node such
+   as ref or the rstb driver's middle. At tt the run without the step stopped at 18 ns while its
+   twin with the step ran through, and at ss_hot both runs of the pair stopped, at 22 and 46 ns.
+   Dropping a 10 uV voltage tolerance did not cure it. Fix: the bench starts a stalled run again at
+   once with a 2.4 ps step, and then 2.7 ps. Every stalled run so far went through at 2.4 ps, at the
+   cost of a quarter more CPU for that run.
+
+Pair at ss_hot (open)
+   The two-run form at ss_hot on commit 032d09f read one divided period that did not hold 22 VCO
+   periods, and an agreement of 29.3 percent against 20. Its first div edge came 180 ps late, and a
+   late start may meet P's change from 7 to 6 at 15.5 ns in the fixture. Not found yet.
+
 Settling run with stand-ins no longer cheap
    The loop bench's settling run replaced the ring, shifters and divider with fitted stand-ins. With
    the guard, window, pulse-width detector and retimer in the deck, the rest still cost about 6 CPU-s

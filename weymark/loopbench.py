@@ -132,8 +132,7 @@ def deck(title, includes, params, body=(), control=(), fixture=FIXTURE):
               for name, value in params.items()]
     # Every figure here is an edge time or a supply current of microamps. At the default absolute
     # tolerance of 1 pA, Newton chases the leakage of the guard's weak-inversion units and takes
-    # several times the iterations, so 100 pA is used. The hold decks keep the default. A 10 uV
-    # voltage tolerance saved a little more but stalled the run without the step at 18 ns at tt.
+    # several times the iterations, so 100 pA is used. The hold decks keep the default.
     # Trap aborts on a Newton failure in band 0 at ss_hot, and gear runs through it.
     lines += [".options method=gear abstol=1e-10", *body, "", ".control", "set num_threads=1",
               # Plain Newton first, then gmin and source stepping. Started straight at gmin
