@@ -70,7 +70,7 @@ def loop_params(env, start):
 
 def probe(folder, env):
     """CPU seconds of a simulated nanosecond of the whole deck, from a short closed-loop start."""
-    low, middle, high = loopbench.window(env["vdd"])
+    _, middle, _ = loopbench.window(env["vdd"])
     start = loopbench.Start(8, middle)
     path = folder / "probe.sp"
     path.write_text(loopbench.closed_deck("cost probe", includes_of(env), start, PROBE_STOP, "probe.txt"))

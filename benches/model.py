@@ -17,7 +17,7 @@ sys.path.insert(0, str(REPO))
 from weymark import model  # noqa: E402
 from weymark.measure import MeasureError, signoff_environment, check_log, crossings, read_table  # noqa: E402
 from weymark.ring import BANDS, frequency_ghz  # noqa: E402
-from weymark.standby import ATTEMPTS, OPERATING_POINT_FAILED, RAMPED_START, value_at  # noqa: E402
+from weymark.standby import ATTEMPTS, START_FAILED, RAMPED_START, value_at  # noqa: E402
 
 DECKS = REPO / "benches" / "model"
 F_REF = 250e6
@@ -106,7 +106,7 @@ def run_deck(name, folder, corner_files, replace=None, may_fail_op=False):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if may_fail_op and OPERATING_POINT_FAILED.search(log):
+    if may_fail_op and START_FAILED.search(log):
         return None
     if done.returncode != 0:
         raise MeasureError(f"{name}.sp: ngspice exited with {done.returncode}")

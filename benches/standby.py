@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weymark.measure import MeasureError, signoff_environment, check_log, read_table  # noqa: E402
-from weymark.standby import ATTEMPTS, OPERATING_POINT_FAILED, value_at, with_mismatch, worst_signed  # noqa: E402
+from weymark.standby import ATTEMPTS, START_FAILED, value_at, with_mismatch, worst_signed  # noqa: E402
 
 SEEDS = range(1, 9)
 HOLD = 10e-6
@@ -69,7 +69,7 @@ def simulate(folder, title, header, netlist, temp):
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                     stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
-        if not OPERATING_POINT_FAILED.search(text):
+        if not START_FAILED.search(text):
             break
         print(f"standby: {title}: failed to start or stopped with pumpon={pumpon}, options '{options}' and "
               f"start '{start}'", file=sys.stderr)

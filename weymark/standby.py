@@ -22,7 +22,7 @@ ATTEMPTS = tuple((pumpon, options, "") for options in SOLVERS for pumpon in (0, 
 # With mismatch drawn (the standby bench's seeds at tt and ff_cold) the transient after it can still
 # stop at the preset's release, so the standby bench leaves it out for CI's CPU.
 RAMPED_START = (1, "", "optran 1 0 0 10p 300n 100n")
-OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not|initial timepoint|Timestep too small")
+START_FAILED = re.compile(r"Transient op failed|operating point could not|initial timepoint|Timestep too small")
 
 _DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
 _MISMATCH = re.compile(r"\bdelvtrand\s*=", re.IGNORECASE)

@@ -4,8 +4,7 @@ weymark-pll novl block testbench
 .include ../../spice/pfd.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f vtsigma=0.015
 .temp 25
-* A shunt of 1 Tohm on every node is needed for the operating point at -40 C, where it
-* otherwise fails on the en input, which sees only gates.
+* No shunt. Without one this deck has been run at tt only; at -40 C its en input sees only gates.
 .options method=trap
 
 * supplies, the PFD load on its own rail
