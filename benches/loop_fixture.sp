@@ -63,9 +63,11 @@ Vband3 band3 0 {vdd*bit(band, 3)}
 
 * modulus register at N = 22 and F = 0, the modulator's constant output
 * The modulator in co-simulation adds event-driven passes to the operating point, which loop at
-* ff_cold, and its output never moves at F = 0. As the register does, P is 7 (N + 1) until the
-* first div edge, which comes near 14 ns, and 6 from 15.5 ns, long before the next read.
-.param p_switch=15.5n
+* ff_cold, and its output never moves at F = 0. As the register does, P is 7 (N + 1) for the
+* first period and 6 after it. The cells read their p bits eight VCO periods after a div edge,
+* near 11.2 ns for the first period and near 15.5 ns for the second, so P changes at 13.5 ns, in
+* the middle of that gap. The register itself changes P on the first div edge, near 14 ns.
+.param p_switch=13.5n
 Vpsource0 psource0 0 pwl(0 {vdd} {p_switch} {vdd} {p_switch+edge} 0)
 Vpsource1 psource1 0 {vdd}
 Vpsource2 psource2 0 {vdd}

@@ -38,8 +38,6 @@ COMPLIANCE = 0.03
 TYPED = {
     "div_latency": (0.15e-9, "divider's last VCO edge to div edge, s (design value)"),
     "window_offset": (0.0, "comparator offset, V (design value)"),
-    "pwdet_tau_int": (0.15e-9, "s (design value)"),
-    "pwdet_tau_frac": (0.6e-9, "s (design value)"),
     "preset_tau": (360e-9, "vctrl towards the preset level through driver and switch, s (design value)"),
 }
 
@@ -292,6 +290,49 @@ def fitted_share(interval, params):
     return tau
 
 
+# pulse-width detector
+
+TRIAL = re.compile(r"^pwdet_trial\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+
+# A search must close to within this fraction of its tau.
+PWDET_RESOLUTION = 0.03
+
+
+def pwdet_taus(log):
+    """tau_int and tau_frac from the pwdet deck's trials, each the narrowest pulse that is flagged.
+
+    A mode's tau is the middle of the gap between its widest unflagged trial and its narrowest
+    flagged one.
+    """
+    trials = {0: [], 1: []}
+    for fields in TRIAL.findall(log):
+        try:
+            frac, width, flagged = (float(field) for field in fields)
+        except ValueError:
+            raise MeasureError(f"pwdet trial '{' '.join(fields)}' is not three numbers") from None
+        if frac not in trials or flagged not in (0, 1) or not 0 < width < 1e-8:
+            raise MeasureError(f"pwdet trial '{' '.join(fields)}' is out of range")
+        trials[int(frac)].append((width, bool(flagged)))
+
+    taus = {}
+    for frac, name in ((0, "pwdet_tau_int"), (1, "pwdet_tau_frac")):
+        mode = "fractional" if frac else "integer"
+        passed = [width for width, flagged in trials[frac] if not flagged]
+        caught = [width for width, flagged in trials[frac] if flagged]
+        if not passed or not caught:
+            raise MeasureError(f"pwdet: the {mode} search has {len(passed)} unflagged and {len(caught)} flagged pulses")
+        below, above = max(passed), min(caught)
+        if below >= above:
+            raise MeasureError(f"pwdet: {mode} mode flags {above * 1e12:.1f} ps but not {below * 1e12:.1f} ps")
+        taus[name] = (below + above) / 2
+        if above - below > PWDET_RESOLUTION * taus[name]:
+            raise MeasureError(f"pwdet: the {mode} search stops {(above - below) * 1e12:.1f} ps wide")
+    if not taus["pwdet_tau_frac"] > taus["pwdet_tau_int"]:
+        raise MeasureError(f"pwdet: fractional tau {taus['pwdet_tau_frac'] * 1e12:.1f} ps is not above "
+                           f"the integer {taus['pwdet_tau_int'] * 1e12:.1f} ps")
+    return taus
+
+
 # standby hold
 
 def hold_figures(folder, corner_files):
@@ -529,6 +570,7 @@ def main():
         icp, mismatch, vctrl_min, vctrl_max, (vlo, vhi, vmid) = pump_figures(folder)
         log = run_deck("share", folder, corner_files)
         shared = share_figures(folder, vdd)
+        taus = pwdet_taus(run_deck("pwdet", folder, corner_files))
         run_deck("ring", folder, corner_files)
         f_lo, f_hi = ring_figures(folder, vdd)
         reg_pole, reg_gain = regulator_pole(folder, vdd)
@@ -546,10 +588,13 @@ def main():
         values |= {"tau_share": shared["share_interval"], "reg_pole": reg_pole, "pfd_reset": shared["pfd_reset"],
                    "refd_delay": shared["refd_delay"], "phis_close": shared["phis_close"]}
         values |= {name: value for name, (value, _) in TYPED.items()}
+        values |= taus
         values |= {"droop_rate": droop_rate, "cs_offset": cs_offset}
 
         comments = {name: text for name, (_, text) in TYPED.items()}
         comments["icp_mismatch"] = "(dn - up)/up at code 2"
+        comments["pwdet_tau_int"] = "narrowest flagged pulse on dn, s"
+        comments["pwdet_tau_frac"] = "narrowest flagged pulse on dn, s"
         comments["vctrl_min"] = "both pump currents within 3% of their value at vmid, worst code"
         if held:
             comments["droop_rate"] = "nominal devices, the standby deck"
@@ -566,6 +611,8 @@ def main():
 
     for name in ("refd_delay", "phis_close", "pfd_reset", "tau_share"):
         show(f"{name}_ps", values[name] * 1e12, 4)
+    show("pwdet_tau_int_ps", values["pwdet_tau_int"] * 1e12, 4)
+    show("pwdet_tau_frac_ps", values["pwdet_tau_frac"] * 1e12, 4)
     show("reg_pole_mhz", values["reg_pole"] / 1e6, 4)
     show("reg_gain", reg_gain, 4)
     for code in range(CODES):

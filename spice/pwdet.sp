@@ -8,14 +8,19 @@ Nno1 pb up vss vss nmos_lvt l=20n nfin=1 $ minimum, the PFD outputs also drive t
 Nno2 pb dn vss vss nmos_lvt l=20n nfin=1 $ minimum
 
 * ramp
-* The resistor and capacitor set tau, so it follows the passives (rscale times cscale, 0.72
-* to 1.32) and hardly the devices. frac adds capacitance for 0.6 ns.
+* The resistor and capacitors set tau, so it follows the passives (rscale times cscale, 0.72 to
+* 1.32) and hardly the devices. In fractional lock the pulses reach two VCO periods at 5 GHz plus
+* the PFD's reset, about 0.48 ns, so frac adds enough capacitance for 0.9 ns nominal, which keeps
+* about 0.65 ns at the fast passives. The integer tau stays near 0.15 ns, over the worst reset
+* pulse (72 ps) at every corner. Nfp keeps cfb from floating in integer mode, so the operating
+* point does not rest on leakage.
 Nch sr pb vdd vdd pmos_lvt l=20n nfin=4 $ a few kOhm on, small against Rramp
-Rramp sr ramp {36k*rscale}
-Cramp ramp vss {4f*cscale}
-Cfrac ramp cfb {18f*cscale}
-Nfr cfb frac vss vss nmos_lvt l=20n nfin=2 $ a few ps against 18 fF
-Ndis ramp pb vss vss nmos_lvt l=20n nfin=4 $ empties 22 fF well inside the latch's reset delay
+Rramp sr ramp {36k*rscale} $ with Cramp, 0.15 ns in integer mode
+Cramp ramp vss {4f*cscale} $ with Rramp, 0.15 ns in integer mode
+Cfrac ramp cfb {30f*cscale} $ 0.9 ns with frac high
+Nfr cfb frac vss vss nmos_lvt l=20n nfin=3 $ a few kOhm on, small against Rramp
+Nfp cfb frac ramp vdd pmos_lvt l=20n nfin=1 $ minimum, only holds cfb at the ramp in integer mode
+Ndis ramp pb vss vss nmos_lvt l=20n nfin=6 $ empties Cramp and Cfrac well inside the latch's reset delay
 
 * threshold near half the rail
 Ntp rampb ramp vdd vdd pmos_lvt l=20n nfin=1 $ balanced with the NMOS for a mid-rail trip
