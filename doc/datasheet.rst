@@ -142,7 +142,7 @@ counter, and above, below and wide are synchronised in the logic.
      - the PFD's reset, active low, retimed with rstb
    * - frac
      - in
-     - pulse-width detector mode, tau 0.15 ns when low and 0.6 ns when high (modulator running)
+     - pulse-width detector mode, tau 0.15 ns when low and 0.9 ns when high (modulator running)
    * - above
      - out
      - high while vctrl is above vhi
@@ -638,31 +638,47 @@ Pulse-width detector
 ~~~~~~~~~~~~~~~~~~~~
 
 pwdet flags a reference cycle whose UP or DN pulse is wider than tau. Either pulse starts an RC
-ramp, frac switches in extra capacitance to lengthen tau from 0.15 ns to 0.6 ns while the modulator
+ramp, frac switches in extra capacitance to lengthen tau from 0.15 ns to 0.9 ns while the modulator
 runs, and a NOR latch holds the flag until about 70 ps after the pulse ends. Even a pulse just over
 tau therefore gives the logic's pulse catcher a full-swing flag. Because a resistor and a capacitor
-set tau, it follows the passive spread (0.72 to 1.32 times) and hardly the devices. Each testbench
-run is one reference cycle from rest, with a pulse pair that ends together, as the PFD's reset ends
-both.
+set tau, it follows the passive spread (0.72 to 1.32 times) and hardly the devices.
 
-.. list-table:: Pulse-width detector, from ``pwdet_tb.sp`` (schematic, transistor-level)
+The architecture (Blocks and ports) sets 0.6 ns for the fractional mode. In fractional lock the
+MASH 1-1-1 moves the div edge by up to two VCO periods, so with the PFD's 72 ps reset pulse the
+widest lock pulse is 477 ps at
+N = 20.1 (the model closed around the logic at tt, 4000 cycles after lock, tau set out of the way)
+and 521 ps with a 30% pump mismatch. 0.6 ns nominal fell to 448 ps at the fast passives, so the
+nominal is now 0.9 ns, which leaves 644 ps at ff_cold. At the slow passives it is 1.24 ns, 31% of a
+reference period, so a loop more than about 0.24% off frequency is still flagged within the
+256-cycle lock count. The model bench measures both values at its corner with
+``benches/model/pwdet.sp`` and runs the model with them.
+
+.. list-table:: Pulse-width detector, narrowest flagged pulse from ``pwdet_tb.sp`` (schematic, transistor-level)
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - fast, hot
-   * - Integer tau on UP, on DN, ps
-     - 148, 144
-     - 116, 112
-   * - Fractional tau on UP, on DN, ps
-     - 608, 600
-     - 448, 448
-   * - Flag width for a pulse at tau, ps
-     - 67 to 78
-     - 70 to 76
-   * - Supply current with lock pulses, uA
-     - 0.89
-     - 1.1
+   * - Corner
+     - Integer tau on UP, on DN, ps
+     - Fractional tau on UP, on DN, ps
+   * - tt
+     - 150, 148
+     - 909, 906
+   * - ss_hot
+     - 200, 198
+     - 1240, 1238
+   * - ff_cold
+     - 111, 109
+     - 645, 644
+   * - FF, 125 C, 0.735 V, passives 0.85
+     - 115, 113
+     - 664, 660
+   * - SS, -40 C, 0.665 V, passives 1.15
+     - 197, 195
+     - 1218, 1215
+
+A flag for a pulse 5% over tau is 57 to 165 ps wide and clears 71 to 136 ps after the pulse ends.
+The testbench finds each tau by bisection, one reference cycle from rest for each trial, with a
+pulse pair that ends together as the PFD's reset ends both. It runs on KLU, because with the default
+solver it has no operating point at ff_cold.
 
 Reset retimer and divider reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1283,10 +1299,6 @@ The window comparators' worst offset over eight seeds is 9.5 mV at tt and 10.3 m
 mismatch sweeps at tt and 7 of 16 at that crossing. Shorter steps, more iterations and 100 fF on the
 ladder taps did not cure it, and the cause is not found yet. The kickback on vctrl has therefore not
 been measured.
-
-The pulse-width detector has been run only at tt and at FF, 125 C and 0.665 V with fast passives.
-There its fractional tau is 448 ps, under the widest fractional lock pulse of about 0.46 ns, so a
-locked fractional loop could see flagged cycles.
 
 Four limits of the first blocks remain. With a 15 mV sigma threshold offset the pump's up/down
 mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone) against a 3 percent aim, and Design

@@ -366,10 +366,14 @@ Standby seed that stops at the preset's release (open)
    with a 1 ns maximum step. The bench now treats a stall like a failed operating point and tries
    the next way, but no way gets through, so the standby bench gives no figure at tt.
 
-Pulse-width detector at fast passives (open)
+Pulse-width detector at fast passives
    The detector's tau follows its RC, so with passives at 0.85 and fast devices at 125 C the
-   fractional tau falls to 448 ps, under the widest fractional lock pulse of about 0.46 ns. Still
-   open: a tau that tracks the reference period, or a wider fractional setting.
+   fractional tau fell to 448 ps, under the widest fractional lock pulse of about 0.46 ns. The
+   model closed around the logic then put the widest fractional lock pulse at 477 ps (N = 20.1,
+   PFD reset 72 ps) and 521 ps with a 30% pump mismatch. Fix: the fractional capacitor went from
+   18 fF to 30 fF for 0.9 ns nominal, so the lowest fractional tau is 644 ps at ff_cold, and a
+   one-fin PMOS holds the switched capacitor's far node in integer mode, where it had floated. The
+   model bench now measures both taus at its corner instead of taking the design values.
 
 Divider limit read from a short window
    The divider bench first read 16.5 GHz at tt, because its run was too short for four modulus-16

@@ -99,15 +99,16 @@ First review
      - The lock detector was blind to a fast VCO and kept lock through standby, and it dropped lock
        on a small rail or temperature move near the window edge.
      - serious
-     - pwdet flags a pulse wider than tau (0.15 ns integer, 0.6 ns fractional). Lock is cleared on
+     - pwdet flags a pulse wider than tau (0.15 ns integer, 0.9 ns fractional). Lock is cleared on
        entering standby. The window sets a recal bit and leaves lock alone.
      - ``tb/ctrl_seq_tb.sv`` keeps lock and the band with vctrl held above the window (recal set),
        keeps lock through three flagged cycles and drops it after four, and clears lock on entering
        standby. Carried by lock_detect (built). The logic bench runs the loop cases around the model
        as ``fast_open`` (VCO 2000 ppm fast), ``standby_cs_offset`` (standby with Cs 20 mV off) and
-       ``rail_step`` (lock 2 mV inside vhi followed by a rail step) (built). pwdet is built and its
-       testbench has run at tt and the fast-and-hot crossing only. There its fractional tau is under
-       the widest fractional lock pulse.
+       ``rail_step`` (lock 2 mV inside vhi followed by a rail step) (built). pwdet's testbench
+       (``benches/blocks/pwdet_tb.sp``) has run at tt, ss_hot, ff_cold and both crossings, and its
+       lowest fractional tau (644 ps at ff_cold) is over the widest fractional lock pulse of the model
+       (477 ps). The model bench measures both taus at its corner.
    * - DR-8
      - Phase margin fell to 46.9 deg at an 8.7 MHz crossover with slow passives, because Cs sits
        beside C2 while phis is closed.
