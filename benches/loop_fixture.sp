@@ -14,11 +14,13 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * reference through its source impedance
-* Before step_from the reference is the unmoved copy, so the release, which follows refd, is the
-* same with and without the step. step_from falls in a low phase of both copies.
-Vrefa refa 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {period/2-edge} {period})
-Vrefb refb 0 pulse(0 {vdd} {ref_delay+step} {edge} {edge} {period/2-edge} {period})
-Bref refsource 0 v = time < {step_from} ? v(refa) : v(refb)
+* Two pulse sources in series make the reference. The first gives the pulses before step_from and
+* stops, the second gives the moved ones after it, so the release, which follows refd, is the same
+* with and without the step. step_from falls in a low phase. With a behavioural switch between two
+* copies here, runs stopped with a time step too small at node ref.
+.param ahead={floor((step_from-ref_delay)/period)+1}
+Vrefa refsource refmid pulse(0 {vdd} {ref_delay} {edge} {edge} {period/2-edge} {period} {ahead})
+Vrefb refmid 0 pulse(0 {vdd} {ref_delay+ahead*period+step} {edge} {edge} {period/2-edge} {period})
 Rref refsource ref 200
 
 * bench logic drivers, standing for the control logic's outputs

@@ -16,6 +16,9 @@ N = 22
 F_TARGET = N * F_REF
 ICP_CODE = 2
 KVCO_DESIGN = 31e9
+# Gear at 3 ps runs the ring about 0.17 % slow against trap at 1 ps, alike in the band search and
+# in both runs of a pair. At 4 ps that error nearly doubles. Gear at 2 ps, 5 ps or unbounded, and
+# trap at 2.5 to 5 ps, stalled in the 20 ns closed-loop probe at tt.
 MAX_STEP = 3e-12
 WINDOWS_FRACTION = (0.486, 0.6)
 
@@ -134,7 +137,9 @@ def deck(title, includes, params, body=(), control=(), fixture=FIXTURE):
     # tolerance of 1 pA, Newton chases the leakage of the guard's weak-inversion units and takes
     # several times the iterations, so 100 pA is used. The hold decks keep the default.
     # Trap aborts on a Newton failure in band 0 at ss_hot, and gear runs through it.
-    lines += [".options method=gear abstol=1e-10", *body, "", ".control", "set num_threads=1",
+    # Sparse is named because KLU loses the operating point. Its gmin stepping meets a singular matrix
+    # and the transient starts with vctrl at 0.2 V and the ring stopped.
+    lines += [".options method=gear abstol=1e-10 sparse", *body, "", ".control", "set num_threads=1",
               # Plain Newton first, then gmin and source stepping. Started straight at gmin
               # stepping, the operating point at tt fails on the sampler dummies' internal nodes.
               "optran 0 1 1 1p 1n 0",
