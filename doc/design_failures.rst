@@ -336,10 +336,38 @@ Loop runs that stall
    once with a 2.4 ps step, and then 2.7 ps. Every stalled run so far went through at 2.4 ps, at the
    cost of a quarter more CPU for that run.
 
-Pair at ss_hot (open)
-   The two-run form at ss_hot on commit 032d09f read one divided period that did not hold 22 VCO
-   periods, and an agreement of 29.3 percent against 20. Its first div edge came 180 ps late, and a
-   late start may meet P's change from 7 to 6 at 15.5 ns in the fixture. Not found yet.
+Fixture's modulus change after the second period's read
+   The two-run form at ss_hot on commit 032d09f read a second divided period of 23 VCO periods, in
+   both runs, and an agreement of 29.3 percent against 20. The cells read their p bits eight VCO
+   periods after a div edge, so after the first div edge at 14.13 ns the second period's read came
+   near 15.6 ns, and the fixture changed P from 7 to 6 only at 15.5 ns plus its driver's delay. The
+   same read comes near 15.45 ns at tt. Fix: the fixture changes P at 13.5 ns, between the first
+   period's read near 11.2 ns and the second's. On the chip the modulus register changes P on the
+   first div edge, inside the same gap. The pair at ss_hot on commit bb76789 with this fixture
+   then read count_ok 1 and correction_ok 1.
+
+Pair at ss_hot reads a faster loop than the model (open)
+   With the counts right the pair at ss_hot reads an agreement of 27.6 percent. The transistor step
+   response crosses zero at cycle 12, and the model's at cycle 15. A model with Kvco times Icp 1.3
+   times larger reads 2.1 percent, and the model bench's measured Icp at code 5 (49.3 uA) is below
+   the 51.9 uA that the loop bench takes from the design formula, so the pump's DC current is not
+   the cause. Not found yet.
+
+Reference switch that stalled the loop runs
+   Every stalled loop run at ss_hot named node ref with a time step near 4e-24 s, at 22.26, 26.21
+   and 98.21 ns, each in the middle of a high phase. The reference came from a behavioural source
+   that switched between the plain and the moved pulse train at step_from. Fix: two pulse sources in
+   series, the first stopping after the pulses before step_from and the second starting after it.
+   The run with the step that had stalled at 22.26 ns at a 3 ps step then ran to 30 ns, which is one
+   run and shows only that this stall is gone.
+
+No cheaper setting for the loop deck
+   A search for a cheaper loop deck at tt (a 20 ns closed-loop deck, each setting run once) found
+   none that keeps the answer. Device evaluation is 89 percent of the time and the 3 ps maximum step
+   sets 96 percent of the steps. Gear at 2, 5 ps or unbounded and trap at 2.5 to 5 ps stalled, KLU
+   lost the operating point, and gear at 4 ps doubled the error. Gear at 3 ps itself runs the ring
+   0.17 percent slow against trap at 1 ps (28 ps of div edge in 20 ns), alike in the band search and
+   in both runs of a pair. The decks now name the sparse solver.
 
 Settling run with stand-ins no longer cheap
    The loop bench's settling run replaced the ring, shifters and divider with fitted stand-ins. With
