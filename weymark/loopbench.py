@@ -139,7 +139,10 @@ def deck(title, includes, params, body=(), control=(), fixture=FIXTURE):
     # Trap aborts on a Newton failure in band 0 at ss_hot, and gear runs through it.
     # Sparse is named because KLU loses the operating point. Its gmin stepping meets a singular matrix
     # and the transient starts with vctrl at 0.2 V and the ring stopped.
-    lines += [".options method=gear abstol=1e-10 sparse", *body, "", ".control", "set num_threads=1",
+    # The operating point's gmin stepping runs out of iterations at the default limits on some
+    # decks and not on others that differ only in a source's form, so the limits are raised.
+    lines += [".options method=gear abstol=1e-10 sparse itl1=1000 itl2=1000", *body, "", ".control",
+              "set num_threads=1",
               # Plain Newton first, then gmin and source stepping. Started straight at gmin
               # stepping, the operating point at tt fails on the sampler dummies' internal nodes.
               "optran 0 1 1 1p 1n 0",
