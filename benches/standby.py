@@ -10,7 +10,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weymark.measure import MeasureError, signoff_environment, check_log, read_table  # noqa: E402
-from weymark.standby import ATTEMPTS, START_FAILED, value_at, with_mismatch, worst_signed  # noqa: E402
+from weymark.standby import (ATTEMPTS, START_FAILED, nodeset_from_log, value_at, with_mismatch,  # noqa: E402
+                             worst_signed)
 
 SEEDS = range(1, 9)
 HOLD = 10e-6
@@ -21,13 +22,17 @@ START = 200e-9
 
 FIXTURE = Path(__file__).resolve().parent / "standby_fixture.sp"
 
+# Backward Euler (trap with maxord=1), as in the preset bench. The control nodes sit behind 200 ohm
+# on femtofarads, and after the preset's release plain trap rings on them with a sign change every
+# step until some runs stop with a time step too small.
+
 DECK = """\
 * standby bench, {title}
 .include {header}
 .include {netlist}
 .include {fixture}
-
-.options method=trap {options}
+{nodeset}
+.options method=trap maxord=1 {options}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -56,23 +61,29 @@ def environment():
         fail(str(error))
 
 
-def simulate(folder, title, header, netlist, temp):
-    """Run one hold and return vctrl's change and Cs minus vctrl at the end, in mV."""
+def simulate(folder, title, header, netlist, temp, nodeset=None):
+    """Run one hold and return vctrl's change, Cs minus vctrl at the end in mV, and the log.
+
+    The answer is None when no way into standby gets through.
+    """
     deck = folder / f"{title}.sp"
     table = folder / f"{title}.txt"
     log = folder / f"{title}.log"
+    include = f".include {nodeset}" if nodeset else ""
     for pumpon, options, start in ATTEMPTS:
         deck.write_text(DECK.format(title=title, header=header, netlist=netlist, fixture=FIXTURE,
-                                    pumpon=pumpon, options=options, start=start, stop=f"{START + HOLD:.4e}",
-                                    table=table.name))
+                                    nodeset=include, pumpon=pumpon, options=options, start=start,
+                                    stop=f"{START + HOLD:.4e}", table=table.name))
         with open(log, "w") as out:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                     stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
         if not START_FAILED.search(text):
             break
-        print(f"standby: {title}: failed to start or stopped with pumpon={pumpon}, options '{options}' and "
-              f"start '{start}'", file=sys.stderr)
+        print(f"standby: {title}: failed to start or stopped with pumpon={pumpon}, options '{options}', "
+              f"start '{start}' and {'the nodeset' if nodeset else 'no nodeset'}", file=sys.stderr)
+    else:
+        return None
     if result.returncode != 0:
         raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}")
     check_log(text)
@@ -85,7 +96,7 @@ def simulate(folder, title, header, netlist, temp):
     end = START + HOLD
     drift = value_at(time, vctrl, end, "vctrl") - value_at(time, vctrl, START, "vctrl")
     offset = value_at(time, cs, end, "Cs") - value_at(time, vctrl, end, "vctrl")
-    return drift * 1e3, offset * 1e3
+    return drift * 1e3, offset * 1e3, text
 
 
 def main():
@@ -104,9 +115,27 @@ def main():
             path.write_text(with_mismatch(netlist, seed, sigma))
             samples.append((f"seed{seed}", str(path)))
 
+        # A sample whose operating point fails every way from scratch starts again from the operating
+        # point of the first sample that got through. The op of this deck is fragile (at tt one
+        # 0.34 mV draw on a preset switch device made every way fail), and Newton converges from a
+        # few millivolts away.
+        nodeset = folder / "standby_nodeset.sp"
+        nodeset.unlink(missing_ok=True)
+        outcomes, retry = {}, []
         for label, path in samples:
-            drifts[label], offsets[label] = simulate(folder, f"standby_{label}", env["SIGNOFF_HEADER"],
-                                                     path, temp)
+            outcomes[label] = simulate(folder, f"standby_{label}", env["SIGNOFF_HEADER"], path, temp)
+            if outcomes[label] is None:
+                retry.append((label, path))
+            elif not nodeset.exists():
+                nodeset.write_text(nodeset_from_log(outcomes[label][2]))
+        for label, path in retry:
+            if not nodeset.exists():
+                raise MeasureError("no sample has an operating point")
+            outcomes[label] = simulate(folder, f"standby_{label}", env["SIGNOFF_HEADER"], path, temp, nodeset)
+            if outcomes[label] is None:
+                raise MeasureError(f"standby_{label}: no way into standby got through, with or without the nodeset")
+        for label, _ in samples:
+            drifts[label], offsets[label], _ = outcomes[label]
         drift_label, drift = worst_signed(drifts)
         offset_label, offset = worst_signed(offsets)
     except (MeasureError, OSError) as err:

@@ -47,6 +47,16 @@ Nm11 modout clk xm4 vss nmos_lvt l=20n nfin=2 $ two in series
 Nm12 xm4 ym vss vss nmos_lvt l=20n nfin=2 $ two in series
 Nm13 modout rst vss vss nmos_lvt l=20n nfin=1 $ holds modout low with the clock stopped
 
+* stack nodes in reset
+* With clk low and qa, modin and modout held low, these stack nodes sit between two off devices and
+* float on leakage, which leaves the operating point at -40 C without a solution. Each gets a
+* one-fin holder to the level it has anyway in reset, so none of them fights a driver.
+Nhxa3 xa3 rst vss vss nmos_rvt l=20n nfin=1 $ holds only a stack node, one fin of regular VT
+Nhxa4 xa4 rst vss vss nmos_rvt l=20n nfin=1 $ same
+Nhxm1 xm1 rstb vdd vdd pmos_rvt l=20n nfin=1 $ same, to vdd because modinb may turn Nm1 on
+Nhxm2 xm2 rst vss vss nmos_rvt l=20n nfin=1 $ same
+Nhxm3 xm3 rst vss vss nmos_rvt l=20n nfin=1 $ same
+
 * wire load
 Cw_rst rst vss {cwire}
 Cw_modinb modinb vss {cwire}

@@ -22,24 +22,39 @@ Rbias sbias vss {25k*rscale} $ 50 mV at 2 uA
 Nbiasoff ibias enb vss vss nmos_lvt l=20n nfin=1 $ parks every mirror off when disabled
 
 * follower tail
-Nftail ftail ibias sftail vss nmos_lvt l=40n nfin=1 m=8 $ 8 uA tail, four times the input
-Rftail sftail vss {6.25k*rscale} $ 50 mV at 8 uA
+Nftail ftail ibias sftail vss nmos_lvt l=40n nfin=1 m=4 $ 4 uA, 2 uA a side
+Rftail sftail vss {12.5k*rscale} $ 50 mV at 4 uA
 
-* follower pair, 64 units a side
-* Each side is 64 parallel units, so its threshold offset is the mean of 64 draws.
-Nfin fdiode vctrl ftail vss nmos_lvt l=40n nfin=1 m=64 $ vctrl side, offset averaged over 64 units
-Nfout vguard vguard ftail vss nmos_lvt l=40n nfin=1 m=64 $ vguard side, as Nfin
+* follower input pair
+* vctrl drives the side that feeds the output stage, because that stage inverts.
+Nfin fstage vctrl ftail vss nmos_lvt l=40n nfin=1 m=512 $ vctrl side, offset averaged over 512 units
+Nffb fdiode vguard ftail vss nmos_lvt l=40n nfin=1 m=512 $ feedback side, as Nfin
 
-* follower mirror load, 16 units a side on a shared source resistor
-Nfld fdiode fdiode sdiode vdd pmos_lvt l=40n nfin=1 m=16 $ diode side, offset averaged over 16 units
-Nflo vguard fdiode sout vdd pmos_lvt l=40n nfin=1 m=16 $ output side, as Nfld
-Rfdiode vdd sdiode {25k*rscale} $ 0.1 V at 4 uA divides the load offset by about four
+* follower mirror
+* Long rvt units keep the diode's source-gate voltage near 0.15 V at 125 C. Short lvt units at
+* this current sit within two thermal voltages of their drain there and mirror poorly.
+Nfld fdiode fdiode sdiode vdd pmos_rvt l=160n nfin=1 m=256 $ diode side, offset averaged over 256 units
+Nflo fstage fdiode sout vdd pmos_rvt l=160n nfin=1 m=256 $ output side, as Nfld
+Rfdiode vdd sdiode {25k*rscale} $ 50 mV at 2 uA, cuts the mirror's share of the offset to a third
 Rfout vdd sout {25k*rscale} $ matches Rfdiode
 
+* follower output stage
+* Nfdrv runs at the mirror's current density over the same 50 mV, so fstage rests where fdiode does
+* at any vctrl and the mirror's two drains match. A single stage would leave vguard on the mirror's
+* output, moving with vctrl, and that drain mismatch alone gives up to 2.5 mV at the window edges.
+Nfdrv vguard fstage sdrv vdd pmos_rvt l=160n nfin=2 m=512 $ 8 uA at the density of Nfld
+Rfdrv vdd sdrv {6.25k*rscale} $ 50 mV at 8 uA, as Rfdiode
+Nfsink vguard ibias sfsink vss nmos_lvt l=40n nfin=1 m=8 $ 8 uA, pulls Cs and the parked driver down at about 3 V/us
+Rfsink sfsink vss {6.25k*rscale} $ 50 mV at 8 uA
+Nfoff fstage en vdd vdd pmos_lvt l=40n nfin=1 $ turns Nfdrv off when disabled, long against leakage
+
 * follower compensation
-* Without it vguard carries only wire and junction charge, the mirror's pole near 1 GHz sits close
-* to the output pole, and the follower rings at every sampler edge.
-Cguard vguard vss {100f*cscale} $ output pole near 0.2 GHz, well under the mirror's
+* Cs and the parked driver's 1 pF reach vguard through switches, so the load changes tenfold
+* between normal operation and standby. The phase margin stays at 75 degrees or more with either
+* load at every corner.
+Cfmiller vguard fzero {1p*cscale} $ unity gain near 8 MHz at tt and 4 MHz at ss_hot
+Rfzero fzero fstage {20k*rscale} $ about twice 1/gm of Nfdrv, moves the zero into the left half-plane
+Cguard vguard vss {100f*cscale} $ takes the switches' charge at each edge
 
 * preset driver bias while preset is high
 Ndtail dtail ibias dfoot vss nmos_lvt l=40n nfin=10 $ 10 uA for the first stage
@@ -84,6 +99,10 @@ Cw_sftail sftail vss {cwire}
 Cw_sdtail sdtail vss {cwire}
 Cw_ssink ssink vss {cwire}
 Cw_fdiode fdiode vss {cwire}
+Cw_fstage fstage vss {cwire}
+Cw_fzero fzero vss {cwire}
+Cw_sdrv sdrv vss {cwire}
+Cw_sfsink sfsink vss {cwire}
 Cw_sdiode sdiode vss {cwire}
 Cw_sout sout vss {cwire}
 Cw_dtail dtail vss {cwire}

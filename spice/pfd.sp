@@ -47,6 +47,20 @@ Npr2 rst rstb vdd vdd pmos_lvt l=20n nfin=1 $ rstb low forces reset
 Nnr1 rst both rst_mid vss nmos_lvt l=20n nfin=3 $ releases reset, 3 fins in the stack
 Nnr2 rst_mid rstb vss vss nmos_lvt l=20n nfin=3 $ stack of 3 fins
 
+* stack nodes while rstb is low
+* With q_up, q_dn and x held low, these nodes sit between off devices and float on leakage, which
+* leaves the operating point at -40 C without a solution. Each is held at a level that no on
+* device contradicts. The low holders need a high gate, and rst itself carries the reset pulse, so
+* rstb gets its own inverter rather than loading rst.
+Nheldn held rstb vss vss nmos_lvt l=20n nfin=1 $ static line, minimum
+Nheldp held rstb vdd vdd pmos_lvt l=20n nfin=1 $ static line, minimum
+Nhpre_up pre_up held vss vss nmos_rvt l=20n nfin=1 $ holds a stack node only, one fin of regular VT
+Nhpre_dn pre_dn held vss vss nmos_rvt l=20n nfin=1 $ same
+Nhstack_up stack_up rstb vdd vdd pmos_rvt l=20n nfin=1 $ same, high because refd may turn Nnu2 on
+Nhstack_dn stack_dn rstb vdd vdd pmos_rvt l=20n nfin=1 $ same, high because div may turn Nnd2 on
+Nhboth both_mid held vss vss nmos_rvt l=20n nfin=1 $ same, low so the first reset after a release is as quick as any other
+Nhrst rst_mid rstb vdd vdd pmos_rvt l=20n nfin=1 $ same
+
 * up outputs
 Npuo1 upb q_up vdd vdd pmos_lvt l=20n nfin=3 $ pump switch gate load of a few fins
 Nnuo1 upb q_up vss vss nmos_lvt l=20n nfin=3 $ pump switch gate load of a few fins
@@ -83,6 +97,7 @@ Cw_pass_dn pass_dn vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_dnb dnb vss {cwire}
 Cw_both both vss {cwire}
+Cw_held held vss {cwire}
 Cw_both_mid both_mid vss {cwire}
 Cw_rst_mid rst_mid vss {cwire}
 Cw_rst rst vss {cwire}

@@ -28,6 +28,10 @@ Nds7 div_runb refd div_run_p vdd pmos_lvt l=20n nfin=1 $ holds the clear state, 
 Nds8 div_runb div_arm div_run_p vdd pmos_lvt l=20n nfin=1 $ holds the clear state, minimum
 Nds9 div_run div_runb vdd vdd pmos_lvt l=20n nfin=1 $ feedback and output inverter, minimum
 Nds10 div_run div_runb vss vss nmos_lvt l=20n nfin=1 $ feedback and output inverter, minimum
+* With the input low, div_run and div_arm low and refd low, the pull-down stack floats on
+* leakage. Both of its nodes are pulled up while the input is low, the level div_runb has then.
+Nhds_run div_run_n div_rstb_in vdd vdd pmos_rvt l=20n nfin=1 $ holds a stack node only, one fin of regular VT
+Nhds_set div_set_n div_rstb_in vdd vdd pmos_rvt l=20n nfin=1 $ same
 
 * divider flop, output
 * Two more stages put the release 20 ps or more behind refd, so refd has finished rising at the
@@ -58,6 +62,8 @@ Nps7 pfd_runb refd pfd_run_p vdd pmos_lvt l=20n nfin=1 $ mirror of the divider f
 Nps8 pfd_runb pfd_arm pfd_run_p vdd pmos_lvt l=20n nfin=1 $ mirror of the divider flop
 Nps9 pfd_run pfd_runb vdd vdd pmos_lvt l=20n nfin=1 $ mirror of the divider flop
 Nps10 pfd_run pfd_runb vss vss nmos_lvt l=20n nfin=1 $ mirror of the divider flop
+Nhps_run pfd_run_n pfd_rstb_in vdd vdd pmos_rvt l=20n nfin=1 $ mirror of the divider flop
+Nhps_set pfd_set_n pfd_rstb_in vdd vdd pmos_rvt l=20n nfin=1 $ mirror of the divider flop
 
 * PFD flop, output
 Npo1 pfd_outb pfd_run vdd vdd pmos_lvt l=40n nfin=1 $ mirror of the divider flop

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from weymark.measure import MeasureError
-from weymark.standby import settling_time, value_at, with_mismatch, worst_signed
+from weymark.standby import nodeset_from_log, settling_time, value_at, with_mismatch, worst_signed
 
 CELLS = (Path(__file__).parent / "cases" / "standby_cells.sp").read_text()
 
@@ -142,3 +142,52 @@ def test_worst_keeps_sign_in_both_orders():
 def test_worst_of_missing_or_garbled_fails(values):
     with pytest.raises(MeasureError):
         worst_signed(values)
+
+
+# starting point from a logged solution
+
+SOLUTION = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                      0.735
+en                                       0.735
+sel0                               1.04483e-10
+xguard.fstage                         0.402551
+n.xguard.nfdrv#di                     0.402000
+vstartsrc#branch                  -1.00996e-14
+
+ Reference value :  0.00000e+00
+vctrl                                      0.5
+"""
+
+
+def test_nodeset_takes_every_node_and_no_branch_or_internal_node():
+    assert nodeset_from_log(SOLUTION).splitlines() == [
+        ".nodeset v(vdd)=0.735",
+        ".nodeset v(en)=0.735",
+        ".nodeset v(sel0)=1.04483e-10",
+        ".nodeset v(xguard.fstage)=0.402551",
+    ]
+
+
+def test_nodeset_keeps_sign_and_exponent():
+    text = SOLUTION.replace("1.04483e-10", "-2.5e-03")
+    assert ".nodeset v(sel0)=-0.0025" in nodeset_from_log(text).splitlines()
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SOLUTION.replace("Initial Transient Solution", "Operating point"),
+    SOLUTION.replace("Node                                   Voltage", "Name Value"),
+    SOLUTION.split("vdd ")[0] + "\n",
+    SOLUTION.replace("0.402551", "nan"),
+    SOLUTION.replace("0.402551", "high"),
+    SOLUTION.replace("0.402551", "0.40 2551"),
+])
+def test_nodeset_from_a_missing_or_garbled_table_fails(text):
+    with pytest.raises(MeasureError):
+        nodeset_from_log(text)

@@ -15,14 +15,54 @@ SOLVERS = ("klu", "itl1=1000", "klu itl1=1000 gminsteps=100 srcsteps=100")
 
 ATTEMPTS = tuple((pumpon, options, "") for options in SOLVERS for pumpon in (0, 1))
 
-# At -40 C every solver setting fails on the sampler dummies' internal nodes. This way in takes the
-# operating point from ngspice's own transient, with the supplies ramped over 100 ns. C1 is not
-# fully charged by its end, so vctrl settles some millivolts under vstart after the release, long
-# before the hold starts. Only the model bench's nominal deck takes it, last, and first at -40 C.
-# With mismatch drawn (the standby bench's seeds at tt and ff_cold) the transient after it can still
-# stop at the preset's release, so the standby bench leaves it out for CI's CPU.
+# The model bench's nominal deck takes this way last, and first at -40 C. It takes the operating
+# point from ngspice's own transient, with the supplies ramped over 100 ns. C1 is not fully charged
+# by its end, so vctrl settles some millivolts under vstart after the release, long before the hold
+# starts. The standby bench leaves it out for CI's CPU, and starts a seed that fails every way from
+# the nominal's operating point instead.
 RAMPED_START = (1, "", "optran 1 0 0 10p 300n 100n")
 START_FAILED = re.compile(r"Transient op failed|operating point could not|initial timepoint|Timestep too small")
+
+_SOLUTION = re.compile(r"^Initial Transient Solution\s*$", re.MULTILINE)
+
+
+def nodeset_from_log(text):
+    """.nodeset lines for every node in the initial transient solution that ngspice logged.
+
+    Branch currents and device-internal nodes (names with '#') are left out. A log
+    without that table, or a table with no node or with a value that is not a
+    finite number, is refused.
+    """
+    found = _SOLUTION.search(text)
+    if found is None:
+        raise MeasureError("no initial transient solution in the log")
+    lines = text[found.end():].splitlines()
+    try:
+        start = next(number for number, line in enumerate(lines) if line.split()[:2] == ["Node", "Voltage"])
+    except StopIteration:
+        raise MeasureError("initial transient solution has no node table") from None
+
+    result = []
+    for line in lines[start + 2:]:
+        fields = line.split()
+        if not fields:
+            break
+        if len(fields) != 2:
+            raise MeasureError(f"initial transient solution: cannot read '{line.strip()}'")
+        name, value = fields
+        if "#" in name:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"initial transient solution: {name} is not a number ({value!r})") from None
+        if not math.isfinite(number):
+            raise MeasureError(f"initial transient solution: {name} is not finite")
+        result.append(f".nodeset v({name})={number:.9g}")
+    if not result:
+        raise MeasureError("initial transient solution has no node voltages")
+    return "\n".join(result) + "\n"
+
 
 _DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
 _MISMATCH = re.compile(r"\bdelvtrand\s*=", re.IGNORECASE)

@@ -1,4 +1,4 @@
-guard block testbench: preset settling into the filter, follower offset, and supply current
+guard block testbench: preset settling into the filter, follower offset and release kick, and supply current
 
 * corner, tt as written
 * For the fast-and-hot crossing use 7nm_FF.pm, vdd=0.665, rscale=cscale=0.85 and .temp 125.
@@ -43,6 +43,7 @@ Ccs cs vss {1p*cscale}
 .ic v(vctrl)={vstart} v(xlpf.zero)={vstart} v(cs)={vstart}
 
 .control
+set num_threads=1
 set width=200
 
 * preset from vhi down to vlo, then standby and off
@@ -55,6 +56,13 @@ meas tran offset_low find v(vguard) at=2.29u
 meas tran vctrl_low find v(vctrl) at=2.29u
 meas tran idd_standby find i(vdd) at=2.29u
 meas tran idd_off find i(vdd) at=2.5u
+
+* kick on vguard from the release, and when it is back within 1 mV
+let kick = (v(vguard)-v(vctrl))*1e3
+let kick_size = abs(kick)
+meas tran kick_high_down max kick from=2.1u to=2.29u
+meas tran kick_low_down min kick from=2.1u to=2.29u
+meas tran kick_settle_down_s when kick_size=1 fall=last from=2.1u to=2.29u
 let down_settle_ns = (down_settle_s-20n)*1e9
 let idd_preset_ua = -idd_preset*1e6
 let follower_offset_low_mv = (offset_low-vctrl_low)*1e3
@@ -66,6 +74,9 @@ echo "idd_preset_ua = $&idd_preset_ua"
 echo "follower_offset_vlo_mv = $&follower_offset_low_mv"
 echo "idd_standby_ua = $&idd_standby_ua"
 echo "idd_off_na = $&idd_off_na"
+let kick_settle_down_ns = (kick_settle_down_s-2.1u)*1e9
+echo "release_kick_down_mv = $&kick_low_down to $&kick_high_down"
+echo "release_settle_down_ns = $&kick_settle_down_ns"
 
 * preset from vlo up to vhi
 alterparam vstart={0.486*vdd}
@@ -77,11 +88,19 @@ meas tran up_err_mv find error at=2.068u
 meas tran up_settle_s when error=1 fall=last to=2.1u
 meas tran offset_high find v(vguard) at=2.29u
 meas tran vctrl_high find v(vctrl) at=2.29u
+let kick = (v(vguard)-v(vctrl))*1e3
+let kick_size = abs(kick)
+meas tran kick_high_up max kick from=2.1u to=2.29u
+meas tran kick_low_up min kick from=2.1u to=2.29u
+meas tran kick_settle_up_s when kick_size=1 fall=last from=2.1u to=2.29u
 let up_settle_ns = (up_settle_s-20n)*1e9
 let follower_offset_high_mv = (offset_high-vctrl_high)*1e3
 echo "preset_up_err_mv = $&up_err_mv"
 echo "preset_up_settle_ns = $&up_settle_ns"
 echo "follower_offset_vhi_mv = $&follower_offset_high_mv"
+let kick_settle_up_ns = (kick_settle_up_s-2.1u)*1e9
+echo "release_kick_up_mv = $&kick_low_up to $&kick_high_up"
+echo "release_settle_up_ns = $&kick_settle_up_ns"
 .endc
 
 .end
