@@ -2,12 +2,15 @@
 """Closed loop at N = 22 on transistors, started from the corner's preset band and vctrl."""
 
 import os
+import re
 import resource
 import sys
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
+
+import numpy as np  # noqa: E402
 
 from weymark import agreement, loopbench, measure, model  # noqa: E402
 
@@ -23,6 +26,18 @@ WHOLE_SETTLE_CYCLES = 90
 # In the two-run form, power and the sampler gap are read over the last cycles of the run without
 # the step, and no lock figure is printed, because the pair is far shorter than the whole run.
 PAIR_POWER_CYCLES = 16
+
+# The ring settles with a time constant near 1 ns after its start and after a vctrl step at ss_hot,
+# so the gain deck reads each level over the last 1.5 ns of 10 ns and of 7 ns. Read from 3 ns, as
+# the band search reads it, the first level ran 1% fast and the gain came out 17.5 GHz/V against a
+# settled 23.5. The higher level goes first, so that the start and the step both settle from above
+# and what is left of them cancels in the slope.
+GAIN_OFFSET = 5e-3
+GAIN_SWITCH = 10e-9
+GAIN_STOP = 17e-9
+GAIN_WINDOWS = ((8.5e-9, 10e-9), (15.5e-9, 17e-9))
+PUMP_FIXTURE = REPO / "benches" / "pump_fixture.sp"
+PUMP_PRINT = re.compile(r"^i\((vsenseup|vsensedn)\)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # The transistor runs cost about an hour of CPU at each corner, more than CI's whole share, so by
 # default no corner runs them and the bench stops after the cost probe and the band search.
@@ -59,11 +74,69 @@ def includes_of(env):
     return [env["header"], env["netlist"], REPO / "spice" / "div.sp", REPO / "spice" / "pll.sp"]
 
 
-def loop_params(env, start):
-    """The model at this corner's lock point: the measured gain, the pump code's current scaled with the
-    supply and rscale as the bias sets it, and the filter at the corner's passives."""
-    icp = loopbench.icp_amps(start.icp_code) * env["vdd"] / 0.7 / env["rscale"]
-    return model.LoopParams(kvco=start.extra["kvco_ghz_per_v"] * 1e9, icp=icp,
+def gain_deck(includes, start):
+    """The oscillator at the lock band with vctrl forced above the lock point, then below it."""
+    params = {"band": start.band, "vhigh": start.vctrl + GAIN_OFFSET, "vlow": start.vctrl - GAIN_OFFSET}
+    body = [f"Vforce vctrl 0 pwl(0 {{vhigh}} {GAIN_SWITCH:.4e} {{vhigh}} {GAIN_SWITCH + 50e-12:.4e} {{vlow}})"]
+    control = ["save v(clk_out)", f"tran 1p {GAIN_STOP:.4e} 0 {loopbench.MAX_STEP:.4e}", "rusage all",
+               "wrdata gain.txt v(clk_out)"]
+    return loopbench.deck("oscillator gain at the lock point", includes, params, body, control,
+                          fixture=loopbench.OSCILLATOR)
+
+
+def lock_gain(table, vdd, high, low):
+    """Kvco in Hz/V between the settled frequencies at the gain deck's two levels."""
+    edges = measure.crossings(table["time"], table["v(clk_out)"], vdd / 2, "rise")
+    f_high, f_low = (loopbench.frequency_ghz(edges, *window) * 1e9 for window in GAIN_WINDOWS)
+    gain = (f_high - f_low) / (high - low)
+    if not gain > 0:
+        raise measure.MeasureError(f"the ring runs at {f_high / 1e9:.4f} GHz at {high:.4f} V and "
+                                   f"{f_low / 1e9:.4f} GHz at {low:.4f} V, no positive gain")
+    return gain
+
+
+def pump_deck(includes, code, vout):
+    params = {"icp_code": code, "vout": vout}
+    return loopbench.deck("pump current at the lock point", includes, params,
+                          control=["op", "print i(vsenseup) i(vsensedn)"], fixture=PUMP_FIXTURE)
+
+
+def pump_currents(text):
+    """Up and down current in amps from the pump deck's log, each positive when its pump is on."""
+    found = {}
+    for name, value in PUMP_PRINT.findall(text):
+        if name in found:
+            raise measure.MeasureError(f"the pump deck prints {name} twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"the pump deck prints {name} = {value}") from None
+    if set(found) != {"vsenseup", "vsensedn"}:
+        raise measure.MeasureError("the pump deck prints no up or no down current")
+
+    # Up sources current into the held output and down sinks it, hence the sign.
+    up, down = -found["vsenseup"], found["vsensedn"]
+    if not (np.isfinite(up) and np.isfinite(down) and up > 0 and down > 0):
+        raise measure.MeasureError(f"no pump current ({up:.3g} A up, {down:.3g} A down)")
+    return up, down
+
+
+def measure_lock_point(folder, env, start):
+    """Kvco in Hz/V, up and down current in amps at the lock point, and the CPU seconds of both decks."""
+    gain_path, pump_path = folder / "gain.sp", folder / "pump.sp"
+    gain_path.write_text(gain_deck(includes_of(env), start))
+    pump_path.write_text(pump_deck(includes_of(env), start.icp_code, start.vctrl))
+    _, gain_cpu = loopbench.run_ngspice(gain_path, folder / "gain.log")
+    text, pump_cpu = loopbench.run_ngspice(pump_path, folder / "pump.log")
+    kvco = lock_gain(measure.read_table(folder / "gain.txt"), env["vdd"], start.vctrl + GAIN_OFFSET,
+                     start.vctrl - GAIN_OFFSET)
+    return kvco, *pump_currents(text), gain_cpu + pump_cpu
+
+
+def loop_params(env, kvco, up, down):
+    """The model at this corner's lock point: the measured gain and pump currents, and the filter at the
+    corner's passives."""
+    return model.LoopParams(kvco=kvco, icp=up, icp_mismatch=(down - up) / up,
                             r1=loopbench.R1 * env["rscale"], c1=loopbench.C1 * env["cscale"],
                             c2=loopbench.C2 * env["cscale"], cs=loopbench.CS * env["cscale"], n=loopbench.N)
 
@@ -100,9 +173,15 @@ def whole_run(folder, env, start):
 
 def two_runs(folder, env, start):
     cycles = agreement.AGREEMENT_CYCLES
+    kvco, up, down, cpu_lock_point = measure_lock_point(folder, env, start)
+    params = loop_params(env, kvco, up, down)
+    show("kvco_lock_ghz_per_v", kvco / 1e9)
+    show("icp_ua", up * 1e6)
+    show("icp_mismatch_pct", params.icp_mismatch * 100, 3)
+    show("cpu_lock_point_s", cpu_lock_point)
+
     pair, figures, (cpu_step, cpu_still) = loopbench.run_pair(folder, includes_of(env), env["vdd"], start, cycles,
                                                               STEP_S, PAIR_POWER_CYCLES)
-    params = loop_params(env, start)
     predicted = model.phase_step_response(params, STEP_S, cycles)
     with open(folder / "step_response.csv", "w") as out:
         out.write("cycle,transistor_ps,model_ps\n")
@@ -117,7 +196,6 @@ def two_runs(folder, env, start):
     show("settle_ns", figures.settle_ns)
     show("power_mw", figures.power_mw)
     show("phis_gap_ps", figures.phis_gap_ps)
-    show("icp_ua", params.icp * 1e6)
     show("count_ok", int(pair.count_ok))
     show("correction_ok", int(pair.correction_ok))
     show("step_first_ps", pair.response_s[0] * 1e12)

@@ -24,9 +24,11 @@ F_REF = 250e6
 MODULI = (20, 22, 24)
 CODES = 8
 
-# ring runs: vlo read before the step at 4 ns, vhi after it, and the small step at 10 ns
-FIRST = (1.8e-9, 4.0e-9)
-SECOND = (6.0e-9, 8.0e-9)
+# ring runs: vlo read before the step at 5.5 ns, vhi after it, and the small step at 10 ns
+# The ring settles with a time constant near 1 ns after its start and after the step at ss_hot, and
+# read from 1.8 ns and 2 ns after them the gain came out about 10 percent low there.
+FIRST = (3.5e-9, 5.5e-9)
+SECOND = (9.5e-9, 11.0e-9)
 STEP_AT = 10.02e-9
 SMALL_STEP = 5e-3
 

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from benches import loop as bench
 from weymark import loopbench as lb
 from weymark.measure import MeasureError, Table
 
@@ -207,3 +208,94 @@ def test_deck_sets_every_fixture_parameter(tmp_path):
     assert "rshunt" not in text and "\n.ic" not in text
     # the fixture's own parameters come first, so the deck's override them
     assert text.index(str(lb.FIXTURE)) < text.index(".param band")
+
+
+# lock-point decks of the loop bench
+
+def gain_table(f_high, f_low, stop=bench.GAIN_STOP):
+    """clk_out at f_high until the gain deck's switch and at f_low after it."""
+    time = np.arange(0, stop, 1e-12)
+    high = np.arange(0.2e-9, bench.GAIN_SWITCH, 1 / f_high)
+    low = high[-1] + 1 / f_low + np.arange(0, stop, 1 / f_low)
+    return Table({"time": time, "v(clk_out)": square(time, np.concatenate([high, low[low < stop - 0.1e-9]]), 60e-12)})
+
+
+def test_lock_gain_known_answer():
+    # 200 MHz over 10 mV
+    table = gain_table(5.6e9, 5.4e9)
+    assert bench.lock_gain(table, VDD, 0.36, 0.35) == pytest.approx(20e9, rel=2e-3)
+    with pytest.raises(MeasureError):
+        bench.lock_gain(table, VDD, 0.35, 0.36)
+    with pytest.raises(MeasureError):
+        bench.lock_gain(gain_table(5.4e9, 5.6e9), VDD, 0.36, 0.35)
+
+
+def test_lock_gain_needs_both_windows():
+    with pytest.raises(MeasureError):
+        bench.lock_gain(gain_table(5.6e9, 5.4e9, stop=13e-9), VDD, 0.36, 0.35)
+    table = gain_table(5.6e9, 5.4e9)
+    del table["v(clk_out)"]
+    with pytest.raises(KeyError):
+        bench.lock_gain(table, VDD, 0.36, 0.35)
+
+
+def test_gain_deck_holds_the_higher_level_first(tmp_path):
+    text = bench.gain_deck([tmp_path / "cells.spice"], lb.Start(3, 0.35))
+    assert str(lb.OSCILLATOR) in text and str(lb.FIXTURE) not in text
+    assert ".param vhigh=0.355\n" in text and ".param vlow=0.345\n" in text and ".param band=3\n" in text
+    assert "pwl(0 {vhigh} 1.0000e-08 {vhigh} 1.0050e-08 {vlow})" in text
+    assert f"tran 1p {bench.GAIN_STOP:.4e} 0 " in text
+    (first_start, first_stop), (second_start, second_stop) = bench.GAIN_WINDOWS
+    assert first_stop <= bench.GAIN_SWITCH < second_start and second_stop <= bench.GAIN_STOP
+
+
+PUMP_LOG = """Note: Starting true gmin stepping
+i(vsenseup) = -4.92566272214e-05
+i(vsensedn) = 4.922550624542e-05
+ngspice-45 done
+"""
+
+
+def test_pump_currents_known_answer():
+    up, down = bench.pump_currents(PUMP_LOG)
+    assert up == pytest.approx(49.2566e-6, rel=1e-5)
+    assert down == pytest.approx(49.2255e-6, rel=1e-5)
+
+
+def test_pump_currents_refuse_a_wrong_sign_or_a_missing_line():
+    swapped = PUMP_LOG.replace("= -4.925", "= 4.925").replace("= 4.9225", "= -4.9225")
+    for text in (swapped, PUMP_LOG.replace("i(vsensedn)", "i(vsense)"), PUMP_LOG.replace("4.922550624542e-05", "4.9x"),
+                 PUMP_LOG + "i(vsenseup) = -4.9e-05\n", ""):
+        with pytest.raises(MeasureError):
+            bench.pump_currents(text)
+
+
+def test_pump_deck_holds_the_output_at_the_lock_point(tmp_path):
+    text = bench.pump_deck([tmp_path / "cells.spice"], 5, 0.3531)
+    assert str(bench.PUMP_FIXTURE) in text
+    assert ".param icp_code=5\n" in text and ".param vout=0.3531\n" in text
+    assert "\nop\n" in text and "print i(vsenseup) i(vsensedn)" in text
+
+
+def test_loop_params_take_the_measured_gain_and_currents():
+    env = {"vdd": 0.665, "rscale": 1.15, "cscale": 1.15}
+    params = bench.loop_params(env, 23.5e9, 49.3e-6, 50.3e-6)
+    assert params.kvco == 23.5e9 and params.icp == 49.3e-6
+    assert params.icp_mismatch == pytest.approx(1 / 49.3)
+    assert bench.loop_params(env, 23.5e9, 50.3e-6, 49.3e-6).icp_mismatch == pytest.approx(-1 / 50.3)
+    assert params.r1 == pytest.approx(lb.R1 * 1.15) and params.c1 == pytest.approx(lb.C1 * 1.15)
+    assert params.cs == pytest.approx(lb.CS * 1.15) and params.n == lb.N
+
+
+def test_max_step_of_reads_the_transient_line(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run\n.control\ntran 1p 1.3100e-07 0 2.4000e-12\n.endc\n")
+    assert lb.max_step_of(deck) == pytest.approx(2.4e-12)
+
+
+@pytest.mark.parametrize("body", ["* no transient\n", "tran 1p 1e-9 0 3e-12\ntran 1p 2e-9 0 3e-12\n"])
+def test_max_step_of_needs_exactly_one_transient(tmp_path, body):
+    deck = tmp_path / "run.sp"
+    deck.write_text(body)
+    with pytest.raises(MeasureError):
+        lb.max_step_of(deck)

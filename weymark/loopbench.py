@@ -121,6 +121,14 @@ def run_together(runs, may_fail=()):
     return [(text, seconds) for text, seconds, _, _ in results]
 
 
+def max_step_of(deck_path):
+    """The maximum time step of a written deck's transient."""
+    found = re.findall(r"^tran 1p \S+ 0 (\S+)$", Path(deck_path).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{deck_path}: {len(found)} transient lines, expected one")
+    return float(found[0])
+
+
 def analysis_marks(text):
     """The transient CPU seconds that each 'rusage all' printed, in order."""
     return [float(value) for value in re.findall(r"Transient analysis time\s*=\s*([-+.\deE]+)", text)]
@@ -152,9 +160,11 @@ def deck(title, includes, params, body=(), control=(), fixture=FIXTURE):
 
 # open-loop search on the oscillator alone
 
-SEGMENT = 5e-9
-STOP_OPEN = 11e-9
-WINDOWS = ((3e-9, 5e-9), (8e-9, 11e-9))
+# The ring settles with a time constant near 1 ns after its start and after the vctrl step at
+# ss_hot, so each level is read from 4 ns after either.
+SEGMENT = 6.5e-9
+STOP_OPEN = 13e-9
+WINDOWS = ((4e-9, 6.5e-9), (10.5e-9, 13e-9))
 
 
 def open_loop_deck(includes, sweeps, data_prefix, stop=STOP_OPEN):
@@ -474,5 +484,18 @@ def run_pair(folder, includes, vdd, start, cycles, step_s, figure_cycles):
                                     clock=True))
         runs.append((path, folder / f"{name}.log"))
     seconds = [cpu for _, cpu in run_together(runs)]
+
+    # A stalled run goes on at a shorter step, and the ring's frequency moves with the step (0.1
+    # percent between 3 and 2.4 ps at tt), so a run left at a longer step than its twin runs again.
+    steps = [max_step_of(path) for path, _ in runs]
+    again = [index for index, step in enumerate(steps) if step > min(steps)]
+    if again:
+        for index in again:
+            path = runs[index][0]
+            path.write_text(path.read_text().replace(f" 0 {steps[index]:.4e}\n", f" 0 {min(steps):.4e}\n"))
+        for index, (_, cpu) in zip(again, run_together([runs[index] for index in again])):
+            seconds[index] += cpu
+        if len({max_step_of(path) for path, _ in runs}) != 1:
+            raise measure.MeasureError("the two runs of the pair ended at different time steps")
     stepped, still = (measure.read_table(folder / f"{name}.txt") for name in ("step", "still"))
     return step_response(stepped, still, vdd, cycles, step_s), lock_figures(still, vdd, figure_cycles), seconds

@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 .param vlo={0.486*vdd} vhi={0.6*vdd} vmid={0.543*vdd}
-.param b0=0 b1=0 b2=0 b3=0 small=0 tstep=4n
+.param b0=0 b1=0 b2=0 b3=0 small=0 tstep=5.5n
 
 * vctrl through a source impedance, from vlo to vhi or 5 mV up from the middle tap
 .param vfirst={vlo + small*(vmid - vlo)} vsecond={vhi + small*(vmid + 5m - vhi)}
@@ -26,7 +26,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam b2=$&bit2
   alterparam b3=$&bit3
   reset
-  tran 1p 8n 0 3p
+  tran 1p 11n 0 3p
   wrdata ring_band{$band}.txt v(div) v(vreg)
   destroy all
 end
