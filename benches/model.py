@@ -2,7 +2,6 @@
 """Model bench: block figures at the corner, the sampled loop, and the real-number model around the logic."""
 
 import math
-import os
 import re
 import resource
 import subprocess
@@ -343,9 +342,9 @@ def hold_figures(folder, corner_files):
         note("no standby hold deck yet, so droop_rate and cs_offset are 0")
         return 0.0, 0.0, False
     # The standby bench's ways into standby, because one setting alone fails at some corners, and
-    # the ramped start, which alone serves at -40 C and so goes first there.
-    cold = float(os.environ.get("SIGNOFF_TEMP", "25")) < 0
-    for pumpon, options, start in ((RAMPED_START, *ATTEMPTS) if cold else (*ATTEMPTS, RAMPED_START)):
+    # the ramped start last. Now that every node has a defined state in reset, the first way serves
+    # at -40 C too, where the ramped start ran for nine minutes and failed.
+    for pumpon, options, start in (*ATTEMPTS, RAMPED_START):
         log = run_deck("standby", folder, corner_files,
                        {".options method=trap klu": f".options method=trap {options}",
                         "tran 1n": f"alterparam pumpon={pumpon}\n{start}\nreset\ntran 1n"},

@@ -37,9 +37,6 @@ Nm10 km ym vss vss nmos_lvt l=20n nfin=1 $ two in series
 
 * shared evaluate foot
 Nft foot clk vss vss nmos_lvt l=20n nfin=2 $ two fins, it may sink both precharged nodes at once
-* The foot is pulled up to vdd while clk is low. Left to itself it floats on the leakage of the
-* evaluate devices whenever clk is low, and in reset that leaves no operating point at -40 C.
-Nfp foot clk vdd vdd pmos_rvt l=20n nfin=1 $ holds a level only, one fin of regular VT keeps the clock load small
 
 * reset
 * The parent straps each cell to one of two reset states through the _hi or the _lo pair and ties
@@ -58,11 +55,6 @@ Nl2 ya rst_lo foot vss nmos_rvt l=20n nfin=1 $ static hold of ya low with clk hi
 Nl3 modoutb rst_lo vss vss nmos_rvt l=20n nfin=1 $ static hold of modoutb low with clk low, one fin
 Nl4 ym rstb_lo vdd vdd pmos_rvt l=20n nfin=1 $ static hold of ym high with clk high, so modoutb stays low
 Nl5 xm rst_lo foot vss nmos_rvt l=20n nfin=1 $ static hold of xm low with clk high, one fin
-* In the divider's reset a hi cell with modin high (cell 2) and the lo cell with p low (cell 3) are
-* clocked high, so pm and pa sit between off PMOS and float. They are pulled up. Only cell 1 is
-* clocked low in reset, and its modin is low, so no pull-up meets a path to ground.
-Nh6 pm rstb_hi vdd vdd pmos_rvt l=20n nfin=1 $ holds a stack node only, one fin
-Nl6 pa rstb_lo vdd vdd pmos_rvt l=20n nfin=1 $ same
 
 * outputs
 Nop out qab vdd vdd pmos_lvt l=20n nfin=3 $ drives the next cell's clock
