@@ -227,17 +227,26 @@ Two-run form at tt (open)
    condition on a latch. The PFD now has its own reset input (rstb), held low until the release
    edge, so its latches start cleared in every deck as in the product.
 
-Operating point at ff_cold (open)
+Operating point at ff_cold (partly open)
    At ff_cold (FF, -40 C) the whole deck's operating point fails. ngspice names an internal drain
    of a sampler dummy, but bisection shows the level shifters and the divider fail alone. Cause:
    the self-biased shifter output sits at its trip point at DC, so the first divider cell sees a
    mid-rail clock at -40 C. rshunt of 1e9 and gmin of 1e-11 did not help. An initial condition of
    0 V on the three shifter outputs let it converge, but such a condition is not allowed in a deck.
    The shifters now follow their own enable (lsen), low while the ring is stopped, so their outputs
-   are held low at the operating point. With that and no rshunt the whole deck still has no
-   operating point at ff_cold: Newton, gmin and source stepping fail on the divider's dynamic nodes
-   in reset, and ngspice's transient fallback ends after 1 ns with the bias not yet started, so
-   those runs are refused. Still open.
+   are held low at the operating point. With that and no rshunt the whole deck still had no
+   operating point at ff_cold: Newton, gmin and source stepping failed on the divider's dynamic nodes
+   in reset. Fix: every node that sat between two off devices in reset got a one-fin holder to the
+   level it has anyway (stack nodes of the first divider cell, the shared foot and two stack nodes of
+   the static cells, the shifters' self-biased inverter and NOR middle, the PFD's latch and stack
+   nodes, the retimer's run and set nodes). The divider alone in reset then converged at ff_cold, and
+   its block testbenches kept their first period, modulus and latency at tt, ss_hot and ff_cold. The
+   whole deck still failed at ff_cold with the first window comparators, whose gmin stepping stalled
+   where the gmin-loaded ladder dragged vhi across vctrl, and converged by gmin stepping with the
+   present window and guard. The model bench's release deck then put the first div edge 7.2 VCO
+   periods early at ss_hot with every wire load doubled, and the holders of the static cells alone
+   did it (the release deck with only those taken out read the first edge where it was before). They
+   were taken out, and the first cell's holders stay.
 
 Top level with the new blocks
 -----------------------------
@@ -282,10 +291,18 @@ Sampler dummies at the operating point
    decks try plain Newton before gmin stepping. At ff_cold the whole loop deck still has no
    operating point.
 
-Window comparator convergence (open)
-   The window comparator's block testbench stops with a time step too small at node vhi in 3 of 16
-   mismatch sweeps at tt and 7 of 16 at ss, -40 C, 0.665 V. Shorter steps, more iterations and
-   100 fF on the ladder taps did not cure it. The cause is not found yet.
+Window comparator convergence
+   The window comparator's block testbench stopped with a time step too small at node vhi in 3 of 16
+   mismatch sweeps at tt and 7 of 16 at SS, -40 C, 0.665 V. Shorter steps, more iterations and
+   100 fF on the ladder taps did not cure it. Cause: at the failure every node is NaN and ngspice
+   names the first node of its list. The transistor model has no limiting of the Newton step, so an
+   iteration that puts a node far off overflows. An ideal current into the bias diode gave NaN at
+   the first iteration, and the sweep through each trip, where 1 mV moves the output from rail to
+   rail, sent Newton back to zero. Fix: the testbench takes its bias from the bias block, finds each
+   trip from one operating point with the comparator servoed through a resistor from its output,
+   tries four solver settings for each point, and runs its delay transients on 5 ps steps. At tt and
+   ss_hot no point fails. At SS, -40 C, 0.665 V one draw of sixteen and at ff_cold one still find no
+   solution from zero with any setting.
 
 Standby deck at -40 C (partly open)
    The standby hold deck has no operating point at ff_cold with any solver setting. The sampler
@@ -346,12 +363,28 @@ Fixture's modulus change after the second period's read
    first div edge, inside the same gap. The pair at ss_hot on commit bb76789 with this fixture
    then read count_ok 1 and correction_ok 1.
 
-Pair at ss_hot reads a faster loop than the model (open)
-   With the counts right the pair at ss_hot reads an agreement of 27.6 percent. The transistor step
-   response crosses zero at cycle 12, and the model's at cycle 15. A model with Kvco times Icp 1.3
-   times larger reads 2.1 percent, and the model bench's measured Icp at code 5 (49.3 uA) is below
-   the 51.9 uA that the loop bench takes from the design formula, so the pump's DC current is not
-   the cause. Not found yet.
+Ring gain read before the ring settled
+   With the counts right the pair at ss_hot read an agreement of 27.6 percent. The transistor step
+   response crossed zero at cycle 12 and the model's at cycle 15, as if Kvco times Icp were 1.3 times
+   larger. The div-edge shifts of the two runs against the integral of their vctrl difference gave a
+   closed-loop gain of about 23 GHz/V, where the band search had given 17.5. Cause: at ss_hot the
+   ring settles with a time constant near 1 ns after its start and after a vctrl step, and the band
+   search read its first level from 3 ns, about 0.6 percent fast. The same error put the lock vctrl
+   2.2 mV low, and the model bench's ring deck, read from 1.8 ns and 2 ns after the start and the
+   step, gave gains about 10 percent low there. The pump current also came from the design formula
+   (51.9 uA at code 5) where the pump gives 49.3 uA. Fix: the loop bench measures the gain at the
+   lock point with a deck that reads each level over the last 1.5 ns of 10 ns and of 7 ns (23.5 GHz/V
+   at ss_hot, 31.0 at tt), and the pump's up and down currents at the lock vctrl. The band search and
+   the model bench's ring deck read each level from 4 ns and 3.5 ns after the start or the step.
+   With the measured values the stored ss_hot pair reads 1.8 percent. The first cycle of the step
+   response still reads about 3 ps over the step, because the refd delay's two RC sections remember
+   the longer low phase, and the model leaves that out.
+
+Pair run at two time steps
+   A stalled run goes on at 2.4 ps, and at tt the ring runs 0.1 percent faster at 2.4 ps than at 3 ps.
+   A pair whose one run stalled and whose twin did not compared two loops at different frequencies,
+   which the model puts at up to 22 ps of response error. Fix: after a stall the other run of the
+   pair runs again at the same step.
 
 Reference switch that stalled the loop runs
    Every stalled loop run at ss_hot named node ref with a time step near 4e-24 s, at 22.26, 26.21
@@ -382,17 +415,26 @@ First divided period after reset
    register presents N_int - 16 until the first div edge after reset (N_int is static while reset is
    held), so the first period is N_int.
 
-Guard offset leaves Cs off vctrl (open)
+Guard offset leaves Cs off vctrl
    With 15 mV threshold offsets the guard follower's own offset left Cs 10.2 mV from vctrl at tt in
    the worst of eight seeds, against 5 mV, although the follower is built from 64 units a side. With
-   the units drawn as m-multiplied devices the seeds give other samples: 6.83 mV at ss_hot and
-   12.2 mV at ff and 125 C in the sign-off run on 3a1925e. Still open.
+   the units drawn as m-multiplied devices the seeds gave 6.83 mV at ss_hot and 12.2 mV at ff and
+   125 C. Two causes: too few input units, and the single stage's mirror, whose output drain moved
+   with vctrl while its diode's did not, which alone gave up to 2.5 mV at the window's edges. Fix: a
+   two-stage follower with 512 input units a side, a long regular-VT mirror, and an output device at
+   the mirror's density, so both mirror drains rest at one voltage. The standby bench by hand then
+   read 1.36 mV at tt, 1.31 mV at ss_hot and 1.22 mV at FF and 125 C.
 
-Standby seed that stops at the preset's release (open)
-   With the new draws, seed 4 at tt stops with a time step too small just after the preset's release
-   in all six ways into standby and with the ramped start, with or without the 100 fF on vguard and
-   with a 1 ns maximum step. The bench now treats a stall like a failed operating point and tries
-   the next way, but no way gets through, so the standby bench gives no figure at tt.
+Standby seed that stops at the preset's release (partly open)
+   Seed 4 at tt stopped in all six ways into standby and with the ramped start. There were two
+   failures. Its operating point fails in every way, and a single -0.34 mV draw on one preset-switch
+   device in lpf does it alone, so the deck's operating point is fragile rather than the sample bad.
+   Fix in the bench: a seed that fails every way starts again with the nominal's solution as a
+   nodeset. After the release plain trap rang on the control nodes (200 Ohm into femtofarads), with
+   a sign change every step, and with the new follower some seeds stopped at 120 to 140 ns this way.
+   The standby deck now integrates with backward Euler, as the preset bench does, and those stops
+   are gone. At ff_cold seed 3 still finds no operating point in any of twelve ways, so the standby
+   bench gives no figure there.
 
 Pulse-width detector at fast passives
    The detector's tau follows its RC, so with passives at 0.85 and fast devices at 125 C the

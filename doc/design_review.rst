@@ -236,11 +236,12 @@ cases were shown.
      - serious
      - The shifters have their own enable (lsen), which follows the ring's run state and rises two
        cycles after the ring restarts.
-     - The loop bench's ff_cold operating point, solved with no .ic and no rshunt. Carried by the
-       loop bench. ``tb/ctrl_seq_tb.sv`` checks on every edge that lsen is low while stop is high
-       (built). The case is still open. The shifters follow lsen, but the whole loop deck still has
-       no operating point at ff_cold. Newton, gmin and source stepping fail, and neither transient
-       start gives a usable state.
+     - The loop bench's ff_cold operating point, solved with no .ic on a latch and no rshunt, which
+       the bench's cost probe needs at every corner in CI. Carried by the loop bench.
+       ``tb/ctrl_seq_tb.sv`` checks on every edge that lsen is low while stop is high (built). With
+       the shifters on lsen, holders on the nodes that floated in reset (first divider cell,
+       shifters, PFD, retimer) and the present window and guard, the whole loop deck's operating
+       point converges by gmin stepping at ff_cold, tt and ss_hot.
    * - RV-3
      - The loop deck set rshunt=1e10, 10 GOhm from every node to ground. It leaks 38 pA from vctrl,
        2.1 mV over 10 us of standby on about 182 pF, seven times the 0.3 mV hold budget, so any
@@ -248,7 +249,9 @@ cases were shown.
      - serious
      - No deck uses rshunt. The defined states of RV-1 and RV-2 give the operating point instead.
      - No deck uses rshunt, which a loop bench test checks, and the standby bench measures the hold
-       without it (built). The ff_cold operating point that must do without it is RV-2's.
+       without it (built). The ff_cold operating point that must do without it is RV-2's, and the
+       loop deck reaches it. The standby deck with mismatch still finds none at ff_cold for one seed
+       of eight.
    * - RV-4
      - Band 0 reaches 9.3 GHz at vhi at tt and about 10 GHz at 0.735 V, more with vctrl above the
        window, but the first divider cell was sized for 7 GHz. An overshoot of vctrl in a fast band
