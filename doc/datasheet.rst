@@ -908,30 +908,29 @@ the pump off, the sampler open, the guard on Cs and the switch middles, and the 
 window on vctrl. It reports the worst of the nominal devices and eight fixed mismatch seeds.
 drift_mv is the move of vctrl over the hold and must stay under 0.3 mV. cs_offset_mv is the
 distance of Cs from vctrl at the end, which the first share after the wake brings back onto vctrl,
-and must stay under 5 mV. The figures below were taken before the guard's units became m-unit
-devices, whose mismatch draws differ from those of separate units.
+and must stay under 5 mV. A seed whose operating point fails in every way starts again from the
+nominal's solution as a nodeset, and the deck integrates with backward Euler. The figures below come
+from the sign-off run on d75ce6a, with the two-stage guard follower. Before it, the single-stage
+follower left Cs 10.2 mV from vctrl at tt and 8.2 to 12.2 mV at FF and 125 C.
 
-.. list-table:: Standby hold, from ``benches/standby.py`` (schematic, transistor-level)
+.. list-table:: Standby hold, from ``benches/standby.py`` (schematic, transistor-level, sign-off run on d75ce6a)
    :header-rows: 1
 
    * - Corner
      - drift_mv
-     - cs_offset_mv, worst seed
+     - cs_offset_mv
    * - tt
-     - 0.0052
-     - 10.2 (seed 6)
-   * - tt at 125 C
-     - 0.0125
-     - 8.8
+     - 0.0030
+     - 1.36
    * - ss_hot
-     - 0.0099
-     - 10.0 (seed 6)
+     - 0.0031
+     - 1.31
    * - ff_cold at 125 C
-     - 0.0186
-     - 8.2 (seed 6)
+     - 0.0062
+     - 1.22
    * - ff_cold
-     - no operating point
-     - no operating point
+     - no figure, seed 3 has no operating point
+     - no figure
 
 The divider bench (``benches/divider.py``) checks case RV-4 of Design review (Review of the first
 loop). It finds, by bisection on a 0.5 GHz grid from 8 to 23 GHz, the highest input frequency at
@@ -1015,15 +1014,13 @@ out and stops.
 90 settling cycles and then counts 40. The bench prints lock_ppm, power_mw and phis_gap_ps over
 those 40 cycles, and start_kick_mv and settle_ns from the same run.
 
-At ff_cold the whole loop deck has no operating point. Newton, gmin and source stepping fail, the
-transient start with the supplies ramped stops at its first point, and the short transient start
-ignores the filter's initial condition and leaves vctrl near 0, which the bench refuses. No loop
-figure exists at ff_cold.
+At ff_cold the whole loop deck now reaches its operating point by gmin stepping, with no rshunt and
+no initial condition on a latch, and CI's cost probe runs from it. No closed transistor run longer
+than the probe has been made at ff_cold.
 
 The table below gives the first pair run at tt. Its figures come from a run before the final
-modulus change, with the first div edge about one VCO period early and the 193-device guard, so
-they are not those of the present design. The run without the step was continued to 61 cycles to
-see the lock figure. It read 237 ppm worst over its last 40 cycles, and its last cycle outside
+modulus change, with the first div edge about one VCO period early and the 193-device guard. The
+run without the step was continued to 61 cycles to see the lock figure. It read 237 ppm worst over its last 40 cycles, and its last cycle outside
 100 ppm came at 254 ns. The start one VCO period early leaves a tail of 100 to 240 ppm from 130 ns
 on, which the filter's zero (R1 C1 = 122 ns) clears slowly.
 
@@ -1050,41 +1047,60 @@ on, which the filter's zero (R1 C1 = 122 ns) clears slowly.
        100 ppm
      - 237 ppm, 254 ns
 
-The next table gives the two-run form at ss_hot on commit 032d09f, the present design, run by the
-loop bench as ``make loop-pair`` runs it, outside CI. Both runs stalled once at the 3 ps step and
-ran through at 2.4 ps. The pair fails its own checks there. One divided period in the two runs did
-not hold 22 VCO periods (count_ok 0), and the agreement reads 29.3 percent, over the 20 percent
-limit. The cause is not found yet. The first div edge comes 180 ps late at ss_hot, from the
-measured offset of 0.41 to 0.91 VCO periods, and a late start may meet P's change from 7 to 6 at
-15.5 ns. No pair has run at tt on the present design.
+The next table gives the two-run form at tt and ss_hot on commit 100eead, run by the loop bench as
+``make loop-pair`` runs it, outside CI. The model beside each pair takes the ring's gain and the
+pump's up and down currents measured at the lock point by the bench's own decks. The design there
+still had reset holders in the static divider cells, which were taken out afterwards because they
+moved the first div edge at ss_hot with doubled wires (Design failures, Operating point at
+ff_cold). No run stalled. No pair has run at ff_cold.
 
-.. list-table:: Two-run form at ss_hot (schematic, commit 032d09f)
+.. list-table:: Two-run form (schematic, transistor-level, commit 100eead)
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss_hot
    * - Band, preset vctrl, icp code
-     - 0, 0.353 V, 5
-   * - icp, uA
-     - 51.9
+     - 5, 0.3826 V, 2
+     - 0, 0.3548 V, 4
+   * - Kvco at the lock point, GHz/V
+     - 31.0
+     - 23.4
+   * - icp up, uA, and down minus up, percent
+     - 37.87, +0.01
+     - 43.81, -0.06
    * - agreement_pct (limit 20)
-     - 29.3
+     - 3.07
+     - 0.40
    * - count_ok, correction_ok
-     - 0, 1
+     - 1, 1
+     - 1, 1
    * - Step response, first and last cycle, ps
-     - -53.3, +5.1
+     - -52.0, +7.1
+     - -53.1, +5.9
    * - Phase at the first edge pair, ps
-     - +179.6
+     - +9.9
+     - +96.8
    * - start_kick_mv
+     - 0.011
      - 0.008
    * - settle_ns
+     - 57.8
      - 130
    * - power_mw (last 16 cycles)
-     - 0.636
+     - 0.799
+     - 0.633
    * - phis_gap_ps
+     - 805
      - 931
    * - CPU of the step run and of the run without the step, s
-     - 2253, 2500
+     - 1776, 1793
+     - 1689, 1698
+
+Before the gain came from the lock point, the same pair at ss_hot read 27.6 percent, because the
+band search had read the ring before it settled (Design failures, Ring gain read before the ring
+settled). The first cycle of each response reads 2 to 3 ps over the 50 ps step, because the refd
+delay's RC sections remember the longer low phase, which the model leaves out.
 
 The whole runs of ``make lock-corners`` on the design of commit 3a1925e stopped with a time step too small, at
 18 ns at tt and at 82 ns at ss_hot, before the loop bench started a stalled run again with a shorter
@@ -1154,160 +1170,119 @@ with 16 restart phases of the ring and with the measured droop and the droop plu
 at N = 22 and at N.F = 20.1 and 22.3. In the fractional cases the frequency is judged as a 64-cycle
 mean, because the modulator moves each cycle by about 4000 ppm.
 
-The standby drift comes from a copy of the standby deck. At -40 C that deck takes ngspice's
-transient start with the supplies ramped over 100 ns (optran 1 0 0 10p 300n 100n), which gives the
-nominal deck an operating point. The standby bench's mismatch seeds still fail there (see Open
-items).
+The standby drift comes from a copy of the standby deck with nominal devices, and the pulse-width
+detector's two taus from ``benches/model/pwdet.sp``. The ring deck reads each band at vlo from
+3.5 ns and at vhi from 4 ns after the step, because at ss_hot the ring settles with a time constant
+near 1 ns, and read earlier the gain came out about 10 percent low there.
 
-The table below comes from the model bench of the sign-off run on e241478 (model fitted from
-schematic block runs). That run came before the retimer was wired, and its relock released the
-divider straight on a ref edge, so the divider's first edge came about nine VCO periods after the
-release.
-
-.. list-table::
+.. list-table:: Loop model at each corner, from the model bench of the sign-off run on d75ce6a (model from schematic block runs)
    :header-rows: 1
 
    * - Figure (model)
      - tt
      - ss_hot
+     - ff_cold
      - tt, wires doubled
      - ss_hot, wires doubled
-   * - band, pump code at N = 20, 22, 24
+     - ff_cold, wires doubled
+   * - Band, pump code at N = 20, 22, 24
      - 8/2, 8/3, 6/3
-     - 4/5, 3/5, 1/5
-     -
-     -
+     - 4/4, 3/5, 1/5
+     - 8/1, 8/1, 8/1
+     - 8/2, 8/3, 6/3
+     - 4/4, 2/4, 1/5
+     - 8/1, 8/1, 8/1
    * - Kvco at the lock band, N = 20, 22, 24 (GHz/V)
      - 26.4, 26.4, 29.5
-     - 17.6, 18.5, 20.0
-     -
-     -
+     - 19.2, 20.3, 22.1
+     - 40.8, 40.8, 40.8
+     - 26.1, 26.1, 29.1
+     - 18.9, 20.9, 21.7
+     - 40.3, 40.3, 40.3
    * - Phase margin, worst over N (deg)
      - 69.5
-     - 69.9
+     - 70.0
+     - 66.9
      - 69.5
-     - 69.9
+     - 70.0
+     - 66.8
    * - Open-loop unity-gain frequency over N (MHz)
      - 5.45 to 6.10
-     - 5.09 to 5.37
-     - 5.38 to 6.03
-     - 5.04 to 5.31
+     - 5.21 to 5.62
+     - 5.82 to 6.88
+     - 5.38 to 6.04
+     - 5.13 to 5.50
+     - 5.75 to 6.80
    * - Closed-loop -3 dB bandwidth (MHz)
-     - 8.36
-     - 7.51
-     - 8.26
-     - 7.41
-   * - Highest-gain band (band 0) at N = 20: Kvco, PM, bandwidth
-     - 39.3 GHz/V, 70.5 deg, 7.97 MHz
-     - 20.5 GHz/V, 69.9 deg, 6.21 MHz
-     - 38.5 GHz/V, 70.5 deg, 7.81 MHz
-     - 20.1 GHz/V, 69.9 deg, 6.09 MHz
-   * - Relock after 10 us of standby, worst (us)
-     - 0.769 (N.F = 22.3)
-     - 0.525 (N.F = 20.1)
-     - 0.769
-     - 0.525
-   * - Lock rises after the wake, at the worst case (us)
-     - 0.572
-     - 0.576
-     - 0.572
-     - 0.576
-   * - Assertion failures of the model around the logic
-     - 21
-     - 0
-     - 21
-     - 0
-   * - Standby drift over 10 us, Cs minus vctrl (nominal devices)
-     - -0.005 mV, -0.27 mV
-     - -0.004 mV, 0.06 mV
-     - -0.006 mV, -0.20 mV
-     - -0.003 mV, 0.19 mV
-
-In that run the model bench gave no figure at ff_cold, because its standby deck had no operating
-point at -40 C.
-
-The next two tables come from the model bench run by hand after the retimer was wired, with the
-first div edge N - 1 input edges after the release, that is before the register presented N + 1.
-The relock sweep used the first-edge offsets of that divider state.
-
-.. list-table:: Model at ff_cold, retimed release, before the N + 1 change (run by hand)
-   :header-rows: 1
-
-   * - Figure (model)
-     - ff_cold
-   * - Phase margin over N (deg)
-     - 66.9 (N = 24) to 68.4
-   * - Open-loop unity-gain frequency over N (MHz)
-     - 5.82 to 6.89
-   * - Highest-gain band: PM, unity-gain frequency
-     - 69.8 deg, 9.50 MHz
-   * - Standby drift over 10 us, Cs minus vctrl (nominal devices)
-     - 0.009 mV, -0.29 mV
-
-The phase margin and bandwidth rows read the bands that the logic picks at N = 20, 22 and 24, and
-both are inside their limits at ff_cold. The highest-gain band is not judged by a row, but its
-9.50 MHz there is over the 9 MHz bandwidth limit.
-
-.. list-table:: Relock after 10 us of standby, retimed release, before the N + 1 change (model, run by hand)
-   :header-rows: 1
-
-   * - Figure (model)
-     - tt
-     - ss_hot
-     - ff_cold
-   * - N = 22, us
-     - 0.353
-     - not recorded
-     - 0.30
-   * - N.F = 20.1, us
-     - 0.405
-     - not recorded
-     - 0.82
-   * - N.F = 22.3, us
-     - 0.7687
-     - not recorded
-     - not recorded
-   * - Worst, us (limit 0.4)
-     - 0.7687 (N.F = 22.3)
-     - 0.389
-     - 0.82 (N.F = 20.1)
-   * - Assertion failures of the model around the logic
-     - 31
-     - 0
-     - 200
-
-At N.F = 22.3 the relock read 0.7687 us for every offset, restart phase and droop, and the
-assertion failures were all of one kind, lock rising at about 0.56 us while the 64-cycle figure was
-still over 100 ppm. Both came from the monitor's figure, not the loop. It read the VCO phase at the
-two end edges of its window, and while the loop tracks the modulator that phase moves by about
-30 ps peak to peak at tt, which reads as up to 120 ppm on a loop whose mean frequency is exact (see
-Design failures). The monitor now takes the slope between the mean div edge of each half window.
-
-.. list-table:: Relock after 10 us of standby, first period N, monitor with the weighted window (model, run by hand before the sign-off run)
-   :header-rows: 1
-
-   * - Figure (model)
-     - tt
-     - ss_hot
-     - ff_cold
-   * - First-edge offset measured at two clock phases, VCO periods
+     - 8.37
+     - 7.89
+     - 9.50
+     - 8.27
+     - 7.70
+     - 9.38
+   * - Highest-gain band: band, Kvco, PM, unity-gain frequency
+     - 0, 39.3 GHz/V, 70.5 deg, 7.97 MHz
+     - 0, 22.5 GHz/V, 69.9 deg, 6.07 MHz
+     - 0, 57.3 GHz/V, 69.8 deg, 9.50 MHz
+     - 0, 38.5 GHz/V, 70.5 deg, 7.82 MHz
+     - 0, 22.1 GHz/V, 70.0 deg, 5.97 MHz
+     - 0, 56.3 GHz/V, 69.8 deg, 9.34 MHz
+   * - First-edge offset at two clock phases (VCO periods)
      - -0.02, +0.48
      - +0.41, +0.91
-     - -0.22, +0.28
-   * - Worst relock, us (limit 0.4), and its case
-     - 0.329 (N.F = 20.1)
-     - 0.313 (N.F = 20.1)
-     - 0.305
-   * - The same with every wire load doubled, us
-     - 0.337
-     - 0.341
-     - 0.309
+     - -0.21, +0.29
+     - +0.36, +0.86
+     - +0.27, +0.77
+     - +0.20, +0.70
+   * - Relock after 10 us of standby, worst (us), and its N.F
+     - 0.329 (20.1)
+     - 0.329 (22.3)
+     - 0.305 (22.3)
+     - 0.337 (20.1)
+     - 0.329 (22.3)
+     - 0.289 (20.1)
+   * - Lock rises after the wake (us)
+     - 0.56
+     - 0.56
+     - 0.56
+     - 0.56
+     - 0.56
+     - 0.56
    * - Assertion failures of the model around the logic
      - 0
      - 0
      - 0
+     - 0
+     - 0
+     - 0
+   * - Standby drift over 10 us, Cs minus vctrl, nominal devices (mV)
+     - -0.0032, -0.025
+     - -0.0010, -0.021
+     - -0.0017, -0.026
+     - -0.0027, -0.026
+     - -0.0015, -0.018
+     - -0.0021, -0.027
+   * - pwdet tau, integer and fractional (ps)
+     - 149, 906
+     - 197, 1237
+     - 108, 643
+     - 166, 931
+     - 223, 1270
+     - 122, 662
+   * - CPU of the bench (s)
+     - 370
+     - 386
+     - 396
+     - 442
+     - 420
+     - 474
 
-Lock rises 0.56 us after a wake in every case, after the relock.
+The phase margin and bandwidth rows read the bands that the logic picks at N = 20, 22 and 24. The
+highest-gain band is not judged by a row, but its unity-gain frequency at ff_cold is over the 9 MHz
+bandwidth limit. Lock rises 0.56 us after a wake in every case, after the relock. Earlier runs of
+this bench, before the retimer was wired, the register presented N + 1 and the monitor weighed its
+window, read relock figures up to 0.77 us and up to 200 assertion failures (Design failures, Relock
+read from the end points of a 64-cycle window).
 
 The planted fault with the pump's mirror at half its ratio gives 19 uA at code 2 and a unity-gain
 frequency of 2.92 MHz at tt, under the 3 MHz limit. With the bandwidth row now measured at every
@@ -1319,35 +1294,24 @@ Open items
 The items below are not met yet. Design failures gives most of their causes in more detail.
 
 The transistor loop rows (lock, power and agreement) are not measured in CI, which must finish
-within 150 CPU-minutes. The two-run form costs about an hour of CPU at each corner and prints no lock
-figure, and a whole run costs two to three CPU-hours, so both are left to ``make loop-pair`` and
-``make lock-corners`` (see Closed loop). Three recorded attempts have not met the lock row at every
-corner: the first loop (31.8 ppm at tt, 203 ppm and unsettled at ss_hot), the two-run form with
-behavioural stand-ins (no figure), and the pair from the lock point continued to 61 cycles at tt
-(237 ppm over its last 40, with the first div edge a VCO period early). The best is 31.8 ppm, at tt.
-The agreement of the model with the transistors read 4.0 percent at tt in the pair run before the
-final divider change.
+within 150 CPU-minutes. Each run of the two-run form costs 1700 to 1800 CPU-s, about an hour a
+corner, and prints no lock figure, and a whole run costs two to three CPU-hours, so both are left
+to ``make loop-pair`` and ``make lock-corners`` (see Closed loop). Outside CI the pair read an
+agreement of 3.07 percent at tt and 0.40 percent at ss_hot and 0.799 mW at tt. Three recorded
+attempts have not met the lock row at every corner: the first loop (31.8 ppm at tt, 203 ppm and
+unsettled at ss_hot), the two-run form with behavioural stand-ins (no figure), and the pair from
+the lock point continued to 61 cycles at tt (237 ppm over its last 40, with the first div edge a
+VCO period early). The best is 31.8 ppm, at tt. No pair and no whole run has been made at ff_cold.
 
-At ff_cold neither the whole loop deck nor the standby deck with mismatch has an operating point,
-now that no deck uses rshunt and no latch has an initial condition. In the loop deck Newton, gmin
-and source stepping fail, the ramped transient start stops at its first point, and the short
-transient start ignores the filter's initial condition and leaves vctrl near 0. The model bench's
-nominal standby deck gets through with the ramped start, but with mismatch drawn the transient stops
-at the preset's release (seed 1), so the standby bench gives no drift or Cs offset at ff_cold.
+At ff_cold the whole loop deck now has an operating point, but the standby deck with mismatch finds
+none for one seed of eight (seed 3) in any of twelve ways, so the standby bench gives no drift or Cs
+offset there. At tt, ss_hot and FF at 125 C the new guard follower holds Cs within 1.4 mV of vctrl
+(standby bench, worst of eight seeds, run by hand), against 5 mV.
 
-In standby the guard follower's own offset leaves Cs 6.83 mV from vctrl at ss_hot in the worst of
-eight seeds (seed 3), and 12.2 mV at ff and 125 C, against 5 mV, in the sign-off run on 3a1925e
-(schematic). Before the guard's units became m-unit devices the same bench read 10.2 mV at tt. vctrl's
-drift stays far inside its budget, but the first share after the wake brings Cs/(Cs + C1 + C2) of
-this offset onto vctrl, about 55 uV for 10 mV, twice the allowance. At tt seed 4 stops with a time
-step too small at the preset's release in every way into standby, and at ff_cold no seed has an
-operating point, so those corners give no standby figure.
-
-The window comparators' worst offset over eight seeds is 9.5 mV at tt and 10.3 mV at SS, -40 C and
-0.665 V, against 10 mV. Their testbench stops with a time step too small at node vhi in 3 of 16
-mismatch sweeps at tt and 7 of 16 at that crossing. Shorter steps, more iterations and 100 fF on the
-ladder taps did not cure it, and the cause is not found yet. The kickback on vctrl has therefore not
-been measured.
+The window comparators' worst offset over eight seeds is 5.98 mV at tt and 6.27 mV at ss_hot, but
+one mismatch draw of sixteen finds no operating point at SS, -40 C and 0.665 V and one at ff_cold,
+so their testbench is not complete at a crossing, and the kickback has been measured only on the
+version before the later pairs became low VT.
 
 Four limits of the first blocks remain. With a 15 mV sigma threshold offset the pump's up/down
 mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone) against a 3 percent aim, and Design

@@ -47,9 +47,10 @@ First review
        with a 50 ps reference step.
      - The loop bench's transistor step pair (``make loop-pair``, outside CI), which prints
        agreement_pct and the CPU time of each run, with the measure's known-answer tests in
-       ``tests/test_agreement.py`` (built). The first pair run at tt, made before the final modulus
-       change, read 3.99 percent. Open in CI: the pair costs about an hour of CPU a corner, more than
-       CI's share, and at ff_cold the loop deck has no operating point.
+       ``tests/test_agreement.py`` (built). On commit 100eead the pair read 3.07 percent at tt and
+       0.40 percent at ss_hot, with the model's gain and pump currents measured at the lock point.
+       Open in CI: the pair costs about an hour of CPU a corner, more than CI's share, and no pair
+       has run at ff_cold.
    * - DR-3
      - Reading the loop bandwidth as the closed-loop -3 dB figure fails the row above a 5.4 MHz
        crossover, because that figure is 1.5 to 1.9 times the crossover.
@@ -226,8 +227,9 @@ cases were shown.
        condition on a latch.
      - The loop bench prints start_kick_mv, the move of vctrl before the first div edge, and
        settle_ns in its transistor runs (``make loop-pair`` and ``make lock-corners``, outside CI).
-       Carried by the PFD and the loop bench (built). The case is still open in CI, which runs no
-       transistor loop run for CPU, and at ff_cold, where the loop deck has no operating point.
+       Carried by the PFD and the loop bench (built). On commit 100eead the pair read 0.011 mV and
+       57.8 ns at tt and 0.008 mV and 130 ns at ss_hot. The case is still open in CI, which runs no
+       transistor loop run for CPU, and at ff_cold, where no pair has run.
    * - RV-2
      - The level shifters ran from the global enable, so they stayed on with the ring stopped. A
        self-biased inverter on a stopped tap idles at its trip point, so the divider's first cell
@@ -368,8 +370,8 @@ checking one of the reader's suspicions against the bias netlist.
        (identical responses read 0 percent, twice the response 100 percent, C1 doubled over 20
        percent, and a missing cycle fails). Carried by the loop bench's transistor pair outside CI
        (``make loop-pair``, 28 cycles, cycles 2 to 27 compared) and the measure's tests in ``tests/test_agreement.py``
-       (built). The first pair run at tt, before the final modulus change, read 3.99 percent. The
-       pair is not run in CI (RV-6), and at ff_cold the loop deck has no operating point (RV-2).
+       (built). On commit 100eead the pair read 3.07 percent at tt and 0.40 percent at ss_hot. The
+       pair is not run in CI (RV-6), and no pair has run at ff_cold.
    * - RV2-5
      - At 7 CPU-s per nanosecond, 150 CPU-minutes buy about 1290 ns of the whole deck. A whole tt
        run of about 294 ns is already over the 30-minute rule, and paired step runs at three corners
@@ -379,9 +381,8 @@ checking one of the reader's suspicions against the bias netlist.
        30 CPU-minutes. Whole runs at every corner are a make target with recorded results, and the
        loop rows have no doubled-wire repeats, so no loop run is paid twice.
      - The loop bench's two-run form and the CPU that it prints for each run, and the total CPU that
-       CI prints. Carried by the loop bench and CI (built), with the two-run form running at tt in
-       CI. The case is still open at ss_hot and ff_cold, whose pair runs are held out of CI for CPU
-       (RV-6).
+       CI prints. Carried by the loop bench and CI (built). The case is still open, because CI
+       runs no pair at any corner for CPU (RV-6), and ``make loop-pair`` runs them outside CI.
    * - RV2-6
      - vpre was a bare tap of the 700 kOhm bias ladder, about 174 kOhm Thevenin. Presetting C1 and
        C2 (181.5 pF) through it has a time constant of about 31 us, so each preset would need some

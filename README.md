@@ -23,16 +23,16 @@ ref ─► novl ─┬─ refd ─► pfd ─ up/dn ─► cp ─► Cs ─[samp
 ## Results
 
 <!-- results begin -->
-Figures from `signoff run signoff/weymark.toml` on commit 2eae361, 2026-12-20, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
+Figures from `signoff run signoff/weymark.toml` on commit d75ce6a, 2026-12-21, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Lowest frequency reached inside the band-search window (transistors) | at most 5 | 3.5328 | GHz | ff_cold | met on the schematic |
-| Highest frequency reached inside the band-search window, regulator dropout included (transistors) | at least 6 | 6.769 | GHz | ss_hot | met on the schematic |
+| Lowest frequency reached inside the band-search window (transistors) | at most 5 | 3.5329 | GHz | ff_cold | met on the schematic |
+| Highest frequency reached inside the band-search window, regulator dropout included (transistors) | at least 6 | 6.7692 | GHz | ss_hot | met on the schematic |
 | Least overlap of neighbouring bands inside the window, in percent of a band's span (transistors) | at least 0 | 73.14 | % | ss_hot | met on the schematic |
 | Phase margin (model) | at least 50 | 66.94 | deg | ff_cold | met on the schematic |
-| Loop bandwidth, the open-loop unity-gain frequency (model) | at least 3, at most 9 | 5.088 | MHz | ss_hot | met on the schematic |
-| Relock to within 100 ppm after 10 us of standby (model) | at most 0.4 | 0.3287 | us | tt | met on the schematic |
+| Loop bandwidth, the open-loop unity-gain frequency (model) | at least 3, at most 9 | 6.885 | MHz | ff_cold | met on the schematic |
+| Relock to within 100 ppm after 10 us of standby (model) | at most 0.4 | 0.3289 | us | ss_hot | met on the schematic |
 | Integrated jitter, 10 kHz to 125 MHz, N = 22 (model estimate) | at most 4 |  | ps |  | not measured |
 | Integrated jitter, 10 kHz to 125 MHz, N.F = 22.3 (model estimate) | at most 20 |  | ps |  | not measured |
 | Fractional jitter, stretch goal (model estimate) | at most 12 |  | ps |  | not measured (stretch) |
@@ -43,34 +43,34 @@ Figures from `signoff run signoff/weymark.toml` on commit 2eae361, 2026-12-20, v
 | The same at every corner (transistors) | at most 100 |  | ppm |  | not measured |
 | Power at N = 22 (transistors, loop run) | at most 20 |  | mW |  | not measured |
 | Model against transistors on the response to a phase step | at most 20 |  | % |  | not measured |
-| Area estimate from device sizes, reported and never binding | no limit | 20350 | um2 | tt | measured on the schematic (stretch) |
+| Area estimate from device sizes, reported and never binding | no limit | 20470 | um2 | tt | measured on the schematic (stretch) |
 | Failed checks and assertions of the logic bench closed around the model | at most 0 | 0 |  | tt | met |
 | A request outside every band ends in a flagged calibration failure (1 if it did) | at least 1 | 1 |  | tt | met |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | met |
 | Worst setup slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not measured |
 | Worst hold slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not measured |
 | Routing and antenna violations left in the routed logic | at most 0 |  |  |  | not measured |
-| range_high at the slow process and -40 C (transistors) | at least 6 | 6.8222 | GHz | ss_hot temp=-40 | met on the schematic |
-| range_low at the fast process, 125 C and 0.665 V (transistors) | at most 5 | 3.6666 | GHz | ff_cold temp=125 vdd=0.665 | met on the schematic |
+| range_high at the slow process and -40 C (transistors) | at least 6 | 6.8225 | GHz | ss_hot temp=-40 | met on the schematic |
+| range_low at the fast process, 125 C and 0.665 V (transistors) | at most 5 | 3.6667 | GHz | ff_cold temp=125 vdd=0.665 | met on the schematic |
 | range_low with wire loads doubled | at most 5 | 3.522 | GHz | ff_cold cwire=3e-16 | met on the schematic |
-| range_high with wire loads doubled | at least 6 | 6.6238 | GHz | ss_hot cwire=3e-16 | met on the schematic |
+| range_high with wire loads doubled | at least 6 | 6.624 | GHz | ss_hot cwire=3e-16 | met on the schematic |
 | band_overlap with wire loads doubled | at least 0 | 74.12 | % | ss_hot cwire=3e-16 | met on the schematic |
-| phase_margin with wire loads doubled (model) | at least 50 | 66.82 | deg | ff_cold cwire=3e-16 | met on the schematic |
-| loop_bandwidth with wire loads doubled (model) | at least 3, at most 9 | 5.036 | MHz | ss_hot cwire=3e-16 | met on the schematic |
-| relock with wire loads doubled (model) | at most 0.4 | 0.3413 | us | ss_hot cwire=3e-16 | met on the schematic |
+| phase_margin with wire loads doubled (model) | at least 50 | 66.83 | deg | ff_cold cwire=3e-16 | met on the schematic |
+| loop_bandwidth with wire loads doubled (model) | at least 3, at most 9 | 5.128 | MHz | ss_hot cwire=3e-16 | met on the schematic |
+| relock with wire loads doubled (model) | at most 0.4 | 0.3367 | us | tt cwire=3e-16 | met on the schematic |
 | jitter_integer with wire loads doubled (model estimate) | at most 4 |  | ps |  | not measured |
 | jitter_fractional with wire loads doubled (model estimate) | at most 20 |  | ps |  | not measured |
 | reference_spur with wire loads doubled (transistors) | at most -33 |  | dBc |  | not measured |
 | supply_jitter with wire loads doubled (transistors) | at most 12 |  | ps |  | not measured |
-| range_low at the fast process, 125 C and 0.735 V (transistors) | at most 5 | 4.3959 | GHz | ff_cold temp=125 vdd=0.735 | met on the schematic |
+| range_low at the fast process, 125 C and 0.735 V (transistors) | at most 5 | 4.396 | GHz | ff_cold temp=125 vdd=0.735 | met on the schematic |
 | Least distance of vctrl inside the linear range after a band chosen at -40 C or 125 C moves to the other end, N = 20 to 24 (transistors) | at least 0 | 65.3 | mV | ss_hot | met on the schematic |
 | Assertion failures of the model closed around the logic at the corner (model) | at most 0 | 0 |  | tt | met on the schematic |
-| vctrl's distance from each preset level at the end of the sequencer's 512-cycle wait (transistors) | at most 1 | 0.4243 | mV | ss_hot | met on the schematic |
+| vctrl's distance from each preset level at the end of the sequencer's 512-cycle wait (transistors) | at most 1 | 0.4244 | mV | ss_hot | met on the schematic |
 | vctrl's drift over 10 us of standby (transistors) | at most 0.3 |  | mV |  | not measured |
 | Cs minus vctrl after 10 us of standby (transistors) | at most 5 |  | mV |  | not measured |
-| standby_drift at the fast process and 125 C (transistors) | at most 0.3 | 0.01038 | mV | ff_cold temp=125 | met on the schematic |
-| standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 12.223 | mV | ff_cold temp=125 | missed on the schematic |
-| First divider cell's highest exact toggle frequency minus the fastest frequency of any selectable band at the pump's compliance limit (transistors) | at least 0 | 6.7892 | GHz | ff_cold | met on the schematic |
+| standby_drift at the fast process and 125 C (transistors) | at most 0.3 | 0.00616 | mV | ff_cold temp=125 | met on the schematic |
+| standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 1.2224 | mV | ff_cold temp=125 | met on the schematic |
+| First divider cell's highest exact toggle frequency minus the fastest frequency of any selectable band at the pump's compliance limit (transistors) | at least 0 | 6.7672 | GHz | tt | met on the schematic |
 
 A row that was not measured at every corner shows no figure here. The datasheet gives the figures of the corners that ran, each with the run that made it.
 <!-- results end -->
