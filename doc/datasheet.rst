@@ -871,11 +871,10 @@ Preset, standby and divider benches
 
 These command benches run a group of blocks together at each corner. Their figures are schematic,
 from transistor-level ngspice runs of the hand-written netlists, each bench run alone with
-``signoff sim`` at each corner while the design was built. The sign-off run on e241478 gave the same
-preset, standby and divider figures at every corner where it ran (standby at tt 0.0052 mV and
-10.22 mV, at ss_hot 0.0099 mV and 9.99 mV, at ff and 125 C 0.019 mV and 8.20 mV; preset worst
-0.424 mV at ss_hot; divider margin 6.77 GHz at tt). The divider bench has since been run again with
-the divider's new reset state, and its table below gives that run.
+``signoff sim`` at each corner while the design was built. The standby table below comes from the
+sign-off run on d75ce6a, which also gave a preset error of 0.424 mV at worst (ss_hot) and a divider
+margin of 6.77 GHz at worst (tt). The divider table comes from a run of the divider bench alone with
+the divider's new reset state.
 
 The preset bench (``benches/preset.py``) runs bias, the guard's preset driver, the filter and the
 sampler, which is held closed so that Cs adds to the load. vctrl starts from the far end of the
