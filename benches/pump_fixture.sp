@@ -1,4 +1,5 @@
 * weymark-pll pump fixture: up and down current of one code through the bias, output held at vout
+* The loop bench reads it at the lock vctrl, and the model bench sweeps the output across the window.
 * The including deck reads the cells and sets the parameters below.
 .param icp_code=2 vout=0.38
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}

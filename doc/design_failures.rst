@@ -394,6 +394,25 @@ Reference switch that stalled the loop runs
    The run with the step that had stalled at 22.26 ns at a 3 ps step then ran to 30 ns, which is one
    run and shows only that this stall is gone.
 
+Operating point lost with the reference's form
+   With the reference built from two pulse sources in series, the loop deck's operating point at tt
+   fell back to ngspice's transient step, which the bench refuses, and the cost probe of a pair run
+   stopped there. Only the form of one source had changed, and a behavioural sum of the same two
+   pulse trains converged. Cause: gmin stepping ran out of iterations at the default limits (100
+   and 50), and whether it finishes in time depends on the matrix order. Fix: the loop decks allow
+   1000 iterations for the operating point (itl1 and itl2), and the series form converged with it.
+
+Ramped start first at -40 C in the model bench
+   The model bench tried the ramped transient start first at -40 C, because no other way had served
+   there. With every node defined in reset the first ordinary way converged, but the ramped start
+   ran for nine minutes before it failed at each ff_cold run, which cost CI about 27 CPU-minutes in
+   all. Fix: the ramped start goes last at every corner.
+
+Pulse-width detector testbench at ff_cold
+   With ngspice's default solver the pwdet testbench had no operating point at ff_cold, with NaN in
+   the devices and the log naming a latch device's thermal node, and the ramped start failed too.
+   KLU converges at every corner, so the testbench and the model bench's pwdet deck use it.
+
 No cheaper setting for the loop deck
    A search for a cheaper loop deck at tt (a 20 ns closed-loop deck, each setting run once) found
    none that keeps the answer. Device evaluation is 89 percent of the time and the 3 ps maximum step
