@@ -5,7 +5,7 @@ VVP ?= vvp
 BUILD := build
 CONFIG := signoff/weymark.toml
 
-.PHONY: all deps cosim test test-python test-rtl lint-rtl synth-rtl lock loop-pair lock-corners plots signoff sim-ring clean
+.PHONY: all deps cosim test test-python test-rtl lint-rtl synth-rtl lock lock-corners plots signoff sim-ring clean
 
 all: test
 
@@ -63,18 +63,13 @@ synth-rtl:
 	! grep -E 'ERROR|Latch inferred|\$$dlatch|\$$_DLATCH' $(BUILD)/synth/weymark_ctrl.log
 
 # Typical-corner lock on transistors, with its plots
-lock: deps cosim
+lock: deps
 	signoff sim $(CONFIG) ring --corner tt
-	WEYMARK_LOOP_FORM=full signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plots.py $(BUILD)/signoff/weymark.sim.ring/spec/ring/tt $(BUILD)/signoff/weymark.sim.loop/spec/loop/tt "signoff sim at tt"
 
-# The transistor step pair from the lock point at tt and ss_hot, about an hour of CPU each
-loop-pair: deps
-	WEYMARK_LOOP_CORNERS=tt,ss_hot signoff sim $(CONFIG) loop --corner tt,ss_hot -j 2 --out $(BUILD)/loop-pair
-	cat $(BUILD)/loop-pair/spec/table.md
-
-# Whole transistor lock at every corner, two to three hours of CPU each, side by side
-lock-corners: deps cosim
+# Whole transistor lock at every corner, side by side, where CI takes the two-run form at ss_hot and ff_cold
+lock-corners: deps
 	WEYMARK_LOOP_FORM=full signoff sim $(CONFIG) loop --corner tt,ss_hot,ff_cold -j 3 --out $(BUILD)/lock-corners
 	cat $(BUILD)/lock-corners/spec/table.md
 

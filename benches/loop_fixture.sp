@@ -23,13 +23,9 @@ Vrefa refsource refmid pulse(0 {vdd} {ref_delay} {edge} {edge} {period/2-edge} {
 Vrefb refmid 0 pulse(0 {vdd} {ref_delay+ahead*period+step} {edge} {edge} {period/2-edge} {period})
 Rref refsource ref 200
 
-* bench logic drivers, standing for the control logic's outputs
-.subckt benchdrive a y vdd vss
-Nn1 mid a vss vss nmos_lvt l=20n nfin=2
-Np1 mid a vdd vdd pmos_lvt l=20n nfin=2
-Nn2 y mid vss vss nmos_lvt l=20n nfin=2
-Np2 y mid vdd vdd pmos_lvt l=20n nfin=2
-.ends benchdrive
+* The logic's outputs reach the IP through 200 ohm with 15 ps edges, as from a small driver. Their
+* supply current stays out of the power figure.
+.param rdrive=200
 
 * logic inputs that read the IP's flags
 .subckt benchinput a vdd vss
@@ -39,14 +35,14 @@ Np ab a vdd vdd pmos_lvt l=20n nfin=1
 
 * ring restart, then the shifters
 Vstop stopsource 0 pwl(0 {vdd} {stop_release} {vdd} {stop_release+edge} 0)
-Xstop stopsource stop vbench 0 benchdrive
+Rstop stopsource stop {rdrive}
 Vlsen lsensource 0 pwl(0 0 {lsen_on} 0 {lsen_on+edge} {vdd})
-Xlsen lsensource lsen vbench 0 benchdrive
+Rlsen lsensource lsen {rdrive}
 
 * The logic's release of the divider and the PFD, each on its own line
 Vrelease releasesource 0 pwl(0 0 {release} 0 {release+edge} {vdd})
-Xrstb releasesource rstb vbench 0 benchdrive
-Xpfd_rstb releasesource pfd_rstb vbench 0 benchdrive
+Rrstb releasesource rstb {rdrive}
+Rpfd_rstb releasesource pfd_rstb {rdrive}
 
 * static controls from bench sources, so that their current stays out of the power figure
 Ven en 0 {vdd}
@@ -74,10 +70,10 @@ Vpsource0 psource0 0 pwl(0 {vdd} {p_switch} {vdd} {p_switch+edge} 0)
 Vpsource1 psource1 0 {vdd}
 Vpsource2 psource2 0 {vdd}
 Vpsource3 psource3 0 0
-Xp0 psource0 p0 vbench 0 benchdrive
-Xp1 psource1 p1 vbench 0 benchdrive
-Xp2 psource2 p2 vbench 0 benchdrive
-Xp3 psource3 p3 vbench 0 benchdrive
+Rp0 psource0 p0 {rdrive}
+Rp1 psource1 p1 {rdrive}
+Rp2 psource2 p2 {rdrive}
+Rp3 psource3 p3 {rdrive}
 
 * the IP
 Xpll ref clk_out div en band0 band1 band2 band3 icp0 icp1 icp2 stop lsen hold preset sel0 sel1 rstb

@@ -16,7 +16,6 @@ sys.path.insert(0, str(REPO))
 from weymark import model  # noqa: E402
 from weymark.measure import MeasureError, signoff_environment, check_log, crossings, read_table  # noqa: E402
 from weymark.ring import BANDS, frequency_ghz  # noqa: E402
-from weymark.standby import ATTEMPTS, START_FAILED, RAMPED_START, value_at  # noqa: E402
 
 DECKS = REPO / "benches" / "model"
 F_REF = 250e6
@@ -43,11 +42,13 @@ TYPED = {
 }
 
 RELOCK_TB = REPO / "tb" / "relock_tb.sv"
-STANDBY_FIXTURE = REPO / "benches" / "standby_fixture.sp"
-
-# The hold is timed from 200 ns, once Cs and the switch middles have settled onto the guard.
-HOLD_START = 200e-9
+# The hold over standby comes from its budget, which the standby bench holds at every corner over eight
+# mismatch seeds: vctrl drifts by at most 0.3 mV in 10 us either way, which the relock sweep spans
+# from no drift, and Cs leaves standby at most 5 mV from vctrl. The model bench once ran its own copy
+# of the standby deck for the nominal devices, the same block measured twice at one corner.
 HOLD = 10e-6
+HOLD_DROOP_RATE = 0.0
+HOLD_CS_OFFSET = 5e-3
 
 
 def fail(message):
@@ -80,9 +81,8 @@ def child_cpu():
 
 # decks
 
-def run_deck(name, folder, corner_files, replace=None, may_fail_op=False):
-    """Copy one deck into the run folder with the corner's files and run it. With may_fail_op, a
-    failed operating point returns None in place of the log."""
+def run_deck(name, folder, corner_files, replace=None):
+    """Copy one deck into the run folder with the corner's files and run it."""
     text = (DECKS / f"{name}.sp").read_text()
     for old, new in (replace or {}).items():
         if old not in text:
@@ -105,8 +105,6 @@ def run_deck(name, folder, corner_files, replace=None, may_fail_op=False):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if may_fail_op and START_FAILED.search(log):
-        return None
     if done.returncode != 0:
         raise MeasureError(f"{name}.sp: ngspice exited with {done.returncode}")
     check_log(log)
@@ -336,32 +334,6 @@ def pwdet_taus(log):
 
 # standby hold
 
-def hold_figures(folder, corner_files):
-    """vctrl's drift rate over the hold and Cs minus vctrl at its end, from the standby deck."""
-    if not STANDBY_FIXTURE.exists():
-        note("no standby hold deck yet, so droop_rate and cs_offset are 0")
-        return 0.0, 0.0, False
-    # The standby bench's ways into standby, because one setting alone fails at some corners, and
-    # the ramped start last. Now that every node has a defined state in reset, the first way serves
-    # at -40 C too, where the ramped start ran for nine minutes and failed.
-    for pumpon, options, start in (*ATTEMPTS, RAMPED_START):
-        log = run_deck("standby", folder, corner_files,
-                       {".options method=trap klu": f".options method=trap {options}",
-                        "tran 1n": f"alterparam pumpon={pumpon}\n{start}\nreset\ntran 1n"},
-                       may_fail_op=True)
-        if log is not None:
-            break
-        note(f"standby deck: operating point failed with pumpon={pumpon}, options '{options}' and start '{start}'")
-    else:
-        raise MeasureError("standby deck: the operating point failed in every way into standby")
-    data = read_table(folder / "standby_hold.txt")
-    time, vctrl, cs = data["time"], data["v(vctrl)"], data["v(vs)"]
-    end = HOLD_START + HOLD
-    drift = value_at(time, vctrl, end, "vctrl") - value_at(time, vctrl, HOLD_START, "vctrl")
-    offset = value_at(time, cs, end, "Cs") - value_at(time, vctrl, end, "vctrl")
-    return drift / HOLD, offset, True
-
-
 # parameter file
 
 def write_params(path, values, comments):
@@ -575,7 +547,7 @@ def main():
         run_deck("ring", folder, corner_files)
         f_lo, f_hi = ring_figures(folder, vdd)
         reg_pole, reg_gain = regulator_pole(folder, vdd)
-        droop_rate, cs_offset, held = hold_figures(folder, corner_files)
+        droop_rate, cs_offset = HOLD_DROOP_RATE, HOLD_CS_OFFSET
         offsets = first_edge_offsets(folder, corner_files)
 
         values = {"vdd": vdd, "f_ref": F_REF}
@@ -597,11 +569,8 @@ def main():
         comments["pwdet_tau_int"] = "narrowest flagged pulse on dn, s"
         comments["pwdet_tau_frac"] = "narrowest flagged pulse on dn, s"
         comments["vctrl_min"] = "both pump currents within 3% of their value at vmid, worst code"
-        if held:
-            comments["droop_rate"] = "nominal devices, the standby deck"
-        else:
-            comments["droop_rate"] = "no standby hold deck"
-            comments["cs_offset"] = "no standby hold deck"
+        comments["droop_rate"] = "the hold budget, spanned by the relock sweep's droops"
+        comments["cs_offset"] = "the standby_cs_offset limit"
 
         # The sharing time constant is fitted in the model's own network, R1 and C1 included.
         values["tau_share"] = fitted_share(shared["share_interval"], loop_params(values, 5, 2, 22))

@@ -8,18 +8,13 @@
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
-.subckt benchdrive a y vdd vss
-Nn1 mid a vss vss nmos_lvt l=20n nfin=2
-Np1 mid a vdd vdd pmos_lvt l=20n nfin=2
-Nn2 y mid vss vss nmos_lvt l=20n nfin=2
-Np2 y mid vdd vdd pmos_lvt l=20n nfin=2
-.ends benchdrive
-
-* ring restart, then the shifters
+* ring restart, then the shifters, through 200 ohm with 15 ps edges as in the loop fixture
+* With the two-inverter drivers of before, the ring ran about 1000 ppm faster than in the loop
+* fixture at the same vctrl, and the lock point moved with it.
 Vstop stopsource 0 pwl(0 {vdd} {stop_release} {vdd} {stop_release+edge} 0)
-Xstop stopsource stop vbench 0 benchdrive
+Rstop stopsource stop 200
 Vlsen lsensource 0 pwl(0 0 {lsen_on} 0 {lsen_on+edge} {vdd})
-Xlsen lsensource lsen vbench 0 benchdrive
+Rlsen lsensource lsen 200
 
 * static controls
 Ven en 0 {vdd}

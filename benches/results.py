@@ -10,8 +10,10 @@ from pathlib import Path
 
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
-LOOP_FIGURES = ("band", "vctrl_preset", "lock_ppm", "power_mw", "phis_gap_ps", "settle_ns",
-                "cpu_100ns_s", "cpu_lock_s")
+LOOP_CORNERS = ("tt", "ss_hot", "ff_cold")
+LOOP_FIGURES = ("band", "icp_code", "kvco_lock_ghz_per_v", "start_error_ps", "settle_ns", "settling_settle_ns",
+                "lock_ppm", "count_ok", "correction_ok", "agreement_pct", "power_mw", "cpu_op_s", "cpu_per_ns_s",
+                "cpu_lock_s", "cpu_step_s", "cpu_still_s", "cpu_settling_s", "cpu_total_s")
 
 
 def spec_rows(table_text):
@@ -62,12 +64,20 @@ def main():
         lines += ["", "A row that was not measured at every corner shows no figure here. The datasheet gives "
                   "the figures of the corners that ran, each with the run that made it."]
 
-    loop_log = arguments.run / "spec" / "loop" / "tt" / "command.log"
-    figures = bench_figures(loop_log.read_text(), LOOP_FIGURES) if loop_log.is_file() else {}
-    # In CI the loop bench stops after its band search, and then there is no loop run to show.
-    if {"lock_ppm", "power_mw"} & set(figures):
-        lines += ["", "The typical-corner loop run of the same sign-off (schematic):", "",
-                  "| Figure | Value |", "|---|---|"] + [f"| {name} | {figures[name]} |" for name in LOOP_FIGURES if name in figures]
+    runs = {}
+    for corner in LOOP_CORNERS:
+        folder = arguments.run / "spec" / "loop" / corner
+        if (folder / "command.log").is_file():
+            runs[corner] = bench_figures((folder / "command.log").read_text(), LOOP_FIGURES)
+            lock_run = folder / "lock_run.txt"
+            runs[corner]["lock run"] = lock_run.read_text().strip() if lock_run.is_file() else "none"
+    if runs:
+        corners = list(runs)
+        lines += ["", "The loop bench's runs in the same sign-off (schematic), one column a corner:", "",
+                  "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+        for name in ("lock run", *LOOP_FIGURES):
+            if any(name in runs[corner] for corner in corners):
+                lines.append(f"| {name} | " + " | ".join(runs[corner].get(name, "") for corner in corners) + " |")
 
     text = arguments.readme.read_text()
     if BEGIN not in text or END not in text:

@@ -469,3 +469,33 @@ Divider limit read from a short window
    intervals and a missing interval read as a miscount. Fix: each trial runs 50 input periods past
    the release, and the limit read 18.0 GHz. With the divider's new reset state the first edge
    comes later, so the trials now run 68 periods, and the limit reads 23 GHz, the top of the grid.
+
+Window units that every loop deck paid for
+   Each window comparator's input pair was 96 unit transistors a side, each with its own threshold
+   draw, so the window was 511 of the whole loop deck's 1106 transistors and the deck cost about 16
+   CPU-s a simulated ns. Fix: each matched group of units on the same nodes is one instance with
+   m = K, whose threshold draw has sigma over the square root of K. The deck then cost 7 to 10 CPU-s
+   a simulated ns, with three to eight runs side by side.
+
+Bench drivers that tripled the operating point
+   The loop fixture drove the ring's stop line, the shifters' enable, the two releases and the P lines
+   through two-inverter drivers. The deck's operating point took 42,700 Newton iterations (300 CPU-s
+   at tt), and with the same lines driven through 200 Ohm from sources with 15 ps edges it took
+   17,400 (120 CPU-s). Fix: the fixtures drive the logic's lines through 200 Ohm. At the same vctrl
+   the ring then ran about 1000 ppm slower, with vreg unchanged to 0.02 mV, so the ring feels the
+   source impedance of its stop or enable line. That was not traced further. The oscillator fixture
+   (band search and gain deck) takes the same drivers as the loop fixture, because otherwise the lock
+   point that it finds is 1000 ppm off for the closed deck.
+
+Operating point at -40 C
+   At ff_cold the whole loop deck found no operating point by any stepping once the window's units
+   became m-instances and the fixture's drivers became resistors: dynamic and true gmin stepping met
+   singular internal nodes of the sampler dummies, and source stepping failed in the first
+   millivolts of its ramp. At 25 C, 0 C and 125 C on FF it converged, and at -20 C it failed. Cause:
+   below about 0 C every device sits far under threshold early in the ramp, and the model's own
+   current noise (about 1e-18 A a device) moves nodes of a few pS by about 1 uV, the default node
+   tolerance, so Newton never passes its test. Parks on the nodes that rest on leakage did not help,
+   because a park is off there too. Fix: below 0 C the decks take plain Newton, gmin and source
+   stepping with a node tolerance of 10 uV, which converges at ff_cold by dynamic gmin stepping in
+   22,000 iterations. From 0 C up they take source stepping alone, about 5000 iterations at tt
+   against 17,000 by gmin stepping, to the same solution within 32 uV.

@@ -7,7 +7,8 @@ reported only the faults it could show. The plan was then fixed. A second readin
 found six more cases (R2-1 to R2-6 below). Neither reading simulated anything, so each case also
 names the bench or run that must show it fixed. Later the first closed loop was reviewed from its
 netlists and its sign-off run (RV-1 to RV-6), and the plan as revised after it was read once more
-(RV2-1 to RV2-6).
+(RV2-1 to RV2-6). The control logic, the model and the blocks around them were then reviewed from
+their netlists and one sign-off run (RV3-1 to RV3-12).
 
 The last column names the test or run that covers each case and the part that carries it. A case
 that no running test covers yet also stands among the open items of the sign-off, and the column
@@ -402,3 +403,94 @@ benches. Over eight mismatch seeds the standby bench has since measured at most 
 10 us, at ff_cold and 125 C, although the guard's larger offset leaves Cs 8 to 10 mV from vctrl
 (weymark-pll datasheet, Open items). Both figures were measured before the guard's units became
 m-unit devices.
+
+Review of the control logic and the model
+-----------------------------------------
+
+The logic, the model and the new blocks were reviewed from their netlists, RTL and benches and from
+one whole sign-off run, with the loop deck's operating point and first 6 ns rerun with and without
+the window. Six cases were shown, five more came from a reading of the plan as revised for them, and
+one from runs of the model around the logic. The cases below are the ones the loop bench and the
+decks carry. RV3-4, RV3-6, RV3-7, RV3-10 and RV3-12 belong to the lock flag and the host's view of
+lock and recal, and are built with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, carried by
+   * - RV3-1
+     - No transistor loop ran in CI. The loop bench stopped after its cost probe and band search at
+       every corner, so lock_typical, lock_corners, power and model_agreement had no figure, and no
+       run showed that the present netlist locks. A whole run was 539 ns at about 16 CPU-s a
+       simulated ns.
+     - blocking
+     - The loop runs are back in CI. At tt a whole transistor run with the 50 ps step, beside a run
+       without it. Where a whole run would cost over 30 CPU-minutes, the two-run form: the same
+       pair and a settling run with a behavioural oscillator and divider fitted at the corner. A
+       run lasts the settling that the model predicts for its start, plus 40 counted cycles, and no
+       cost probe runs.
+     - The loop bench in CI's sign-off run. Open at ff_cold, where the whole loop deck finds no
+       operating point (signoff/pending, ff_cold_op).
+   * - RV3-2
+     - The window was 511 of the loop deck's 1106 transistors, 96 unit instances a side in each
+       comparator's first stage, and every whole-loop deck paid for them.
+     - serious
+     - Each matched group of units on the same nodes is one instance with m = K and a threshold draw
+       of sigma over the square root of K. The loop bench prints the CPU of each run and of a
+       simulated ns.
+     - The loop bench's cpu figures (7 to 10 CPU-s a simulated ns with the m-instances, under load)
+       and window_tb (worst offset over eight seeds 3.9 mV at tt). Open: the m-instances break the
+       -40 C operating points, and the offset has not been measured at the other corners.
+   * - RV3-3
+     - Operating points that rest on leakage. The whole loop deck reached its operating point only
+       by dynamic gmin stepping (about 15,000 Newton iterations), and some standby and window seeds
+       had none at -40 C.
+     - serious
+     - The loop decks take source stepping alone from 0 C up (about 5000 iterations at tt, the same
+       solution within 32 uV) and gmin stepping with a 10 uV node tolerance below it. Three parks
+       hold the bias block's NOR stacks. The fixtures drive the logic's lines through 200 Ohm, which
+       cut the gmin route's iterations from 42,700 to 17,400.
+     - The loop bench prints the CPU of its operating point. Open: at -40 C neither the loop deck
+       nor the standby deck converges (Design failures, Operating point at -40 C), and the standby
+       bench still retries.
+   * - RV3-5
+     - The loop bench locked in a band and code of its own choosing (the band nearest mid-window),
+       not those that the logic picks near the window's edge.
+     - moderate
+     - The bench walks the bands from band 8 by the band search's rule on the oscillator at vlo and
+       vhi, and takes icp_cal's code from the counts at vlo and vhi with the parameters read from
+       ``rtl/icp_cal.sv``.
+     - The loop bench prints the band, the code, the frequencies at vlo and vhi and the counts.
+       tests/test_loopbench.py checks the walk and the code against known answers.
+   * - RV3-8
+     - A whole run that starts aligned and on frequency shows the loop holding lock, not settling
+       from a phase error, and a phase error added to it breaks its use as the pair's run without
+       the step.
+     - serious
+     - At tt the whole run is the pair's step run, so the 50 ps step at the first edge pair is its
+       phase error. A short release run of the whole deck measures where the first div edge lands
+       and the ring's own frequency, and the bench moves vctrl onto the target and the ring's
+       restart so that the first div edge meets its refd edge.
+     - The loop bench prints start_error_ps (1.7 ps at tt in a run by hand) and settle_ns. Open
+       where the first edge comes late (ss_hot, about 40 ps), because a later restart cannot bring
+       it earlier (signoff/pending, start_alignment).
+   * - RV3-9
+     - From cycle 2 a model with C1 doubled read only 16.4 percent at ss_hot's values, so a model
+       with its integral path off by two could pass the agreement row.
+     - serious
+     - The agreement's window runs from cycle 5 to cycle 28.
+     - tests/test_agreement.py checks C1 doubled over 20 percent at tt, ss_hot and ff_cold values,
+       and the loop bench prints c1_doubled_pct at its own corner's measured values and stops if it
+       is not over 20 percent.
+   * - RV3-11
+     - CI took 156 CPU-minutes with no loop run, and the loop runs alone would take it to 250 to 280.
+     - serious
+     - The window's m-instances and the cheaper operating points first. The model bench takes the
+       hold over standby from its budget, which the standby bench holds, instead of running its own
+       copy of the standby deck. The overrun stands in signoff/pending as ci_time.
+     - .ci/run prints its wall time and total CPU; the loop bench prints each run's CPU.

@@ -37,6 +37,13 @@ Nhibp gohib gohi vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
 Nmibn gomidb gomid vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
 Nmibp gomidb gomid vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
 
+* stack parks
+* While a NOR's top input is high its stack node sits between two off devices, so an NMOS on
+* that input parks it on the output, which is low then.
+Nlopark lostack sel0b golo vss nmos_lvt l=20n nfin=1 $ only holds a node, minimum size
+Nhipark histack sel0 gohi vss nmos_lvt l=20n nfin=1 $ only holds a node, minimum size
+Nmipark midstack golo gomid vss nmos_lvt l=20n nfin=1 $ only holds a node, minimum size
+
 * preset select switches
 * vpre drives only a gate, so one fin at twice minimum length is enough. The off gates see at
 * most the 80 mV between vlo and vhi, and their leakage through the 174 kOhm tap is microvolts.

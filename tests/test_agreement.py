@@ -31,10 +31,22 @@ def test_doubled_c1_reads_over_20_percent():
     assert agreement_pct(response(c1=360e-12), response()) > 20
 
 
-def test_window_is_the_shortest_that_sees_doubled_c1():
-    transistor = model.phase_step_response(design(), 50e-12, AGREEMENT_CYCLES - 1)
-    doubled = model.phase_step_response(design(c1=360e-12), 50e-12, AGREEMENT_CYCLES - 1)
-    assert agreement_pct(doubled, transistor, cycles=AGREEMENT_CYCLES - 1) < 20
+# Lock points that the loop bench measured at each corner (Kvco, up current, mismatch, passives)
+CORNERS = {
+    "tt": dict(kvco=31e9, icp=37.1e-6, r1=680, c1=180e-12, c2=1.5e-12, cs=1e-12),
+    "ss_hot": dict(kvco=23.5e9, icp=49.3e-6, icp_mismatch=0.02, r1=782, c1=207e-12, c2=1.725e-12, cs=1.15e-12),
+    "ff_cold": dict(kvco=35e9, icp=28e-6, r1=578, c1=153e-12, c2=1.275e-12, cs=0.85e-12),
+}
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_doubled_c1_reads_over_20_percent_at_every_corner(corner):
+    values = CORNERS[corner]
+    transistor = model.phase_step_response(design(**values), 50e-12, AGREEMENT_CYCLES)
+    doubled = model.phase_step_response(design(**{**values, "c1": 2 * values["c1"]}), 50e-12, AGREEMENT_CYCLES)
+    assert agreement_pct(doubled, transistor) > 20
+    # From cycle 2 the kick dilutes the difference.
+    assert agreement_pct(doubled, transistor, first=2) < agreement_pct(doubled, transistor)
 
 
 def test_only_the_window_counts():

@@ -38,6 +38,7 @@ def lock_table(late_ps=0.0, current=-5e-3, gap=0.8e-9, cycles=50, first_div=FIRS
         "time": time,
         "v(div)": square(time, divided, 0.5e-9),
         "v(rstb)": release_wave(time),
+        "v(xpll.rstb_refd)": np.clip((time - RELEASE - 3e-9) / 10e-12 + 0.5, 0, 1) * VDD,
         "v(ref)": square(time, ref, 2e-9),
         "v(xpll.refd)": square(time, ref + REFD, 2e-9),
         "v(xpll.vctrl)": np.full_like(time, 0.38),
@@ -104,15 +105,71 @@ def test_lock_vctrl_interpolates_and_checks_sign():
         lb.lock_vctrl(low, lb.Point(6, 0.39, 5.8))
 
 
-def test_predict_band_picks_nearest_middle():
-    # Lock vctrl rises 10 mV a band, so band 7 sits at 0.38 V.
-    locks = {4: 0.35, 8: 0.39, 12: 0.43}
-    band, predicted, spacing = lb.predict_band(locks, 0.38)
-    assert band == 7
-    assert predicted == pytest.approx(0.38)
-    assert spacing == pytest.approx(0.01)
+def bands_from(f_low_by_band, span=0.5):
+    """read_band over a bank whose band b runs f_low_by_band[b] GHz at vlo and span more at vhi, with a
+    list of the bands read."""
+    read = []
+
+    def read_band(band):
+        read.append(band)
+        return lb.Point(band, 0.34, f_low_by_band[band]), lb.Point(band, 0.42, f_low_by_band[band] + span)
+    return read_band, read
+
+
+def test_walk_starts_at_band_8_and_stops_inside():
+    # band b runs 7.0 - 0.3 b GHz at vlo and 0.5 GHz more at vhi, so 5.5 GHz lies inside bands 5 and 6
+    # and above the window in bands 7 and 8
+    read_band, read = bands_from([7.0 - 0.3 * band for band in range(16)])
+    band, walked = lb.walk_bands(read_band)
+    assert band == 6 and read == [8, 7, 6] and list(walked) == [8, 7, 6]
+
+
+def test_walk_steps_to_more_capacitance_when_below():
+    # band b runs 8.6 - 0.3 b GHz at vlo: 5.5 GHz lies inside bands 11 and 12
+    read_band, read = bands_from([8.6 - 0.3 * band for band in range(16)])
+    assert lb.walk_bands(read_band)[0] == 11 and read == [8, 9, 10, 11]
+
+
+def test_walk_fails_at_the_end_of_the_bank_and_on_a_reversal():
+    read_band, read = bands_from([4.0] * 16)
     with pytest.raises(MeasureError):
-        lb.predict_band({8: 0.39}, 0.38)
+        lb.walk_bands(read_band)
+    assert read == list(range(8, -1, -1))
+    # band 7 sits above the window and band 6 below it, so the walk would turn back
+    lows = [7.0] * 7 + [4.0] * 9
+    with pytest.raises(MeasureError):
+        lb.walk_bands(bands_from(lows)[0])
+
+
+def test_window_side_reads_both_ends():
+    assert lb.window_side(lb.Point(8, 0.34, 5.0), lb.Point(8, 0.42, 5.4)) == "above"
+    assert lb.window_side(lb.Point(8, 0.34, 5.6), lb.Point(8, 0.42, 6.0)) == "below"
+    assert lb.window_side(lb.Point(8, 0.34, 5.4), lb.Point(8, 0.42, 5.6)) == "inside"
+    with pytest.raises(MeasureError):
+        lb.window_side(lb.Point(8, 0.34, 5.6), lb.Point(8, 0.42, 5.4))
+
+
+def test_icp_counts_and_code_follow_the_rtl():
+    # 4.8 and 5.9 GHz over 1024 cycles of 4 ns at N = 22
+    low, high = lb.Point(8, 0.34, 4.8), lb.Point(8, 0.42, 5.9)
+    assert lb.icp_counts(low, high) == (893, 1098)
+    # delta 205: 205 (140 + 60 code) nearest 119854 at code 7 (114800)
+    assert lb.icp_code(893, 1098) == 7
+    # the design point, delta 461, gives code 2 (119860)
+    assert lb.icp_code(1000, 1461) == 2
+    # a large delta takes the lowest code
+    assert lb.icp_code(0, 2000) == 0
+    with pytest.raises(MeasureError):
+        lb.icp_code(1000, 1000)
+    with pytest.raises(MeasureError):
+        lb.icp_code(1100, 1000)
+
+
+def test_rtl_parameter_reads_the_declared_default():
+    assert lb.rtl_parameter("icp_cal", "COUNT_CYCLES") == 1024
+    assert lb.rtl_parameter("band_search", "MAX_STEPS") == 32
+    with pytest.raises(MeasureError):
+        lb.rtl_parameter("icp_cal", "NO_SUCH_PARAMETER")
 
 
 def test_first_div_edge_must_pair_with_the_first_pair_refd():
@@ -189,21 +246,12 @@ def test_step_response_needs_the_cycles_and_a_step():
         lb.step_response(stepped, still, VDD, 30, 50e-12)
 
 
-def test_pump_code_follows_the_gain():
-    assert lb.pump_code(31) == 2
-    assert lb.pump_code(17.8) == 5
-    assert lb.pump_code(41) == 1
-    assert lb.pump_code(200) == 0
-    assert lb.pump_code(5) == 7
-    with pytest.raises(MeasureError):
-        lb.pump_code(0)
-
-
 def test_deck_sets_every_fixture_parameter(tmp_path):
-    start = lb.Start(5, 0.381, icp_code=3)
+    start = lb.Start(5, 0.381, icp_code=3, delay=40e-12)
     text = lb.closed_deck("check", [tmp_path / "cells.spice"], start, 100e-9, "out.txt", step=50e-12)
     for name in ("band=5", "icp_code=3", "vstart=0.381", "step=5e-11", f"release={lb.RELEASE:.9g}",
-                 f"step_from={lb.STEP_FROM:.9g}"):
+                 f"step_from={lb.STEP_FROM:.9g}", f"stop_release={lb.STOP_RELEASE + 40e-12:.9g}",
+                 f"lsen_on={lb.LSEN_ON + 40e-12:.9g}"):
         assert f".param {name}\n" in text
     assert "rshunt" not in text and "\n.ic" not in text
     # the fixture's own parameters come first, so the deck's override them
@@ -223,7 +271,8 @@ def gain_table(f_high, f_low, stop=bench.GAIN_STOP):
 def test_lock_gain_known_answer():
     # 200 MHz over 10 mV
     table = gain_table(5.6e9, 5.4e9)
-    assert bench.lock_gain(table, VDD, 0.36, 0.35) == pytest.approx(20e9, rel=2e-3)
+    gain, middle = bench.lock_gain(table, VDD, 0.36, 0.35)
+    assert gain == pytest.approx(20e9, rel=2e-3) and middle == pytest.approx(5.5e9, rel=2e-4)
     with pytest.raises(MeasureError):
         bench.lock_gain(table, VDD, 0.35, 0.36)
     with pytest.raises(MeasureError):
@@ -287,6 +336,47 @@ def test_loop_params_take_the_measured_gain_and_currents():
     assert params.cs == pytest.approx(lb.CS * 1.15) and params.n == lb.N
 
 
+def release_table(offset_ps, f_free=5.51e9):
+    """A release run whose ring runs f_free before the first pair, and whose first div edge sits
+    offset_ps after its refd edge."""
+    table = lock_table(cycles=3, first_div=FIRST_DIV + offset_ps * 1e-12)
+    time = table["time"]
+    table["v(clk_out)"] = square(time, np.arange(0.2e-9, time[-1], 1 / f_free), 40e-12)
+    return table
+
+
+def test_release_figures_known_answer():
+    release = lb.release_figures(release_table(-30), VDD)
+    assert release.offset_s == pytest.approx(-30e-12, abs=0.1e-12)
+    assert release.f_free_hz == pytest.approx(5.51e9, rel=1e-4)
+    assert release.first_div_s == pytest.approx(FIRST_DIV - 30e-12, abs=0.1e-12)
+    # from the retimed release, 3 ns after the fixture's, to the first pair's refd edge
+    assert release.divider_wait_s == pytest.approx(FIRST_DIV - RELEASE - 3e-9, abs=0.1e-12)
+    assert lb.release_figures(release_table(40), VDD).offset_s == pytest.approx(40e-12, abs=0.1e-12)
+
+
+def test_aligned_start_moves_the_restart_and_vctrl():
+    start = lb.Start(8, 0.40, icp_code=3)
+    # on frequency: a first edge 30 ps early needs the ring 30 ps later
+    early, expected = lb.aligned_start(start, lb.Release(-30e-12, lb.F_TARGET, 14e-9), 30e9)
+    assert early.delay == pytest.approx(30e-12) and early.vctrl == pytest.approx(0.40) and expected == 0
+    # a late edge stays where it is, because a later restart only moves it later until it wraps
+    late, expected = lb.aligned_start(start, lb.Release(40e-12, lb.F_TARGET, 14e-9), 30e9)
+    assert late.delay == 0 and expected == pytest.approx(40e-12)
+    # 1000 ppm fast: vctrl drops by 5.5 MHz over 30 GHz/V, and the slower ring's first edge comes
+    # 1000 ppm of the 13.9 ns since the restart later, 13.9 ps
+    fast, expected = lb.aligned_start(start, lb.Release(-20e-12, lb.F_TARGET * 1.001, 14e-9), 30e9)
+    assert fast.vctrl == pytest.approx(0.40 - 5.5e6 / 30e9)
+    assert fast.delay == pytest.approx(6.1e-12, abs=0.01e-12) and expected == 0
+    slow, expected = lb.aligned_start(start, lb.Release(-20e-12, lb.F_TARGET * 0.999, 14e-9), 30e9)
+    assert slow.delay == pytest.approx(33.9e-12, abs=0.01e-12)
+    assert (fast.band, fast.icp_code) == (8, 3)
+    with pytest.raises(MeasureError):
+        lb.aligned_start(start, lb.Release(0.0, lb.F_TARGET, 14e-9), 0.0)
+    with pytest.raises(MeasureError):
+        lb.aligned_start(start, lb.Release(200e-12, lb.F_TARGET, 14e-9), 30e9)
+
+
 def test_max_step_of_reads_the_transient_line(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text("* run\n.control\ntran 1p 1.3100e-07 0 2.4000e-12\n.endc\n")
@@ -299,3 +389,16 @@ def test_max_step_of_needs_exactly_one_transient(tmp_path, body):
     deck.write_text(body)
     with pytest.raises(MeasureError):
         lb.max_step_of(deck)
+
+
+def test_operating_point_route_follows_the_temperature(tmp_path):
+    try:
+        lb.set_corner_temperature(25)
+        warm = lb.deck("warm", [tmp_path / "cells.spice"], {})
+        assert "optran 1 0 1 1p 1n 0" in warm and "vntol" not in warm
+        lb.set_corner_temperature(-40)
+        cold = lb.deck("cold", [tmp_path / "cells.spice"], {})
+        assert "optran 0 1 1 1p 1n 0" in cold and "itl2=1000 vntol=1e-5\n" in cold
+    finally:
+        lb.CORNER["temp"] = None
+    assert lb.operating_point_route() == (" vntol=1e-5", "optran 0 1 1 1p 1n 0")

@@ -141,3 +141,29 @@ def test_relock_offsets_do_not_depend_on_the_order():
 def test_garbled_offsets_raise(measured):
     with pytest.raises(MeasureError):
         model.relock_offsets(measured)
+
+
+def test_settling_cycles_known_answers():
+    params = model.LoopParams(kvco=31e9, icp=37.1e-6, r1=680, c1=180e-12, c2=1.5e-12, cs=1e-12, n=22)
+    # no step and no error: in lock from the start
+    assert model.settling_cycles(params, 0.0) == 0
+    step = model.settling_cycles(params, 50e-12)
+    # A 50 ps step leaves 100 ppm after about 20 cycles at these values, twice the step about 4 more.
+    assert 15 <= step <= 25
+    assert model.settling_cycles(params, 100e-12) > step
+    # A looser limit settles sooner.
+    assert model.settling_cycles(params, 50e-12, limit_ppm=400) < step
+    # A vctrl error adds a frequency step, whichever its sign.
+    for error in (1e-4, -1e-4):
+        assert model.settling_cycles(params, 50e-12, error) > step
+
+
+def test_settling_cycles_refuses_garbled_input():
+    params = model.LoopParams(kvco=31e9, icp=37.1e-6, r1=680, c1=180e-12, c2=1.5e-12, cs=1e-12, n=22)
+    for bad in ("x", float("nan"), None):
+        with pytest.raises(MeasureError):
+            model.settling_cycles(params, bad)
+    with pytest.raises(MeasureError):
+        model.settling_cycles(params, 50e-12, limit_ppm=0)
+    with pytest.raises(MeasureError):
+        model.settling_cycles(params, 50e-12, most=20)

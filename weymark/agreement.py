@@ -4,13 +4,11 @@ import numpy as np
 
 from weymark import measure
 
-# Both sequences start at the cycle of the step. Cycle 0 is the step itself and cycle 1 holds only
-# the first kick, so they read the same in any loop and would dilute the difference. With them in,
-# a model with C1 doubled never reads over 18.3% however long the window, so the window starts at
-# cycle 2. Ending at cycle 28 is the shortest window in which C1 doubled reads over 20% (20.2%)
-# at the design's typical values (Kvco 31 GHz/V, Icp 37.1 uA, N 22, 50 ps step).
-AGREEMENT_FIRST = 2
-AGREEMENT_CYCLES = 28
+# Both sequences start at the cycle of the step. The first cycles hold mostly the proportional kick,
+# which any model with the right R1 reproduces, so the window runs from cycle 5 to cycle 28. From
+# cycle 2 a model with C1 doubled read only 16.4% at ss_hot's values.
+AGREEMENT_FIRST = 5
+AGREEMENT_CYCLES = 29
 
 
 def agreement_pct(model, transistor, first=AGREEMENT_FIRST, cycles=AGREEMENT_CYCLES):

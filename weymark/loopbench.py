@@ -15,7 +15,6 @@ PERIOD = 1 / F_REF
 N = 22
 F_TARGET = N * F_REF
 ICP_CODE = 2
-KVCO_DESIGN = 31e9
 # Gear at 3 ps runs the ring about 0.17 % slow against trap at 1 ps, alike in the band search and
 # in both runs of a pair. At 4 ps that error nearly doubles. Gear at 2 ps, 5 ps or unbounded, and
 # trap at 2.5 to 5 ps, stalled in the 20 ns closed-loop probe at tt.
@@ -27,6 +26,8 @@ WINDOWS_FRACTION = (0.486, 0.6)
 RELEASE = 6.8e-9
 STEP_FROM = 12e-9
 FIRST_PAIR_REF = 13e-9
+STOP_RELEASE = 0.1e-9
+LSEN_ON = 0.5e-9
 
 # Filter values as instanced in the pll, before rscale and cscale
 R1, C1, C2, CS = 680.0, 180e-12, 1.5e-12, 1e-12
@@ -52,6 +53,7 @@ class Start:
     band: int
     vctrl: float
     icp_code: int = ICP_CODE
+    delay: float = 0.0
     extra: dict = field(default_factory=dict)
 
 
@@ -149,13 +151,36 @@ def deck(title, includes, params, body=(), control=(), fixture=FIXTURE):
     # and the transient starts with vctrl at 0.2 V and the ring stopped.
     # The operating point's gmin stepping runs out of iterations at the default limits on some
     # decks and not on others that differ only in a source's form, so the limits are raised.
-    lines += [".options method=gear abstol=1e-10 sparse itl1=1000 itl2=1000", *body, "", ".control",
-              "set num_threads=1",
-              # Plain Newton first, then gmin and source stepping. Started straight at gmin
-              # stepping, the operating point at tt fails on the sampler dummies' internal nodes.
-              "optran 0 1 1 1p 1n 0",
-              "set wr_singlescale", "set wr_vecnames", "set numdgt=12", *control, "quit", ".endc", ".end"]
+    options, route = operating_point_route()
+    lines += [f".options method=gear abstol=1e-10 sparse itl1=1000 itl2=1000{options}", *body, "", ".control",
+              "set num_threads=1", route, "set wr_singlescale", "set wr_vecnames", "set numdgt=12", *control,
+              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# The corner's temperature, which chooses the decks' way to their operating point
+CORNER = {"temp": None}
+
+
+def set_corner_temperature(temp):
+    CORNER["temp"] = float(temp)
+
+
+def operating_point_route():
+    """Extra options and the control line that take a deck to its operating point at this corner.
+
+    From 0 C up: source stepping alone. It takes about 5000 iterations of the whole loop deck at tt
+    (30 CPU-s) where gmin stepping takes 17,000 (120 CPU-s), and finds the same solution to 32 uV.
+    Below 0 C: plain Newton, then gmin and source stepping, with a node tolerance of 10 uV. There
+    every device is under threshold in the first millivolts of a source ramp, and the model's own
+    current noise (about 1e-18 A a device) on nodes of a few pS moves them by about 1 uV, the default
+    tolerance, so Newton never converges and every stepping fails. At 10 uV gmin stepping converges at
+    ff_cold in 22,000 iterations. No loop figure resolves 10 uV, and the relative tolerance already
+    allows 0.4 mV on vctrl. A deck written with no corner takes the cold route.
+    """
+    if CORNER["temp"] is not None and CORNER["temp"] >= 0:
+        return "", "optran 1 0 1 1p 1n 0"
+    return " vntol=1e-5", "optran 0 1 1 1p 1n 0"
 
 
 # open-loop search on the oscillator alone
@@ -228,90 +253,117 @@ def lock_vctrl(first, second, target_ghz=F_TARGET / 1e9):
     return first.vctrl + (target_ghz - first.f_ghz) / slope, slope
 
 
-def icp_amps(code):
-    return 20e-6 + code * 60e-6 / 7
+# the logic's rules for the lock point
+
+RTL = REPO / "rtl"
 
 
-def pump_code(kvco_ghz_per_v):
-    """The pump code that keeps Icp times Kvco at its design value, as the pump calibration would."""
-    if not np.isfinite(kvco_ghz_per_v) or kvco_ghz_per_v <= 0:
-        raise measure.MeasureError(f"no pump code for a gain of {kvco_ghz_per_v} GHz/V")
-    wanted = icp_amps(ICP_CODE) * KVCO_DESIGN / (kvco_ghz_per_v * 1e9)
-    return int(np.clip(round((wanted - icp_amps(0)) / (icp_amps(1) - icp_amps(0))), 0, 7))
+def rtl_parameter(module, name):
+    """An integer parameter's default as a module of rtl/ declares it."""
+    text = (RTL / f"{module}.sv").read_text()
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)\n]", text)
+    if len(found) != 1:
+        raise measure.MeasureError(f"rtl/{module}.sv declares {name} {len(found)} times")
+    return int(found[0])
 
 
-def predict_band(locks, middle):
-    """Band whose lock vctrl should be nearest the middle, from the lock points of a few bands."""
-    bands = np.array(sorted(locks), dtype=float)
-    volts = np.array([locks[band] for band in sorted(locks)])
-    if len(bands) < 2 or not np.all(np.isfinite(volts)):
-        raise measure.MeasureError("need two or more measured bands")
-    fit = np.polyfit(bands, volts, min(2, len(bands) - 1))
-    grid = np.arange(16)
-    predicted = np.polyval(fit, grid)
-    best = int(grid[np.argmin(np.abs(predicted - middle))])
-    return best, float(predicted[best]), float(abs(np.polyval(np.polyder(fit), best)))
+START_BAND = 8
+BANDS = 16
 
 
-def search_band(folder, includes, vdd, log=print):
-    """Band and vctrl for N = 22 at this corner, nearest the window middle, with the CPU seconds of each run."""
-    low, middle, high = window(vdd)
-    seconds, locks, slopes = {}, {}, {}
+def window_side(low, high, target_ghz=F_TARGET / 1e9):
+    """Where vctrl settles in one band, from its frequencies at vlo and vhi: 'above' the window when even
+    vhi runs slow, 'below' it when even vlo runs fast, else 'inside'."""
+    if not (np.isfinite(low.f_ghz) and np.isfinite(high.f_ghz)) or not high.f_ghz > low.f_ghz:
+        raise measure.MeasureError(f"band {low.band}: {low.f_ghz} GHz at vlo and {high.f_ghz} GHz at vhi")
+    if high.f_ghz < target_ghz:
+        return "above"
+    if low.f_ghz > target_ghz:
+        return "below"
+    return "inside"
 
-    def measure_bands(name, sweeps):
-        found, seconds[f"cpu_{name}_s"] = run_sweeps(folder, name, includes, vdd, sweeps)
-        for band, pair in found.items():
-            for point in pair:
-                log(f"search: band {band} vctrl {point.vctrl:.4f} V -> {point.f_ghz:.4f} GHz")
-            locks[band], slopes[band] = lock_vctrl(*pair)
 
-    measure_bands("search1", [(band, (middle - 0.01, middle + 0.01)) for band in (4, 8, 12)])
-    runs = 1
+def walk_bands(read_band, target_ghz=F_TARGET / 1e9, max_steps=None):
+    """The band search's walk from band 8: less capacitance (a lower band) while vctrl would settle above
+    the window, more while below, ending in the first band whose settled vctrl lies inside it.
 
-    # Up to two more bands, each measured around its predicted lock point. A slower band (higher
-    # code) locks at a higher vctrl.
-    for _ in (2, 3):
-        band, predicted, spacing = predict_band(locks, middle)
-        if band in locks:
-            if abs(locks[band] - middle) <= spacing / 2:
-                break
-            nearer = band - 1 if locks[band] > middle else band + 1
-            if not 0 <= nearer <= 15 or nearer in locks:
-                break
-            band, predicted = nearer, locks[band] + (nearer - band) * spacing
-        predicted = float(np.clip(predicted, low, high - 0.01))
-        runs += 1
-        measure_bands(f"search{runs}", [(band, (predicted, predicted + 0.01))])
+    read_band(band) returns that band's points at vlo and vhi. Returns the band and the points of every
+    band read, in order. The end of the bank, a reversal and too many steps fail, as cal_fail would.
+    """
+    if max_steps is None:
+        max_steps = rtl_parameter("band_search", "MAX_STEPS")
+    band, direction, walked = START_BAND, 0, {}
+    for _ in range(max_steps + 1):
+        low, high = read_band(band)
+        walked[band] = (low, high)
+        side = window_side(low, high, target_ghz)
+        if side == "inside":
+            return band, walked
+        step = -1 if side == "above" else 1
+        if direction and step != direction:
+            raise measure.MeasureError(f"the band search reverses at band {band}")
+        if not 0 <= band + step < BANDS:
+            raise measure.MeasureError(f"the band search runs off the bank at band {band}")
+        band, direction = band + step, step
+    raise measure.MeasureError(f"the band search takes more than {max_steps} steps")
 
-    chosen = min(locks, key=lambda band: (abs(locks[band] - middle), band))
-    vctrl = locks[chosen]
-    if not low <= vctrl <= high:
-        raise measure.MeasureError(f"band {chosen} locks at {vctrl:.4f} V, outside the window")
-    start = Start(chosen, vctrl, icp_code=pump_code(slopes[chosen]))
-    start.extra = {"kvco_ghz_per_v": slopes[chosen], "icp_code": start.icp_code}
-    return start, seconds
+
+def icp_counts(low, high, n=N):
+    """div edges in icp_cal's gate at vlo and vhi. The counter sees a whole number of edges in a gate of
+    COUNT_CYCLES reference periods, and the odd edge that the gate's phase adds is left out."""
+    gate = rtl_parameter("icp_cal", "COUNT_CYCLES") * PERIOD
+    return int(low.f_ghz * 1e9 * gate / n), int(high.f_ghz * 1e9 * gate / n)
+
+
+def icp_code(count_low, count_high):
+    """The code whose Icp brings the count difference times (140 + 60 code) nearest ICP_TARGET, the
+    lowest on a tie, as icp_cal walks the codes."""
+    delta = count_high - count_low
+    if delta <= 0:
+        raise measure.MeasureError(f"icp_cal counts {count_low} at vlo and {count_high} at vhi")
+    target = rtl_parameter("icp_cal", "ICP_TARGET")
+    errors = [abs(delta * (140 + 60 * code) - target) for code in range(8)]
+    return errors.index(min(errors))
+
+
+def logic_lock_point(folder, includes, vdd, log=print):
+    """Band and pump code that the logic's search and calibration give at N = 22, with vctrl where the
+    chosen band's line between vlo and vhi reaches the target. Returns the start, the readings of the
+    rules and the CPU seconds of the oscillator runs."""
+    low_v, _, high_v = window(vdd)
+    seconds = []
+
+    def read_band(band):
+        found, cpu = run_sweeps(folder, f"band{band}", includes, vdd, [(band, (low_v, high_v))])
+        seconds.append(cpu)
+        for point in found[band]:
+            log(f"band search: band {band} vctrl {point.vctrl:.4f} V -> {point.f_ghz:.4f} GHz")
+        return found[band]
+
+    band, walked = walk_bands(read_band)
+    low, high = walked[band]
+    count_low, count_high = icp_counts(low, high)
+    code = icp_code(count_low, count_high)
+    vctrl, slope = lock_vctrl(low, high)
+    start = Start(band, vctrl, icp_code=code)
+    start.extra = {"bands_read": len(walked), "f_vlo_ghz": low.f_ghz, "f_vhi_ghz": high.f_ghz,
+                   "count_vlo": count_low, "count_vhi": count_high, "kvco_window_ghz_per_v": slope}
+    return start, sum(seconds)
 
 
 # closed loop from the lock point
 
-LOCK_SAVES = "v(div) v(rstb) v(ref) v(xpll.refd) v(xpll.vctrl) v(xpll.phis) v(xpll.up) v(xpll.dn) vdd#branch"
+LOCK_SAVES = "v(div) v(rstb) v(xpll.rstb_refd) v(ref) v(xpll.refd) v(xpll.vctrl) v(xpll.phis) v(xpll.up) v(xpll.dn) vdd#branch"
 
 
-def closed_deck(title, includes, start, stop_time, data_file, step=0.0, clock=False, max_step=MAX_STEP,
-                timing_mark=None):
+def closed_deck(title, includes, start, stop_time, data_file, step=0.0, clock=False, max_step=MAX_STEP):
     """The closed loop from the preset state at the lock point, with the reference moved by step from
-    the first edge pair on."""
+    the first edge pair on and the ring restarted start.delay after the fixture's own moment."""
     params = {"band": start.band, "icp_code": start.icp_code, "vstart": start.vctrl, "release": RELEASE,
-              "step": step, "step_from": STEP_FROM}
+              "step": step, "step_from": STEP_FROM, "stop_release": STOP_RELEASE + start.delay,
+              "lsen_on": LSEN_ON + start.delay}
     saves = ("v(clk_out) " if clock else "") + LOCK_SAVES
-    control = [f"save {saves}"]
-    if timing_mark is not None:
-        # The pause is logged as 'Too many iterations without convergence'. It is only the
-        # pause, and the run goes on after 'delete all' clears the stop condition.
-        control += [f"stop when time > {timing_mark:.4e}", f"tran 1p {stop_time:.4e} 0 {max_step:.4e}",
-                    "rusage all", "delete all", "resume"]
-    else:
-        control += [f"tran 1p {stop_time:.4e} 0 {max_step:.4e}"]
+    control = [f"save {saves}", f"tran 1p {stop_time:.4e} 0 {max_step:.4e}"]
     control += ["rusage all", f"wrdata {data_file} {saves}"]
     return deck(title, includes, params, control=control)
 
@@ -412,21 +464,60 @@ def write_transient(path, rows):
             out.write(f"{time * 1e9:.4f},{vctrl:.6f},{error:.2f}\n")
 
 
+# release run
+
+# The release run ends once the first div edge is past, and reads the ring's own frequency in the
+# whole deck before any pump pulse, from 5 ns, once the restart has settled.
+RELEASE_STOP = FIRST_PAIR_REF + 2.5e-9
+FREE_WINDOW = (5e-9, 12.5e-9)
+
+
+@dataclass
+class Release:
+    offset_s: float
+    f_free_hz: float
+    first_div_s: float
+    divider_wait_s: float = float("nan")
+
+
+def release_figures(table, vdd):
+    """First div edge minus its refd edge, the ring's frequency before the first edge pair, and the time
+    from the divider's retimed release to that refd edge."""
+    divided, refd = paired_edges(table, vdd)
+    offset = measure.phase_errors_ps(refd, divided[:1])[0] * 1e-12
+    clock = measure.crossings(table["time"], table["v(clk_out)"], vdd / 2, "rise")
+    released = measure.crossings(table["time"], table["v(xpll.rstb_refd)"], vdd / 2, "rise")
+    if len(released) != 1:
+        raise measure.MeasureError(f"the divider's retimed release rises {len(released)} times, expected once")
+    return Release(float(offset), frequency_ghz(clock, *FREE_WINDOW) * 1e9, float(divided[0]),
+                   float(divided[0] - offset - released[0]))
+
+
+def aligned_start(start, release, kvco):
+    """The start with vctrl moved to the target frequency and the ring restarted later, so that the first
+    div edge comes as near its refd edge as the divider lets it.
+
+    The release run measures the ring at start.vctrl in the whole deck. Moving vctrl by the error over
+    kvco moves every later edge by the time since the restart times the relative change, so that is
+    added to the measured offset. A later restart moves the first div edge later by the same time,
+    until the divider counts one ring edge fewer and it jumps back a VCO period. So an early edge is
+    moved onto the refd edge. A late one is left where it is: the earliest offset that the divider's
+    latency allows lies somewhere between zero and the measured one, and one release run cannot say
+    where.
+    """
+    if not kvco > 0:
+        raise measure.MeasureError(f"no start from a gain of {kvco} Hz/V")
+    error_hz = release.f_free_hz - F_TARGET
+    elapsed = release.first_div_s - (STOP_RELEASE + start.delay)
+    offset = release.offset_s + elapsed * error_hz / F_TARGET
+    if not abs(offset) < 1 / F_TARGET:
+        raise measure.MeasureError(f"the first div edge is {offset * 1e12:.1f} ps from its refd edge, over a VCO period")
+    delay = start.delay - min(offset, 0.0)
+    aligned = Start(start.band, start.vctrl - error_hz / kvco, start.icp_code, delay, dict(start.extra))
+    return aligned, max(offset, 0.0)
+
+
 LOCK_CYCLES = 40
-
-
-def run_lock(folder, name, includes, vdd, start, settle_cycles, cycles=LOCK_CYCLES, max_step=MAX_STEP):
-    """One run from the lock point; returns its figures over its last `cycles` cycles, its CPU seconds and
-    the CPU seconds of its first 100 ns."""
-    folder = Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(closed_deck(name, includes, start, run_length(settle_cycles + cycles + 1), f"{name}.txt",
-                                max_step=max_step, timing_mark=100e-9))
-    text, seconds = run_ngspice(path, folder / f"{name}.log")
-    marks = analysis_marks(text)
-    if len(marks) != 2:
-        raise measure.MeasureError(f"{name}: {len(marks)} timing marks, expected 2")
-    return lock_figures(measure.read_table(folder / f"{name}.txt"), vdd, cycles), seconds, marks[0]
 
 
 # transistor step pair
@@ -472,30 +563,31 @@ def step_response(stepped, still, vdd, cycles, step_s):
     return PairFigures(counts_ok, bool(correction), response, vctrl_step * 1e3)
 
 
-def run_pair(folder, includes, vdd, start, cycles, step_s, figure_cycles):
-    """Two transistor runs from the lock point, one with a reference step at the first edge pair. Returns
-    the pair's figures, the still run's figures over its last figure_cycles cycles and the CPU seconds
-    of each run."""
+def run_side_by_side(folder, includes, start, runs, others=()):
+    """Transistor runs from one start, each (name, step, cycles after the first edge pair), side by side
+    with other written decks, each (deck, log). Returns the runs' tables and the CPU seconds of the runs
+    and of the others."""
     folder = Path(folder)
-    runs = []
-    for name, step in (("step", step_s), ("still", 0.0)):
+    paths = []
+    for name, step, cycles in runs:
         path = folder / f"{name}.sp"
-        path.write_text(closed_deck(name, includes, start, run_length(cycles + 1), f"{name}.txt", step=step,
+        path.write_text(closed_deck(name, includes, start, run_length(cycles), f"{name}.txt", step=step,
                                     clock=True))
-        runs.append((path, folder / f"{name}.log"))
-    seconds = [cpu for _, cpu in run_together(runs)]
+        paths.append((path, folder / f"{name}.log"))
+    everything = [cpu for _, cpu in run_together([*paths, *others])]
+    seconds, other_seconds = everything[:len(paths)], everything[len(paths):]
 
     # A stalled run goes on at a shorter step, and the ring's frequency moves with the step (0.1
-    # percent between 3 and 2.4 ps at tt), so a run left at a longer step than its twin runs again.
-    steps = [max_step_of(path) for path, _ in runs]
+    # percent between 3 and 2.4 ps at tt), so a run left at a longer step than the others runs again.
+    steps = [max_step_of(path) for path, _ in paths]
     again = [index for index, step in enumerate(steps) if step > min(steps)]
     if again:
         for index in again:
-            path = runs[index][0]
+            path = paths[index][0]
             path.write_text(path.read_text().replace(f" 0 {steps[index]:.4e}\n", f" 0 {min(steps):.4e}\n"))
-        for index, (_, cpu) in zip(again, run_together([runs[index] for index in again])):
+        for index, (_, cpu) in zip(again, run_together([paths[index] for index in again])):
             seconds[index] += cpu
-        if len({max_step_of(path) for path, _ in runs}) != 1:
-            raise measure.MeasureError("the two runs of the pair ended at different time steps")
-    stepped, still = (measure.read_table(folder / f"{name}.txt") for name in ("step", "still"))
-    return step_response(stepped, still, vdd, cycles, step_s), lock_figures(still, vdd, figure_cycles), seconds
+        if len({max_step_of(path) for path, _ in paths}) != 1:
+            raise measure.MeasureError("the runs ended at different time steps")
+    tables = [measure.read_table(folder / f"{name}.txt") for name, _, _ in runs]
+    return (tables, seconds, other_seconds) if others else (tables, seconds)

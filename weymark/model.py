@@ -263,12 +263,13 @@ def phase_step_response(params, step_s, cycles):
     return stepped - still
 
 
-def _run(loop, step, cycles):
+def _run(loop, step, cycles, vctrl_error=0.0):
     p = loop.params
     up_current = p.icp
     down_current = p.icp * (1 + p.icp_mismatch)
     locked_div = p.refd_delay + loop.static_offset()
     state = np.zeros(5)
+    state[[VS, VC, VZ, VREG]] = vctrl_error
     errors = []
 
     for _ in range(cycles):
@@ -287,6 +288,33 @@ def _run(loop, step, cycles):
 
         state = loop.cycle @ state + loop.charge_in * charge
     return np.array(errors)
+
+
+def settling_cycles(params, step_s, vctrl_error_v=0.0, limit_ppm=100.0, most=400):
+    """Reference cycles from the step until every later cycle's frequency error stays within limit_ppm.
+
+    The loop starts in lock but for a vctrl error_v on the filter (a frequency error of kvco times
+    it), and the reference moves by step_s at cycle 0, as a lock run starts.
+    """
+    loop = SampledLoop(params)
+    values = []
+    for name, value in (("step", step_s), ("vctrl error", vctrl_error_v), ("limit", limit_ppm)):
+        try:
+            values.append(float(value))
+        except (TypeError, ValueError):
+            raise measure.MeasureError(f"{name}: not a number") from None
+        if not math.isfinite(values[-1]):
+            raise measure.MeasureError(f"{name}: not finite")
+    step, error, limit = values
+    if not limit > 0:
+        raise measure.MeasureError(f"limit must be positive, got {limit}")
+
+    errors = _run(loop, step, most, error)
+    ppm = np.abs(np.diff(errors)) * loop.params.f_ref * 1e6
+    outside = np.nonzero(ppm > limit)[0]
+    if len(outside) and outside[-1] >= len(ppm) - 10:
+        raise measure.MeasureError(f"the loop is not within {limit:g} ppm after {most} cycles")
+    return int(outside[-1]) + 1 if len(outside) else 0
 
 
 def relock_offsets(measured, below=0.5, above=1.0, step=0.25):

@@ -15,12 +15,6 @@ SOLVERS = ("klu", "itl1=1000", "klu itl1=1000 gminsteps=100 srcsteps=100")
 
 ATTEMPTS = tuple((pumpon, options, "") for options in SOLVERS for pumpon in (0, 1))
 
-# The model bench's nominal deck takes this way last. It takes the operating
-# point from ngspice's own transient, with the supplies ramped over 100 ns. C1 is not fully charged
-# by its end, so vctrl settles some millivolts under vstart after the release, long before the hold
-# starts. The standby bench leaves it out for CI's CPU, and starts a seed that fails every way from
-# the nominal's operating point instead.
-RAMPED_START = (1, "", "optran 1 0 0 10p 300n 100n")
 START_FAILED = re.compile(r"Transient op failed|operating point could not|initial timepoint|Timestep too small")
 
 _SOLUTION = re.compile(r"^Initial Transient Solution\s*$", re.MULTILINE)

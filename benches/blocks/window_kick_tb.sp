@@ -70,11 +70,19 @@ Cw_belowsync belowsync 0 {cwire}
 
 .control
 set width=200
+
+* In let, < and > redirect input and output, so comparisons are written lt and gt.
+
+* ngspice's transient start from zero is switched off (step 0), as in window_tb.sp: it reports
+* success at its end whether or not that is a DC solution.
+optran 1 1 1 0 1 0
+
 setplot new
 set results = $curplot
 let half = 0.5*supply
 set half = "$&half"
 let failed_runs = 0
+let retried = 0
 
 * one crossing for each comparator, below falls at vlo and above rises at vhi
 let start_below = 0.486*supply - 0.012
@@ -82,20 +90,26 @@ let start_above = 0.6*supply - 0.012
 foreach side below above
   let vstart = start_{$side}
   alter vstart = $&vstart
+  setplot $results
+  let tran_end = 0
   tran 1p 50n 0 5p
   set run = $curplot
-  let tran_end = 0
-  let tran_end = time[length(time) - 1]
+  setplot $results
+  let tran_end = {$run}.time[length({$run}.time) - 1]
 
-  * a second way into the operating point, as in window_tb.sp
-  if tran_end < 49.9n
+  * a second way into the operating point, counted
+  let good = tran_end gt 49.9n
+  if good lt 0.5
+    let retried = retried + 1
     option itl1=1000 gminsteps=100 srcsteps=100
+    let tran_end = 0
     tran 1p 50n 0 5p
     set run = $curplot
-    let tran_end = 0
-    let tran_end = time[length(time) - 1]
+    setplot $results
+    let tran_end = {$run}.time[length({$run}.time) - 1]
     option itl1=500 gminsteps=1 srcsteps=1
   end
+  setplot $run
 
   * the toggle, and a second one if the comparator chatters
   let t_second = 0
@@ -116,19 +130,28 @@ foreach side below above
   meas tran dv_min min dv from=$&t0 to=$&t1
   meas tran q_in integ di from=$&t0 to=$&t1
 
+  * A run that stops early, or a figure that is missing or NaN, keeps 999 and fails.
   setplot $results
-  if {$run}.tran_end < 49.9n
-    let failed_runs = failed_runs + 1
-  end
+  let trip_{$side}_v = 999
+  let kick_{$side}_uv = 999
+  let charge_{$side}_fc = 999
+  let second_toggle_{$side} = 999
   let trip_{$side}_v = {$run}.trip
   let kick_{$side}_uv = max(abs({$run}.dv_max), abs({$run}.dv_min))*1e6
   let charge_{$side}_fc = {$run}.q_in*1e15
   let second_toggle_{$side} = {$run}.t_second
+  let good = (tran_end gt 49.9n) and (trip_{$side}_v gt 0) and (trip_{$side}_v lt supply)
+  let good = good and (kick_{$side}_uv lt 999) and (abs(charge_{$side}_fc) lt 999)
+  if good lt 0.5
+    echo "$side crossing failed"
+    let failed_runs = failed_runs + 1
+  end
   destroy $run
 end
 print trip_below_v trip_above_v
 print kick_below_uv kick_above_uv charge_below_fc charge_above_fc
 print second_toggle_below second_toggle_above
+echo "retried = $&retried"
 echo "failed_runs = $&failed_runs"
 .endc
 .end

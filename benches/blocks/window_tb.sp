@@ -2,7 +2,8 @@ window block testbench: trip points, offset over eight mismatch draws, delay, cu
 
 * corner, tt as written
 * For ss_hot use 7nm_SS.pm, vdd=0.665, rscale=cscale=1.15 and .temp 125. For ff_cold use 7nm_FF.pm,
-* vdd=0.735, rscale=cscale=0.85 and .temp -40.
+* vdd=0.735, rscale=cscale=0.85 and .temp -40. The crossings are SS with 1.15 and FF with 0.85, each
+* at 0.665 V, SS at -40 C and FF at 125 C.
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f vtsigma=0.015
 .temp 25
@@ -33,11 +34,25 @@ Cw_vlo vlo 0 {cwire}
 Cw_vpre vpre 0 {cwire}
 
 * vctrl through the ladder tap's Thevenin resistance
-* Steps of 20 mV past each end, 8 ns apart, for the delays. The kickback is measured on the
-* loop filter's impedance in window_kick_tb.sp.
+* Steps of 20 mV past each end, 8 ns apart, for the delays, from the middle of the window. The
+* kickback is measured on the loop filter's impedance in window_kick_tb.sp.
+* The source is scaled by the taps' mean over its design value, through a 1 ms filter. At every
+* operating point the scale is 1 (the taps carry only gate current), and in the 34 ns transient it
+* is constant, so the steps are clean. It matters only on ngspice's way to an operating point:
+* Newton from zero never converges in this deck and gmin stepping does the work, and the gmin
+* loads sag the long ladder more than one 174 kohm node. With a fixed source the sag dragged vhi
+* across vctrl, the comparator not in the servo flipped, and gmin stepping stalled at the flip
+* (no operating point in 13 of 28 hard points at the cold corners). Scaled, vctrl sags with the
+* taps and no tap crosses it.
 .param vhinom={0.6*vdd} vlonom={0.486*vdd}
-Vsrc src 0 dc {0.543*vdd} pwl(0 0.38 2n 0.38 2.02n {vhinom+0.02} 10n {vhinom+0.02} 10.02n {vhinom-0.02}
-+ 18n {vhinom-0.02} 18.02n {vlonom-0.02} 26n {vlonom-0.02} 26.02n {vlonom+0.02} 34n {vlonom+0.02})
+Vsrc base 0 dc {0.543*vdd} pwl(0 {0.543*vdd} 2n {0.543*vdd} 2.02n {vhinom+0.02} 10n {vhinom+0.02}
++ 10.02n {vhinom-0.02} 18n {vhinom-0.02} 18.02n {vlonom-0.02} 26n {vlonom-0.02} 26.02n {vlonom+0.02}
++ 34n {vlonom+0.02})
+Bscale scale 0 v = (v(vhi) + v(vlo))/(1.086*vdd)
+Rscale scale scalef 1k
+Cscale scalef 0 1u
+Bsrc srcs 0 v = v(base)*v(scalef)
+Vleak srcs src 0 $ senses the dc current into vctrl
 Rsrc src vctrl 174k
 Cw_vctrl vctrl 0 {cwire}
 
@@ -61,13 +76,21 @@ Cw_belowsync belowsync 0 {cwire}
 .control
 set width=200
 
+* In let, < and > redirect input and output, so comparisons are written lt and gt.
+
+* ngspice's last way into an operating point, a transient from zero, is switched off (step 0): it
+* reports success at its end whether or not that is a DC solution. Newton, gmin stepping and source
+* stepping stay on, and a point that all of them miss fails. reset reloads the deck, so it is set
+* again after each.
+optran 1 1 1 0 1 0
+
 * Results are kept in a plot of their own, because every analysis opens a new plot.
 setplot new
 set results = $curplot
 let half = 0.5*supply
 set half = "$&half"
 let worst_mv = 0
-let failed_sweeps = 0
+let failed = 0
 
 * trip points, each read from one operating point with its servo leg closed
 * A sweep through a trip point asks the solver for the step where 1 mV moves the output from
@@ -78,236 +101,72 @@ let failed_sweeps = 0
 let k = 174e3/(174e3 + 1.35e6)
 let start_above = (0.6*supply - k*supply/2)/(1 - k)
 let start_below = (0.486*supply - k*supply/2)/(1 - k)
+let tap_above_v = 999
+let tap_below_v = 999
 
-* four ways into each operating point, tried in turn
-* The start from zero still fails for the odd draw under one setting and not another, while
-* the circuit is the same. The third way starts 70 mV of source away, with the output at its
-* rail, and sweeps in to the servo's point. The fourth starts from zero with the servo open in
-* the middle of the window, then closes it and sweeps in the same way. A point fails only when
-* every way fails, and the uses of the later ways are counted.
-let retried = 0
-
-* seed 0 is the nominal run, seeds 1 to 8 switch every device's threshold offset on
-* A run whose operating point fails keeps 999, and one whose output is not near mid-supply
-* has left the servo's range. Both are counted as failed.
+* one way into each operating point
+* seed 0 is the nominal run, seeds 1 to 8 switch every device's threshold offset on. A point
+* fails when its operating point fails, when a value is NaN, when the output is not near
+* mid-supply (the servo has lost the trip) or when the offset is outside the servo's span. A
+* failed point keeps 999 and is counted.
 foreach seed 0 1 2 3 4 5 6 7 8
   if $seed gt 0
     setseed $seed
     alterparam mismatch = 1
   end
   reset
-
-  * above
-  alter rservo_above = 1e15
-  alter rservo_below = 1e15
-  alter rservo_above = 1.35meg
-  let vstart = start_above
-  alter vsrc dc = $&vstart
-  setplot $results
-  let offset = 999
-  op
-  set run = $curplot
-  let trip = v(vctrl)
-  let out = v(above)
-  let tap = v(vhi)
-  let tail_vds = v(x0.xabove.t1) - v(x0.xabove.s1)
-  let pair_vds = v(x0.xabove.b1) - v(x0.xabove.t1)
-  setplot $results
-  if $seed eq 0
-    let tap_above_v = {$run}.tap
-  end
-  let offset = ({$run}.trip - tap_above_v)*1000
-  let out = {$run}.out
-  if abs(out - supply/2) > 0.25*supply
-    let offset = 999
-  end
-  if offset eq 999
-    let retried = retried + 1
-    option itl1=1000 gminsteps=100 srcsteps=100
-    op
-    set run = $curplot
-    let trip = v(vctrl)
-    let out = v(above)
-    let tap = v(vhi)
-    let tail_vds = v(x0.xabove.t1) - v(x0.xabove.s1)
-    let pair_vds = v(x0.xabove.b1) - v(x0.xabove.t1)
-    setplot $results
-    if $seed eq 0
-      let tap_above_v = {$run}.tap
+  optran 1 1 1 0 1 0
+  foreach side 1 2
+    if $side eq 1
+      set leg = above
+      set tapnode = vhi
+      set pairnode = b1
+    else
+      set leg = below
+      set tapnode = vlo
+      set pairnode = a1
     end
-    let offset = ({$run}.trip - tap_above_v)*1000
-    let out = {$run}.out
-    if abs(out - supply/2) > 0.25*supply
-      let offset = 999
-    end
-    option itl1=500 gminsteps=1 srcsteps=1
-  end
-  if offset eq 999
-    let retried = retried + 1
-    let vfrom = start_above - 0.07
-    dc vsrc $&vfrom $&vstart 0.001
-    set run = $curplot
-    let last = length(v(vctrl)) - 1
-    let trip = v(vctrl)[last]
-    let out = v(above)[last]
-    let tap = v(vhi)[last]
-    let tail_vds = v(x0.xabove.t1)[last] - v(x0.xabove.s1)[last]
-    let pair_vds = v(x0.xabove.b1)[last] - v(x0.xabove.t1)[last]
-    setplot $results
-    if $seed eq 0
-      let tap_above_v = {$run}.tap
-    end
-    let offset = ({$run}.trip - tap_above_v)*1000
-    let out = {$run}.out
-    if abs(out - supply/2) > 0.25*supply
-      let offset = 999
-    end
-  end
-  if offset eq 999
-    let retried = retried + 1
     alter rservo_above = 1e15
-    let vmid = 0.543*supply
-    alter vsrc dc = $&vmid
-    op
-    alter rservo_above = 1.35meg
+    alter rservo_below = 1e15
+    alter rservo_$leg = 1.35meg
+    let vstart = start_{$leg}
+    alter vsrc dc = $&vstart
     setplot $results
-    dc vsrc $&vfrom $&vstart 0.001
-    set run = $curplot
-    let last = length(v(vctrl)) - 1
-    let trip = v(vctrl)[last]
-    let out = v(above)[last]
-    let tap = v(vhi)[last]
-    let tail_vds = v(x0.xabove.t1)[last] - v(x0.xabove.s1)[last]
-    let pair_vds = v(x0.xabove.b1)[last] - v(x0.xabove.t1)[last]
-    setplot $results
-    if $seed eq 0
-      let tap_above_v = {$run}.tap
-    end
-    let offset = ({$run}.trip - tap_above_v)*1000
-    let out = {$run}.out
-    if abs(out - supply/2) > 0.25*supply
-      let offset = 999
-    end
-  end
-  if $seed eq 0
-    let offset_above_nominal_mv = offset
-    let tail_vds_above_mv = {$run}.tail_vds*1000
-    let pair_vds_above_mv = {$run}.pair_vds*1000
-  end
-  echo "offset_above_seed$seed = $&offset"
-  if $seed gt 0
-    let worst_mv = max(worst_mv, abs(offset))
-  end
-  if offset eq 999
-    let failed_sweeps = failed_sweeps + 1
-  end
-
-  * below
-  alter rservo_above = 1e15
-  alter rservo_below = 1e15
-  alter rservo_below = 1.35meg
-  let vstart = start_below
-  alter vsrc dc = $&vstart
-  setplot $results
-  let offset = 999
-  op
-  set run = $curplot
-  let trip = v(vctrl)
-  let out = v(below)
-  let tap = v(vlo)
-  let tail_vds = v(x0.xbelow.t1) - v(x0.xbelow.s1)
-  let pair_vds = v(x0.xbelow.a1) - v(x0.xbelow.t1)
-  setplot $results
-  if $seed eq 0
-    let tap_below_v = {$run}.tap
-  end
-  let offset = ({$run}.trip - tap_below_v)*1000
-  let out = {$run}.out
-  if abs(out - supply/2) > 0.25*supply
     let offset = 999
-  end
-  if offset eq 999
-    let retried = retried + 1
-    option itl1=1000 gminsteps=100 srcsteps=100
+    let out = 999
+    let trip = 999
     op
     set run = $curplot
     let trip = v(vctrl)
-    let out = v(below)
-    let tap = v(vlo)
-    let tail_vds = v(x0.xbelow.t1) - v(x0.xbelow.s1)
-    let pair_vds = v(x0.xbelow.a1) - v(x0.xbelow.t1)
+    let out = v($leg)
+    let tap = v($tapnode)
+    let tail_vds = v(x0.x{$leg}.t1) - v(x0.x{$leg}.s1)
+    let pair_vds = v(x0.x{$leg}.{$pairnode}) - v(x0.x{$leg}.t1)
     setplot $results
     if $seed eq 0
-      let tap_below_v = {$run}.tap
+      let tap_{$leg}_v = {$run}.tap
+      let tail_vds_{$leg}_mv = {$run}.tail_vds*1000
+      let pair_vds_{$leg}_mv = {$run}.pair_vds*1000
     end
-    let offset = ({$run}.trip - tap_below_v)*1000
+    let trip = {$run}.trip
     let out = {$run}.out
-    if abs(out - supply/2) > 0.25*supply
+    let offset = (trip - tap_{$leg}_v)*1000
+    let good = (abs(out - supply/2) lt 0.25*supply) and (abs(offset) lt 100)
+    if good lt 0.5
       let offset = 999
+      let failed = failed + 1
     end
-    option itl1=500 gminsteps=1 srcsteps=1
-  end
-  if offset eq 999
-    let retried = retried + 1
-    let vfrom = start_below + 0.07
-    dc vsrc $&vfrom $&vstart -0.001
-    set run = $curplot
-    let last = length(v(vctrl)) - 1
-    let trip = v(vctrl)[last]
-    let out = v(below)[last]
-    let tap = v(vlo)[last]
-    let tail_vds = v(x0.xbelow.t1)[last] - v(x0.xbelow.s1)[last]
-    let pair_vds = v(x0.xbelow.a1)[last] - v(x0.xbelow.t1)[last]
-    setplot $results
+    destroy $run
     if $seed eq 0
-      let tap_below_v = {$run}.tap
+      let offset_{$leg}_nominal_mv = offset
+    else
+      if offset ne 999
+        let worst_mv = max(worst_mv, abs(offset))
+      end
     end
-    let offset = ({$run}.trip - tap_below_v)*1000
-    let out = {$run}.out
-    if abs(out - supply/2) > 0.25*supply
-      let offset = 999
-    end
-  end
-  if offset eq 999
-    let retried = retried + 1
-    alter rservo_below = 1e15
-    let vmid = 0.543*supply
-    alter vsrc dc = $&vmid
-    op
-    alter rservo_below = 1.35meg
-    setplot $results
-    dc vsrc $&vfrom $&vstart -0.001
-    set run = $curplot
-    let last = length(v(vctrl)) - 1
-    let trip = v(vctrl)[last]
-    let out = v(below)[last]
-    let tap = v(vlo)[last]
-    let tail_vds = v(x0.xbelow.t1)[last] - v(x0.xbelow.s1)[last]
-    let pair_vds = v(x0.xbelow.a1)[last] - v(x0.xbelow.t1)[last]
-    setplot $results
-    if $seed eq 0
-      let tap_below_v = {$run}.tap
-    end
-    let offset = ({$run}.trip - tap_below_v)*1000
-    let out = {$run}.out
-    if abs(out - supply/2) > 0.25*supply
-      let offset = 999
-    end
-  end
-  if $seed eq 0
-    let offset_below_nominal_mv = offset
-    let tail_vds_below_mv = {$run}.tail_vds*1000
-    let pair_vds_below_mv = {$run}.pair_vds*1000
-  end
-  echo "offset_below_seed$seed = $&offset"
-  if $seed gt 0
-    let worst_mv = max(worst_mv, abs(offset))
-  end
-  if offset eq 999
-    let failed_sweeps = failed_sweeps + 1
+    echo "offset_{$leg}_seed$seed = $&offset"
   end
 end
-echo "retried = $&retried"
 print tap_above_v tap_below_v offset_above_nominal_mv offset_below_nominal_mv
 echo "offset_worst_mv = $&worst_mv"
 print tail_vds_above_mv pair_vds_above_mv tail_vds_below_mv pair_vds_below_mv
@@ -315,15 +174,24 @@ print tail_vds_above_mv pair_vds_above_mv tail_vds_below_mv pair_vds_below_mv
 * supply current and dc current into vctrl in the middle of the window, servo open
 alterparam mismatch = 0
 reset
+optran 1 1 1 0 1 0
 alter rservo_above = 1e15
 alter rservo_below = 1e15
+setplot $results
+let supply_current_ua = 999
+let vctrl_leak_pa = 999
 op
 set run = $curplot
-let supply = -i(vdut)*1e6
-let leak = -i(vsrc)*1e12
+let isup = -i(vdut)*1e6
+let ileak = i(vleak)*1e12
 setplot $results
-let supply_current_ua = {$run}.supply
-let vctrl_leak_pa = {$run}.leak
+let supply_current_ua = {$run}.isup
+let vctrl_leak_pa = {$run}.ileak
+let good = (supply_current_ua gt 0.1) and (supply_current_ua lt 100) and (abs(vctrl_leak_pa) lt 1e5)
+if good lt 0.5
+  echo "supply and leakage point failed"
+  let failed = failed + 1
+end
 
 * what that current would do to vctrl on C1 + C2 over 10 us of standby
 let standby_drift_uv = abs(vctrl_leak_pa)*1e-12*10e-6/181.5e-12*1e6
@@ -331,27 +199,40 @@ print supply_current_ua vctrl_leak_pa standby_drift_uv
 
 * Steps are held to 5 ps. The output and synchronizer edges take about 50 ps, and with
 * 25 ps steps the transient stops at an output edge.
+* A transient that stops early or never starts, and a crossing that is not found, fail: each
+* delay must fall between its step and the next one, 8 ns later.
+let tran_end = 0
+let delay_above_rise_ns = -1
+let delay_above_fall_ns = -1
+let delay_below_rise_ns = -1
+let delay_below_fall_ns = -1
 tran 1p 34n 0 5p
+set tranplot = $curplot
 
 * delays from the source step, 20 mV overdrive
 meas tran t_above_rise when v(above)=$half rise=1
 meas tran t_above_fall when v(above)=$half fall=1
 meas tran t_below_rise when v(below)=$half rise=1
 meas tran t_below_fall when v(below)=$half fall=1
-let delay_above_rise_ns = (t_above_rise - 2n)*1e9
-let delay_above_fall_ns = (t_above_fall - 10n)*1e9
-let delay_below_rise_ns = (t_below_rise - 18n)*1e9
-let delay_below_fall_ns = (t_below_fall - 26n)*1e9
-print delay_above_rise_ns delay_above_fall_ns delay_below_rise_ns delay_below_fall_ns
-
-* A transient that stops early, or never starts, has failed, so it is counted with the sweeps.
-set tranplot = $curplot
-let tran_end = 0
-let tran_end = time[length(time) - 1]
 setplot $results
-if {$tranplot}.tran_end < 33.9n
-  let failed_sweeps = failed_sweeps + 1
+let tran_end = {$tranplot}.time[length({$tranplot}.time) - 1]
+let delay_above_rise_ns = ({$tranplot}.t_above_rise - 2n)*1e9
+let delay_above_fall_ns = ({$tranplot}.t_above_fall - 10n)*1e9
+let delay_below_rise_ns = ({$tranplot}.t_below_rise - 18n)*1e9
+let delay_below_fall_ns = ({$tranplot}.t_below_fall - 26n)*1e9
+print delay_above_rise_ns delay_above_fall_ns delay_below_rise_ns delay_below_fall_ns
+let good = tran_end gt 33.9n
+if good lt 0.5
+  echo "transient failed"
+  let failed = failed + 1
 end
-echo "failed_runs = $&failed_sweeps"
+foreach d delay_above_rise_ns delay_above_fall_ns delay_below_rise_ns delay_below_fall_ns
+  let good = ($d gt 0) and ($d lt 8)
+  if good lt 0.5
+    echo "$d failed"
+    let failed = failed + 1
+  end
+end
+echo "failed_runs = $&failed"
 .endc
 .end

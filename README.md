@@ -86,16 +86,19 @@ Two commands do the whole set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs the Python packages, builds the modulator image, runs the ring bench and the transistor loop at the typical corner, and draws the plots into `plots/` |
+| `make lock` | installs the Python packages, runs the ring bench and the transistor loop at the typical corner (the whole run with its 50 ps step and the run without it), and draws the plots into `plots/` |
 | `make test` | installs the Python packages, runs the measurement tests (pytest), the logic's testbenches and reset test in Icarus, the Verilator lint and a Yosys synthesis that must infer no latch |
 
-`make loop-pair` runs the loop bench's two-run form (a transistor step pair of 28 reference cycles
-from the lock point) at tt and ss_hot, and `make lock-corners` runs the whole transistor lock at
-every corner. Both stay outside CI: the pair costs about an hour of CPU at each corner and a whole
-run two to three hours, and CI must finish within 150 CPU-minutes. In CI the loop bench runs its
-cost probe and band search, then stops and says why. CI runs `.ci/run`, which installs what it uses, calls `make
-test`, then `signoff run signoff/weymark.toml` whole, prints `signoff/pending`, and ends with its
-wall time and total CPU.
+The loop bench first finds the band and pump code that the logic's search and calibration rules give
+at the corner, then the start vctrl from the ring's gain there and the ring's restart moment that
+puts the first div edge on its reference edge. At tt it runs the whole transistor loop through the
+settling that the model predicts for a 50 ps reference step, plus 40 counted cycles, beside a run
+without the step for the model agreement. At a corner whose whole run would cost over 30
+CPU-minutes it takes the specification's two-run form: the same transistor pair of 30 cycles and a
+settling run with a behavioural oscillator and divider fitted at that corner. `make lock-corners`
+runs the whole transistor lock at every corner. CI runs `.ci/run`, which installs what it uses,
+calls `make test`, then `signoff run signoff/weymark.toml` whole, prints `signoff/pending`, and ends
+with its wall time and total CPU.
 
 ## Layout of the repository
 
