@@ -63,7 +63,7 @@ def lock_plot(folder, target, label=None):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.8))
     upper.plot(time, [row["vctrl_v"] * 1e3 for row in rows], linewidth=1)
     upper.set_ylabel("vctrl (mV)")
-    upper.set_title(f"Lock at N = 22 from the preset, {kind}", fontsize=10)
+    upper.set_title("Lock at N = 22 after a 50 ps reference step", fontsize=10)
     lower.plot(time, [row["error_ppm"] for row in rows], marker=".", markersize=3, linewidth=0.8)
     lower.axhspan(-100, 100, color="0.9", zorder=0)
     # The first cycles sit thousands of ppm out, so the axis is linear only inside 100 ppm.

@@ -46,12 +46,11 @@ First review
      - serious
      - The agreement gets its own transistor run at every corner: 60 reference cycles from lock
        with a 50 ps reference step.
-     - The loop bench's transistor step pair (``make loop-pair``, outside CI), which prints
-       agreement_pct and the CPU time of each run, with the measure's known-answer tests in
-       ``tests/test_agreement.py`` (built). On commit 100eead the pair read 3.07 percent at tt and
-       0.40 percent at ss_hot, with the model's gain and pump currents measured at the lock point.
-       Open in CI: the pair costs about an hour of CPU a corner, more than CI's share, and no pair
-       has run at ff_cold.
+     - The loop bench's transistor pair in CI (at tt the whole run and its partner without the
+       step, elsewhere the two-run form's pair), which prints agreement_pct and the CPU of each run,
+       with the measure's known-answer tests in ``tests/test_agreement.py``. In the sign-off run on
+       311ecd1 it read 8.89 percent at tt and 2.69 percent at ss_hot. Open at ff_cold, where the
+       whole loop deck has no operating point.
    * - DR-3
      - Reading the loop bandwidth as the closed-loop -3 dB figure fails the row above a 5.4 MHz
        crossover, because that figure is 1.5 to 1.9 times the crossover.
@@ -227,10 +226,9 @@ cases were shown.
        the divider's, just as phis opens, in every deck as in the product. No deck sets an initial
        condition on a latch.
      - The loop bench prints start_kick_mv, the move of vctrl before the first div edge, and
-       settle_ns in its transistor runs (``make loop-pair`` and ``make lock-corners``, outside CI).
-       Carried by the PFD and the loop bench (built). On commit 100eead the pair read 0.011 mV and
-       57.8 ns at tt and 0.008 mV and 130 ns at ss_hot. The case is still open in CI, which runs no
-       transistor loop run for CPU, and at ff_cold, where no pair has run.
+       settle_ns in its transistor runs in CI. Carried by the PFD and the loop bench. In the sign-off
+       run on 311ecd1 it read 0.015 mV and 93.9 ns at tt (whole run) and 0.010 mV at ss_hot (pair).
+       Open at ff_cold, where the whole loop deck has no operating point.
    * - RV-2
      - The level shifters ran from the global enable, so they stayed on with the ring stopped. A
        self-biased inverter on a stopped tap idles at its trip point, so the divider's first cell
@@ -292,10 +290,9 @@ cases were shown.
      - Lock runs whose length follows the settling, the two-run form at any corner whose whole run
        would take over 30 CPU-minutes, the agreement from the short step runs, and CI printing its
        total CPU. Whole runs at every corner become a make target with recorded results.
-     - The loop bench's two-run form (``make loop-pair``) and the total CPU that CI prints (aim 30
-       minutes of wall time on 8 cores and under 150 CPU-minutes). Carried by the loop bench and CI
-       (built). The step run of the first pair at tt took 1737 CPU-s. The case is still open: with
-       the pair at tt, CI on 3a1925e took 159 CPU-minutes, so CI runs no transistor loop run.
+     - The loop bench's whole run at tt and its two-run form elsewhere, in CI, and the wall time and
+       total CPU that CI prints. On 311ecd1 CI took 3012 s and 255 CPU-minutes, over the 240-minute
+       aim (ci_time).
 
 The same review noted, without a failing case, that the regulator passes 0.30 mV of a 10 mV, 50 MHz
 rail sine at tt against the 0.25 mV budget and that the PFD reset pulse reaches 72 ps at ss_hot with
@@ -369,10 +366,10 @@ checking one of the reader's suspicions against the bias netlist.
        that a model with C1 doubled reads over 20 percent.
      - The loop bench's paired step runs and agreement_pct, with known-answer tests of the measure
        (identical responses read 0 percent, twice the response 100 percent, C1 doubled over 20
-       percent, and a missing cycle fails). Carried by the loop bench's transistor pair outside CI
-       (``make loop-pair``, 28 cycles, cycles 2 to 27 compared) and the measure's tests in ``tests/test_agreement.py``
-       (built). On commit 100eead the pair read 3.07 percent at tt and 0.40 percent at ss_hot. The
-       pair is not run in CI (RV-6), and no pair has run at ff_cold.
+       percent at every corner's values, and a missing cycle fails). Carried by the loop bench's
+       transistor pair in CI (cycles 5 to 28 compared, RV3-9) and the measure's tests in
+       ``tests/test_agreement.py``. On 311ecd1 the pair read 8.89 percent at tt and 2.69 percent at
+       ss_hot. Open at ff_cold, where the whole loop deck has no operating point.
    * - RV2-5
      - At 7 CPU-s per nanosecond, 150 CPU-minutes buy about 1290 ns of the whole deck. A whole tt
        run of about 294 ns is already over the 30-minute rule, and paired step runs at three corners
@@ -382,8 +379,9 @@ checking one of the reader's suspicions against the bias netlist.
        30 CPU-minutes. Whole runs at every corner are a make target with recorded results, and the
        loop rows have no doubled-wire repeats, so no loop run is paid twice.
      - The loop bench's two-run form and the CPU that it prints for each run, and the total CPU that
-       CI prints. Carried by the loop bench and CI (built). The case is still open, because CI
-       runs no pair at any corner for CPU (RV-6), and ``make loop-pair`` runs them outside CI.
+       CI prints. Carried by the loop bench and CI. On 311ecd1 ss_hot took the two-run form (its
+       whole run projected at 2234 CPU-s), and tt the whole run, which the lock_typical row asks
+       for.
    * - RV2-6
      - vpre was a bare tap of the 700 kOhm bias ladder, about 174 kOhm Thevenin. Presetting C1 and
        C2 (181.5 pF) through it has a time constant of about 31 us, so each preset would need some
@@ -434,8 +432,9 @@ lock and recal, and are built with that work.
        pair and a settling run with a behavioural oscillator and divider fitted at the corner. A
        run lasts the settling that the model predicts for its start, plus 40 counted cycles, and no
        cost probe runs.
-     - The loop bench in CI's sign-off run. Open at ff_cold, where the whole loop deck finds no
-       operating point (signoff/pending, ff_cold_op).
+     - The loop bench in CI's sign-off run. On 311ecd1: lock_ppm 62.08 at tt (whole run) and 3.11
+       at ss_hot (settling run), agreement 8.89 and 2.69 percent, 0.897 mW at tt. Open at ff_cold,
+       where the whole loop deck finds no operating point (signoff/pending, ff_cold_op).
    * - RV3-2
      - The window was 511 of the loop deck's 1106 transistors, 96 unit instances a side in each
        comparator's first stage, and every whole-loop deck paid for them.
@@ -443,9 +442,10 @@ lock and recal, and are built with that work.
      - Each matched group of units on the same nodes is one instance with m = K and a threshold draw
        of sigma over the square root of K. The loop bench prints the CPU of each run and of a
        simulated ns.
-     - The loop bench's cpu figures (7 to 10 CPU-s a simulated ns with the m-instances, under load)
-       and window_tb (worst offset over eight seeds 3.9 mV at tt). Open: the m-instances break the
-       -40 C operating points, and the offset has not been measured at the other corners.
+     - The loop bench's CPU figures (8.5 CPU-s a simulated ns in the whole run at tt in the sign-off
+       run on 311ecd1, with the rest of CI beside it) and window_tb by hand (worst offset over eight
+       seeds 5.14 mV over five corners and crossings, against 10 mV). Open: the whole loop and standby
+       decks lost their -40 C operating points with the m-instances.
    * - RV3-3
      - Operating points that rest on leakage. The whole loop deck reached its operating point only
        by dynamic gmin stepping (about 15,000 Newton iterations), and some standby and window seeds
@@ -476,9 +476,9 @@ lock and recal, and are built with that work.
        phase error. A short release run of the whole deck measures where the first div edge lands
        and the ring's own frequency, and the bench moves vctrl onto the target and the ring's
        restart so that the first div edge meets its refd edge.
-     - The loop bench prints start_error_ps (1.7 ps at tt in a run by hand) and settle_ns. Open
-       where the first edge comes late (ss_hot, about 40 ps), because a later restart cannot bring
-       it earlier (signoff/pending, start_alignment).
+     - The loop bench prints start_error_ps and settle_ns: -1.7 ps and 93.9 ns at tt in the sign-off
+       run on 311ecd1. Open where the first edge comes late (38.5 ps at ss_hot), because a later
+       restart cannot bring it earlier (signoff/pending, start_alignment).
    * - RV3-9
      - From cycle 2 a model with C1 doubled read only 16.4 percent at ss_hot's values, so a model
        with its integral path off by two could pass the agreement row.
@@ -493,4 +493,5 @@ lock and recal, and are built with that work.
      - The window's m-instances and the cheaper operating points first. The model bench takes the
        hold over standby from its budget, which the standby bench holds, instead of running its own
        copy of the standby deck. The overrun stands in signoff/pending as ci_time.
-     - .ci/run prints its wall time and total CPU; the loop bench prints each run's CPU.
+     - .ci/run prints its wall time and total CPU (3012 s and 255 CPU-minutes on 311ecd1); the loop
+       bench prints each run's CPU. The overrun stands as ci_time.

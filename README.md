@@ -23,7 +23,7 @@ ref ─► novl ─┬─ refd ─► pfd ─ up/dn ─► cp ─► Cs ─[samp
 ## Results
 
 <!-- results begin -->
-Figures from `signoff run signoff/weymark.toml` on commit d75ce6a, 2026-12-21, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
+Figures from `signoff run signoff/weymark.toml` on commit 311ecd1, 2026-12-21, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -39,9 +39,9 @@ Figures from `signoff run signoff/weymark.toml` on commit d75ce6a, 2026-12-21, v
 | Reference spur at N = 22, pump mismatch, no trim (transistors, pump-and-sampler bench) | at most -33 |  | dBc |  | not measured |
 | Reference spur, stretch goal (transistors) | at most -35 |  | dBc |  | not measured (stretch) |
 | Peak-to-peak jitter from a 50 MHz, 10 mV sine on the rail (transistors, loop rejection from the model) | at most 12 |  | ps |  | not measured |
-| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 |  | ppm |  | not measured |
+| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 62.08 | ppm | tt | met on the schematic |
 | The same at every corner (transistors) | at most 100 |  | ppm |  | not measured |
-| Power at N = 22 (transistors, loop run) | at most 20 |  | mW |  | not measured |
+| Power at N = 22 (transistors, loop run) | at most 20 | 0.8965 | mW | tt | met on the schematic |
 | Model against transistors on the response to a phase step | at most 20 |  | % |  | not measured |
 | Area estimate from device sizes, reported and never binding | no limit | 20470 | um2 | tt | measured on the schematic (stretch) |
 | Failed checks and assertions of the logic bench closed around the model | at most 0 | 0 |  | tt | met |
@@ -57,7 +57,7 @@ Figures from `signoff run signoff/weymark.toml` on commit d75ce6a, 2026-12-21, v
 | band_overlap with wire loads doubled | at least 0 | 74.12 | % | ss_hot cwire=3e-16 | met on the schematic |
 | phase_margin with wire loads doubled (model) | at least 50 | 66.83 | deg | ff_cold cwire=3e-16 | met on the schematic |
 | loop_bandwidth with wire loads doubled (model) | at least 3, at most 9 | 5.128 | MHz | ss_hot cwire=3e-16 | met on the schematic |
-| relock with wire loads doubled (model) | at most 0.4 | 0.3367 | us | tt cwire=3e-16 | met on the schematic |
+| relock with wire loads doubled (model) | at most 0.4 | 0.3409 | us | tt cwire=3e-16 | met on the schematic |
 | jitter_integer with wire loads doubled (model estimate) | at most 4 |  | ps |  | not measured |
 | jitter_fractional with wire loads doubled (model estimate) | at most 20 |  | ps |  | not measured |
 | reference_spur with wire loads doubled (transistors) | at most -33 |  | dBc |  | not measured |
@@ -65,14 +65,38 @@ Figures from `signoff run signoff/weymark.toml` on commit d75ce6a, 2026-12-21, v
 | range_low at the fast process, 125 C and 0.735 V (transistors) | at most 5 | 4.396 | GHz | ff_cold temp=125 vdd=0.735 | met on the schematic |
 | Least distance of vctrl inside the linear range after a band chosen at -40 C or 125 C moves to the other end, N = 20 to 24 (transistors) | at least 0 | 65.3 | mV | ss_hot | met on the schematic |
 | Assertion failures of the model closed around the logic at the corner (model) | at most 0 | 0 |  | tt | met on the schematic |
-| vctrl's distance from each preset level at the end of the sequencer's 512-cycle wait (transistors) | at most 1 | 0.4244 | mV | ss_hot | met on the schematic |
+| vctrl's distance from each preset level at the end of the sequencer's 512-cycle wait (transistors) | at most 1 | 0.4243 | mV | ss_hot | met on the schematic |
 | vctrl's drift over 10 us of standby (transistors) | at most 0.3 |  | mV |  | not measured |
 | Cs minus vctrl after 10 us of standby (transistors) | at most 5 |  | mV |  | not measured |
-| standby_drift at the fast process and 125 C (transistors) | at most 0.3 | 0.00616 | mV | ff_cold temp=125 | met on the schematic |
-| standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 1.2224 | mV | ff_cold temp=125 | met on the schematic |
+| standby_drift at the fast process and 125 C (transistors) | at most 0.3 | 0.00519 | mV | ff_cold temp=125 | met on the schematic |
+| standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 2.8514 | mV | ff_cold temp=125 | met on the schematic |
 | First divider cell's highest exact toggle frequency minus the fastest frequency of any selectable band at the pump's compliance limit (transistors) | at least 0 | 6.7672 | GHz | tt | met on the schematic |
 
 A row that was not measured at every corner shows no figure here. The datasheet gives the figures of the corners that ran, each with the run that made it.
+
+The loop bench's runs in the same sign-off (schematic), one column a corner:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock run | whole transistor run with the 50 ps step, from the logic's lock point | settling run with behavioural oscillator and dividers, fitted at the corner, from the logic's lock point | none |
+| band | 8 | 2 | 8 |
+| icp_code | 3 | 4 | 1 |
+| kvco_lock_ghz_per_v | 25.35 | 19.46 | 42.25 |
+| start_error_ps | -1.719 | 38.54 |  |
+| settle_ns | 93.88 |  |  |
+| settling_settle_ns |  | 13.99 |  |
+| lock_ppm | 62.08 | 3.111 |  |
+| count_ok | 1 | 1 |  |
+| correction_ok | 1 | 1 |  |
+| agreement_pct | 8.887 | 2.69 |  |
+| power_mw | 0.8965 | 0.6899 |  |
+| cpu_op_s | 38.24 | 32.22 |  |
+| cpu_per_ns_s | 9.761 | 8.915 |  |
+| cpu_lock_s | 2327 |  |  |
+| cpu_step_s |  | 1142 |  |
+| cpu_still_s | 1343 | 1199 |  |
+| cpu_settling_s |  | 604.1 |  |
+| cpu_total_s | 3912 | 3290 |  |
 <!-- results end -->
 
 ## Running it
