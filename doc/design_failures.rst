@@ -141,3 +141,28 @@ Operating point at -40 C (open)
    tt against 17,000 by gmin stepping, to the same solution within 32 uV. The standby deck at -40 C
    fails for the nominal devices in every way into standby, and the model bench, which ran a copy of
    it, now takes the hold from its budget.
+
+Settling run with stand-ins, again
+   With the window as m-instances the settling run with stand-ins for the ring, shifters, output
+   buffer and dividers costs about 2.5 CPU-s a simulated ns, a quarter of the whole deck, so the
+   two-run form takes it again. Maximum steps of 10 and 20 ps stopped with a time step too small at
+   node ref within the first 8 ns at tt, and 5 ps runs through. Its divided edges are read where the
+   stand-in's count passes each whole modulus, because the count is smooth while the div waveform's
+   20 ps edge lands on a 5 ps grid, and the run's error floor once locked is under 1 ppm.
+
+First div edge late after the release
+   At ss_hot the first div edge after the release came 33 to 49 ps after its refd edge. Restarting
+   the ring later by a VCO period less that lead moved the edge a whole period late (181.9 ps), not
+   onto its refd edge, because a later restart only moves the edge later until the divider counts
+   one ring edge fewer. Fix in the bench: only an early edge is moved, and a late one is left where it
+   is, so the ss_hot pair starts 38.5 ps late. The divider's earliest offset there is not known.
+
+Standby with one way in
+   With the retries taken out of the standby bench, one solver setting failed seeds at tt and ss_hot
+   (seed 1) and the nominal devices at -40 C. The bench keeps its six ways and the nodeset restart.
+
+Window testbench that read failures as figures
+   The window testbench printed delays of -2, -10, -18 and -26 ns because its transient never ran,
+   and its own check never fired, since a plot reference in braces does not work inside an if, and
+   inside let the signs < and > redirect to files. Fix: every failure counts, the check reads plain
+   vectors, and ngspice's last-resort transient start is switched off in that testbench.
