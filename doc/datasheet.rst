@@ -1021,7 +1021,8 @@ cost over 30 CPU-minutes at another corner, the bench takes the two-run form: th
 transistor runs, which show the count and the correction, and beside them a settling run with the
 ring, shifters, output buffer and dividers replaced by behavioural stand-ins fitted at that corner
 (``benches/standins/oscillator.sp``, with the gain, the start vctrl and the divider's measured wait
-from the release run). The settling run's lock figure reads its divided edges from the stand-in's
+from the release run, and the regulator's pole at its design value of 150 MHz, which the loop bench
+does not measure). The settling run's lock figure reads its divided edges from the stand-in's
 count, which is smooth, and its numerical floor is under 1 ppm. The agreement compares the
 transistor pair's difference with the model's step response from cycle 5 to cycle 28, and the bench
 checks at its own corner's values that a model with C1 doubled reads over 20 percent there.
