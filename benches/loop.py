@@ -318,22 +318,22 @@ def main():
 
     # the ring's restart moment and vctrl from a short run of the whole deck
     release, op_seconds, per_ns = release_run(folder, env, start)
-    start, expected_error = loopbench.aligned_start(start, release, kvco)
+    start = loopbench.aligned_start(start, release, kvco)
     correction_hz = release.f_free_hz - loopbench.F_TARGET
     uncertainty = (GAIN_ERROR * abs(correction_hz) + FREQUENCY_RESOLUTION_PPM * 1e-6 * loopbench.F_TARGET) / kvco
     show("release_offset_ps", release.offset_s * 1e12)
     show("free_error_ppm", (release.f_free_hz / loopbench.F_TARGET - 1) * 1e6)
     show("vctrl_start", start.vctrl, 6)
     show("restart_delay_ps", start.delay * 1e12)
-    show("start_expected_ps", expected_error * 1e12)
+    show("ref_align_ps", start.align * 1e12)
     show("start_uncertainty_ppm", uncertainty * kvco / loopbench.F_TARGET * 1e6)
     show("cpu_op_s", op_seconds)
     show("cpu_per_ns_s", per_ns)
 
     # run length from the model's settling
-    # The stepped runs start with the step's phase error less a late first div edge, and with what is
-    # left of the lock point's frequency error, of either sign.
-    predicted = max(model.settling_cycles(params, STEP_S - expected_error, sign * uncertainty) for sign in (1, -1))
+    # The stepped runs start with the step's phase error and with what is left of the lock point's
+    # frequency error, of either sign.
+    predicted = max(model.settling_cycles(params, STEP_S, sign * uncertainty) for sign in (1, -1))
     settle_cycles = math.ceil(predicted * SETTLE_MARGIN) + SETTLE_EXTRA
     whole_s = op_seconds + per_ns * loopbench.run_length(settle_cycles + loopbench.LOCK_CYCLES + 1) * 1e9
     show("settle_predicted_cycles", predicted)
@@ -353,7 +353,7 @@ def main():
         pair = whole_runs(folder, env, start, settle_cycles, params)
     else:
         pair = two_runs(folder, env, start, settle_cycles, params, kvco,
-                        release.divider_wait_s + expected_error)
+                        release.divider_wait_s + start.align)
     show("cpu_total_s", total_cpu())
     if not (pair.count_ok and pair.correction_ok):
         raise measure.MeasureError("the transistor pair shows a wrong count or a correction of the wrong sign")

@@ -4,7 +4,8 @@
 * The logic's release comes in the middle of a refd high phase for any refd delay up to 1.8 ns,
 * so the retimer lets the divider and the PFD go on the refd edge of the 9 ns ref edge. The step
 * moves the ref edges from step_from on, and the first edge pair is at the 13 ns ref edge.
-.param band=5 icp_code=2 vstart=0.38 ref_delay=1n release=6.8n step=0 step_from=12n
+* ref_align moves the same edges onto a first div edge that comes late after the release.
+.param band=5 icp_code=2 vstart=0.38 ref_delay=1n release=6.8n step=0 step_from=12n ref_align=0
 .param stop_release=0.1n lsen_on=0.5n
 .param period=4n edge=15p
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
@@ -20,7 +21,7 @@ Vbench vbench 0 {vdd}
 * copies here, runs stopped with a time step too small at node ref.
 .param ahead={floor((step_from-ref_delay)/period)+1}
 Vrefa refsource refmid pulse(0 {vdd} {ref_delay} {edge} {edge} {period/2-edge} {period} {ahead})
-Vrefb refmid 0 pulse(0 {vdd} {ref_delay+ahead*period+step} {edge} {edge} {period/2-edge} {period})
+Vrefb refmid 0 pulse(0 {vdd} {ref_delay+ahead*period+ref_align+step} {edge} {edge} {period/2-edge} {period})
 Rref refsource ref 200
 
 * The logic's outputs reach the IP through 200 ohm with 15 ps edges, as from a small driver. Their

@@ -355,26 +355,39 @@ def test_release_figures_known_answer():
     assert lb.release_figures(release_table(40), VDD).offset_s == pytest.approx(40e-12, abs=0.1e-12)
 
 
-def test_aligned_start_moves_the_restart_and_vctrl():
+def test_aligned_start_moves_the_restart_or_the_reference_and_vctrl():
     start = lb.Start(8, 0.40, icp_code=3)
     # on frequency: a first edge 30 ps early needs the ring 30 ps later
-    early, expected = lb.aligned_start(start, lb.Release(-30e-12, lb.F_TARGET, 14e-9), 30e9)
-    assert early.delay == pytest.approx(30e-12) and early.vctrl == pytest.approx(0.40) and expected == 0
-    # a late edge stays where it is, because a later restart only moves it later until it wraps
-    late, expected = lb.aligned_start(start, lb.Release(40e-12, lb.F_TARGET, 14e-9), 30e9)
-    assert late.delay == 0 and expected == pytest.approx(40e-12)
+    early = lb.aligned_start(start, lb.Release(-30e-12, lb.F_TARGET, 14e-9), 30e9)
+    assert early.delay == pytest.approx(30e-12) and early.vctrl == pytest.approx(0.40) and early.align == 0
+    # a late edge moves the reference 40 ps later and leaves the ring alone
+    late = lb.aligned_start(start, lb.Release(40e-12, lb.F_TARGET, 14e-9), 30e9)
+    assert late.delay == 0 and late.align == pytest.approx(40e-12)
     # 1000 ppm fast: vctrl drops by 5.5 MHz over 30 GHz/V, and the slower ring's first edge comes
     # 1000 ppm of the 13.9 ns since the restart later, 13.9 ps
-    fast, expected = lb.aligned_start(start, lb.Release(-20e-12, lb.F_TARGET * 1.001, 14e-9), 30e9)
+    fast = lb.aligned_start(start, lb.Release(-20e-12, lb.F_TARGET * 1.001, 14e-9), 30e9)
     assert fast.vctrl == pytest.approx(0.40 - 5.5e6 / 30e9)
-    assert fast.delay == pytest.approx(6.1e-12, abs=0.01e-12) and expected == 0
-    slow, expected = lb.aligned_start(start, lb.Release(-20e-12, lb.F_TARGET * 0.999, 14e-9), 30e9)
-    assert slow.delay == pytest.approx(33.9e-12, abs=0.01e-12)
+    assert fast.delay == pytest.approx(6.1e-12, abs=0.01e-12) and fast.align == 0
+    slow = lb.aligned_start(start, lb.Release(-20e-12, lb.F_TARGET * 0.999, 14e-9), 30e9)
+    assert slow.delay == pytest.approx(33.9e-12, abs=0.01e-12) and slow.align == 0
+    # 1000 ppm slow from 10 ps late: the faster ring's edge comes 13.9 ps earlier, so 3.9 ps early
+    turned = lb.aligned_start(start, lb.Release(10e-12, lb.F_TARGET * 0.999, 14e-9), 30e9)
+    assert turned.delay == pytest.approx(3.9e-12, abs=0.01e-12) and turned.align == 0
+    fast_late = lb.aligned_start(start, lb.Release(40e-12, lb.F_TARGET * 1.001, 14e-9), 30e9)
+    assert fast_late.align == pytest.approx(53.9e-12, abs=0.01e-12) and fast_late.delay == 0
     assert (fast.band, fast.icp_code) == (8, 3)
     with pytest.raises(MeasureError):
         lb.aligned_start(start, lb.Release(0.0, lb.F_TARGET, 14e-9), 0.0)
     with pytest.raises(MeasureError):
         lb.aligned_start(start, lb.Release(200e-12, lb.F_TARGET, 14e-9), 30e9)
+
+
+def test_closed_deck_moves_the_reference_by_the_alignment(tmp_path):
+    start = lb.Start(8, 0.40, icp_code=3, align=38.5e-12)
+    text = lb.closed_deck("still", [tmp_path / "cells.spice"], start, 20e-9, "still.txt")
+    assert ".param ref_align=3.85e-11" in text
+    assert ".param ref_align=0" in lb.closed_deck("still", [tmp_path / "cells.spice"], lb.Start(8, 0.40), 20e-9,
+                                                  "still.txt")
 
 
 def test_max_step_of_reads_the_transient_line(tmp_path):

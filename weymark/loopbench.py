@@ -55,6 +55,7 @@ class Start:
     icp_code: int = ICP_CODE
     delay: float = 0.0
     extra: dict = field(default_factory=dict)
+    align: float = 0.0
 
 
 def bits(value, count):
@@ -357,10 +358,10 @@ LOCK_SAVES = "v(div) v(rstb) v(xpll.rstb_refd) v(ref) v(xpll.refd) v(xpll.vctrl)
 
 
 def closed_deck(title, includes, start, stop_time, data_file, step=0.0, clock=False, max_step=MAX_STEP):
-    """The closed loop from the preset state at the lock point, with the reference moved by step from
-    the first edge pair on and the ring restarted start.delay after the fixture's own moment."""
+    """The closed loop from the preset state at the lock point, with the reference moved by start.align
+    and step from the first edge pair on and the ring restarted start.delay after the fixture's own moment."""
     params = {"band": start.band, "icp_code": start.icp_code, "vstart": start.vctrl, "release": RELEASE,
-              "step": step, "step_from": STEP_FROM, "stop_release": STOP_RELEASE + start.delay,
+              "step": step, "step_from": STEP_FROM, "ref_align": start.align, "stop_release": STOP_RELEASE + start.delay,
               "lsen_on": LSEN_ON + start.delay}
     saves = ("v(clk_out) " if clock else "") + LOCK_SAVES
     control = [f"save {saves}", f"tran 1p {stop_time:.4e} 0 {max_step:.4e}"]
@@ -494,16 +495,15 @@ def release_figures(table, vdd):
 
 
 def aligned_start(start, release, kvco):
-    """The start with vctrl moved to the target frequency and the ring restarted later, so that the first
-    div edge comes as near its refd edge as the divider lets it.
+    """The start with vctrl moved to the target frequency and the first div edge on its refd edge.
 
     The release run measures the ring at start.vctrl in the whole deck. Moving vctrl by the error over
     kvco moves every later edge by the time since the restart times the relative change, so that is
-    added to the measured offset. A later restart moves the first div edge later by the same time,
-    until the divider counts one ring edge fewer and it jumps back a VCO period. So an early edge is
-    moved onto the refd edge. A late one is left where it is: the earliest offset that the divider's
-    latency allows lies somewhere between zero and the measured one, and one release run cannot say
-    where.
+    added to the measured offset. An early edge is moved onto its refd edge by restarting the ring
+    later by the same time. A late one cannot be moved earlier that way, because the divider then
+    counts from the next ring edge and the div edge jumps a VCO period later. So the reference's edges
+    from the first edge pair on are moved later by the same time instead. That is one long reference
+    period before the first pair, while the PFD and divider are in reset or counting their first period.
     """
     if not kvco > 0:
         raise measure.MeasureError(f"no start from a gain of {kvco} Hz/V")
@@ -512,9 +512,8 @@ def aligned_start(start, release, kvco):
     offset = release.offset_s + elapsed * error_hz / F_TARGET
     if not abs(offset) < 1 / F_TARGET:
         raise measure.MeasureError(f"the first div edge is {offset * 1e12:.1f} ps from its refd edge, over a VCO period")
-    delay = start.delay - min(offset, 0.0)
-    aligned = Start(start.band, start.vctrl - error_hz / kvco, start.icp_code, delay, dict(start.extra))
-    return aligned, max(offset, 0.0)
+    return Start(start.band, start.vctrl - error_hz / kvco, start.icp_code, start.delay - min(offset, 0.0),
+                 dict(start.extra), start.align + max(offset, 0.0))
 
 
 LOCK_CYCLES = 40
