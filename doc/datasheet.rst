@@ -1008,12 +1008,15 @@ and a pump deck the up and down currents there.
 
 A short release run of the whole deck (15.5 ns) then shows where the first div edge lands after the
 logic's retimed release, and how fast the ring runs at the start vctrl in the closed deck before any
-pump pulse. The bench moves vctrl by that frequency error over the gain, and restarts the ring later
-by the first edge's lead, so that the first div edge meets its refd edge. An edge that comes late is
-left where it is, because a later restart only moves it later until it wraps by a VCO period. The
-model then predicts the settling from the start (the 50 ps reference step at the first edge pair,
-less a late first edge, and the frequency error left after the correction, 5 percent of it plus
-30 ppm), and the run lasts that settling times 1.1 plus two cycles, then the 40 counted cycles.
+pump pulse. The bench moves vctrl by that frequency error over the gain. An early first div edge is
+brought onto its refd edge by restarting the ring later by its lead. A late one cannot be moved
+earlier that way, because the divider then counts from the next ring edge and its edge jumps a VCO
+period later. For a late edge the bench moves the reference's edges from the first edge pair on
+later by the same time instead (``ref_align``), which gives the reference one long period while the
+PFD and divider are still in reset or counting their first period. The model then predicts the
+settling from the start (the 50 ps reference step at the first edge pair and the frequency error
+left after the correction, 5 percent of it plus 30 ppm), and the run lasts that settling times 1.1
+plus two cycles, then the 40 counted cycles.
 
 At tt the whole run is the lock run and the step run of the agreement's pair, and a run without the
 step, from the same start, runs beside it for the agreement's 30 cycles. Where a whole run would
@@ -1335,14 +1338,14 @@ The items below are not met yet. Design failures gives most of their causes in m
 At ff_cold the whole loop deck finds no operating point, so the loop bench stops after its band walk
 and gain deck there, and lock_corners and model_agreement have no figure at that corner. Every
 stepping fails at -40 C since the window's units became m-instances and the fixture's drivers became
-resistors, because the model's own current noise on nodes of a few pS keeps Newton from its node
-tolerance (Design failures, Operating point at -40 C). The standby deck has the same failure at
--40 C, so standby_drift and standby_cs_offset have no figure at ff_cold either, and the standby bench
-still tries six ways into standby with a nodeset restart. At FF and 125 C all nine samples pass.
+resistors. Every block converges alone there, and the whole deck does with the bias's outputs held,
+but with everything in, gmin stepping meets a fold or a NaN, and the outcome flips with a
+sub-microvolt change of the start (Design failures, Operating point at -40 C). The standby deck has
+the same failure at -40 C, so standby_drift and standby_cs_offset have no figure at ff_cold either,
+and the standby bench still tries six ways into standby with a nodeset restart. At FF and 125 C all
+nine samples pass.
 
-Where the first div edge after the release comes late, as at ss_hot, the loop bench cannot bring it
-onto its refd edge by the ring's restart moment, and the pair starts about 40 ps late. CI's total
-CPU is over its 240-minute aim, because every transistor loop run is in it.
+CI's total CPU sits at its 240-minute aim, because every transistor loop run is in it.
 
 Four limits of the first blocks remain. With a 15 mV sigma threshold offset the pump's up/down
 mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone) against a 3 percent aim, and Design

@@ -141,6 +141,21 @@ Operating point at -40 C (open)
    tt against 17,000 by gmin stepping, to the same solution within 32 uV. The standby deck at -40 C
    fails for the nominal devices in every way into standby, and the model bench, which ran a copy of
    it, now takes the hold from its budget.
+   A second round of trials kept none of its changes, and ff_cold stays without a loop or standby
+   figure. Every block alone, with its ports held at their levels, converges by gmin stepping at
+   ff_cold, and so does the whole loop deck with the bias's outputs held by sources, and the standby
+   deck with either the bias or the window taken out. With everything in, dynamic gmin stepping stops
+   at a fold near 6e-8 S in the standby deck, and in the loop deck with the straps below a 0.3 uV
+   change in vctrl's preset level turns a converging deck into a failing one. The failures show as NaN and singular-matrix
+   reports at on devices with no current (the sampler's dummies, the preset T-switch and the MOS
+   capacitors of the reference delay). Source stepping stalls near 0.33 percent of the
+   supplies, and node tolerances of 10 and 100 uV do not carry it through. None of these converged every deck: ngspice's transient start with 10
+   to 1000 ps steps over 30 ns to 3 us (it completed only at 100 ps, and 100 and 200 ns runs left
+   the bias still starting, 0.36 V apart on vguard), a supply ramp, a pivot tolerance of 1e-24, node
+   damping, a gmin factor of 2, KLU, fixed gmin and source ladders, a stronger start-up sense device,
+   a resistor-fed amplifier tail with no start-up leg, 1 ohm straps on the MOS capacitors and 10 MOhm
+   bleeds on the window's internal nodes. The bias with a resistor-fed tail kept every output within
+   0.1 percent and started faster, but it lost the operating point in more decks, not fewer.
 
 Settling run with stand-ins, again
    With the window as m-instances the settling run with stand-ins for the ring, shifters, output
@@ -153,13 +168,19 @@ Settling run with stand-ins, again
 First div edge late after the release
    At ss_hot the first div edge after the release came 33 to 49 ps after its refd edge. Restarting
    the ring later by a VCO period less that lead moved the edge a whole period late (181.9 ps), not
-   onto its refd edge, because a later restart only moves the edge later until the divider counts
-   one ring edge fewer. Fix in the bench: only an early edge is moved, and a late one is left where it
-   is, so the ss_hot pair starts 38.5 ps late. The divider's earliest offset there is not known.
+   onto its refd edge. Cause: the divider counts from the first ring edge after its release, so the
+   div edge can only land within one VCO period after the earliest edge, and here the earliest
+   already came late. Fix in the bench: an early edge still moves the ring's restart, and a late one
+   moves the reference's edges from the first edge pair on later by the same time, which gives the
+   reference one long period while the PFD and divider are in reset or counting their first period.
+   The ss_hot start error was -2.48 ps in ``signoff sim`` on 5be2b7e, against 38.5 ps before.
 
 Standby with one way in
    With the retries taken out of the standby bench, one solver setting failed seeds at tt and ss_hot
    (seed 1) and the nominal devices at -40 C. The bench keeps its six ways and the nodeset restart.
+   Sparse with source stepping alone, the loop decks' way from 0 C up, still failed three of nine
+   samples at tt and one each at ss_hot and at FF and 125 C, by a failed stepping or a time step too
+   small.
 
 Window testbench that read failures as figures
    The window testbench printed delays of -2, -10, -18 and -26 ns because its transient never ran,

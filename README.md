@@ -115,7 +115,8 @@ Two commands do the whole set-up on a fresh machine and run the work:
 
 The loop bench first finds the band and pump code that the logic's search and calibration rules give
 at the corner, then the start vctrl from the ring's gain there and the ring's restart moment that
-puts the first div edge on its reference edge. At tt it runs the whole transistor loop through the
+puts the first div edge on its reference edge (where the edge comes late, the reference's edges are
+moved onto it instead). At tt it runs the whole transistor loop through the
 settling that the model predicts for a 50 ps reference step, plus 40 counted cycles, beside a run
 without the step for the model agreement. At a corner whose whole run would cost over 30
 CPU-minutes it takes the specification's two-run form: the same transistor pair of 30 cycles and a
