@@ -1040,15 +1040,16 @@ the same with and without the step. The logic's release comes at 6.8 ns, the ret
 refd edge that follows the 9 ns reference edge, and the first edge pair meets at the 13 ns reference
 edge. P is 7 for the first period and 6 after it, as the modulus register presents it.
 
-The table gives the loop bench's figures from the sign-off run on commit 311ecd1 (CI on a fresh
+The table gives the loop bench's figures from the sign-off run on commit f20be7f (CI on a fresh
 clone). At tt lock_ppm, power and the step run come from the whole transistor run, and at ss_hot
 lock_ppm comes from the settling run with behavioural oscillator and divider while the count, the
 correction and the agreement come from the transistor pair. At ff_cold the bench stopped at the
 release run, whose operating point failed (Open items). At tt the error is still drifting down
 through the counted cycles (the first half of the 40 reads 6 ppm above the second), as the lock
-transient in ``plots/lock_transient.png`` shows with vctrl still creeping up by about 20 uV.
+transient in ``plots/lock_transient.png`` shows with vctrl still creeping up by about 20 uV. The CPU
+figures are those of the sign-off run, with the rest of CI beside it.
 
-.. list-table:: Loop bench in the sign-off run on commit 311ecd1 (schematic, transistor-level, the settling run behavioural where named)
+.. list-table:: Loop bench in the sign-off run on commit f20be7f (schematic, transistor-level, the settling run behavioural where named)
    :header-rows: 1
 
    * - Figure
@@ -1083,29 +1084,33 @@ transient in ``plots/lock_transient.png`` shows with vctrl still creeping up by 
      - 201.2
      - 421.7
      - no figure
+   * - First div edge in the release run, ps, and what moved it
+     - -27.24, ring restart 24.48 ps later
+     - 33.09, reference 38.95 ps later
+     - no figure
    * - Start error of the first div edge, ps (step excluded)
      - -1.719
-     - 38.54
+     - -2.874
      - no figure
    * - Settling predicted by the model, run's allowance, cycles
      - 20, 24
-     - 13, 17
+     - 23, 28
      - no figure, no figure
    * - Last cycle outside 100 ppm, ns
      - 93.88
-     - 13.99
+     - 98.03
      - no figure
    * - lock_ppm, worst over the last 40 cycles (limit 100)
      - 62.08
-     - 3.111
+     - 24.65
      - no figure
    * - First-half minus second-half mean error of the 40, ppm
      - 6.188
-     - 1.215
+     - -1.203
      - no figure
    * - agreement_pct, cycles 5 to 28 (limit 20)
      - 8.887
-     - 2.69
+     - 2.569
      - no figure
    * - C1 doubled in the model reads, percent
      - 35.32
@@ -1117,35 +1122,101 @@ transient in ``plots/lock_transient.png`` shows with vctrl still creeping up by 
      - no figure
    * - start_kick_mv
      - 0.01455
-     - 0.009741
+     - 0.01002
      - no figure
    * - power_mw
      - 0.8965 (last 40 cycles)
-     - 0.6899 (last 16 cycles of the pair)
+     - 0.6898 (last 16 cycles of the pair)
      - no figure
    * - CPU of the operating point, s
-     - 38.24
-     - 32.22
+     - 40.58
+     - 31.87
      - no figure
    * - CPU a simulated ns (release run), s
-     - 9.761
-     - 8.915
+     - 9.848
+     - 9.396
      - no figure
    * - CPU of the step run or whole run, s, and its simulated ns
-     - 2327, 275
-     - 1142, 135
+     - 2537, 275
+     - 1303, 135
      - no figure
    * - CPU of the run without the step, s
-     - 1343
-     - 1199
+     - 1351
+     - 1306
      - no figure
    * - CPU of the settling run, s
      - none
-     - 604.1
+     - 707.5
      - no figure
    * - CPU of the bench at the corner, s
-     - 3912
-     - 3290
+     - 4142
+     - 3680
+     - no figure
+
+Whole runs at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lock-corners`` runs the whole transistor lock at every corner, the form that CI takes at tt
+only, with the run without the step beside it. On a fresh clone of commit 5be2b7e it took 43
+minutes of wall time with the three corners side by side. At ss_hot the whole run locks too, and
+its counted cycles still drift down by 10 ppm from the first half to the second, so the loop is
+settling through them. ff_cold stopped at the release run, whose operating point came only from
+ngspice's transient step (Open items).
+
+.. list-table:: ``make lock-corners`` on commit 5be2b7e (schematic, transistor-level, whole runs)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band, pump code
+     - 8, 3
+     - 2, 4
+     - 8, 1
+   * - First div edge in the release run, ps, and what moved it
+     - -27.24, ring restart 24.48 ps later
+     - 33.09, reference 38.95 ps later
+     - no figure
+   * - Start error of the first div edge, ps (step excluded)
+     - -1.719
+     - -5.725
+     - no figure
+   * - Settling predicted, run's allowance, cycles
+     - 20, 24
+     - 23, 28
+     - no figure
+   * - Last cycle outside 100 ppm, ns
+     - 93.88
+     - 98.05
+     - no figure
+   * - lock_ppm, worst over the last 40 cycles (limit 100)
+     - 62.08
+     - 68.52
+     - no figure
+   * - First-half minus second-half mean error of the 40, ppm
+     - 6.188
+     - 10.11
+     - no figure
+   * - agreement_pct, cycles 5 to 28 (limit 20)
+     - 8.887
+     - 2.569
+     - no figure
+   * - power_mw, last 40 cycles
+     - 0.8965
+     - 0.6898
+     - no figure
+   * - CPU of the whole run, s, and its simulated ns
+     - 2390, 275
+     - 2450, 291
+     - no figure
+   * - CPU of the run without the step, s
+     - 1146
+     - 1135
+     - no figure
+   * - CPU of the bench at the corner, s
+     - 3720
+     - 3838
      - no figure
 
 
@@ -1345,7 +1416,8 @@ the same failure at -40 C, so standby_drift and standby_cs_offset have no figure
 and the standby bench still tries six ways into standby with a nodeset restart. At FF and 125 C all
 nine samples pass.
 
-CI's total CPU sits at its 240-minute aim, because every transistor loop run is in it.
+CI's total CPU is over its 240-minute aim (272 CPU-minutes and 3275 s of wall on f20be7f), because
+every transistor loop run is in it.
 
 Four limits of the first blocks remain. With a 15 mV sigma threshold offset the pump's up/down
 mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone) against a 3 percent aim, and Design

@@ -49,7 +49,7 @@ First review
      - The loop bench's transistor pair in CI (at tt the whole run and its partner without the
        step, elsewhere the two-run form's pair), which prints agreement_pct and the CPU of each run,
        with the measure's known-answer tests in ``tests/test_agreement.py``. In the sign-off run on
-       311ecd1 it read 8.89 percent at tt and 2.69 percent at ss_hot. Open at ff_cold, where the
+       f20be7f it read 8.89 percent at tt and 2.57 percent at ss_hot. Open at ff_cold, where the
        whole loop deck has no operating point.
    * - DR-3
      - Reading the loop bandwidth as the closed-loop -3 dB figure fails the row above a 5.4 MHz
@@ -227,7 +227,7 @@ cases were shown.
        condition on a latch.
      - The loop bench prints start_kick_mv, the move of vctrl before the first div edge, and
        settle_ns in its transistor runs in CI. Carried by the PFD and the loop bench. In the sign-off
-       run on 311ecd1 it read 0.015 mV and 93.9 ns at tt (whole run) and 0.010 mV at ss_hot (pair).
+       run on f20be7f it read 0.015 mV and 93.9 ns at tt (whole run) and 0.010 mV at ss_hot (pair).
        Open at ff_cold, where the whole loop deck has no operating point.
    * - RV-2
      - The level shifters ran from the global enable, so they stayed on with the ring stopped. A
@@ -291,8 +291,9 @@ cases were shown.
        would take over 30 CPU-minutes, the agreement from the short step runs, and CI printing its
        total CPU. Whole runs at every corner become a make target with recorded results.
      - The loop bench's whole run at tt and its two-run form elsewhere, in CI, and the wall time and
-       total CPU that CI prints. On 311ecd1 CI took 3012 s and 255 CPU-minutes, over the 240-minute
-       aim (ci_time).
+       total CPU that CI prints. On f20be7f CI took 3275 s and 272 CPU-minutes, over the 240-minute
+       aim (ci_time). ``make lock-corners`` on 5be2b7e ran the whole runs at tt and ss_hot and
+       stopped at ff_cold's operating point (Datasheet, Whole runs at every corner).
 
 The same review noted, without a failing case, that the regulator passes 0.30 mV of a 10 mV, 50 MHz
 rail sine at tt against the 0.25 mV budget and that the PFD reset pulse reaches 72 ps at ss_hot with
@@ -368,7 +369,7 @@ checking one of the reader's suspicions against the bias netlist.
        (identical responses read 0 percent, twice the response 100 percent, C1 doubled over 20
        percent at every corner's values, and a missing cycle fails). Carried by the loop bench's
        transistor pair in CI (cycles 5 to 28 compared, RV3-9) and the measure's tests in
-       ``tests/test_agreement.py``. On 311ecd1 the pair read 8.89 percent at tt and 2.69 percent at
+       ``tests/test_agreement.py``. On f20be7f the pair read 8.89 percent at tt and 2.57 percent at
        ss_hot. Open at ff_cold, where the whole loop deck has no operating point.
    * - RV2-5
      - At 7 CPU-s per nanosecond, 150 CPU-minutes buy about 1290 ns of the whole deck. A whole tt
@@ -379,8 +380,8 @@ checking one of the reader's suspicions against the bias netlist.
        30 CPU-minutes. Whole runs at every corner are a make target with recorded results, and the
        loop rows have no doubled-wire repeats, so no loop run is paid twice.
      - The loop bench's two-run form and the CPU that it prints for each run, and the total CPU that
-       CI prints. Carried by the loop bench and CI. On 311ecd1 ss_hot took the two-run form (its
-       whole run projected at 2234 CPU-s), and tt the whole run, which the lock_typical row asks
+       CI prints. Carried by the loop bench and CI. On f20be7f ss_hot took the two-run form (its
+       whole run projected at 2766 CPU-s), and tt the whole run, which the lock_typical row asks
        for.
    * - RV2-6
      - vpre was a bare tap of the 700 kOhm bias ladder, about 174 kOhm Thevenin. Presetting C1 and
@@ -432,8 +433,8 @@ lock and recal, and are built with that work.
        pair and a settling run with a behavioural oscillator and divider fitted at the corner. A
        run lasts the settling that the model predicts for its start, plus 40 counted cycles, and no
        cost probe runs.
-     - The loop bench in CI's sign-off run. On 311ecd1: lock_ppm 62.08 at tt (whole run) and 3.11
-       at ss_hot (settling run), agreement 8.89 and 2.69 percent, 0.897 mW at tt. Open at ff_cold,
+     - The loop bench in CI's sign-off run. On f20be7f: lock_ppm 62.08 at tt (whole run) and 24.65
+       at ss_hot (settling run), agreement 8.89 and 2.57 percent, 0.897 mW at tt. Open at ff_cold,
        where the whole loop deck finds no operating point (signoff/pending, ff_cold_op).
    * - RV3-2
      - The window was 511 of the loop deck's 1106 transistors, 96 unit instances a side in each
@@ -442,8 +443,8 @@ lock and recal, and are built with that work.
      - Each matched group of units on the same nodes is one instance with m = K and a threshold draw
        of sigma over the square root of K. The loop bench prints the CPU of each run and of a
        simulated ns.
-     - The loop bench's CPU figures (8.5 CPU-s a simulated ns in the whole run at tt in the sign-off
-       run on 311ecd1, with the rest of CI beside it) and window_tb by hand (worst offset over eight
+     - The loop bench's CPU figures (9.2 CPU-s a simulated ns in the whole run at tt in the sign-off
+       run on f20be7f, with the rest of CI beside it) and window_tb by hand (worst offset over eight
        seeds 5.14 mV over five corners and crossings, against 10 mV). Open: the whole loop and standby
        decks lost their -40 C operating points with the m-instances.
    * - RV3-3
@@ -474,11 +475,12 @@ lock and recal, and are built with that work.
      - serious
      - At tt the whole run is the pair's step run, so the 50 ps step at the first edge pair is its
        phase error. A short release run of the whole deck measures where the first div edge lands
-       and the ring's own frequency, and the bench moves vctrl onto the target and the ring's
-       restart so that the first div edge meets its refd edge.
-     - The loop bench prints start_error_ps and settle_ns: -1.7 ps and 93.9 ns at tt in the sign-off
-       run on 311ecd1. Open where the first edge comes late (38.5 ps at ss_hot), because a later
-       restart cannot bring it earlier (signoff/pending, start_alignment).
+       and the ring's own frequency. The bench moves vctrl onto the target, restarts the ring later
+       for an early edge, and moves the reference's edges from the first pair on later for a late
+       one, so that the first div edge meets its refd edge.
+     - The loop bench prints start_error_ps and settle_ns: -1.7 ps and 93.9 ns at tt (whole run) and
+       -2.9 ps at ss_hot (pair, reference moved 38.95 ps) in the sign-off run on f20be7f, against a
+       tenth of a VCO period (18 ps). tests/test_loopbench.py checks both moves with known answers.
    * - RV3-9
      - From cycle 2 a model with C1 doubled read only 16.4 percent at ss_hot's values, so a model
        with its integral path off by two could pass the agreement row.
@@ -493,5 +495,5 @@ lock and recal, and are built with that work.
      - The window's m-instances and the cheaper operating points first. The model bench takes the
        hold over standby from its budget, which the standby bench holds, instead of running its own
        copy of the standby deck. The overrun stands in signoff/pending as ci_time.
-     - .ci/run prints its wall time and total CPU (3012 s and 255 CPU-minutes on 311ecd1); the loop
+     - .ci/run prints its wall time and total CPU (3275 s and 272 CPU-minutes on f20be7f); the loop
        bench prints each run's CPU. The overrun stands as ci_time.

@@ -23,7 +23,7 @@ ref ─► novl ─┬─ refd ─► pfd ─ up/dn ─► cp ─► Cs ─[samp
 ## Results
 
 <!-- results begin -->
-Figures from `signoff run signoff/weymark.toml` on commit 311ecd1, 2026-12-21, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
+Figures from `signoff run signoff/weymark.toml` on commit f20be7f, 2026-12-21, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -82,21 +82,21 @@ The loop bench's runs in the same sign-off (schematic), one column a corner:
 | band | 8 | 2 | 8 |
 | icp_code | 3 | 4 | 1 |
 | kvco_lock_ghz_per_v | 25.35 | 19.46 | 42.25 |
-| start_error_ps | -1.719 | 38.54 |  |
+| start_error_ps | -1.719 | -2.874 |  |
 | settle_ns | 93.88 |  |  |
-| settling_settle_ns |  | 13.99 |  |
-| lock_ppm | 62.08 | 3.111 |  |
+| settling_settle_ns |  | 98.03 |  |
+| lock_ppm | 62.08 | 24.65 |  |
 | count_ok | 1 | 1 |  |
 | correction_ok | 1 | 1 |  |
-| agreement_pct | 8.887 | 2.69 |  |
-| power_mw | 0.8965 | 0.6899 |  |
-| cpu_op_s | 38.24 | 32.22 |  |
-| cpu_per_ns_s | 9.761 | 8.915 |  |
-| cpu_lock_s | 2327 |  |  |
-| cpu_step_s |  | 1142 |  |
-| cpu_still_s | 1343 | 1199 |  |
-| cpu_settling_s |  | 604.1 |  |
-| cpu_total_s | 3912 | 3290 |  |
+| agreement_pct | 8.887 | 2.569 |  |
+| power_mw | 0.8965 | 0.6898 |  |
+| cpu_op_s | 40.58 | 31.87 |  |
+| cpu_per_ns_s | 9.848 | 9.396 |  |
+| cpu_lock_s | 2537 |  |  |
+| cpu_step_s |  | 1303 |  |
+| cpu_still_s | 1351 | 1306 |  |
+| cpu_settling_s |  | 707.5 |  |
+| cpu_total_s | 4142 | 3680 |  |
 <!-- results end -->
 
 ## Running it
@@ -121,7 +121,8 @@ settling that the model predicts for a 50 ps reference step, plus 40 counted cyc
 without the step for the model agreement. At a corner whose whole run would cost over 30
 CPU-minutes it takes the specification's two-run form: the same transistor pair of 30 cycles and a
 settling run with a behavioural oscillator and divider fitted at that corner. `make lock-corners`
-runs the whole transistor lock at every corner. CI runs `.ci/run`, which installs what it uses,
+runs the whole transistor lock at every corner, and the datasheet gives its last results, the
+failure at ff_cold included. CI runs `.ci/run`, which installs what it uses,
 calls `make test`, then `signoff run signoff/weymark.toml` whole, prints `signoff/pending`, and ends
 with its wall time and total CPU.
 
