@@ -173,7 +173,7 @@ First div edge late after the release
    already came late. Fix in the bench: an early edge still moves the ring's restart, and a late one
    moves the reference's edges from the first edge pair on later by the same time, which gives the
    reference one long period while the PFD and divider are in reset or counting their first period.
-   The ss_hot start error was -2.48 ps in ``signoff sim`` on 5be2b7e, against 38.5 ps before.
+   The ss_hot start error was -2.87 ps in the sign-off run on f20be7f, against 38.5 ps before.
 
 Standby with one way in
    With the retries taken out of the standby bench, one solver setting failed seeds at tt and ss_hot

@@ -357,11 +357,17 @@ def logic_lock_point(folder, includes, vdd, log=print):
 LOCK_SAVES = "v(div) v(rstb) v(xpll.rstb_refd) v(ref) v(xpll.refd) v(xpll.vctrl) v(xpll.phis) v(xpll.up) v(xpll.dn) vdd#branch"
 
 
+def start_params(start, step):
+    """The loop fixture's parameters for a start, with the reference moved by start.align and step from
+    the first edge pair on."""
+    return {"band": start.band, "icp_code": start.icp_code, "vstart": start.vctrl, "release": RELEASE,
+            "step": step, "step_from": STEP_FROM, "ref_align": start.align}
+
+
 def closed_deck(title, includes, start, stop_time, data_file, step=0.0, clock=False, max_step=MAX_STEP):
-    """The closed loop from the preset state at the lock point, with the reference moved by start.align
-    and step from the first edge pair on and the ring restarted start.delay after the fixture's own moment."""
-    params = {"band": start.band, "icp_code": start.icp_code, "vstart": start.vctrl, "release": RELEASE,
-              "step": step, "step_from": STEP_FROM, "ref_align": start.align, "stop_release": STOP_RELEASE + start.delay,
+    """The closed loop from the preset state at the lock point, with the ring restarted start.delay after
+    the fixture's own moment."""
+    params = {**start_params(start, step), "stop_release": STOP_RELEASE + start.delay,
               "lsen_on": LSEN_ON + start.delay}
     saves = ("v(clk_out) " if clock else "") + LOCK_SAVES
     control = [f"save {saves}", f"tran 1p {stop_time:.4e} 0 {max_step:.4e}"]

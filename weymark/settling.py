@@ -94,8 +94,7 @@ def settling_deck(folder, header, cells, start, fit, stop_time, data_file, step=
     except OSError as error:
         raise measure.MeasureError(f"{cells}: cannot read ({error.strerror})") from None
 
-    params = {"band": start.band, "icp_code": start.icp_code, "vstart": start.vctrl, "release": loopbench.RELEASE,
-              "step": step, "step_from": loopbench.STEP_FROM, "ref_align": start.align, **fit.params()}
+    params = {**loopbench.start_params(start, step), **fit.params()}
     control = [f"save {SAVES}", f"tran 1p {stop_time:.4e} 0 {max_step:.4e}", "rusage all",
                f"wrdata {data_file} {SAVES}"]
     return loopbench.deck("settling run with the stand-in oscillator and dividers", [header, stripped, PLL, STANDINS],
