@@ -49,7 +49,6 @@ GAIN_STOP = 17e-9
 GAIN_WINDOWS = ((8.5e-9, 10e-9), (15.5e-9, 17e-9))
 PUMP_FIXTURE = REPO / "benches" / "pump_fixture.sp"
 PUMP_PRINT = re.compile(r"^i\((vsenseup|vsensedn)\)\s*=\s*(\S+)\s*$", re.MULTILINE)
-ANALYSIS_TOTAL = re.compile(r"Total analysis time \(seconds\)\s*=\s*([-+.\deE]+)")
 
 
 def environment():
@@ -152,25 +151,25 @@ def loop_params(env, kvco, up, down, c1_scale=1.0):
                             c2=loopbench.C2 * env["cscale"], cs=loopbench.CS * env["cscale"], n=loopbench.N)
 
 
-def operating_point_share(text):
-    """The part of a run's analysis time that its operating point took, from ngspice's own totals."""
-    totals = [float(value) for value in ANALYSIS_TOTAL.findall(text)]
-    transients = loopbench.analysis_marks(text)
-    if not totals or not transients or not totals[-1] > 0:
-        raise measure.MeasureError("the run prints no analysis times")
-    return min(max((totals[-1] - transients[-1]) / totals[-1], 0.0), 1.0)
+def transient_seconds(text):
+    """The CPU seconds of a run's transient after its operating point, from ngspice's own total."""
+    marks = loopbench.analysis_marks(text)
+    if not marks or not marks[-1] >= 0:
+        raise measure.MeasureError("the run prints no transient analysis time")
+    return marks[-1]
 
 
 def release_run(folder, env, start):
     """A short run of the whole deck past the first div edge: the release's figures, the CPU seconds of
-    its operating point, and the CPU seconds of a simulated ns after it."""
+    its operating point (below 0 C the walk down in temperature too), and the CPU seconds of a
+    simulated ns after it."""
     path = folder / "release.sp"
     path.write_text(loopbench.closed_deck("release", includes_of(env), start, loopbench.RELEASE_STOP,
                                           "release.txt", clock=True))
     text, seconds = loopbench.run_ngspice(path, folder / "release.log")
-    op_seconds = seconds * operating_point_share(text)
+    transient = transient_seconds(text)
     figures = loopbench.release_figures(measure.read_table(folder / "release.txt"), env["vdd"])
-    return figures, op_seconds, (seconds - op_seconds) / (loopbench.RELEASE_STOP * 1e9)
+    return figures, max(seconds - transient, 0.0), transient / (loopbench.RELEASE_STOP * 1e9)
 
 
 # runs

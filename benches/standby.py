@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from weymark import oppoint  # noqa: E402
 from weymark.measure import MeasureError, signoff_environment, check_log, read_table  # noqa: E402
 from weymark.standby import (ATTEMPTS, START_FAILED, nodeset_from_log, value_at, with_mismatch,  # noqa: E402
                              worst_signed)
@@ -64,13 +65,28 @@ def environment():
 def simulate(folder, title, header, netlist, temp, nodeset=None):
     """Run one hold and return vctrl's change, Cs minus vctrl at the end in mV, and the log.
 
-    The answer is None when no way into standby gets through.
+    Below 0 C a run with no nodeset first walks its own operating point down from 25 C or warmer
+    (weymark.oppoint) and takes it as the nodeset. The answer is None when no way into standby gets
+    through.
     """
     deck = folder / f"{title}.sp"
     table = folder / f"{title}.txt"
     log = folder / f"{title}.log"
+    attempts = ATTEMPTS
+    if temp < 0 and nodeset is None:
+        # The walk takes ngspice's own solver and stepping with the pump off, and the run first takes
+        # the same way, so that it repeats the walk's last step.
+        walked = (0, "", "")
+        pumpon, options, start = walked
+        deck.write_text(DECK.format(title=title, header=header, netlist=netlist, fixture=FIXTURE, nodeset="",
+                                    pumpon=pumpon, options=options, start=start,
+                                    stop=f"{START + HOLD:.4e}", table=table.name))
+        nodeset, _, temps = oppoint.step_down(deck, temp)
+        attempts = (walked, *ATTEMPTS)
+        print(f"standby: {title}: operating point walked down through {', '.join(f'{t:g}' for t in temps)} C",
+              file=sys.stderr)
     include = f".include {nodeset}" if nodeset else ""
-    for pumpon, options, start in ATTEMPTS:
+    for pumpon, options, start in attempts:
         deck.write_text(DECK.format(title=title, header=header, netlist=netlist, fixture=FIXTURE,
                                     nodeset=include, pumpon=pumpon, options=options, start=start,
                                     stop=f"{START + HOLD:.4e}", table=table.name))

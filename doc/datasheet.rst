@@ -929,7 +929,9 @@ window on vctrl. It reports the worst of the nominal devices and eight fixed mis
 drift_mv is the move of vctrl over the hold and must stay under 0.3 mV. cs_offset_mv is the
 distance of Cs from vctrl at the end, which the first share after the wake brings back onto vctrl,
 and must stay under 5 mV. A seed whose operating point fails in every way starts again from the
-nominal's solution as a nodeset, and the deck integrates with backward Euler. The figures below come
+nominal's solution as a nodeset, and the deck integrates with backward Euler. Below 0 C each sample
+first walks its operating point down in temperature from 25 C (40 C where 25 C has none), as the
+loop decks do, and its first way into standby repeats the walk's last step. The figures below come
 from the sign-off run on d75ce6a, with the two-stage guard follower. Before it, the single-stage
 follower left Cs 10.2 mV from vctrl at tt and 8.2 to 12.2 mV at FF and 125 C.
 
@@ -1030,9 +1032,11 @@ count, which is smooth, and its numerical floor is under 1 ppm. The agreement co
 transistor pair's difference with the model's step response from cycle 5 to cycle 28, and the bench
 checks at its own corner's values that a model with C1 doubled reads over 20 percent there.
 
-Every deck of the loop reaches its operating point in one way. From 0 C up that is source stepping
-alone, and below 0 C plain Newton, gmin and source stepping with a 10 uV node tolerance (Design
-failures, Operating point at -40 C). The closed decks integrate with gear on a 3 ps maximum step at
+Every deck of the loop reaches its operating point by source stepping alone. Below 0 C each deck
+first walks its operating point down in temperature from 25 C (40 C where 25 C has none) in steps of
+15 C, each step starting from the last one's operating point as a nodeset, and its own run repeats
+the walk's last step, with a 10 uV node tolerance; the runs of a pair pose one problem and share one
+walk (Design failures, Operating point at -40 C). The closed decks integrate with gear on a 3 ps maximum step at
 an absolute current tolerance of 100 pA, the settling deck on 5 ps. The logic's lines reach the IP
 through 200 Ohm with 15 ps edges. The reference is two pulse sources in series, the first giving the
 pulses before step_from (12 ns) and the second the moved ones after it, so the retimed release is
@@ -1258,7 +1262,8 @@ SystemVerilog source. Figures from the sign-off run on commit 3f05b4f (schematic
 At ff_cold the first loop's deck had no operating point either. Design review (Review
 of the first loop, RV-1 and RV-2) traces that failure, and the start-up kick that lengthened these
 runs, to the level shifters' enable and the PFD's reset. Both are repaired in the reworked top
-level, but its operating point at ff_cold still fails on other nodes. The lock transient of this
+level; at -40 C the reworked deck reaches its operating point only by the walk down in temperature
+(Design failures, Operating point at -40 C). The lock transient of this
 run at tt is in ``plots/lock_transient.png`` (``make lock`` redraws it from its own run), and the
 tuning curves are in ``plots/ring_curves.png``.
 

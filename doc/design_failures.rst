@@ -125,7 +125,7 @@ refd delay spread
    which moves against the passive corner, for 0.74 to 0.94 ns. A weak long-L driver had also made
    the delay 1.15 ns at tt, so each R is driven from a 2-fin buffer.
 
-Operating point at -40 C (open)
+Operating point at -40 C
    At ff_cold the whole loop deck finds no operating point by any stepping since the window's units
    became m-instances and the fixture's drivers became resistors. Dynamic and true gmin stepping meet
    singular internal nodes of the sampler dummies, and source stepping fails in the first millivolts
@@ -156,6 +156,22 @@ Operating point at -40 C (open)
    a resistor-fed amplifier tail with no start-up leg, 1 ohm straps on the MOS capacitors and 10 MOhm
    bleeds on the window's internal nodes. The bias with a resistor-fed tail kept every output within
    0.1 percent and started faster, but it lost the operating point in more decks, not fewer.
+   Fix in the benches (weymark.oppoint): below 0 C each deck's operating point is walked down in
+   temperature. The same deck's transient operating point at 25 C (40 or 55 C where 25 C has none)
+   is the nodeset for the deck 15 C colder, a failed step is halved, and the deck's own run at the
+   corner starts from the operating point that the walk's last step started from. A nodeset only
+   holds its nodes while Newton starts, so each operating point is a converged solution of the free
+   circuit at its temperature. Three traps on the way. With Newton and gmin stepping, steps of 45 C
+   failed in two runs of three and steps of 8 to 12 C took 90 to 130 CPU-s each on the whole loop
+   deck; source stepping alone from a nodeset 15 C warmer converges in about a CPU-s, and from 25 C
+   straight to -40 C it fails. The deck's own run started from the exact -40 C solution of a plain
+   operating point failed by every stepping, because that solution left out the deck's .ic lines;
+   so every step is the deck's own transient operating point, and the run repeats the last step's
+   search. And the stand-in settling deck and one seed of the standby deck have no operating point
+   at 25 C, and start at 40 C. The runs of a pair pose one problem and share one walk. The review's
+   fix for operating points that rest on leakage (Design review, RV3-3) asks that no nodeset come
+   from another run; these come from the same deck's own runs at warmer temperatures, so RV3-3
+   stays open.
 
 Settling run with stand-ins, again
    With the window as m-instances the settling run with stand-ins for the ring, shifters, output

@@ -411,7 +411,20 @@ def test_operating_point_route_follows_the_temperature(tmp_path):
         assert "optran 1 0 1 1p 1n 0" in warm and "vntol" not in warm
         lb.set_corner_temperature(-40)
         cold = lb.deck("cold", [tmp_path / "cells.spice"], {})
-        assert "optran 0 1 1 1p 1n 0" in cold and "itl2=1000 vntol=1e-5\n" in cold
+        assert "optran 1 0 1 1p 1n 0" in cold and "itl2=1000 vntol=1e-5\n" in cold
     finally:
         lb.CORNER["temp"] = None
-    assert lb.operating_point_route() == (" vntol=1e-5", "optran 0 1 1 1p 1n 0")
+    assert lb.operating_point_route() == (" vntol=1e-5", "optran 1 0 1 1p 1n 0")
+
+
+def test_the_runs_of_a_pair_pose_one_operating_point_problem(tmp_path):
+    start = lb.Start(8, 0.40, icp_code=3)
+    cells = [tmp_path / "cells.spice"]
+    stepped = lb.closed_deck("step", cells, start, 120e-9, "step.txt", step=50e-12, clock=True)
+    still = lb.closed_deck("still", cells, start, 40e-9, "still.txt", clock=True)
+    assert lb.operating_point_problem(stepped) == lb.operating_point_problem(still)
+    # another start is another problem, and so are other cells
+    moved = lb.closed_deck("still", cells, lb.Start(8, 0.41, icp_code=3), 40e-9, "still.txt", clock=True)
+    assert lb.operating_point_problem(moved) != lb.operating_point_problem(still)
+    other = lb.closed_deck("still", [tmp_path / "cells_seed1.spice"], start, 40e-9, "still.txt", clock=True)
+    assert lb.operating_point_problem(other) != lb.operating_point_problem(still)

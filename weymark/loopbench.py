@@ -2,13 +2,15 @@
 
 import os
 import re
+import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from weymark import measure
+from weymark import measure, oppoint
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -82,14 +84,65 @@ def start_run(deck_path, log_path):
     return process, output
 
 
+def operating_point_problem(text):
+    """What a deck's operating point depends on: the deck as an operating-point deck, less its title
+    and the step's size. The step moves reference edges from step_from on, so the decks of a pair pose
+    one operating-point problem."""
+    lines = oppoint.op_deck(text, 0.0).splitlines()[1:]
+    return "\n".join(line for line in lines if not line.startswith(".param step="))
+
+
+def walk_down(deck_path, walks=None):
+    """Below 0 C: the deck's start from a walk down in temperature from 25 C or warmer
+    (weymark.oppoint), the operating point from which the walk's last step reached the corner,
+    included in the deck as its nodeset. Each deck walks from its own operating points, except that
+    decks which pose the same operating-point problem (the runs of a pair) are solved once: walks maps
+    each problem to the nodeset that solved it. A deck that already includes its nodeset is left as
+    it is. Returns the CPU seconds of the walk."""
+    deck_path = Path(deck_path)
+    text = deck_path.read_text()
+    marker = f".include {deck_path.with_name(deck_path.stem + '_nodeset.sp').resolve()}"
+    if marker in text:
+        return 0.0
+    problem = operating_point_problem(text)
+    if walks is not None and problem in walks:
+        shutil.copy(walks[problem], deck_path.with_name(deck_path.stem + "_nodeset.sp"))
+        deck_path.write_text(text.replace("\n.control\n", f"\n{marker}\n.control\n", 1))
+        print(f"{deck_path.name}: operating point of {Path(walks[problem]).name}, the same problem", flush=True)
+        return 0.0
+    nodeset, seconds, temps = oppoint.step_down(deck_path, CORNER["temp"], warm_route=ROUTE, cold_route=ROUTE)
+    if walks is not None:
+        walks[problem] = nodeset
+    if "\n.control\n" not in text:
+        raise measure.MeasureError(f"{deck_path.name}: no control block")
+    deck_path.write_text(text.replace("\n.control\n", f"\n{marker}\n.control\n", 1))
+    print(f"{deck_path.name}: operating point walked down through {', '.join(f'{t:g}' for t in temps)} C "
+          f"in {seconds:.0f} CPU-s", flush=True)
+    return seconds
+
+
 def run_together(runs, may_fail=()):
     """Run (deck, log) pairs side by side, each in its deck's folder; returns (log text, CPU seconds) of
-    each, raising on any ngspice failure."""
+    each, raising on any ngspice failure. Below 0 C each deck first takes its walked-down operating
+    point, and its CPU seconds count the walk's."""
+    runs = [(Path(deck_path), Path(log_path)) for deck_path, log_path in runs]
+    walked = [0.0] * len(runs)
+    if CORNER["temp"] is not None and CORNER["temp"] < 0:
+        # one walk for each distinct problem, side by side, then the decks that share one
+        problems, first, walks = set(), [], {}
+        for deck_path, _ in runs:
+            problem = operating_point_problem(deck_path.read_text())
+            if problem not in problems:
+                problems.add(problem)
+                first.append(deck_path)
+        with ThreadPoolExecutor(max_workers=len(first)) as pool:
+            seconds = dict(zip(first, pool.map(lambda path: walk_down(path, walks), first)))
+        walked = [seconds[deck_path] if deck_path in seconds else walk_down(deck_path, walks)
+                  for deck_path, _ in runs]
     active, done = {}, {}
     for index, (deck_path, log_path) in enumerate(runs):
-        deck_path, log_path = Path(deck_path), Path(log_path)
         process, output = start_run(deck_path, log_path)
-        active[process.pid] = [index, deck_path, log_path, process, output, 0.0, list(RETRY_STEPS)]
+        active[process.pid] = [index, deck_path, log_path, process, output, walked[index], list(RETRY_STEPS)]
 
     while active:
         pid, status, usage = os.wait4(-1, 0)
@@ -162,6 +215,10 @@ def deck(title, includes, params, body=(), control=(), fixture=FIXTURE):
 # The corner's temperature, which chooses the decks' way to their operating point
 CORNER = {"temp": None}
 
+# Source stepping alone (no plain Newton, no gmin stepping), the way of every deck to its operating
+# point, and of every step of a walk down in temperature
+ROUTE = "optran 1 0 1 1p 1n 0"
+
 
 def set_corner_temperature(temp):
     CORNER["temp"] = float(temp)
@@ -170,18 +227,20 @@ def set_corner_temperature(temp):
 def operating_point_route():
     """Extra options and the control line that take a deck to its operating point at this corner.
 
-    From 0 C up: source stepping alone. It takes about 5000 iterations of the whole loop deck at tt
-    (30 CPU-s) where gmin stepping takes 17,000 (120 CPU-s), and finds the same solution to 32 uV.
-    Below 0 C: plain Newton, then gmin and source stepping, with a node tolerance of 10 uV. There
-    every device is under threshold in the first millivolts of a source ramp, and the model's own
-    current noise (about 1e-18 A a device) on nodes of a few pS moves them by about 1 uV, the default
-    tolerance, so Newton never converges and every stepping fails. At 10 uV gmin stepping converges at
-    ff_cold in 22,000 iterations. No loop figure resolves 10 uV, and the relative tolerance already
-    allows 0.4 mV on vctrl. A deck written with no corner takes the cold route.
+    Source stepping alone at every corner. It takes about 5000 iterations of the whole loop deck at
+    tt (30 CPU-s) where gmin stepping takes 17,000 (120 CPU-s), and finds the same solution to 32 uV.
+    Below 0 C each deck starts from its operating point walked down in temperature (walk_down), and
+    with a node tolerance of 10 uV. There every device is under threshold in the first millivolts of
+    a source ramp from scratch, and the model's own current noise (about 1e-18 A a device) on nodes
+    of a few pS moves them by about 1 uV, the default tolerance. From the walk's nodeset source
+    stepping converges in about a CPU-s on the whole loop deck at ff_cold, where Newton and gmin
+    stepping took 90 to 130 CPU-s a step and failed on some. No loop figure resolves 10 uV, and the
+    relative tolerance already allows 0.4 mV on vctrl. A deck written with no corner takes the cold
+    tolerance.
     """
     if CORNER["temp"] is not None and CORNER["temp"] >= 0:
-        return "", "optran 1 0 1 1p 1n 0"
-    return " vntol=1e-5", "optran 0 1 1 1p 1n 0"
+        return "", ROUTE
+    return " vntol=1e-5", ROUTE
 
 
 # open-loop search on the oscillator alone
