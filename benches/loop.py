@@ -49,6 +49,7 @@ GAIN_STOP = 17e-9
 GAIN_WINDOWS = ((8.5e-9, 10e-9), (15.5e-9, 17e-9))
 PUMP_FIXTURE = REPO / "benches" / "pump_fixture.sp"
 PUMP_PRINT = re.compile(r"^i\((vsenseup|vsensedn)\)\s*=\s*(\S+)\s*$", re.MULTILINE)
+ANALYSIS_TOTAL = re.compile(r"Total analysis time \(seconds\)\s*=\s*([-+.\deE]+)")
 
 
 def environment():
@@ -151,12 +152,14 @@ def loop_params(env, kvco, up, down, c1_scale=1.0):
                             c2=loopbench.C2 * env["cscale"], cs=loopbench.CS * env["cscale"], n=loopbench.N)
 
 
-def transient_seconds(text):
-    """The CPU seconds of a run's transient after its operating point, from ngspice's own total."""
-    marks = loopbench.analysis_marks(text)
-    if not marks or not marks[-1] >= 0:
-        raise measure.MeasureError("the run prints no transient analysis time")
-    return marks[-1]
+def operating_point_share(text):
+    """The part of a run's analysis time that its operating point took, from ngspice's own totals. They
+    are elapsed times, so only their ratio is used."""
+    totals = [float(value) for value in ANALYSIS_TOTAL.findall(text)]
+    transients = loopbench.analysis_marks(text)
+    if not totals or not transients or not totals[-1] > 0:
+        raise measure.MeasureError("the run prints no analysis times")
+    return min(max((totals[-1] - transients[-1]) / totals[-1], 0.0), 1.0)
 
 
 def release_run(folder, env, start):
@@ -167,9 +170,10 @@ def release_run(folder, env, start):
     path.write_text(loopbench.closed_deck("release", includes_of(env), start, loopbench.RELEASE_STOP,
                                           "release.txt", clock=True))
     text, seconds = loopbench.run_ngspice(path, folder / "release.log")
-    transient = transient_seconds(text)
+    walk = loopbench.WALK_SECONDS.get(path.resolve(), 0.0)
+    op_seconds = walk + (seconds - walk) * operating_point_share(text)
     figures = loopbench.release_figures(measure.read_table(folder / "release.txt"), env["vdd"])
-    return figures, max(seconds - transient, 0.0), transient / (loopbench.RELEASE_STOP * 1e9)
+    return figures, op_seconds, (seconds - op_seconds) / (loopbench.RELEASE_STOP * 1e9)
 
 
 # runs

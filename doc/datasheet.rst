@@ -932,27 +932,28 @@ and must stay under 5 mV. A seed whose operating point fails in every way starts
 nominal's solution as a nodeset, and the deck integrates with backward Euler. Below 0 C each sample
 first walks its operating point down in temperature from 25 C (40 C where 25 C has none), as the
 loop decks do, and its first way into standby repeats the walk's last step. The figures below come
-from the sign-off run on d75ce6a, with the two-stage guard follower. Before it, the single-stage
+from the sign-off run on 814abac, with the two-stage guard follower; at ff_cold every sample went
+through on that first way. Before it, the single-stage
 follower left Cs 10.2 mV from vctrl at tt and 8.2 to 12.2 mV at FF and 125 C.
 
-.. list-table:: Standby hold, from ``benches/standby.py`` (schematic, transistor-level, sign-off run on d75ce6a)
+.. list-table:: Standby hold, from ``benches/standby.py`` (schematic, transistor-level, sign-off run on 814abac)
    :header-rows: 1
 
    * - Corner
      - drift_mv
      - cs_offset_mv
    * - tt
-     - 0.0030
-     - 1.36
-   * - ss_hot
      - 0.0031
-     - 1.31
+     - 2.69
+   * - ss_hot
+     - 0.0025
+     - 2.96
    * - ff_cold at 125 C
-     - 0.0062
-     - 1.22
+     - 0.0052
+     - 2.85
    * - ff_cold
-     - no figure, seed 3 has no operating point
-     - no figure
+     - 0.0040
+     - 2.52
 
 The divider bench (``benches/divider.py``) checks case RV-4 of Design review (Review of the first
 loop). It finds, by bisection on a 0.5 GHz grid from 8 to 23 GHz, the highest input frequency at
@@ -1028,7 +1029,9 @@ ring, shifters, output buffer and dividers replaced by behavioural stand-ins fit
 (``benches/standins/oscillator.sp``, with the gain, the start vctrl and the divider's measured wait
 from the release run, and the regulator's pole at its design value of 150 MHz, which the loop bench
 does not measure). The settling run's lock figure reads its divided edges from the stand-in's
-count, which is smooth, and its numerical floor is under 1 ppm. The agreement compares the
+count, which is smooth. Its numerical floor, read as half the largest change between neighbouring
+counted cycles and so holding the loop's own settling too, is 2.6 ppm at ss_hot and 4.9 ppm at
+ff_cold in the sign-off run of the table below. The agreement compares the
 transistor pair's difference with the model's step response from cycle 5 to cycle 28, and the bench
 checks at its own corner's values that a model with C1 doubled reads over 20 percent there.
 
@@ -1044,16 +1047,17 @@ the same with and without the step. The logic's release comes at 6.8 ns, the ret
 refd edge that follows the 9 ns reference edge, and the first edge pair meets at the 13 ns reference
 edge. P is 7 for the first period and 6 after it, as the modulus register presents it.
 
-The table gives the loop bench's figures from the sign-off run on commit f20be7f (CI on a fresh
+The table gives the loop bench's figures from the sign-off run on commit 814abac (CI on a fresh
 clone). At tt lock_ppm, power and the step run come from the whole transistor run, and at ss_hot
-lock_ppm comes from the settling run with behavioural oscillator and divider while the count, the
-correction and the agreement come from the transistor pair. At ff_cold the bench stopped at the
-release run, whose operating point failed (Open items). At tt the error is still drifting down
+and ff_cold lock_ppm comes from the settling run with behavioural oscillator and divider while the
+count, the correction and the agreement come from the transistor pair. At ff_cold the settling
+run's counted cycles still drift down by 21.6 ppm from the first half to the second, so that
+figure is taken while the loop is still settling. At tt the error is still drifting down
 through the counted cycles (the first half of the 40 reads 6 ppm above the second), as the lock
 transient in ``plots/lock_transient.png`` shows with vctrl still creeping up by about 20 uV. The CPU
 figures are those of the sign-off run, with the rest of CI beside it.
 
-.. list-table:: Loop bench in the sign-off run on commit f20be7f (schematic, transistor-level, the settling run behavioural where named)
+.. list-table:: Loop bench in the sign-off run on commit 814abac (schematic, transistor-level, the settling run behavioural where named)
    :header-rows: 1
 
    * - Figure
@@ -1063,7 +1067,7 @@ figures are those of the sign-off run, with the rest of CI beside it.
    * - Run that gives lock_ppm
      - whole transistor run
      - settling run, behavioural oscillator and divider
-     - none (no operating point)
+     - settling run, behavioural oscillator and divider
    * - Band, pump code (the logic's rules)
      - 8, 3
      - 2, 4
@@ -1079,7 +1083,7 @@ figures are those of the sign-off run, with the rest of CI beside it.
    * - Kvco at the lock point, GHz/V
      - 25.35
      - 19.46
-     - 42.25
+     - 42.34
    * - Icp up, uA, and down minus up, percent
      - 45.87, 0.0117
      - 43.91, -0.049
@@ -1087,75 +1091,81 @@ figures are those of the sign-off run, with the rest of CI beside it.
    * - Ring in the closed deck before the correction, ppm
      - 201.2
      - 421.7
-     - no figure
+     - -653.6
    * - First div edge in the release run, ps, and what moved it
      - -27.24, ring restart 24.48 ps later
      - 33.09, reference 38.95 ps later
-     - no figure
+     - 79.8, reference 70.83 ps later
    * - Start error of the first div edge, ps (step excluded)
      - -1.719
      - -2.874
-     - no figure
+     - -2.042
    * - Settling predicted by the model, run's allowance, cycles
      - 20, 24
      - 23, 28
-     - no figure, no figure
+     - 18, 22
    * - Last cycle outside 100 ppm, ns
      - 93.88
      - 98.03
-     - no figure
+     - 77.86
    * - lock_ppm, worst over the last 40 cycles (limit 100)
      - 62.08
      - 24.65
-     - no figure
+     - 55.04
    * - First-half minus second-half mean error of the 40, ppm
      - 6.188
      - -1.203
-     - no figure
+     - 21.62
    * - agreement_pct, cycles 5 to 28 (limit 20)
      - 8.887
      - 2.569
-     - no figure
+     - 7.902
    * - C1 doubled in the model reads, percent
      - 35.32
      - 26.38
-     - no figure
+     - 42.18
    * - count_ok, correction_ok
      - 1, 1
      - 1, 1
-     - no figure
+     - 1, 1
    * - start_kick_mv
      - 0.01455
      - 0.01002
-     - no figure
+     - 0.009616
    * - power_mw
      - 0.8965 (last 40 cycles)
      - 0.6898 (last 16 cycles of the pair)
-     - no figure
-   * - CPU of the operating point, s
-     - 40.58
-     - 31.87
-     - no figure
-   * - CPU a simulated ns (release run), s
-     - 9.848
-     - 9.396
-     - no figure
+     - 0.9096 (last 16 cycles of the pair)
+   * - CPU of the operating point, s, as printed (below 0 C the walk in; see below)
+     - 36.27
+     - 16.95
+     - 0
+   * - CPU a simulated ns (release run), s, as printed (see below)
+     - 11.11
+     - 9.844
+     - 11.42
    * - CPU of the step run or whole run, s, and its simulated ns
-     - 2537, 275
-     - 1303, 135
-     - no figure
+     - 2587, 275
+     - 1237, 135
+     - 1410, 135
    * - CPU of the run without the step, s
-     - 1351
-     - 1306
-     - no figure
+     - 1242
+     - 1228
+     - 1336
    * - CPU of the settling run, s
      - none
-     - 707.5
-     - no figure
+     - 695.2
+     - 1290
    * - CPU of the bench at the corner, s
-     - 4142
-     - 3680
-     - no figure
+     - 4085
+     - 3480
+     - 4201
+
+On 814abac the bench took a run's operating-point CPU as its CPU less ngspice's own transient time,
+which is an elapsed time. Under CI's load that read low (0 at ff_cold, where the walk alone took
+26 CPU-s and the run's own operating point under 1 percent of its analysis) and the CPU of a
+simulated ns high. The bench now splits a run's CPU by the ratio of ngspice's two times, as it did
+before, and adds the walk.
 
 Whole runs at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1164,10 +1174,18 @@ Whole runs at every corner
 only, with the run without the step beside it. On a fresh clone of commit 5be2b7e it took 43
 minutes of wall time with the three corners side by side. At ss_hot the whole run locks too, and
 its counted cycles still drift down by 10 ppm from the first half to the second, so the loop is
-settling through them. ff_cold stopped at the release run, whose operating point came only from
-ngspice's transient step (Open items).
+settling through them. ff_cold stopped there at the release run, whose operating point came only
+from ngspice's transient step. Its column below comes from the same target's ff_cold run alone
+(``WEYMARK_LOOP_FORM=full signoff sim signoff/weymark.toml loop --corner ff_cold``) on the tree of
+commit 814abac, with the operating points walked down in temperature, in 72 minutes of wall time
+beside other runs. It misses the lock row: two counted cycles read 105.1 and 101.3 ppm (the worst
+at 169.9 ns) and the rest stay within 76 ppm, but the 40 cycles average 41 ppm fast and still drift
+down by 17 ppm from the first half to the second, with about 20 ppm rms from one cycle to the next.
+So the transistor loop is still settling where the model predicts 18 cycles, and where CI's two-run
+form, whose settling run with the stand-in oscillator is within 100 ppm from 77.9 ns, reads 55.04
+ppm. The cause is not found (Open items).
 
-.. list-table:: ``make lock-corners`` on commit 5be2b7e (schematic, transistor-level, whole runs)
+.. list-table:: ``make lock-corners`` on commit 5be2b7e, and its ff_cold run on the tree of 814abac (schematic, transistor-level, whole runs)
    :header-rows: 1
 
    * - Figure
@@ -1181,47 +1199,47 @@ ngspice's transient step (Open items).
    * - First div edge in the release run, ps, and what moved it
      - -27.24, ring restart 24.48 ps later
      - 33.09, reference 38.95 ps later
-     - no figure
+     - 79.8, reference 70.83 ps later
    * - Start error of the first div edge, ps (step excluded)
      - -1.719
      - -5.725
-     - no figure
+     - -3.534
    * - Settling predicted, run's allowance, cycles
      - 20, 24
      - 23, 28
-     - no figure
+     - 18, 22
    * - Last cycle outside 100 ppm, ns
      - 93.88
      - 98.05
-     - no figure
+     - 173.9
    * - lock_ppm, worst over the last 40 cycles (limit 100)
      - 62.08
      - 68.52
-     - no figure
+     - 105.1 (over the limit)
    * - First-half minus second-half mean error of the 40, ppm
      - 6.188
      - 10.11
-     - no figure
+     - 17.26
    * - agreement_pct, cycles 5 to 28 (limit 20)
      - 8.887
      - 2.569
-     - no figure
+     - 7.902
    * - power_mw, last 40 cycles
      - 0.8965
      - 0.6898
-     - no figure
+     - 0.9096
    * - CPU of the whole run, s, and its simulated ns
      - 2390, 275
      - 2450, 291
-     - no figure
+     - 2407, 267
    * - CPU of the run without the step, s
      - 1146
      - 1135
-     - no figure
+     - 1085
    * - CPU of the bench at the corner, s
      - 3720
      - 3838
-     - no figure
+     - 3695
 
 
 First loop
@@ -1411,18 +1429,18 @@ Open items
 
 The items below are not met yet. Design failures gives most of their causes in more detail.
 
-At ff_cold the whole loop deck finds no operating point, so the loop bench stops after its band walk
-and gain deck there, and lock_corners and model_agreement have no figure at that corner. Every
-stepping fails at -40 C since the window's units became m-instances and the fixture's drivers became
-resistors. Every block converges alone there, and the whole deck does with the bias's outputs held,
-but with everything in, gmin stepping meets a fold or a NaN, and the outcome flips with a
-sub-microvolt change of the start (Design failures, Operating point at -40 C). The standby deck has
-the same failure at -40 C, so standby_drift and standby_cs_offset have no figure at ff_cold either,
-and the standby bench still tries six ways into standby with a nodeset restart. At FF and 125 C all
-nine samples pass.
+At -40 C the whole loop deck and the standby deck reach their operating points only by a walk down
+in temperature from the same deck's operating point at 25 C (Design failures, Operating point at
+-40 C). Design review (RV3-3) asks instead for a DC path to a defined level at every node and no
+nodeset from another run, so that case stays open, and from 0 C up the standby bench still tries
+six ways into standby with a nodeset restart.
 
-CI's total CPU is over its 240-minute aim (272 CPU-minutes and 3275 s of wall on f20be7f), because
-every transistor loop run is in it.
+CI's total CPU is over its 240-minute aim (317 CPU-minutes and 3297 s of wall on 814abac),
+because every transistor loop run is in it.
+
+The whole transistor run at ff_cold (Whole runs at every corner) reads 105.1 ppm over its 40
+counted cycles, over the 100 ppm row, and is still settling there, while CI's two-run form at that
+corner reads 55.04 ppm and the model predicts settling in 18 cycles. The cause is not found.
 
 Four limits of the first blocks remain. With a 15 mV sigma threshold offset the pump's up/down
 mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone) against a 3 percent aim, and Design

@@ -49,8 +49,7 @@ First review
      - The loop bench's transistor pair in CI (at tt the whole run and its partner without the
        step, elsewhere the two-run form's pair), which prints agreement_pct and the CPU of each run,
        with the measure's known-answer tests in ``tests/test_agreement.py``. In the sign-off run on
-       f20be7f it read 8.89 percent at tt and 2.57 percent at ss_hot. Open at ff_cold, where the
-       whole loop deck has no operating point.
+       814abac it read 8.89 percent at tt, 2.57 at ss_hot and 7.9 at ff_cold.
    * - DR-3
      - Reading the loop bandwidth as the closed-loop -3 dB figure fails the row above a 5.4 MHz
        crossover, because that figure is 1.5 to 1.9 times the crossover.
@@ -76,9 +75,10 @@ First review
        switch is at twice minimum length. The sampler and lpf carry the T-switches and the guard
        ports now.
      - The standby bench prints drift_mv, the drift of vctrl over 10 us of standby, at every corner
-       and the fast-and-hot crossing. Carried by the guard and the standby bench (built). At ff_cold
-       the standby deck with mismatch has no operating point yet, so drift_mv is not measured
-       there.
+       and the fast-and-hot crossing. Carried by the guard and the standby bench (built). In the
+       sign-off run on 814abac the worst of nine samples read 0.00312 mV at tt, 0.00249 at ss_hot,
+       0.00396 at ff_cold (each sample's operating point walked down in temperature) and 0.00519 at
+       FF and 125 C.
    * - DR-6
      - Waking, the divider left reset one edge before the PFD was enabled, so the PFD could miss a
        reference edge and slip a cycle.
@@ -227,8 +227,8 @@ cases were shown.
        condition on a latch.
      - The loop bench prints start_kick_mv, the move of vctrl before the first div edge, and
        settle_ns in its transistor runs in CI. Carried by the PFD and the loop bench. In the sign-off
-       run on f20be7f it read 0.015 mV and 93.9 ns at tt (whole run) and 0.010 mV at ss_hot (pair).
-       Open at ff_cold, where the whole loop deck has no operating point.
+       run on 814abac it read 0.015 mV and 93.9 ns at tt (whole run), 0.01 mV at ss_hot and
+       0.0096 mV at ff_cold (pairs), where the settling runs settled by 98 and 77.9 ns.
    * - RV-2
      - The level shifters ran from the global enable, so they stayed on with the ring stopped. A
        self-biased inverter on a stopped tap idles at its trip point, so the divider's first cell
@@ -240,9 +240,10 @@ cases were shown.
      - The loop bench's ff_cold operating point, solved with no .ic on a latch and no rshunt, which
        the bench's cost probe needs at every corner in CI. Carried by the loop bench.
        ``tb/ctrl_seq_tb.sv`` checks on every edge that lsen is low while stop is high (built). With
-       the shifters on lsen, holders on the nodes that floated in reset (first divider cell,
-       shifters, PFD, retimer) and the present window and guard, the whole loop deck's operating
-       point converges by gmin stepping at ff_cold, tt and ss_hot.
+       the shifters on lsen and holders on the nodes that floated in reset (first divider cell,
+       shifters, PFD, retimer), the whole loop deck's operating point converges by source stepping
+       at tt and ss_hot, and at ff_cold only by the walk down in temperature from 25 C that RV3-3
+       describes.
    * - RV-3
      - The loop deck set rshunt=1e10, 10 GOhm from every node to ground. It leaks 38 pA from vctrl,
        2.1 mV over 10 us of standby on about 182 pF, seven times the 0.3 mV hold budget, so any
@@ -250,9 +251,8 @@ cases were shown.
      - serious
      - No deck uses rshunt. The defined states of RV-1 and RV-2 give the operating point instead.
      - No deck uses rshunt, which a loop bench test checks, and the standby bench measures the hold
-       without it (built). The ff_cold operating point that must do without it is RV-2's, and the
-       loop deck reaches it. The standby deck with mismatch still finds none at ff_cold for one seed
-       of eight.
+       without it (built). The ff_cold operating point that must do without it is RV-2's; the loop
+       and standby decks reach it by the walk down in temperature (RV3-3).
    * - RV-4
      - Band 0 reaches 9.3 GHz at vhi at tt and about 10 GHz at 0.735 V, more with vctrl above the
        window, but the first divider cell was sized for 7 GHz. An overshoot of vctrl in a fast band
@@ -291,9 +291,10 @@ cases were shown.
        would take over 30 CPU-minutes, the agreement from the short step runs, and CI printing its
        total CPU. Whole runs at every corner become a make target with recorded results.
      - The loop bench's whole run at tt and its two-run form elsewhere, in CI, and the wall time and
-       total CPU that CI prints. On f20be7f CI took 3275 s and 272 CPU-minutes, over the 240-minute
-       aim (ci_time). ``make lock-corners`` on 5be2b7e ran the whole runs at tt and ss_hot and
-       stopped at ff_cold's operating point (Datasheet, Whole runs at every corner).
+       total CPU that CI prints. On 814abac CI took 3297 s and 317 CPU-minutes, over the
+       240-minute aim (ci_time). ``make lock-corners`` on 5be2b7e ran the whole runs at tt and
+       ss_hot and stopped at ff_cold's operating point, and the whole run at ff_cold alone, from the
+       tree of 814abac, locked (Datasheet, Whole runs at every corner).
 
 The same review noted, without a failing case, that the regulator passes 0.30 mV of a 10 mV, 50 MHz
 rail sine at tt against the 0.25 mV budget and that the PFD reset pulse reaches 72 ps at ss_hot with
@@ -369,8 +370,8 @@ checking one of the reader's suspicions against the bias netlist.
        (identical responses read 0 percent, twice the response 100 percent, C1 doubled over 20
        percent at every corner's values, and a missing cycle fails). Carried by the loop bench's
        transistor pair in CI (cycles 5 to 28 compared, RV3-9) and the measure's tests in
-       ``tests/test_agreement.py``. On f20be7f the pair read 8.89 percent at tt and 2.57 percent at
-       ss_hot. Open at ff_cold, where the whole loop deck has no operating point.
+       ``tests/test_agreement.py``. On 814abac the pair read 8.89 percent at tt, 2.57 at
+       ss_hot and 7.9 at ff_cold.
    * - RV2-5
      - At 7 CPU-s per nanosecond, 150 CPU-minutes buy about 1290 ns of the whole deck. A whole tt
        run of about 294 ns is already over the 30-minute rule, and paired step runs at three corners
@@ -380,9 +381,9 @@ checking one of the reader's suspicions against the bias netlist.
        30 CPU-minutes. Whole runs at every corner are a make target with recorded results, and the
        loop rows have no doubled-wire repeats, so no loop run is paid twice.
      - The loop bench's two-run form and the CPU that it prints for each run, and the total CPU that
-       CI prints. Carried by the loop bench and CI. On f20be7f ss_hot took the two-run form (its
-       whole run projected at 2766 CPU-s), and tt the whole run, which the lock_typical row asks
-       for.
+       CI prints. Carried by the loop bench and CI. On 814abac ss_hot and ff_cold took the two-run
+       form (their whole runs projected at 2882 and 3050 CPU-s), and tt the whole run, which
+       the lock_typical row asks for.
    * - RV2-6
      - vpre was a bare tap of the 700 kOhm bias ladder, about 174 kOhm Thevenin. Presetting C1 and
        C2 (181.5 pF) through it has a time constant of about 31 us, so each preset would need some
@@ -433,9 +434,9 @@ lock and recal, and are built with that work.
        pair and a settling run with a behavioural oscillator and divider fitted at the corner. A
        run lasts the settling that the model predicts for its start, plus 40 counted cycles, and no
        cost probe runs.
-     - The loop bench in CI's sign-off run. On f20be7f: lock_ppm 62.08 at tt (whole run) and 24.65
-       at ss_hot (settling run), agreement 8.89 and 2.57 percent, 0.897 mW at tt. Open at ff_cold,
-       where the whole loop deck finds no operating point (signoff/pending, ff_cold_op).
+     - The loop bench in CI's sign-off run. On 814abac: lock_ppm 62.08 at tt (whole run), 24.65
+       at ss_hot and 55.04 at ff_cold (settling runs), agreement 8.89, 2.57 and 7.9
+       percent, 0.896 mW at tt.
    * - RV3-2
      - The window was 511 of the loop deck's 1106 transistors, 96 unit instances a side in each
        comparator's first stage, and every whole-loop deck paid for them.
@@ -443,22 +444,27 @@ lock and recal, and are built with that work.
      - Each matched group of units on the same nodes is one instance with m = K and a threshold draw
        of sigma over the square root of K. The loop bench prints the CPU of each run and of a
        simulated ns.
-     - The loop bench's CPU figures (9.2 CPU-s a simulated ns in the whole run at tt in the sign-off
-       run on f20be7f, with the rest of CI beside it) and window_tb by hand (worst offset over eight
-       seeds 5.14 mV over five corners and crossings, against 10 mV). Open: the whole loop and standby
-       decks lost their -40 C operating points with the m-instances.
+     - The loop bench's CPU figures (9.4 CPU-s a simulated ns in the whole run at tt in the
+       sign-off run on 814abac, with the rest of CI beside it) and window_tb by hand (worst offset
+       over eight seeds 5.14 mV over five corners and crossings, against 10 mV). The whole loop and
+       standby decks, which lost their -40 C operating points with the m-instances, reach them by
+       the walk down in temperature (RV3-3).
    * - RV3-3
      - Operating points that rest on leakage. The whole loop deck reached its operating point only
        by dynamic gmin stepping (about 15,000 Newton iterations), and some standby and window seeds
        had none at -40 C.
      - serious
-     - The loop decks take source stepping alone from 0 C up (about 5000 iterations at tt, the same
-       solution within 32 uV) and gmin stepping with a 10 uV node tolerance below it. Three parks
-       hold the bias block's NOR stacks. The fixtures drive the logic's lines through 200 Ohm, which
-       cut the gmin route's iterations from 42,700 to 17,400.
-     - The loop bench prints the CPU of its operating point. Open: at -40 C neither the loop deck
-       nor the standby deck converges (Design failures, Operating point at -40 C), and the standby
-       bench still retries.
+     - The loop decks take source stepping alone (about 5000 iterations at tt, the same solution
+       within 32 uV). Three parks hold the bias block's NOR stacks. The fixtures drive the logic's
+       lines through 200 Ohm, which cut the gmin route's iterations from 42,700 to 17,400. Below
+       0 C every loop and standby deck walks its operating point down in temperature from 25 C (40 C
+       where 25 C has none) in 15 C steps, each from the last one's operating point as a nodeset,
+       and its own run repeats the last step (``weymark/oppoint.py``).
+     - The loop bench prints each deck's walk and the CPU of its operating point (the release
+       deck's walk took 26 CPU-s at ff_cold on 814abac), and the standby bench ran all nine samples
+       at ff_cold on its first way. Open: the walk's nodesets come from the same deck's own runs at warmer
+       temperatures, which the fix rules out, no node has been given a DC path of its own, and from
+       0 C up the standby bench still retries (Design failures, Operating point at -40 C).
    * - RV3-5
      - The loop bench locked in a band and code of its own choosing (the band nearest mid-window),
        not those that the logic picks near the window's edge.
@@ -478,9 +484,10 @@ lock and recal, and are built with that work.
        and the ring's own frequency. The bench moves vctrl onto the target, restarts the ring later
        for an early edge, and moves the reference's edges from the first pair on later for a late
        one, so that the first div edge meets its refd edge.
-     - The loop bench prints start_error_ps and settle_ns: -1.7 ps and 93.9 ns at tt (whole run) and
-       -2.9 ps at ss_hot (pair, reference moved 38.95 ps) in the sign-off run on f20be7f, against a
-       tenth of a VCO period (18 ps). tests/test_loopbench.py checks both moves with known answers.
+     - The loop bench prints start_error_ps and settle_ns: -1.7 ps and 93.9 ns at tt (whole
+       run), -2.9 ps at ss_hot (pair, reference moved 38.95 ps) and -2 ps at ff_cold (pair,
+       reference moved 70.83 ps) in the sign-off run on 814abac, against a tenth of a VCO period
+       (18 ps). tests/test_loopbench.py checks both moves with known answers.
    * - RV3-9
      - From cycle 2 a model with C1 doubled read only 16.4 percent at ss_hot's values, so a model
        with its integral path off by two could pass the agreement row.
@@ -495,5 +502,5 @@ lock and recal, and are built with that work.
      - The window's m-instances and the cheaper operating points first. The model bench takes the
        hold over standby from its budget, which the standby bench holds, instead of running its own
        copy of the standby deck. The overrun stands in signoff/pending as ci_time.
-     - .ci/run prints its wall time and total CPU (3275 s and 272 CPU-minutes on f20be7f); the loop
-       bench prints each run's CPU. The overrun stands as ci_time.
+     - .ci/run prints its wall time and total CPU (3297 s and 317 CPU-minutes on 814abac);
+       the loop bench prints each run's CPU. The overrun stands as ci_time.

@@ -139,6 +139,9 @@ def run_together(runs, may_fail=()):
             seconds = dict(zip(first, pool.map(lambda path: walk_down(path, walks), first)))
         walked = [seconds[deck_path] if deck_path in seconds else walk_down(deck_path, walks)
                   for deck_path, _ in runs]
+        for (deck_path, _), cpu in zip(runs, walked):
+            if cpu > 0:
+                WALK_SECONDS[deck_path.resolve()] = cpu
     active, done = {}, {}
     for index, (deck_path, log_path) in enumerate(runs):
         process, output = start_run(deck_path, log_path)
@@ -214,6 +217,9 @@ def deck(title, includes, params, body=(), control=(), fixture=FIXTURE):
 
 # The corner's temperature, which chooses the decks' way to their operating point
 CORNER = {"temp": None}
+
+# CPU seconds of each deck's walk down in temperature, by the deck's path
+WALK_SECONDS = {}
 
 # Source stepping alone (no plain Newton, no gmin stepping), the way of every deck to its operating
 # point, and of every step of a walk down in temperature

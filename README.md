@@ -23,7 +23,7 @@ ref ─► novl ─┬─ refd ─► pfd ─ up/dn ─► cp ─► Cs ─[samp
 ## Results
 
 <!-- results begin -->
-Figures from `signoff run signoff/weymark.toml` on commit f20be7f, 2026-12-21, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
+Figures from `signoff run signoff/weymark.toml` on commit 814abac, 2026-12-22, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -40,9 +40,9 @@ Figures from `signoff run signoff/weymark.toml` on commit f20be7f, 2026-12-21, v
 | Reference spur, stretch goal (transistors) | at most -35 |  | dBc |  | not measured (stretch) |
 | Peak-to-peak jitter from a 50 MHz, 10 mV sine on the rail (transistors, loop rejection from the model) | at most 12 |  | ps |  | not measured |
 | Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 62.08 | ppm | tt | met on the schematic |
-| The same at every corner (transistors) | at most 100 |  | ppm |  | not measured |
+| The same at every corner (transistors) | at most 100 | 62.08 | ppm | tt | met on the schematic |
 | Power at N = 22 (transistors, loop run) | at most 20 | 0.8965 | mW | tt | met on the schematic |
-| Model against transistors on the response to a phase step | at most 20 |  | % |  | not measured |
+| Model against transistors on the response to a phase step | at most 20 | 8.887 | % | tt | met on the schematic |
 | Area estimate from device sizes, reported and never binding | no limit | 20470 | um2 | tt | measured on the schematic (stretch) |
 | Failed checks and assertions of the logic bench closed around the model | at most 0 | 0 |  | tt | met |
 | A request outside every band ends in a flagged calibration failure (1 if it did) | at least 1 | 1 |  | tt | met |
@@ -66,8 +66,8 @@ Figures from `signoff run signoff/weymark.toml` on commit f20be7f, 2026-12-21, v
 | Least distance of vctrl inside the linear range after a band chosen at -40 C or 125 C moves to the other end, N = 20 to 24 (transistors) | at least 0 | 65.3 | mV | ss_hot | met on the schematic |
 | Assertion failures of the model closed around the logic at the corner (model) | at most 0 | 0 |  | tt | met on the schematic |
 | vctrl's distance from each preset level at the end of the sequencer's 512-cycle wait (transistors) | at most 1 | 0.4243 | mV | ss_hot | met on the schematic |
-| vctrl's drift over 10 us of standby (transistors) | at most 0.3 |  | mV |  | not measured |
-| Cs minus vctrl after 10 us of standby (transistors) | at most 5 |  | mV |  | not measured |
+| vctrl's drift over 10 us of standby (transistors) | at most 0.3 | 0.00396 | mV | ff_cold | met on the schematic |
+| Cs minus vctrl after 10 us of standby (transistors) | at most 5 | 2.9563 | mV | ss_hot | met on the schematic |
 | standby_drift at the fast process and 125 C (transistors) | at most 0.3 | 0.00519 | mV | ff_cold temp=125 | met on the schematic |
 | standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 2.8514 | mV | ff_cold temp=125 | met on the schematic |
 | First divider cell's highest exact toggle frequency minus the fastest frequency of any selectable band at the pump's compliance limit (transistors) | at least 0 | 6.7672 | GHz | tt | met on the schematic |
@@ -78,26 +78,30 @@ The loop bench's runs in the same sign-off (schematic), one column a corner:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock run | whole transistor run with the 50 ps step, from the logic's lock point | settling run with behavioural oscillator and dividers, fitted at the corner, from the logic's lock point | none |
+| lock run | whole transistor run with the 50 ps step, from the logic's lock point | settling run with behavioural oscillator and dividers, fitted at the corner, from the logic's lock point | settling run with behavioural oscillator and dividers, fitted at the corner, from the logic's lock point |
 | band | 8 | 2 | 8 |
 | icp_code | 3 | 4 | 1 |
-| kvco_lock_ghz_per_v | 25.35 | 19.46 | 42.25 |
-| start_error_ps | -1.719 | -2.874 |  |
+| kvco_lock_ghz_per_v | 25.35 | 19.46 | 42.34 |
+| start_error_ps | -1.719 | -2.874 | -2.042 |
 | settle_ns | 93.88 |  |  |
-| settling_settle_ns |  | 98.03 |  |
-| lock_ppm | 62.08 | 24.65 |  |
-| count_ok | 1 | 1 |  |
-| correction_ok | 1 | 1 |  |
-| agreement_pct | 8.887 | 2.569 |  |
-| power_mw | 0.8965 | 0.6898 |  |
-| cpu_op_s | 40.58 | 31.87 |  |
-| cpu_per_ns_s | 9.848 | 9.396 |  |
-| cpu_lock_s | 2537 |  |  |
-| cpu_step_s |  | 1303 |  |
-| cpu_still_s | 1351 | 1306 |  |
-| cpu_settling_s |  | 707.5 |  |
-| cpu_total_s | 4142 | 3680 |  |
+| settling_settle_ns |  | 98.03 | 77.86 |
+| lock_ppm | 62.08 | 24.65 | 55.04 |
+| count_ok | 1 | 1 | 1 |
+| correction_ok | 1 | 1 | 1 |
+| agreement_pct | 8.887 | 2.569 | 7.902 |
+| power_mw | 0.8965 | 0.6898 | 0.9096 |
+| cpu_op_s | 36.27 | 16.95 | 0 |
+| cpu_per_ns_s | 11.11 | 9.844 | 11.42 |
+| cpu_lock_s | 2587 |  |  |
+| cpu_step_s |  | 1237 | 1410 |
+| cpu_still_s | 1242 | 1228 | 1336 |
+| cpu_settling_s |  | 695.2 | 1290 |
+| cpu_total_s | 4085 | 3480 | 4201 |
 <!-- results end -->
+
+On 814abac cpu_op_s and cpu_per_ns_s were read against ngspice's own transient time, which is an
+elapsed time, so under CI's load they read low and high; the bench has split a run's CPU by the
+ratio of ngspice's times since (datasheet, Closed loop).
 
 ## Running it
 
