@@ -293,8 +293,9 @@ cases were shown.
      - The loop bench's whole run at tt and its two-run form elsewhere, in CI, and the wall time and
        total CPU that CI prints. On 814abac CI took 3297 s and 317 CPU-minutes, over the
        240-minute aim (ci_time). ``make lock-corners`` on 5be2b7e ran the whole runs at tt and
-       ss_hot and stopped at ff_cold's operating point, and the whole run at ff_cold alone, from the
-       tree of 814abac, locked (Datasheet, Whole runs at every corner).
+       ss_hot and stopped at ff_cold's operating point. The whole run at ff_cold alone, from the tree
+       of 814abac, ran through and read 105.1 ppm, over the 100 ppm row and still settling
+       (lock_corners_make; Datasheet, Whole runs at every corner).
 
 The same review noted, without a failing case, that the regulator passes 0.30 mV of a 10 mV, 50 MHz
 rail sine at tt against the 0.25 mV budget and that the PFD reset pulse reaches 72 ps at ss_hot with
@@ -462,9 +463,9 @@ lock and recal, and are built with that work.
        and its own run repeats the last step (``weymark/oppoint.py``).
      - The loop bench prints each deck's walk and the CPU of its operating point (the release
        deck's walk took 26 CPU-s at ff_cold on 814abac), and the standby bench ran all nine samples
-       at ff_cold on its first way. Open: the walk's nodesets come from the same deck's own runs at warmer
-       temperatures, which the fix rules out, no node has been given a DC path of its own, and from
-       0 C up the standby bench still retries (Design failures, Operating point at -40 C).
+       at ff_cold on its first way. Open: the walk's nodesets come from the same deck's own runs at
+       warmer temperatures, which the fix rules out, no node has been given a DC path of its own,
+       and from 0 C up the standby bench still retries (Design failures, Operating point at -40 C).
    * - RV3-5
      - The loop bench locked in a band and code of its own choosing (the band nearest mid-window),
        not those that the logic picks near the window's edge.
