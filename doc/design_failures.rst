@@ -191,6 +191,19 @@ First div edge late after the release
    reference one long period while the PFD and divider are in reset or counting their first period.
    The ss_hot start error was -2.87 ps in the sign-off run on f20be7f, against 38.5 ps before.
 
+Operating point's CPU read from elapsed time
+   In the sign-off run on 814abac the loop bench printed 0 CPU-s for the release run's operating
+   point at ff_cold, where the walk alone took 26 CPU-s, and 11 CPU-s a simulated ns against 8.4 in
+   the next run. Cause: the bench took the run's CPU less ngspice's own transient time, and
+   ngspice's times are elapsed times, which CI's load stretches. Fix: a run's CPU is split by the
+   ratio of ngspice's two times, as before, and the walk's CPU is added to the operating point.
+
+Whole run at ff_cold still settling (open)
+   The whole transistor run at ff_cold, run alone on the tree of 814abac, read 105.1 ppm over its 40
+   counted cycles against the 100 ppm row: they average 41 ppm fast and drift down by 17 ppm, while
+   the model predicts settling in 18 cycles and the two-run form's settling run reads 55.04 ppm.
+   Cause not found; CI takes the two-run form there, and the miss stands in signoff/pending.
+
 Standby with one way in
    With the retries taken out of the standby bench, one solver setting failed seeds at tt and ss_hot
    (seed 1) and the nominal devices at -40 C. The bench keeps its six ways and the nodeset restart.

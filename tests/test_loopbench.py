@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -428,3 +430,22 @@ def test_the_runs_of_a_pair_pose_one_operating_point_problem(tmp_path):
     assert lb.operating_point_problem(moved) != lb.operating_point_problem(still)
     other = lb.closed_deck("still", [tmp_path / "cells_seed1.spice"], start, 40e-9, "still.txt", clock=True)
     assert lb.operating_point_problem(other) != lb.operating_point_problem(still)
+
+
+def test_decks_of_one_problem_share_one_walk_and_a_walked_deck_is_left(tmp_path):
+    case = (Path(__file__).parent / "cases" / "divider_temp.sp").read_text()
+    first, second, other = tmp_path / "first.sp", tmp_path / "second.sp", tmp_path / "other.sp"
+    first.write_text(case)
+    second.write_text(case.replace("* resistive divider", "* the same divider, another title"))
+    other.write_text(case.replace("R2 mid 0 1k", "R2 mid 0 2k"))
+    try:
+        lb.set_corner_temperature(-40)
+        walked = lb.walk_down([first, second, other])
+        assert walked[second] == 0.0 and walked[first] >= 0.0 and walked[other] >= 0.0
+        shared = f".include {(tmp_path / 'first_nodeset.sp').resolve()}\n.control"
+        assert shared in first.read_text() and shared in second.read_text()
+        assert f".include {(tmp_path / 'other_nodeset.sp').resolve()}\n.control" in other.read_text()
+        # a deck started again keeps the nodeset that it has
+        assert lb.walk_down([first]) == {}
+    finally:
+        lb.CORNER["temp"] = None

@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -92,33 +91,39 @@ def operating_point_problem(text):
     return "\n".join(line for line in lines if not line.startswith(".param step="))
 
 
-def walk_down(deck_path, walks=None):
-    """Below 0 C: the deck's start from a walk down in temperature from 25 C or warmer
-    (weymark.oppoint), the operating point from which the walk's last step reached the corner,
-    included in the deck as its nodeset. Each deck walks from its own operating points, except that
-    decks which pose the same operating-point problem (the runs of a pair) are solved once: walks maps
-    each problem to the nodeset that solved it. A deck that already includes its nodeset is left as
-    it is. Returns the CPU seconds of the walk."""
-    deck_path = Path(deck_path)
-    text = deck_path.read_text()
-    marker = f".include {deck_path.with_name(deck_path.stem + '_nodeset.sp').resolve()}"
-    if marker in text:
-        return 0.0
-    problem = operating_point_problem(text)
-    if walks is not None and problem in walks:
-        shutil.copy(walks[problem], deck_path.with_name(deck_path.stem + "_nodeset.sp"))
-        deck_path.write_text(text.replace("\n.control\n", f"\n{marker}\n.control\n", 1))
-        print(f"{deck_path.name}: operating point of {Path(walks[problem]).name}, the same problem", flush=True)
-        return 0.0
-    nodeset, seconds, temps = oppoint.step_down(deck_path, CORNER["temp"], warm_route=ROUTE, cold_route=ROUTE)
-    if walks is not None:
-        walks[problem] = nodeset
+def include_nodeset(deck_path, nodeset):
+    """Include a nodeset file in a written deck, just before its control block."""
+    text = Path(deck_path).read_text()
     if "\n.control\n" not in text:
-        raise measure.MeasureError(f"{deck_path.name}: no control block")
-    deck_path.write_text(text.replace("\n.control\n", f"\n{marker}\n.control\n", 1))
-    print(f"{deck_path.name}: operating point walked down through {', '.join(f'{t:g}' for t in temps)} C "
-          f"in {seconds:.0f} CPU-s", flush=True)
-    return seconds
+        raise measure.MeasureError(f"{Path(deck_path).name}: no control block")
+    Path(deck_path).write_text(text.replace("\n.control\n", f"\n.include {Path(nodeset).resolve()}\n.control\n", 1))
+
+
+def walk_down(deck_paths):
+    """Below 0 C: each deck's start from a walk down in temperature from 25 C or warmer
+    (weymark.oppoint), the operating point from which the walk's last step reached the corner,
+    included in the deck as its nodeset. Decks that pose the same operating-point problem (the runs
+    of a pair) share one walk, and the problems walk side by side. A deck that already includes a
+    walk's nodeset, as a run started again does, is left as it is. Returns the CPU seconds of each
+    deck's walk, 0 for a deck that shares another's."""
+    groups = {}
+    for path in map(Path, deck_paths):
+        text = path.read_text()
+        if not re.search(rf"^\.include \S+{oppoint.NODESET}$", text, re.MULTILINE):
+            groups.setdefault(operating_point_problem(text), []).append(path)
+    if not groups:
+        return {}
+
+    def walk(paths):
+        nodeset, seconds, temps = oppoint.step_down(paths[0], CORNER["temp"], warm_route=ROUTE, cold_route=ROUTE)
+        for path in paths:
+            include_nodeset(path, nodeset)
+        print(f"{', '.join(path.name for path in paths)}: operating point walked down through "
+              f"{', '.join(f'{t:g}' for t in temps)} C in {seconds:.0f} CPU-s", flush=True)
+        return {paths[0]: seconds, **{path: 0.0 for path in paths[1:]}}
+
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        return {path: cpu for found in pool.map(walk, groups.values()) for path, cpu in found.items()}
 
 
 def run_together(runs, may_fail=()):
@@ -126,22 +131,11 @@ def run_together(runs, may_fail=()):
     each, raising on any ngspice failure. Below 0 C each deck first takes its walked-down operating
     point, and its CPU seconds count the walk's."""
     runs = [(Path(deck_path), Path(log_path)) for deck_path, log_path in runs]
-    walked = [0.0] * len(runs)
+    walks = {}
     if CORNER["temp"] is not None and CORNER["temp"] < 0:
-        # one walk for each distinct problem, side by side, then the decks that share one
-        problems, first, walks = set(), [], {}
-        for deck_path, _ in runs:
-            problem = operating_point_problem(deck_path.read_text())
-            if problem not in problems:
-                problems.add(problem)
-                first.append(deck_path)
-        with ThreadPoolExecutor(max_workers=len(first)) as pool:
-            seconds = dict(zip(first, pool.map(lambda path: walk_down(path, walks), first)))
-        walked = [seconds[deck_path] if deck_path in seconds else walk_down(deck_path, walks)
-                  for deck_path, _ in runs]
-        for (deck_path, _), cpu in zip(runs, walked):
-            if cpu > 0:
-                WALK_SECONDS[deck_path.resolve()] = cpu
+        walks = walk_down([deck_path for deck_path, _ in runs])
+        WALK_SECONDS.update({path.resolve(): cpu for path, cpu in walks.items()})
+    walked = [walks.get(deck_path, 0.0) for deck_path, _ in runs]
     active, done = {}, {}
     for index, (deck_path, log_path) in enumerate(runs):
         process, output = start_run(deck_path, log_path)

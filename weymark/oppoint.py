@@ -34,6 +34,9 @@ WARM = (25.0, 40.0, 55.0)
 FIRST_STEP = 15.0
 MAX_RUNS = 12
 
+# The name's end of the file that holds a walk's result for its deck
+NODESET = "_nodeset.sp"
+
 _CONTROL = re.compile(r"^\.control\s*$", re.MULTILINE | re.IGNORECASE)
 _ANALYSIS = re.compile(r"^(tran|op|dc|ac)\b", re.IGNORECASE)
 
@@ -133,6 +136,6 @@ def step_down(deck_path, target, warm_route=None, cold_route=None, warm=WARM, fi
         if colder == target:
             break
         here = found
-    nodeset = deck_path.with_name(f"{deck_path.stem}_nodeset.sp")
+    nodeset = deck_path.with_name(deck_path.stem + NODESET)
     shutil.copy(here, nodeset)
     return nodeset, walk["seconds"], temps
