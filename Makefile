@@ -5,7 +5,7 @@ VVP ?= vvp
 BUILD := build
 CONFIG := signoff/weymark.toml
 
-.PHONY: all deps cosim test test-python test-rtl lint-rtl synth-rtl lock lock-corners plots signoff sim-ring clean
+.PHONY: all deps cosim test test-python test-rtl lint-rtl synth-rtl lock plots signoff sim-ring clean
 
 all: test
 
@@ -67,11 +67,6 @@ lock: deps
 	signoff sim $(CONFIG) ring --corner tt
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plots.py $(BUILD)/signoff/weymark.sim.ring/spec/ring/tt $(BUILD)/signoff/weymark.sim.loop/spec/loop/tt "signoff sim at tt"
-
-# Whole transistor lock at every corner, side by side, where CI takes the two-run form at ss_hot and ff_cold
-lock-corners: deps
-	WEYMARK_LOOP_FORM=full signoff sim $(CONFIG) loop --corner tt,ss_hot,ff_cold -j 3 --out $(BUILD)/lock-corners
-	cat $(BUILD)/lock-corners/spec/table.md
 
 sim-ring:
 	signoff sim $(CONFIG) ring --corner tt

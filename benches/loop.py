@@ -13,12 +13,8 @@ sys.path.insert(0, str(REPO))
 
 import numpy as np  # noqa: E402
 
-from weymark import agreement, loopbench, measure, model, settling  # noqa: E402
+from weymark import agreement, loopbench, measure, model  # noqa: E402
 
-# A whole run projected past this takes the two-run form, except at the corner whose whole run is
-# the lock_typical row's.
-FULL_RUN_LIMIT_S = 1800
-WHOLE_CORNER = "tt"
 STEP_S = 50e-12
 
 # The run's settling allowance over the model's prediction, for what the model leaves out
@@ -26,17 +22,13 @@ SETTLE_MARGIN = 1.1
 SETTLE_EXTRA = 2
 
 # What is left of the start's frequency error after the correction, for the settling prediction: the
-# gain's own error on the correction, and the resolution of the release run's frequency (41 edges over
-# 7.5 ns read to a tenth of a ps).
+# gain's own error on the correction, and the resolution of the release run's frequency (22 edges over
+# one reference period read to a tenth of a ps, with what the restart still moves beside it).
 GAIN_ERROR = 0.05
 FREQUENCY_RESOLUTION_PPM = 30
 
-# The pair runs from the first edge pair to the last cycle of the agreement's window.
+# The run without the step lasts to the last cycle of the agreement's window.
 PAIR_CYCLES = agreement.AGREEMENT_CYCLES
-
-# In the two-run form power and the sampler gap are read over the last cycles of the run without the
-# step, which is far shorter than a whole run.
-PAIR_POWER_CYCLES = 16
 
 # The ring settles with a time constant near 1 ns after its start and after a vctrl step at ss_hot,
 # so the gain deck reads each level over the last 1.5 ns of 10 ns and of 7 ns. Read from 3 ns, the
@@ -63,7 +55,6 @@ def environment():
     except ValueError as error:
         raise measure.MeasureError(f"signoff environment garbled: {error}") from None
     env["corner"] = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    env["form"] = os.environ.get("WEYMARK_LOOP_FORM", "auto")
     return env
 
 
@@ -222,85 +213,44 @@ def show_cpu(runs, seconds):
 
 
 def whole_runs(folder, env, start, settle_cycles, params):
-    """The whole transistor run with the step, and its partner without it for the agreement's window."""
+    """The whole transistor run with the step, and its partner without it for the agreement's window and
+    the start's frequency error."""
     runs = [("lock", STEP_S, settle_cycles + loopbench.LOCK_CYCLES + 1), ("still", 0.0, PAIR_CYCLES + 1)]
-    (stepped, still), seconds = loopbench.run_side_by_side(folder, includes_of(env), start, runs)
+    (stepped, still), seconds, max_step = loopbench.run_side_by_side(folder, includes_of(env), start, runs)
     figures = loopbench.lock_figures(stepped, env["vdd"])
     pair = loopbench.step_response(stepped, still, env["vdd"], PAIR_CYCLES, STEP_S)
     loopbench.write_transient(folder / "lock_transient.csv", figures.rows)
     (folder / "lock_run.txt").write_text("whole transistor run with the 50 ps step, from the logic's lock point\n")
     print("loop: lock, power and the pair's step run come from the whole transistor run", flush=True)
+    show("max_step_ps", max_step * 1e12)
+    show("still_first_error_ppm", loopbench.first_pair_error_ppm(still, env["vdd"]))
     show_lock(figures, STEP_S)
     show("counted_trend_ppm", counted_trend(figures))
+    show("refd_spread_ps", figures.refd_spread_ps)
+    show("refd_rms_ps", figures.refd_rms_ps)
     show("power_mw", figures.power_mw)
     show("phis_gap_ps", figures.phis_gap_ps)
     predicted = show_pair(pair, params)
     write_step_response(folder / "step_response.csv", pair.response_s, predicted)
     show_cpu(runs, seconds)
-    return pair
-
-
-def two_runs(folder, env, start, settle_cycles, params, kvco, divider_wait):
-    """The transistor pair from the lock point, and beside it the settling run with behavioural oscillator
-    and dividers for the lock figure."""
-    fit = settling.Fit(vctrl=start.vctrl, f_hz=loopbench.F_TARGET, kvco=kvco,
-                       first=divider_wait * loopbench.F_TARGET)
-    settling_path = folder / "settling.sp"
-    settling_path.write_text(settling.settling_deck(
-        folder, env["header"], env["netlist"], start, fit,
-        loopbench.run_length(settle_cycles + loopbench.LOCK_CYCLES + 1), "settling.txt", STEP_S))
-
-    runs = [("step", STEP_S, PAIR_CYCLES + 1), ("still", 0.0, PAIR_CYCLES + 1)]
-    (stepped, still), seconds, (cpu_settling,) = loopbench.run_side_by_side(
-        folder, includes_of(env), start, runs, others=[(settling_path, folder / "settling.log")])
-    pair = loopbench.step_response(stepped, still, env["vdd"], PAIR_CYCLES, STEP_S)
-    figures = loopbench.lock_figures(still, env["vdd"], PAIR_POWER_CYCLES)
-    loopbench.write_transient(folder / "pair_transient.csv", figures.rows)
-    print(f"loop: two-run form. The count, the correction and the agreement come from the transistor pair; "
-          f"power and the sampler gap from the last {PAIR_POWER_CYCLES} cycles of its run without the step",
-          flush=True)
-    show("phase_step_ps", figures.first_phase_ps)
-    show("start_error_ps", figures.first_phase_ps)
-    show("start_error_periods", figures.first_phase_ps * 1e-12 * loopbench.F_TARGET)
-    show("start_kick_mv", figures.start_kick_mv)
-    show("power_mw", figures.power_mw)
-    show("phis_gap_ps", figures.phis_gap_ps)
-    predicted = show_pair(pair, params)
-    write_step_response(folder / "step_response.csv", pair.response_s, predicted)
-    show_cpu(runs, seconds)
-
-    settled = settling.settling_figures(measure.read_table(folder / "settling.txt"), env["vdd"], fit.first)
-    loopbench.write_transient(folder / "lock_transient.csv", settled.rows)
-    (folder / "lock_run.txt").write_text("settling run with behavioural oscillator and dividers, fitted at the "
-                                         "corner, from the logic's lock point\n")
-    print("loop: lock_ppm below comes from the settling run with behavioural oscillator and dividers", flush=True)
-    show("settling_first_phase_ps", settled.first_phase_ps)
-    show("settling_settle_ns", settled.settle_ns)
-    show("settling_floor_ppm", settled.floor_ppm)
-    show("lock_ppm", settled.lock_ppm)
-    show("counted_trend_ppm", counted_trend(settled))
-    show("cpu_settling_s", cpu_settling)
     return pair
 
 
 def main():
     env = environment()
     folder = env["folder"]
-    if env["form"] not in ("auto", "full", "split"):
-        raise measure.MeasureError(f"WEYMARK_LOOP_FORM must be auto, full or split, not {env['form']}")
     folder.mkdir(parents=True, exist_ok=True)
     loopbench.set_corner_temperature(env["temp"])
 
     # The whole run is the longest chain in a sign-off run, so it should not wait behind the shorter
     # benches for a core. Without the right to raise its priority the bench runs as it is.
-    if env["corner"] == WHOLE_CORNER:
-        try:
-            os.nice(-5)
-        except OSError:
-            print("loop: runs at normal priority", flush=True)
+    try:
+        os.nice(-5)
+    except OSError:
+        print("loop: runs at normal priority", flush=True)
 
-    print(f"loop: corner {env['corner']}, operating points by '{' '.join(loopbench.operating_point_route())}'",
-          flush=True)
+    print(f"loop: corner {env['corner']}, {loopbench.METHOD} at {loopbench.MAX_STEP * 1e12:g} ps in every deck, "
+          f"operating points by '{' '.join(loopbench.operating_point_route())}'", flush=True)
 
     # band and code by the logic's rules
     start, cpu_bands = loopbench.logic_lock_point(folder, includes_of(env), env["vdd"])
@@ -326,6 +276,7 @@ def main():
     uncertainty = (GAIN_ERROR * abs(correction_hz) + FREQUENCY_RESOLUTION_PPM * 1e-6 * loopbench.F_TARGET) / kvco
     show("release_offset_ps", release.offset_s * 1e12)
     show("free_error_ppm", (release.f_free_hz / loopbench.F_TARGET - 1) * 1e6)
+    show("free_drift_ppm", (release.f_free_hz / release.f_before_hz - 1) * 1e6)
     show("vctrl_start", start.vctrl, 6)
     show("restart_delay_ps", start.delay * 1e12)
     show("ref_align_ps", start.align * 1e12)
@@ -338,10 +289,8 @@ def main():
     # frequency error, of either sign.
     predicted = max(model.settling_cycles(params, STEP_S, sign * uncertainty) for sign in (1, -1))
     settle_cycles = math.ceil(predicted * SETTLE_MARGIN) + SETTLE_EXTRA
-    whole_s = op_seconds + per_ns * loopbench.run_length(settle_cycles + loopbench.LOCK_CYCLES + 1) * 1e9
     show("settle_predicted_cycles", predicted)
     show("settle_run_cycles", settle_cycles)
-    show("cpu_whole_projected_s", whole_s)
 
     # The agreement's window must see the integral path at this corner's values.
     reference = model.phase_step_response(params, STEP_S, PAIR_CYCLES)
@@ -350,13 +299,7 @@ def main():
     if not agreement.agreement_pct(doubled, reference) > 20:
         raise measure.MeasureError("the agreement's window reads a model with C1 doubled within 20%")
 
-    whole = env["form"] == "full" or env["form"] == "auto" and (env["corner"] == WHOLE_CORNER
-                                                                 or whole_s <= FULL_RUN_LIMIT_S)
-    if whole:
-        pair = whole_runs(folder, env, start, settle_cycles, params)
-    else:
-        pair = two_runs(folder, env, start, settle_cycles, params, kvco,
-                        release.divider_wait_s + start.align)
+    pair = whole_runs(folder, env, start, settle_cycles, params)
     show("cpu_total_s", total_cpu())
     if not (pair.count_ok and pair.correction_ok):
         raise measure.MeasureError("the transistor pair shows a wrong count or a correction of the wrong sign")

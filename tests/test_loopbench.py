@@ -357,6 +357,108 @@ def test_release_figures_known_answer():
     assert lb.release_figures(release_table(40), VDD).offset_s == pytest.approx(40e-12, abs=0.1e-12)
 
 
+def decaying_clock(time, f_final, excess, tau, restart=0.2e-9):
+    """Rising edges of a ring restarted `excess` (relative) fast at `restart`, decaying with tau."""
+    span = time[-1] - restart
+    grid = np.linspace(0, span, 200001)
+    cycles = f_final * (grid + excess * tau * (1 - np.exp(-grid / tau)))
+    return restart + np.interp(np.arange(0, cycles[-1]), cycles, grid)
+
+
+def mean_excess(excess, tau, start, stop, restart=0.2e-9):
+    """Mean relative excess of a decaying ring's frequency between start and stop."""
+    return excess * tau * (np.exp(-(start - restart) / tau) - np.exp(-(stop - restart) / tau)) / (stop - start)
+
+
+def test_release_reads_the_ring_just_before_the_first_pair():
+    # 11 % fast at the restart with a 2 ns decay, first div edge at 13.77 ns: the period before it reads
+    # about 400 ppm fast and the one before that about 2900, where a read from 5 to 12.5 ns gives 2600.
+    f_final = 5.5e9 * 1.00017
+    table = release_table(-30)
+    time = table["time"]
+    table["v(clk_out)"] = square(time, decaying_clock(time, f_final, 0.11, 2e-9), 40e-12)
+    release = lb.release_figures(table, VDD)
+    first = FIRST_DIV - 30e-12
+    expected = mean_excess(0.11, 2e-9, first - lb.PERIOD, first)
+    assert release.f_free_hz / f_final - 1 == pytest.approx(expected, rel=0.02)
+    before = mean_excess(0.11, 2e-9, first - 2 * lb.PERIOD, first - lb.PERIOD)
+    assert release.f_before_hz / f_final - 1 == pytest.approx(before, rel=0.02)
+    assert before > 5 * expected
+    early = lb.frequency_ghz(decaying_clock(time, f_final, 0.11, 2e-9), 5e-9, 12.5e-9) * 1e9
+    assert early / f_final - 1 == pytest.approx(mean_excess(0.11, 2e-9, 5e-9, 12.5e-9), rel=0.05)
+
+
+def test_first_pair_error_reads_the_run_itself():
+    table = release_table(0, f_free=5.5e9 * 0.99975)
+    assert lb.first_pair_error_ppm(table, VDD) == pytest.approx(-250, abs=1)
+    table = release_table(0, f_free=5.5e9 * 1.0001)
+    assert lb.first_pair_error_ppm(table, VDD) == pytest.approx(100, abs=1)
+    del table["v(clk_out)"]
+    with pytest.raises(KeyError):
+        lb.first_pair_error_ppm(table, VDD)
+
+
+def test_refd_spread_over_the_counted_cycles():
+    table = lock_table()
+    assert lb.lock_figures(table, VDD).refd_spread_ps == pytest.approx(0, abs=0.01)
+    # refd's edge 20 cycles before the end comes 0.3 ps late: one period 0.3 ps long, the next 0.3 short
+    time = table["time"]
+    ref = REF_DELAY + np.arange(0, int(time[-1] / lb.PERIOD) + 1) * lb.PERIOD
+    refd = ref + REFD
+    divided = FIRST_DIV + np.arange(50) * lb.PERIOD
+    refd[np.argmin(np.abs(refd - divided[-20]))] += 0.3e-12
+    table["v(xpll.refd)"] = square(time, refd, 2e-9)
+    figures = lb.lock_figures(table, VDD)
+    assert figures.refd_spread_ps == pytest.approx(0.6, abs=0.02)
+    assert figures.refd_rms_ps == pytest.approx(0.3 * np.sqrt(2 / 42), rel=0.1)
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# Deliberate stand-in for ngspice in a test: it stalls every deck whose maximum step is 3 ps and
+# records each start.
+deck="$1"; [ "$1" = "-b" ] && deck="$2"
+echo "$deck" >> starts.txt
+if grep -q " 0 3.0000e-12$" "$deck"; then
+  case "$deck" in lock*) echo "doAnalyses: Timestep too small"; echo "Timestep too small" ;; *) sleep 5 ;; esac
+  exit 0
+fi
+echo "Total analysis time (seconds) = 0.1"
+"""
+
+
+def test_a_stall_starts_every_run_of_the_pair_again(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{Path('/usr/bin')}:{Path('/bin')}")
+    monkeypatch.setitem(lb.CORNER, "temp", 25.0)
+    paths = []
+    for name in ("lock", "still"):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(f"* {name}\n.control\ntran 1p 1.3100e-07 0 3.0000e-12\n.endc\n")
+        paths.append((deck, tmp_path / f"{name}.log"))
+    lb.run_together(paths)
+    starts = (tmp_path / "starts.txt").read_text().split()
+    assert sorted(starts) == ["lock.sp", "lock.sp", "still.sp", "still.sp"]
+    assert {lb.max_step_of(deck) for deck, _ in paths} == {2e-12}
+    assert (tmp_path / "still_stalled_3.0000e-12.log").exists()
+
+
+def test_a_stall_with_no_step_left_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{Path('/usr/bin')}:{Path('/bin')}")
+    monkeypatch.setitem(lb.CORNER, "temp", 25.0)
+    monkeypatch.setattr(lb, "RETRY_STEPS", ())
+    deck = tmp_path / "lock.sp"
+    deck.write_text("* lock\n.control\ntran 1p 1.3100e-07 0 3.0000e-12\n.endc\n")
+    with pytest.raises(MeasureError):
+        lb.run_together([(deck, tmp_path / "lock.log")])
+
+
 def test_aligned_start_moves_the_restart_or_the_reference_and_vctrl():
     start = lb.Start(8, 0.40, icp_code=3)
     # on frequency: a first edge 30 ps early needs the ring 30 ps later

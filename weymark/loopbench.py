@@ -16,9 +16,13 @@ PERIOD = 1 / F_REF
 N = 22
 F_TARGET = N * F_REF
 ICP_CODE = 2
-# Gear at 3 ps runs the ring about 0.17 % slow against trap at 1 ps, alike in the band search and
-# in both runs of a pair. At 4 ps that error nearly doubles. Gear at 2 ps, 5 ps or unbounded, and
-# trap at 2.5 to 5 ps, stalled in the 20 ns closed-loop probe at tt.
+
+# One integration method and one maximum step for every deck of the chain (band search, gain,
+# release, lock and its partner), because each deck's result feeds the next. Gear at 3 ps ran the
+# ring about 0.17 % slow and, at ff_cold, moved refd's period by up to 0.29 ps from cycle to cycle,
+# which the loop turned into a 105 ppm wander. Trap at 3 ps holds refd's period to 0.003 ps and
+# runs every deck of the chain without a stall at every corner.
+METHOD = "trap"
 MAX_STEP = 3e-12
 WINDOWS_FRACTION = (0.486, 0.6)
 
@@ -68,12 +72,11 @@ def run_ngspice(deck_path, log_path, may_fail=()):
     return run_together([(deck_path, log_path)], may_fail)[0]
 
 
-# A run that stalls with a time step too small is started again at once with a shorter maximum
-# step, and once more with another. The stall comes and goes with the step sequence, not with the
-# circuit: at tt the run without the step stopped at 18 ns, 5 ns after the first edge pair, while
-# its twin with the step ran through, and at 2.4 ps it ran through too.
+# A stall (time step too small) stops every run started with it and starts them all again at a
+# shorter maximum step, so the runs of a pair always end at one step and side by side. The bench
+# prints the step that each run ended at.
 STALL = "Timestep too small"
-RETRY_STEPS = (2.4e-12, 2.7e-12)
+RETRY_STEPS = (2e-12, 1e-12)
 
 
 def start_run(deck_path, log_path):
@@ -126,42 +129,60 @@ def walk_down(deck_paths):
         return {path: cpu for found in pool.map(walk, groups.values()) for path, cpu in found.items()}
 
 
+def transient_step(deck_text):
+    found = re.findall(r"^tran 1p \S+ 0 (\S+)$", deck_text, re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{len(found)} transient lines in a deck, expected one")
+    return found[0]
+
+
 def run_together(runs, may_fail=()):
     """Run (deck, log) pairs side by side, each in its deck's folder; returns (log text, CPU seconds) of
-    each, raising on any ngspice failure. Below 0 C each deck first takes its walked-down operating
-    point, and its CPU seconds count the walk's."""
+    each, raising on any ngspice failure. A stall in any of them starts all of them again at the next
+    shorter step (RETRY_STEPS). Below 0 C each deck first takes its walked-down operating point, and its
+    CPU seconds count the walk's."""
     runs = [(Path(deck_path), Path(log_path)) for deck_path, log_path in runs]
     walks = {}
     if CORNER["temp"] is not None and CORNER["temp"] < 0:
         walks = walk_down([deck_path for deck_path, _ in runs])
         WALK_SECONDS.update({path.resolve(): cpu for path, cpu in walks.items()})
-    walked = [walks.get(deck_path, 0.0) for deck_path, _ in runs]
-    active, done = {}, {}
-    for index, (deck_path, log_path) in enumerate(runs):
-        process, output = start_run(deck_path, log_path)
-        active[process.pid] = [index, deck_path, log_path, process, output, walked[index], list(RETRY_STEPS)]
+    seconds = [walks.get(deck_path, 0.0) for deck_path, _ in runs]
+    retries = list(RETRY_STEPS)
 
-    while active:
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in active:
-            continue
-        index, deck_path, log_path, process, output, seconds, retries = active.pop(pid)
-        output.close()
-        seconds += usage.ru_utime + usage.ru_stime
-        text = log_path.read_text(errors="replace")
-        code = os.waitstatus_to_exitcode(status)
-        deck = deck_path.read_text()
-        current = re.search(r"^tran 1p \S+ 0 (\S+)$", deck, re.MULTILINE)
-        if code == 0 and STALL in text and retries and current:
-            log_path.replace(log_path.with_name(f"{log_path.stem}_stalled_{current.group(1)}.log"))
-            step = retries.pop(0)
-            deck_path.write_text(deck.replace(f" 0 {current.group(1)}\n", f" 0 {step:.4e}\n"))
+    while True:
+        active, done, stalled = {}, {}, False
+        for index, (deck_path, log_path) in enumerate(runs):
             process, output = start_run(deck_path, log_path)
-            active[process.pid] = [index, deck_path, log_path, process, output, seconds, retries]
-            continue
-        done[index] = (text, seconds, code, log_path)
-    results = [done[index] for index in sorted(done)]
-    for text, _, code, log_path in results:
+            active[process.pid] = (index, process, output)
+        while active:
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in active:
+                continue
+            index, _, output = active.pop(pid)
+            output.close()
+            seconds[index] += usage.ru_utime + usage.ru_stime
+            text = runs[index][1].read_text(errors="replace")
+            code = os.waitstatus_to_exitcode(status)
+            done[index] = (text, code)
+            if code == 0 and STALL in text and retries and not stalled:
+                stalled = True
+                for _, process, _ in active.values():
+                    process.kill()
+        if not stalled:
+            break
+
+        step = retries.pop(0)
+        for deck_path, log_path in runs:
+            deck = deck_path.read_text()
+            current = transient_step(deck)
+            if log_path.exists():
+                log_path.replace(log_path.with_name(f"{log_path.stem}_stalled_{current}.log"))
+            deck_path.write_text(deck.replace(f" 0 {current}\n", f" 0 {step:.4e}\n"))
+        print(f"{', '.join(path.name for path, _ in runs)}: a time step too small, all started again at a "
+              f"{step * 1e12:g} ps maximum step", flush=True)
+
+    for index, (_, log_path) in enumerate(runs):
+        text, code = done[index]
         if code != 0:
             raise measure.MeasureError(f"ngspice exit code {code}, see {log_path}")
         measure.check_log(text, may_fail)
@@ -171,15 +192,15 @@ def run_together(runs, may_fail=()):
         # needed it starts from a dead bias and its figures mean nothing.
         if "Transient op finished" in text:
             raise measure.MeasureError(f"the operating point came only from ngspice's transient step, see {log_path}")
-    return [(text, seconds) for text, seconds, _, _ in results]
+    return [(done[index][0], seconds[index]) for index in range(len(runs))]
 
 
 def max_step_of(deck_path):
     """The maximum time step of a written deck's transient."""
-    found = re.findall(r"^tran 1p \S+ 0 (\S+)$", Path(deck_path).read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise measure.MeasureError(f"{deck_path}: {len(found)} transient lines, expected one")
-    return float(found[0])
+    try:
+        return float(transient_step(Path(deck_path).read_text()))
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{deck_path}: {error}") from None
 
 
 def analysis_marks(text):
@@ -197,13 +218,12 @@ def deck(title, includes, params, body=(), control=(), fixture=FIXTURE):
     # Every figure here is an edge time or a supply current of microamps. At the default absolute
     # tolerance of 1 pA, Newton chases the leakage of the guard's weak-inversion units and takes
     # several times the iterations, so 100 pA is used. The hold decks keep the default.
-    # Trap aborts on a Newton failure in band 0 at ss_hot, and gear runs through it.
     # Sparse is named because KLU loses the operating point. Its gmin stepping meets a singular matrix
     # and the transient starts with vctrl at 0.2 V and the ring stopped.
     # The operating point's gmin stepping runs out of iterations at the default limits on some
     # decks and not on others that differ only in a source's form, so the limits are raised.
     options, route = operating_point_route()
-    lines += [f".options method=gear abstol=1e-10 sparse itl1=1000 itl2=1000{options}", *body, "", ".control",
+    lines += [f".options method={METHOD} abstol=1e-10 sparse itl1=1000 itl2=1000{options}", *body, "", ".control",
               "set num_threads=1", route, "set wr_singlescale", "set wr_vecnames", "set numdgt=12", *control,
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -498,6 +518,8 @@ class LockFigures:
     settle_ns: float
     start_kick_mv: float
     rows: list
+    refd_spread_ps: float = float("nan")
+    refd_rms_ps: float = float("nan")
 
 
 def lock_figures(table, vdd, cycles=40, limit_ppm=100):
@@ -516,11 +538,15 @@ def lock_figures(table, vdd, cycles=40, limit_ppm=100):
     power = measure.average_power_mw(time, -table["vdd#branch"], vdd, window_start, window_stop)
     gap = sampler_gap(table, vdd, window_start, window_stop)
 
+    counted = refd[(refd >= window_start - PERIOD / 2) & (refd <= window_stop + PERIOD / 2)]
+    spread = np.diff(counted) - PERIOD
+
     outside = np.nonzero(np.abs(errors) > limit_ppm)[0]
     settle = divided[outside[-1] + 1] if len(outside) else divided[0]
     vctrl = np.interp(divided[1:], time, table["v(xpll.vctrl)"])
     rows = list(zip(divided[1:], vctrl, errors))
-    return LockFigures(worst, power, gap, first_phase, settle * 1e9, start_kick_mv(table, divided), rows)
+    return LockFigures(worst, power, gap, first_phase, settle * 1e9, start_kick_mv(table, divided), rows,
+                       float(np.ptp(spread) * 1e12), float(np.std(spread) * 1e12))
 
 
 def write_transient(path, rows):
@@ -532,10 +558,14 @@ def write_transient(path, rows):
 
 # release run
 
-# The release run ends once the first div edge is past, and reads the ring's own frequency in the
-# whole deck before any pump pulse, from 5 ns, once the restart has settled.
+# The release run ends once the first div edge is past. It reads the ring's own frequency in the
+# whole deck over the reference period that ends at the first div edge, before any pump pulse. At
+# ss_hot the ring restarts 11 % fast and is still about 200 ppm above its final frequency 8 to 12 ns
+# after the restart, so a read from 5 ns on ran 250 ppm ahead of the ring that the first edge pair
+# meets. The period before that one is read too, and their difference is how far the restart had
+# still to go.
 RELEASE_STOP = FIRST_PAIR_REF + 2.5e-9
-FREE_WINDOW = (5e-9, 12.5e-9)
+FREE_SPAN = PERIOD
 
 
 @dataclass
@@ -544,19 +574,33 @@ class Release:
     f_free_hz: float
     first_div_s: float
     divider_wait_s: float = float("nan")
+    f_before_hz: float = float("nan")
+
+
+def free_frequency_hz(table, vdd, first_div, periods=1):
+    """The ring's frequency over FREE_SPAN, ending `periods - 1` spans before the first div edge."""
+    clock = measure.crossings(table["time"], table["v(clk_out)"], vdd / 2, "rise")
+    stop = first_div - (periods - 1) * FREE_SPAN
+    return frequency_ghz(clock, stop - FREE_SPAN, stop) * 1e9
 
 
 def release_figures(table, vdd):
-    """First div edge minus its refd edge, the ring's frequency before the first edge pair, and the time
-    from the divider's retimed release to that refd edge."""
+    """First div edge minus its refd edge, the ring's frequency over the reference period before it and
+    over the period before that, and the time from the divider's retimed release to that refd edge."""
     divided, refd = paired_edges(table, vdd)
     offset = measure.phase_errors_ps(refd, divided[:1])[0] * 1e-12
-    clock = measure.crossings(table["time"], table["v(clk_out)"], vdd / 2, "rise")
     released = measure.crossings(table["time"], table["v(xpll.rstb_refd)"], vdd / 2, "rise")
     if len(released) != 1:
         raise measure.MeasureError(f"the divider's retimed release rises {len(released)} times, expected once")
-    return Release(float(offset), frequency_ghz(clock, *FREE_WINDOW) * 1e9, float(divided[0]),
-                   float(divided[0] - offset - released[0]))
+    first = float(divided[0])
+    return Release(float(offset), free_frequency_hz(table, vdd, first), first,
+                   float(divided[0] - offset - released[0]), free_frequency_hz(table, vdd, first, periods=2))
+
+
+def first_pair_error_ppm(table, vdd):
+    """A run's own frequency error over the reference period before its first div edge, in ppm."""
+    divided, _ = paired_edges(table, vdd)
+    return (free_frequency_hz(table, vdd, float(divided[0])) / F_TARGET - 1) * 1e6
 
 
 def aligned_start(start, release, kvco):
@@ -627,10 +671,9 @@ def step_response(stepped, still, vdd, cycles, step_s):
     return PairFigures(counts_ok, bool(correction), response, vctrl_step * 1e3)
 
 
-def run_side_by_side(folder, includes, start, runs, others=()):
-    """Transistor runs from one start, each (name, step, cycles after the first edge pair), side by side
-    with other written decks, each (deck, log). Returns the runs' tables and the CPU seconds of the runs
-    and of the others."""
+def run_side_by_side(folder, includes, start, runs):
+    """Transistor runs from one start, each (name, step, cycles after the first edge pair), side by side.
+    Returns the runs' tables, their CPU seconds and the maximum step that they ended at."""
     folder = Path(folder)
     paths = []
     for name, step, cycles in runs:
@@ -638,20 +681,9 @@ def run_side_by_side(folder, includes, start, runs, others=()):
         path.write_text(closed_deck(name, includes, start, run_length(cycles), f"{name}.txt", step=step,
                                     clock=True))
         paths.append((path, folder / f"{name}.log"))
-    everything = [cpu for _, cpu in run_together([*paths, *others])]
-    seconds, other_seconds = everything[:len(paths)], everything[len(paths):]
-
-    # A stalled run goes on at a shorter step, and the ring's frequency moves with the step (0.1
-    # percent between 3 and 2.4 ps at tt), so a run left at a longer step than the others runs again.
-    steps = [max_step_of(path) for path, _ in paths]
-    again = [index for index, step in enumerate(steps) if step > min(steps)]
-    if again:
-        for index in again:
-            path = paths[index][0]
-            path.write_text(path.read_text().replace(f" 0 {steps[index]:.4e}\n", f" 0 {min(steps):.4e}\n"))
-        for index, (_, cpu) in zip(again, run_together([paths[index] for index in again])):
-            seconds[index] += cpu
-        if len({max_step_of(path) for path, _ in paths}) != 1:
-            raise measure.MeasureError("the runs ended at different time steps")
+    seconds = [cpu for _, cpu in run_together(paths)]
+    steps = {max_step_of(path) for path, _ in paths}
+    if len(steps) != 1:
+        raise measure.MeasureError("the runs ended at different time steps")
     tables = [measure.read_table(folder / f"{name}.txt") for name, _, _ in runs]
-    return (tables, seconds, other_seconds) if others else (tables, seconds)
+    return tables, seconds, steps.pop()
