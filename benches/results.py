@@ -11,9 +11,10 @@ from pathlib import Path
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
 LOOP_CORNERS = ("tt", "ss_hot", "ff_cold")
-LOOP_FIGURES = ("band", "icp_code", "kvco_lock_ghz_per_v", "start_error_ps", "settle_ns", "settling_settle_ns",
-                "lock_ppm", "count_ok", "correction_ok", "agreement_pct", "power_mw", "cpu_op_s", "cpu_per_ns_s",
-                "cpu_lock_s", "cpu_step_s", "cpu_still_s", "cpu_settling_s", "cpu_total_s")
+LOOP_FIGURES = ("band", "icp_code", "kvco_lock_ghz_per_v", "free_drift_ppm", "start_uncertainty_ppm",
+                "still_first_error_ppm", "start_error_ps", "settle_ns", "lock_ppm", "counted_trend_ppm",
+                "refd_spread_ps", "count_ok", "correction_ok", "agreement_pct", "power_mw", "max_step_ps",
+                "cpu_op_s", "cpu_per_ns_s", "cpu_lock_s", "cpu_still_s", "cpu_total_s")
 
 
 def spec_rows(table_text):

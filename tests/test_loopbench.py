@@ -441,7 +441,7 @@ def test_a_stall_starts_every_run_of_the_pair_again(tmp_path, monkeypatch):
     lb.run_together(paths)
     starts = (tmp_path / "starts.txt").read_text().split()
     assert sorted(starts) == ["lock.sp", "lock.sp", "still.sp", "still.sp"]
-    assert {lb.max_step_of(deck) for deck, _ in paths} == {2e-12}
+    assert {lb.max_step_of(deck) for deck, _ in paths} == {lb.RETRY_STEPS[0]}
     assert (tmp_path / "still_stalled_3.0000e-12.log").exists()
 
 

@@ -20,10 +20,12 @@ ICP_CODE = 2
 # One integration method and one maximum step for every deck of the chain (band search, gain,
 # release, lock and its partner), because each deck's result feeds the next. Gear at 3 ps ran the
 # ring about 0.17 % slow and, at ff_cold, moved refd's period by up to 0.29 ps from cycle to cycle,
-# which the loop turned into a 105 ppm wander. Trap at 3 ps holds refd's period to 0.003 ps and
-# runs every deck of the chain without a stall at every corner.
-METHOD = "trap"
-MAX_STEP = 3e-12
+# which the loop turned into a 105 ppm wander. Trap at 3 ps holds refd but stalled at tt three
+# times in five runs of the first 50 ns (at 3, 2.8 and 2 ps, each near a ring edge, and
+# independently of itl4), so no 275 ns run would get through. Gear at 1.5 ps holds refd as well,
+# ran the same 50 ns through and cost no more than trap at 2.4 ps.
+METHOD = "gear"
+MAX_STEP = 1.5e-12
 WINDOWS_FRACTION = (0.486, 0.6)
 
 # The fixture's timing: the logic's release, the moment from which the step applies, and the ref
@@ -76,7 +78,7 @@ def run_ngspice(deck_path, log_path, may_fail=()):
 # shorter maximum step, so the runs of a pair always end at one step and side by side. The bench
 # prints the step that each run ended at.
 STALL = "Timestep too small"
-RETRY_STEPS = (2e-12, 1e-12)
+RETRY_STEPS = (1.2e-12, 1e-12)
 
 
 def start_run(deck_path, log_path):
