@@ -22,6 +22,11 @@ STOP_AT = 8e-9
 FIRST = (1.8e-9, 4.0e-9)
 SECOND = (6.0e-9, 8.0e-9)
 
+# The slowest bands near vlo at the slow corner and -40 C can give only two edges in FIRST.
+# Such a level is read from 1 ns instead, which takes in some of the regulator's settling but
+# only happens far below any target.
+SLOW_FIRST = (1.0e-9, 4.0e-9)
+
 FIXTURE = Path(__file__).resolve().parent / "ring_fixture.sp"
 
 DECK = """\
@@ -97,7 +102,10 @@ def measure(folder, table, vdd):
     time, div = data["time"], data["v(div)"]
     level = vdd / 2
     # Three edges (two periods) so that the slowest band at the slow corner still reads.
-    first = frequency_ghz(time, div, level, *FIRST, least=3)
+    try:
+        first = frequency_ghz(time, div, level, *FIRST, least=3)
+    except MeasureError:
+        first = frequency_ghz(time, div, level, *SLOW_FIRST, least=3)
     second = frequency_ghz(time, div, level, *SECOND, least=3)
     return first, second, data
 

@@ -43,7 +43,7 @@ Rphisb phisbsrc phisb 200
 
 * devices under test
 Xbias en sel0 sel1 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd vss bias
-Xguard vctrl vstartin hold preset en ibias_guard vguard vpdrv vdd vss guard
+Xguard vctrl vpre hold preset en ibias_guard vguard vpdrv vdd vss guard
 Xcp up upb dn dnb icp0 icp1 icp2 ibias_cp vs vdd vss cp
 Xsampler vs vctrl vguard phis phisb hold vdd vss sampler
 Xlpf vctrl vpdrv vguard preset vdd vss lpf r1=680 c1=180p c2=1.5p
@@ -59,8 +59,6 @@ Cw_aboveb aboveb vss {cwire}
 Cw_belowb belowb vss {cwire}
 
 * start at the lock point
-* The preset driver holds vctrl at vstart through the operating point and lets go at trelease.
-* vstart comes through the ladder tap's own 174 kOhm, and bias's vpre is left unused.
-Vstartsrc startsrc 0 {vstart}
-Rstartsrc startsrc vstartin {174k*rscale}
+* The preset driver holds vctrl at the middle tap through the operating point and lets go at
+* trelease. vstart is that tap's level, for the nodesets.
 .nodeset v(vctrl)={vstart} v(xlpf.zero)={vstart} v(vs)={vstart} v(vguard)={vstart} v(xsampler.mid)={vstart} v(xlpf.pmid)={vstart}

@@ -40,17 +40,13 @@ Xrstb rstbsrc rstb vdd 0 benchdrive
 * blocks in their loop order
 Xbias high low low ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd 0 bias
 Ncmp ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=1
-Nguard ibias_guard ibias_guard 0 0 nmos_lvt l=40n nfin=1
 Xnovl ref high phis phisb refd vdd 0 novl
 Xpfd refd div rstb up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb icp0 icp1 icp2 ibias_cp vs vdd 0 cp
 Xsampler vs vctrl vguard phis phisb low vdd 0 sampler
-Xlpf vctrl vpre vguard low vdd 0 lpf r1={filter_r1} c1={filter_c1} c2={filter_c2}
+Xlpf vctrl vpdrv vguard low vdd 0 lpf r1={filter_r1} c1={filter_c1} c2={filter_c2}
+Xguard vctrl vpre low low high ibias_guard vguard vpdrv vdd 0 guard
 Xreg vctrl high ibias_reg vreg vdd 0 reg
-
-* The guard follower only holds switch middles here, so a source at the start level stands in.
-Vguard guardsrc 0 {vstart}
-Rguard guardsrc vguard 1k
 
 * filter at the middle of the window, because C1 would take microseconds to charge
 .ic v(vctrl)={vstart} v(vs)={vstart} v(xlpf.zero)={vstart}
