@@ -198,11 +198,62 @@ Operating point's CPU read from elapsed time
    ngspice's times are elapsed times, which CI's load stretches. Fix: a run's CPU is split by the
    ratio of ngspice's two times, as before, and the walk's CPU is added to the operating point.
 
-Whole run at ff_cold still settling (open)
+Whole run at ff_cold still settling
    The whole transistor run at ff_cold, run alone on the tree of 814abac, read 105.1 ppm over its 40
-   counted cycles against the 100 ppm row: they average 41 ppm fast and drift down by 17 ppm, while
-   the model predicts settling in 18 cycles and the two-run form's settling run reads 55.04 ppm.
-   Cause not found; CI takes the two-run form there, and the miss stands in signoff/pending.
+   counted cycles against the 100 ppm row, and a clean clone of dede76b on a faster machine, which
+   took the whole run at every corner, failed CI on it. Over the last 40 cycles the error wandered
+   between 3 and 105 ppm and followed each cycle's mean vctrl at the corner's 42 GHz/V. Cause: gear's
+   own error at a 3 ps maximum step. With the reference exactly periodic, refd's period varied by up
+   to 0.29 ps from cycle to cycle at ff_cold, where refd rises in about two steps, and by 0.003 ps at
+   tt and ss_hot (Design review, RV4-2). Fix: every deck of the loop chain integrates with gear at a
+   1.5 ps maximum step. With the bench on 687404f (``signoff sim signoff/weymark.toml loop --corner
+   ff_cold``) refd's period spread over the counted cycles was 0.0006 ps and lock_ppm 75.27 at
+   ff_cold, 48.35 at tt and 38.56 at ss_hot. The same chain with trap at 3 ps read 128.3 ppm at
+   ff_cold with refd held to 0.0002 ps (see Lock humps at ff_cold).
+
+Trap stalls in the loop decks
+   Trap at a 3 ps maximum step, which holds refd as well as gear at 1.5 ps and costs 0.6 times as
+   much, stopped with a time step too small in the tt pair on a1c81e8: the run without the
+   step at 44.9 ns with the trouble at node ref, and after a restart at 2 ps at the 6.8 ns release
+   edge. The same 50 ns deck stalled again at 2.8 ps (30 ns, node phis) and with a 0.45 trap
+   damping factor (44.9 ns), and ran through at 2.4 and 2.6 ps and with gear at 1.5 ps. Raising
+   itl4 to 100 did not move the stall. Three stalls in about 180 simulated ns leave a 275 ns lock run
+   little chance, so the chain takes gear at 1.5 ps, and a stall restarts both runs of a pair
+   together at 1.2 ps and then 1 ps. Gear at 1.5 ps takes about 1.7 times trap's Newton iterations
+   at 3 ps (629,000 against 368,000 in the ff_cold lock run).
+
+Loop form chosen from a CPU reading
+   The loop bench took the whole run or the two-run form at ss_hot and ff_cold from the CPU of a
+   simulated ns in its own release run, against 30 CPU-minutes. A machine that read 4.3 to 5.0 CPU-s
+   a ns took the whole run everywhere and failed at ff_cold, and one that read about 11 took the
+   two-run form and passed, so one commit's verdict depended on the machine. Fix: the whole run and
+   its partner at every corner, every time, and the settling run with its behavioural stand-ins is
+   gone. No bench reads a time to choose what it runs.
+
+Ring read during its restart
+   The release run read the ring's own frequency from 5 to 12.5 ns. At ss_hot the ring restarts about
+   11 percent fast (vreg falls 35 mV as the ring's current returns) and is still about 200 ppm above
+   its final frequency 8 to 12 ns after the restart, so the window read 422 ppm where the ring at the
+   first edge pair was near 170 ppm, and the run without the step then started 253 ppm slow against
+   the 51 ppm that the bench stated. Fix in the bench: the ring is read over the reference period
+   that ends at the first div edge, and the period before it is printed beside it (free_drift_ppm,
+   -182.6 ppm at ss_hot, -22.5 at tt and -8.4 at ff_cold on 687404f). The run without the step now
+   prints its own error over the same period (still_first_error_ppm): -7.7, 1.4 and -14.3 ppm at tt,
+   ss_hot and ff_cold against stated uncertainties of 35.9, 39.0 and 31.9 ppm. The restart itself
+   is the regulator's (Design review, RV4-5) and stays open.
+
+Ideal bias in the ring fixture
+   The ring fixture fed the regulator an ideal 10 uA where the IP has the bias block, which gives it
+   9.9 uA at tt, 8.0 uA at ss_hot and 12.3 uA at ff_cold. With little loop gain left the regulator's
+   output follows its tail, so the range rows and the model's ring were measured on a faster ring at
+   ss_hot and a slower one at ff_cold than the IP's, and the model picked band 3 at ss_hot where the
+   transistor loop takes band 2. Fix: the fixture instances the bias block (its other outputs end
+   in diodes, as in the oscillator fixture). range_high at ss_hot moved from 6.769 to 6.422 GHz,
+   range_high at SS and -40 C from 6.823 to 6.365 GHz, and range_low at FF, 125 C and 0.735 V from
+   4.396 to 4.698 GHz, all still met, and the model bench now picks band 2 and code 4 at ss_hot for
+   N = 22. The slowest bands at SS and -40 C then gave only two div edges in the ring bench's first
+   window, so a band with fewer than three there is read from 1 ns. The standby fixture's guard and
+   the model bench's sharing deck lost their ideal sources for vpre and vguard in the same way.
 
 Standby with one way in
    With the retries taken out of the standby bench, one solver setting failed seeds at tt and ss_hot

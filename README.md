@@ -120,13 +120,10 @@ Two commands do the whole set-up on a fresh machine and run the work:
 The loop bench first finds the band and pump code that the logic's search and calibration rules give
 at the corner, then the start vctrl from the ring's gain there and the ring's restart moment that
 puts the first div edge on its reference edge (where the edge comes late, the reference's edges are
-moved onto it instead). At tt it runs the whole transistor loop through the
-settling that the model predicts for a 50 ps reference step, plus 40 counted cycles, beside a run
-without the step for the model agreement. At a corner whose whole run would cost over 30
-CPU-minutes it takes the specification's two-run form: the same transistor pair of 30 cycles and a
-settling run with a behavioural oscillator and divider fitted at that corner. `make lock-corners`
-runs the whole transistor lock at every corner, and the datasheet gives its last results, the
-failure at ff_cold included. CI runs `.ci/run`, which installs what it uses,
+moved onto it instead). At every corner it then runs the whole transistor loop through the settling
+that the model predicts for a 50 ps reference step, plus 40 counted cycles, beside a run without the
+step for the model agreement. Every deck of that chain integrates with gear at a 1.5 ps maximum step.
+CI runs `.ci/run`, which installs what it uses,
 calls `make test`, then `signoff run signoff/weymark.toml` whole, prints `signoff/pending`, and ends
 with its wall time and total CPU.
 
@@ -135,7 +132,7 @@ with its wall time and total CPU.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the levels above (`div.sp`, `pll.sp`) |
-| `benches/` | command benches (`ring.py`, `hold.py`, `loop.py`, `model.py`, `logic.py`, `divider.py`, `preset.py`, `standby.py`) with their plain decks, block testbenches in `blocks/`, behavioural stand-ins in `standins/` (used only in benches), the modulator's co-simulation wrapper in `cosim/` |
+| `benches/` | command benches (`ring.py`, `hold.py`, `loop.py`, `model.py`, `logic.py`, `divider.py`, `preset.py`, `standby.py`) with their plain decks, block testbenches in `blocks/`, the modulator's co-simulation wrapper in `cosim/` |
 | `rtl/` | the control logic (`weymark_ctrl` and its modules), the modulator and the modulus register |
 | `model/` | the real-number SystemVerilog model of the analog blocks, closed around the logic by the testbenches in `tb/` |
 | `tb/` | self-checking Icarus testbenches, the logic bench's and relock testbenches around the model |
