@@ -88,3 +88,12 @@ cold-start-plot: $(BUILD)/tb/cold_trace_tb.vvp
 $(BUILD)/tb/cold_trace_tb.vvp: $(sort $(wildcard model/*.sv)) $(wildcard rtl/*.sv) tb/cold_trace_tb.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ -s cold_trace_tb $^
+
+# The pump's net charge per reference cycle at ff_cold against the integration method and maximum
+# step (the cause of the lock humps at 3 ps, Design failures); about 7 CPU-minutes, outside CI
+.PHONY: pump-step
+pump-step:
+	mkdir -p $(BUILD)/blocks
+	cd benches/blocks && ngspice -b pump_step_tb.sp > ../../$(BUILD)/blocks/pump_step_tb.log 2>&1
+	grep -c 'net_charge_mean_ac' $(BUILD)/blocks/pump_step_tb.log | grep -qx 5
+	grep 'net_charge_mean_ac' $(BUILD)/blocks/pump_step_tb.log

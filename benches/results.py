@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the README's results table from a finished signoff run."""
+"""Writes the README's results table, and the datasheet's loop table, from a finished signoff run."""
 
 import argparse
 import datetime
@@ -15,6 +15,60 @@ LOOP_FIGURES = ("band", "icp_code", "kvco_lock_ghz_per_v", "free_drift_ppm", "st
                 "still_first_error_ppm", "start_error_ps", "settle_ns", "lock_ppm", "counted_trend_ppm",
                 "refd_spread_ps", "count_ok", "correction_ok", "agreement_pct", "power_mw", "max_step_ps",
                 "cpu_op_s", "cpu_per_ns_s", "cpu_lock_s", "cpu_still_s", "cpu_total_s")
+
+DATASHEET_BEGIN = ".. loop table begin (written by benches/results.py from a signoff run)"
+DATASHEET_END = ".. loop table end"
+# The datasheet's rows: a label and the loop bench's figures that fill its cells, joined by commas.
+DATASHEET_ROWS = (
+    ("Band, pump code (the logic's rules)", ("band", "icp_code")),
+    ("Kvco at the lock point, GHz/V", ("kvco_lock_ghz_per_v",)),
+    ("Icp up, uA, and down minus up, percent", ("icp_ua", "icp_mismatch_pct")),
+    ("Ring over the period before the first div edge, relative to the release's read, ppm",
+     ("free_drift_ppm",)),
+    ("Start uncertainty that the bench states, ppm", ("start_uncertainty_ppm",)),
+    ("Run without the step: error at its first edge pair, ppm", ("still_first_error_ppm",)),
+    ("Start error of the first div edge, ps (step excluded)", ("start_error_ps",)),
+    ("Settling predicted by the model, run's allowance, cycles",
+     ("settle_predicted_cycles", "settle_run_cycles")),
+    ("Last cycle outside 100 ppm, ns", ("settle_ns",)),
+    ("lock_ppm, worst over the last 40 cycles (limit 100)", ("lock_ppm",)),
+    ("Trend over the 40 counted cycles, ppm", ("counted_trend_ppm",)),
+    ("refd's period spread and rms over the counted cycles, ps", ("refd_spread_ps", "refd_rms_ps")),
+    ("count_ok, correction_ok", ("count_ok", "correction_ok")),
+    ("agreement_pct, cycles 5 to 28 (limit 20)", ("agreement_pct",)),
+    ("C1 doubled in the model reads, percent", ("c1_doubled_pct",)),
+    ("start_kick_mv", ("start_kick_mv",)),
+    ("power_mw, last 40 cycles", ("power_mw",)),
+    ("Maximum step that the runs ended at, ps", ("max_step_ps",)),
+    ("CPU of the operating point, s (below 0 C with the walk)", ("cpu_op_s",)),
+    ("CPU a simulated ns in the release run, s", ("cpu_per_ns_s",)),
+    ("CPU of the whole run with the step, s, and its simulated ns", ("cpu_lock_s", "lock_run_ns")),
+    ("CPU of the run without the step, s, and its simulated ns", ("cpu_still_s", "still_run_ns")),
+    ("CPU of the bench at the corner, s", ("cpu_total_s",)),
+)
+
+
+def datasheet_table(runs, run):
+    """The datasheet's loop table as RST lines; a figure that a corner's log lacks fails."""
+    lines = [f".. list-table:: Loop bench in {run} (schematic, transistor-level, whole runs)",
+             "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {corner}" for corner in runs]
+    for label, names in DATASHEET_ROWS:
+        lines.append(f"   * - {label}")
+        for corner, figures in runs.items():
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise ValueError(f"the loop bench's log at {corner} has no {', '.join(missing)}")
+            lines.append("     - " + ", ".join(figures[name] for name in names))
+    return lines
+
+
+def replace_between(text, begin, end, lines, where):
+    if begin not in text or end not in text:
+        raise ValueError(f"{where} has no markers {begin!r} and {end!r}")
+    head, rest = text.split(begin, 1)
+    tail = rest.split(end, 1)[1]
+    return head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail
 
 
 def spec_rows(table_text):
@@ -49,6 +103,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the signoff output folder, e.g. build/signoff/weymark")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
+    parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.rst"))
     arguments = parser.parse_args()
 
     rows = spec_rows((arguments.run / "spec" / "table.md").read_text())
@@ -69,7 +124,8 @@ def main():
     for corner in LOOP_CORNERS:
         folder = arguments.run / "spec" / "loop" / corner
         if (folder / "command.log").is_file():
-            runs[corner] = bench_figures((folder / "command.log").read_text(), LOOP_FIGURES)
+            runs[corner] = bench_figures((folder / "command.log").read_text(),
+                                         {name for _, names in DATASHEET_ROWS for name in names} | set(LOOP_FIGURES))
             lock_run = folder / "lock_run.txt"
             runs[corner]["lock run"] = lock_run.read_text().strip() if lock_run.is_file() else "none"
     if runs:
@@ -85,7 +141,18 @@ def main():
         sys.exit(f"{arguments.readme} has no results markers")
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    arguments.readme.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    readme = head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail
+
+    if list(runs) != list(LOOP_CORNERS):
+        sys.exit(f"the run has loop logs at {', '.join(runs) or 'no corner'}, not at every corner")
+    datasheet_run = f"the sign-off run on commit {commit or 'unknown'}, {stamp}"
+    try:
+        datasheet = replace_between(arguments.datasheet.read_text(), DATASHEET_BEGIN, DATASHEET_END,
+                                    datasheet_table(runs, datasheet_run), arguments.datasheet)
+    except ValueError as error:
+        sys.exit(str(error))
+    arguments.readme.write_text(readme)
+    arguments.datasheet.write_text(datasheet)
     return 0
 
 

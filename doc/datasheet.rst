@@ -1047,200 +1047,22 @@ the step. The logic's release comes at 6.8 ns, the retimer lets go on the refd e
 9 ns reference edge, and the first edge pair meets at the 13 ns reference edge. P is 7 for the first
 period and 6 after it, as the modulus register presents it.
 
-The table gives the loop bench's figures from the sign-off run on commit 814abac (CI on a fresh
-clone). At tt lock_ppm, power and the step run come from the whole transistor run, and at ss_hot
-and ff_cold lock_ppm comes from the settling run with behavioural oscillator and divider while the
-count, the correction and the agreement come from the transistor pair. At ff_cold the settling
-run's counted cycles still drift down by 21.6 ppm from the first half to the second, so that
-figure is taken while the loop is still settling. At tt the error is still drifting down
-through the counted cycles (the first half of the 40 reads 6 ppm above the second), as the lock
-transient in ``plots/lock_transient.png`` shows with vctrl still creeping up by about 20 uV. The CPU
-figures are those of the sign-off run, with the rest of CI beside it.
+The table gives the loop bench's figures from the sign-off run on commit CIRUN (CI on a fresh clone,
+with the rest of CI beside it). At every corner lock_ppm, power and the step run come from the whole
+transistor run, and the run without the step from the same start runs beside it; the count, the
+correction and the agreement come from that pair. The table is written by ``benches/results.py``
+from the run's folder. The first half of the 40 counted cycles reads {{tt.counted_trend_ppm}},
+{{ss_hot.counted_trend_ppm}} and {{ff_cold.counted_trend_ppm}} ppm above the second at tt, ss_hot and
+ff_cold. {{FF_TAIL_TEXT}}
 
-.. list-table:: Loop bench in the sign-off run on commit 814abac (schematic, transistor-level, the settling run behavioural where named)
-   :header-rows: 1
+.. loop table begin (written by benches/results.py from a signoff run)
 
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Run that gives lock_ppm
-     - whole transistor run
-     - settling run, behavioural oscillator and divider
-     - settling run, behavioural oscillator and divider
-   * - Band, pump code (the logic's rules)
-     - 8, 3
-     - 2, 4
-     - 8, 1
-   * - Frequency at vlo and vhi, GHz
-     - 3.456, 5.544
-     - 4.009, 5.587
-     - 5.266, 8.695
-   * - icp_cal counts at vlo and vhi
-     - 643, 1032
-     - 746, 1040
-     - 980, 1618
-   * - Kvco at the lock point, GHz/V
-     - 25.35
-     - 19.46
-     - 42.34
-   * - Icp up, uA, and down minus up, percent
-     - 45.87, 0.0117
-     - 43.91, -0.049
-     - 36.13, 0.00526
-   * - Ring in the closed deck before the correction, ppm
-     - 201.2
-     - 421.7
-     - -653.6
-   * - First div edge in the release run, ps, and what moved it
-     - -27.24, ring restart 24.48 ps later
-     - 33.09, reference 38.95 ps later
-     - 79.8, reference 70.83 ps later
-   * - Start error of the first div edge, ps (step excluded)
-     - -1.719
-     - -2.874
-     - -2.042
-   * - Settling predicted by the model, run's allowance, cycles
-     - 20, 24
-     - 23, 28
-     - 18, 22
-   * - Last cycle outside 100 ppm, ns
-     - 93.88
-     - 98.03
-     - 77.86
-   * - lock_ppm, worst over the last 40 cycles (limit 100)
-     - 62.08
-     - 24.65
-     - 55.04
-   * - First-half minus second-half mean error of the 40, ppm
-     - 6.188
-     - -1.203
-     - 21.62
-   * - agreement_pct, cycles 5 to 28 (limit 20)
-     - 8.887
-     - 2.569
-     - 7.902
-   * - C1 doubled in the model reads, percent
-     - 35.32
-     - 26.38
-     - 42.18
-   * - count_ok, correction_ok
-     - 1, 1
-     - 1, 1
-     - 1, 1
-   * - start_kick_mv
-     - 0.01455
-     - 0.01002
-     - 0.009616
-   * - power_mw
-     - 0.8965 (last 40 cycles)
-     - 0.6898 (last 16 cycles of the pair)
-     - 0.9096 (last 16 cycles of the pair)
-   * - CPU of the operating point, s, as printed (below 0 C the walk in; see below)
-     - 36.27
-     - 16.95
-     - 0
-   * - CPU a simulated ns (release run), s, as printed (see below)
-     - 11.11
-     - 9.844
-     - 11.42
-   * - CPU of the step run or whole run, s, and its simulated ns
-     - 2587, 275
-     - 1237, 135
-     - 1410, 135
-   * - CPU of the run without the step, s
-     - 1242
-     - 1228
-     - 1336
-   * - CPU of the settling run, s
-     - none
-     - 695.2
-     - 1290
-   * - CPU of the bench at the corner, s
-     - 4085
-     - 3480
-     - 4201
+.. loop table end
 
-On 814abac the bench took a run's operating-point CPU as its CPU less ngspice's own transient time,
-which is an elapsed time. Under CI's load that read low (0 at ff_cold, where the walk alone took
-26 CPU-s and the run's own operating point under 1 percent of its analysis) and the CPU of a
-simulated ns high. The bench now splits a run's CPU by the ratio of ngspice's two times, as it did
-before, and adds the walk.
-
-Whole runs at every corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``make lock-corners`` runs the whole transistor lock at every corner, the form that CI takes at tt
-only, with the run without the step beside it. On a fresh clone of commit 5be2b7e it took 43
-minutes of wall time with the three corners side by side. At ss_hot the whole run locks too, and
-its counted cycles still drift down by 10 ppm from the first half to the second, so the loop is
-settling through them. ff_cold stopped there at the release run, whose operating point came only
-from ngspice's transient step. Its column below comes from the same target's ff_cold run alone
-(``WEYMARK_LOOP_FORM=full signoff sim signoff/weymark.toml loop --corner ff_cold``) on the tree of
-commit 814abac, with the operating points walked down in temperature, in 72 minutes of wall time
-beside other runs. It misses the lock row: two counted cycles read 105.1 and 101.3 ppm (the worst
-at 169.9 ns) and the rest stay within 76 ppm, but the 40 cycles average 41 ppm fast and still drift
-down by 17 ppm from the first half to the second, with about 20 ppm rms from one cycle to the next.
-So the transistor loop is still settling where the model predicts 18 cycles, and where CI's two-run
-form, whose settling run with the stand-in oscillator is within 100 ppm from 77.9 ns, reads 55.04
-ppm. The cause is not found (Open items).
-
-.. list-table:: ``make lock-corners`` on commit 5be2b7e, and its ff_cold run on the tree of 814abac (schematic, transistor-level, whole runs)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Band, pump code
-     - 8, 3
-     - 2, 4
-     - 8, 1
-   * - First div edge in the release run, ps, and what moved it
-     - -27.24, ring restart 24.48 ps later
-     - 33.09, reference 38.95 ps later
-     - 79.8, reference 70.83 ps later
-   * - Start error of the first div edge, ps (step excluded)
-     - -1.719
-     - -5.725
-     - -3.534
-   * - Settling predicted, run's allowance, cycles
-     - 20, 24
-     - 23, 28
-     - 18, 22
-   * - Last cycle outside 100 ppm, ns
-     - 93.88
-     - 98.05
-     - 173.9
-   * - lock_ppm, worst over the last 40 cycles (limit 100)
-     - 62.08
-     - 68.52
-     - 105.1 (over the limit)
-   * - First-half minus second-half mean error of the 40, ppm
-     - 6.188
-     - 10.11
-     - 17.26
-   * - agreement_pct, cycles 5 to 28 (limit 20)
-     - 8.887
-     - 2.569
-     - 7.902
-   * - power_mw, last 40 cycles
-     - 0.8965
-     - 0.6898
-     - 0.9096
-   * - CPU of the whole run, s, and its simulated ns
-     - 2390, 275
-     - 2450, 291
-     - 2407, 267
-   * - CPU of the run without the step, s
-     - 1146
-     - 1135
-     - 1085
-   * - CPU of the bench at the corner, s
-     - 3720
-     - 3838
-     - 3695
-
+A stall in any deck of the chain would show as a maximum step under 1.5 ps; none stalled in this run.
+The CPU figures are those of the sign-off run with the rest of CI beside it. The whole run at ff_cold
+on 814abac, with gear at 3 ps and before the two-run form was removed, read 105.1 ppm (Design
+failures, Whole run at ff_cold still settling).
 
 First loop
 ~~~~~~~~~~
@@ -1432,8 +1254,15 @@ The items below are not met yet. Design failures gives most of their causes in m
 From 0 C up the standby bench still tries six ways into standby, and restarts a mismatch seed that
 fails from the nominal's solution, which is another circuit's solution.
 
-CI's total CPU is over its 240-minute aim (CI_TIME), because every transistor loop run is in it at
-every corner, on gear at 1.5 ps.
+CI took {{CI_WALL}} s of wall and {{CI_CPU}} CPU-minutes on {{CIRUN}} on this 8-core machine, with
+every transistor loop run in it at every corner on gear at 1.5 ps. Planned from the slower
+machines' figure for the whole loop deck, about 1.3 times this machine's CPU, it would take about
+{{CI_CPU_SLOW}} CPU-minutes, over the 240-minute aim, and about {{CI_WALL_2CORE}} minutes of wall on two
+cores against CI's two-hour stop (ci_time).
+
+Gear at 1.5 ps leaves about 2 aC of step error in the pump's net charge per cycle at ff_cold
+(pump_edge_step; Design failures, Lock humps at ff_cold). A 1 ps step removes it at about 2.4 times
+the loop runs' CPU.
 
 The regulator restarts the ring fast after a stop, most at ss_hot, and its output still follows its
 tail current from the bias block (Design review, RV4-5 and RV4-6). Its noise and its rejection of the

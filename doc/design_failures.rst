@@ -222,6 +222,28 @@ Trap stalls in the loop decks
    together at 1.2 ps and then 1 ps. Gear at 1.5 ps takes about 1.7 times trap's Newton iterations
    at 3 ps (629,000 against 368,000 in the ff_cold lock run).
 
+Lock humps at ff_cold
+   With trap at 3 ps in every deck of the chain (a1c81e8), the whole run at ff_cold read 128.3 ppm:
+   two humps of about 100 ppm, each about six cycles long, before the error settled to 6 ppm, and
+   none at tt or ss_hot. The up and down pulse widths changed smoothly through the humps, so charge
+   that they do not account for reached Cs. Cause: the integration of the pump's switching edges, not
+   the pump. The pump's switches turn in about 5 ps, one or two time steps at 3 ps, and the node above
+   them moves by about 90 mV where up and upb cross, so a cycle's net charge depends on where the
+   time points fall on those edges, and in the loop they fall somewhere new each cycle. The pump
+   testbench ``benches/blocks/pump_step_tb.sp`` (``make pump-step``) drives the PFD and the pump as
+   the ff_cold lock does, from edges that no source breakpoint lines up with the time steps, and reads
+   the net charge of 20 cycles with the output held. Its spread from cycle to cycle was 39.6 aC with
+   trap at 3 ps, 29.8 with gear at 3 ps, 5.4 with trap at 1.5 ps, 2.0 with gear at 1.5 ps and 0.27
+   with trap at 1 ps, around a mean of 256 to 259 aC, on the tree of {{CIRUN}}. With pulse sources
+   for refd and div, whose breakpoints reset the step at every edge, every setting gave the same
+   charge to 0.3 aC, which is why the loop's humps did not show in the pump's own testbench. The
+   ff_cold lock deck of a1c81e8, rerun with only its maximum step changed, read 113.4 ppm at 2.7 ps,
+   with the humps at other cycles, and 41.7 ppm at 1 ps with none, at about 2.4 times the CPU of
+   the analysis (3035 CPU-s against about 1270). Fix kept: no change to the pump, which delivers the
+   same charge every cycle to 0.3 aC at 1 ps, and the chain's gear at 1.5 ps (Trap stalls in the
+   loop decks), whose whole run at ff_cold read {{ff_cold.lock_ppm}} ppm on {{CIRUN}}. What is left
+   of the step's error stands as pump_edge_step.
+
 Loop form chosen from a CPU reading
    The loop bench took the whole run or the two-run form at ss_hot and ff_cold from the CPU of a
    simulated ns in its own release run, against 30 CPU-minutes. A machine that read 4.3 to 5.0 CPU-s

@@ -47,10 +47,11 @@ First review
      - serious
      - The agreement gets its own transistor run at every corner: 60 reference cycles from lock
        with a 50 ps reference step.
-     - The loop bench's transistor pair in CI (at tt the whole run and its partner without the
-       step, elsewhere the two-run form's pair), which prints agreement_pct and the CPU of each run,
-       with the measure's known-answer tests in ``tests/test_agreement.py``. In the sign-off run on
-       814abac it read 8.89 percent at tt, 2.57 at ss_hot and 7.9 at ff_cold.
+     - The loop bench's transistor pair in CI (at every corner the whole run and its partner
+       without the step), which prints agreement_pct and the CPU of each run, with the measure's
+       known-answer tests in ``tests/test_agreement.py``. In the sign-off run on {{CIRUN}} it read
+       {{tt.agreement_pct}} percent at tt, {{ss_hot.agreement_pct}} at ss_hot and
+       {{ff_cold.agreement_pct}} at ff_cold.
    * - DR-3
      - Reading the loop bandwidth as the closed-loop -3 dB figure fails the row above a 5.4 MHz
        crossover, because that figure is 1.5 to 1.9 times the crossover.
@@ -228,8 +229,9 @@ cases were shown.
        condition on a latch.
      - The loop bench prints start_kick_mv, the move of vctrl before the first div edge, and
        settle_ns in its transistor runs in CI. Carried by the PFD and the loop bench. In the sign-off
-       run on 814abac it read 0.015 mV and 93.9 ns at tt (whole run), 0.01 mV at ss_hot and
-       0.0096 mV at ff_cold (pairs), where the settling runs settled by 98 and 77.9 ns.
+       run on {{CIRUN}} (whole runs) it read {{tt.start_kick_mv}} mV and {{tt.settle_ns}} ns at tt,
+       {{ss_hot.start_kick_mv}} mV and {{ss_hot.settle_ns}} ns at ss_hot, and
+       {{ff_cold.start_kick_mv}} mV and {{ff_cold.settle_ns}} ns at ff_cold.
    * - RV-2
      - The level shifters ran from the global enable, so they stayed on with the ring stopped. A
        self-biased inverter on a stopped tap idles at its trip point, so the divider's first cell
@@ -288,15 +290,12 @@ cases were shown.
        runs at every corner and their doubled-wire repeats, CI on a two-core machine would pass its
        two-hour limit.
      - serious
-     - Lock runs whose length follows the settling, the two-run form at any corner whose whole run
-       would take over 30 CPU-minutes, the agreement from the short step runs, and CI printing its
-       total CPU. Whole runs at every corner become a make target with recorded results.
-     - The loop bench's whole run at tt and its two-run form elsewhere, in CI, and the wall time and
-       total CPU that CI prints. On 814abac CI took 3297 s and 317 CPU-minutes, over the
-       240-minute aim (ci_time). ``make lock-corners`` on 5be2b7e ran the whole runs at tt and
-       ss_hot and stopped at ff_cold's operating point. The whole run at ff_cold alone, from the tree
-       of 814abac, ran through and read 105.1 ppm, over the 100 ppm row and still settling
-       (lock_corners_make; Datasheet, Whole runs at every corner).
+     - Lock runs whose length follows the settling, and CI printing its total CPU. The two-run form
+       that first stood in at corners over 30 CPU-minutes is gone (RV4-1): the whole run and its
+       partner at every corner, every time.
+     - The loop bench's whole runs in CI, and the wall time and total CPU that CI prints: on
+       {{CIRUN}} {{CI_WALL}} s and {{CI_CPU}} CPU-minutes on 8 cores, with a whole run at every
+       corner (ci_time holds the plan for slower machines).
 
 The same review noted, without a failing case, that the regulator passes 0.30 mV of a 10 mV, 50 MHz
 rail sine at tt against the 0.25 mV budget and that the PFD reset pulse reaches 72 ps at ss_hot with
@@ -372,20 +371,20 @@ checking one of the reader's suspicions against the bias netlist.
        (identical responses read 0 percent, twice the response 100 percent, C1 doubled over 20
        percent at every corner's values, and a missing cycle fails). Carried by the loop bench's
        transistor pair in CI (cycles 5 to 28 compared, RV3-9) and the measure's tests in
-       ``tests/test_agreement.py``. On 814abac the pair read 8.89 percent at tt, 2.57 at
-       ss_hot and 7.9 at ff_cold.
+       ``tests/test_agreement.py``. On {{CIRUN}} the pair read {{tt.agreement_pct}} percent at tt,
+       {{ss_hot.agreement_pct}} at ss_hot and {{ff_cold.agreement_pct}} at ff_cold.
    * - RV2-5
      - At 7 CPU-s per nanosecond, 150 CPU-minutes buy about 1290 ns of the whole deck. A whole tt
        run of about 294 ns is already over the 30-minute rule, and paired step runs at three corners
        add about 480 ns, before the model, ring, spur, supply, hold and fault runs.
      - serious
-     - In CI the loop bench runs the two-run form at every corner where a whole run would take over
-       30 CPU-minutes. Whole runs at every corner are a make target with recorded results, and the
-       loop rows have no doubled-wire repeats, so no loop run is paid twice.
-     - The loop bench's two-run form and the CPU that it prints for each run, and the total CPU that
-       CI prints. Carried by the loop bench and CI. On 814abac ss_hot and ff_cold took the two-run
-       form (their whole runs projected at 2882 and 3050 CPU-s), and tt the whole run, which
-       the lock_typical row asks for.
+     - The loop rows have no doubled-wire repeats, so no loop run is paid twice, and a run lasts the
+       settling that the model predicts plus 40 counted cycles. The two-run form that first stood in
+       at corners over 30 CPU-minutes is gone (RV4-1): CI runs the whole run at every corner.
+     - The CPU that the loop bench prints for each run, and the total CPU that CI prints. Carried by
+       the loop bench and CI. On {{CIRUN}} the whole runs took {{tt.cpu_lock_s}},
+       {{ss_hot.cpu_lock_s}} and {{ff_cold.cpu_lock_s}} CPU-s at tt, ss_hot and ff_cold, and CI
+       {{CI_CPU}} CPU-minutes.
    * - RV2-6
      - vpre was a bare tap of the 700 kOhm bias ladder, about 174 kOhm Thevenin. Presetting C1 and
        C2 (181.5 pF) through it has a time constant of about 31 us, so each preset would need some
@@ -431,14 +430,14 @@ lock and recal, and are built with that work.
        run showed that the present netlist locks. A whole run was 539 ns at about 16 CPU-s a
        simulated ns.
      - blocking
-     - The loop runs are back in CI. At tt a whole transistor run with the 50 ps step, beside a run
-       without it. Where a whole run would cost over 30 CPU-minutes, the two-run form: the same
-       pair and a settling run with a behavioural oscillator and divider fitted at the corner. A
-       run lasts the settling that the model predicts for its start, plus 40 counted cycles, and no
-       cost probe runs.
-     - The loop bench in CI's sign-off run. On 814abac: lock_ppm 62.08 at tt (whole run), 24.65
-       at ss_hot and 55.04 at ff_cold (settling runs), agreement 8.89, 2.57 and 7.9
-       percent, 0.896 mW at tt.
+     - The loop runs are back in CI: at every corner a whole transistor run with the 50 ps step,
+       beside a run without it (the two-run form that first stood in is gone, RV4-1). A run lasts
+       the settling that the model predicts for its start, plus 40 counted cycles, and no cost probe
+       runs.
+     - The loop bench in CI's sign-off run. On {{CIRUN}}, whole runs: lock_ppm {{tt.lock_ppm}} at
+       tt, {{ss_hot.lock_ppm}} at ss_hot and {{ff_cold.lock_ppm}} at ff_cold, agreement
+       {{tt.agreement_pct}}, {{ss_hot.agreement_pct}} and {{ff_cold.agreement_pct}} percent,
+       {{tt.power_mw}} mW at tt.
    * - RV3-2
      - The window was 511 of the loop deck's 1106 transistors, 96 unit instances a side in each
        comparator's first stage, and every whole-loop deck paid for them.
@@ -488,10 +487,11 @@ lock and recal, and are built with that work.
        and the ring's own frequency. The bench moves vctrl onto the target, restarts the ring later
        for an early edge, and moves the reference's edges from the first pair on later for a late
        one, so that the first div edge meets its refd edge.
-     - The loop bench prints start_error_ps and settle_ns: -1.7 ps and 93.9 ns at tt (whole
-       run), -2.9 ps at ss_hot (pair, reference moved 38.95 ps) and -2 ps at ff_cold (pair,
-       reference moved 70.83 ps) in the sign-off run on 814abac, against a tenth of a VCO period
-       (18 ps). tests/test_loopbench.py checks both moves with known answers.
+     - The loop bench prints start_error_ps and settle_ns: {{tt.start_error_ps}} ps and
+       {{tt.settle_ns}} ns at tt, {{ss_hot.start_error_ps}} ps and {{ss_hot.settle_ns}} ns at ss_hot,
+       {{ff_cold.start_error_ps}} ps and {{ff_cold.settle_ns}} ns at ff_cold (whole runs) in the
+       sign-off run on {{CIRUN}}, against a tenth of a VCO period (18 ps). tests/test_loopbench.py
+       checks both moves with known answers.
    * - RV3-9
      - From cycle 2 a model with C1 doubled read only 16.4 percent at ss_hot's values, so a model
        with its integral path off by two could pass the agreement row.
@@ -506,8 +506,9 @@ lock and recal, and are built with that work.
      - The window's m-instances and the cheaper operating points first. The model bench takes the
        hold over standby from its budget, which the standby bench holds, instead of running its own
        copy of the standby deck. The overrun stands in signoff/pending as ci_time.
-     - .ci/run prints its wall time and total CPU (3297 s and 317 CPU-minutes on 814abac);
-       the loop bench prints each run's CPU. The overrun stands as ci_time.
+     - .ci/run prints its wall time and total CPU ({{CI_WALL}} s and {{CI_CPU}} CPU-minutes on
+       {{CIRUN}}, 8 cores); the loop bench prints each run's CPU. The plan for slower machines
+       stands as ci_time.
 
 Review of the loop in CI
 ------------------------
@@ -538,7 +539,10 @@ these stand among the open items of the sign-off.
        settling run and its behavioural stand-ins are removed, and no bench reads a time to choose
        what it runs.
      - CI's sign-off run: lock_typical, lock_corners, power and model_agreement from whole runs at
-       tt, ss_hot and ff_cold (CI_LOOP_FIGURES).
+       tt, ss_hot and ff_cold. On {{CIRUN}}: lock_ppm {{tt.lock_ppm}}, {{ss_hot.lock_ppm}} and
+       {{ff_cold.lock_ppm}}, agreement {{tt.agreement_pct}}, {{ss_hot.agreement_pct}} and
+       {{ff_cold.agreement_pct}} percent, power {{tt.power_mw}}, {{ss_hot.power_mw}} and
+       {{ff_cold.power_mw}} mW.
    * - RV4-2
      - ff_cold's whole run wandered from 3 to 105 ppm over its counted cycles, following vctrl,
        while refd's period varied by up to 0.29 ps from cycle to cycle. With trap at 3 ps in every
@@ -546,9 +550,15 @@ these stand among the open items of the sign-off.
      - serious
      - Every deck of the chain integrates with gear at a 1.5 ps maximum step, fixed in the bench.
        Trap at 3 ps holds refd too but stalled at tt (Design failures, Trap stalls in the loop
-       decks). A stall restarts both runs of a pair together. HUMP_FIX
+       decks). A stall restarts both runs of a pair together. The humps are the step's error on the
+       pump's switching edges, not the pump, which at 1 ps gives the same charge every cycle
+       (Design failures, Lock humps at ff_cold), so the pump is unchanged; what gear at 1.5 ps
+       leaves of that error stands as pump_edge_step.
      - The loop bench prints refd's period spread over the counted cycles and the step that the
-       runs ended at (CI_REFD). HUMP_RUN
+       runs ended at: on {{CIRUN}} a spread of {{tt.refd_spread_ps}}, {{ss_hot.refd_spread_ps}} and
+       {{ff_cold.refd_spread_ps}} ps at tt, ss_hot and ff_cold, at {{tt.max_step_ps}} ps.
+       ``make pump-step`` reads the pump's net charge per cycle at ff_cold against the step: a
+       spread over 20 cycles of 39.6 aC at trap 3 ps, 2.0 at gear 1.5 ps and 0.27 at trap 1 ps.
    * - RV4-3
      - The regulator's noise referred to vctrl is 22.4 nV/rtHz from 1 to 100 MHz at tt, about 9.2 ps
        through the loop at N = 22 against its 1.0 ps share.
@@ -569,7 +579,9 @@ these stand among the open items of the sign-off.
      - serious
      - In the bench: the release run reads the ring over the reference period that ends at the first
        div edge, and the period before it is printed. In the circuit: open, the regulator's redesign.
-     - The loop bench prints still_first_error_ppm beside start_uncertainty_ppm (CI_START). The
+     - The loop bench prints still_first_error_ppm beside start_uncertainty_ppm ({{tt.still_first_error_ppm}}, {{ss_hot.still_first_error_ppm}} and
+       {{ff_cold.still_first_error_ppm}} ppm against {{tt.start_uncertainty_ppm}},
+       {{ss_hot.start_uncertainty_ppm}} and {{ff_cold.start_uncertainty_ppm}} on {{CIRUN}}). The
        circuit part is open until bench reg prints restart_ppm.
    * - RV4-6
      - The ring fixture fed the regulator an ideal 10 uA where the IP has the bias block, so the range
@@ -579,7 +591,7 @@ these stand among the open items of the sign-off.
      - Every fixture takes the IP's own bias block. The regulator's output that follows its tail
        current is the regulator's redesign, open.
      - The ring bench's range rows and the model bench in CI, with the bias block (range_high
-       CI_RANGE_HIGH GHz at ss_hot, band 2 and code 4 in the model at ss_hot).
+       {{RANGE_HIGH_SS_HOT}} GHz at ss_hot on {{CIRUN}}, band 2 and code 4 in the model at ss_hot).
    * - RV4-7
      - The spur bench as planned costs about 400 CPU-minutes in CI.
      - serious

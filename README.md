@@ -99,10 +99,6 @@ The loop bench's runs in the same sign-off (schematic), one column a corner:
 | cpu_total_s | 4085 | 3480 | 4201 |
 <!-- results end -->
 
-On 814abac cpu_op_s and cpu_per_ns_s were read against ngspice's own transient time, which is an
-elapsed time, so under CI's load they read low and high; the bench has split a run's CPU by the
-ratio of ngspice's times since (datasheet, Closed loop).
-
 ## Running it
 
 The project needs the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with OSDI, Icarus Verilog,
@@ -110,11 +106,12 @@ Verilator, Yosys and the sign-off command `signoff`, which judges every row of t
 from the project's benches. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means that everything that failed stands in `signoff/pending`.
 
-Two commands do the whole set-up on a fresh machine and run the work:
+These commands set up a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
 | `make lock` | installs the Python packages, runs the ring bench and the transistor loop at the typical corner (the whole run with its 50 ps step and the run without it), and draws the plots into `plots/` |
+| `make pump-step` | runs the pump's testbench at ff_cold that reads its net charge per reference cycle against the integration method and maximum step (outside CI, about 7 CPU-minutes) |
 | `make test` | installs the Python packages, runs the measurement tests (pytest), the logic's testbenches and reset test in Icarus, the Verilator lint and a Yosys synthesis that must infer no latch |
 
 The loop bench first finds the band and pump code that the logic's search and calibration rules give
