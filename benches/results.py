@@ -23,7 +23,7 @@ DATASHEET_ROWS = (
     ("Band, pump code (the logic's rules)", ("band", "icp_code")),
     ("Kvco at the lock point, GHz/V", ("kvco_lock_ghz_per_v",)),
     ("Icp up, uA, and down minus up, percent", ("icp_ua", "icp_mismatch_pct")),
-    ("Ring over the period before the first div edge, relative to the release's read, ppm",
+    ("Ring's change from the reference period before the one read to the one read, ppm",
      ("free_drift_ppm",)),
     ("Start uncertainty that the bench states, ppm", ("start_uncertainty_ppm",)),
     ("Run without the step: error at its first edge pair, ppm", ("still_first_error_ppm",)),

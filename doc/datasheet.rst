@@ -1051,11 +1051,116 @@ The table gives the loop bench's figures from the sign-off run on commit CIRUN (
 with the rest of CI beside it). At every corner lock_ppm, power and the step run come from the whole
 transistor run, and the run without the step from the same start runs beside it; the count, the
 correction and the agreement come from that pair. The table is written by ``benches/results.py``
-from the run's folder. The first half of the 40 counted cycles reads {{tt.counted_trend_ppm}},
-{{ss_hot.counted_trend_ppm}} and {{ff_cold.counted_trend_ppm}} ppm above the second at tt, ss_hot and
-ff_cold. {{FF_TAIL_TEXT}}
+from the run's folder, and ``plots/lock_transient.png`` (the whole run at tt) and
+``plots/ring_curves.png`` (the ring bench at tt) are drawn by ``benches/plots.py`` from the same run
+(``make lock`` redraws them from its own run). The first half of the 40 counted cycles reads 4.657, 4.946 and 27.49 ppm
+above the second at tt, ss_hot and ff_cold. At ff_cold the counted cycles still carry the loop's
+overshoot: the error rises from 25.6 ppm at the first counted cycle to 75.3 ppm at the eleventh and
+falls to 20.2 ppm at the last, with rises of 5 to 8 ppm along the fall (61.0 to 68.0 ppm over three
+cycles). That is about the size that the pump's 2 aC spread per cycle at gear 1.5 ps would give,
+shared over Cs and C2 (about 1 uV) at 42 GHz/V, an estimate and not a separate run (pump_edge_step).
 
 .. loop table begin (written by benches/results.py from a signoff run)
+
+.. list-table:: Loop bench in the sign-off run on commit 2732f7d, 2026-12-22 (schematic, transistor-level, whole runs)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band, pump code (the logic's rules)
+     - 8, 3
+     - 2, 4
+     - 8, 1
+   * - Kvco at the lock point, GHz/V
+     - 25.54
+     - 19.64
+     - 42.47
+   * - Icp up, uA, and down minus up, percent
+     - 45.87, 0.0117
+     - 43.91, -0.0493
+     - 36.13, 0.00526
+   * - Ring's change from the reference period before the one read to the one read, ppm
+     - -22.47
+     - -182.6
+     - -8.376
+   * - Start uncertainty that the bench states, ppm
+     - 35.86
+     - 38.98
+     - 31.85
+   * - Run without the step: error at its first edge pair, ppm
+     - -7.657
+     - 1.372
+     - -14.27
+   * - Start error of the first div edge, ps (step excluded)
+     - -1.882
+     - -5.009
+     - -3.249
+   * - Settling predicted by the model, run's allowance, cycles
+     - 20, 24
+     - 23, 28
+     - 18, 22
+   * - Last cycle outside 100 ppm, ns
+     - 93.88
+     - 98.04
+     - 85.88
+   * - lock_ppm, worst over the last 40 cycles (limit 100)
+     - 48.35
+     - 38.56
+     - 75.27
+   * - Trend over the 40 counted cycles, ppm
+     - 4.657
+     - 4.946
+     - 27.49
+   * - refd's period spread and rms over the counted cycles, ps
+     - 0.001902, 0.0003039
+     - 3e-05, 4.555e-06
+     - 0.0006137, 0.0001422
+   * - count_ok, correction_ok
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - agreement_pct, cycles 5 to 28 (limit 20)
+     - 6.346
+     - 2.035
+     - 7.404
+   * - C1 doubled in the model reads, percent
+     - 35.44
+     - 26.53
+     - 42.2
+   * - start_kick_mv
+     - 0.01479
+     - 0.01046
+     - 0.01415
+   * - power_mw, last 40 cycles
+     - 0.8948
+     - 0.6884
+     - 0.9076
+   * - Maximum step that the runs ended at, ps
+     - 1.5
+     - 1.5
+     - 1.5
+   * - CPU of the operating point, s (below 0 C with the walk)
+     - 8.535
+     - 9.262
+     - 10.35
+   * - CPU a simulated ns in the release run, s
+     - 5.855
+     - 5.451
+     - 6.129
+   * - CPU of the whole run with the step, s, and its simulated ns
+     - 1865, 275
+     - 1849, 291
+     - 1834, 267
+   * - CPU of the run without the step, s, and its simulated ns
+     - 882.2, 135
+     - 811.4, 135
+     - 920.3, 135
+   * - CPU of the bench at the corner, s
+     - 2883
+     - 2873
+     - 2900
 
 .. loop table end
 
@@ -1103,9 +1208,7 @@ At ff_cold the first loop's deck had no operating point either. Design review (R
 of the first loop, RV-1 and RV-2) traces that failure, and the start-up kick that lengthened these
 runs, to the level shifters' enable and the PFD's reset. Both are repaired in the reworked top
 level; at -40 C the reworked deck reaches its operating point only by the walk down in temperature
-(Design failures, Operating point at -40 C). The lock transient of this
-run at tt is in ``plots/lock_transient.png`` (``make lock`` redraws it from its own run), and the
-tuning curves are in ``plots/ring_curves.png``.
+(Design failures, Operating point at -40 C).
 
 Loop model
 ----------
@@ -1254,11 +1357,12 @@ The items below are not met yet. Design failures gives most of their causes in m
 From 0 C up the standby bench still tries six ways into standby, and restarts a mismatch seed that
 fails from the nominal's solution, which is another circuit's solution.
 
-CI took {{CI_WALL}} s of wall and {{CI_CPU}} CPU-minutes on {{CIRUN}} on this 8-core machine, with
+CI took 2351 s of wall and 217 CPU-minutes on 2732f7d on this 8-core machine, with
 every transistor loop run in it at every corner on gear at 1.5 ps. Planned from the slower
-machines' figure for the whole loop deck, about 1.3 times this machine's CPU, it would take about
-{{CI_CPU_SLOW}} CPU-minutes, over the 240-minute aim, and about {{CI_WALL_2CORE}} minutes of wall on two
-cores against CI's two-hour stop (ci_time).
+machines' figure for the whole loop deck (about 11 CPU-s a simulated ns, against 8.4 here for the
+same deck on gear at 3 ps, so about 1.3 times this machine's CPU), it would take about
+284 CPU-minutes, over the 240-minute aim, and at least 142 minutes of wall on
+two cores, against CI's two-hour stop (ci_time).
 
 Gear at 1.5 ps leaves about 2 aC of step error in the pump's net charge per cycle at ff_cold
 (pump_edge_step; Design failures, Lock humps at ff_cold). A 1 ps step removes it at about 2.4 times

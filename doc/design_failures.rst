@@ -234,14 +234,14 @@ Lock humps at ff_cold
    the ff_cold lock does, from edges that no source breakpoint lines up with the time steps, and reads
    the net charge of 20 cycles with the output held. Its spread from cycle to cycle was 39.6 aC with
    trap at 3 ps, 29.8 with gear at 3 ps, 5.4 with trap at 1.5 ps, 2.0 with gear at 1.5 ps and 0.27
-   with trap at 1 ps, around a mean of 256 to 259 aC, on the tree of {{CIRUN}}. With pulse sources
+   with trap at 1 ps, around a mean of 256 to 259 aC, on the tree of 2732f7d. With pulse sources
    for refd and div, whose breakpoints reset the step at every edge, every setting gave the same
-   charge to 0.3 aC, which is why the loop's humps did not show in the pump's own testbench. The
+   charge to 0.3 aC, so a testbench driven by pulse sources does not show the error. The
    ff_cold lock deck of a1c81e8, rerun with only its maximum step changed, read 113.4 ppm at 2.7 ps,
    with the humps at other cycles, and 41.7 ppm at 1 ps with none, at about 2.4 times the CPU of
    the analysis (3035 CPU-s against about 1270). Fix kept: no change to the pump, which delivers the
    same charge every cycle to 0.3 aC at 1 ps, and the chain's gear at 1.5 ps (Trap stalls in the
-   loop decks), whose whole run at ff_cold read {{ff_cold.lock_ppm}} ppm on {{CIRUN}}. What is left
+   loop decks), whose whole run at ff_cold read 75.27 ppm on 2732f7d. What is left
    of the step's error stands as pump_edge_step.
 
 Loop form chosen from a CPU reading

@@ -23,26 +23,26 @@ ref ─► novl ─┬─ refd ─► pfd ─ up/dn ─► cp ─► Cs ─[samp
 ## Results
 
 <!-- results begin -->
-Figures from `signoff run signoff/weymark.toml` on commit 814abac, 2026-12-22, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
+Figures from `signoff run signoff/weymark.toml` on commit 2732f7d, 2026-12-22, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Lowest frequency reached inside the band-search window (transistors) | at most 5 | 3.5329 | GHz | ff_cold | met on the schematic |
-| Highest frequency reached inside the band-search window, regulator dropout included (transistors) | at least 6 | 6.7692 | GHz | ss_hot | met on the schematic |
-| Least overlap of neighbouring bands inside the window, in percent of a band's span (transistors) | at least 0 | 73.14 | % | ss_hot | met on the schematic |
-| Phase margin (model) | at least 50 | 66.94 | deg | ff_cold | met on the schematic |
-| Loop bandwidth, the open-loop unity-gain frequency (model) | at least 3, at most 9 | 6.885 | MHz | ff_cold | met on the schematic |
-| Relock to within 100 ppm after 10 us of standby (model) | at most 0.4 | 0.3289 | us | ss_hot | met on the schematic |
+| Lowest frequency reached inside the band-search window (transistors) | at most 5 | 3.8867 | GHz | ff_cold | met on the schematic |
+| Highest frequency reached inside the band-search window, regulator dropout included (transistors) | at least 6 | 6.4224 | GHz | ss_hot | met on the schematic |
+| Least overlap of neighbouring bands inside the window, in percent of a band's span (transistors) | at least 0 | 73.61 | % | ss_hot | met on the schematic |
+| Phase margin (model) | at least 50 | 67.11 | deg | ff_cold | met on the schematic |
+| Loop bandwidth, the open-loop unity-gain frequency (model) | at least 3, at most 9 | 5.147 | MHz | ss_hot | met on the schematic |
+| Relock to within 100 ppm after 10 us of standby (model) | at most 0.4 | 0.3287 | us | tt | met on the schematic |
 | Integrated jitter, 10 kHz to 125 MHz, N = 22 (model estimate) | at most 4 |  | ps |  | not measured |
 | Integrated jitter, 10 kHz to 125 MHz, N.F = 22.3 (model estimate) | at most 20 |  | ps |  | not measured |
 | Fractional jitter, stretch goal (model estimate) | at most 12 |  | ps |  | not measured (stretch) |
 | Reference spur at N = 22, pump mismatch, no trim (transistors, pump-and-sampler bench) | at most -33 |  | dBc |  | not measured |
 | Reference spur, stretch goal (transistors) | at most -35 |  | dBc |  | not measured (stretch) |
 | Peak-to-peak jitter from a 50 MHz, 10 mV sine on the rail (transistors, loop rejection from the model) | at most 12 |  | ps |  | not measured |
-| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 62.08 | ppm | tt | met on the schematic |
-| The same at every corner (transistors) | at most 100 | 62.08 | ppm | tt | met on the schematic |
-| Power at N = 22 (transistors, loop run) | at most 20 | 0.8965 | mW | tt | met on the schematic |
-| Model against transistors on the response to a phase step | at most 20 | 8.887 | % | tt | met on the schematic |
+| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 48.35 | ppm | tt | met on the schematic |
+| The same at every corner (transistors) | at most 100 | 75.27 | ppm | ff_cold | met on the schematic |
+| Power at N = 22 (transistors, loop run) | at most 20 | 0.8948 | mW | tt | met on the schematic |
+| Model against transistors on the response to a phase step | at most 20 | 7.404 | % | ff_cold | met on the schematic |
 | Area estimate from device sizes, reported and never binding | no limit | 20470 | um2 | tt | measured on the schematic (stretch) |
 | Failed checks and assertions of the logic bench closed around the model | at most 0 | 0 |  | tt | met |
 | A request outside every band ends in a flagged calibration failure (1 if it did) | at least 1 | 1 |  | tt | met |
@@ -50,27 +50,27 @@ Figures from `signoff run signoff/weymark.toml` on commit 814abac, 2026-12-22, v
 | Worst setup slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not measured |
 | Worst hold slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not measured |
 | Routing and antenna violations left in the routed logic | at most 0 |  |  |  | not measured |
-| range_high at the slow process and -40 C (transistors) | at least 6 | 6.8225 | GHz | ss_hot temp=-40 | met on the schematic |
-| range_low at the fast process, 125 C and 0.665 V (transistors) | at most 5 | 3.6667 | GHz | ff_cold temp=125 vdd=0.665 | met on the schematic |
-| range_low with wire loads doubled | at most 5 | 3.522 | GHz | ff_cold cwire=3e-16 | met on the schematic |
-| range_high with wire loads doubled | at least 6 | 6.624 | GHz | ss_hot cwire=3e-16 | met on the schematic |
-| band_overlap with wire loads doubled | at least 0 | 74.12 | % | ss_hot cwire=3e-16 | met on the schematic |
-| phase_margin with wire loads doubled (model) | at least 50 | 66.83 | deg | ff_cold cwire=3e-16 | met on the schematic |
-| loop_bandwidth with wire loads doubled (model) | at least 3, at most 9 | 5.128 | MHz | ss_hot cwire=3e-16 | met on the schematic |
-| relock with wire loads doubled (model) | at most 0.4 | 0.3409 | us | tt cwire=3e-16 | met on the schematic |
+| range_high at the slow process and -40 C (transistors) | at least 6 | 6.3651 | GHz | ss_hot temp=-40 | met on the schematic |
+| range_low at the fast process, 125 C and 0.665 V (transistors) | at most 5 | 3.789 | GHz | ff_cold temp=125 vdd=0.665 | met on the schematic |
+| range_low with wire loads doubled | at most 5 | 3.8748 | GHz | ff_cold cwire=3e-16 | met on the schematic |
+| range_high with wire loads doubled | at least 6 | 6.2837 | GHz | ss_hot cwire=3e-16 | met on the schematic |
+| band_overlap with wire loads doubled | at least 0 | 74.69 | % | ss_hot cwire=3e-16 | met on the schematic |
+| phase_margin with wire loads doubled (model) | at least 50 | 66.99 | deg | ff_cold cwire=3e-16 | met on the schematic |
+| loop_bandwidth with wire loads doubled (model) | at least 3, at most 9 | 5.307 | MHz | ss_hot cwire=3e-16 | met on the schematic |
+| relock with wire loads doubled (model) | at most 0.4 | 0.3449 | us | ss_hot cwire=3e-16 | met on the schematic |
 | jitter_integer with wire loads doubled (model estimate) | at most 4 |  | ps |  | not measured |
 | jitter_fractional with wire loads doubled (model estimate) | at most 20 |  | ps |  | not measured |
 | reference_spur with wire loads doubled (transistors) | at most -33 |  | dBc |  | not measured |
 | supply_jitter with wire loads doubled (transistors) | at most 12 |  | ps |  | not measured |
-| range_low at the fast process, 125 C and 0.735 V (transistors) | at most 5 | 4.396 | GHz | ff_cold temp=125 vdd=0.735 | met on the schematic |
-| Least distance of vctrl inside the linear range after a band chosen at -40 C or 125 C moves to the other end, N = 20 to 24 (transistors) | at least 0 | 65.3 | mV | ss_hot | met on the schematic |
+| range_low at the fast process, 125 C and 0.735 V (transistors) | at most 5 | 4.6978 | GHz | ff_cold temp=125 vdd=0.735 | met on the schematic |
+| Least distance of vctrl inside the linear range after a band chosen at -40 C or 125 C moves to the other end, N = 20 to 24 (transistors) | at least 0 | 67.6 | mV | tt | met on the schematic |
 | Assertion failures of the model closed around the logic at the corner (model) | at most 0 | 0 |  | tt | met on the schematic |
 | vctrl's distance from each preset level at the end of the sequencer's 512-cycle wait (transistors) | at most 1 | 0.4243 | mV | ss_hot | met on the schematic |
-| vctrl's drift over 10 us of standby (transistors) | at most 0.3 | 0.00396 | mV | ff_cold | met on the schematic |
-| Cs minus vctrl after 10 us of standby (transistors) | at most 5 | 2.9563 | mV | ss_hot | met on the schematic |
+| vctrl's drift over 10 us of standby (transistors) | at most 0.3 | 0.00395 | mV | ff_cold | met on the schematic |
+| Cs minus vctrl after 10 us of standby (transistors) | at most 5 | 2.9562 | mV | ss_hot | met on the schematic |
 | standby_drift at the fast process and 125 C (transistors) | at most 0.3 | 0.00519 | mV | ff_cold temp=125 | met on the schematic |
-| standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 2.8514 | mV | ff_cold temp=125 | met on the schematic |
-| First divider cell's highest exact toggle frequency minus the fastest frequency of any selectable band at the pump's compliance limit (transistors) | at least 0 | 6.7672 | GHz | tt | met on the schematic |
+| standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 2.8522 | mV | ff_cold temp=125 | met on the schematic |
+| First divider cell's highest exact toggle frequency minus the fastest frequency of any selectable band at the pump's compliance limit (transistors) | at least 0 | 6.474 | GHz | ff_cold | met on the schematic |
 
 A row that was not measured at every corner shows no figure here. The datasheet gives the figures of the corners that ran, each with the run that made it.
 
@@ -78,25 +78,28 @@ The loop bench's runs in the same sign-off (schematic), one column a corner:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock run | whole transistor run with the 50 ps step, from the logic's lock point | settling run with behavioural oscillator and dividers, fitted at the corner, from the logic's lock point | settling run with behavioural oscillator and dividers, fitted at the corner, from the logic's lock point |
+| lock run | whole transistor run with the 50 ps step, from the logic's lock point | whole transistor run with the 50 ps step, from the logic's lock point | whole transistor run with the 50 ps step, from the logic's lock point |
 | band | 8 | 2 | 8 |
 | icp_code | 3 | 4 | 1 |
-| kvco_lock_ghz_per_v | 25.35 | 19.46 | 42.34 |
-| start_error_ps | -1.719 | -2.874 | -2.042 |
-| settle_ns | 93.88 |  |  |
-| settling_settle_ns |  | 98.03 | 77.86 |
-| lock_ppm | 62.08 | 24.65 | 55.04 |
+| kvco_lock_ghz_per_v | 25.54 | 19.64 | 42.47 |
+| free_drift_ppm | -22.47 | -182.6 | -8.376 |
+| start_uncertainty_ppm | 35.86 | 38.98 | 31.85 |
+| still_first_error_ppm | -7.657 | 1.372 | -14.27 |
+| start_error_ps | -1.882 | -5.009 | -3.249 |
+| settle_ns | 93.88 | 98.04 | 85.88 |
+| lock_ppm | 48.35 | 38.56 | 75.27 |
+| counted_trend_ppm | 4.657 | 4.946 | 27.49 |
+| refd_spread_ps | 0.001902 | 3e-05 | 0.0006137 |
 | count_ok | 1 | 1 | 1 |
 | correction_ok | 1 | 1 | 1 |
-| agreement_pct | 8.887 | 2.569 | 7.902 |
-| power_mw | 0.8965 | 0.6898 | 0.9096 |
-| cpu_op_s | 36.27 | 16.95 | 0 |
-| cpu_per_ns_s | 11.11 | 9.844 | 11.42 |
-| cpu_lock_s | 2587 |  |  |
-| cpu_step_s |  | 1237 | 1410 |
-| cpu_still_s | 1242 | 1228 | 1336 |
-| cpu_settling_s |  | 695.2 | 1290 |
-| cpu_total_s | 4085 | 3480 | 4201 |
+| agreement_pct | 6.346 | 2.035 | 7.404 |
+| power_mw | 0.8948 | 0.6884 | 0.9076 |
+| max_step_ps | 1.5 | 1.5 | 1.5 |
+| cpu_op_s | 8.535 | 9.262 | 10.35 |
+| cpu_per_ns_s | 5.855 | 5.451 | 6.129 |
+| cpu_lock_s | 1865 | 1849 | 1834 |
+| cpu_still_s | 882.2 | 811.4 | 920.3 |
+| cpu_total_s | 2883 | 2873 | 2900 |
 <!-- results end -->
 
 ## Running it
