@@ -32,7 +32,7 @@ DATASHEET_ROWS = (
      ("settle_predicted_cycles", "settle_run_cycles")),
     ("Last cycle outside 100 ppm, ns", ("settle_ns",)),
     ("lock_ppm, worst over the last 40 cycles (limit 100)", ("lock_ppm",)),
-    ("Trend over the 40 counted cycles, ppm", ("counted_trend_ppm",)),
+    ("Mean error of the first half of the 40 counted cycles minus the second, ppm", ("counted_trend_ppm",)),
     ("refd's period spread and rms over the counted cycles, ps", ("refd_spread_ps", "refd_rms_ps")),
     ("count_ok, correction_ok", ("count_ok", "correction_ok")),
     ("agreement_pct, cycles 5 to 28 (limit 20)", ("agreement_pct",)),
@@ -63,12 +63,13 @@ def datasheet_table(runs, run):
     return lines
 
 
-def replace_between(text, begin, end, lines, where):
+def replace_between(text, begin, end, lines, where, gap="\n\n"):
+    """text with what lies between its markers replaced by lines, gap on either side."""
     if begin not in text or end not in text:
         raise ValueError(f"{where} has no markers {begin!r} and {end!r}")
     head, rest = text.split(begin, 1)
     tail = rest.split(end, 1)[1]
-    return head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail
+    return head + begin + gap + "\n".join(lines) + gap + end + tail
 
 
 def spec_rows(table_text):
@@ -136,17 +137,11 @@ def main():
             if any(name in runs[corner] for corner in corners):
                 lines.append(f"| {name} | " + " | ".join(runs[corner].get(name, "") for corner in corners) + " |")
 
-    text = arguments.readme.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit(f"{arguments.readme} has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    readme = head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail
-
     if list(runs) != list(LOOP_CORNERS):
         sys.exit(f"the run has loop logs at {', '.join(runs) or 'no corner'}, not at every corner")
     datasheet_run = f"the sign-off run on commit {commit or 'unknown'}, {stamp}"
     try:
+        readme = replace_between(arguments.readme.read_text(), BEGIN, END, lines, arguments.readme, gap="\n")
         datasheet = replace_between(arguments.datasheet.read_text(), DATASHEET_BEGIN, DATASHEET_END,
                                     datasheet_table(runs, datasheet_run), arguments.datasheet)
     except ValueError as error:
