@@ -13,11 +13,15 @@ resets into a state that gives a full first period. Each new block has been meas
 testbench, and the reworked loop runs whole on transistors at every corner in CI (see Closed
 loop). The sequencing described here is that of the RTL.
 
-Every figure names the run that made it. All of them come from the schematic, that is
-transistor-level ngspice runs of the hand-written netlists with estimated wire loads. None comes
-from the model or an extracted layout. The kit's BSIM-CMG cards carry no junction parameters, so
-source and drain areas have no effect and the wire estimate ({cwire} on every local net) stands for
-all node capacitance outside the devices.
+Every figure names the run that made it. Most come from the schematic, that is transistor-level
+ngspice runs of the hand-written netlists with estimated wire loads. The figures of the Loop model
+section (phase margin, bandwidth, relock, lock rise and the model's assertions), the model's cold
+start and the widest lock pulses of the pulse-width detector section come from the real-number model
+with parameters measured on the schematic at the same corner. The loop table's settling
+prediction and its C1-doubled check are the model's too. Control sequence figures come from the
+logic's RTL run in Icarus. No figure comes from an extracted layout. The kit's BSIM-CMG cards carry
+no junction parameters, so source and drain areas have no effect and the wire estimate ({cwire} on
+every local net) stands for all node capacitance outside the devices.
 
 Operation
 ---------
@@ -1035,11 +1039,13 @@ first walks its operating point down in temperature from 25 C (40 C where 25 C h
 15 C, each step starting from the last one's operating point as a nodeset, and its own run repeats
 the walk's last step, with a 10 uV node tolerance. The runs of a pair pose one problem and share one
 walk (Design failures, Operating point at -40 C). Every deck of the chain (band walk, gain, pump,
-release, the pair) integrates with gear on a 1.5 ps maximum step at an absolute current tolerance of
+release, the pair) integrates with trap on a 1.5 ps maximum step at an absolute current tolerance of
 100 pA. A stall stops both runs of the pair and starts them again together at 1.2 ps, then 1 ps, and
 the bench prints the step that they ended at (max_step_ps). Gear at 3 ps ran the ring 0.17 percent
-slow and moved refd's period by up to 0.29 ps at ff_cold, and trap at 3 ps stalled (Design failures,
-Whole run at ff_cold still settling, and Trap stalls in the loop decks). The bench prints refd's
+slow and moved refd's period by up to 0.29 ps at ff_cold, and trap at 3 ps stalled and put up to
+40 aC of error into the pump's charge in a cycle; gear at 1.5 ps, used for a time, cost the same as
+trap at 1.5 ps (Design failures, Whole run at ff_cold still settling, Trap stalls in the loop decks,
+and Lock humps at ff_cold). The bench prints refd's
 period spread over the counted cycles. The logic's lines reach the IP through 200 Ohm with 15 ps
 edges. The reference is two pulse sources in series, the first giving the pulses before step_from
 (12 ns) and the second the moved ones after it, so the retimed release is the same with and without
@@ -1047,18 +1053,15 @@ the step. The logic's release comes at 6.8 ns, the retimer lets go on the refd e
 9 ns reference edge, and the first edge pair meets at the 13 ns reference edge. P is 7 for the first
 period and 6 after it, as the modulus register presents it.
 
-The table gives the loop bench's figures from the sign-off run on commit CIRUN (CI on a fresh clone,
-with the rest of CI beside it). At every corner lock_ppm, power and the step run come from the whole
-transistor run, and the run without the step from the same start runs beside it; the count, the
-correction and the agreement come from that pair. The table is written by ``benches/results.py``
-from the run's folder, and ``plots/lock_transient.png`` (the whole run at tt) and
-``plots/ring_curves.png`` (the ring bench at tt) are drawn by ``benches/plots.py`` from the same run
-(``make lock`` redraws them from its own run). The first half of the 40 counted cycles reads 4.657, 4.946 and 27.49 ppm
-above the second at tt, ss_hot and ff_cold. At ff_cold the counted cycles still carry the loop's
-overshoot: the error rises from 25.6 ppm at the first counted cycle to 75.3 ppm at the eleventh and
-falls to 20.2 ppm at the last, with rises of 5 to 8 ppm along the fall (61.0 to 68.0 ppm over three
-cycles). That is about the size that the pump's 2 aC spread per cycle at gear 1.5 ps would give,
-shared over Cs and C2 (about 1 uV) at 42 GHz/V, an estimate and not a separate run (pump_edge_step).
+The table gives the loop bench's figures from the sign-off run on commit {{CIRUN}} (CI on a fresh
+clone, with the rest of CI beside it). At every corner lock_ppm, power and the step run come from
+the whole transistor run, and the run without the step from the same start runs beside it; the
+count, the correction and the agreement come from that pair. The table is written by
+``benches/results.py`` from the run's folder, and ``plots/lock_transient.png`` (the whole run at tt)
+and ``plots/ring_curves.png`` (the ring bench at tt) are drawn by ``benches/plots.py`` from the same
+run (``make lock`` redraws them from its own run). The first half of the 40 counted cycles reads
+{{tt.counted_trend_ppm}}, {{ss_hot.counted_trend_ppm}} and {{ff_cold.counted_trend_ppm}} ppm above
+the second at tt, ss_hot and ff_cold. {{FF_TAIL_TEXT}}
 
 .. loop table begin (written by benches/results.py from a signoff run)
 
@@ -1357,16 +1360,19 @@ The items below are not met yet. Design failures gives most of their causes in m
 From 0 C up the standby bench still tries six ways into standby, and restarts a mismatch seed that
 fails from the nominal's solution, which is another circuit's solution.
 
-CI took 2351 s of wall and 217 CPU-minutes on 2732f7d on this 8-core machine, with
-every transistor loop run in it at every corner on gear at 1.5 ps. Planned from the slower
+CI took {{CI_WALL}} s of wall and {{CI_CPU}} CPU-minutes on {{CIRUN}} on this 8-core machine, with
+every transistor loop run in it at every corner on trap at 1.5 ps. Planned from the slower
 machines' figure for the whole loop deck (about 11 CPU-s a simulated ns, against 8.4 here for the
 same deck on gear at 3 ps, so about 1.3 times this machine's CPU), it would take about
-284 CPU-minutes, over the 240-minute aim, and at least 142 minutes of wall on
-two cores, against CI's two-hour stop (ci_time).
+{{CI_CPU_SLOW}} CPU-minutes, over the 240-minute aim, and at least {{CI_WALL_2CORE}} minutes of wall
+on two cores, against CI's two-hour stop (ci_time).
 
-Gear at 1.5 ps leaves about 2 aC of step error in the pump's net charge per cycle at ff_cold
-(pump_edge_step; Design failures, Lock humps at ff_cold). A 1 ps step removes it at about 2.4 times
-the loop runs' CPU.
+At ff_cold the counted cycles of the whole run still carry the loop's overshoot with {{FF_RISES}}
+along its fall, and lock_ppm there has the least margin of the three corners
+(pump_edge_step; Design failures, Lock humps at ff_cold). Trap at 1.5 ps leaves a spread of about
+5 aC in the pump's charge from cycle to cycle. Trap at 1 ps cuts that to 0.27 aC and read 77.31 ppm
+on the present tree, at about 1.37 times the loop bench's CPU, with rises of up to about 10 ppm
+still there.
 
 The regulator restarts the ring fast after a stop, most at ss_hot, and its output still follows its
 tail current from the bias block (Design review, RV4-5 and RV4-6). Its noise and its rejection of the

@@ -22,9 +22,11 @@ ICP_CODE = 2
 # ring about 0.17 % slow and, at ff_cold, moved refd's period by up to 0.29 ps from cycle to cycle,
 # which the loop turned into a 105 ppm wander. Trap at 3 ps holds refd but stalled at tt three
 # times in five runs of the first 50 ns (at 3, 2.8 and 2 ps, each near a ring edge, and
-# independently of itl4), so no 275 ns run would get through. Gear at 1.5 ps holds refd as well,
-# ran the same 50 ns through and cost no more than trap at 2.4 ps.
-METHOD = "gear"
+# independently of itl4), and it integrates the pump's switching edges with up to 40 aC of error
+# in a cycle's charge, which put humps of about 100 ppm into ff_cold's lock. Trap at 1.5 ps ran the
+# whole runs at tt and ff_cold through, with about 5 aC of spread in the pump's charge from cycle
+# to cycle, at the cost of gear at 1.5 ps.
+METHOD = "trap"
 MAX_STEP = 1.5e-12
 WINDOWS_FRACTION = (0.486, 0.6)
 

@@ -16,6 +16,7 @@ Pump charge per reference cycle against the integration method and maximum step,
 .temp -40
 .include ../../spice/pfd.sp
 .include ../../spice/cp.sp
+.include ../../spice/bias.sp
 
 Vss vss 0 0
 Vdd vdd 0 {vdd}
@@ -26,8 +27,15 @@ Vhigh high 0 {vdd}
 Vicp0 icp0 0 {vdd}
 Vicp1 icp1 0 0
 Vicp2 icp2 0 0
-* ibias scales like the bias block output, with vdd and with 1/rscale
-Iref 0 ibias {10u*vdd/0.7/rscale}
+* the pump's bias from the IP's bias block, middle tap selected, its other outputs into diodes
+Ren high en 200
+Rsel0 vss sel0 200
+Rsel1 vss sel1 200
+Xbias en sel0 sel1 ibias ireg icmp iguard vlo vhi vpre vdd vss bias
+Nreg ireg ireg vss vss nmos_lvt l=40n nfin=2 $ as the regulator's input diode
+Ncmp icmp icmp vss vss nmos_lvt l=40n nfin=4 $ as the window's input diode
+Nguard iguard iguard vss vss nmos_lvt l=40n nfin=2 $ as the guard's two input units
+Cw_ibias ibias 0 {cwire}
 
 * refd and div squared from 250 MHz sines by three inverters each, so that no source breakpoint
 * sets the time points at their edges, as the novl cell and the divider drive them in the loop;

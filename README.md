@@ -122,7 +122,7 @@ at the corner, then the start vctrl from the ring's gain there and the ring's re
 puts the first div edge on its reference edge (where the edge comes late, the reference's edges are
 moved onto it instead). At every corner it then runs the whole transistor loop through the settling
 that the model predicts for a 50 ps reference step, plus 40 counted cycles, beside a run without the
-step for the model agreement. Every deck of that chain integrates with gear at a 1.5 ps maximum step.
+step for the model agreement. Every deck of that chain integrates with trap at a 1.5 ps maximum step.
 CI runs `.ci/run`, which installs what it uses,
 calls `make test`, then `signoff run signoff/weymark.toml` whole, prints `signoff/pending`, and ends
 with its wall time and total CPU.
