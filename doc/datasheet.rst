@@ -1053,19 +1053,23 @@ the step. The logic's release comes at 6.8 ns, the retimer lets go on the refd e
 9 ns reference edge, and the first edge pair meets at the 13 ns reference edge. P is 7 for the first
 period and 6 after it, as the modulus register presents it.
 
-The table gives the loop bench's figures from the sign-off run on commit {{CIRUN}} (CI on a fresh
+The table gives the loop bench's figures from the sign-off run on commit b362245 (CI on a fresh
 clone, with the rest of CI beside it). At every corner lock_ppm, power and the step run come from
 the whole transistor run, and the run without the step from the same start runs beside it; the
 count, the correction and the agreement come from that pair. The table is written by
 ``benches/results.py`` from the run's folder, and ``plots/lock_transient.png`` (the whole run at tt)
 and ``plots/ring_curves.png`` (the ring bench at tt) are drawn by ``benches/plots.py`` from the same
 run (``make lock`` redraws them from its own run). The first half of the 40 counted cycles reads
-{{tt.counted_trend_ppm}}, {{ss_hot.counted_trend_ppm}} and {{ff_cold.counted_trend_ppm}} ppm above
-the second at tt, ss_hot and ff_cold. {{FF_TAIL_TEXT}}
+5.026, 3.263 and 26.62 ppm above the second at tt, ss_hot and ff_cold. At ff_cold the counted cycles
+still carry the loop's overshoot: the error rises from 26.4 ppm at the first counted cycle to 85.1
+ppm at the twelfth and falls to 17.9 ppm at the last, with rises of up to about 22 ppm over three
+cycles along the way (62.9 to 85.1 ppm). The pump's charge spread at trap 1.5 ps is about 5 aC, and
+the same run at trap 1 ps on the tree of 10b3263 read 77.31 ppm with rises of up to about 10 ppm, so
+the step accounts for only part of them (pump_edge_step).
 
 .. loop table begin (written by benches/results.py from a signoff run)
 
-.. list-table:: Loop bench in the sign-off run on commit 2732f7d, 2026-12-22 (schematic, transistor-level, whole runs)
+.. list-table:: Loop bench in the sign-off run on commit b362245, 2026-12-22 (schematic, transistor-level, whole runs)
    :header-rows: 1
 
    * - Figure
@@ -1077,93 +1081,93 @@ the second at tt, ss_hot and ff_cold. {{FF_TAIL_TEXT}}
      - 2, 4
      - 8, 1
    * - Kvco at the lock point, GHz/V
-     - 25.54
-     - 19.64
-     - 42.47
+     - 25.58
+     - 19.69
+     - 42.55
    * - Icp up, uA, and down minus up, percent
      - 45.87, 0.0117
-     - 43.91, -0.0493
+     - 43.91, -0.0494
      - 36.13, 0.00526
    * - Ring's change from the reference period before the one read to the one read, ppm
-     - -22.47
+     - -24.53
      - -182.6
-     - -8.376
+     - -11.53
    * - Start uncertainty that the bench states, ppm
-     - 35.86
-     - 38.98
-     - 31.85
+     - 35.16
+     - 38.76
+     - 32.37
    * - Run without the step: error at its first edge pair, ppm
-     - -7.657
-     - 1.372
-     - -14.27
+     - -1.608
+     - 0.6561
+     - -12.69
    * - Start error of the first div edge, ps (step excluded)
-     - -1.882
-     - -5.009
-     - -3.249
+     - -1.91
+     - -4.919
+     - -3.077
    * - Settling predicted by the model, run's allowance, cycles
      - 20, 24
-     - 23, 28
+     - 22, 27
      - 18, 22
    * - Last cycle outside 100 ppm, ns
      - 93.88
      - 98.04
      - 85.88
    * - lock_ppm, worst over the last 40 cycles (limit 100)
-     - 48.35
-     - 38.56
-     - 75.27
-   * - Trend over the 40 counted cycles, ppm
-     - 4.657
-     - 4.946
-     - 27.49
+     - 47.36
+     - 38.4
+     - 85.08
+   * - Mean error of the first half of the 40 counted cycles minus the second, ppm
+     - 5.026
+     - 3.263
+     - 26.62
    * - refd's period spread and rms over the counted cycles, ps
-     - 0.001902, 0.0003039
-     - 3e-05, 4.555e-06
-     - 0.0006137, 0.0001422
+     - 0.001678, 0.0002357
+     - 0.0002155, 2.966e-05
+     - 0.001115, 0.0002083
    * - count_ok, correction_ok
      - 1, 1
      - 1, 1
      - 1, 1
    * - agreement_pct, cycles 5 to 28 (limit 20)
-     - 6.346
-     - 2.035
-     - 7.404
+     - 6.349
+     - 1.957
+     - 8.201
    * - C1 doubled in the model reads, percent
-     - 35.44
-     - 26.53
-     - 42.2
+     - 35.46
+     - 26.57
+     - 42.21
    * - start_kick_mv
-     - 0.01479
-     - 0.01046
-     - 0.01415
+     - 0.0148
+     - 0.01051
+     - 0.01444
    * - power_mw, last 40 cycles
-     - 0.8948
-     - 0.6884
-     - 0.9076
+     - 0.8943
+     - 0.688
+     - 0.9072
    * - Maximum step that the runs ended at, ps
      - 1.5
      - 1.5
      - 1.5
    * - CPU of the operating point, s (below 0 C with the walk)
-     - 8.535
-     - 9.262
-     - 10.35
+     - 9.118
+     - 21.09
+     - 20.2
    * - CPU a simulated ns in the release run, s
-     - 5.855
-     - 5.451
-     - 6.129
+     - 7.314
+     - 7.82
+     - 8.156
    * - CPU of the whole run with the step, s, and its simulated ns
-     - 1865, 275
-     - 1849, 291
-     - 1834, 267
+     - 2028, 275
+     - 1958, 287
+     - 1981, 267
    * - CPU of the run without the step, s, and its simulated ns
-     - 882.2, 135
-     - 811.4, 135
-     - 920.3, 135
+     - 1001, 135
+     - 935.9, 135
+     - 1002, 135
    * - CPU of the bench at the corner, s
-     - 2883
-     - 2873
-     - 2900
+     - 3194
+     - 3187
+     - 3176
 
 .. loop table end
 
@@ -1360,19 +1364,19 @@ The items below are not met yet. Design failures gives most of their causes in m
 From 0 C up the standby bench still tries six ways into standby, and restarts a mismatch seed that
 fails from the nominal's solution, which is another circuit's solution.
 
-CI took {{CI_WALL}} s of wall and {{CI_CPU}} CPU-minutes on {{CIRUN}} on this 8-core machine, with
-every transistor loop run in it at every corner on trap at 1.5 ps. Planned from the slower
-machines' figure for the whole loop deck (about 11 CPU-s a simulated ns, against 8.4 here for the
-same deck on gear at 3 ps, so about 1.3 times this machine's CPU), it would take about
-{{CI_CPU_SLOW}} CPU-minutes, over the 240-minute aim, and at least {{CI_WALL_2CORE}} minutes of wall
-on two cores, against CI's two-hour stop (ci_time).
+CI took 2625 s of wall and 242 CPU-minutes on b362245 on this 8-core machine, 2 minutes over the
+240-minute aim already, with every transistor loop run in it at every corner on trap at 1.5 ps.
+Planned from the slower machines' figure for the whole loop deck (about 11 CPU-s a simulated ns,
+against 8.4 here for the same deck on gear at 3 ps, so about 1.3 times this machine's CPU), it would
+take about 317 CPU-minutes, over the 240-minute aim, and at least 159 minutes of wall on two cores,
+against CI's two-hour stop (ci_time).
 
-At ff_cold the counted cycles of the whole run still carry the loop's overshoot with {{FF_RISES}}
-along its fall, and lock_ppm there has the least margin of the three corners
-(pump_edge_step; Design failures, Lock humps at ff_cold). Trap at 1.5 ps leaves a spread of about
-5 aC in the pump's charge from cycle to cycle. Trap at 1 ps cuts that to 0.27 aC and read 77.31 ppm
-on the present tree, at about 1.37 times the loop bench's CPU, with rises of up to about 10 ppm
-still there.
+At ff_cold the counted cycles of the whole run still carry the loop's overshoot with rises of up to
+about 22 ppm over three cycles (62.9 to 85.1 ppm) on its way up and down, and lock_ppm there has the least
+margin of the three corners (pump_edge_step; Design failures, Lock humps at ff_cold). Trap at 1.5 ps
+leaves a spread of about 5 aC in the pump's charge from cycle to cycle. Trap at 1 ps cuts that to
+0.27 aC and read 77.31 ppm on the tree of 10b3263, at about 1.37 times the loop bench's CPU, with rises
+of up to about 10 ppm still there.
 
 The regulator restarts the ring fast after a stop, most at ss_hot, and its output still follows its
 tail current from the bias block (Design review, RV4-5 and RV4-6). Its noise and its rejection of the

@@ -202,56 +202,57 @@ Whole run at ff_cold still settling
    The whole transistor run at ff_cold, run alone on the tree of 814abac, read 105.1 ppm over its 40
    counted cycles against the 100 ppm row, and a clean clone of dede76b on a faster machine, which
    took the whole run at every corner, failed CI on it. Over the last 40 cycles the error wandered
-   between 3 and 105 ppm and followed each cycle's mean vctrl at the corner's 42 GHz/V. Cause: gear's
-   own error at a 3 ps maximum step. With the reference exactly periodic, refd's period varied by up
-   to 0.29 ps from cycle to cycle at ff_cold, where refd rises in about two steps, and by 0.003 ps at
-   tt and ss_hot (Design review, RV4-2). Fix: every deck of the loop chain integrates at a 1.5 ps
-   maximum step, first with gear and now with trap (Trap stalls in the loop decks). With gear, on
-   687404f (``signoff sim signoff/weymark.toml loop --corner
-   ff_cold``) refd's period spread over the counted cycles was 0.0006 ps and lock_ppm 75.27 at
-   ff_cold, 48.35 at tt and 38.56 at ss_hot. The same chain with trap at 3 ps read 128.3 ppm at
-   ff_cold with refd held to 0.0002 ps (see Lock humps at ff_cold).
+   between 3 and 105 ppm and followed each cycle's mean vctrl at the corner's 42 GHz/V. Cause:
+   gear's own error at a 3 ps maximum step. With the reference exactly periodic, refd's period
+   varied by up to 0.29 ps from cycle to cycle at ff_cold, where refd rises in about two steps, and
+   by 0.003 ps at tt and ss_hot (Design review, RV4-2). Fix: every deck of the loop chain integrates
+   at a 1.5 ps maximum step, first with gear and now with trap (Trap stalls in the loop decks). With
+   gear, on 687404f (``signoff sim signoff/weymark.toml loop --corner ff_cold``) refd's period
+   spread over the counted cycles was 0.0006 ps and lock_ppm 75.27 at ff_cold, 48.35 at tt and 38.56
+   at ss_hot. The same chain with trap at 3 ps read 128.3 ppm at ff_cold with refd held to 0.0002 ps
+   (see Lock humps at ff_cold).
 
 Trap stalls in the loop decks
    Trap at a 3 ps maximum step, which holds refd as well as gear at 1.5 ps and costs 0.6 times as
-   much, stopped with a time step too small in the tt pair on a1c81e8: the run without the
-   step at 44.9 ns with the trouble at node ref, and after a restart at 2 ps at the 6.8 ns release
-   edge. The same 50 ns deck stalled again at 2.8 ps (30 ns, node phis) and with a 0.45 trap
-   damping factor (44.9 ns), and ran through at 2.4 and 2.6 ps and with gear at 1.5 ps. Raising
-   itl4 to 100 did not move the stall. Three stalls in about 180 simulated ns leave a 275 ns lock run
-   little chance, so the chain took gear at 1.5 ps, and a stall restarts both runs of a pair
-   together at 1.2 ps and then 1 ps. Gear at 1.5 ps takes about 1.7 times trap's Newton iterations
-   at 3 ps (629,000 against 368,000 in the ff_cold lock run). Trap at 1.5 ps, run later on the tree
-   of 10b3263 with only the chain's method and step changed, went through the whole runs at tt and
-   ff_cold with no stall, at gear's cost (1836 and 1850 CPU-s for the whole runs against gear's 1865
-   and 1834 on 2732f7d), reading 47.36 and 85.08 ppm. Trap at 1 ps went through too, reading 47.92
-   and 77.31 ppm for 2510 and 2533 CPU-s. Fix kept: trap at 1.5 ps in every deck of the chain, the
-   method that the tool notes give for these decks, with the same restarts at 1.2 and 1 ps.
+   much, stopped with a time step too small in the tt pair on a1c81e8: the run without the step at
+   44.9 ns with the trouble at node ref, and after a restart at 2 ps at the 6.8 ns release edge. The
+   same 50 ns deck stalled again at 2.8 ps (30 ns, node phis) and with a 0.45 trap damping factor
+   (44.9 ns), and ran through at 2.4 and 2.6 ps and with gear at 1.5 ps. Raising itl4 to 100 did not
+   move the stall. Three stalls in about 180 simulated ns leave a 275 ns lock run little chance, so
+   the chain took gear at 1.5 ps, and a stall restarts both runs of a pair together at 1.2 ps and
+   then 1 ps. Gear at 1.5 ps takes about 1.7 times trap's Newton iterations at 3 ps (629,000 against
+   368,000 in the ff_cold lock run). Trap at 1.5 ps, run later on the tree of 10b3263 with only the
+   chain's method and step changed, went through the whole runs at tt and ff_cold with no stall, at
+   gear's cost (1836 and 1850 CPU-s for the whole runs against gear's 1865 and 1834 on 2732f7d),
+   reading 47.36 and 85.08 ppm. Trap at 1 ps went through too, reading 47.92 and 77.31 ppm for 2510
+   and 2533 CPU-s. Fix kept: trap at 1.5 ps in every deck of the chain, the method that the tool
+   notes give for these decks, with the same restarts at 1.2 and 1 ps.
 
 Lock humps at ff_cold
    With trap at 3 ps in every deck of the chain (a1c81e8), the whole run at ff_cold read 128.3 ppm:
    two humps of about 100 ppm, each about six cycles long, before the error settled to 6 ppm, and
    none at tt or ss_hot. The up and down pulse widths changed smoothly through the humps, so charge
-   that they do not account for reached Cs. Cause: the integration of the pump's switching edges, not
-   the pump. The pump's switches turn in about 5 ps, one or two time steps at 3 ps, and the node above
-   them moves by about 90 mV where up and upb cross, so a cycle's net charge depends on where the
-   time points fall on those edges, and in the loop they fall somewhere new each cycle. The pump
+   that they do not account for reached Cs. Cause: the integration of the pump's switching edges,
+   not the pump. The pump's switches turn in about 5 ps, one or two time steps at 3 ps, and the node
+   above them moves by about 90 mV where up and upb cross, so a cycle's net charge depends on where
+   the time points fall on those edges, and in the loop they fall somewhere new each cycle. The pump
    testbench ``benches/blocks/pump_step_tb.sp`` (``make pump-step``) drives the PFD and the pump as
-   the ff_cold lock does, from edges that no source breakpoint lines up with the time steps, and reads
-   the net charge of 20 cycles with the output held, the pump biased by the IP's bias block. Its
-   spread from cycle to cycle was 39.5 aC with trap at 3 ps, 29.8 with gear at 3 ps, 5.4 with trap
-   at 1.5 ps, 2.0 with gear at 1.5 ps and 0.27 with trap at 1 ps, around a mean of 256 to 259 aC, on
-   the tree of {{CIRUN}}. With pulse sources
-   for refd and div, whose breakpoints reset the step at every edge, every setting gave the same
-   charge to 0.3 aC, so a testbench driven by pulse sources does not show the error. The
-   ff_cold lock deck of a1c81e8, rerun with only its maximum step changed, read 113.4 ppm at 2.7 ps,
-   with the humps at other cycles, and 41.7 ppm at 1 ps with none, at about 2.4 times the CPU of
-   the analysis (3035 CPU-s against about 1270). Fix kept: no change to the pump, which delivers the
-   same charge every cycle to 0.3 aC at 1 ps, and a 1.5 ps step in the chain: with gear its whole
-   run at ff_cold read 75.27 ppm on 2732f7d, and with trap, the chain's method now (Trap stalls in
-   the loop decks), {{ff_cold.lock_ppm}} ppm on {{CIRUN}}. On the present tree the ff_cold run at
-   trap 1 ps still read 77.31 ppm, with rises of up to about 10 ppm along the fall of the loop's
-   overshoot, so the step's error is not the only cause of what remains there (pump_edge_step).
+   the ff_cold lock does, from edges that no source breakpoint lines up with the time steps, and
+   reads the net charge of 20 cycles with the output held, the pump biased by the IP's bias block.
+   Its spread from cycle to cycle was 39.5 aC with trap at 3 ps, 29.8 with gear at 3 ps, 5.4 with
+   trap at 1.5 ps, 2.0 with gear at 1.5 ps and 0.27 with trap at 1 ps, around a mean of 256 to 259
+   aC, on the tree of b362245. With pulse sources for refd and div, whose breakpoints reset the step
+   at every edge (an earlier run of the deck, with an ideal bias current), every setting gave the
+   same charge to 0.3 aC, so a testbench driven by pulse
+   sources does not show the error. The ff_cold lock deck of a1c81e8, rerun with only its maximum
+   step changed, read 113.4 ppm at 2.7 ps, with the humps at other cycles, and 41.7 ppm at 1 ps with
+   none, at about 2.4 times the CPU of the analysis (3035 CPU-s against about 1270). Fix kept: no
+   change to the pump, which delivers the same charge every cycle to 0.3 aC at 1 ps, and a 1.5 ps
+   step in the chain: with gear its whole run at ff_cold read 75.27 ppm on 2732f7d, and with trap,
+   the chain's method now (Trap stalls in the loop decks), 85.08 ppm on b362245. On the tree of
+   10b3263 the ff_cold run at trap 1 ps still read 77.31 ppm, with rises of up to about 10 ppm on
+   the way up and down of the loop's overshoot, so the step's error is not the only cause of what
+   remains there (pump_edge_step).
 
 Loop form chosen from a CPU reading
    The loop bench took the whole run or the two-run form at ss_hot and ff_cold from the CPU of a

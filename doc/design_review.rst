@@ -47,11 +47,10 @@ First review
      - serious
      - The agreement gets its own transistor run at every corner: 60 reference cycles from lock
        with a 50 ps reference step.
-     - The loop bench's transistor pair in CI (at every corner the whole run and its partner
-       without the step), which prints agreement_pct and the CPU of each run, with the measure's
-       known-answer tests in ``tests/test_agreement.py``. In the sign-off run on {{CIRUN}} it read
-       {{tt.agreement_pct}} percent at tt, {{ss_hot.agreement_pct}} at ss_hot and
-       {{ff_cold.agreement_pct}} at ff_cold.
+     - The loop bench's transistor pair in CI (at every corner the whole run and its partner without
+       the step), which prints agreement_pct and the CPU of each run, with the measure's
+       known-answer tests in ``tests/test_agreement.py``. In the sign-off run on b362245 it read
+       6.349 percent at tt, 1.957 at ss_hot and 8.201 at ff_cold.
    * - DR-3
      - Reading the loop bandwidth as the closed-loop -3 dB figure fails the row above a 5.4 MHz
        crossover, because that figure is 1.5 to 1.9 times the crossover.
@@ -228,10 +227,9 @@ cases were shown.
        the divider's, just as phis opens, in every deck as in the product. No deck sets an initial
        condition on a latch.
      - The loop bench prints start_kick_mv, the move of vctrl before the first div edge, and
-       settle_ns in its transistor runs in CI. Carried by the PFD and the loop bench. In the sign-off
-       run on {{CIRUN}} (whole runs) it read {{tt.start_kick_mv}} mV and {{tt.settle_ns}} ns at tt,
-       {{ss_hot.start_kick_mv}} mV and {{ss_hot.settle_ns}} ns at ss_hot, and
-       {{ff_cold.start_kick_mv}} mV and {{ff_cold.settle_ns}} ns at ff_cold.
+       settle_ns in its transistor runs in CI. Carried by the PFD and the loop bench. In the
+       sign-off run on b362245 (whole runs) it read 0.0148 mV and 93.88 ns at tt, 0.01051 mV and
+       98.04 ns at ss_hot, and 0.01444 mV and 85.88 ns at ff_cold.
    * - RV-2
      - The level shifters ran from the global enable, so they stayed on with the ring stopped. A
        self-biased inverter on a stopped tap idles at its trip point, so the divider's first cell
@@ -293,9 +291,9 @@ cases were shown.
      - Lock runs whose length follows the settling, and CI printing its total CPU. The two-run form
        that first stood in at corners over 30 CPU-minutes is gone (RV4-1): the whole run and its
        partner at every corner, every time.
-     - The loop bench's whole runs in CI, and the wall time and total CPU that CI prints: on
-       {{CIRUN}} {{CI_WALL}} s and {{CI_CPU}} CPU-minutes on 8 cores, with a whole run at every
-       corner (ci_time holds the plan for slower machines).
+     - The loop bench's whole runs in CI, and the wall time and total CPU that CI prints: on b362245
+       2625 s and 242 CPU-minutes on 8 cores, with a whole run at every corner (ci_time holds the
+       plan for slower machines).
 
 The same review noted, without a failing case, that the regulator passes 0.30 mV of a 10 mV, 50 MHz
 rail sine at tt against the 0.25 mV budget and that the PFD reset pulse reaches 72 ps at ss_hot with
@@ -371,8 +369,8 @@ checking one of the reader's suspicions against the bias netlist.
        (identical responses read 0 percent, twice the response 100 percent, C1 doubled over 20
        percent at every corner's values, and a missing cycle fails). Carried by the loop bench's
        transistor pair in CI (cycles 5 to 28 compared, RV3-9) and the measure's tests in
-       ``tests/test_agreement.py``. On {{CIRUN}} the pair read {{tt.agreement_pct}} percent at tt,
-       {{ss_hot.agreement_pct}} at ss_hot and {{ff_cold.agreement_pct}} at ff_cold.
+       ``tests/test_agreement.py``. On b362245 the pair read 6.349 percent at tt, 1.957 at ss_hot
+       and 8.201 at ff_cold.
    * - RV2-5
      - At 7 CPU-s per nanosecond, 150 CPU-minutes buy about 1290 ns of the whole deck. A whole tt
        run of about 294 ns is already over the 30-minute rule, and paired step runs at three corners
@@ -382,9 +380,8 @@ checking one of the reader's suspicions against the bias netlist.
        settling that the model predicts plus 40 counted cycles. The two-run form that first stood in
        at corners over 30 CPU-minutes is gone (RV4-1): CI runs the whole run at every corner.
      - The CPU that the loop bench prints for each run, and the total CPU that CI prints. Carried by
-       the loop bench and CI. On {{CIRUN}} the whole runs took {{tt.cpu_lock_s}},
-       {{ss_hot.cpu_lock_s}} and {{ff_cold.cpu_lock_s}} CPU-s at tt, ss_hot and ff_cold, and CI
-       {{CI_CPU}} CPU-minutes.
+       the loop bench and CI. On b362245 the whole runs took 2028, 1958 and 1981 CPU-s at tt, ss_hot
+       and ff_cold, and CI 242 CPU-minutes.
    * - RV2-6
      - vpre was a bare tap of the 700 kOhm bias ladder, about 174 kOhm Thevenin. Presetting C1 and
        C2 (181.5 pF) through it has a time constant of about 31 us, so each preset would need some
@@ -434,10 +431,8 @@ lock and recal, and are built with that work.
        beside a run without it (the two-run form that first stood in is gone, RV4-1). A run lasts
        the settling that the model predicts for its start, plus 40 counted cycles, and no cost probe
        runs.
-     - The loop bench in CI's sign-off run. On {{CIRUN}}, whole runs: lock_ppm {{tt.lock_ppm}} at
-       tt, {{ss_hot.lock_ppm}} at ss_hot and {{ff_cold.lock_ppm}} at ff_cold, agreement
-       {{tt.agreement_pct}}, {{ss_hot.agreement_pct}} and {{ff_cold.agreement_pct}} percent,
-       {{tt.power_mw}} mW at tt.
+     - The loop bench in CI's sign-off run. On b362245, whole runs: lock_ppm 47.36 at tt, 38.4 at
+       ss_hot and 85.08 at ff_cold, agreement 6.349, 1.957 and 8.201 percent, 0.8943 mW at tt.
    * - RV3-2
      - The window was 511 of the loop deck's 1106 transistors, 96 unit instances a side in each
        comparator's first stage, and every whole-loop deck paid for them.
@@ -487,11 +482,10 @@ lock and recal, and are built with that work.
        and the ring's own frequency. The bench moves vctrl onto the target, restarts the ring later
        for an early edge, and moves the reference's edges from the first pair on later for a late
        one, so that the first div edge meets its refd edge.
-     - The loop bench prints start_error_ps and settle_ns: {{tt.start_error_ps}} ps and
-       {{tt.settle_ns}} ns at tt, {{ss_hot.start_error_ps}} ps and {{ss_hot.settle_ns}} ns at ss_hot,
-       {{ff_cold.start_error_ps}} ps and {{ff_cold.settle_ns}} ns at ff_cold (whole runs) in the
-       sign-off run on {{CIRUN}}, against a tenth of a VCO period (18 ps). tests/test_loopbench.py
-       checks both moves with known answers.
+     - The loop bench prints start_error_ps and settle_ns: -1.91 ps and 93.88 ns at tt, -4.919 ps
+       and 98.04 ns at ss_hot, -3.077 ps and 85.88 ns at ff_cold (whole runs) in the sign-off run on
+       b362245, against a tenth of a VCO period (18 ps). tests/test_loopbench.py checks both moves
+       with known answers.
    * - RV3-9
      - From cycle 2 a model with C1 doubled read only 16.4 percent at ss_hot's values, so a model
        with its integral path off by two could pass the agreement row.
@@ -506,9 +500,8 @@ lock and recal, and are built with that work.
      - The window's m-instances and the cheaper operating points first. The model bench takes the
        hold over standby from its budget, which the standby bench holds, instead of running its own
        copy of the standby deck. The overrun stands in signoff/pending as ci_time.
-     - .ci/run prints its wall time and total CPU ({{CI_WALL}} s and {{CI_CPU}} CPU-minutes on
-       {{CIRUN}}, 8 cores); the loop bench prints each run's CPU. The plan for slower machines
-       stands as ci_time.
+     - .ci/run prints its wall time and total CPU (2625 s and 242 CPU-minutes on b362245, 8 cores);
+       the loop bench prints each run's CPU. The plan for slower machines stands as ci_time.
 
 Review of the loop in CI
 ------------------------
@@ -539,10 +532,8 @@ these stand among the open items of the sign-off.
        settling run and its behavioural stand-ins are removed, and no bench reads a time to choose
        what it runs.
      - CI's sign-off run: lock_typical, lock_corners, power and model_agreement from whole runs at
-       tt, ss_hot and ff_cold. On {{CIRUN}}: lock_ppm {{tt.lock_ppm}}, {{ss_hot.lock_ppm}} and
-       {{ff_cold.lock_ppm}}, agreement {{tt.agreement_pct}}, {{ss_hot.agreement_pct}} and
-       {{ff_cold.agreement_pct}} percent, power {{tt.power_mw}}, {{ss_hot.power_mw}} and
-       {{ff_cold.power_mw}} mW.
+       tt, ss_hot and ff_cold. On b362245: lock_ppm 47.36, 38.4 and 85.08, agreement 6.349, 1.957
+       and 8.201 percent, power 0.8943, 0.688 and 0.9072 mW.
    * - RV4-2
      - ff_cold's whole run wandered from 3 to 105 ppm over its counted cycles, following vctrl,
        while refd's period varied by up to 0.29 ps from cycle to cycle. With trap at 3 ps in every
@@ -554,11 +545,11 @@ these stand among the open items of the sign-off.
        of a pair together. The humps are the step's error on the pump's switching edges, not the
        pump, which at 1 ps gives the same charge every cycle (Design failures, Lock humps at
        ff_cold), so the pump is unchanged; what remains at ff_cold stands as pump_edge_step.
-     - The loop bench prints refd's period spread over the counted cycles and the step that the
-       runs ended at: on {{CIRUN}} a spread of {{tt.refd_spread_ps}}, {{ss_hot.refd_spread_ps}} and
-       {{ff_cold.refd_spread_ps}} ps at tt, ss_hot and ff_cold, at {{tt.max_step_ps}} ps.
-       ``make pump-step`` reads the pump's net charge per cycle at ff_cold against the step: a
-       spread over 20 cycles of 39.5 aC at trap 3 ps, 5.4 at trap 1.5 ps and 0.27 at trap 1 ps.
+     - The loop bench prints refd's period spread over the counted cycles and the step that the runs
+       ended at: on b362245 a spread of 0.001678, 0.0002155 and 0.001115 ps at tt, ss_hot and
+       ff_cold, at 1.5 ps. ``make pump-step`` reads the pump's net charge per cycle at ff_cold
+       against the step: a spread over 20 cycles of 39.5 aC at trap 3 ps, 5.4 at trap 1.5 ps and
+       0.27 at trap 1 ps.
    * - RV4-3
      - The regulator's noise referred to vctrl is 22.4 nV/rtHz from 1 to 100 MHz at tt, about 9.2 ps
        through the loop at N = 22 against its 1.0 ps share.
@@ -579,10 +570,9 @@ these stand among the open items of the sign-off.
      - serious
      - In the bench: the release run reads the ring over the reference period that ends at the first
        div edge, and the period before it is printed. In the circuit: open, the regulator's redesign.
-     - The loop bench prints still_first_error_ppm beside start_uncertainty_ppm ({{tt.still_first_error_ppm}}, {{ss_hot.still_first_error_ppm}} and
-       {{ff_cold.still_first_error_ppm}} ppm against {{tt.start_uncertainty_ppm}},
-       {{ss_hot.start_uncertainty_ppm}} and {{ff_cold.start_uncertainty_ppm}} on {{CIRUN}}). The
-       circuit part is open until bench reg prints restart_ppm.
+     - The loop bench prints still_first_error_ppm beside start_uncertainty_ppm (-1.608, 0.6561 and
+       -12.69 ppm against 35.16, 38.76 and 32.37 on b362245). The circuit part is open until bench
+       reg prints restart_ppm.
    * - RV4-6
      - The ring fixture fed the regulator an ideal 10 uA where the IP has the bias block, so the range
        rows and the model's ring saw a ring about 5 percent faster at ss_hot, and the model picked
@@ -590,8 +580,8 @@ these stand among the open items of the sign-off.
      - serious
      - Every fixture takes the IP's own bias block. The regulator's output that follows its tail
        current is the regulator's redesign, open.
-     - The ring bench's range rows and the model bench in CI, with the bias block (range_high
-       {{RANGE_HIGH_SS_HOT}} GHz at ss_hot on {{CIRUN}}, band 2 and code 4 in the model at ss_hot).
+     - The ring bench's range rows and the model bench in CI, with the bias block (range_high 6.422
+       GHz at ss_hot on b362245, band 2 and code 4 in the model at ss_hot).
    * - RV4-7
      - The spur bench as planned costs about 400 CPU-minutes in CI.
      - serious

@@ -23,7 +23,7 @@ ref ─► novl ─┬─ refd ─► pfd ─ up/dn ─► cp ─► Cs ─[samp
 ## Results
 
 <!-- results begin -->
-Figures from `signoff run signoff/weymark.toml` on commit 2732f7d, 2026-12-22, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
+Figures from `signoff run signoff/weymark.toml` on commit b362245, 2026-12-22, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -39,10 +39,10 @@ Figures from `signoff run signoff/weymark.toml` on commit 2732f7d, 2026-12-22, v
 | Reference spur at N = 22, pump mismatch, no trim (transistors, pump-and-sampler bench) | at most -33 |  | dBc |  | not measured |
 | Reference spur, stretch goal (transistors) | at most -35 |  | dBc |  | not measured (stretch) |
 | Peak-to-peak jitter from a 50 MHz, 10 mV sine on the rail (transistors, loop rejection from the model) | at most 12 |  | ps |  | not measured |
-| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 48.35 | ppm | tt | met on the schematic |
-| The same at every corner (transistors) | at most 100 | 75.27 | ppm | ff_cold | met on the schematic |
-| Power at N = 22 (transistors, loop run) | at most 20 | 0.8948 | mW | tt | met on the schematic |
-| Model against transistors on the response to a phase step | at most 20 | 7.404 | % | ff_cold | met on the schematic |
+| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 47.36 | ppm | tt | met on the schematic |
+| The same at every corner (transistors) | at most 100 | 85.08 | ppm | ff_cold | met on the schematic |
+| Power at N = 22 (transistors, loop run) | at most 20 | 0.8943 | mW | tt | met on the schematic |
+| Model against transistors on the response to a phase step | at most 20 | 8.201 | % | ff_cold | met on the schematic |
 | Area estimate from device sizes, reported and never binding | no limit | 20470 | um2 | tt | measured on the schematic (stretch) |
 | Failed checks and assertions of the logic bench closed around the model | at most 0 | 0 |  | tt | met |
 | A request outside every band ends in a flagged calibration failure (1 if it did) | at least 1 | 1 |  | tt | met |
@@ -81,25 +81,25 @@ The loop bench's runs in the same sign-off (schematic), one column a corner:
 | lock run | whole transistor run with the 50 ps step, from the logic's lock point | whole transistor run with the 50 ps step, from the logic's lock point | whole transistor run with the 50 ps step, from the logic's lock point |
 | band | 8 | 2 | 8 |
 | icp_code | 3 | 4 | 1 |
-| kvco_lock_ghz_per_v | 25.54 | 19.64 | 42.47 |
-| free_drift_ppm | -22.47 | -182.6 | -8.376 |
-| start_uncertainty_ppm | 35.86 | 38.98 | 31.85 |
-| still_first_error_ppm | -7.657 | 1.372 | -14.27 |
-| start_error_ps | -1.882 | -5.009 | -3.249 |
+| kvco_lock_ghz_per_v | 25.58 | 19.69 | 42.55 |
+| free_drift_ppm | -24.53 | -182.6 | -11.53 |
+| start_uncertainty_ppm | 35.16 | 38.76 | 32.37 |
+| still_first_error_ppm | -1.608 | 0.6561 | -12.69 |
+| start_error_ps | -1.91 | -4.919 | -3.077 |
 | settle_ns | 93.88 | 98.04 | 85.88 |
-| lock_ppm | 48.35 | 38.56 | 75.27 |
-| counted_trend_ppm | 4.657 | 4.946 | 27.49 |
-| refd_spread_ps | 0.001902 | 3e-05 | 0.0006137 |
+| lock_ppm | 47.36 | 38.4 | 85.08 |
+| counted_trend_ppm | 5.026 | 3.263 | 26.62 |
+| refd_spread_ps | 0.001678 | 0.0002155 | 0.001115 |
 | count_ok | 1 | 1 | 1 |
 | correction_ok | 1 | 1 | 1 |
-| agreement_pct | 6.346 | 2.035 | 7.404 |
-| power_mw | 0.8948 | 0.6884 | 0.9076 |
+| agreement_pct | 6.349 | 1.957 | 8.201 |
+| power_mw | 0.8943 | 0.688 | 0.9072 |
 | max_step_ps | 1.5 | 1.5 | 1.5 |
-| cpu_op_s | 8.535 | 9.262 | 10.35 |
-| cpu_per_ns_s | 5.855 | 5.451 | 6.129 |
-| cpu_lock_s | 1865 | 1849 | 1834 |
-| cpu_still_s | 882.2 | 811.4 | 920.3 |
-| cpu_total_s | 2883 | 2873 | 2900 |
+| cpu_op_s | 9.118 | 21.09 | 20.2 |
+| cpu_per_ns_s | 7.314 | 7.82 | 8.156 |
+| cpu_lock_s | 2028 | 1958 | 1981 |
+| cpu_still_s | 1001 | 935.9 | 1002 |
+| cpu_total_s | 3194 | 3187 | 3176 |
 <!-- results end -->
 
 ## Running it
