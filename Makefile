@@ -97,3 +97,14 @@ pump-step:
 	cd benches/blocks && ngspice -b pump_step_tb.sp > ../../$(BUILD)/blocks/pump_step_tb.log 2>&1
 	grep -c 'net_charge_mean_ac' $(BUILD)/blocks/pump_step_tb.log | grep -qx 5
 	grep 'net_charge_mean_ac' $(BUILD)/blocks/pump_step_tb.log
+
+# Supply jitter at tt with the sine on one path at a time (core, shifters, buffer, band lines), for
+# the datasheet; outside CI. One run at a time, because each run takes two ngspice processes.
+# signoff reports the row as not measured, since this mode prints a figure for each path in place of
+# pj_pp_ps, so the target checks that every path's figure came out at both wire loads.
+.PHONY: supply-paths
+supply-paths:
+	mkdir -p $(BUILD)
+	-WEYMARK_SUPPLY_PATHS=1 signoff sim -j 1 $(CONFIG) supply --corner tt --out $(BUILD)/supply-paths
+	grep -h '^pj_pp_ps_' $(BUILD)/supply-paths/spec/supply/*/command.log | tee $(BUILD)/supply-paths.txt
+	test $$(grep -c . $(BUILD)/supply-paths.txt) -eq 8

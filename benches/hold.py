@@ -10,9 +10,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from weymark.hold import LINEAR_BEYOND_V, hold_case, side_needed, worst  # noqa: E402
+from weymark.hold import LINEAR_BEYOND_V, hold_case, level_frequencies, side_needed, worst  # noqa: E402
 from weymark.measure import MeasureError, signoff_environment, check_log, read_table  # noqa: E402
-from weymark.ring import BANDS, frequency_ghz  # noqa: E402
+from weymark.ring import BANDS  # noqa: E402
 
 F_REF_GHZ = 0.25
 MODULI = range(20, 25)
@@ -24,19 +24,19 @@ DIRECTIONS = (("cold_to_hot", COLD, HOT), ("hot_to_cold", HOT, COLD))
 # found by extending the last segment, which still gives the right sign.
 OUTSIDE_V = (LINEAR_BEYOND_V / 2, LINEAR_BEYOND_V)
 
-# Every run climbs through its vctrl levels, because the regulator only sinks its
-# output through the ring's load and takes several ns to settle a step down. Each
-# level lasts LEVEL and is read over its final MEASURE, and the first one is longer
-# by WARMUP while the ring starts.
-LEVEL = 3.0e-9
-MEASURE = 1.2e-9
-WARMUP = 1.5e-9
+# Every run climbs through its vctrl levels, because the regulator only sinks its output through the
+# ring's load and takes several ns to settle a step down. Each level is read from the moment vreg has
+# settled to its end, and the first one is longer while the ring starts.
+RESTART = 65e-12
+FIRST_LEVEL = 12e-9
+LEVEL = 9e-9
 EDGE = 20e-12
 
-# A slow band near vlo at the slow corner gives fewer than three edges in MEASURE.
-# Such a level is read over SLOW_MEASURE instead, which takes in some of the settling
-# but only happens far below any target.
-SLOW_MEASURE = 2.4e-9
+# The ring's frequency moves about 1.5 times vreg's relative change, so vreg within 1e-4 of its
+# final value leaves at most 0.015 % on the ring where a read starts, about 0.04 mV of vctrl
+# against margins read to a tenth of a mV. vreg must get there within the first four fifths of its
+# level, about 9.5 ns after the restart and 7.2 ns after a step, or the run fails.
+READ_FRACTION = 1e-4
 
 FIXTURE = Path(__file__).resolve().parent / "ring_fixture.sp"
 
@@ -55,7 +55,7 @@ Vctrl ctrlsrc 0 pwl({staircase})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(div)
+save v(div) v(vreg)
 {runs}
 quit
 .endc
@@ -70,7 +70,7 @@ alterparam b2={b2}
 alterparam b3={b3}
 reset
 tran 1p {stop} 0 3p
-wrdata {table} v(div)
+wrdata {table} v(div) v(vreg)
 destroy all
 """
 
@@ -95,7 +95,13 @@ def label(temp):
 
 def level_ends(count):
     """End time of each level."""
-    return [WARMUP + LEVEL * (index + 1) for index in range(count)]
+    return [FIRST_LEVEL + LEVEL * index for index in range(count)]
+
+
+def level_spans(count):
+    """Each level's span, from the restart or the end of the step before it."""
+    ends = level_ends(count)
+    return list(zip([RESTART] + [end + EDGE for end in ends[:-1]], ends))
 
 
 def staircase(count):
@@ -146,20 +152,12 @@ def run_levels(folder, name, header, netlist, temp, runs, vdd):
     found = []
     for index, (band, levels) in enumerate(runs):
         data = read_table(folder / f"{name}_{index:02d}.txt")
-        time, div = data["time"], data["v(div)"]
-        frequencies = []
-        for level, end in zip(levels, ends):
-            try:
-                frequencies.append(frequency_ghz(time, div, vdd / 2, end - MEASURE, end, least=3))
-                continue
-            except MeasureError:
-                pass
-            try:
-                frequencies.append(frequency_ghz(time, div, vdd / 2, end - SLOW_MEASURE, end,
-                                                 least=3))
-            except MeasureError as err:
-                raise MeasureError(f"{deck.name}: band {band} at {level:.4f} V: {err}") from None
-        found.append(frequencies)
+        try:
+            found.append(level_frequencies(data["time"], data["v(div)"], data["v(vreg)"], vdd / 2,
+                                           level_spans(count), READ_FRACTION))
+        except MeasureError as err:
+            raise MeasureError(f"{deck.name}: band {band} at {', '.join(f'{level:.4f}' for level in levels)} V: "
+                               f"{err}") from None
     return found
 
 

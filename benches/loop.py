@@ -38,7 +38,11 @@ PAIR_CYCLES = agreement.AGREEMENT_CYCLES
 GAIN_OFFSET = 5e-3
 GAIN_SWITCH = 10e-9
 GAIN_STOP = 17e-9
-GAIN_WINDOWS = ((8.5e-9, 10e-9), (15.5e-9, 17e-9))
+# Each level is read from the moment vreg has settled to GAIN_FRACTION of its final value, found on its
+# own waveform, to the end of the level. 1e-4 of vreg moves the ring by about 150 ppm, a few tenths of
+# a percent of the 10 mV gain step, and the read fails if vreg is still moving in the level's last fifth.
+GAIN_LEVELS = ((loopbench.STOP_RELEASE, GAIN_SWITCH), (GAIN_SWITCH + 50e-12, GAIN_STOP))
+GAIN_FRACTION = 1e-4
 PUMP_FIXTURE = REPO / "benches" / "pump_fixture.sp"
 PUMP_PRINT = re.compile(r"^i\((vsenseup|vsensedn)\)\s*=\s*(\S+)\s*$", re.MULTILINE)
 ANALYSIS_TOTAL = re.compile(r"Total analysis time \(seconds\)\s*=\s*([-+.\deE]+)")
@@ -77,8 +81,8 @@ def gain_deck(includes, start):
     """The oscillator at the lock band with vctrl forced above the lock point, then below it."""
     params = {"band": start.band, "vhigh": start.vctrl + GAIN_OFFSET, "vlow": start.vctrl - GAIN_OFFSET}
     body = [f"Vforce vctrl 0 pwl(0 {{vhigh}} {GAIN_SWITCH:.4e} {{vhigh}} {GAIN_SWITCH + 50e-12:.4e} {{vlow}})"]
-    control = ["save v(clk_out)", f"tran 1p {GAIN_STOP:.4e} 0 {loopbench.MAX_STEP:.4e}", "rusage all",
-               "wrdata gain.txt v(clk_out)"]
+    control = [f"save v(clk_out) {loopbench.VREG}", f"tran 1p {GAIN_STOP:.4e} 0 {loopbench.MAX_STEP:.4e}",
+               "rusage all", f"wrdata gain.txt v(clk_out) {loopbench.VREG}"]
     return loopbench.deck("oscillator gain at the lock point", includes, params, body, control,
                           fixture=loopbench.OSCILLATOR)
 
@@ -87,7 +91,11 @@ def lock_gain(table, vdd, high, low):
     """Kvco in Hz/V between the settled frequencies at the gain deck's two levels, and the frequency
     halfway between them in Hz."""
     edges = measure.crossings(table["time"], table["v(clk_out)"], vdd / 2, "rise")
-    f_high, f_low = (loopbench.frequency_ghz(edges, *window) * 1e9 for window in GAIN_WINDOWS)
+    levels = []
+    for since, stop in GAIN_LEVELS:
+        start = loopbench.settled_from(table, edges, since, stop, fraction=GAIN_FRACTION)
+        levels.append(loopbench.frequency_ghz(edges, start, stop) * 1e9)
+    f_high, f_low = levels
     gain = (f_high - f_low) / (high - low)
     if not gain > 0:
         raise measure.MeasureError(f"the ring runs at {f_high / 1e9:.4f} GHz at {high:.4f} V and "

@@ -15,19 +15,22 @@ sys.path.insert(0, str(REPO))
 
 from weymark import model  # noqa: E402
 from weymark.measure import MeasureError, signoff_environment, check_log, crossings, read_table  # noqa: E402
-from weymark.ring import BANDS, frequency_ghz  # noqa: E402
+from weymark.ring import BANDS, ring_period, settled_read  # noqa: E402
+from weymark.settle import fit_pole, settled_after  # noqa: E402
 
 DECKS = REPO / "benches" / "model"
 F_REF = 250e6
 MODULI = (20, 22, 24)
 CODES = 8
 
-# ring runs: vlo read before the step at 5.5 ns, vhi after it, and the small step at 10 ns
-# The ring settles with a time constant near 1 ns after its start and after the step at ss_hot, and
-# read from 1.8 ns and 2 ns after them the gain came out about 10 percent low there.
-FIRST = (3.5e-9, 5.5e-9)
-SECOND = (9.5e-9, 11.0e-9)
-STEP_AT = 10.02e-9
+# ring runs: vlo until the step at 12 ns and vhi after it to 22 ns, and the small step at 12 ns
+# The ring's frequency moves about 1.5 times vreg's relative change, so vreg within 1e-4 of its
+# final value leaves at most 0.015 % on the ring where a read starts, far below what the loop gains
+# need. The same bound before the small step keeps the restart's tail out of the pole fit.
+RESTART = 65e-12
+STEP_AT = 12.02e-9
+BAND_STOP = 22e-9
+READ_FRACTION = 1e-4
 SMALL_STEP = 5e-3
 
 # Pump compliance, as in the pump's own testbench: both currents within 3% of their value at the
@@ -138,48 +141,31 @@ def ring_figures(folder, vdd):
     f_lo, f_hi = [], []
     for band in range(BANDS):
         data = read_table(folder / f"ring_band{band}.txt")
-        f_lo.append(frequency_ghz(data["time"], data["v(div)"], vdd / 2, *FIRST, least=3) * 1e9)
-        f_hi.append(frequency_ghz(data["time"], data["v(div)"], vdd / 2, *SECOND, least=3) * 1e9)
+        try:
+            for frequencies, (since, stop) in ((f_lo, (RESTART, STEP_AT - 20e-12)), (f_hi, (STEP_AT, BAND_STOP))):
+                frequency, _ = settled_read(data["time"], data["v(div)"], data["v(vreg)"], vdd / 2, since, stop,
+                                            READ_FRACTION, least=3)
+                frequencies.append(frequency * 1e9)
+        except MeasureError as error:
+            raise MeasureError(f"band {band}: {error}") from None
         if f_hi[-1] <= f_lo[-1]:
             raise MeasureError(f"band {band}: {f_hi[-1]:.4g} Hz at vhi is not above {f_lo[-1]:.4g} Hz at vlo")
     return f_lo, f_hi
 
 
 def regulator_pole(folder, vdd):
-    """Single-pole figure of vreg's step response, averaged over one ring period."""
+    """Single pole fitted to vreg's answer to the small step, averaged over one ring period, and the
+    regulator's gain."""
     data = read_table(folder / "ring_step.txt")
     time, vreg = data["time"], data["v(vreg)"]
     edges = crossings(time, data["v(div)"], vdd / 2, "rise")
-    edges = edges[edges > 2e-9]
-    if len(edges) < 10:
-        raise MeasureError("the ring does not run in the regulator step")
-    period = float(np.median(np.diff(edges)))
-
-    grid = np.arange(time[0], time[-1], 0.5e-12)
-    width = max(1, int(round(period / 0.5e-12)))
-    smooth = np.convolve(np.interp(grid, time, vreg), np.ones(width) / width, mode="valid")
-    grid = grid[width // 2:width // 2 + len(smooth)]
-
-    def level(start, stop):
-        inside = (grid >= start) & (grid <= stop)
-        if not inside.any():
-            raise MeasureError(f"the regulator step has no samples between {start:.3g} and {stop:.3g} s")
-        return float(np.mean(smooth[inside]))
-
-    before = level(9.0e-9, 9.9e-9)
-    after = level(13.0e-9, 13.9e-9)
-    rise = after - before
-    if not rise > 0:
-        raise MeasureError(f"vreg does not follow the vctrl step ({rise * 1e3:.3f} mV)")
-    if not 0.5 < rise / SMALL_STEP < 2:
-        raise MeasureError(f"vreg moves {rise * 1e3:.2f} mV for a {SMALL_STEP * 1e3:.0f} mV step")
-    after_step = grid > STEP_AT
-    rising = smooth[after_step] - before
-    low = grid[after_step][np.argmax(rising >= 0.1 * rise)]
-    high = grid[after_step][np.argmax(rising >= 0.9 * rise)]
-    if not high > low:
-        raise MeasureError("vreg's 10 to 90% rise could not be read")
-    return math.log(9) / (2 * math.pi * (high - low)), rise / SMALL_STEP
+    before = ring_period(edges, STEP_AT / 2, STEP_AT)
+    settled_after(time, vreg, RESTART, STEP_AT - 20e-12, READ_FRACTION, before)
+    pole = fit_pole(time, vreg, STEP_AT, time[-1], ring_period(edges, STEP_AT, time[-1]))
+    gain = pole.step_volts / SMALL_STEP
+    if not 0.5 < gain < 2:
+        raise MeasureError(f"vreg moves {pole.step_volts * 1e3:.2f} mV for a {SMALL_STEP * 1e3:.0f} mV step")
+    return pole.pole_hz, gain
 
 
 # pump and ladder

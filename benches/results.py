@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the README's results table, and the datasheet's loop table, from a finished signoff run."""
+"""Writes the README's results table, and the datasheet's loop and regulator tables, from a finished signoff run."""
 
 import argparse
 import datetime
@@ -48,18 +48,71 @@ DATASHEET_ROWS = (
 )
 
 
-def datasheet_table(runs, run):
-    """The datasheet's loop table as RST lines; a figure that a corner's log lacks fails."""
-    lines = [f".. list-table:: Loop bench in {run} (schematic, transistor-level, whole runs)",
-             "   :header-rows: 1", "", "   * - Figure"]
+REGULATOR_BEGIN = ".. regulator table begin (written by benches/results.py from a signoff run)"
+REGULATOR_END = ".. regulator table end"
+# (bench, folder suffix) for each column group, and the rows: a label, the bench and its figures.
+REGULATOR_COLUMNS = (("", "wire loads as drawn"), ("_cwire_3e-16", "wire loads doubled"))
+REGULATOR_ROWS = (
+    ("Band, pump code and vctrl at the lock point, V", "reg", ("band", "icp_code", "vctrl_lock")),
+    ("Kvco, GHz/V, and Icp, uA, that the loop equations take", "reg", ("kvco_ghz_per_v", "icp_ua")),
+    ("Noise referred to vctrl at 10 kHz, 1, 10 and 100 MHz, nV/rtHz", "reg",
+     ("noise_10khz_nv", "noise_1mhz_nv", "noise_10mhz_nv", "noise_100mhz_nv")),
+    ("reg_jitter_ps through the loop, 10 kHz to 125 MHz (estimate; row at tt, limit 1.0)", "reg", ("reg_jitter_ps",)),
+    ("vctrl-to-vreg pole, MHz (limit 100), and the fit's residual, percent", "reg",
+     ("reg_pole_mhz", "reg_pole_residual_pct")),
+    ("vreg for a 10 mV, 50 MHz rail sine (ac), mV, and the rejection, dB", "reg", ("rail_vreg_mv", "rail_rejection_db")),
+    ("restart_ppm from 8 ns after a restart (limit 100)", "reg", ("restart_ppm",)),
+    ("vreg stopped and running, mV", "reg", ("vreg_stopped_mv", "vreg_running_mv")),
+    ("Ring's current, uA, at the lock point", "reg", ("ring_current_ua",)),
+    ("pj_pp_ps, supply jitter after the loop (limit 12)", "supply", ("pj_pp_ps",)),
+    ("Time-interval error's 50 MHz part open loop, ps pp, and the loop's |1 - H|", "supply",
+     ("tie_pp_ps", "one_minus_h")),
+    ("vreg's 50 MHz part in the supply run, mV", "supply", ("vreg_mv",)),
+    ("CPU of the reg and supply benches, s", None, ("reg:cpu_s", "supply:cpu_s")),
+)
+
+
+def figure_table(runs, rows, caption, what):
+    """An RST list-table, one column a corner; a figure that a corner's log lacks fails."""
+    lines = [f".. list-table:: {caption}", "   :header-rows: 1", "", "   * - Figure"]
     lines += [f"     - {corner}" for corner in runs]
-    for label, names in DATASHEET_ROWS:
+    for label, names in rows:
         lines.append(f"   * - {label}")
         for corner, figures in runs.items():
             missing = [name for name in names if name not in figures]
             if missing:
-                raise ValueError(f"the loop bench's log at {corner} has no {', '.join(missing)}")
+                raise ValueError(f"the {what} log at {corner} has no {', '.join(missing)}")
             lines.append("     - " + ", ".join(figures[name] for name in names))
+    return lines
+
+
+def datasheet_table(runs, run):
+    """The datasheet's loop table as RST lines; a figure that a corner's log lacks fails."""
+    return figure_table(runs, DATASHEET_ROWS, f"Loop bench in {run} (schematic, transistor-level, whole runs)",
+                        "loop bench's")
+
+
+def regulator_tables(folder, run):
+    """The datasheet's regulator and supply tables, one for each wire load, from the reg and supply logs."""
+    lines = []
+    for suffix, wires in REGULATOR_COLUMNS:
+        runs = {}
+        for corner in LOOP_CORNERS:
+            figures = {}
+            for bench in ("reg", "supply"):
+                log = folder / "spec" / bench / f"{corner}{suffix}" / "command.log"
+                if not log.is_file():
+                    raise ValueError(f"the run has no {bench} log at {corner}{suffix}")
+                found = bench_figures(log.read_text(), {name.split(":")[-1] for _, _, names in REGULATOR_ROWS
+                                                        for name in names})
+                figures |= {f"{bench}:{name}": value for name, value in found.items()}
+            runs[corner] = figures
+        rows = [(label, tuple(name if ":" in name else f"{bench}:{name}" for name in names))
+                for label, bench, names in REGULATOR_ROWS]
+        if lines:
+            lines.append("")
+        lines += figure_table(runs, rows, f"Regulator and supply benches, {wires}, in {run} (schematic)",
+                              "reg or supply bench's")
     return lines
 
 
@@ -144,6 +197,8 @@ def main():
         readme = replace_between(arguments.readme.read_text(), BEGIN, END, lines, arguments.readme, gap="\n")
         datasheet = replace_between(arguments.datasheet.read_text(), DATASHEET_BEGIN, DATASHEET_END,
                                     datasheet_table(runs, datasheet_run), arguments.datasheet)
+        datasheet = replace_between(datasheet, REGULATOR_BEGIN, REGULATOR_END,
+                                    regulator_tables(arguments.run, datasheet_run), arguments.datasheet)
     except ValueError as error:
         sys.exit(str(error))
     arguments.readme.write_text(readme)

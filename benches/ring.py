@@ -10,22 +10,23 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weymark.measure import MeasureError, signoff_environment, check_log, read_table  # noqa: E402
-from weymark.ring import BANDS, frequency_ghz, gain_ghz_per_v, pick_band, range_figures  # noqa: E402
+from weymark.ring import BANDS, gain_ghz_per_v, pick_band, range_figures, settled_read  # noqa: E402
 
 TARGET_GHZ = 5.5
 KVCO_STEP = 0.010
 
-# Each run holds vctrl at a first level, then steps it to a second one. The ring
-# starts from the clamp at 50 ps and the regulator needs about 2 ns to take up its load.
-STEP_AT = 4e-9
-STOP_AT = 8e-9
-FIRST = (1.8e-9, 4.0e-9)
-SECOND = (6.0e-9, 8.0e-9)
+# Each run holds vctrl at a first level, restarts the ring from the clamp at 50 ps and steps vctrl
+# to a second level at STEP_AT. Each level is read from the moment vreg has settled up to the step
+# or the end of the run.
+RESTART = 65e-12
+STEP_AT = 12e-9
+STOP_AT = 22e-9
 
-# The slowest bands near vlo at the slow corner and -40 C can give only two edges in FIRST.
-# Such a level is read from 1 ns instead, which takes in some of the regulator's settling but
-# only happens far below any target.
-SLOW_FIRST = (1.0e-9, 4.0e-9)
+# The ring's frequency moves about 1.5 times vreg's relative change, so vreg within 1e-4 of its
+# final value leaves at most 0.015 % on the ring where a read starts, well under the range rows'
+# 0.1 %. vreg must get there within the first four fifths of its level, about 9.5 ns after the
+# restart and 8 ns after the step, or the run fails.
+READ_FRACTION = 1e-4
 
 FIXTURE = Path(__file__).resolve().parent / "ring_fixture.sp"
 
@@ -98,16 +99,17 @@ def run_deck(folder, name, header, netlist, runs):
 
 
 def measure(folder, table, vdd):
+    """Frequencies at the two levels in GHz, the table, and each level's read window."""
     data = read_table(folder / table)
-    time, div = data["time"], data["v(div)"]
+    time, div, vreg = data["time"], data["v(div)"], data["v(vreg)"]
     level = vdd / 2
-    # Three edges (two periods) so that the slowest band at the slow corner still reads.
-    try:
-        first = frequency_ghz(time, div, level, *FIRST, least=3)
-    except MeasureError:
-        first = frequency_ghz(time, div, level, *SLOW_FIRST, least=3)
-    second = frequency_ghz(time, div, level, *SECOND, least=3)
-    return first, second, data
+    windows = []
+    frequencies = []
+    for since, stop in ((RESTART, STEP_AT), (STEP_AT + 20e-12, STOP_AT)):
+        frequency, start = settled_read(time, div, vreg, level, since, stop, READ_FRACTION, least=3)
+        frequencies.append(frequency)
+        windows.append((start, stop))
+    return *frequencies, data, windows
 
 
 def mean_between(time, values, start, stop):
@@ -132,20 +134,23 @@ def main():
         points = {}
         vreg = {}
         for table, _, _, band in runs:
-            low, high, data = measure(folder, table, vdd)
+            try:
+                low, high, data, (first, second) = measure(folder, table, vdd)
+            except MeasureError as error:
+                raise MeasureError(f"band {band}: {error}") from None
             points[band] = (low, high)
-            vreg[band] = (mean_between(data["time"], data["v(vreg)"], *FIRST),
-                          mean_between(data["time"], data["v(vreg)"], *SECOND))
+            vreg[band] = (mean_between(data["time"], data["v(vreg)"], *first),
+                          mean_between(data["time"], data["v(vreg)"], *second))
         figures = range_figures(points)
 
         # gain at the lock point
         band, vctrl = pick_band(points, v_low, v_high, TARGET_GHZ)
         lower, upper = vctrl - KVCO_STEP, vctrl + KVCO_STEP
         cpu = run_deck(folder, "ring_kvco", header, netlist, [("kvco.txt", lower, upper, band)])
-        f_lower, f_upper, data = measure(folder, "kvco.txt", vdd)
+        f_lower, f_upper, data, (first, _) = measure(folder, "kvco.txt", vdd)
         kvco = gain_ghz_per_v(lower, f_lower, upper, f_upper)
-        current = -mean_between(data["time"], data["i(vcore)"], *FIRST)
-        vreg_lock = mean_between(data["time"], data["v(vreg)"], *FIRST)
+        current = -mean_between(data["time"], data["i(vcore)"], *first)
+        vreg_lock = mean_between(data["time"], data["v(vreg)"], *first)
     except MeasureError as err:
         fail(str(err))
 

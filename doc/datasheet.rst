@@ -996,6 +996,45 @@ lower bounds, and the row is met everywhere. Before the new reset state the limi
 18.0 GHz, a margin of 6.77 GHz. Band 0 stays under the divider's limit at every corner even with
 vctrl at the rail.
 
+Regulator and supply
+--------------------
+
+The regulator (``reg``) is a PMOS-pass regulator from the rail, and vctrl sets its output at 1.3
+times vctrl through a 100 Ohm over 333 Ohm divider. Its error amplifier is an NMOS pair of 1536 fins
+at six times minimum length, 1.5 mA a side in weak inversion, loaded by a PMOS mirror of three
+quarters and 667 Ohm to the rail. The mirror doubles the pair's single-ended gain and cancels most of
+the tail's noise at the pass gate, while the resistor and the pass device's own Cgs keep that gate
+on the rail, so a rail sine leaves the pass device's Vsg almost alone. The pass device is 3072 fins
+at twice minimum length and stays in weak inversion at every corner, so its gds is low even with
+the 150 mV that it has at ss_hot's lock point. An 80 pF decap sits on vreg. The divider's 1.2 mA
+holds vreg within about 4 mV between the ring stopped and running, so there is no bleed and no
+standby load. The tail's mirror gate is filtered (50 kOhm and 40 pF, a 2 us time constant), and the
+regulator draws about 3.7 mA at tt (its operating point in the bench of the design work), about
+2.6 mW, most of it in the pair and the divider for noise.
+
+The ring takes part too. Its NMOS enables take their gate level from vreg, and an off bit's switch
+node in the band bank is pulled weakly to vreg, so that it sits at the same level with the ring
+stopped and running (Design failures, Ring enables on the rail, and Regulator, ring and level
+shifters).
+
+Bench ``reg`` runs the regulator with the bias block and the running ring at the lock point that
+the logic's rules give at N = 22. The noise comes from ``.noise`` with the ring replaced by a
+noiseless load that draws the ring's measured current and slope, and reg_jitter_ps integrates it
+through the loop equations with the Kvco and Icp that the same bench measures, from 10 kHz to
+125 MHz (an estimate). The pole is fitted over at least five time constants of a 5 mV vctrl step
+with the ring running, and restart_ppm is the ring's worst 1 ns frequency error from 8 ns after a
+release from 20 ns stopped. Bench ``supply`` runs the bias block, regulator, ring, bank, the three
+level shifters and the output buffer at the same kind of lock point, with a 10 mV, 50 MHz sine on
+every supply and on the logic-driven lines at the rail. It takes the output's time-interval error
+against the run's own mean period with a fitted line removed, over four modulation periods after
+vreg has settled, and multiplies its 50 MHz part by the loop's \|1 - H\| there.
+
+.. regulator table begin (written by benches/results.py from a signoff run)
+
+.. regulator table end
+
+SUPPLY_PATHS_PLACEHOLDER
+
 Closed loop
 -----------
 
@@ -1378,19 +1417,13 @@ leaves a spread of about 5 aC in the pump's charge from cycle to cycle. Trap at 
 0.27 aC and read 77.31 ppm on the tree of 10b3263, at about 1.37 times the loop bench's CPU, with rises
 of up to about 10 ppm still there.
 
-The regulator restarts the ring fast after a stop, most at ss_hot, and its output still follows its
-tail current from the bias block (Design review, RV4-5 and RV4-6). Its noise and its rejection of the
-rail (RV4-3, RV4-4 and RV4-9 to RV4-12) wait for its redesign with the reg and supply benches.
-
-Four limits of the first blocks remain. With a 15 mV sigma threshold offset the pump's up/down
+Three limits of the first blocks remain. With a 15 mV sigma threshold offset the pump's up/down
 mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone) against a 3 percent aim, and Design
-failures (Charge pump and bias) describes it. The regulator passes 0.30 mV of a 10 mV, 50 MHz rail
-sine at tt against a 0.25 mV budget, the sharing time constant misses 0.3 ns at ss, and the PFD
+failures (Charge pump and bias) describes it. The sharing time constant misses 0.3 ns at ss, and the PFD
 reset pulse reaches 72 ps at ss_hot with every wire load doubled, against a 60 ps aim.
 
-The jitter budget (the ring's ISF, the pump's .noise and the modulator's noise), the
-pump-and-sampler spur bench and the regulator-and-ring supply bench are not built, so the jitter,
-spur and supply rows have no figure. The planted sampler slip that must fail the spur row waits for
+The jitter budget (the ring's ISF, the pump's .noise and the modulator's noise) and the
+pump-and-sampler spur bench are not built, so the jitter and spur rows have no figure. The planted sampler slip that must fail the spur row waits for
 the spur bench. The logic has not been through the OpenROAD flow, so the setup, hold and routing
 rows have no figure either, and the planted one-corner repair that must fail the hold-slack row
 waits for the flow.

@@ -87,10 +87,44 @@ Slow bands at slow and cold
    The ring bench failed at the slow-and-cold crossing because the slowest bands run under 2 GHz
    there and gave only three edges in the first window. Fix: the bench accepts two whole periods.
 
-Regulator targets (open)
-   At tt the regulator passes 0.30 mV of a 10 mV, 50 MHz rail sine to vreg (0.25 mV budget), and at
-   ss_hot vreg sits 38 mV above 1.3 vctrl at vlo. Both come from the error amplifier's low gain. Not
-   fixed. A cascode or a second stage would raise it.
+First regulator against the jitter and supply budgets
+   The first regulator (a 20 uA-a-side pair with 20 kOhm and 5 kOhm loads, a 192-fin pass device,
+   a 30 kOhm over 100 kOhm divider, 10 pF on vreg and a 40 uA bleed) missed every budget that
+   follows it. Referred to vctrl its noise was 22.4 nV/rtHz from 1 to 100 MHz at tt, about 9.2 ps
+   through the loop against its 1.0 ps line, because the divider's 23 kOhm alone gives 19.5 nV/rtHz.
+   It passed 0.81, 1.51 and 0.33 mV of a 10 mV, 50 MHz rail sine to vreg at tt, ss_hot and ff_cold,
+   and vreg sat at 549.7 mV with the ring stopped and 515.0 mV running at ss_hot, so every restart
+   began 11 percent fast. All three come from an error amplifier whose single-ended gain is only
+   gm R / 2 with a resistive load that must drop the pass device's whole Vsg, about 2 at ss_hot,
+   which also made vreg follow the tail current. A larger decap alone would have put the regulator's
+   pole near 6.7 MHz inside the PLL's loop (Design review, RV4-3 to RV4-6 and RV4-9).
+
+   The regulator that replaced it keeps the PMOS pass device but changes everything around it. The
+   pair runs 1.5 mA a side in weak inversion (1536 fins, six times minimum length), its load is a
+   PMOS mirror of three quarters plus 1 kOhm to the rail, so the gain doubles, the tail's noise and
+   ripple mostly cancel at the gate and the resistor drops only a quarter of the current, and the
+   pass gate still follows the rail. The divider is 100 Ohm over 333 Ohm (77 Ohm Thevenin), which
+   also holds a 1.2 mA standing load, so vreg moves by microvolts between the ring stopped and running.
+   The pass device is 3072 fins at twice minimum length, in weak inversion at every corner, so its
+   gds stays low with about 150 mV across it at ss_hot. The tail's mirror gate is filtered (50 kOhm,
+   40 pF), because the bias block's own noise and rail ripple, multiplied by the mirror of 200 to 300 times, were
+   the largest noise source of an early version of this design (2.1 nV/rtHz at 5 MHz).
+
+Diode load that starved the feedback side
+   The first mirror tried had a 256-fin diode, which dropped 0.3 V at ss_hot and left the feedback
+   transistor near triode. Its drain followed the rail, its gds carried the ripple onto the tail
+   node, and the pair amplified it onto the pass gate, which then moved 22 percent more than the
+   rail. vreg carried 0.3 to 0.8 mV of the 10 mV sine at ss_hot whatever the loop gain at 50 MHz
+   (1.7 to 4.8 across the sizes tried). Fix: a diode as wide as the pair (1024 fins then, 1536 in
+   the kept design), after which the gate followed the rail within 2 percent.
+
+Ring enables on the rail
+   With the new regulator vreg carried only 0.02 to 0.08 mV of the rail sine, yet the ring's output
+   still moved 5.9 ps peak to peak at tt with the sine on the ring's own supply pin alone. Cause: the
+   NMOS enables of the three stages had their gates on the rail (two tied, one from an inverter on
+   the rail), so the sine modulated their resistance. Fix: the gates take vreg, as the PMOS enables'
+   Vsg already did, and the enables grow from 128 to 160 fins to keep the ring's speed (6.639 GHz
+   against 6.624 GHz at tt in band 5 at vctrl 0.418 V). The ring's share then fell to 0.01 ps.
 
 Sampler and loop filter
 -----------------------

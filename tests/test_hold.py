@@ -2,10 +2,13 @@
 
 import math
 
+import numpy as np
 import pytest
 
-from weymark.hold import Hold, curve, hold_case, margin_mv, pick_band, side_needed, vctrl_for, worst
+from weymark.hold import (Hold, curve, hold_case, level_frequencies, margin_mv, pick_band, side_needed, vctrl_for,
+                          worst)
 from weymark.measure import MeasureError
+from weymark.ring import frequency_ghz
 
 V_LOW, V_HIGH = 0.34, 0.42
 GRID = (0.28, 0.31, 0.34, 0.38, 0.42, 0.45, 0.48)
@@ -167,3 +170,46 @@ def test_worst_of_nothing_or_nan_raises():
         worst({"n20": Hold(3, 0.38, 0.40, float("nan"), False)})
     with pytest.raises(MeasureError):
         worst({"n20": 12.0})
+
+
+# staircase reads
+
+def staircase(spans, levels, tau, excess=0.11, gain=1.5, ripple=2e-3, vdd=0.7, spacing=2e-12):
+    """vreg and a ring tap over a climbing staircase. Each level's vreg starts `excess` over its own value
+    and decays with tau, and the ring's frequency moves `gain` times vreg's relative change."""
+    time = np.linspace(0, spans[-1][1], int(round(spans[-1][1] / spacing)) + 1)
+    vreg = np.full_like(time, levels[0][0] * (1 + excess))
+    ghz = np.zeros_like(time)
+    for (since, _), (volts, settled) in zip(spans, levels):
+        on = time >= since
+        vreg[on] = volts * (1 + excess * np.exp(-(time[on] - since) / tau))
+        ghz[on] = settled * (1 + gain * (vreg[on] / volts - 1))
+    phase = np.concatenate(([0.0], np.cumsum((ghz[1:] + ghz[:-1]) / 2 * np.diff(time) * 1e9)))
+    return time, vreg + ripple * np.sin(2 * np.pi * phase), vdd / 2 * (1 + np.sin(2 * np.pi * (phase - 0.25)))
+
+
+LEVELS = ((0.44, 3.0), (0.47, 3.5), (0.50, 4.0))
+
+
+def test_staircase_levels_read_once_vreg_has_settled():
+    spans = [(65e-12, 12e-9), (12.02e-9, 21e-9), (21.02e-9, 30e-9)]
+    time, vreg, tap = staircase(spans, LEVELS, 0.9e-9, excess=0.03)
+    found = level_frequencies(time, tap, vreg, 0.35, spans, 1e-4)
+    assert found == pytest.approx([3.0, 3.5, 4.0], rel=1e-4)
+
+
+def test_staircase_with_a_slow_vreg_fails_where_the_fixed_window_read_it():
+    # The old timing: levels of 4.5, 3 and 3 ns, each read over its last 1.2 ns.
+    spans = [(65e-12, 4.5e-9), (4.52e-9, 7.5e-9), (7.52e-9, 10.5e-9)]
+    time, vreg, tap = staircase(spans, LEVELS, 0.9e-9, excess=0.03)
+    fixed = [frequency_ghz(time, tap, 0.35, end - 1.2e-9, end, least=3) for _, end in spans]
+    assert fixed[1] / 3.5 - 1 > 1e-3
+    with pytest.raises(MeasureError, match="settle"):
+        level_frequencies(time, tap, vreg, 0.35, spans, 1e-4)
+
+
+def test_staircase_needs_three_edges_after_the_settled_time():
+    spans = [(65e-12, 12e-9), (12.02e-9, 21e-9)]
+    time, vreg, tap = staircase(spans, ((0.44, 0.3), (0.47, 3.5)), 0.9e-9, excess=0.03)
+    with pytest.raises(MeasureError, match="12.00 ns"):
+        level_frequencies(time, tap, vreg, 0.35, spans, 1e-4)

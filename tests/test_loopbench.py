@@ -191,7 +191,57 @@ def test_open_loop_deck_forces_vctrl_on_the_oscillator(tmp_path):
     assert str(lb.OSCILLATOR) in text and str(lb.FIXTURE) not in text
     assert "Vforce vctrl 0 pwl" in text
     assert text.count("tran 1p") == 2 and "alterparam band=8" in text
-    assert "search_1.txt" in text
+    assert "wrdata search_1.txt v(clk_out) v(vreg)" in text
+
+
+def regulated_clock(time, segments, tau, excess=0.11, gain=1.5, ripple=2e-3):
+    """vreg and a clock that follows it. Each (start, vreg level, settled GHz) segment starts `excess` over
+    its level and decays with tau, and the ring's frequency moves `gain` times vreg's relative change.
+    The ring stands still before the first segment."""
+    vreg = np.full_like(time, segments[0][1] * (1 + excess))
+    ghz = np.zeros_like(time)
+    for start, level, settled in segments:
+        on = time >= start
+        vreg[on] = level * (1 + excess * np.exp(-(time[on] - start) / tau))
+        ghz[on] = settled * (1 + gain * (vreg[on] / level - 1))
+    phase = np.concatenate(([0.0], np.cumsum((ghz[1:] + ghz[:-1]) / 2 * np.diff(time) * 1e9)))
+    clock = VDD / 2 * (1 + np.sin(2 * np.pi * (phase - 0.25)))
+    return vreg + ripple * np.sin(2 * np.pi * phase), clock
+
+
+def sweep_table(tau):
+    time = np.arange(0, lb.STOP_OPEN + 0.5e-12, 1e-12)
+    segments = ((lb.STOP_RELEASE, 0.44, 5.0), (lb.SEGMENT + 50e-12, 0.52, 6.2))
+    vreg, clock = regulated_clock(time, segments, tau)
+    return Table({"time": time, "v(clk_out)": clock, "v(vreg)": vreg})
+
+
+def test_sweep_reads_each_level_once_vreg_has_settled():
+    table = sweep_table(0.9e-9)
+    low, high = lb.measure_sweep(table, 3, (0.32, 0.40), VDD)
+    assert (low.band, low.vctrl, high.vctrl) == (3, 0.32, 0.40)
+    assert low.f_ghz == pytest.approx(5.0, rel=10e-6)
+    assert high.f_ghz == pytest.approx(6.2, rel=10e-6)
+    # the fixed windows of before, 4 to 6.5 ns after the restart and the step, read hundreds of ppm fast
+    edges = lb.measure.crossings(table["time"], table["v(clk_out)"], VDD / 2, "rise")
+    assert lb.frequency_ghz(edges, 4e-9, 6.5e-9) / 5.0 - 1 > 300e-6
+    assert lb.frequency_ghz(edges, lb.SEGMENT + 4e-9, lb.SEGMENT + 6.5e-9) / 6.2 - 1 > 300e-6
+
+
+def test_sweep_fails_when_vreg_settles_too_slowly_or_is_missing():
+    with pytest.raises(MeasureError, match="settle"):
+        lb.measure_sweep(sweep_table(2e-9), 3, (0.32, 0.40), VDD)
+    table = sweep_table(0.9e-9)
+    del table["v(vreg)"]
+    with pytest.raises(MeasureError, match="vreg"):
+        lb.measure_sweep(table, 3, (0.32, 0.40), VDD)
+
+
+def test_sweep_needs_edges_after_the_settled_time():
+    time = np.arange(0, lb.STOP_OPEN + 0.5e-12, 1e-12)
+    vreg, clock = regulated_clock(time, ((lb.STOP_RELEASE, 0.44, 0.2), (lb.SEGMENT + 50e-12, 0.52, 6.2)), 0.9e-9)
+    with pytest.raises(MeasureError, match="edges"):
+        lb.measure_sweep(Table({"time": time, "v(clk_out)": clock, "v(vreg)": vreg}), 3, (0.32, 0.40), VDD)
 
 
 def pair_table(phases_ps, vctrl_end, count=22, cycles=30):
@@ -262,12 +312,16 @@ def test_deck_sets_every_fixture_parameter(tmp_path):
 
 # lock-point decks of the loop bench
 
-def gain_table(f_high, f_low, stop=bench.GAIN_STOP):
-    """clk_out at f_high until the gain deck's switch and at f_low after it."""
-    time = np.arange(0, stop, 1e-12)
+def gain_table(f_high, f_low, stop=bench.GAIN_STOP, tau=0.3e-9):
+    """clk_out at f_high until the gain deck's switch and at f_low after it, with vreg settling at tau
+    from its start and from the switch."""
+    time = np.arange(0, stop + 0.5e-12, 1e-12)
     high = np.arange(0.2e-9, bench.GAIN_SWITCH, 1 / f_high)
     low = high[-1] + 1 / f_low + np.arange(0, stop, 1 / f_low)
-    return Table({"time": time, "v(clk_out)": square(time, np.concatenate([high, low[low < stop - 0.1e-9]]), 60e-12)})
+    after = time >= bench.GAIN_SWITCH
+    vreg = np.where(after, 0.50 + 0.01 * np.exp(-(time - bench.GAIN_SWITCH) / tau), 0.51 * (1 - np.exp(-time / tau)))
+    return Table({"time": time, "v(clk_out)": square(time, np.concatenate([high, low[low < stop - 0.1e-9]]), 60e-12),
+                  "v(vreg)": vreg})
 
 
 def test_lock_gain_known_answer():
@@ -279,6 +333,12 @@ def test_lock_gain_known_answer():
         bench.lock_gain(table, VDD, 0.35, 0.36)
     with pytest.raises(MeasureError):
         bench.lock_gain(gain_table(5.4e9, 5.6e9), VDD, 0.36, 0.35)
+
+
+def test_lock_gain_fails_while_vreg_still_moves():
+    # a 2 ns regulator leaves 1e-4 of vreg unsettled into the second level's last fifth
+    with pytest.raises(MeasureError, match="settle"):
+        bench.lock_gain(gain_table(5.6e9, 5.4e9, tau=2e-9), VDD, 0.36, 0.35)
 
 
 def test_lock_gain_needs_both_windows():
@@ -296,8 +356,9 @@ def test_gain_deck_holds_the_higher_level_first(tmp_path):
     assert ".param vhigh=0.355\n" in text and ".param vlow=0.345\n" in text and ".param band=3\n" in text
     assert "pwl(0 {vhigh} 1.0000e-08 {vhigh} 1.0050e-08 {vlow})" in text
     assert f"tran 1p {bench.GAIN_STOP:.4e} 0 " in text
-    (first_start, first_stop), (second_start, second_stop) = bench.GAIN_WINDOWS
+    (first_start, first_stop), (second_start, second_stop) = bench.GAIN_LEVELS
     assert first_stop <= bench.GAIN_SWITCH < second_start and second_stop <= bench.GAIN_STOP
+    assert "wrdata gain.txt v(clk_out) v(vreg)" in text
 
 
 PUMP_LOG = """Note: Starting true gmin stepping
@@ -338,12 +399,14 @@ def test_loop_params_take_the_measured_gain_and_currents():
     assert params.cs == pytest.approx(lb.CS * 1.15) and params.n == lb.N
 
 
-def release_table(offset_ps, f_free=5.51e9):
+def release_table(offset_ps, f_free=5.51e9, vreg_tau=0.5e-9):
     """A release run whose ring runs f_free before the first pair, and whose first div edge sits
-    offset_ps after its refd edge."""
+    offset_ps after its refd edge. vreg comes down from 10 % over its level after the restart with
+    vreg_tau, and carries the ring's ripple."""
     table = lock_table(cycles=3, first_div=FIRST_DIV + offset_ps * 1e-12)
     time = table["time"]
     table["v(clk_out)"] = square(time, np.arange(0.2e-9, time[-1], 1 / f_free), 40e-12)
+    table["v(xpll.vreg)"] = 0.45 * (1 + 0.1 * np.exp(-time / vreg_tau)) + 2e-3 * np.sin(2 * np.pi * f_free * time)
     return table
 
 
@@ -386,6 +449,18 @@ def test_release_reads_the_ring_just_before_the_first_pair():
     assert before > 5 * expected
     early = lb.frequency_ghz(decaying_clock(time, f_final, 0.11, 2e-9), 5e-9, 12.5e-9) * 1e9
     assert early / f_final - 1 == pytest.approx(mean_excess(0.11, 2e-9, 5e-9, 12.5e-9), rel=0.05)
+
+
+def test_release_read_waits_for_vreg_to_settle():
+    # The read starts near 9.7 ns and the check's last fifth near 7.8 ns. A 1.5 ns decay reaches
+    # 2e-5 of vreg's level near 12.8 ns, and 0.6 ns near 5.1 ns.
+    with pytest.raises(MeasureError, match="not settled"):
+        lb.release_figures(release_table(-30, vreg_tau=1.5e-9), VDD)
+    assert lb.release_figures(release_table(-30, vreg_tau=0.6e-9), VDD).f_free_hz == pytest.approx(5.51e9, rel=1e-4)
+    table = release_table(-30)
+    del table["v(xpll.vreg)"]
+    with pytest.raises(MeasureError, match="vreg"):
+        lb.release_figures(table, VDD)
 
 
 def test_first_pair_error_reads_the_run_itself():

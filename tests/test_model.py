@@ -4,8 +4,10 @@ import math
 import numpy as np
 import pytest
 
+from benches import model as bench
 from weymark import model
-from weymark.measure import MeasureError
+from weymark.measure import MeasureError, read_table
+from weymark.ring import frequency_ghz
 
 R1 = 680
 KVCO = 31e9
@@ -167,3 +169,79 @@ def test_settling_cycles_refuses_garbled_input():
         model.settling_cycles(params, 50e-12, limit_ppm=0)
     with pytest.raises(MeasureError):
         model.settling_cycles(params, 50e-12, most=20)
+
+
+# ring and regulator reads of the model bench
+
+VDD = 0.7
+
+
+def ring_record(segments, tau, stop, excess=0.03, gain=1.5, ripple=2e-3, spacing=2e-12, pole_hz=None):
+    """Time, a ring tap and vreg. Each (start, vreg, GHz) segment's vreg starts `excess` over its value and
+    decays with tau, or with pole_hz after a later segment's step. The ring's frequency moves `gain` times
+    vreg's relative change."""
+    time = np.linspace(0, stop, int(round(stop / spacing)) + 1)
+    vreg = np.full_like(time, segments[0][1] * (1 + excess))
+    ghz = np.zeros_like(time)
+    previous = None
+    for start, volts, settled in segments:
+        on = time >= start
+        if previous is None or pole_hz is None:
+            vreg[on] = volts * (1 + excess * np.exp(-(time[on] - start) / tau))
+        else:
+            vreg[on] = volts + (previous - volts) * np.exp(-(time[on] - start) * 2 * math.pi * pole_hz)
+        ghz[on] = settled * (1 + gain * (vreg[on] / volts - 1))
+        previous = volts
+    phase = np.concatenate(([0.0], np.cumsum((ghz[1:] + ghz[:-1]) / 2 * np.diff(time) * 1e9)))
+    return time, VDD / 2 * (1 + np.sin(2 * np.pi * (phase - 0.25))), vreg + ripple * np.sin(2 * np.pi * phase)
+
+
+def write_record(path, time, tap, vreg):
+    np.savetxt(path, np.column_stack((time, tap, vreg)), header="time v(div) v(vreg)", comments="")
+
+
+def write_bands(folder, tau):
+    for band in range(16):
+        low, high = 3.0 + 0.2 * band, 4.0 + 0.25 * band
+        record = ring_record(((bench.RESTART, 0.44, low), (bench.STEP_AT, 0.52, high)), tau, bench.BAND_STOP)
+        write_record(folder / f"ring_band{band}.txt", *record)
+
+
+def test_ring_figures_read_every_band_once_vreg_has_settled(tmp_path):
+    write_bands(tmp_path, 0.9e-9)
+    f_lo, f_hi = bench.ring_figures(tmp_path, VDD)
+    assert f_lo == pytest.approx([(3.0 + 0.2 * band) * 1e9 for band in range(16)], rel=1e-4)
+    assert f_hi == pytest.approx([(4.0 + 0.25 * band) * 1e9 for band in range(16)], rel=1e-4)
+
+
+def test_ring_figures_refuse_a_vreg_that_the_fixed_windows_would_have_read(tmp_path):
+    # With a 2 ns decay the old window, 3.5 to 5.5 ns after the restart, reads the ring about 0.5 % fast,
+    # and vreg reaches 1e-4 of its level near 11.4 ns, past the start of the first level's last fifth.
+    write_bands(tmp_path, 2e-9)
+    table = read_table(tmp_path / "ring_band0.txt")
+    fixed = frequency_ghz(table["time"], table["v(div)"], VDD / 2, 3.5e-9, 5.5e-9, least=3)
+    assert fixed / 3.0 - 1 > 3e-3
+    with pytest.raises(MeasureError, match="band 0"):
+        bench.ring_figures(tmp_path, VDD)
+
+
+def write_step(folder, pole_hz, stop=33e-9):
+    segments = ((bench.RESTART, 0.48, 3.0), (bench.STEP_AT, 0.48 + 1.06 * bench.SMALL_STEP, 3.02))
+    write_record(folder / "ring_step.txt", *ring_record(segments, 0.9e-9, stop, pole_hz=pole_hz))
+
+
+@pytest.mark.parametrize("pole_hz", [40e6, 150e6])
+def test_regulator_pole_is_fitted_over_five_time_constants(tmp_path, pole_hz):
+    write_step(tmp_path, pole_hz)
+    pole, gain = bench.regulator_pole(tmp_path, VDD)
+    assert pole == pytest.approx(pole_hz, rel=0.03)
+    assert gain == pytest.approx(1.06, rel=0.02)
+
+
+def test_regulator_pole_fails_on_a_pole_too_slow_for_the_run(tmp_path):
+    write_step(tmp_path, 25e6)
+    with pytest.raises(MeasureError, match="time constants"):
+        bench.regulator_pole(tmp_path, VDD)
+    (tmp_path / "ring_step.txt").write_text("time v(div) v(vreg)\n0 0.1 oops\n")
+    with pytest.raises(MeasureError):
+        bench.regulator_pole(tmp_path, VDD)

@@ -43,3 +43,39 @@ def test_table_replaces_only_between_markers():
     text = f"head\n{results.DATASHEET_BEGIN}\n\nold\n\n{results.DATASHEET_END}\ntail\n"
     new = results.replace_between(text, results.DATASHEET_BEGIN, results.DATASHEET_END, ["new"], "doc")
     assert new == f"head\n{results.DATASHEET_BEGIN}\n\nnew\n\n{results.DATASHEET_END}\ntail\n"
+
+
+def write_logs(root, skip=None):
+    """reg and supply logs at every corner and wire load, each figure a distinct number."""
+    names = {"reg": set(), "supply": set()}
+    for _, bench, row in results.REGULATOR_ROWS:
+        for name in row:
+            owner, _, plain = name.rpartition(":")
+            names[owner or bench].add(plain)
+    for offset, corner in enumerate(results.LOOP_CORNERS):
+        for suffix, _ in results.REGULATOR_COLUMNS:
+            for bench, wanted in names.items():
+                folder = root / "spec" / bench / f"{corner}{suffix}"
+                folder.mkdir(parents=True)
+                if (bench, corner, suffix) == skip:
+                    continue
+                text = "".join(f"{name} = {bench}{offset}{suffix}{name}\n" for name in sorted(wanted))
+                (folder / "command.log").write_text(text)
+
+
+def test_regulator_tables_keep_corners_and_wire_loads_apart(tmp_path):
+    write_logs(tmp_path)
+    lines = results.regulator_tables(tmp_path, "the run")
+    assert sum(line.startswith(".. list-table::") for line in lines) == 2
+    at = lines.index("   * - pj_pp_ps, supply jitter after the loop (limit 12)")
+    assert lines[at + 1:at + 4] == ["     - supply0pj_pp_ps", "     - supply1pj_pp_ps", "     - supply2pj_pp_ps"]
+    doubled = lines.index("   * - pj_pp_ps, supply jitter after the loop (limit 12)", at + 1)
+    assert lines[doubled + 1] == "     - supply0_cwire_3e-16pj_pp_ps"
+    cpu = lines.index("   * - CPU of the reg and supply benches, s")
+    assert lines[cpu + 2] == "     - reg1cpu_s, supply1cpu_s"
+
+
+def test_regulator_tables_fail_without_a_log(tmp_path):
+    write_logs(tmp_path, skip=("supply", "ss_hot", "_cwire_3e-16"))
+    with pytest.raises(ValueError, match="no supply log at ss_hot_cwire_3e-16"):
+        results.regulator_tables(tmp_path, "run")

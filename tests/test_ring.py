@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from weymark.measure import MeasureError
-from weymark.ring import band_ends, frequency_ghz, gain_ghz_per_v, pick_band, range_figures
+from weymark.ring import band_ends, frequency_ghz, gain_ghz_per_v, pick_band, range_figures, settled_read
 
 
 def ladder(bands=16, top=8.0, step=0.25, span=1.0):
@@ -109,3 +109,40 @@ def test_gain_sign_and_size():
     assert gain_ghz_per_v(0.39, 5.8, 0.37, 5.2) == pytest.approx(30.0)
     with pytest.raises(MeasureError):
         gain_ghz_per_v(0.38, 5.2, 0.38, 5.8)
+
+
+def regulated_clock(time, segments, tau, excess=0.11, gain=1.5, ripple=2e-3, vdd=0.7):
+    """vreg and a ring tap that follows it. Each (start, vreg level, settled GHz) segment starts `excess`
+    over its level and decays with tau, and the ring's frequency moves `gain` times vreg's relative
+    change. The ring stands still before the first segment."""
+    vreg = np.full_like(time, segments[0][1] * (1 + excess))
+    ghz = np.zeros_like(time)
+    for start, level, settled in segments:
+        on = time >= start
+        vreg[on] = level * (1 + excess * np.exp(-(time[on] - start) / tau))
+        ghz[on] = settled * (1 + gain * (vreg[on] / level - 1))
+    phase = np.concatenate(([0.0], np.cumsum((ghz[1:] + ghz[:-1]) / 2 * np.diff(time) * 1e9)))
+    return vreg + ripple * np.sin(2 * np.pi * phase), vdd / 2 * (1 + np.sin(2 * np.pi * (phase - 0.25)))
+
+
+def test_settled_read_waits_for_vreg():
+    time = np.linspace(0, 12e-9, 12001)
+    vreg, tap = regulated_clock(time, ((65e-12, 0.44, 4.0),), 0.9e-9)
+    ghz, start = settled_read(time, tap, vreg, 0.35, 65e-12, 12e-9, 1e-4)
+    # 11 % over the level decays to 1e-4 after 0.9 ns times ln(1100)
+    assert start == pytest.approx(65e-12 + 0.9e-9 * math.log(1100), abs=30e-12)
+    assert ghz == pytest.approx(4.0, rel=1e-4)
+    # the fixed window of before, 1.8 to 4 ns, reads the ring well over 0.1 % fast
+    assert frequency_ghz(time, tap, 0.35, 1.8e-9, 4e-9, least=3) / 4.0 - 1 > 3e-3
+
+
+def test_settled_read_fails_on_a_slow_vreg_or_too_few_edges():
+    time = np.linspace(0, 12e-9, 12001)
+    vreg, tap = regulated_clock(time, ((65e-12, 0.44, 4.0),), 2e-9)
+    with pytest.raises(MeasureError, match="settle"):
+        settled_read(time, tap, vreg, 0.35, 65e-12, 12e-9, 1e-4)
+    vreg, tap = regulated_clock(time, ((65e-12, 0.44, 0.3),), 0.9e-9)
+    with pytest.raises(MeasureError, match="edges"):
+        settled_read(time, tap, vreg, 0.35, 65e-12, 12e-9, 1e-4, least=3)
+    with pytest.raises(MeasureError):
+        settled_read(time, tap, vreg[:-1], 0.35, 65e-12, 12e-9, 1e-4)

@@ -6,6 +6,7 @@ from collections import namedtuple
 import numpy as np
 
 from weymark.measure import MeasureError
+from weymark.ring import settled_read
 
 # The pump and the regulator stay linear at least this far beyond both window ends.
 LINEAR_BEYOND_V = 0.06
@@ -158,3 +159,16 @@ def worst(cases):
         _number(margin, f"case {label} margin")
     label = min(cases, key=lambda key: cases[key].margin_mv)
     return label, cases[label]
+
+
+def level_frequencies(time, div, vreg, threshold, spans, fraction):
+    """Ring frequency in GHz of each (since, end) level of a staircase run, each read from the moment
+    vreg has settled to `fraction` of its final value to the level's end, with three edges at least."""
+    frequencies = []
+    for since, end in spans:
+        try:
+            frequency, _ = settled_read(time, div, vreg, threshold, since, end, fraction, least=3)
+        except MeasureError as err:
+            raise MeasureError(f"level ending at {end * 1e9:.2f} ns: {err}") from None
+        frequencies.append(frequency)
+    return frequencies

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from weymark import measure, oppoint
+from weymark import measure, oppoint, settle
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -269,11 +269,16 @@ def operating_point_route():
 
 # open-loop search on the oscillator alone
 
-# The ring settles with a time constant near 1 ns after its start and after the vctrl step at
-# ss_hot, so each level is read from 4 ns after either.
-SEGMENT = 6.5e-9
-STOP_OPEN = 13e-9
-WINDOWS = ((4e-9, 6.5e-9), (10.5e-9, 13e-9))
+# Each band's run restarts the ring at 0.1 ns with vctrl at vlo and steps it to vhi at SEGMENT. A
+# level is read from the moment vreg has settled up to the step or the end of the run.
+# The ring's frequency moves about 1.5 times vreg's relative change, so vreg within 5e-6 of its
+# final value leaves under 10 ppm on the ring where a read starts, well inside the few tens of ppm
+# that the lock point needs. vreg must get there within the first four fifths of its level, about
+# 12.7 ns after the restart and 9.6 ns after the step, or the run fails.
+LOCK_FRACTION = 5e-6
+SEGMENT = 16e-9
+STOP_OPEN = 28e-9
+VREG = "v(vreg)"
 
 
 def open_loop_deck(includes, sweeps, data_prefix, stop=STOP_OPEN):
@@ -281,13 +286,13 @@ def open_loop_deck(includes, sweeps, data_prefix, stop=STOP_OPEN):
     band, (first, second) = sweeps[0]
     params = {"band": band, "vfirst": first, "vsecond": second}
     body = [f"Vforce vctrl 0 pwl(0 {{vfirst}} {SEGMENT:.4e} {{vfirst}} {SEGMENT + 50e-12:.4e} {{vsecond}})"]
-    control = ["save v(clk_out)"]
+    control = [f"save v(clk_out) {VREG}"]
     for index, (band, (first, second)) in enumerate(sweeps):
         control += [f"alterparam vfirst={first:.6f}", f"alterparam vsecond={second:.6f}", f"alterparam band={band}"]
         control += [
             "reset" if index else "",
             f"tran 1p {stop:.4e} 0 {MAX_STEP:.4e}",
-            f"wrdata {data_prefix}{index}.txt v(clk_out)",
+            f"wrdata {data_prefix}{index}.txt v(clk_out) {VREG}",
             "rusage all",
             "destroy all",
         ]
@@ -301,10 +306,30 @@ def frequency_ghz(edges, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0]) / 1e9
 
 
+def settled_from(table, edges, since, stop, vreg=VREG, fraction=LOCK_FRACTION, period=None):
+    """When vreg, averaged over `period` (one ring period when not given), has settled to `fraction` of its
+    final value up to stop."""
+    try:
+        values = table[vreg]
+    except KeyError:
+        raise measure.MeasureError(f"the run saves no {vreg}") from None
+    if period is None:
+        late = edges[(edges >= (since + stop) / 2) & (edges <= stop)]
+        if len(late) < 3:
+            raise measure.MeasureError(f"the output clock has {len(late)} edges between {(since + stop) / 2:.3g} and "
+                                       f"{stop:.3g} s, too few for its period")
+        period = float(np.median(np.diff(late)))
+    return settle.settled_after(table["time"], values, since, stop, fraction, period)
+
+
 def measure_sweep(table, band, voltages, vdd):
-    """The two points of one band's run."""
+    """The two points of one band's run, each read from vreg's settled time to the end of its level."""
     edges = measure.crossings(table["time"], table["v(clk_out)"], vdd / 2, "rise")
-    return [Point(band, volts, frequency_ghz(edges, *window)) for volts, window in zip(voltages, WINDOWS)]
+    points = []
+    for volts, (since, stop) in zip(voltages, ((STOP_RELEASE, SEGMENT), (SEGMENT + 50e-12, STOP_OPEN))):
+        start = settled_from(table, edges, since, stop)
+        points.append(Point(band, volts, frequency_ghz(edges, start, stop)))
+    return points
 
 
 def run_sweeps(folder, name, includes, vdd, sweeps):
@@ -437,6 +462,7 @@ def logic_lock_point(folder, includes, vdd, log=print):
 
 # closed loop from the lock point
 
+RING_VREG = "v(xpll.vreg)"
 LOCK_SAVES = "v(div) v(rstb) v(xpll.rstb_refd) v(ref) v(xpll.refd) v(xpll.vctrl) v(xpll.phis) v(xpll.up) v(xpll.dn) vdd#branch"
 
 
@@ -452,7 +478,7 @@ def closed_deck(title, includes, start, stop_time, data_file, step=0.0, clock=Fa
     the fixture's own moment."""
     params = {**start_params(start, step), "stop_release": STOP_RELEASE + start.delay,
               "lsen_on": LSEN_ON + start.delay}
-    saves = ("v(clk_out) " if clock else "") + LOCK_SAVES
+    saves = (f"v(clk_out) {RING_VREG} " if clock else "") + LOCK_SAVES
     control = [f"save {saves}", f"tran 1p {stop_time:.4e} 0 {max_step:.4e}"]
     control += ["rusage all", f"wrdata {data_file} {saves}"]
     return deck(title, includes, params, control=control)
@@ -566,10 +592,17 @@ def write_transient(path, rows):
 # whole deck over the reference period that ends at the first div edge, before any pump pulse. At
 # ss_hot the ring restarts 11 % fast and is still about 200 ppm above its final frequency 8 to 12 ns
 # after the restart, so a read from 5 ns on ran 250 ppm ahead of the ring that the first edge pair
-# meets. The period before that one is read too, and their difference is how far the restart had
-# still to go.
+# meets. The period before that one is read too, unchecked, and their difference is how far the
+# restart had still to go.
 RELEASE_STOP = FIRST_PAIR_REF + 2.5e-9
 FREE_SPAN = PERIOD
+
+# The read fails unless vreg has settled from the restart before the read starts. The reference's
+# edges kick vctrl by about 30 uV each cycle and the regulator follows them within a ring period, so
+# vreg is averaged over one reference period, the span that the read itself covers, and must then lie
+# within 2e-5 of its level just before the read. That leaves at most 30 ppm on the ring where the read
+# starts, the share that the chain allows this read, and it catches a slow regulator by far.
+RELEASE_FRACTION = 2e-5
 
 
 @dataclass
@@ -581,11 +614,22 @@ class Release:
     f_before_hz: float = float("nan")
 
 
-def free_frequency_hz(table, vdd, first_div, periods=1):
-    """The ring's frequency over FREE_SPAN, ending `periods - 1` spans before the first div edge."""
+def free_frequency_hz(table, vdd, first_div, periods=1, settled=True):
+    """The ring's frequency over FREE_SPAN, ending `periods - 1` spans before the first div edge. With
+    `settled` vreg must have settled from the ring's restart before the span starts."""
     clock = measure.crossings(table["time"], table["v(clk_out)"], vdd / 2, "rise")
     stop = first_div - (periods - 1) * FREE_SPAN
-    return frequency_ghz(clock, stop - FREE_SPAN, stop) * 1e9
+    start = stop - FREE_SPAN
+    if settled:
+        if len(clock) < 1:
+            raise measure.MeasureError("the output clock never rises")
+        try:
+            settled_from(table, clock, float(clock[0]), start, vreg=RING_VREG, fraction=RELEASE_FRACTION,
+                         period=PERIOD)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"the ring's restart has not settled before its read at {start * 1e9:.2f} ns: "
+                                       f"{error}") from None
+    return frequency_ghz(clock, start, stop) * 1e9
 
 
 def release_figures(table, vdd):
@@ -598,7 +642,8 @@ def release_figures(table, vdd):
         raise measure.MeasureError(f"the divider's retimed release rises {len(released)} times, expected once")
     first = float(divided[0])
     return Release(float(offset), free_frequency_hz(table, vdd, first), first,
-                   float(divided[0] - offset - released[0]), free_frequency_hz(table, vdd, first, periods=2))
+                   float(divided[0] - offset - released[0]),
+                   free_frequency_hz(table, vdd, first, periods=2, settled=False))
 
 
 def first_pair_error_ppm(table, vdd):

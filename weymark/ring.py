@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from weymark.measure import MeasureError, crossings
+from weymark.settle import settled_after
 
 BANDS = 16
 
@@ -17,6 +18,27 @@ def frequency_ghz(t, v, level, t_start, t_stop, least=4):
         raise MeasureError(f"{len(edges)} rising edges between {t_start:.3g} and {t_stop:.3g} s, "
                            f"need {least}")
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e9
+
+
+def ring_period(edges, start, stop):
+    """Median spacing of the edges inside [start, stop], the span of vreg's moving mean."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 3:
+        raise MeasureError(f"{len(inside)} ring edges between {start:.3g} and {stop:.3g} s, need 3 for its period")
+    return float(np.median(np.diff(inside)))
+
+
+def settled_read(t, v, vreg, level, since, stop, fraction, least=4):
+    """Frequency in GHz from the first time after `since` at which vreg has settled to `fraction` of its
+    final value up to `stop`, and that time.
+
+    vreg is averaged over one ring period, taken from the edges in the later half of the span, so that
+    the ring's own ripple drops out.
+    """
+    edges = crossings(t, v, level, "rise")
+    period = ring_period(edges, (since + stop) / 2, stop)
+    start = settled_after(t, vreg, since, stop, fraction, period)
+    return frequency_ghz(t, v, level, start, stop, least), start
 
 
 def _frequency(value, what):

@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 .param vlo={0.486*vdd} vhi={0.6*vdd} vmid={0.543*vdd}
-.param b0=0 b1=0 b2=0 b3=0 small=0 tstep=5.5n
+.param b0=0 b1=0 b2=0 b3=0 small=0 tstep=12n
 
 * vctrl through a source impedance, from vlo to vhi or 5 mV up from the middle tap
 .param vfirst={vlo + small*(vmid - vlo)} vsecond={vhi + small*(vmid + 5m - vhi)}
@@ -26,21 +26,21 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam b2=$&bit2
   alterparam b3=$&bit3
   reset
-  tran 1p 11n 0 3p
+  tran 1p 22n 0 3p
   wrdata ring_band{$band}.txt v(div) v(vreg)
   destroy all
 end
 
-* The regulator only sinks through the ring, so at the slow corner it is still coming down from
-* its start-up overshoot at 4 ns. The small step waits until 10 ns.
+* The small step comes once vreg has settled from the restart, as for the bands. The run lasts
+* 21 ns past the step, five time constants of a 38 MHz pole, and a slower pole fails the bench
+* rather than reading fast.
 alterparam b0=0
 alterparam b1=0
 alterparam b2=0
 alterparam b3=1
 alterparam small=1
-alterparam tstep=10e-9
 reset
-tran 1p 14n 0 3p
+tran 1p 33n 0 3p
 wrdata ring_step.txt v(div) v(vreg)
 quit
 .endc

@@ -1,0 +1,136 @@
+"""Supply jitter: the output's time-interval error and the supply's tone at the modulation frequency."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from weymark.measure import MeasureError, _edges, _positive, _vector, crossings
+
+LEAST_PERIODS = 4
+
+# Waveforms are resampled to this many points a modulation period (1 ps at 50 MHz) before the fit,
+# because ngspice's steps bunch at the ring's edges and would weight them.
+GRID_POINTS = 20000
+
+# An interval this far from the median period means a lost or doubled edge.
+INTERVAL_TOLERANCE = 0.25
+
+
+def _finite(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what}: not a number ({value!r})") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{what}: not finite")
+    return number
+
+
+def whole_periods(start, stop, freq, least=LEAST_PERIODS):
+    """The whole modulation periods between start and stop, at least `least` of them."""
+    freq = _positive(freq, "modulation frequency")
+    start, stop = _finite(start, "window start"), _finite(stop, "window stop")
+    # a span of exactly four periods counts four despite rounding
+    count = math.floor((stop - start) * freq + 1e-9)
+    if count < least:
+        raise MeasureError(f"{(stop - start) * 1e9:.2f} ns after {start * 1e9:.2f} ns holds {max(count, 0)} whole "
+                           f"modulation periods, need {least}")
+    return count
+
+
+def _window(start, periods, freq, least):
+    freq = _positive(freq, "modulation frequency")
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < least:
+        raise MeasureError(f"periods must be a whole number of at least {least}, got {periods!r}")
+    start = _finite(start, "window start")
+    return freq, start, start + periods / freq
+
+
+def _tone(time, values, freq, reference):
+    """Amplitude of the cosine and sine at freq in a least-squares fit that also takes an offset and a
+    slope."""
+    angle = 2 * math.pi * freq * (time - reference)
+    centred = time - time.mean()
+    basis = np.column_stack([np.ones_like(time), centred / np.ptp(time), np.cos(angle), np.sin(angle)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < 4:
+        raise MeasureError("too few points for the tone's fit")
+    return float(math.hypot(coefficients[2], coefficients[3]))
+
+
+def tie_pp(edges, freq, start, periods, least=LEAST_PERIODS):
+    """Peak to peak of the time-interval error's component at freq over `periods` whole periods from start.
+
+    The error is each edge's time less a straight line fitted to edge time against edge count, so it
+    is taken against the clock's own mean period and a carrier off its nominal frequency reads
+    nothing. The line and the tone are fitted together.
+    """
+    freq, start, stop = _window(start, periods, freq, least)
+    edges = _edges(edges, "clock edges", least=2)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 8 * periods:
+        raise MeasureError(f"{len(inside)} clock edges over {periods} modulation periods, need 8 a period")
+
+    intervals = np.diff(inside)
+    typical = np.median(intervals)
+    if inside[0] - start > 2 * typical or stop - inside[-1] > 2 * typical:
+        raise MeasureError(f"the clock's edges from {inside[0] * 1e9:.3f} to {inside[-1] * 1e9:.3f} ns do not "
+                           f"cover the window from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    if np.any(np.abs(intervals / typical - 1) > INTERVAL_TOLERANCE):
+        worst = intervals[np.argmax(np.abs(intervals / typical - 1))]
+        raise MeasureError(f"a clock interval of {worst * 1e12:.2f} ps against {typical * 1e12:.2f} ps, "
+                           f"an edge lost or doubled")
+
+    count = np.arange(len(inside), dtype=float)
+    angle = 2 * math.pi * freq * (inside - start)
+    basis = np.column_stack([np.ones_like(count), count - count.mean(), np.cos(angle), np.sin(angle)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, inside - inside[0], rcond=None)
+    if rank < 4:
+        raise MeasureError("too few clock edges for the fit")
+    return float(2 * math.hypot(coefficients[2], coefficients[3]))
+
+
+def tone_amplitude(time, values, freq, start, periods, least=LEAST_PERIODS):
+    """Amplitude of a waveform's component at freq over `periods` whole periods from start, an offset
+    and a slope fitted beside it."""
+    freq, start, stop = _window(start, periods, freq, least)
+    time = _vector(time, "time")
+    values = _vector(values, "waveform", len(time))
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time must hold two or more samples in order")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the waveform from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns does not cover "
+                           f"the window from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    grid = np.linspace(start, stop, periods * GRID_POINTS, endpoint=False)
+    return _tone(grid, np.interp(grid, time, values), freq, start)
+
+
+@dataclass
+class SupplyFigures:
+    tie_pp_s: float
+    vreg_amplitude_v: float
+    rail_amplitude_v: dict
+    periods: int
+    start: float
+    stop: float
+
+
+def figures(table, vdd, settled, freq, rails=(), clock="v(clk_out)", vreg="v(vreg)"):
+    """The time-interval error's tone (peak to peak), vreg's tone and each rail's (amplitudes), over the
+    whole modulation periods from the settled time to the end of the run."""
+    vdd = _positive(vdd, "vdd")
+    try:
+        time, clock_wave, vreg_wave = table["time"], table[clock], table[vreg]
+        rail_waves = {name: table[name] for name in rails}
+    except KeyError as error:
+        raise MeasureError(f"the run has no vector {error}") from None
+    time = _vector(time, "time")
+    if len(time) < 2:
+        raise MeasureError("the run holds fewer than two samples")
+    periods = whole_periods(settled, time[-1], freq)
+    edges = crossings(time, clock_wave, vdd / 2, "rise")
+    tie = tie_pp(edges, freq, settled, periods)
+    vreg_amplitude = tone_amplitude(time, vreg_wave, freq, settled, periods)
+    rail_amplitude = {name: tone_amplitude(time, wave, freq, settled, periods) for name, wave in rail_waves.items()}
+    return SupplyFigures(tie, vreg_amplitude, rail_amplitude, periods, float(settled), float(settled) + periods / freq)

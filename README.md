@@ -115,6 +115,7 @@ These commands set up a fresh machine and run the work:
 |---|---|
 | `make lock` | installs the Python packages, runs the ring bench and the transistor loop at the typical corner (the whole run with its 50 ps step and the run without it), and draws the plots into `plots/` |
 | `make pump-step` | runs the pump's testbench at ff_cold that reads its net charge per reference cycle against the integration method and maximum step (outside CI, about 7 CPU-minutes) |
+| `make supply-paths` | runs the supply bench at tt with the 50 MHz rail sine on one path at a time (regulator and bias, level shifters, output buffer, band lines), for the datasheet (outside CI) |
 | `make test` | installs the Python packages, runs the measurement tests (pytest), the logic's testbenches and reset test in Icarus, the Verilator lint and a Yosys synthesis that must infer no latch |
 
 The loop bench first finds the band and pump code that the logic's search and calibration rules give
@@ -123,6 +124,9 @@ puts the first div edge on its reference edge (where the edge comes late, the re
 moved onto it instead). At every corner it then runs the whole transistor loop through the settling
 that the model predicts for a 50 ps reference step, plus 40 counted cycles, beside a run without the
 step for the model agreement. Every deck of that chain integrates with trap at a 1.5 ps maximum step.
+The reg bench runs the regulator with the bias block and the running ring at the same kind of lock
+point and prints its noise through the loop equations, its pole and the ring's restart; the supply
+bench puts a 10 mV, 50 MHz sine on every supply and prints the output's jitter after the loop.
 CI runs `.ci/run`, which installs what it uses,
 calls `make test`, then `signoff run signoff/weymark.toml` whole, prints `signoff/pending`, and ends
 with its wall time and total CPU.
@@ -132,7 +136,7 @@ with its wall time and total CPU.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the levels above (`div.sp`, `pll.sp`) |
-| `benches/` | command benches (`ring.py`, `hold.py`, `loop.py`, `model.py`, `logic.py`, `divider.py`, `preset.py`, `standby.py`) with their plain decks, block testbenches in `blocks/`, the modulator's co-simulation wrapper in `cosim/` |
+| `benches/` | command benches (`ring.py`, `hold.py`, `loop.py`, `model.py`, `reg.py`, `supply.py`, `logic.py`, `divider.py`, `preset.py`, `standby.py`) with their plain decks, block testbenches in `blocks/`, the modulator's co-simulation wrapper in `cosim/` |
 | `rtl/` | the control logic (`weymark_ctrl` and its modules), the modulator and the modulus register |
 | `model/` | the real-number SystemVerilog model of the analog blocks, closed around the logic by the testbenches in `tb/` |
 | `tb/` | self-checking Icarus testbenches, the logic bench's and relock testbenches around the model |
