@@ -16,7 +16,7 @@ sys.path.insert(0, str(REPO))
 from weymark import model  # noqa: E402
 from weymark.measure import MeasureError, signoff_environment, check_log, crossings, read_table  # noqa: E402
 from weymark.ring import BANDS, ring_period, settled_read  # noqa: E402
-from weymark.settle import fit_pole, settled_after  # noqa: E402
+from weymark.settle import fit_pole, pole_bound, settled_after  # noqa: E402
 
 DECKS = REPO / "benches" / "model"
 F_REF = 250e6
@@ -161,7 +161,15 @@ def regulator_pole(folder, vdd):
     edges = crossings(time, data["v(div)"], vdd / 2, "rise")
     before = ring_period(edges, STEP_AT / 2, STEP_AT)
     settled_after(time, vreg, RESTART, STEP_AT - 20e-12, READ_FRACTION, before)
-    pole = fit_pole(time, vreg, STEP_AT, time[-1], ring_period(edges, STEP_AT, time[-1]))
+    period = ring_period(edges, STEP_AT, time[-1])
+    try:
+        pole = fit_pole(time, vreg, STEP_AT, time[-1], period)
+    except MeasureError as error:
+        # A regulator that settles within a ring period or two (about 2 GHz at ff_cold) cannot be
+        # fitted from ring-period means. The model then takes the lowest pole that settles that
+        # fast, which only adds phase lag to the loop.
+        pole = pole_bound(time, vreg, STEP_AT, time[-1], period)
+        note(f"regulator pole not fitted ({error}), bound {pole.pole_hz / 1e6:.4g} MHz used")
     gain = pole.step_volts / SMALL_STEP
     if not 0.5 < gain < 2:
         raise MeasureError(f"vreg moves {pole.step_volts * 1e3:.2f} mV for a {SMALL_STEP * 1e3:.0f} mV step")

@@ -240,11 +240,21 @@ def main():
 
     # The fit reads vreg's mean over one ring period, so a response faster than that period reads
     # only as its tail, and a pole near 1 GHz or above says no more than that the regulator is fast.
-    pole = part("pole", lambda: settle.fit_pole(table["time"], table["v(vreg)"], reads["step_at"], reads["stop"],
-                                                reads["period"]), failures)
+    # A response that cannot be fitted as one pole is given as the lowest pole that settles as fast,
+    # and reg_pole_fitted says which of the two the figure is.
+    def fitted_or_bound():
+        try:
+            return settle.fit_pole(table["time"], table["v(vreg)"], reads["step_at"], reads["stop"], reads["period"]), 1
+        except measure.MeasureError:
+            return settle.pole_bound(table["time"], table["v(vreg)"], reads["step_at"], reads["stop"], reads["period"]), 0
+
+    found = part("pole", fitted_or_bound, failures)
+    pole = None if found is None else found[0]
     if pole is not None:
         show("reg_pole_mhz", pole.pole_hz / 1e6)
-        show("reg_pole_residual_pct", pole.residual_volts / abs(pole.step_volts) * 100, 3)
+        show("reg_pole_fitted", found[1])
+        if found[1]:
+            show("reg_pole_residual_pct", pole.residual_volts / abs(pole.step_volts) * 100, 3)
         show("reg_pole_fit_step_mv", pole.step_volts * 1e3)
         show("reg_step_mv", (load["v_second"] - load["v_first"]) * 1e3)
 

@@ -240,7 +240,7 @@ def test_regulator_pole_is_fitted_over_five_time_constants(tmp_path, pole_hz):
 
 def test_regulator_pole_fails_on_a_pole_too_slow_for_the_run(tmp_path):
     write_step(tmp_path, 25e6)
-    with pytest.raises(MeasureError, match="time constants"):
+    with pytest.raises(MeasureError, match="too late"):
         bench.regulator_pole(tmp_path, VDD)
     (tmp_path / "ring_step.txt").write_text("time v(div) v(vreg)\n0 0.1 oops\n")
     with pytest.raises(MeasureError):

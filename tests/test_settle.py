@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from weymark.measure import MeasureError
+from weymark import settle
 from weymark.settle import fit_pole, moving_mean, settled_after
 
 RING_HZ = 5.5e9
@@ -199,3 +200,30 @@ def test_moving_mean_cancels_a_whole_period_of_ripple():
     centres, smooth = moving_mean(time, values, 1 / RING_HZ)
     assert centres[0] >= 0.5 / RING_HZ and centres[-1] <= time[-1] - 0.5 / RING_HZ
     assert np.max(np.abs(smooth - 0.4)) < 1e-3 * RIPPLE
+
+
+def test_pole_bound_is_below_the_true_pole_and_near_it():
+    time = np.arange(0, 40e-9, 1e-12)
+    for pole in (100e6, 400e6):
+        tau = 1 / (2 * np.pi * pole)
+        values = 0.5 + 0.005 * (time > 10e-9) * (1 - np.exp(-(time - 10e-9) / tau))
+        bound = settle.pole_bound(time, values, 10e-9, time[-1])
+        assert 0.9 * pole < bound.pole_hz <= 1.01 * pole
+        assert bound.step_volts == pytest.approx(0.005, rel=1e-3)
+
+
+def test_pole_bound_of_a_ringing_response_is_set_by_its_last_excursion():
+    time = np.arange(0, 40e-9, 1e-12)
+    after = np.clip(time - 10e-9, 0, None)
+    ringing = 0.5 + 0.005 * (time > 10e-9) * (1 - np.exp(-after / 1e-9) * np.cos(2 * np.pi * after / 2e-9))
+    slower = 0.5 + 0.005 * (time > 10e-9) * (1 - np.exp(-after / 2e-9) * np.cos(2 * np.pi * after / 2e-9))
+    assert settle.pole_bound(time, slower, 10e-9, time[-1]).pole_hz < settle.pole_bound(time, ringing, 10e-9, time[-1]).pole_hz
+
+
+def test_pole_bound_fails_on_a_flat_or_unsettled_response():
+    time = np.arange(0, 40e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        settle.pole_bound(time, np.full_like(time, 0.5), 10e-9, time[-1])
+    ramp = 0.5 + 0.001 * np.clip(time - 10e-9, 0, None) / 1e-9
+    with pytest.raises(MeasureError):
+        settle.pole_bound(time, ramp, 10e-9, time[-1])

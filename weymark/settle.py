@@ -226,3 +226,38 @@ def fit_pole(time, values, step_at, stop, period=None):
         raise MeasureError(f"the data after the step spans {span / tau:.2f} fitted time constants "
                            f"({tau:.3g} s), need {SPAN_TAUS}")
     return Pole(1 / (2 * math.pi * tau), tau, float(step), residual, float(start_volts), float(end))
+
+
+# A first-order response is within 5 % of its step after 3 time constants.
+BOUND_SHARE = 0.05
+BOUND_TAUS = 3.0
+BOUND_SPAN = 5.0
+
+
+def pole_bound(time, values, step_at, stop, period=None):
+    """Lowest single pole that a response settling as fast as this one can have, for a response too
+    fast or too far from first order to fit: 3 / (2 pi t), where t is the time after the step from
+    which the (moving-mean) response stays within 5 % of its step of its final value.
+
+    Returns a Pole whose residual is undefined (nan). Raises MeasureError when the response does not
+    move, or settles later than a fifth of the span after the step.
+    """
+    step_at = _number(step_at, "step_at")
+    start_volts = _level_before(time, values, step_at, period)
+    span_time, span_values = _span(time, values, step_at, stop, period)
+    final_from = span_time[-1] - FINAL_SHARE * (span_time[-1] - span_time[0])
+    end = _time_mean(span_time[span_time >= final_from], span_values[span_time >= final_from])
+    step = end - start_volts
+    if step == 0 or abs(step) < LEAST_MOVE * max(abs(start_volts), abs(end)):
+        raise MeasureError(f"the response does not move ({step:.3g} V)")
+    outside = np.nonzero(np.abs(span_values - end) > BOUND_SHARE * abs(step))[0]
+    if len(outside) and span_time[outside[-1]] >= final_from:
+        raise MeasureError("the response is still outside 5 % of its step in the span's last fifth")
+    settled = (span_time[outside[-1] + 1] if len(outside) else span_time[0]) - step_at
+    # As with the fit's five time constants, the flat part must be long against the settling, or a
+    # slow response whose end is still moving would read as settled.
+    if settled > (span_time[-1] - step_at) / BOUND_SPAN:
+        raise MeasureError(f"the response settles {settled * 1e9:.3g} ns after the step, too late in a "
+                           f"{(span_time[-1] - step_at) * 1e9:.3g} ns span for a bound")
+    tau = max(float(settled), 1e-15) / BOUND_TAUS
+    return Pole(1 / (2 * math.pi * tau), tau, float(step), float("nan"), float(start_volts), float(end))
