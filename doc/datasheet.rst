@@ -33,7 +33,7 @@ cycle and charges only Cs, because the sampler opened on the rising edge of the 
 branch, and it opens again at the next rising edge. vctrl moves only in that window, so the pump's
 pulses never reach the regulator directly.
 
-The regulator sets vreg to about 1.2 to 1.3 times vctrl and supplies the ring. The band code adds
+The regulator sets vreg to 1.28 to 1.30 times vctrl and supplies the ring. The band code adds
 capacitance to every stage (0 is the fastest band, 15 the slowest). The band search starts at band
 8 and steps until the settled vctrl lies inside the window (0.486 to 0.6 of vdd), and the loop bench
 finds its lock point by the same rule.
@@ -886,10 +886,10 @@ Ring and band bank
 
 From the ring bench (regulator, ring, bank and the three level shifters with their loads, every
 band at both ends of the window) in the sign-off run named in the README. Every corner reaches
-5.0 to 6.0 GHz inside the window with bands that overlap by 73 to 88 percent of a band's span. The
-gain from vctrl to frequency at the 5.5 GHz lock point is 31 GHz/V at tt, 18 at ss_hot, 35 at
-ff_cold and 41 at the slow-and-cold crossing. A band chosen at either temperature end keeps vctrl
-65 to 81 mV inside the linear range at the other end for N = 20 to 24 (hold bench).
+5.0 to 6.0 GHz inside the window with bands that overlap by 83 to 90 percent of a band's span. The
+gain from vctrl to frequency at the 5.5 GHz lock point is 36.73 GHz/V at tt, 29.79 at ss_hot, 38.34 at
+ff_cold and 45.70 at the slow-and-cold crossing. A band chosen at either temperature end keeps vctrl
+75 to 91 mV inside the linear range at the other end for N = 20 to 24 (hold bench).
 
 Preset, standby and divider benches
 -----------------------------------
@@ -1031,6 +1031,126 @@ vreg has settled, and multiplies its 50 MHz part by the loop's \|1 - H\| there.
 
 .. regulator table begin (written by benches/results.py from a signoff run)
 
+.. list-table:: Regulator and supply benches, wire loads as drawn, in the sign-off run on commit bc2aa50, 2026-12-22 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band, pump code and vctrl at the lock point, V
+     - 8, 2, 0.41471
+     - 2, 3, 0.39406
+     - 8, 0, 0.36615
+   * - Kvco, GHz/V, and Icp, uA, that the loop equations take
+     - 31, 37.87
+     - 27.29, 37.99
+     - 47.65, 25.6
+   * - Noise referred to vctrl at 10 kHz, 1, 10 and 100 MHz, nV/rtHz
+     - 17.09, 1.734, 1.64, 1.638
+     - 21.07, 2.258, 2.184, 2.181
+     - 11.06, 1.356, 1.257, 1.255
+   * - reg_jitter_ps through the loop, 10 kHz to 125 MHz (estimate; row at tt, limit 1.0)
+     - 0.8464
+     - 0.9948
+     - 1.055
+   * - vctrl-to-vreg pole, MHz (limit 100), and 1 where fitted, 0 where the lowest pole that settles as fast
+     - 980.5, 1
+     - 286.5, 1
+     - 825.7, 0
+   * - vreg for a 10 mV, 50 MHz rail sine (ac), mV, and the rejection, dB
+     - 0.0543, 45.3
+     - 0.1244, 38.1
+     - 0.02613, 51.66
+   * - restart_ppm from 8 ns after a restart (limit 100)
+     - 4.726
+     - 4.609
+     - 32.93
+   * - vreg stopped and running, mV
+     - 535.92, 533.87
+     - 513.16, 509.92
+     - 470.72, 469.7
+   * - Ring's current, uA, at the lock point
+     - 540.1
+     - 367.1
+     - 445
+   * - pj_pp_ps, supply jitter after the loop (limit 12)
+     - 2.758
+     - 4.276
+     - 1.673
+   * - Time-interval error's 50 MHz part open loop, ps pp, and the loop's \|1 - H\|
+     - 2.475, 1.115
+     - 3.851, 1.11
+     - 1.517, 1.103
+   * - vreg's 50 MHz part in the supply run, mV
+     - 0.0545
+     - 0.1251
+     - 0.02611
+   * - CPU of the reg and supply benches, s
+     - 144.1, 293.7
+     - 334.7, 540
+     - 149.3, 319.4
+
+.. list-table:: Regulator and supply benches, wire loads doubled, in the sign-off run on commit bc2aa50, 2026-12-22 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band, pump code and vctrl at the lock point, V
+     - 8, 2, 0.41737
+     - 2, 3, 0.39826
+     - 8, 0, 0.36787
+   * - Kvco, GHz/V, and Icp, uA, that the loop equations take
+     - 30.49, 37.87
+     - 26.69, 37.99
+     - 46.85, 25.6
+   * - Noise referred to vctrl at 10 kHz, 1, 10 and 100 MHz, nV/rtHz
+     - 17.2, 1.736, 1.641, 1.639
+     - 21.35, 2.261, 2.187, 2.183
+     - 11.14, 1.358, 1.257, 1.255
+   * - reg_jitter_ps through the loop, 10 kHz to 125 MHz (estimate; row at tt, limit 1.0)
+     - 0.8391
+     - 0.9832
+     - 1.046
+   * - vctrl-to-vreg pole, MHz (limit 100), and 1 where fitted, 0 where the lowest pole that settles as fast
+     - 981.3, 1
+     - 287.4, 1
+     - 827.9, 0
+   * - vreg for a 10 mV, 50 MHz rail sine (ac), mV, and the rejection, dB
+     - 0.05671, 44.93
+     - 0.1373, 37.25
+     - 0.02599, 51.7
+   * - restart_ppm from 8 ns after a restart (limit 100)
+     - 6.622
+     - 2.971
+     - 13.15
+   * - vreg stopped and running, mV
+     - 539.41, 537.32
+     - 518.64, 515.32
+     - 473.02, 471.99
+   * - Ring's current, uA, at the lock point
+     - 551.4
+     - 378.5
+     - 453.7
+   * - pj_pp_ps, supply jitter after the loop (limit 12)
+     - 3.031
+     - 4.72
+     - 1.856
+   * - Time-interval error's 50 MHz part open loop, ps pp, and the loop's \|1 - H\|
+     - 2.725, 1.112
+     - 4.261, 1.108
+     - 1.685, 1.101
+   * - vreg's 50 MHz part in the supply run, mV
+     - 0.05693
+     - 0.1381
+     - 0.02598
+   * - CPU of the reg and supply benches, s
+     - 143, 298.1
+     - 342.8, 483.2
+     - 153.2, 260.5
+
 .. regulator table end
 
 SUPPLY_PATHS_PLACEHOLDER
@@ -1092,23 +1212,23 @@ the step. The logic's release comes at 6.8 ns, the retimer lets go on the refd e
 9 ns reference edge, and the first edge pair meets at the 13 ns reference edge. P is 7 for the first
 period and 6 after it, as the modulus register presents it.
 
-The table gives the loop bench's figures from the sign-off run on commit b362245 (CI on a fresh
+The table gives the loop bench's figures from the sign-off run on commit bc2aa50 (CI on a fresh
 clone, with the rest of CI beside it). At every corner lock_ppm, power and the step run come from
 the whole transistor run, and the run without the step from the same start runs beside it; the
 count, the correction and the agreement come from that pair. The table is written by
 ``benches/results.py`` from the run's folder, and ``plots/lock_transient.png`` (the whole run at tt)
 and ``plots/ring_curves.png`` (the ring bench at tt) are drawn by ``benches/plots.py`` from the same
 run (``make lock`` redraws them from its own run). The first half of the 40 counted cycles reads
-5.026, 3.263 and 26.62 ppm above the second at tt, ss_hot and ff_cold. At ff_cold the counted cycles
-still carry the loop's overshoot: the error rises from 26.4 ppm at the first counted cycle to 85.1
-ppm at the twelfth and falls to 17.9 ppm at the last, with rises of up to about 22 ppm over three
-cycles along the way (62.9 to 85.1 ppm). The pump's charge spread at trap 1.5 ps is about 5 aC, and
-the same run at trap 1 ps on the tree of 10b3263 read 77.31 ppm with rises of up to about 10 ppm, so
-the step accounts for only part of them (pump_edge_step).
+3.607, -1.965 and 21.79 ppm above the second at tt, ss_hot and ff_cold, so at ff_cold the counted
+cycles still carry the loop's overshoot on its way down. On b362245, with the first regulator, the
+error there rose from 26.4 ppm at the first counted cycle to 85.1 ppm at the twelfth with rises of
+up to about 22 ppm over three cycles. The pump's charge spread at trap 1.5 ps is about 5 aC, and the
+same run at trap 1 ps on the tree of 10b3263 read 77.31 ppm with rises of up to about 10 ppm, so the
+step accounts for only part of them (pump_edge_step).
 
 .. loop table begin (written by benches/results.py from a signoff run)
 
-.. list-table:: Loop bench in the sign-off run on commit b362245, 2026-12-22 (schematic, transistor-level, whole runs)
+.. list-table:: Loop bench in the sign-off run on commit bc2aa50, 2026-12-22 (schematic, transistor-level, whole runs)
    :header-rows: 1
 
    * - Figure
@@ -1116,97 +1236,97 @@ the step accounts for only part of them (pump_edge_step).
      - ss_hot
      - ff_cold
    * - Band, pump code (the logic's rules)
-     - 8, 3
-     - 2, 4
-     - 8, 1
+     - 8, 2
+     - 2, 3
+     - 8, 0
    * - Kvco at the lock point, GHz/V
-     - 25.58
-     - 19.69
-     - 42.55
+     - 31.46
+     - 27.47
+     - 47.12
    * - Icp up, uA, and down minus up, percent
-     - 45.87, 0.0117
-     - 43.91, -0.0494
-     - 36.13, 0.00526
+     - 37.89, 0.0124
+     - 38.05, -0.0484
+     - 25.59, 0.00569
    * - Ring's change from the reference period before the one read to the one read, ppm
-     - -24.53
-     - -182.6
-     - -11.53
+     - 23.07
+     - 21.09
+     - 17.2
    * - Start uncertainty that the bench states, ppm
-     - 35.16
-     - 38.76
-     - 32.37
+     - 48.81
+     - 33.12
+     - 41.58
    * - Run without the step: error at its first edge pair, ppm
-     - -1.608
-     - 0.6561
-     - -12.69
+     - -9.795
+     - 0.6086
+     - -16.41
    * - Start error of the first div edge, ps (step excluded)
-     - -1.91
-     - -4.919
-     - -3.077
+     - -3.425
+     - -9.824
+     - -3.867
    * - Settling predicted by the model, run's allowance, cycles
-     - 20, 24
-     - 22, 27
-     - 18, 22
+     - 19, 23
+     - 19, 23
+     - 21, 26
    * - Last cycle outside 100 ppm, ns
-     - 93.88
-     - 98.04
-     - 85.88
+     - 89.92
+     - 90.13
+     - 97.91
    * - lock_ppm, worst over the last 40 cycles (limit 100)
-     - 47.36
-     - 38.4
-     - 85.08
+     - 43.56
+     - 26.86
+     - 89.52
    * - Mean error of the first half of the 40 counted cycles minus the second, ppm
-     - 5.026
-     - 3.263
-     - 26.62
+     - 3.607
+     - -1.965
+     - 21.79
    * - refd's period spread and rms over the counted cycles, ps
-     - 0.001678, 0.0002357
-     - 0.0002155, 2.966e-05
-     - 0.001115, 0.0002083
+     - 0.001643, 0.0002174
+     - 0.0001848, 2.801e-05
+     - 0.001522, 0.0002703
    * - count_ok, correction_ok
      - 1, 1
      - 1, 1
      - 1, 1
    * - agreement_pct, cycles 5 to 28 (limit 20)
-     - 6.349
-     - 1.957
-     - 8.201
+     - 5.032
+     - 2.757
+     - 5.231
    * - C1 doubled in the model reads, percent
-     - 35.46
-     - 26.57
-     - 42.21
+     - 35.7
+     - 29.85
+     - 40.19
    * - start_kick_mv
-     - 0.0148
-     - 0.01051
-     - 0.01444
+     - 0.01294
+     - 0.007771
+     - 0.01429
    * - power_mw, last 40 cycles
-     - 0.8943
-     - 0.688
-     - 0.9072
+     - 3.416
+     - 2.618
+     - 3.841
    * - Maximum step that the runs ended at, ps
      - 1.5
      - 1.5
      - 1.5
    * - CPU of the operating point, s (below 0 C with the walk)
-     - 9.118
-     - 21.09
-     - 20.2
+     - 9.253
+     - 19.86
+     - 14.66
    * - CPU a simulated ns in the release run, s
-     - 7.314
-     - 7.82
-     - 8.156
+     - 7.385
+     - 7.461
+     - 8.188
    * - CPU of the whole run with the step, s, and its simulated ns
-     - 2028, 275
-     - 1958, 287
-     - 1981, 267
+     - 1930, 271
+     - 1756, 271
+     - 2004, 283
    * - CPU of the run without the step, s, and its simulated ns
-     - 1001, 135
-     - 935.9, 135
-     - 1002, 135
+     - 1018, 135
+     - 957.3, 135
+     - 1039, 135
    * - CPU of the bench at the corner, s
-     - 3194
-     - 3187
-     - 3176
+     - 3135
+     - 3183
+     - 3274
 
 .. loop table end
 
@@ -1278,9 +1398,13 @@ at N = 22 and at N.F = 20.1 and 22.3. In the fractional cases the frequency is j
 mean, because the modulator moves each cycle by about 4000 ppm.
 
 The standby drift comes from a copy of the standby deck with nominal devices, and the pulse-width
-detector's two taus from ``benches/model/pwdet.sp``. The ring deck reads each band at vlo from
-3.5 ns and at vhi from 4 ns after the step, because at ss_hot the ring settles with a time constant
-near 1 ns, and read earlier the gain came out about 10 percent low there.
+detector's two taus from ``benches/model/pwdet.sp``. The ring deck reads each band at vlo and at vhi
+once vreg has settled to 1e-4 of its final value, taken from its own waveform. The regulator's pole
+is fitted over at least five time constants of a 5 mV vctrl step, or, where the response is too fast
+to fit from ring-period means, the model takes the lowest pole that settles as fast, which only adds
+phase lag (285 MHz at tt and 191.2 MHz at ff_cold, fitted 287.6 MHz at ss_hot, in the sign-off run on
+bc2aa50). The table below predates the regulator's redesign, and the README gives the model's rows
+from the run on bc2aa50.
 
 .. list-table:: Loop model at each corner, from the model bench of the sign-off run on d75ce6a (model from schematic block runs)
    :header-rows: 1
@@ -1403,15 +1527,14 @@ The items below are not met yet. Design failures gives most of their causes in m
 From 0 C up the standby bench still tries six ways into standby, and restarts a mismatch seed that
 fails from the nominal's solution, which is another circuit's solution.
 
-CI took 2625 s of wall and 242 CPU-minutes on b362245 on this 8-core machine, 2 minutes over the
-240-minute aim already, with every transistor loop run in it at every corner on trap at 1.5 ps.
-Planned from the slower machines' figure for the whole loop deck (about 11 CPU-s a simulated ns,
-against 8.4 here for the same deck on gear at 3 ps, so about 1.3 times this machine's CPU), it would
-take about 317 CPU-minutes, over the 240-minute aim, and at least 159 minutes of wall on two cores,
-against CI's two-hour stop (ci_time).
+CI took 3313 s of wall and 372 CPU-minutes on bc2aa50 on this 8-core machine, within the 60-minute
+wall limit but over the 240-minute CPU aim, with every transistor loop run in it at every corner on
+trap at 1.5 ps, and the reg and supply benches and the settled reads added. Planned from the slower
+machines' figure (about 1.3 times this machine's CPU), it would take about 480 CPU-minutes, and at
+least 240 minutes of wall on two cores, against CI's two-hour stop (ci_time).
 
-At ff_cold the counted cycles of the whole run still carry the loop's overshoot with rises of up to
-about 22 ppm over three cycles (62.9 to 85.1 ppm) on its way up and down, and lock_ppm there has the least
+At ff_cold the counted cycles of the whole run still carry the loop's overshoot (their first half
+reads 21.79 ppm above the second on bc2aa50), and lock_ppm there, 89.52 ppm, has the least
 margin of the three corners (pump_edge_step; Design failures, Lock humps at ff_cold). Trap at 1.5 ps
 leaves a spread of about 5 aC in the pump's charge from cycle to cycle. Trap at 1 ps cuts that to
 0.27 aC and read 77.31 ppm on the tree of 10b3263, at about 1.37 times the loop bench's CPU, with rises

@@ -126,6 +126,16 @@ Ring enables on the rail
    Vsg already did, and the enables grow from 128 to 160 fins to keep the ring's speed (6.639 GHz
    against 6.624 GHz at tt in band 5 at vctrl 0.418 V). The ring's share then fell to 0.01 ps.
 
+Ring restart from the bank
+   With vreg steady through a stop, the reg bench still read the ring 141.7 ppm fast 8 ns after a
+   release at ss_hot, decaying over about 7 ns. Cause: the switch node of a bank bit that is off
+   floats between its capacitor and the off switch. While the ring is stopped it drifts to a level
+   set by the switch's leakage, and once the ring runs it takes several ns to find its running level
+   again, which moves the bank's load on the stage. Fix: each switch node has a one-fin PMOS at
+   four times minimum length to vreg, gated by the bit's filtered line, so an off bit's node sits
+   at vreg with the ring stopped and running. The same deck then read -1 ppm at 8 ns, and the ring
+   ran 1.8 percent faster at the same vctrl (5.597 against 5.499 GHz in band 2 at ss_hot).
+
 Sampler and loop filter
 -----------------------
 

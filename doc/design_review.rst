@@ -554,14 +554,22 @@ these stand among the open items of the sign-off.
      - The regulator's noise referred to vctrl is 22.4 nV/rtHz from 1 to 100 MHz at tt, about 9.2 ps
        through the loop at N = 22 against its 1.0 ps share.
      - blocking
-     - Open: the regulator's redesign.
-     - Open: bench reg does not exist yet.
+     - The regulator's redesign: a low-ohmic divider (100 over 333 Ohm), a 1.5 mA-a-side pair at six
+       times minimum length with a mirror load, and a filtered tail bias (Design failures, First
+       regulator against the jitter and supply budgets).
+     - Bench reg in CI's sign-off run on bc2aa50: 1.64, 2.184 and 1.257 nV/rtHz
+       at 10 MHz, reg_jitter_ps 0.8464 at tt (row, at most 1.0), 0.9948 at ss_hot and 1.055 at
+       ff_cold (printed), all estimates.
    * - RV4-4
      - A 10 mV, 50 MHz rail sine gives 26.7, 40.5 and 14.7 ps peak to peak of time-interval error
        at tt, ss_hot and ff_cold, open loop, with the bias block.
      - blocking
-     - Open: the regulator's loop gain at 50 MHz and the pass device's headroom, and the other paths.
-     - Open: bench supply does not exist yet.
+     - Loop gain at 50 MHz from the mirror-loaded pair, a pass device in weak inversion with low gds
+       at ss_hot's headroom, the pass gate held on the rail, and the ring's NMOS enables taken off the
+       rail (Design failures, Ring enables on the rail).
+     - Bench supply in CI's sign-off run on bc2aa50: supply_jitter 2.758, 4.276 and 1.673 ps
+       peak to peak at tt, ss_hot and ff_cold (3.031, 4.72 and 1.856 with doubled wires),
+       against 12.
    * - RV4-5
      - vreg is 549.7 mV with the ring stopped and 515.0 mV running at ss_hot, so a restart starts the
        ring 11 percent fast. The release run's 5 to 12.5 ns window read 422 ppm where the ring at the
@@ -569,17 +577,20 @@ these stand among the open items of the sign-off.
        51 ppm.
      - serious
      - In the bench: the release run reads the ring over the reference period that ends at the first
-       div edge, and the period before it is printed. In the circuit: open, the regulator's redesign.
-     - The loop bench prints still_first_error_ppm beside start_uncertainty_ppm (-1.608, 0.6561 and
-       -12.69 ppm against 35.16, 38.76 and 32.37 on b362245). The circuit part is open until bench
-       reg prints restart_ppm.
+       div edge, once vreg has settled. In the circuit: the divider's 1.2 mA standing load and the
+       regulator's loop gain hold vreg within a few mV between stopped and running, and the band
+       bank's off switch nodes are held at vreg so that the ring itself restarts at its running
+       frequency (Design failures, Ring restart from the bank).
+     - Bench reg in CI's sign-off run on bc2aa50: restart_ppm 4.726, 4.609 and 32.93 at tt, ss_hot
+       and ff_cold, against 100. The loop bench's still_first_error_ppm against start_uncertainty_ppm:
+       -9.795, 0.6086 and -16.41 against 48.81, 33.12 and 41.58.
    * - RV4-6
      - The ring fixture fed the regulator an ideal 10 uA where the IP has the bias block, so the range
        rows and the model's ring saw a ring about 5 percent faster at ss_hot, and the model picked
        band 3 there where the loop takes band 2.
      - serious
-     - Every fixture takes the IP's own bias block. The regulator's output that follows its tail
-       current is the regulator's redesign, open.
+     - Every fixture takes the IP's own bias block. The regulator's output still follows its tail
+       current, by 12 mV between a 6 uA and a 10 uA reference at ss_hot, so this stays open.
      - The ring bench's range rows and the model bench in CI, with the bias block (range_high 6.422
        GHz at ss_hot on b362245, band 2 and code 4 in the model at ss_hot).
    * - RV4-7
@@ -598,23 +609,31 @@ these stand among the open items of the sign-off.
      - Rail rejection from decap alone would put the vctrl-to-vreg pole at 6.7 MHz or below, about
        38 deg of phase margin at ss_hot.
      - serious
-     - Open: rejection from feedthrough and loop gain, the pole held at 100 MHz or more.
-     - Open: bench reg's reg_pole_mhz.
+     - The rejection comes from the pass device's low gds and loop gain at 50 MHz, with 80 pF on vreg.
+     - Bench reg in CI's sign-off run on bc2aa50: reg_pole_mhz 980.5, 286.5 and 825.7 at
+       tt, ss_hot and ff_cold (fitted: 1, 1 and 0, where 0 is the lowest pole that
+       settles as fast, given when the response is too fast to fit from ring-period means).
    * - RV4-10
      - Fixed read windows 2 to 7 ns after a vctrl change read a true 25 MHz regulator pole as
        129 MHz, and a slower regulator would fail range_high falsely.
      - serious
-     - Open: each read starts once vreg has settled to a set fraction of its final value, and the
-       pole fit spans five time constants.
-     - Open: known-answer tests of the pole fit and the ring reads, with the regulator's redesign.
+     - Each read of the ring bench, the model bench, the hold bench and the loop bench's sweeps, gain
+       and release run starts once vreg has settled to a set fraction of its final value, taken from
+       its own waveform. The pole is fitted over at least five time constants, or, for a response too
+       fast for ring-period means, bounded from below by its settling.
+     - tests/test_settle.py: poles of 25, 40, 100 and 150 MHz read within 2 percent (the old read gives
+       128 to 174 MHz), and a span under five time constants fails; the ring, model, hold and loop
+       bench tests each have a slow-vreg case that the fixed window would have read.
    * - RV4-11
      - The supply measure against the nominal 5.5 GHz reads a carrier 654 ppm off as 8.3 ps of
        supply jitter.
      - serious
-     - Open: the time-interval error against the run's own mean period with a line removed.
-     - Open: tests of the supply measure.
+     - The time-interval error against the run's own mean period with a fitted line removed, over
+       whole modulation periods after vreg has settled.
+     - tests/test_supply.py: a known sine, twice its amplitude, the carrier 650 ppm off with a
+       decaying start, and garbled inputs.
    * - RV4-12
      - A 1.0 ps regulator share at every corner needs about 1.5 nV/rtHz at ff_cold's 42 GHz/V.
      - moderate
-     - Open: the share is held at tt and printed at the other corners.
-     - Open: bench reg.
+     - The share is held at tt and printed at the other corners.
+     - Bench reg: the reg_jitter row at tt, reg_jitter_ps printed at ss_hot and ff_cold (see RV4-3).

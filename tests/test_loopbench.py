@@ -6,6 +6,7 @@ import pytest
 from benches import loop as bench
 from weymark import loopbench as lb
 from weymark.measure import MeasureError, Table
+from signals import regulated_clock  # noqa: E402
 
 VDD = 0.7
 RELEASE = lb.RELEASE
@@ -192,21 +193,6 @@ def test_open_loop_deck_forces_vctrl_on_the_oscillator(tmp_path):
     assert "Vforce vctrl 0 pwl" in text
     assert text.count("tran 1p") == 2 and "alterparam band=8" in text
     assert "wrdata search_1.txt v(clk_out) v(vreg)" in text
-
-
-def regulated_clock(time, segments, tau, excess=0.11, gain=1.5, ripple=2e-3):
-    """vreg and a clock that follows it. Each (start, vreg level, settled GHz) segment starts `excess` over
-    its level and decays with tau, and the ring's frequency moves `gain` times vreg's relative change.
-    The ring stands still before the first segment."""
-    vreg = np.full_like(time, segments[0][1] * (1 + excess))
-    ghz = np.zeros_like(time)
-    for start, level, settled in segments:
-        on = time >= start
-        vreg[on] = level * (1 + excess * np.exp(-(time[on] - start) / tau))
-        ghz[on] = settled * (1 + gain * (vreg[on] / level - 1))
-    phase = np.concatenate(([0.0], np.cumsum((ghz[1:] + ghz[:-1]) / 2 * np.diff(time) * 1e9)))
-    clock = VDD / 2 * (1 + np.sin(2 * np.pi * (phase - 0.25)))
-    return vreg + ripple * np.sin(2 * np.pi * phase), clock
 
 
 def sweep_table(tau):

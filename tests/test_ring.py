@@ -7,6 +7,7 @@ import pytest
 
 from weymark.measure import MeasureError
 from weymark.ring import band_ends, frequency_ghz, gain_ghz_per_v, pick_band, range_figures, settled_read
+from signals import regulated_clock  # noqa: E402
 
 
 def ladder(bands=16, top=8.0, step=0.25, span=1.0):
@@ -109,20 +110,6 @@ def test_gain_sign_and_size():
     assert gain_ghz_per_v(0.39, 5.8, 0.37, 5.2) == pytest.approx(30.0)
     with pytest.raises(MeasureError):
         gain_ghz_per_v(0.38, 5.2, 0.38, 5.8)
-
-
-def regulated_clock(time, segments, tau, excess=0.11, gain=1.5, ripple=2e-3, vdd=0.7):
-    """vreg and a ring tap that follows it. Each (start, vreg level, settled GHz) segment starts `excess`
-    over its level and decays with tau, and the ring's frequency moves `gain` times vreg's relative
-    change. The ring stands still before the first segment."""
-    vreg = np.full_like(time, segments[0][1] * (1 + excess))
-    ghz = np.zeros_like(time)
-    for start, level, settled in segments:
-        on = time >= start
-        vreg[on] = level * (1 + excess * np.exp(-(time[on] - start) / tau))
-        ghz[on] = settled * (1 + gain * (vreg[on] / level - 1))
-    phase = np.concatenate(([0.0], np.cumsum((ghz[1:] + ghz[:-1]) / 2 * np.diff(time) * 1e9)))
-    return vreg + ripple * np.sin(2 * np.pi * phase), vdd / 2 * (1 + np.sin(2 * np.pi * (phase - 0.25)))
 
 
 def test_settled_read_waits_for_vreg():
