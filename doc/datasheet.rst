@@ -1153,7 +1153,28 @@ vreg has settled, and multiplies its 50 MHz part by the loop's \|1 - H\| there.
 
 .. regulator table end
 
-SUPPLY_PATHS_PLACEHOLDER
+The supply jitter by path comes from ``make supply-paths`` at tt on 67f3f92 (schematic, the same
+supply bench with the sine on one path at a time, after the loop's \|1 - H\|). The paths do not
+add exactly, because their parts at 50 MHz differ in phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path with the 10 mV, 50 MHz sine (pj_pp_ps)
+     - tt
+     - tt, wires doubled
+   * - Regulator, bias and the ring's own supply pin (vreg path)
+     - 1.73
+     - 1.776
+   * - Level shifters
+     - 1.265
+     - 1.509
+   * - Output buffer
+     - 1.171
+     - 1.168
+   * - Band lines from the logic
+     - 0.134
+     - 0.1328
 
 Closed loop
 -----------
