@@ -1,11 +1,10 @@
 """Band hold across temperature: band pick, vctrl for a target, and margin to the linear range."""
 
-import math
 from collections import namedtuple
 
 import numpy as np
 
-from weymark.measure import MeasureError
+from weymark.measure import MeasureError, finite
 from weymark.ring import settled_read
 
 # The pump and the regulator stay linear at least this far beyond both window ends.
@@ -14,26 +13,16 @@ LINEAR_BEYOND_V = 0.06
 Hold = namedtuple("Hold", "band vctrl_calibrated vctrl_other margin_mv extrapolated")
 
 
-def _number(value, what):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{what}: not a number ({value!r})") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{what}: not finite ({value!r})")
-    return number
-
-
 def _window(v_low, v_high):
-    v_low = _number(v_low, "vlo")
-    v_high = _number(v_high, "vhi")
+    v_low = finite(v_low, "vlo")
+    v_high = finite(v_high, "vhi")
     if not v_high > v_low:
         raise MeasureError(f"window {v_low}..{v_high} is empty")
     return v_low, v_high
 
 
 def _target(target_ghz):
-    target = _number(target_ghz, "target")
+    target = finite(target_ghz, "target")
     if target <= 0:
         raise MeasureError(f"target: not a positive frequency ({target_ghz!r})")
     return target
@@ -50,7 +39,7 @@ def curve(points, what="curve"):
     pairs = []
     try:
         for vctrl, ghz in points:
-            pairs.append((_number(vctrl, f"{what} vctrl"), _number(ghz, f"{what} frequency")))
+            pairs.append((finite(vctrl, f"{what} vctrl"), finite(ghz, f"{what} frequency")))
     except MeasureError:
         raise
     except (TypeError, ValueError):
@@ -127,8 +116,8 @@ def pick_band(curves, v_low, v_high, target_ghz):
 def margin_mv(vctrl, v_low, v_high, beyond=LINEAR_BEYOND_V):
     """Distance from vctrl to the nearer end of the linear range in mV, negative outside."""
     v_low, v_high = _window(v_low, v_high)
-    vctrl = _number(vctrl, "vctrl")
-    beyond = _number(beyond, "beyond")
+    vctrl = finite(vctrl, "vctrl")
+    beyond = finite(beyond, "beyond")
     return min(vctrl - (v_low - beyond), (v_high + beyond) - vctrl) * 1e3
 
 
@@ -156,7 +145,7 @@ def worst(cases):
             margin = case.margin_mv
         except AttributeError:
             raise MeasureError(f"case {label}: no margin") from None
-        _number(margin, f"case {label} margin")
+        finite(margin, f"case {label} margin")
     label = min(cases, key=lambda key: cases[key].margin_mv)
     return label, cases[label]
 

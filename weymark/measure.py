@@ -1,5 +1,6 @@
 """Figures from ngspice tables and logs."""
 
+import math
 import os
 import re
 from pathlib import Path
@@ -97,6 +98,17 @@ def _edges(values, what, least=1):
     if np.any(np.diff(edges) <= 0):
         raise MeasureError(f"{what}: edges not in increasing order")
     return edges
+
+
+def finite(value, what, positive=False):
+    """value as a finite float, and above zero when positive is set, raising MeasureError otherwise."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what}: not a number ({value!r})") from None
+    if not math.isfinite(number) or (positive and number <= 0):
+        raise MeasureError(f"{what}: {'not positive' if positive else 'not finite'} ({value!r})")
+    return number
 
 
 def _positive(value, what):

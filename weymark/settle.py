@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from weymark.measure import MeasureError
+from weymark.measure import MeasureError, finite
 
 # The final value is the mean over the last fifth of the checked span, and the signal must have
 # settled before that fifth begins, so a span that only settles at its very end fails.
@@ -40,16 +40,6 @@ def _record(time, values):
     return time, values
 
 
-def _number(value, what, positive=False):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{what}: not a number ({value!r})") from None
-    if not math.isfinite(number) or (positive and number <= 0):
-        raise MeasureError(f"{what}: {'not positive' if positive else 'not finite'} ({value!r})")
-    return number
-
-
 def moving_mean(time, values, period):
     """Mean of the piecewise-linear waveform over [t - period/2, t + period/2] at each sample time t
     whose window lies inside the record. Returns those times and the means.
@@ -58,7 +48,7 @@ def moving_mean(time, values, period):
     whatever the simulator's time steps were.
     """
     time, values = _record(time, values)
-    period = _number(period, "period", positive=True)
+    period = finite(period, "period", positive=True)
     widths = np.diff(time)
     slopes = np.divide(np.diff(values), widths, out=np.zeros_like(widths), where=widths > 0)
     area = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2 * widths)))
@@ -79,7 +69,7 @@ def _span(time, values, start, stop, period):
     """The samples inside [start, stop], after the moving mean when a period is given. The mean only
     takes samples inside the span, so that a step just past either end stays out of it."""
     time, values = _record(time, values)
-    start, stop = _number(start, "start"), _number(stop, "stop")
+    start, stop = finite(start, "start"), finite(stop, "stop")
     if not stop > start:
         raise MeasureError(f"the span {start:.4g} to {stop:.4g} s is empty")
     if start < time[0] or stop > time[-1]:
@@ -110,7 +100,7 @@ def settled_after(time, values, start, stop, fraction, period=None):
     window fits inside [start, stop] are checked. A signal that is still outside the band in the last
     fifth, a final value of zero, too few samples or a garbled record raise MeasureError.
     """
-    fraction = _number(fraction, "fraction", positive=True)
+    fraction = finite(fraction, "fraction", positive=True)
     time, values = _span(time, values, start, stop, period)
 
     final_from = time[-1] - FINAL_SHARE * (time[-1] - time[0])
@@ -176,7 +166,7 @@ def fit_pole(time, values, step_at, stop, period=None):
     constants, when the response does not move, when the time constant falls at the end of the search
     range, or when the rms residual exceeds 5 % of the step (a response far from first order).
     """
-    step_at = _number(step_at, "step_at")
+    step_at = finite(step_at, "step_at")
     start_volts = _level_before(time, values, step_at, period)
     time, values = _span(time, values, step_at, stop, period)
     elapsed = time - step_at
@@ -242,7 +232,7 @@ def pole_bound(time, values, step_at, stop, period=None):
     Returns a Pole whose residual is undefined (nan). Raises MeasureError when the response does not
     move, or settles later than a fifth of the span after the step.
     """
-    step_at = _number(step_at, "step_at")
+    step_at = finite(step_at, "step_at")
     start_volts = _level_before(time, values, step_at, period)
     span_time, span_values = _span(time, values, step_at, stop, period)
     final_from = span_time[-1] - FINAL_SHARE * (span_time[-1] - span_time[0])

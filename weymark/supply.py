@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from weymark.measure import MeasureError, _edges, _positive, _vector, crossings
+from weymark.measure import MeasureError, _edges, _positive, _vector, crossings, finite
 
 LEAST_PERIODS = 4
 
@@ -17,20 +17,10 @@ GRID_POINTS = 20000
 INTERVAL_TOLERANCE = 0.25
 
 
-def _finite(value, what):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{what}: not a number ({value!r})") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{what}: not finite")
-    return number
-
-
 def whole_periods(start, stop, freq, least=LEAST_PERIODS):
     """The whole modulation periods between start and stop, at least `least` of them."""
     freq = _positive(freq, "modulation frequency")
-    start, stop = _finite(start, "window start"), _finite(stop, "window stop")
+    start, stop = finite(start, "window start"), finite(stop, "window stop")
     # a span of exactly four periods counts four despite rounding
     count = math.floor((stop - start) * freq + 1e-9)
     if count < least:
@@ -43,7 +33,7 @@ def _window(start, periods, freq, least):
     freq = _positive(freq, "modulation frequency")
     if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < least:
         raise MeasureError(f"periods must be a whole number of at least {least}, got {periods!r}")
-    start = _finite(start, "window start")
+    start = finite(start, "window start")
     return freq, start, start + periods / freq
 
 
