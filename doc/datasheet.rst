@@ -1009,8 +1009,9 @@ at twice minimum length and stays in weak inversion at every corner, so its gds 
 the 150 mV that it has at ss_hot's lock point. An 80 pF decap sits on vreg. The divider's 1.2 mA
 holds vreg within about 4 mV between the ring stopped and running, so there is no bleed and no
 standby load. The tail's mirror gate is filtered (50 kOhm and 40 pF, a 2 us time constant), and the
-regulator draws about 3.7 mA at tt (its operating point in the bench of the design work), about
-2.6 mW, most of it in the pair and the divider for noise.
+whole IP draws 3.416 mW at tt in the loop run of the sign-off run on bc2aa50 (schematic), against
+0.894 mW with the first regulator on b362245, and most of the difference is the regulator's pair and
+divider, which buy its low noise.
 
 The ring takes part too. Its NMOS enables take their gate level from vreg, and an off bit's switch
 node in the band bank is pulled weakly to vreg, so that it sits at the same level with the ring

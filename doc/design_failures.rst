@@ -87,6 +87,10 @@ Slow bands at slow and cold
    The ring bench failed at the slow-and-cold crossing because the slowest bands run under 2 GHz
    there and gave only three edges in the first window. Fix: the bench accepts two whole periods.
 
+The figures in the regulator entries below come from ``.ac``, loop-gain, ``.noise`` and ring-fixture
+transient runs of the schematic made while the design was worked out, none of them a committed
+bench, except where a bench or a sign-off run is named.
+
 First regulator against the jitter and supply budgets
    The first regulator (a 20 uA-a-side pair with 20 kOhm and 5 kOhm loads, a 192-fin pass device,
    a 30 kOhm over 100 kOhm divider, 10 pF on vreg and a 40 uA bleed) missed every budget that
@@ -135,6 +139,28 @@ Ring restart from the bank
    four times minimum length to vreg, gated by the bit's filtered line, so an off bit's node sits
    at vreg with the ring stopped and running. The same deck then read -1 ppm at 8 ns, and the ring
    ran 1.8 percent faster at the same vctrl (5.597 against 5.499 GHz in band 2 at ss_hot).
+
+Regulator noise a hair over its share
+   The first version of the new regulator ran its pair at 1 mA a side with a 130 over 433 Ohm
+   divider, and bench reg read reg_jitter_ps 1.009 at tt against the 1.0 share (1.95 nV/rtHz at
+   10 MHz). The divider, the pair and the mirror each gave about a third of the noise. Fix: 1.5 mA a
+   side with the pair and mirror widened to match, a 100 over 333 Ohm divider and 40 pF on the tail
+   filter, which read 0.8464 ps in the sign-off run on bc2aa50.
+
+Release check against a regulator that follows vctrl
+   With the new regulator the loop bench stopped at ss_hot and ff_cold in the release run: vreg, as
+   a mean over one ring period, never settled to 2e-5 of its level before the read. Cause: the
+   regulator is now fast enough to follow the kicks of about 30 uV that each reference edge gives
+   vctrl, so vreg moves by 40 uV every cycle. Fix: the check averages vreg over one reference period,
+   the span that the read itself covers, and keeps its 2e-5.
+
+Pole too fast to fit
+   The model bench stopped at ff_cold because the single-pole fit of vreg's step left a residual of
+   23.8 percent of the step. The regulator settles there within a few ring periods, so ring-period
+   means cannot show its shape. Fix: where the fit fails, the model and bench reg take the lowest
+   pole that settles within 5 percent as fast (3 over 2 pi times the settling time), which only adds
+   phase lag, and a response that settles later than a fifth of the span still fails, so a slow
+   regulator cannot read fast. bench reg prints reg_pole_fitted beside the figure.
 
 Sampler and loop filter
 -----------------------
