@@ -40,6 +40,10 @@ READ_FRACTION = 1e-4
 
 FIXTURE = Path(__file__).resolve().parent / "ring_fixture.sp"
 
+# Each extreme's bands are split over two decks that run side by side. With one deck an extreme
+# and its runs in series the bench took 17 minutes of wall at tt, near its time-out on a loaded machine.
+DECKS_PER_EXTREME = 2
+
 DECK = """\
 * hold bench, {title}
 .include {header}
@@ -112,8 +116,8 @@ def staircase(count):
     return " ".join(points)
 
 
-def run_levels(folder, name, header, netlist, temp, runs, vdd):
-    """Simulate one deck of (band, levels) runs at temp and return each run's frequencies.
+def write_levels(folder, name, header, netlist, temp, runs):
+    """Write one deck of (band, levels) runs at temp.
 
     The band lines are filtered far more slowly than a run lasts, so every band
     gets its own run from a fresh operating point.
@@ -134,14 +138,15 @@ def run_levels(folder, name, header, netlist, temp, runs, vdd):
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(fixture=FIXTURE, title=name, header=header, netlist=netlist, temp=temp,
                                 levels=defaults, staircase=staircase(count), runs=body))
+    return deck
 
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}")
+
+def read_levels(folder, name, temp, runs, vdd, returncode):
+    """Check one finished deck and return each run's frequencies."""
+    deck = folder / f"{name}.sp"
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if returncode != 0:
+        raise MeasureError(f"{deck.name}: ngspice exited with {returncode}")
     check_log(text)
 
     # The corner header sets its own .temp, so make sure ours is the one used.
@@ -149,6 +154,7 @@ def run_levels(folder, name, header, netlist, temp, runs, vdd):
     if len(used) != len(runs) or any(abs(value - temp) > 1e-6 for value in used):
         raise MeasureError(f"{deck.name}: simulated at {used} C, expected {temp} C")
 
+    count = len(runs[0][1])
     found = []
     for index, (band, levels) in enumerate(runs):
         data = read_table(folder / f"{name}_{index:02d}.txt")
@@ -161,16 +167,33 @@ def run_levels(folder, name, header, netlist, temp, runs, vdd):
     return found
 
 
+def measure(folder, header, netlist, decks, vdd, curves):
+    """Simulate (name, temp, runs) decks side by side and add their frequencies to the curves.
+
+    Each deck is one ngspice process, so the decks share the cores and the bench's wall time is
+    about that of its longest deck.
+    """
+    started = []
+    for name, temp, runs in decks:
+        deck = write_levels(folder, name, header, netlist, temp, runs)
+        log = open(folder / f"{name}.log", "w")
+        started.append((name, temp, runs, log,
+                        subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                         stderr=subprocess.STDOUT)))
+    codes = []
+    for *_, log, process in started:
+        codes.append(process.wait())
+        log.close()
+    for (name, temp, runs, *_), code in zip(started, codes):
+        found = read_levels(folder, name, temp, runs, vdd, code)
+        for (band, levels), frequencies in zip(runs, found):
+            curves[temp].setdefault(band, {}).update(zip(levels, frequencies))
+
+
 def outside_levels(side, v_low, v_high):
     if side == "low":
         return tuple(v_low - step for step in reversed(OUTSIDE_V))
     return tuple(v_high + step for step in OUTSIDE_V)
-
-
-def measure(folder, name, header, netlist, temp, runs, vdd, curves):
-    found = run_levels(folder, name, header, netlist, temp, runs, vdd)
-    for (band, levels), frequencies in zip(runs, found):
-        curves[temp].setdefault(band, {}).update(zip(levels, frequencies))
 
 
 def cases(curves, v_low, v_high):
@@ -194,9 +217,12 @@ def main():
 
     try:
         # every band inside the window at both extremes
+        decks = []
         for temp in (COLD, HOT):
             runs = [(band, window) for band in range(BANDS)]
-            measure(folder, f"hold_window_{label(temp)}", header, netlist, temp, runs, vdd, curves)
+            for part in range(DECKS_PER_EXTREME):
+                decks.append((f"hold_window_{label(temp)}_{part}", temp, runs[part::DECKS_PER_EXTREME]))
+        measure(folder, header, netlist, decks, vdd, curves)
 
         # picked bands beyond the window where the other extreme needs it
         needs = {COLD: set(), HOT: set()}
@@ -205,18 +231,18 @@ def main():
             side = side_needed(curves[other][case.band], n * F_REF_GHZ)
             if side:
                 needs[other].add((case.band, side))
-        for temp in (COLD, HOT):
-            if needs[temp]:
-                runs = [(band, outside_levels(side, v_low, v_high))
-                        for band, side in sorted(needs[temp])]
-                measure(folder, f"hold_outside_{label(temp)}", header, netlist, temp, runs, vdd,
-                        curves)
+        decks = [(f"hold_outside_{label(temp)}", temp,
+                  [(band, outside_levels(side, v_low, v_high)) for band, side in sorted(needs[temp])])
+                 for temp in (COLD, HOT) if needs[temp]]
+        if decks:
+            measure(folder, header, netlist, decks, vdd, curves)
 
         results = cases(curves, v_low, v_high)
         (worst_n, worst_direction), worst_case = worst(results)
     except MeasureError as err:
         fail(str(err))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
 
     with open(folder / "hold_curves.csv", "w", newline="") as out:
         writer = csv.writer(out)
