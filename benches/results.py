@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the README's results table, and the datasheet's loop and regulator tables, from a finished signoff run."""
+"""Writes the README's results table, and the datasheet's loop, regulator and output tables, from a finished signoff run."""
 
 import argparse
 import datetime
@@ -64,11 +64,30 @@ REGULATOR_ROWS = (
     ("restart_ppm from 8 ns after a restart (limit 100)", "reg", ("restart_ppm",)),
     ("vreg stopped and running, mV", "reg", ("vreg_stopped_mv", "vreg_running_mv")),
     ("Ring's current, uA, at the lock point", "reg", ("ring_current_ua",)),
+    ("reg_start_us, from en's rise until vreg stays within 1 mV (limit 2.0)", "reg", ("reg_start_us",)),
     ("pj_pp_ps, supply jitter after the loop (limit 12)", "supply", ("pj_pp_ps",)),
     ("Time-interval error's 50 MHz part open loop, ps pp, and the loop's \\|1 - H\\|", "supply",
      ("tie_pp_ps", "one_minus_h")),
     ("vreg's 50 MHz part in the supply run, mV", "supply", ("vreg_mv",)),
+    ("vctrl's 50 MHz part in the supply run, uV", "supply", ("vctrl_uv",)),
     ("CPU of the reg and supply benches, s", None, ("reg:cpu_s", "supply:cpu_s")),
+)
+
+OUTPUT_BEGIN = ".. output table begin (written by benches/results.py from a signoff run)"
+OUTPUT_END = ".. output table end"
+OUTPUT_ROWS = (
+    ("Running period of clk_out, ps", "clock", ("period_ps",)),
+    ("min_pulse_pct, shortest high or low time around an enable or a disable, percent of the period (limit 40)",
+     "clock", ("min_pulse_pct",)),
+    ("The same at the wake and at the entry alone, percent", "clock", ("min_wake_pct", "min_entry_pct")),
+    ("stopped_excursion_pct, largest excursion of the stopped output, percent of vdd (limit 10)", "clock",
+     ("stopped_excursion_pct",)),
+    ("First output edge after lsen rises, earliest and latest over the phases, ns", "clock",
+     ("first_edge_min_ns", "first_edge_max_ns")),
+    ("Last output edge after stop rises, earliest and latest over the phases, ps", "clock",
+     ("last_edge_min_ps", "last_edge_max_ps")),
+    ("Supply current in standby, mA, and power, mW", "standby", ("standby_current_ma", "standby_power_mw")),
+    ("CPU of the clock bench, s", "clock", ("cpu_s",)),
 )
 
 
@@ -92,28 +111,45 @@ def datasheet_table(runs, run):
                         "loop bench's")
 
 
+def corner_figures(folder, rows, suffix=""):
+    """{corner: {"bench:name": value}} for the rows' figures, from each bench's log at each corner."""
+    wanted = {}
+    for _, bench, names in rows:
+        for name in names:
+            owner, _, plain = name.rpartition(":")
+            wanted.setdefault(owner or bench, set()).add(plain)
+    runs = {}
+    for corner in LOOP_CORNERS:
+        figures = {}
+        for bench, names in wanted.items():
+            log = folder / "spec" / bench / f"{corner}{suffix}" / "command.log"
+            if not log.is_file():
+                raise ValueError(f"the run has no {bench} log at {corner}{suffix}")
+            figures |= {f"{bench}:{name}": value for name, value in bench_figures(log.read_text(), names).items()}
+        runs[corner] = figures
+    return runs
+
+
+def bench_rows(rows):
+    """The rows as (label, names), each name qualified by its bench."""
+    return [(label, tuple(name if ":" in name else f"{bench}:{name}" for name in names)) for label, bench, names in rows]
+
+
 def regulator_tables(folder, run):
     """The datasheet's regulator and supply tables, one for each wire load, from the reg and supply logs."""
     lines = []
     for suffix, wires in REGULATOR_COLUMNS:
-        runs = {}
-        for corner in LOOP_CORNERS:
-            figures = {}
-            for bench in ("reg", "supply"):
-                log = folder / "spec" / bench / f"{corner}{suffix}" / "command.log"
-                if not log.is_file():
-                    raise ValueError(f"the run has no {bench} log at {corner}{suffix}")
-                found = bench_figures(log.read_text(), {name.split(":")[-1] for _, _, names in REGULATOR_ROWS
-                                                        for name in names})
-                figures |= {f"{bench}:{name}": value for name, value in found.items()}
-            runs[corner] = figures
-        rows = [(label, tuple(name if ":" in name else f"{bench}:{name}" for name in names))
-                for label, bench, names in REGULATOR_ROWS]
         if lines:
             lines.append("")
-        lines += figure_table(runs, rows, f"Regulator and supply benches, {wires}, in {run} (schematic)",
-                              "reg or supply bench's")
+        lines += figure_table(corner_figures(folder, REGULATOR_ROWS, suffix), bench_rows(REGULATOR_ROWS),
+                              f"Regulator and supply benches, {wires}, in {run} (schematic)", "reg or supply bench's")
     return lines
+
+
+def output_table(folder, run):
+    """The datasheet's output clock and standby table, from the clock and standby logs."""
+    return figure_table(corner_figures(folder, OUTPUT_ROWS), bench_rows(OUTPUT_ROWS),
+                        f"Output clock and standby benches in {run} (schematic)", "clock or standby bench's")
 
 
 def replace_between(text, begin, end, lines, where, gap="\n\n"):
@@ -199,6 +235,8 @@ def main():
                                     datasheet_table(runs, datasheet_run), arguments.datasheet)
         datasheet = replace_between(datasheet, REGULATOR_BEGIN, REGULATOR_END,
                                     regulator_tables(arguments.run, datasheet_run), arguments.datasheet)
+        datasheet = replace_between(datasheet, OUTPUT_BEGIN, OUTPUT_END, output_table(arguments.run, datasheet_run),
+                                    arguments.datasheet)
     except ValueError as error:
         sys.exit(str(error))
     arguments.readme.write_text(readme)

@@ -45,15 +45,15 @@ def test_table_replaces_only_between_markers():
     assert new == f"head\n{results.DATASHEET_BEGIN}\n\nnew\n\n{results.DATASHEET_END}\ntail\n"
 
 
-def write_logs(root, skip=None):
-    """reg and supply logs at every corner and wire load, each figure a distinct number."""
-    names = {"reg": set(), "supply": set()}
-    for _, bench, row in results.REGULATOR_ROWS:
+def write_logs(root, skip=None, rows=results.REGULATOR_ROWS, columns=results.REGULATOR_COLUMNS):
+    """The rows' bench logs at every corner and wire load, each figure a distinct number."""
+    names = {}
+    for _, bench, row in rows:
         for name in row:
             owner, _, plain = name.rpartition(":")
-            names[owner or bench].add(plain)
+            names.setdefault(owner or bench, set()).add(plain)
     for offset, corner in enumerate(results.LOOP_CORNERS):
-        for suffix, _ in results.REGULATOR_COLUMNS:
+        for suffix, _ in columns:
             for bench, wanted in names.items():
                 folder = root / "spec" / bench / f"{corner}{suffix}"
                 folder.mkdir(parents=True)
@@ -79,3 +79,21 @@ def test_regulator_tables_fail_without_a_log(tmp_path):
     write_logs(tmp_path, skip=("supply", "ss_hot", "_cwire_3e-16"))
     with pytest.raises(ValueError, match="no supply log at ss_hot_cwire_3e-16"):
         results.regulator_tables(tmp_path, "run")
+
+
+def test_output_table_reads_clock_and_standby(tmp_path):
+    write_logs(tmp_path, rows=results.OUTPUT_ROWS, columns=(("", ""),))
+    lines = results.output_table(tmp_path, "the run")
+    assert lines[0] == ".. list-table:: Output clock and standby benches in the run (schematic)"
+    at = lines.index("   * - Supply current in standby, mA, and power, mW")
+    assert lines[at + 1:at + 4] == ["     - standby0standby_current_ma, standby0standby_power_mw",
+                                    "     - standby1standby_current_ma, standby1standby_power_mw",
+                                    "     - standby2standby_current_ma, standby2standby_power_mw"]
+
+
+def test_output_table_fails_without_a_figure(tmp_path):
+    write_logs(tmp_path, rows=results.OUTPUT_ROWS, columns=(("", ""),))
+    log = tmp_path / "spec" / "clock" / "ff_cold" / "command.log"
+    log.write_text(log.read_text().replace("min_pulse_pct =", "min_pulse =", 1))
+    with pytest.raises(ValueError, match="ff_cold has no clock:min_pulse_pct"):
+        results.output_table(tmp_path, "run")
