@@ -28,11 +28,12 @@ Vband3 band3 0 {vdd*bit(band, 3)}
 * the oscillator as the top level connects it
 Xbias en sel0 sel1 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd 0 bias
 Xreg vctrl en ibias_reg vreg vdd 0 reg
-Xring vreg band0 band1 band2 band3 stop tap1 tap2 tap3 vdd 0 ring
+Xring vreg band0 band1 band2 band3 rstop tap1 tap2 tap3 vdd 0 ring
 Xshift_div tap1 lsen clk_div vdd 0 lshift
-Xshift_out tap2 lsen clk_buf vdd 0 lshift
-Xshift_dummy tap3 lsen clk_dummy vdd 0 lshift
-Xoutbuf clk_buf clk_out vdd 0 outbuf
+Xshift_out tap2 shen clk_buf vdd 0 lshift
+Xshift_dummy tap3 shen clk_dummy vdd 0 lshift
+Xgate clk_buf lsen stop en clk_gated shen rstop vdd 0 clkgate
+Xoutbuf clk_gated clk_out vdd 0 outbuf
 
 * loads
 * The divider's input is the same 1 fF that the top level hangs on the dummy shifter. The bias
@@ -44,9 +45,12 @@ Nload_cp ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=2
 Nload_cmp ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2
 Nload_guard ibias_guard ibias_guard 0 0 nmos_lvt l=40n nfin=2
 Cw_vreg vreg 0 {cwire}
+Cw_rstop rstop 0 {cwire}
+Cw_shen shen 0 {cwire}
 Cw_tap1 tap1 0 {cwire}
 Cw_tap2 tap2 0 {cwire}
 Cw_tap3 tap3 0 {cwire}
 Cw_clk_div clk_div 0 {cwire}
 Cw_clk_buf clk_buf 0 {cwire}
 Cw_clk_dummy clk_dummy 0 {cwire}
+Cw_clk_gated clk_gated 0 {cwire}

@@ -27,22 +27,26 @@ Vband1 band1 0 {vdd*bit(band, 1)}
 Vband2 band2 0 {vdd*bit(band, 2)}
 Vband3 band3 0 {vdd*bit(band, 3)}
 
-* the ring, its level shifters and the output buffer with the oscillator fixture's loads
+* the ring, its level shifters, the clock gate and the output buffer with the oscillator fixture's loads
 .subckt running_ring vreg stop lsen band0 band1 band2 band3 clk_out vdd
-Xring vreg band0 band1 band2 band3 stop tap1 tap2 tap3 vdd 0 ring
+Xring vreg band0 band1 band2 band3 rstop tap1 tap2 tap3 vdd 0 ring
 Xshift_div tap1 lsen clk_div vdd 0 lshift
-Xshift_out tap2 lsen clk_buf vdd 0 lshift
-Xshift_dummy tap3 lsen clk_dummy vdd 0 lshift
-Xoutbuf clk_buf clk_out vdd 0 outbuf
+Xshift_out tap2 shen clk_buf vdd 0 lshift
+Xshift_dummy tap3 shen clk_dummy vdd 0 lshift
+Xgate clk_buf lsen stop vdd clk_gated shen rstop vdd 0 clkgate
+Xoutbuf clk_gated clk_out vdd 0 outbuf
 Cdiv clk_div 0 {1f*cscale}
 Cdummy clk_dummy 0 {1f*cscale}
 Cload clk_out 0 100f
+Cw_rstop rstop 0 {cwire}
+Cw_shen shen 0 {cwire}
 Cw_tap1 tap1 0 {cwire}
 Cw_tap2 tap2 0 {cwire}
 Cw_tap3 tap3 0 {cwire}
 Cw_clk_div clk_div 0 {cwire}
 Cw_clk_buf clk_buf 0 {cwire}
 Cw_clk_dummy clk_dummy 0 {cwire}
+Cw_clk_gated clk_gated 0 {cwire}
 .ends running_ring
 
 * The running ring's average current and its slope against vreg, as a conductance and a current.

@@ -21,19 +21,24 @@ Xwindow vctrl vlo vhi ibias_cmp above below vdd vss window
 
 * regulated ring
 Xreg vctrl en ibias_reg vreg vdd vss reg
-Xring vreg band0 band1 band2 band3 stop tap1 tap2 tap3 vdd vss ring
+Xring vreg band0 band1 band2 band3 rstop tap1 tap2 tap3 vdd vss ring
 
 * level shifters, the third a dummy that keeps the taps equally loaded
 * Their enable follows the ring's run state, because a self-biased inverter on a stopped tap idles
-* at its trip point and would hand the divider a mid-rail clock.
+* at its trip point and would hand the divider a mid-rail clock. The output's shifter and the dummy
+* stay on until the clock gate has closed.
 Xshift_div tap1 lsen clk_div vdd vss lshift
-Xshift_out tap2 lsen clk_buf vdd vss lshift
-Xshift_dummy tap3 lsen clk_dummy vdd vss lshift
+Xshift_out tap2 shen clk_buf vdd vss lshift
+Xshift_dummy tap3 shen clk_dummy vdd vss lshift
 Cdummy clk_dummy vss {1f*cscale} $ about the divider input on the other shifter
 
-* divider and output
+* divider
 Xdiv clk_div p0 p1 p2 p3 rstb_refd div vdd vss div
-Xoutbuf clk_buf clk_out vdd vss outbuf
+
+* output, gated on whole pulses
+* The gate also holds the ring running after stop rises until its last pulse is out.
+Xgate clk_buf lsen stop en clk_gated shen rstop vdd vss clkgate
+Xoutbuf clk_gated clk_out vdd vss outbuf
 
 * bias
 Xbias en sel0 sel1 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd vss bias
@@ -54,12 +59,15 @@ Cw_vpre vpre vss {cwire}
 Cw_vpdrv vpdrv vss {cwire}
 Cw_vguard vguard vss {cwire}
 Cw_vreg vreg vss {cwire}
+Cw_rstop rstop vss {cwire}
+Cw_shen shen vss {cwire}
 Cw_tap1 tap1 vss {cwire}
 Cw_tap2 tap2 vss {cwire}
 Cw_tap3 tap3 vss {cwire}
 Cw_clk_div clk_div vss {cwire}
 Cw_clk_buf clk_buf vss {cwire}
 Cw_clk_dummy clk_dummy vss {cwire}
+Cw_clk_gated clk_gated vss {cwire}
 Cw_div div vss {cwire}
 Cw_clk_out clk_out vss {cwire}
 Cw_ibias_cp ibias_cp vss {cwire}
