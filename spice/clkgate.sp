@@ -8,8 +8,8 @@ Nlsp lsenb lsen vdd vdd pmos_lvt l=20n nfin=1 $ static line
 Nlsn lsenb lsen vss vss nmos_lvt l=20n nfin=1 $ static line
 Ndp1 dc1 lsenb vdd vdd pmos_lvt l=20n nfin=1 $ in series with 150k, its own resistance hardly counts
 Ndp2 dc2 stop dc1 vdd pmos_lvt l=20n nfin=1 $ same
-Rd dc2 d {150k*rscale}
-Cd d vss {20f*cscale}
+Rd dc2 d {150k*rscale} $ 3 ns with Cd, ready 2.3 ns after lsen at tt, the shifter's duty settles in 1.5 ns
+Cd d vss {20f*cscale} $ same
 Ndn1 d lsenb vss vss nmos_lvt l=20n nfin=2 $ empties Cd within a few tens of ps at a close
 Ndn2 d stop vss vss nmos_lvt l=20n nfin=2 $ same
 Nr1p r1 d vdd vdd pmos_lvt l=20n nfin=1 $ sees the slow ramp, kept small for its crowbar current
@@ -68,7 +68,7 @@ Nsn2 ms qb vss vss nmos_lvt l=20n nfin=3 $ same
 
 * ring stop, passed straight while the gate is closed, held low while it is open
 * The wake's falling edge goes through the switch alone, so the ring restarts as it did without the gate.
-Nrsn rstop qb2 stop vss nmos_lvt l=20n nfin=48 $ wide, the restart comes 3 ps later at tt, and wider gains little
+Nrsn rstop qb2 stop vss nmos_lvt l=20n nfin=48 $ wide, the restart comes 2.9 ps later at tt, and wider gains little
 Nrsp rstop q stop vdd pmos_lvt l=20n nfin=32 $ carries the top of the falling edge
 Nrsd rstop q vss vss nmos_lvt l=20n nfin=4 $ holds the ring running against the open switch
 

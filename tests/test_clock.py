@@ -36,8 +36,11 @@ def square(first, pulses_, high=PERIOD / 2, low=PERIOD / 2):
 
 
 def test_clean_square_reads_half():
-    time, values = waveform(square(1e-9, 10), 4e-9)
+    edges = square(1e-9, 10)
+    time, values = waveform(edges, 4e-9)
     found = pulses(time, values, VDD)
+    assert found.first_s == pytest.approx(edges[0], abs=0.1e-12)
+    assert found.last_s == pytest.approx(edges[-1], abs=0.1e-12)
     assert found.wake == pytest.approx(0.5, abs=0.01)
     assert found.entry == pytest.approx(0.5, abs=0.01)
     assert found.period_s == pytest.approx(PERIOD, rel=1e-3)

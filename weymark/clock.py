@@ -18,12 +18,15 @@ HYSTERESIS = 0.05
 @dataclass
 class Pulses:
     """What one run gives: the shortest high or low time at each end as a fraction of the running
-    period, the largest stopped excursion from 0 V as a fraction of vdd, and the running period."""
+    period, the largest stopped excursion from 0 V as a fraction of vdd, the running period, and the
+    first and last crossings."""
 
     wake: float
     entry: float
     excursion: float
     period_s: float
+    first_s: float
+    last_s: float
 
     @property
     def shortest(self):
@@ -80,7 +83,8 @@ def pulses(time, values, vdd, count=PULSES):
 
     wake = np.diff(times[:2 * count])
     entry = np.diff(times[-2 * count:])
-    return Pulses(float(np.min(wake)) / period, float(np.min(entry)) / period, float(excursion) / vdd, period)
+    return Pulses(float(np.min(wake)) / period, float(np.min(entry)) / period, float(excursion) / vdd, period,
+                  float(times[0]), float(times[-1]))
 
 
 def worst(values, highest=False):
