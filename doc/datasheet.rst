@@ -56,7 +56,7 @@ reference, the output clock and the supplies. In the logic the reference is name
      - 250 MHz reference, which also clocks the logic
    * - clk_out
      - out
-     - 5.0 to 6.0 GHz into a 100 fF spine, stopped in standby
+     - 5.0 to 6.0 GHz into a 100 fF spine, low in standby. It starts and stops on whole pulses.
    * - rst_n
      - in
      - reset, active low. Leaving reset starts the loop.
@@ -109,7 +109,7 @@ counter, and above, below and wide are synchronised in the logic.
      - 250 MHz reference
    * - clk_out
      - out
-     - output clock into the 100 fF spine
+     - output clock into the 100 fF spine, through the clock gate
    * - div
      - out
      - divided clock
@@ -125,10 +125,12 @@ counter, and above, below and wide are synchronised in the logic.
      - pump current code, 20 to 80 uA in 8 steps
    * - stop
      - in
-     - stops the ring, with one stage tri-state and its output clamped
+     - stops the ring, with one stage tri-state and its output clamped. The clock gate holds the
+       ring running after stop rises until clk_out's last whole pulse has ended.
    * - lsen
      - in
      - enables the level shifters. It follows the ring's run state and is low whenever stop is high.
+       The output's shifter and its dummy stay on until the clock gate has closed.
    * - hold
      - in
      - opens the sampler and connects the guard follower to Cs and the T-switch middles
@@ -1176,6 +1178,41 @@ add exactly, because their parts at 50 MHz differ in phase.
    * - Band lines from the logic
      - 0.134
      - 0.1328
+
+Output clock gate and standby supply
+------------------------------------
+
+The output shifter does not drive the buffer directly. A clock gate (``clkgate``) sits between
+them, so that clk_out starts and stops on whole pulses whatever the ring's phase when lsen moves.
+lsen comes from the reference's logic, and without the gate the first pulse after a wake and the
+last one before a standby entry were runts at every corner (Design failures, Runt pulses at the
+output's start and stop).
+
+The gate's enable passes an RC delay (150 kOhm and 20 fF) that charges only while lsen is high and
+stop is low, and then two latches clocked by the shifter's output. The second latch is transparent
+while the clock is low, so the gated clock, the clock ANDed with that latch, can only open or close
+between pulses. The delay covers the self-biased shifter's settling after its enable, about
+1.5 ns at tt, and tracks it because both are set by an R and a C. The gate also drives the output
+shifter's and the dummy shifter's enable (lsen OR the gate's state), so both taps stay equally
+loaded, and the ring's stop. While the gate is open a pull-down holds the ring's stop low, so at a
+standby entry the ring runs on until the gate has closed after its last whole pulse. A wake's
+falling stop passes straight through a wide switch, which makes the ring's restart about 2.9 ps
+later at tt than with stop wired straight to the ring (oscillator fixture, schematic).
+
+Bench ``clock`` runs the bias block, regulator, ring, the three shifters, the gate and the buffer
+into 100 fF at band 8 with vctrl at the window's middle (0.543 vdd). A wake drops stop and raises
+lsen two reference periods later, and an entry raises stop and drops lsen on one edge, as the logic
+does. Both are run at six phases of the ring, one sixth of its period apart. min_pulse_pct is the
+shortest high or low time of clk_out over the first three pulses after the wake and the last three
+before the entry, and stopped_excursion_pct the largest level of the stopped output.
+
+The standby bench also runs the whole analog top level in its standby state (stop high, lsen low,
+hold high, divider and PFD in reset, en high, the reference running) and gives its supply current
+averaged over whole reference periods. The regulator stays on in standby and draws most of it.
+
+.. output table begin (written by benches/results.py from a signoff run)
+
+.. output table end
 
 Closed loop
 -----------
