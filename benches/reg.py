@@ -38,6 +38,11 @@ NOISE_SWEEP = "dec 20 1k 1g"
 NOISE_POINTS = (10e3, 1e6, 10e6, 100e6)
 RAIL_AMPLITUDE = 10e-3
 RAIL_FREQUENCY = 50e6
+
+# start deck: en rises once the operating point with en low has been found
+START_EN_RISE = 10e-9
+START_RUN = 6e-6
+START_MAX_STEP = 0.5e-9
 VREG_PRINT = re.compile(r"^v\(vreg\)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -62,10 +67,11 @@ def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def deck(title, includes, params, body, control):
+def deck(title, includes, params, body, control, extra_options=""):
     """A deck on the regulator fixture with the loop chain's method, options and route to its
     operating point."""
     options, route = loopbench.operating_point_route()
+    options += extra_options
     lines = [f"* weymark-pll regulator bench, {title}"]
     lines += [f".include {Path(path).resolve()}" for path in (*includes, FIXTURE)]
     lines += [f".param {name}={value:.9g}" if isinstance(value, float) else f".param {name}={value}"
@@ -173,6 +179,25 @@ def noise_deck(includes, point, conductance, current):
                "alter vctrl acmag=0", f"alter vdd acmag={RAIL_AMPLITUDE:g}",
                f"ac lin 1 {RAIL_FREQUENCY:g} {RAIL_FREQUENCY:g}", "wrdata rail.txt vm(vreg)", "rusage all"]
     return deck("noise and rail transfer with the ring's equivalent load", includes, params, body, control)
+
+
+# start from en low
+
+# The ring runs from en's rise, since the sequencer releases stop on the same edge, but a 6 us
+# transient of a 5.5 GHz ring costs too much. The deck takes the running ring's equivalent load of the
+# noise deck instead, measured at the lock band and vctrl rather than at the start band and the
+# middle tap. vctrl sits at the middle tap, where the preset holds it through the whole wait.
+# Backward Euler (trap with maxord=1), as in the standby bench: plain trap stopped with a time step
+# too small on en's edge at ff_cold. The figure feeds no other deck.
+def start_deck(includes, vdd, conductance, current):
+    params = {"en_low": 1, "en_rise": START_EN_RISE, "vpreset": loopbench.window(vdd)[1],
+              "load_conductance": conductance, "load_current": current}
+    body = ["Vctrl vctrl 0 {vpreset}",
+            "Xload vreg starting_load conductance={load_conductance} current={load_current} from={en_rise}"]
+    control = ["save v(vreg) v(en)", f"tran 1n {START_EN_RISE + START_RUN:.4e} 0 {START_MAX_STEP:.4e}",
+               "rusage all", "wrdata start.txt v(vreg) v(en)"]
+    return deck("start from en low with the ring's equivalent load", includes, params, body, control,
+                extra_options=" maxord=1")
 
 
 def printed_vreg(text):
@@ -284,6 +309,19 @@ def main():
     show("rail_vreg_mv", rail * 1e3)
     show("rail_rejection_db", 20 * math.log10(RAIL_AMPLITUDE / rail))
     show("cpu_noise_s", cpu_noise)
+
+    # start from en low
+    def start():
+        path = folder / "start.sp"
+        path.write_text(start_deck(includes, env["vdd"], conductance, current))
+        _, cpu = loopbench.run_ngspice(path, folder / "start.log")
+        return regulator.start_figures(measure.read_table(folder / "start.txt"), env["vdd"]), cpu
+
+    found = part("start", start, failures)
+    if found is not None:
+        show("reg_start_us", found[0].seconds * 1e6)
+        show("vreg_start_final_mv", found[0].final_volts * 1e3, 5)
+        show("cpu_start_s", found[1])
 
     # through the loop with the fitted pole
     open_jitter = regulator.jitter_s(freq, density, point.kvco, np.ones_like, looppoint.N)

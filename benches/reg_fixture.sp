@@ -3,13 +3,17 @@
 
 .param band=8 edge=15p
 .param stop_release=20n lsen_on=20.4n
+.param en_low=0 en_rise=1n
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 
 Vdd vdd 0 {vdd}
 
-* The enables come from the rail itself, so a sine on the rail reaches them as it would from the logic.
-Xbias vdd 0 0 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd 0 bias
-Xreg vctrl vdd ibias_reg vreg vdd 0 reg
+* en through 200 ohm from a source on the rail, so a sine on the rail reaches it as it would from the
+* logic. With en_low set, en rises at en_rise.
+Ven ensource vdd pwl(0 {-vdd*en_low} {en_rise} {-vdd*en_low} {en_rise+edge} 0)
+Ren ensource en 200
+Xbias en 0 0 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd 0 bias
+Xreg vctrl en ibias_reg vreg vdd 0 reg
 
 * bias outputs that feed other blocks, ending in diodes as in the pump, window and guard
 Nload_cp ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=2
@@ -51,3 +55,9 @@ Cw_clk_dummy clk_dummy 0 {cwire}
 Gload vreg 0 vreg 0 {conductance}
 Iload vreg 0 {current}
 .ends equivalent_load
+
+* The equivalent load from the ring's start at en_rise. Below the line's zero (0.37 V at tt) it would source
+* current, which a ring never does, so it is held at zero there.
+.subckt starting_load vreg conductance=0 current=0 from=0
+Bload vreg 0 i = time >= {from} ? max({conductance}*v(vreg) + {current}, 0) : 0
+.ends starting_load

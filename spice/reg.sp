@@ -5,10 +5,24 @@
 * The mirror gate is filtered to a 2 us time constant, so the reference's noise and the rail ripple that
 * the bias block passes never reach the 3 mA tail.
 Nbias ibias ibias vss vss nmos_lvt l=40n nfin=2 $ takes the 10 uA reference
-Rfil ibias bgate {50k*rscale}
-Cfil bgate vss {40p*cscale}
+Rfil ibias bgate {200k*rscale} $ high, so that Cfil can be small
+Cfil bgate vss {10p*cscale} $ the reference alone charges it in about 0.4 us at a start
 Ntail tail bgate foot vss nmos_lvt l=40n nfin=600 $ 300 times the reference, the pair's current sets its noise
 Nfoot foot en vss vss nmos_lvt l=20n nfin=2400 $ wide so the enable costs a few mV of headroom
+
+* start-up bypass
+* The bias block parks the reference while en is low, so Cfil starts empty and the filter would take
+* well over 6 us to bring vreg within 1 mV. For about 1 us after en rises we short Rfil, and
+* the reference charges Cfil directly. The switch opens with bgate already on the diode's level.
+Nenbn enb en vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
+Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
+Rdelay en late {1.5meg*rscale} $ with Cdelay, lateb falls about 1 us after en rises, 1.4 us at ss_hot
+Cdelay late vss {1p*cscale}
+Nclear late enb vss vss nmos_lvt l=20n nfin=1 $ empties Cdelay at once when en falls, so every start gets the whole bypass
+Nlaten lateb late vss vss nmos_lvt l=20n nfin=1 $ minimum size, its slow input costs only a short crowbar current
+Nlatep lateb late vdd vdd pmos_lvt l=20n nfin=1 $ minimum size, as Nlaten
+Nbypn ibias lateb bgate vss nmos_slvt l=20n nfin=8 $ slvt and wide, so that bgate closes on ibias within the bypass at ss_hot
+Nbypp ibias late bgate vdd pmos_slvt l=20n nfin=8 $ pairs with Nbypn, since either alone has under 0.4 V of drive at the 0.36 V gate level
 
 * error amplifier
 Ninp gate vctrl tail vss nmos_slvt l=120n nfin=1536 $ long and wide for low flicker, 1.5 mA in weak inversion for a low thermal floor
@@ -28,6 +42,9 @@ Cdec vreg vss {80p*cscale} $ above 200 MHz closed loop at ss_hot with 55 deg or 
 
 * wire load
 Cw_bgate bgate vss {cwire}
+Cw_enb enb vss {cwire}
+Cw_late late vss {cwire}
+Cw_lateb lateb vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_foot foot vss {cwire}
 Cw_gate gate vss {cwire}

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from weymark import regulator
+from weymark import measure, regulator
 from weymark.measure import MeasureError
 
 KVCO = 42e9
@@ -196,3 +196,104 @@ def test_rail_amplitude_reads_one_point(tmp_path):
         reg.rail_amplitude(path)
     with pytest.raises(MeasureError):
         reg.rail_amplitude(tmp_path / "missing.txt")
+
+
+# start from en's rise
+
+EN_RISE = 10e-9
+VDD = 0.7
+FINAL = 0.49
+
+
+def start_record(error, stop=6.01e-6, spacing=1e-9, en=None):
+    """A start record with vreg = FINAL + error(time) and en rising at EN_RISE with a 15 ps edge."""
+    time = np.arange(0, stop + spacing / 2, spacing)
+    time = np.union1d(time, [EN_RISE, EN_RISE + 15e-12])
+    if en is None:
+        en = np.interp(time, [0, EN_RISE, EN_RISE + 15e-12, stop], [0, 0, VDD, VDD])
+    return measure.Table({"time": time, "v(vreg)": FINAL + error(time), "v(en)": en})
+
+
+def exponential(amplitude, tau, delay):
+    def error(time):
+        return np.where(time < EN_RISE + delay, amplitude, amplitude * np.exp(-(time - EN_RISE - delay) / tau))
+    return error
+
+
+@pytest.mark.parametrize("amplitude", [-0.49, 0.05])
+def test_start_of_an_exponential(amplitude):
+    tau, delay = 0.2e-6, 0.1e-6
+    start = regulator.start_figures(start_record(exponential(amplitude, tau, delay)), VDD)
+    expected = delay + tau * math.log(abs(amplitude) / 1e-3) - 7.5e-12
+    assert start.seconds == pytest.approx(expected, abs=2e-9)
+    assert start.final_volts == pytest.approx(FINAL, abs=1e-9)
+    assert start.en_rise == pytest.approx(EN_RISE + 7.5e-12, abs=1e-12)
+
+
+def test_a_wider_band_settles_earlier_by_its_log():
+    tau, record = 0.2e-6, start_record(exponential(-0.3, 0.2e-6, 0))
+    narrow = regulator.start_figures(record, VDD).seconds
+    wide = regulator.start_figures(record, VDD, band=2e-3).seconds
+    assert narrow - wide == pytest.approx(tau * math.log(2), abs=2e-9)
+
+
+def test_a_ringing_start_settles_at_its_last_excursion():
+    amplitude, tau, ring = 0.1, 0.3e-6, 5e6
+
+    def error(time):
+        elapsed = np.clip(time - EN_RISE, 0, None)
+        return amplitude * np.exp(-elapsed / tau) * np.cos(2 * math.pi * ring * elapsed)
+
+    envelope = tau * math.log(amplitude / 1e-3)
+    seconds = regulator.start_figures(start_record(error), VDD).seconds
+    assert envelope - 0.5 / ring < seconds <= envelope + 1e-9
+
+
+def test_a_late_step_sets_the_start():
+    # settled 3 mV low by 1 us, then stepping onto the final value at 3 us
+    def error(time):
+        early = -0.4 * np.exp(-np.clip(time - EN_RISE, 0, None) / 0.1e-6) - 3e-3
+        late = -3e-3 * np.exp(-np.clip(time - 3e-6, 0, None) / 50e-9)
+        return np.where(time < 3e-6, early, late)
+
+    seconds = regulator.start_figures(start_record(error), VDD).seconds
+    assert seconds == pytest.approx(3e-6 + 50e-9 * math.log(3) - EN_RISE, abs=2e-9)
+
+
+@pytest.mark.parametrize("error", [exponential(-0.3, 3e-6, 0), lambda time: 20e-3 * time / 6e-6])
+def test_a_start_that_never_settles_fails(error):
+    with pytest.raises(MeasureError, match="settle"):
+        regulator.start_figures(start_record(error), VDD)
+
+
+@pytest.mark.parametrize("en", ["high", "falling", "twice"])
+def test_en_must_rise_exactly_once(en):
+    time = start_record(exponential(-0.3, 0.2e-6, 0))["time"]
+    levels = {"high": np.full_like(time, VDD),
+              "falling": np.where(time < EN_RISE, VDD, 0.0),
+              "twice": np.where((time > EN_RISE) & ((time < 1e-6) | (time > 2e-6)), VDD, 0.0)}[en]
+    with pytest.raises(MeasureError, match="en"):
+        regulator.start_figures(start_record(exponential(-0.3, 0.2e-6, 0), en=levels), VDD)
+
+
+@pytest.mark.parametrize("garble", ["no_en", "no_vreg", "nan", "lengths", "vdd"])
+def test_a_garbled_start_record_fails(garble):
+    record = start_record(exponential(-0.3, 0.2e-6, 0))
+    vdd = VDD
+    if garble == "no_en":
+        del record["v(en)"]
+    elif garble == "no_vreg":
+        del record["v(vreg)"]
+    elif garble == "nan":
+        record["v(vreg)"][1000] = math.nan
+    elif garble == "lengths":
+        record["v(vreg)"] = record["v(vreg)"][:-3]
+    else:
+        vdd = float("nan")
+    with pytest.raises(MeasureError):
+        regulator.start_figures(record, vdd)
+
+
+def test_a_missing_start_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        regulator.start_figures(measure.read_table(tmp_path / "start.txt"), VDD)

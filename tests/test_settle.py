@@ -227,3 +227,29 @@ def test_pole_bound_fails_on_a_flat_or_unsettled_response():
     ramp = 0.5 + 0.001 * np.clip(time - 10e-9, 0, None) / 1e-9
     with pytest.raises(MeasureError):
         settle.pole_bound(time, ramp, 10e-9, time[-1])
+
+
+# settled time within a fixed band
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_within_a_fixed_band(sign):
+    tau, start = 1e-9, 0.5e-9
+    time = uneven_time(40e-9, spacing=5e-12)
+    values = 0.4 + sign * 0.02 * np.exp(-np.clip(time - start, 0, None) / tau)
+    settled = settle.settled_within(time, values, start, time[-1], 1e-4)
+    assert settled == pytest.approx(start + tau * math.log(0.02 / 1e-4), abs=np.max(np.diff(time)))
+    assert settle.final_value(time, values, start, time[-1]) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_settled_within_allows_a_final_value_of_zero():
+    time = uneven_time(40e-9, spacing=5e-12)
+    values = 0.01 * np.exp(-time / 1e-9)
+    assert settle.settled_within(time, values, 0, time[-1], 1e-4) == pytest.approx(1e-9 * math.log(100),
+                                                                                  abs=np.max(np.diff(time)))
+
+
+@pytest.mark.parametrize("band", [0, -1e-3, math.nan, "wide"])
+def test_settled_within_refuses_a_band_that_is_not_positive(band):
+    time = uneven_time(20e-9)
+    with pytest.raises(MeasureError):
+        settle.settled_within(time, 0.4 + 0.01 * np.exp(-time / 1e-9), 0, time[-1], band)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from weymark import measure
+from weymark import measure, settle
 
 F_REF = 250e6
 N = 22
@@ -140,3 +140,31 @@ def equivalent_load(v_first, i_first, v_second, i_second):
         raise measure.MeasureError("the ring's two load points sit at one vreg")
     conductance = (i_second - i_first) / (v_second - v_first)
     return float(conductance), float(i_first - conductance * v_first)
+
+
+# start from en's rise
+
+START_BAND = 1e-3
+
+
+@dataclass
+class Start:
+    seconds: float
+    final_volts: float
+    en_rise: float
+
+
+def start_figures(table, vdd, band=START_BAND):
+    """Time from en's rise (its one crossing of vdd/2) until vreg stays within `band` volts of its final
+    value, the mean over the last fifth of the run after the rise."""
+    try:
+        time, vreg, en = table["time"], table["v(vreg)"], table["v(en)"]
+    except KeyError as error:
+        raise measure.MeasureError(f"the start record has no {error.args[0]} column") from None
+    rises = measure.crossings(time, en, measure.finite(vdd, "vdd", positive=True) / 2, "rise")
+    if len(rises) != 1:
+        raise measure.MeasureError(f"en rises {len(rises)} times, expected once")
+    rise = float(rises[0])
+    stop = float(time[-1])
+    settled = settle.settled_within(time, vreg, rise, stop, band)
+    return Start(settled - rise, settle.final_value(time, vreg, rise, stop), rise)

@@ -101,13 +101,37 @@ def settled_after(time, values, start, stop, fraction, period=None):
     fifth, a final value of zero, too few samples or a garbled record raise MeasureError.
     """
     fraction = finite(fraction, "fraction", positive=True)
-    time, values = _span(time, values, start, stop, period)
+    return _settled(time, values, start, stop, period, fraction=fraction)
 
+
+def settled_within(time, values, start, stop, band, period=None):
+    """As settled_after, with a band of fixed width (in the signal's unit) around the final value, so
+    a final value of zero is allowed."""
+    band = finite(band, "band", positive=True)
+    return _settled(time, values, start, stop, period, band=band)
+
+
+def final_value(time, values, start, stop, period=None):
+    """The final value that settled_after and settled_within take for the span [start, stop]."""
+    time, values = _span(time, values, start, stop, period)
+    return _final(time, values)[1]
+
+
+def _final(time, values):
     final_from = time[-1] - FINAL_SHARE * (time[-1] - time[0])
-    final = _time_mean(time[time >= final_from], values[time >= final_from])
-    if final == 0:
-        raise MeasureError("the final value is zero, so a relative band means nothing")
-    band = fraction * abs(final)
+    return final_from, _time_mean(time[time >= final_from], values[time >= final_from])
+
+
+def _settled(time, values, start, stop, period, fraction=None, band=None):
+    time, values = _span(time, values, start, stop, period)
+    final_from, final = _final(time, values)
+    if fraction is not None:
+        if final == 0:
+            raise MeasureError("the final value is zero, so a relative band means nothing")
+        band = fraction * abs(final)
+        width = f"{fraction:.3g} of {final:.6g}"
+    else:
+        width = f"{band:.3g} of {final:.6g}"
 
     error = values - final
     outside = np.nonzero(np.abs(error) > band)[0]
@@ -115,7 +139,7 @@ def settled_after(time, values, start, stop, fraction, period=None):
         return float(time[0])
     last = outside[-1]
     if last == len(time) - 1 or time[last + 1] > final_from:
-        raise MeasureError(f"the signal does not settle to {fraction:.3g} of {final:.6g} before "
+        raise MeasureError(f"the signal does not settle to {width} before "
                            f"{final_from:.4g} s, the start of the span's last fifth")
 
     # the band's edge between the last sample outside and the first inside
