@@ -6,7 +6,7 @@
 * moves the ref edges from step_from on, and the first edge pair is at the 13 ns ref edge.
 * ref_align moves the same edges onto a first div edge that comes late after the release.
 .param band=5 icp_code=2 vstart=0.38 ref_delay=1n release=6.8n step=0 step_from=12n ref_align=0
-.param stop_release=0.1n lsen_on=0.5n
+.param stop_release=0.1n lsen_on=0.5n hold_on=0 hold_at=1n
 .param period=4n edge=15p
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 
@@ -47,7 +47,7 @@ Rpfd_rstb releasesource pfd_rstb {rdrive}
 
 * static controls from bench sources, so that their current stays out of the power figure
 Ven en 0 {vdd}
-Vhold hold 0 0
+Vhold hold 0 pwl(0 0 {hold_at} 0 {hold_at+edge} {vdd*hold_on})
 Vpreset preset 0 0
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0

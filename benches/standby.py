@@ -9,10 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from weymark import oppoint  # noqa: E402
+from weymark import loopbench, oppoint  # noqa: E402
 from weymark.measure import MeasureError, signoff_environment, check_log, read_table  # noqa: E402
-from weymark.standby import (ATTEMPTS, START_FAILED, nodeset_from_log, value_at, with_mismatch,  # noqa: E402
-                             worst_signed)
+from weymark.standby import (ATTEMPTS, START_FAILED, nodeset_from_log, standby_supply, value_at,  # noqa: E402
+                             with_mismatch, worst_signed)
 
 SEEDS = range(1, 9)
 HOLD = 10e-6
@@ -22,6 +22,16 @@ HOLD = 10e-6
 START = 200e-9
 
 FIXTURE = Path(__file__).resolve().parent / "standby_fixture.sp"
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+
+# The whole IP's supply in standby is read over whole reference periods from SUPPLY_FROM, once the
+# filter nodes that the operating point starts at the middle tap have let go. hold rises at HOLD_AT
+# as the logic raises it on entry, because with hold high from the start source stepping fails.
+HOLD_AT = 2e-9
+SUPPLY_FROM = 20e-9
+SUPPLY_PERIODS = 8
+SUPPLY_RUN = 60e-9
+SUPPLY_MAX_STEP = 10e-12
 
 # Backward Euler (trap with maxord=1), as in the preset bench. The control nodes sit behind 200 ohm
 # on femtofarads, and after the preset's release plain trap rings on them with a sign change every
@@ -57,7 +67,8 @@ def fail(message):
 
 def environment():
     try:
-        return signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VTSIGMA"))
+        return signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VTSIGMA",
+                                    "SIGNOFF_VDD"))
     except MeasureError as error:
         fail(str(error))
 
@@ -115,6 +126,33 @@ def simulate(folder, title, header, netlist, temp, nodeset=None):
     return drift * 1e3, offset * 1e3, text
 
 
+def supply_deck(env):
+    """The whole IP on the loop chain's fixture as the logic leaves it in standby: en and hold high, the
+    ring stopped with its shifters off, the divider and the PFD held, and the reference running.
+    vctrl starts at the middle tap, near any lock point, and the ring sits in the start band."""
+    vdd = float(env["SIGNOFF_VDD"])
+    never = 1.0
+    params = {"band": loopbench.START_BAND, "icp_code": loopbench.ICP_CODE, "vstart": loopbench.window(vdd)[1],
+              "stop_release": never, "lsen_on": never, "release": never, "hold_on": 1,
+              "hold_at": HOLD_AT}
+    control = ["save v(ref) vdd#branch", f"tran 1p {SUPPLY_RUN:.4e} 0 {SUPPLY_MAX_STEP:.4e}", "rusage all",
+               "wrdata standby_supply.txt v(ref) vdd#branch"]
+    includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], SPICE / "div.sp", SPICE / "pll.sp"]
+    return loopbench.deck("the whole IP in standby, for the standby bench's supply figure", includes, params,
+                          control=control)
+
+
+def supply(env, folder):
+    """Current in mA, power in mW and CPU seconds of the whole IP in standby."""
+    loopbench.set_corner_temperature(float(env["SIGNOFF_TEMP"]))
+    deck = folder / "standby_supply.sp"
+    deck.write_text(supply_deck(env))
+    _, cpu = loopbench.run_ngspice(deck, folder / "standby_supply.log")
+    current, power = standby_supply(read_table(folder / "standby_supply.txt"), float(env["SIGNOFF_VDD"]),
+                                    SUPPLY_FROM, SUPPLY_PERIODS)
+    return current, power, cpu
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -168,7 +206,16 @@ def main():
     print(f"cs_offset_worst_sample = {list(offsets).index(offset_label)}")
     print(f"cs_offset_signed_mv = {offset:.4f}")
     print(f"cs_offset_mv = {abs(offset):.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {cpu:.1f}", flush=True)
+
+    # whole IP
+    try:
+        current, power, cpu_supply = supply(env, folder)
+    except (MeasureError, OSError, ValueError) as err:
+        fail(f"whole IP's supply: {err}")
+    print(f"standby_current_ma = {current:.4f}")
+    print(f"standby_power_mw = {power:.4f}")
+    print(f"cpu_standby_supply_s = {cpu_supply:.1f}")
 
 
 if __name__ == "__main__":

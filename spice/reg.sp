@@ -14,6 +14,7 @@ Nfoot foot en vss vss nmos_lvt l=20n nfin=2400 $ wide so the enable costs a few 
 * The bias block parks the reference while en is low, so Cfil starts empty and the filter would take
 * well over 6 us to bring vreg within 1 mV. For about 1 us after en rises we short Rfil, and
 * the reference charges Cfil directly. The switch opens with bgate already on the diode's level.
+* An NMOS alone does it. With a PMOS beside it, source stepping failed on the whole IP at tt.
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
 Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
 Rdelay en late {1.5meg*rscale} $ with Cdelay, lateb falls about 1 us after en rises, 1.4 us at ss_hot
@@ -22,7 +23,6 @@ Nclear late enb vss vss nmos_lvt l=20n nfin=1 $ empties Cdelay at once when en f
 Nlaten lateb late vss vss nmos_lvt l=20n nfin=1 $ minimum size, its slow input costs only a short crowbar current
 Nlatep lateb late vdd vdd pmos_lvt l=20n nfin=1 $ minimum size, as Nlaten
 Nbypn ibias lateb bgate vss nmos_slvt l=20n nfin=8 $ slvt and wide, so that bgate closes on ibias within the bypass at ss_hot
-Nbypp ibias late bgate vdd pmos_slvt l=20n nfin=8 $ pairs with Nbypn, since either alone has under 0.4 V of drive at the 0.36 V gate level
 
 * error amplifier
 Ninp gate vctrl tail vss nmos_slvt l=120n nfin=1536 $ long and wide for low flicker, 1.5 mA in weak inversion for a low thermal floor

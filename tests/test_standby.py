@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 from weymark.measure import MeasureError
-from weymark.standby import nodeset_from_log, settling_time, value_at, with_mismatch, worst_signed
+from weymark import measure
+from weymark.standby import (nodeset_from_log, settling_time, standby_supply, value_at, with_mismatch,
+                             worst_signed)
 
 CELLS = (Path(__file__).parent / "cases" / "standby_cells.sp").read_text()
 
@@ -191,3 +193,60 @@ def test_nodeset_keeps_sign_and_exponent():
 def test_nodeset_from_a_missing_or_garbled_table_fails(text):
     with pytest.raises(MeasureError):
         nodeset_from_log(text)
+
+
+# whole IP's supply in standby
+
+PERIOD = 4e-9
+SUPPLY_VDD = 0.7
+
+
+def standby_record(base_ma=5.0, spike_ma=2.0, spike_s=100e-12, stop=60e-9, step=1e-12):
+    """ref at 250 MHz from 1 ns, and a rail current of base_ma with a spike_ma pulse after each
+    rising ref edge, in ngspice's sign (negative into the IP)."""
+    time = np.arange(0, stop + step / 2, step)
+    phase = np.mod(time - 1e-9, PERIOD)
+    running = time >= 1e-9
+    ref = np.where(running & (phase < PERIOD / 2), SUPPLY_VDD, 0.0)
+    spike = running & (phase > 50e-12) & (phase <= 50e-12 + spike_s)
+    current = (base_ma + spike_ma * spike) * 1e-3
+    return measure.Table({"time": time, "v(ref)": ref, "vdd#branch": -current})
+
+
+@pytest.mark.parametrize("after", [20e-9, 21.7e-9])
+def test_standby_supply_averages_whole_periods(after):
+    current, power = standby_supply(standby_record(), SUPPLY_VDD, after, 8)
+    assert current == pytest.approx(5.0 + 2.0 * 100e-12 / PERIOD, rel=1e-3)
+    assert power == pytest.approx(current * SUPPLY_VDD, rel=1e-9)
+
+
+def test_standby_supply_scales_with_the_current():
+    single, _ = standby_supply(standby_record(base_ma=3.0, spike_ma=1.0), SUPPLY_VDD, 20e-9, 8)
+    double, _ = standby_supply(standby_record(base_ma=6.0, spike_ma=2.0), SUPPLY_VDD, 20e-9, 8)
+    assert double == pytest.approx(2 * single, rel=1e-6)
+
+
+def test_standby_supply_refuses_a_current_out_of_the_ip():
+    record = standby_record()
+    record["vdd#branch"] = -record["vdd#branch"]
+    with pytest.raises(MeasureError, match="draws"):
+        standby_supply(record, SUPPLY_VDD, 20e-9, 8)
+
+
+@pytest.mark.parametrize("garble", ["few_edges", "no_ref", "no_branch", "nan", "periods", "vdd"])
+def test_standby_supply_refuses_a_garbled_input(garble):
+    record, after, periods, vdd = standby_record(), 20e-9, 8, SUPPLY_VDD
+    if garble == "few_edges":
+        after = 40e-9
+    elif garble == "no_ref":
+        del record["v(ref)"]
+    elif garble == "no_branch":
+        del record["vdd#branch"]
+    elif garble == "nan":
+        record["vdd#branch"][30000] = math.nan
+    elif garble == "periods":
+        periods = 0
+    else:
+        vdd = 0.0
+    with pytest.raises(MeasureError):
+        standby_supply(record, vdd, after, periods)

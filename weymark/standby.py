@@ -5,6 +5,7 @@ import re
 
 import numpy as np
 
+from weymark import measure
 from weymark.measure import MeasureError
 
 # Ways into standby tried in turn, as (pumpon, solver options, start). With some mismatch draws and
@@ -183,3 +184,28 @@ def worst_signed(values):
         checked[label] = number
     label = max(checked, key=lambda key: abs(checked[key]))
     return label, checked[label]
+
+
+# whole IP's supply in standby
+
+def standby_supply(table, vdd, after, periods):
+    """Mean supply current in mA and power in mW over `periods` whole reference periods, from the
+    first rising ref edge at or after `after`. The current is read as flowing into the IP from the
+    rail's source (ngspice's vdd#branch with its sign turned), so it must come out positive."""
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise MeasureError(f"periods must be a whole number of one or more, got {periods!r}")
+    try:
+        time, ref, branch = table["time"], table["v(ref)"], table["vdd#branch"]
+    except KeyError as error:
+        raise MeasureError(f"the standby record has no {error.args[0]} column") from None
+    volts = measure.finite(vdd, "vdd", positive=True)
+    edges = measure.crossings(time, ref, volts / 2, "rise")
+    edges = edges[edges >= after]
+    if len(edges) < periods + 1:
+        raise MeasureError(f"{len(edges)} rising ref edges after {after:.4g} s, need {periods + 1}")
+    start, stop = float(edges[0]), float(edges[periods])
+    power = measure.average_power_mw(time, -np.asarray(branch, dtype=float), volts, start, stop)
+    current = power / volts
+    if not current > 0:
+        raise MeasureError(f"the IP draws {current:.4g} mA from its rail")
+    return current, power
