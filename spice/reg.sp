@@ -2,10 +2,10 @@
 .subckt reg vctrl en ibias vreg vdd vss
 
 * tail bias
-* The mirror gate is filtered to a 2 us time constant, so the reference's noise and the rail ripple that
+* The mirror gate is filtered to a 4 us time constant, so the reference's noise and the rail ripple that
 * the bias block passes never reach the 3 mA tail.
 Nbias ibias ibias vss vss nmos_lvt l=40n nfin=2 $ takes the 10 uA reference
-Rfil ibias bgate {200k*rscale} $ high, so that Cfil can be small
+Rfil ibias bgate {400k*rscale} $ high so that Cfil can be small, and Ntail's gate leakage drops only about 0.4 mV on it at ss_hot
 Cfil bgate vss {10p*cscale} $ the reference alone charges it in about 0.4 us at a start
 Ntail tail bgate foot vss nmos_lvt l=40n nfin=600 $ 300 times the reference, the pair's current sets its noise
 Nfoot foot en vss vss nmos_lvt l=20n nfin=2400 $ wide so the enable costs a few mV of headroom
