@@ -38,12 +38,12 @@ NOISE_SWEEP = "dec 20 1k 1g"
 NOISE_POINTS = (10e3, 1e6, 10e6, 100e6)
 RAIL_AMPLITUDE = 10e-3
 RAIL_FREQUENCY = 50e6
+VREG_PRINT = re.compile(r"^v\(vreg\)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # start deck: en rises once the operating point with en low has been found
 START_EN_RISE = 10e-9
 START_RUN = 6e-6
 START_MAX_STEP = 0.5e-9
-VREG_PRINT = re.compile(r"^v\(vreg\)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def environment():
