@@ -33,6 +33,11 @@ SUPPLY_PERIODS = 8
 SUPPLY_RUN = 60e-9
 SUPPLY_MAX_STEP = 10e-12
 
+# Backward Euler, as in the hold decks. At ff_cold both it and trap stopped with a time step too small
+# on a ref edge at some maximum steps and not at others (10 and 2 ps against 3 ps), so a stall starts
+# the deck again at the next step below. The loop chain's own retry at 1.2 ps costs several times the run.
+SUPPLY_RETRY_STEPS = (5e-12, 3e-12, 2e-12, 1.5e-12)
+
 # Backward Euler (trap with maxord=1), as in the preset bench. The control nodes sit behind 200 ohm
 # on femtofarads, and after the preset's release plain trap rings on them with a sign change every
 # step until some runs stop with a time step too small.
@@ -139,7 +144,7 @@ def supply_deck(env):
                "wrdata standby_supply.txt v(ref) vdd#branch"]
     includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], SPICE / "div.sp", SPICE / "pll.sp"]
     return loopbench.deck("the whole IP in standby, for the standby bench's supply figure", includes, params,
-                          control=control)
+                          body=[".options maxord=1"], control=control)
 
 
 def supply(env, folder):
@@ -147,7 +152,7 @@ def supply(env, folder):
     loopbench.set_corner_temperature(float(env["SIGNOFF_TEMP"]))
     deck = folder / "standby_supply.sp"
     deck.write_text(supply_deck(env))
-    _, cpu = loopbench.run_ngspice(deck, folder / "standby_supply.log")
+    _, cpu = loopbench.run_ngspice(deck, folder / "standby_supply.log", retry_steps=SUPPLY_RETRY_STEPS)
     current, power = standby_supply(read_table(folder / "standby_supply.txt"), float(env["SIGNOFF_VDD"]),
                                     SUPPLY_FROM, SUPPLY_PERIODS)
     return current, power, cpu

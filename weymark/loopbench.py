@@ -71,9 +71,9 @@ def bits(value, count):
     return [value >> bit & 1 for bit in range(count)]
 
 
-def run_ngspice(deck_path, log_path, may_fail=()):
+def run_ngspice(deck_path, log_path, may_fail=(), retry_steps=None):
     """Run one deck in its own folder; returns its log and CPU seconds, raising on any ngspice failure."""
-    return run_together([(deck_path, log_path)], may_fail)[0]
+    return run_together([(deck_path, log_path)], may_fail, retry_steps)[0]
 
 
 # A stall (time step too small) stops every run started with it and starts them all again at a
@@ -140,10 +140,10 @@ def transient_step(deck_text):
     return found[0]
 
 
-def run_together(runs, may_fail=()):
+def run_together(runs, may_fail=(), retry_steps=None):
     """Run (deck, log) pairs side by side, each in its deck's folder; returns (log text, CPU seconds) of
     each, raising on any ngspice failure. A stall in any of them starts all of them again at the next
-    shorter step (RETRY_STEPS). Below 0 C each deck first takes its walked-down operating point, and its
+    shorter step (retry_steps, RETRY_STEPS unless given). Below 0 C each deck first takes its walked-down operating point, and its
     CPU seconds count the walk's."""
     runs = [(Path(deck_path), Path(log_path)) for deck_path, log_path in runs]
     walks = {}
@@ -151,7 +151,7 @@ def run_together(runs, may_fail=()):
         walks = walk_down([deck_path for deck_path, _ in runs])
         WALK_SECONDS.update({path.resolve(): cpu for path, cpu in walks.items()})
     seconds = [walks.get(deck_path, 0.0) for deck_path, _ in runs]
-    retries = list(RETRY_STEPS)
+    retries = list(RETRY_STEPS if retry_steps is None else retry_steps)
 
     while True:
         active, done, stalled = {}, {}, False
