@@ -71,6 +71,9 @@ Nsn2 ms qb vss vss nmos_lvt l=20n nfin=3 $ same
 Nrsn rstop qb2 stop vss nmos_lvt l=20n nfin=48 $ wide, the restart comes 2.9 ps later at tt, and wider gains little
 Nrsp rstop q stop vdd pmos_lvt l=20n nfin=32 $ carries the top of the falling edge
 Nrsd rstop q vss vss nmos_lvt l=20n nfin=4 $ holds the ring running against the open switch
+* Both switches are off at the low supplies of source stepping, which then failed on the whole IP, so
+* stop also reaches rstop through a resistor that the open switch's pull-down easily holds off.
+Rrs stop rstop {100k*rscale} $ about 7 uA against the pull-down for the half period before the gate closes
 
 * wire load
 Cw_lsenb lsenb vss {cwire}
