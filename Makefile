@@ -98,13 +98,31 @@ pump-step:
 	grep -c 'net_charge_mean_ac' $(BUILD)/blocks/pump_step_tb.log | grep -qx 5
 	grep 'net_charge_mean_ac' $(BUILD)/blocks/pump_step_tb.log
 
-# Supply jitter at tt with the sine on one path at a time (core, shifters, buffer, band lines), for
-# the datasheet; outside CI. One run at a time, because each run takes two ngspice processes.
-# signoff reports the row as not measured, since this mode prints a figure for each path in place of
-# pj_pp_ps, so the target checks that every path's figure came out at both wire loads.
+# Supply jitter at tt with the sine on one path at a time (core, shifters, buffer, band lines, the
+# blocks on vctrl), for the datasheet; outside CI. One run at a time, because each run takes two
+# ngspice processes. signoff reports the row as not measured, since this mode prints a figure for each
+# path in place of pj_pp_ps, so the target checks that every path's figure came out at both wire loads.
+SUPPLY_PATHS := core shifters buffer bands loop
+
 .PHONY: supply-paths
 supply-paths:
 	mkdir -p $(BUILD)
 	-WEYMARK_SUPPLY_PATHS=1 signoff sim -j 1 $(CONFIG) supply --corner tt --out $(BUILD)/supply-paths
 	grep -h '^pj_pp_ps_' $(BUILD)/supply-paths/spec/supply/*/command.log | tee $(BUILD)/supply-paths.txt
-	test $$(grep -c . $(BUILD)/supply-paths.txt) -eq 8
+	test $$(grep -c . $(BUILD)/supply-paths.txt) -eq $$(( 2 * $(words $(SUPPLY_PATHS)) ))
+	for path in $(SUPPLY_PATHS); do test $$(grep -c "^pj_pp_ps_$$path = " $(BUILD)/supply-paths.txt) -eq 2 || exit 1; done
+
+# Closed-loop check of the supply bench: the loop bench's run without the step, from the logic's lock
+# point, with and without a 10 mV, 50 MHz sine in series with the IP's supply. About 2000 CPU-s for
+# the pair at tt after the lock point's decks, outside CI. SUPPLY_CORNER=ss_hot or ff_cold for the
+# other corners. signoff reports the loop rows as not measured in this mode.
+SUPPLY_CORNER ?= tt
+
+.PHONY: supply-closed
+supply-closed:
+	mkdir -p $(BUILD)
+	-WEYMARK_SUPPLY_CLOSED=1 signoff sim -j 1 $(CONFIG) loop --corner $(SUPPLY_CORNER) --out $(BUILD)/supply-closed-$(SUPPLY_CORNER)
+	grep -h -E '^(closed_|vctrl_start|max_step_ps|cpu_supply_)' $(BUILD)/supply-closed-$(SUPPLY_CORNER)/spec/loop/*/command.log \
+		| tee $(BUILD)/supply-closed-$(SUPPLY_CORNER).txt
+	for name in closed_tie_pp_ps closed_vctrl_uv closed_vreg_uv; do \
+		test $$(grep -c "^$$name = " $(BUILD)/supply-closed-$(SUPPLY_CORNER).txt) -eq 1 || exit 1; done

@@ -13,7 +13,7 @@ sys.path.insert(0, str(REPO))
 
 import numpy as np  # noqa: E402
 
-from weymark import agreement, loopbench, measure, model  # noqa: E402
+from weymark import agreement, loopbench, measure, model, supply  # noqa: E402
 
 STEP_S = 50e-12
 
@@ -244,22 +244,63 @@ def whole_runs(folder, env, start, settle_cycles, params):
     return pair
 
 
-def main():
-    env = environment()
-    folder = env["folder"]
-    folder.mkdir(parents=True, exist_ok=True)
-    loopbench.set_corner_temperature(env["temp"])
+# The closed-loop check of the supply bench, outside CI (`make supply-closed`): the run without the
+# step, once with a 10 mV, 50 MHz sine in series with the IP's supply from SUPPLY_FROM and once
+# without it. Both runs last as long as the pair's run without the step, and the sine starts once the
+# loop has settled from its aligned start. The window is the last whole modulation periods of the run,
+# from at least 15 ns after the sine starts.
+SUPPLY_VARIABLE = "WEYMARK_SUPPLY_CLOSED"
+SUPPLY_FROM = 40e-9
+SUPPLY_WINDOW_FROM = SUPPLY_FROM + 15e-9
+SUPPLY_SAVES = "v(vdd)"
 
-    # The whole run is the longest chain in a sign-off run, so it should not wait behind the shorter
-    # benches for a core. Without the right to raise its priority the bench runs as it is.
-    try:
-        os.nice(-5)
-    except OSError:
-        print("loop: runs at normal priority", flush=True)
 
-    print(f"loop: corner {env['corner']}, {loopbench.METHOD} at {loopbench.MAX_STEP * 1e12:g} ps in every deck, "
-          f"operating points by '{' '.join(loopbench.operating_point_route())}'", flush=True)
+def supply_closed(folder, env, start):
+    """The still run with the sine on the supply against the same run without it: the 50 MHz part of
+    clk_out's time-interval error (peak to peak) and vctrl's and vreg's 50 MHz amplitudes."""
+    fixture = loopbench.rippled_fixture(folder / "loop_fixture_rippled.sp")
+    stop = loopbench.run_length(PAIR_CYCLES + 1)
+    paths = []
+    for name, ripple in (("supply_sine", supply.RIPPLE), ("supply_still", 0.0)):
+        path = folder / f"{name}.sp"
+        extra = {"ripple": ripple, "fmod": supply.MODULATION, "ripple_from": SUPPLY_FROM}
+        path.write_text(loopbench.closed_deck(name, includes_of(env), start, stop, f"{name}.txt", clock=True,
+                                              fixture=fixture, extra=extra, saves=SUPPLY_SAVES))
+        paths.append((path, folder / f"{name}.log"))
+    seconds = [cpu for _, cpu in loopbench.run_together(paths)]
+    steps = {loopbench.max_step_of(path) for path, _ in paths}
+    if len(steps) != 1:
+        raise measure.MeasureError("the runs ended at different time steps")
 
+    sine, still = (measure.read_table(folder / f"{name}.txt") for name in ("supply_sine", "supply_still"))
+    periods = supply.whole_periods(SUPPLY_WINDOW_FROM, stop, supply.MODULATION)
+    window_from = stop - periods / supply.MODULATION
+    found = supply.paired_figures(sine, still, env["vdd"], window_from, supply.MODULATION, rails=["v(vdd)"],
+                                  vreg=loopbench.RING_VREG, vctrl="v(xpll.vctrl)")
+    rails = {"sine": found.rail_amplitude_v["v(vdd)"]}
+    rails["still"] = supply.tone_amplitude(still["time"], still["v(vdd)"], supply.MODULATION, window_from, periods)
+    for name, expected in (("sine", supply.RIPPLE), ("still", 0.0)):
+        if abs(rails[name] - expected) > supply.RAIL_TOLERANCE * supply.RIPPLE:
+            raise measure.MeasureError(f"the {name} run's supply carries {rails[name] * 1e3:.3f} mV at 50 MHz, "
+                                       f"expected {expected * 1e3:.3f} mV")
+
+    print("loop: the closed-loop supply check, the run without the step with and without the sine", flush=True)
+    show("max_step_ps", steps.pop() * 1e12)
+    show("closed_tie_pp_ps", found.tie_pp_s * 1e12)
+    show("closed_vctrl_uv", found.vctrl_amplitude_v * 1e6)
+    show("closed_vreg_uv", found.vreg_amplitude_v * 1e6)
+    show("closed_rail_mv", rails["sine"] * 1e3)
+    show("closed_window_ns", window_from * 1e9)
+    show("closed_periods", found.periods)
+    show("cpu_supply_sine_s", seconds[0])
+    show("cpu_supply_still_s", seconds[1])
+    return 0
+
+
+def aligned_lock_start(folder, env):
+    """The start of the whole runs: band and code by the logic's rules, vctrl, gain and pump currents at
+    the lock point, and the ring's restart aligned from a release run. Returns the start, the loop
+    model's parameters, the gain in Hz/V and the start's frequency uncertainty in volts of vctrl."""
     # band and code by the logic's rules
     start, cpu_bands = loopbench.logic_lock_point(folder, includes_of(env), env["vdd"])
     show("band", start.band)
@@ -291,6 +332,30 @@ def main():
     show("start_uncertainty_ppm", uncertainty * kvco / loopbench.F_TARGET * 1e6)
     show("cpu_op_s", op_seconds)
     show("cpu_per_ns_s", per_ns)
+    return start, params, kvco, uncertainty
+
+
+def main():
+    env = environment()
+    folder = env["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    loopbench.set_corner_temperature(env["temp"])
+
+    # The whole run is the longest chain in a sign-off run, so it should not wait behind the shorter
+    # benches for a core. Without the right to raise its priority the bench runs as it is.
+    try:
+        os.nice(-5)
+    except OSError:
+        print("loop: runs at normal priority", flush=True)
+
+    print(f"loop: corner {env['corner']}, {loopbench.METHOD} at {loopbench.MAX_STEP * 1e12:g} ps in every deck, "
+          f"operating points by '{' '.join(loopbench.operating_point_route())}'", flush=True)
+
+    start, params, kvco, uncertainty = aligned_lock_start(folder, env)
+    if os.environ.get(SUPPLY_VARIABLE) == "1":
+        code = supply_closed(folder, env, start)
+        show("cpu_total_s", total_cpu())
+        return code
 
     # run length from the model's settling
     # The stepped runs start with the step's phase error and with what is left of the lock point's

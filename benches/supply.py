@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Supply bench: the output's jitter from a 10 mV, 50 MHz sine on the rail, open loop at the lock point."""
+"""Supply bench: the output's jitter from a 10 mV, 50 MHz sine on the rail, open loop at the lock point with
+every block on vctrl in its locked state."""
 
 import argparse
 import dataclasses
@@ -15,12 +16,11 @@ sys.path.insert(0, str(REPO / "benches"))
 from loop import environment, includes_of  # noqa: E402
 from weymark import loopbench, looppoint, measure, model, settle, supply  # noqa: E402
 
-MODULATION = 50e6
-RIPPLE = 10e-3
+MODULATION, RIPPLE = supply.MODULATION, supply.RIPPLE
 FIXTURE = REPO / "benches" / "supply_fixture.sp"
 
 # The paths from the rail as the fixture splits them
-PATHS = ("core", "shifters", "buffer", "bands")
+PATHS = ("core", "shifters", "buffer", "bands", "loop")
 
 # The paths mode is for the datasheet. `make supply-paths` asks for it through the environment,
 # because signoff passes no arguments to a command bench.
@@ -41,25 +41,30 @@ SETTLE_LIMIT = 30e-9
 SETTLE_FRACTION = 1e-4
 STOP = SETTLE_LIMIT + supply.LEAST_PERIODS / MODULATION
 
-# A rail must read back its sine within this share of RIPPLE, and a quiet one below it.
-RAIL_TOLERANCE = 0.02
-
 # |1 - H| takes the regulator's pole that the loop model uses by default, not one measured here.
 REG_POLE = {item.name: item.default for item in dataclasses.fields(model.LoopParams)}["reg_pole"]
 
-SAVES = "v(clk_out) v(vreg) " + " ".join(RAILS.values())
+VCTRL = "v(vctrl)"
+
+SAVES = f"v(clk_out) v(vreg) {VCTRL} " + " ".join(RAILS.values())
 
 
 def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def supply_deck(includes, band, vctrl, driven):
-    params = {"band": band, "ripple": RIPPLE, "fmod": MODULATION}
+def filter_params():
+    """R1, C1 and C2 as the top level sizes the filter, for the fixture's own lpf."""
+    r1, c1, c2 = looppoint.model_bench().filter_values(loopbench.REPO / "spice" / "pll.sp")
+    return {"filter_r1": r1, "filter_c1": c1, "filter_c2": c2}
+
+
+def supply_deck(includes, point, driven):
+    params = {"band": point.band, "icp_code": point.icp_code, "vlock": round(point.vctrl, 6), "ripple": RIPPLE,
+              "fmod": MODULATION, **filter_params()}
     params.update({f"on_{path}": int(path in driven) for path in PATHS})
-    body = [f"Vforce vctrl 0 {vctrl:.6f}"]
     control = [f"save {SAVES}", f"tran 1p {STOP:.4e} 0 {MAX_STEP:.4e}", "rusage all", f"wrdata supply.txt {SAVES}"]
-    text = loopbench.deck("", includes, params, body, control, fixture=FIXTURE)
+    text = loopbench.deck("", includes, params, control=control, fixture=FIXTURE)
     title = "* weymark-pll supply bench, sine on " + ", ".join(driven)
     return title + text[text.index("\n"):]
 
@@ -78,7 +83,7 @@ def simulate(runs):
 def check_rails(rails, driven):
     for path, amplitude in rails.items():
         expected = RIPPLE if path in driven else 0.0
-        if abs(amplitude - expected) > RAIL_TOLERANCE * RIPPLE:
+        if abs(amplitude - expected) > supply.RAIL_TOLERANCE * RIPPLE:
             raise measure.MeasureError(f"rail {path} carries {amplitude * 1e3:.3f} mV at 50 MHz, "
                                        f"expected {expected * 1e3:.3f} mV")
 
@@ -87,13 +92,13 @@ def read_run(folder, vdd, driven):
     table = measure.read_table(folder / "supply.txt")
     time = table["time"]
     settled = settle.settled_after(time, table["v(vreg)"], time[0], time[-1], SETTLE_FRACTION, period=1 / MODULATION)
-    found = supply.figures(table, vdd, settled, MODULATION, rails=RAILS.values())
+    found = supply.figures(table, vdd, settled, MODULATION, rails=RAILS.values(), vctrl=VCTRL)
     rails = {path: found.rail_amplitude_v[RAILS[path]] for path in PATHS}
     check_rails(rails, driven)
     return found, rails
 
 
-def run_paths(folder, env, band, vctrl, groups):
+def run_paths(folder, env, point, groups):
     """Each group of driven paths in its own folder, two runs at a time. Returns the figures, the rail
     amplitudes and the CPU seconds of each group."""
     results = []
@@ -104,7 +109,7 @@ def run_paths(folder, env, band, vctrl, groups):
             run_folder = folder / "_".join(driven)
             run_folder.mkdir(parents=True, exist_ok=True)
             path = run_folder / "supply.sp"
-            path.write_text(supply_deck(includes_of(env), band, vctrl, driven))
+            path.write_text(supply_deck(includes_of(env), point, driven))
             runs.append((path, run_folder / "supply.log"))
         seconds = simulate(runs)
         for driven, (path, _), cpu in zip(batch, runs, seconds):
@@ -115,7 +120,7 @@ def run_paths(folder, env, band, vctrl, groups):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--paths", action="store_true",
-                        help="the sine on one path at a time (core, shifters, buffer, bands), for the datasheet")
+                        help="the sine on one path at a time (core, shifters, buffer, bands, loop), for the datasheet")
     options = parser.parse_args()
     by_path = options.paths or os.environ.get(PATHS_VARIABLE) == "1"
 
@@ -137,7 +142,7 @@ def main():
     if by_path:
         print("supply: the sine on one path at a time", flush=True)
     groups = [(path,) for path in PATHS] if by_path else [PATHS]
-    results = run_paths(folder, env, point.band, point.vctrl, groups)
+    results = run_paths(folder, env, point, groups)
 
     for driven, (found, rails, cpu) in zip(groups, results):
         suffix = f"_{driven[0]}" if by_path else ""
@@ -145,6 +150,7 @@ def main():
         show(f"pj_pp_ps{suffix}", found.tie_pp_s * one_minus_h * 1e12)
         show(f"tie_pp_ps{suffix}", found.tie_pp_s * 1e12)
         show(f"vreg_mv{suffix}", found.vreg_amplitude_v * 1e3)
+        show(f"vctrl_uv{suffix}", found.vctrl_amplitude_v * 1e6)
         show(f"rail_mv{suffix}", rail * 1e3)
         show(f"settled_ns{suffix}", found.start * 1e9)
         show(f"periods{suffix}", found.periods)
