@@ -247,12 +247,33 @@ def whole_runs(folder, env, start, settle_cycles, params):
 # The closed-loop check of the supply bench, outside CI (`make supply-closed`): the run without the
 # step, once with a 10 mV, 50 MHz sine in series with the IP's supply from SUPPLY_FROM and once
 # without it. Both runs last as long as the pair's run without the step, and the sine starts once the
-# loop has settled from its aligned start. The window is the last whole modulation periods of the run,
-# from at least 15 ns after the sine starts.
+# loop has settled from its aligned start. The window is the last whole modulation periods that end
+# SUPPLY_WINDOW_END before the run does (ngspice's last point can fall a rounding short of the stop),
+# from at least 10 ns after the sine starts.
 SUPPLY_VARIABLE = "WEYMARK_SUPPLY_CLOSED"
 SUPPLY_FROM = 40e-9
-SUPPLY_WINDOW_FROM = SUPPLY_FROM + 15e-9
+SUPPLY_WINDOW_FROM = SUPPLY_FROM + 10e-9
+SUPPLY_WINDOW_END = 1e-9
 SUPPLY_SAVES = "v(vdd)"
+SUPPLY_RUNS = ("supply_sine", "supply_still")
+
+
+def supply_closed_figures(folder, vdd, stop):
+    """The closed-loop check's figures from its two runs' tables, each run's supply checked to carry its
+    sine or none."""
+    sine, still = (measure.read_table(Path(folder) / f"{name}.txt") for name in SUPPLY_RUNS)
+    end = stop - SUPPLY_WINDOW_END
+    periods = supply.whole_periods(SUPPLY_WINDOW_FROM, end, supply.MODULATION)
+    window_from = end - periods / supply.MODULATION
+    found = supply.paired_figures(sine, still, vdd, window_from, supply.MODULATION, rails=["v(vdd)"],
+                                  vreg=loopbench.RING_VREG, vctrl="v(xpll.vctrl)")
+    rails = {"sine": found.rail_amplitude_v["v(vdd)"]}
+    rails["still"] = supply.tone_amplitude(still["time"], still["v(vdd)"], supply.MODULATION, window_from, periods)
+    for name, expected in (("sine", supply.RIPPLE), ("still", 0.0)):
+        if abs(rails[name] - expected) > supply.RAIL_TOLERANCE * supply.RIPPLE:
+            raise measure.MeasureError(f"the {name} run's supply carries {rails[name] * 1e3:.3f} mV at 50 MHz, "
+                                       f"expected {expected * 1e3:.3f} mV")
+    return found
 
 
 def supply_closed(folder, env, start):
@@ -261,7 +282,7 @@ def supply_closed(folder, env, start):
     fixture = loopbench.rippled_fixture(folder / "loop_fixture_rippled.sp")
     stop = loopbench.run_length(PAIR_CYCLES + 1)
     paths = []
-    for name, ripple in (("supply_sine", supply.RIPPLE), ("supply_still", 0.0)):
+    for name, ripple in zip(SUPPLY_RUNS, (supply.RIPPLE, 0.0)):
         path = folder / f"{name}.sp"
         extra = {"ripple": ripple, "fmod": supply.MODULATION, "ripple_from": SUPPLY_FROM}
         path.write_text(loopbench.closed_deck(name, includes_of(env), start, stop, f"{name}.txt", clock=True,
@@ -272,25 +293,14 @@ def supply_closed(folder, env, start):
     if len(steps) != 1:
         raise measure.MeasureError("the runs ended at different time steps")
 
-    sine, still = (measure.read_table(folder / f"{name}.txt") for name in ("supply_sine", "supply_still"))
-    periods = supply.whole_periods(SUPPLY_WINDOW_FROM, stop, supply.MODULATION)
-    window_from = stop - periods / supply.MODULATION
-    found = supply.paired_figures(sine, still, env["vdd"], window_from, supply.MODULATION, rails=["v(vdd)"],
-                                  vreg=loopbench.RING_VREG, vctrl="v(xpll.vctrl)")
-    rails = {"sine": found.rail_amplitude_v["v(vdd)"]}
-    rails["still"] = supply.tone_amplitude(still["time"], still["v(vdd)"], supply.MODULATION, window_from, periods)
-    for name, expected in (("sine", supply.RIPPLE), ("still", 0.0)):
-        if abs(rails[name] - expected) > supply.RAIL_TOLERANCE * supply.RIPPLE:
-            raise measure.MeasureError(f"the {name} run's supply carries {rails[name] * 1e3:.3f} mV at 50 MHz, "
-                                       f"expected {expected * 1e3:.3f} mV")
-
+    found = supply_closed_figures(folder, env["vdd"], stop)
     print("loop: the closed-loop supply check, the run without the step with and without the sine", flush=True)
     show("max_step_ps", steps.pop() * 1e12)
     show("closed_tie_pp_ps", found.tie_pp_s * 1e12)
     show("closed_vctrl_uv", found.vctrl_amplitude_v * 1e6)
     show("closed_vreg_uv", found.vreg_amplitude_v * 1e6)
-    show("closed_rail_mv", rails["sine"] * 1e3)
-    show("closed_window_ns", window_from * 1e9)
+    show("closed_rail_mv", found.rail_amplitude_v["v(vdd)"] * 1e3)
+    show("closed_window_ns", found.start * 1e9)
     show("closed_periods", found.periods)
     show("cpu_supply_sine_s", seconds[0])
     show("cpu_supply_still_s", seconds[1])
