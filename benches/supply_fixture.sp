@@ -71,9 +71,9 @@ Xshift_dummy tap3 lsen clk_dummy vdd_shifters 0 lshift
 Xoutbuf clk_buf clk_out vdd_buffer 0 outbuf
 
 * vctrl held at the lock point from a bench source
-* vctrl's own impedance is about 650 Ohm at 50 MHz and 360 Ohm at the reference frequency, so the
-* 1 MOhm loads it by under 0.1 % there. With C1 its time constant is 180 us, so the run keeps the
-* operating point's vctrl, which is set as in the loop fixture.
+* vctrl's own impedance is about 650 Ohm at 50 MHz and 360 Ohm at the reference frequency, so 1 MOhm
+* loads it by under 0.1 % there. With C1 the time constant is 180 us, so over the run vctrl stays
+* where the operating point put it, and the filter and Cs start there as in the loop fixture.
 Vheld vheld 0 {vlock}
 Rheld vheld vctrl 1meg
 .ic v(vctrl)={vlock} v(xlpf.zero)={vlock} v(vs)={vlock}
@@ -86,7 +86,7 @@ Xlpf vctrl vpdrv vguard preset vdd_loop 0 lpf r1={filter_r1} c1={filter_c1} c2={
 Xguard vctrl vpre hold preset en ibias_guard vguard vpdrv vdd_loop 0 guard
 Xwindow vctrl vlo vhi ibias_cmp above below vdd_loop 0 window
 
-* loads, as in the oscillator fixture
+* loads: the divider's input, the clock spine and the logic's flag inputs
 Cdiv clk_div 0 {1f*cscale}
 Cdummy clk_dummy 0 {1f*cscale}
 Cload clk_out 0 100f
@@ -97,6 +97,7 @@ Xbelow below vbench 0 benchinput
 Xrefd_pfd refd vdd_loop 0 benchinput
 Xrefd_retime refd vdd_loop 0 benchinput
 
+* wire load
 Cw_vreg vreg 0 {cwire}
 Cw_tap1 tap1 0 {cwire}
 Cw_tap2 tap2 0 {cwire}
