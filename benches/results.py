@@ -68,6 +68,7 @@ REGULATOR_ROWS = (
     ("Time-interval error's 50 MHz part open loop, ps pp, and the loop's \\|1 - H\\|", "supply",
      ("tie_pp_ps", "one_minus_h")),
     ("vreg's 50 MHz part in the supply run, mV", "supply", ("vreg_mv",)),
+    ("vctrl's 50 MHz part in the supply run, uV", "supply", ("vctrl_uv",)),
     ("CPU of the reg and supply benches, s", None, ("reg:cpu_s", "supply:cpu_s")),
 )
 
