@@ -612,3 +612,18 @@ def test_decks_of_one_problem_share_one_walk_and_a_walked_deck_is_left(tmp_path)
         assert lb.walk_down([first]) == {}
     finally:
         lb.CORNER["temp"] = None
+
+
+def test_rippled_fixture_puts_the_sine_on_the_supply(tmp_path, monkeypatch):
+    text = lb.rippled_fixture(tmp_path / "rippled.sp").read_text()
+    assert text.count(lb.RIPPLED_SUPPLY_LINE) == 1
+    assert lb.SUPPLY_LINE not in text
+    assert text.replace(lb.RIPPLED_SUPPLY_LINE, lb.SUPPLY_LINE).endswith(lb.FIXTURE.read_text())
+
+    # a fixture without the supply line, or with two, fails
+    for changed in ("Vdd vdd 0 0.7", "Vdd vdd 0 {vdd}\nVdd vdd 0 {vdd}"):
+        fixture = tmp_path / f"fixture{len(changed)}.sp"
+        fixture.write_text(lb.FIXTURE.read_text().replace(lb.SUPPLY_LINE, changed))
+        monkeypatch.setattr(lb, "FIXTURE", fixture)
+        with pytest.raises(MeasureError):
+            lb.rippled_fixture(tmp_path / "rippled.sp")
