@@ -310,7 +310,8 @@ def supply_closed(folder, env, start):
 def aligned_lock_start(folder, env):
     """The start of the whole runs: band and code by the logic's rules, vctrl, gain and pump currents at
     the lock point, and the ring's restart aligned from a release run. Returns the start, the loop
-    model's parameters, the gain in Hz/V and the start's frequency uncertainty in volts of vctrl."""
+    model's parameters, the gain in Hz/V, the up and down currents in amps and the start's frequency
+    uncertainty in volts of vctrl."""
     # band and code by the logic's rules
     start, cpu_bands = loopbench.logic_lock_point(folder, includes_of(env), env["vdd"])
     show("band", start.band)
@@ -342,7 +343,7 @@ def aligned_lock_start(folder, env):
     show("start_uncertainty_ppm", uncertainty * kvco / loopbench.F_TARGET * 1e6)
     show("cpu_op_s", op_seconds)
     show("cpu_per_ns_s", per_ns)
-    return start, params, kvco, uncertainty
+    return start, params, kvco, (up, down), uncertainty
 
 
 def main():
@@ -361,7 +362,7 @@ def main():
     print(f"loop: corner {env['corner']}, {loopbench.METHOD} at {loopbench.MAX_STEP * 1e12:g} ps in every deck, "
           f"operating points by '{' '.join(loopbench.operating_point_route())}'", flush=True)
 
-    start, params, kvco, uncertainty = aligned_lock_start(folder, env)
+    start, params, kvco, (up, down), uncertainty = aligned_lock_start(folder, env)
     if os.environ.get(SUPPLY_VARIABLE) == "1":
         code = supply_closed(folder, env, start)
         show("cpu_total_s", total_cpu())
