@@ -12,9 +12,10 @@
 * rail, one source a path
 * Together the five take in every pin that the IP's rail reaches here. core feeds the bias block
 * (and with it the ladder's vlo, vhi and vpre), the regulator, the ring's own vdd pin and the enable;
-* shifters feeds the three level shifters and their enable; buffer feeds the output buffer; bands is
-* the logic's high level on the band and pump code lines; loop feeds every block on vctrl (pump,
-* sampler and its clock, filter, guard and window) and the detector's off levels on the pump lines.
+* shifters feeds the three level shifters and their enable; buffer feeds the clock gate and the
+* output buffer; bands is the logic's high level on the band and pump code lines; loop feeds every
+* block on vctrl (pump, sampler and its clock, filter, guard and window) and the detector's off
+* levels on the pump lines.
 Vcore vdd_core 0 sin({vdd} {ripple*on_core} {fmod})
 Vshifters vdd_shifters 0 sin({vdd} {ripple*on_shifters} {fmod})
 Vbuffer vdd_buffer 0 sin({vdd} {ripple*on_buffer} {fmod})
@@ -64,11 +65,12 @@ Rdnb vdd_loop dnb 200
 * the oscillator as the top level connects it
 Xbias en sel0 sel1 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd_core 0 bias
 Xreg vctrl en ibias_reg vreg vdd_core 0 reg
-Xring vreg band0 band1 band2 band3 stop tap1 tap2 tap3 vdd_core 0 ring
+Xring vreg band0 band1 band2 band3 rstop tap1 tap2 tap3 vdd_core 0 ring
 Xshift_div tap1 lsen clk_div vdd_shifters 0 lshift
-Xshift_out tap2 lsen clk_buf vdd_shifters 0 lshift
-Xshift_dummy tap3 lsen clk_dummy vdd_shifters 0 lshift
-Xoutbuf clk_buf clk_out vdd_buffer 0 outbuf
+Xshift_out tap2 shen clk_buf vdd_shifters 0 lshift
+Xshift_dummy tap3 shen clk_dummy vdd_shifters 0 lshift
+Xgate clk_buf lsen stop en clk_gated shen rstop vdd_buffer 0 clkgate
+Xoutbuf clk_gated clk_out vdd_buffer 0 outbuf
 
 * vctrl held at the lock point from a bench source
 * vctrl's own impedance is about 650 Ohm at 50 MHz and 360 Ohm at the reference frequency, so 1 MOhm
@@ -104,6 +106,9 @@ Cw_tap2 tap2 0 {cwire}
 Cw_tap3 tap3 0 {cwire}
 Cw_clk_div clk_div 0 {cwire}
 Cw_clk_buf clk_buf 0 {cwire}
+Cw_rstop rstop 0 {cwire}
+Cw_shen shen 0 {cwire}
+Cw_clk_gated clk_gated 0 {cwire}
 Cw_clk_dummy clk_dummy 0 {cwire}
 Cw_vctrl vctrl 0 {cwire}
 Cw_vs vs 0 {cwire}
