@@ -476,11 +476,21 @@ def test_refd_spread_over_the_counted_cycles():
 
 FAKE_NGSPICE = """#!/bin/sh
 # Deliberate stand-in for ngspice in a test: it stalls every deck whose maximum step is 3 ps and
-# records each start.
+# records each start. A stalling lock deck first waits, for up to 200 short sleeps, until the still
+# deck has recorded its start, because the runner may otherwise stop the still deck before its shell
+# has written the record.
 deck="$1"; [ "$1" = "-b" ] && deck="$2"
 echo "$deck" >> starts.txt
 if grep -q " 0 3.0000e-12$" "$deck"; then
-  case "$deck" in lock*) echo "doAnalyses: Timestep too small"; echo "Timestep too small" ;; *) sleep 5 ;; esac
+  case "$deck" in
+    lock*)
+      count=0
+      while [ "$count" -lt 200 ] && [ "$(grep -c still starts.txt)" -lt "$(grep -c lock starts.txt)" ]; do
+        sleep 0.01; count=$((count + 1))
+      done
+      echo "doAnalyses: Timestep too small"; echo "Timestep too small" ;;
+    *) sleep 5 ;;
+  esac
   exit 0
 fi
 echo "Total analysis time (seconds) = 0.1"
