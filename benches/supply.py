@@ -36,8 +36,9 @@ RETRY_STEPS = (0.75e-12, 0.6e-12)
 # vreg counts as settled once its mean over one modulation period stays within SETTLE_FRACTION of
 # its value at the end of the run. The ring moves by up to twice vreg's relative change, so that
 # leaves at most 200 ppm where the window starts, and its decay puts under 0.15 ps pp into the
-# 50 MHz component after the fitted line.
-SETTLE_LIMIT = 30e-9
+# 50 MHz component after the fitted line. vreg settled by 10.3 ns in every run with the blocks on
+# vctrl in place, so 16 ns leaves more than half again, and a later settling fails the run.
+SETTLE_LIMIT = 16e-9
 SETTLE_FRACTION = 1e-4
 STOP = SETTLE_LIMIT + supply.LEAST_PERIODS / MODULATION
 
