@@ -1010,8 +1010,11 @@ on the rail, so a rail sine leaves the pass device's Vsg almost alone. The pass 
 at twice minimum length and stays in weak inversion at every corner, so its gds is low even with
 the 150 mV that it has at ss_hot's lock point. An 80 pF decap sits on vreg. The divider's 1.2 mA
 holds vreg within about 4 mV between the ring stopped and running, so there is no bleed and no
-standby load. The tail's mirror gate is filtered (50 kOhm and 40 pF, a 2 us time constant), and the
-whole IP draws 3.416 mW at tt in the loop run of the sign-off run on bc2aa50 (schematic), against
+standby load. The tail's mirror gate is filtered (400 kOhm and 10 pF, a 4 us time constant). The
+bias block parks its mirrors while en is low, so at a cold start the filter starts empty, and a
+switch timed from en (1.5 MOhm and 1 pF into an inverter) shorts its resistor for about 1 us after
+en rises. The reference then charges the 10 pF directly, and vreg is within 1 mV of its final value
+well inside the sequencer's 2.05 us preset wait (reg_start_us below). The whole IP draws 3.416 mW at tt in the loop run of the sign-off run on bc2aa50 (schematic), against
 0.894 mW with the first regulator on b362245, and most of the difference is the regulator's pair and
 divider, which buy its low noise.
 
@@ -1026,9 +1029,15 @@ noiseless load that draws the ring's measured current and slope, and reg_jitter_
 through the loop equations with the Kvco and Icp that the same bench measures, from 10 kHz to
 125 MHz (an estimate). The pole is fitted over at least five time constants of a 5 mV vctrl step
 with the ring running, and restart_ppm is the ring's worst 1 ns frequency error from 8 ns after a
-release from 20 ns stopped. Bench ``supply`` runs the bias block, regulator, ring, bank, the three
-level shifters and the output buffer at the same kind of lock point, with a 10 mV, 50 MHz sine on
-every supply and on the logic-driven lines at the rail. It takes the output's time-interval error
+release from 20 ns stopped. The start deck runs from en low, with the bias block off, the running
+ring's equivalent load and vctrl at the middle tap, and reg_start_us is the time from en's rise until
+vreg stays within 1 mV of its final value. Bench ``supply`` runs the bias block, regulator, ring,
+bank, the three level shifters, the clock gate and the output buffer at the same kind of lock point,
+and with them every block on vctrl in its locked state: the pump between its pulses, the sampler
+clocked by the non-overlapping clock from a 250 MHz reference, the filter, the guard with its preset
+driver and the window. vctrl is held at the lock point through 1 MOhm, which is invisible next to
+vctrl's own 650 Ohm at 50 MHz. A 10 mV, 50 MHz sine sits on every supply and on the logic-driven
+lines at the rail. It takes the output's time-interval error
 against the run's own mean period with a fitted line removed, over four modulation periods after
 vreg has settled, and multiplies its 50 MHz part by the loop's \|1 - H\| there.
 
@@ -1156,9 +1165,23 @@ vreg has settled, and multiplies its 50 MHz part by the loop's \|1 - H\| there.
 
 .. regulator table end
 
+The rail reaches vctrl through the gate capacitance of the input pairs on it, whose tails and loads
+move with the rail. In a small-signal run at tt's operating point (ring stopped, 10 mV on one
+block's rail at a time) vctrl takes 43.5 uV from the core rail, mostly through the regulator's
+1536-fin pair, 21.7 uV from the guard follower's, 7.9 uV from the non-overlapping clock's through
+the sampler's switch gates, 4.3 uV from the window's, and under 1 uV each from the pump's, the
+filter's and the sampler's. With the loop's own answer these come to the vctrl figure in the tables
+above. The loop bench's run without the step, with the same sine in series with the IP's supply
+against the same run without it (``make supply-closed``, outside CI), reads 5.375 ps peak to peak
+with 87.38 uV on vctrl and 144.1 uV on vreg at tt, and 5.972 ps, 83.5 uV and 119.8 uV at ff_cold
+(schematic, before the clock gate and the regulator's start-up switch were added), against the
+bench's 5.883 and 6.155 ps from the runs of the same design. It was not run at ss_hot.
+
 The supply jitter by path comes from ``make supply-paths`` at tt on 67f3f92 (schematic, the same
-supply bench with the sine on one path at a time, after the loop's \|1 - H\|). The paths do not
-add exactly, because their parts at 50 MHz differ in phase.
+supply bench with the sine on one path at a time, after the loop's \|1 - H\|), before the blocks
+on vctrl joined the bench, and it has not been run since. The paths do not add exactly, because
+their parts at 50 MHz differ in phase. With the blocks on vctrl in place, decks run by hand at tt
+read 3.065 ps with the sine on the core path alone and 1.365 ps on the new loop path alone.
 
 .. list-table::
    :header-rows: 1
