@@ -162,6 +162,48 @@ Pole too fast to fit
    phase lag, and a response that settles later than a fifth of the span still fails, so a slow
    regulator cannot read fast. bench reg prints reg_pole_fitted beside the figure.
 
+Regulator slow to start from en
+   With the bias block and a resistor for the ring, vreg was still 96, 269 and 25 mV low 3.1 us
+   after en rose at tt, ss_hot and ff_cold, where the band search first reads the window at a cold
+   start, and 8, 18 and 2 mV low at 6.2 us. Cause: the bias block parks every mirror while en is
+   low, so the tail filter (50 kOhm and 40 pF) started empty, and the 3 mA tail followed its gate
+   over several microseconds. The model's regulator follows vctrl at once, so the logic bench's
+   cold starts never showed it. A shorter filter alone broke the noise share (50 kOhm with 4 pF read
+   reg_jitter_ps 1.091 at tt). Fix: the filter is 400 kOhm and 10 pF, and an slvt NMOS of 8 fins
+   shorts the resistor until an RC delay on en (1.5 MOhm and 1 pF) has passed an inverter, about
+   1 us after en rises. The reference then charges the 10 pF directly, and the switch opens with the
+   gate already at the diode's level. The switch was first an NMOS and a PMOS side by side, but
+   source stepping then failed on the whole IP's operating point at tt, so it is an NMOS alone.
+
+Runt pulses at the output's start and stop
+   The first pulse of clk_out after a wake and the last one before a standby entry were runts at
+   every corner. lsen comes from the reference's logic at any phase of the ring. At the wake it
+   enabled the output shifter while its AC-coupled inverter was still settling, and at the entry it
+   cut the shifter's output at once while stop clamped the ring's first stage, which pulls tap2 high
+   out of turn. Fix: a clock gate between the output shifter and the buffer. Its enable opens after
+   an RC delay that tracks the shifter's settling and passes two latches clocked by the shifter's
+   output, so it changes only while the clock is low. The gate keeps the output shifter and its
+   dummy on, and the ring's stop low, until it has closed. The clock bench with a plain buffer in
+   place of the gate read a shortest pulse of 18.2 percent of the period at tt. The ring's stop now
+   passes a switch, which makes its restart about 2.9 ps later at tt. With both of that switch's
+   halves off at the low supplies of source stepping, the whole IP's operating point then failed at
+   tt, so stop also reaches the ring's stop through 100 kOhm, which the open gate's pull-down holds
+   off.
+
+vctrl forced in the supply bench
+   The supply bench forced vctrl with an ideal source, so it left out every path from the rail into
+   vctrl, and together they were the largest. The rail reaches vctrl through the gate capacitance of
+   the input pairs on it, whose tails and loads move with the rail. At tt, in a small-signal run,
+   the core path (mostly the regulator's 1536-fin pair) gives about 43 uV and the guard's follower
+   about 22 uV, the sampler's switch gates driven from the non-overlapping clock 8 uV and the
+   window's comparators 4 uV, into vctrl's 650 Ohm at 50 MHz. The bench read 2.475 ps of
+   time-interval error at tt where the whole IP in closed loop reads 5.375 ps. Fix: the bench keeps
+   every block on vctrl in its locked state and holds vctrl at the lock point through 1 MOhm. On the
+   same design it read 5.279 ps open loop and 5.883 ps after \|1 - H\| at tt. No block was changed,
+   because supply_jitter stays within 12 ps at every corner. The blocks cost the bench about four
+   times its CPU, and source stepping failed at tt with doubled wires until the filter's nodes took
+   the loop fixture's preset .ic.
+
 Sampler and loop filter
 -----------------------
 
@@ -369,3 +411,16 @@ Window testbench that read failures as figures
    and its own check never fired, since a plot reference in braces does not work inside an if, and
    inside let the signs < and > redirect to files. Fix: every failure counts, the check reads plain
    vectors, and ngspice's last-resort transient start is switched off in that testbench.
+
+Sign-off runs
+-------------
+
+Hold bench near its time-out
+   The hold bench ran its 32 band runs in series in two decks, 17 minutes of wall at tt against a
+   20-minute time-out. With other work on the machine the time-out ran out and the sign-off failed
+   with no figure for band_hold_over_temperature. Cause: a bench's minutes is wall time, and this
+   bench's wall was its CPU. Fix: each extreme's bands go into two decks that run side by side
+   (7.3 minutes of wall at tt with other simulations on the machine, the same margins), and every
+   bench's time-out is at least twice its wall in the full CI run, which CI prints. Shorter levels
+   were not taken, because vreg took up to 5.5 ns at tt to settle after a step, against 7.2 ns
+   that a 9 ns level allows.

@@ -121,7 +121,8 @@ These commands set up a fresh machine and run the work:
 |---|---|
 | `make lock` | installs the Python packages, runs the ring bench and the transistor loop at the typical corner (the whole run with its 50 ps step and the run without it), and draws the plots into `plots/` |
 | `make pump-step` | runs the pump's testbench at ff_cold that reads its net charge per reference cycle against the integration method and maximum step (outside CI, about 7 CPU-minutes) |
-| `make supply-paths` | runs the supply bench at tt with the 50 MHz rail sine on one path at a time (regulator and bias, level shifters, output buffer, band lines), for the datasheet (outside CI) |
+| `make supply-paths` | runs the supply bench at tt with the 50 MHz rail sine on one path at a time (regulator and bias, level shifters, clock gate and output buffer, band lines, blocks on vctrl), for the datasheet (outside CI) |
+| `make supply-closed` | runs the loop bench's run without the step at `SUPPLY_CORNER` (tt by default) with the same sine in series with the IP's supply, against the run without it, the check of the supply bench's open-loop figure (outside CI, about an hour of CPU) |
 | `make test` | installs the Python packages, runs the measurement tests (pytest), the logic's testbenches and reset test in Icarus, the Verilator lint and a Yosys synthesis that must infer no latch |
 
 The loop bench first finds the band and pump code that the logic's search and calibration rules give
@@ -132,17 +133,21 @@ that the model predicts for a 50 ps reference step, plus 40 counted cycles, besi
 step for the model agreement. Every deck of that chain integrates with trap at a 1.5 ps maximum step.
 The reg bench runs the regulator with the bias block and the running ring at the same kind of lock
 point and prints its noise through the loop equations, its pole and the ring's restart; the supply
-bench puts a 10 mV, 50 MHz sine on every supply and prints the output's jitter after the loop.
+bench puts a 10 mV, 50 MHz sine on every supply, with every block on vctrl in its locked state and
+vctrl held at the lock point through 1 MOhm, and prints the output's jitter after the loop. The reg
+bench also starts the regulator from en low and prints how long vreg takes to settle, and the clock
+bench enables and stops the output at six phases of the ring and prints its shortest pulse.
 CI runs `.ci/run`, which installs what it uses,
-calls `make test`, then `signoff run signoff/weymark.toml` whole, prints `signoff/pending`, and ends
-with its wall time and total CPU.
+calls `make test`, then `signoff run signoff/weymark.toml` whole, prints each bench run's wall and
+CPU beside its time-out (`benches/times.py`) and `signoff/pending`, and ends with its wall time and
+total CPU.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the levels above (`div.sp`, `pll.sp`) |
-| `benches/` | command benches (`ring.py`, `hold.py`, `loop.py`, `model.py`, `reg.py`, `supply.py`, `logic.py`, `divider.py`, `preset.py`, `standby.py`) with their plain decks, block testbenches in `blocks/`, the modulator's co-simulation wrapper in `cosim/` |
+| `benches/` | command benches (`ring.py`, `hold.py`, `loop.py`, `model.py`, `reg.py`, `supply.py`, `clock.py`, `logic.py`, `divider.py`, `preset.py`, `standby.py`) with their plain decks, block testbenches in `blocks/`, the modulator's co-simulation wrapper in `cosim/` |
 | `rtl/` | the control logic (`weymark_ctrl` and its modules), the modulator and the modulus register |
 | `model/` | the real-number SystemVerilog model of the analog blocks, closed around the logic by the testbenches in `tb/` |
 | `tb/` | self-checking Icarus testbenches, the logic bench's and relock testbenches around the model |
