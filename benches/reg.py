@@ -41,8 +41,10 @@ RAIL_FREQUENCY = 50e6
 VREG_PRINT = re.compile(r"^v\(vreg\)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # start deck: en rises once the operating point with en low has been found
+# The run is six times the preset wait, so a start that misses the wait still reads within the four
+# fifths of the run that the settling read allows.
 START_EN_RISE = 10e-9
-START_RUN = 6e-6
+START_RUN = 12e-6
 START_MAX_STEP = 0.5e-9
 
 

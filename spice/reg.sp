@@ -22,7 +22,7 @@ Cdelay late vss {1p*cscale}
 Nclear late enb vss vss nmos_lvt l=20n nfin=1 $ empties Cdelay at once when en falls, so every start gets the whole bypass
 Nlaten lateb late vss vss nmos_lvt l=20n nfin=1 $ minimum size, its slow input costs only a short crowbar current
 Nlatep lateb late vdd vdd pmos_lvt l=20n nfin=1 $ minimum size, as Nlaten
-Nbypn ibias lateb bgate vss nmos_slvt l=20n nfin=8 $ slvt and wide, so that bgate closes on ibias within the bypass at ss_hot
+Nbypn ibias lateb bgate vss nmos_slvt l=20n nfin=2 $ two fins close bgate on ibias within the bypass; with eight the ring fixture lost its operating point at ss_hot and -40 C
 
 * error amplifier
 Ninp gate vctrl tail vss nmos_slvt l=120n nfin=1536 $ long and wide for low flicker, 1.5 mA in weak inversion for a low thermal floor
