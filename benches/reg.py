@@ -41,10 +41,9 @@ RAIL_FREQUENCY = 50e6
 VREG_PRINT = re.compile(r"^v\(vreg\)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # start deck: en rises once the operating point with en low has been found
-# The run is six times the preset wait, so a start that misses the wait still reads within the four
-# fifths of the run that the settling read allows.
+# A 12 us run stalled on en's edge at ff_cold, where 6 us, with its other first step, runs through.
 START_EN_RISE = 10e-9
-START_RUN = 12e-6
+START_RUN = 6e-6
 START_MAX_STEP = 0.5e-9
 
 
