@@ -1014,7 +1014,9 @@ standby load. The tail's mirror gate is filtered (400 kOhm and 10 pF, a 4 us tim
 bias block parks its mirrors while en is low, so at a cold start the filter starts empty, and a
 switch timed from en (1.5 MOhm and 1 pF into an inverter) shorts its resistor for about 1 us after
 en rises. The reference then charges the 10 pF directly, and vreg is within 1 mV of its final value
-well inside the sequencer's 2.05 us preset wait (reg_start_us below). The whole IP draws 3.416 mW at tt in the loop run of the sign-off run on bc2aa50 (schematic), against
+well inside the sequencer's 2.05 us preset wait: 0.787 us at tt, 1.154 us at ss_hot and
+0.511 us at ff_cold (bench reg's start deck on the design of f003876, schematic; the regulator
+tables below come from an earlier run and do not have it). The whole IP draws 3.416 mW at tt in the loop run of the sign-off run on bc2aa50 (schematic), against
 0.894 mW with the first regulator on b362245, and most of the difference is the regulator's pair and
 divider, which buy its low noise.
 
@@ -1234,6 +1236,46 @@ hold high, divider and PFD in reset, en high, the reference running) and gives i
 averaged over whole reference periods. The regulator stays on in standby and draws most of it.
 
 .. output table begin (written by benches/results.py from a signoff run)
+
+.. list-table:: Output clock and standby benches in signoff sim runs of bench clock at each corner and of bench standby at tt on 7a3e547, and of bench standby at ss_hot and ff_cold on f003876 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Running period of clk_out, ps
+     - 227
+     - 332.2
+     - 141.5
+   * - min_pulse_pct, shortest high or low time around an enable or a disable, percent of the period (limit 40)
+     - 49.66
+     - 49.84
+     - 49.47
+   * - The same at the wake and at the entry alone, percent
+     - 49.67, 49.66
+     - 49.86, 49.84
+     - 49.51, 49.47
+   * - stopped_excursion_pct, largest excursion of the stopped output, percent of vdd (limit 10)
+     - 0.7078
+     - 0.5165
+     - 0.8599
+   * - First output edge after lsen rises, earliest and latest over the phases, ns
+     - 2.498, 2.688
+     - 3.481, 3.758
+     - 1.734, 1.852
+   * - Last output edge after stop rises, earliest and latest over the phases, ps
+     - 130.8, 320.2
+     - 194.9, 472.3
+     - 97.02, 215
+   * - Supply current in standby, mA, and power, mW
+     - 3.6691, 2.5684
+     - 2.9410, 1.9558
+     - 4.6672, 3.4304
+   * - CPU of the clock bench, s
+     - 191.7
+     - 185.6
+     - 187.2
 
 .. output table end
 
@@ -1609,11 +1651,12 @@ The items below are not met yet. Design failures gives most of their causes in m
 From 0 C up the standby bench still tries six ways into standby, and restarts a mismatch seed that
 fails from the nominal's solution, which is another circuit's solution.
 
-CI took 3313 s of wall and 372 CPU-minutes on bc2aa50 on this 8-core machine, within the 60-minute
-wall limit but over the 240-minute CPU aim, with every transistor loop run in it at every corner on
-trap at 1.5 ps, and the reg and supply benches and the settled reads added. Planned from the slower
-machines' figure (about 1.3 times this machine's CPU), it would take about 480 CPU-minutes, and at
-least 240 minutes of wall on two cores, against CI's two-hour stop (ci_time).
+No whole CI has passed on this design yet. The last one that passed, on bc2aa50, took 3313 s of
+wall and 372 CPU-minutes on this 8-core machine. The one on 3e7a9c1 was stopped after 61 minutes,
+when the ring bench at ss_hot and -40 C had lost its operating point with the regulator's first
+start-up switch (Design failures, Regulator slow to start from en). Its supply run at ss_hot alone
+took 49 minutes of wall, and CI's wall is planned at about 100 minutes with the supply bench's
+blocks on vctrl, over the 75-minute limit (ci_time, ci_whole).
 
 At ff_cold the counted cycles of the whole run still carry the loop's overshoot (their first half
 reads 21.79 ppm above the second on bc2aa50), and lock_ppm there, 89.52 ppm, has the least

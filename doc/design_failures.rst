@@ -169,11 +169,15 @@ Regulator slow to start from en
    low, so the tail filter (50 kOhm and 40 pF) started empty, and the 3 mA tail followed its gate
    over several microseconds. The model's regulator follows vctrl at once, so the logic bench's
    cold starts never showed it. A shorter filter alone broke the noise share (50 kOhm with 4 pF read
-   reg_jitter_ps 1.091 at tt). Fix: the filter is 400 kOhm and 10 pF, and an slvt NMOS of 8 fins
+   reg_jitter_ps 1.091 at tt). Fix: the filter is 400 kOhm and 10 pF, and an slvt NMOS
    shorts the resistor until an RC delay on en (1.5 MOhm and 1 pF) has passed an inverter, about
    1 us after en rises. The reference then charges the 10 pF directly, and the switch opens with the
    gate already at the diode's level. The switch was first an NMOS and a PMOS side by side, but
    source stepping then failed on the whole IP's operating point at tt, so it is an NMOS alone.
+   With eight fins that NMOS cost the ring bench its operating point at ss_hot and -40 C (band 5,
+   after dynamic gmin, true gmin and source stepping had all failed), and the whole CI run was
+   stopped for it. Of the variants tried on that deck and on the whole IP's standby deck at tt,
+   only a switch of two fins passed both, so the switch is two fins.
 
 Runt pulses at the output's start and stop
    The first pulse of clk_out after a wake and the last one before a standby entry were runts at

@@ -8,8 +8,8 @@ found six more cases (R2-1 to R2-6 below). Neither reading simulated anything, s
 names the bench or run that must show it fixed. Later the first closed loop was reviewed from its
 netlists and its sign-off run (RV-1 to RV-6), and the plan as revised after it was read once more
 (RV2-1 to RV2-6). The control logic, the model and the blocks around them were then reviewed from
-their netlists and one sign-off run (RV3-1 to RV3-12), and the loop as CI runs it on a clean
-clone (RV4-1 to RV4-12).
+their netlists and one sign-off run (RV3-1 to RV3-12), the loop as CI runs it on a clean
+clone (RV4-1 to RV4-12), and the redesigned regulator with its benches (RV5-1 to RV5-8).
 
 The last column names the test or run that covers each case and the part that carries it. A case
 that no running test covers yet also stands among the open items of the sign-off, and the column
@@ -637,3 +637,113 @@ these stand among the open items of the sign-off.
      - moderate
      - The share is held at tt and printed at the other corners.
      - Bench reg: the reg_jitter row at tt, reg_jitter_ps printed at ss_hot and ff_cold (see RV4-3).
+
+Review of the regulator
+-----------------------
+
+The redesigned regulator was reviewed with its reg and supply benches, on a clean clone run as CI
+runs it, from the regulator's loop gain, noise and start, the ring fixture with a rail sine, and the
+loop bench's run without the step with the same sine on the IP's supply. The regulator's own loop
+showed no fault (57 to 86 deg of phase margin over corners and loads). Eight cases were shown. The
+start, the supply bench's vctrl, the bench time-outs and the output's first and last pulses are
+covered here. The spur bench carries RV5-3 to RV5-5 and the jitter budget RV5-6, so those stand
+among the open items of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, carried by
+   * - RV5-1
+     - The regulator's tail filter (50 kOhm and 40 pF) started empty, because the bias block parks
+       every mirror while en is low. vreg was 0 at 2.2 us and 96, 269 and 25 mV low at 3.1 us after
+       en rose (tt, ss_hot and ff_cold), so the band search's first read at a cold start could go
+       the wrong way. The model's regulator follows vctrl at once, so no logic bench case saw it.
+     - serious
+     - The filter is 400 kOhm and 10 pF, and a switch timed from en shorts its resistor for about
+       1 us after en rises, so the reference charges the capacitor directly (Design failures,
+       Regulator slow to start from en).
+     - Bench reg's start deck, from en low with the bias block off, the running ring's equivalent
+       load and vctrl at the middle tap, with the reg_start rows at every corner and with doubled
+       wires (at most 2.0 us). The start decks that bench reg wrote on f003876, run by hand at the
+       6 us that b7f6407 sets, read reg_start_us 0.787, 1.154 and 0.511 us at tt, ss_hot and
+       ff_cold (0.784, 1.153 and 0.500 with doubled wires), schematic, and the bench read
+       reg_jitter_ps 0.8504 at tt (0.8432). No whole CI has run this design yet.
+       tests/test_regulator.py and tests/test_settle.py for the measure.
+   * - RV5-2
+     - The supply and reg fixtures forced vctrl with an ideal source, so every path from the rail into
+       vctrl was left out. The whole IP in closed loop read 5.38, 5.93 and 5.97 ps at tt, ss_hot and
+       ff_cold, with 82 to 87 uV on vctrl, against the bench's 2.76, 4.28 and 1.67 ps.
+     - serious
+     - Bench supply keeps the pump between its pulses, the sampler and its clock from a 250 MHz
+       reference, the filter, the guard with its preset driver and the window in their locked state
+       on a rail path of their own, with vctrl held at the lock point through 1 MOhm, and prints
+       vctrl's 50 MHz part beside vreg's. No block was changed, because supply_jitter holds with
+       them (Design failures, vctrl forced in the supply bench).
+     - Bench supply with the supply_jitter rows at every corner and with doubled wires. Without the
+       clock gate (signoff sim on ff64bd4, schematic) it read 5.883, 6.814 and 6.155 ps at tt, ss_hot
+       and ff_cold (6.087 at tt with doubled wires) against 12, with 76.21, 73.36 and 74.43 uV on
+       vctrl, and with the gate 6.236 ps and 76.2 uV at tt (7a3e547).
+       The loop bench's closed-loop check (``make supply-closed``, outside CI, on the design before
+       the clock gate and the regulator's start-up switch) read 5.375 ps with 87.38 uV on vctrl at
+       tt and 5.972 ps with 83.5 uV at ff_cold, against 5.883 and 6.155 ps from the bench on the same
+       design. It was not run at ss_hot.
+   * - RV5-3
+     - A spur bench with the regulator and bias block costs 83 CPU-s of operating point and 2.9 CPU-s
+       a simulated ns, 320 to 360 CPU-minutes for CI in all as planned.
+     - blocking
+     - Open: no search, each sample's offset from its own pump currents, the samples side by side in
+       one deck.
+     - Open: bench spur does not exist yet.
+   * - RV5-4
+     - The bias block alone spreads the pump's current by 12.2 percent rms at tt, which icp_cal does
+       not see, and the pump built from its present fins as units would still read about 22 percent
+       up/down mismatch at ff_cold code 0.
+     - serious
+     - Open: the bias block's pair, reference and output mirrors and the pump's sources as m-unit
+       groups sized at ff_cold code 0.
+     - Open: bench pump does not exist yet.
+   * - RV5-5
+     - Every sampler dummy on the wrong phase reads -45.9 dBc at tt, inside the spur row, so that
+       slip would be caught by nothing.
+     - serious
+     - Open: a sampler slip that moves about 1 fC onto vctrl at a phis edge.
+     - Open: the sampler fault needs the spur bench.
+   * - RV5-6
+     - R1 gives 1.69 ps of integer jitter at tt against its 1.2 ps line, and the sampler's kT/C and
+       refd's edge are not in the planned budget.
+     - margin
+     - Open: the budget takes these lines.
+     - Open: the jitter budget does not exist yet.
+   * - RV5-7
+     - A bench's minutes is wall time. The hold bench took 17 min 53 s of wall against its 20-minute
+       time-out alone on a lightly loaded machine, and with other work beside CI it ran out and the
+       sign-off failed with no figure for band_hold_over_temperature.
+     - serious
+     - Each extreme's bands in the hold bench go into two decks that run side by side, and every
+       bench's time-out is at least twice its wall in the full CI run (Design failures, Hold bench
+       near its time-out).
+     - CI prints each bench run's wall and CPU beside its time-out (benches/times.py, with
+       tests/test_times.py). The hold bench took 7.3 minutes of wall at tt with other simulations on
+       the machine (17.2 before). In the whole CI on 3e7a9c1, stopped after 61 minutes, the longest
+       runs were the supply bench at ss_hot (49 minutes) and the model bench at ff_cold (over 59),
+       so their time-outs are now 120 minutes. That run did not reach the other benches.
+   * - RV5-8
+     - The output's first pulse after the level shifters are enabled is a runt at every corner (at
+       tt a 55 ps high and a 42 ps low pulse where the half period is 91 ps), and at a standby entry
+       the last pulse is cut short (46.2 ps at tt, 12.8 ps at ff_cold) and followed by a partial
+       pulse to 0.22 to 0.25 V.
+     - serious
+     - A clock gate (``clkgate``) between the output shifter and the buffer. It opens after an RC
+       delay that covers the shifter's settling and changes only while the clock is low, and it
+       holds the output shifter on and the ring running until it has closed (Design failures, Runt
+       pulses at the output's start and stop).
+     - Bench clock with the clock_pulse row (at least 40 percent) and the clock_stopped row (at most
+       10 percent of vdd) at every corner, over six phases of the ring at a wake and an entry.
+       With signoff sim on 7a3e547 (schematic) min_pulse_pct read 49.66, 49.84 and 49.47 percent at
+       tt, ss_hot and ff_cold, and stopped_excursion_pct 0.71, 0.52 and 0.86. The same bench with a
+       plain buffer in place of the gate read 18.2 percent at tt. tests/test_clock.py for the measure.
