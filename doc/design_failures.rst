@@ -179,6 +179,13 @@ Regulator slow to start from en
    stopped for it. Of the variants tried on that deck and on the whole IP's standby deck at tt,
    only a switch of two fins passed both, so the switch is two fins.
 
+Start deck stalled on en's edge
+   Bench reg's start deck, a 6 us run at a 0.5 ns maximum step, stalled on en's 15 ps edge at
+   ff_cold in plain trap, so it runs trap at first order. Lengthened to 12 us it stalled there again,
+   because the longer stop time gives ngspice another first step, and the bench's stall retry only
+   knows the loop chain's picosecond steps. Fix: the deck stays at 6 us, which ran through at every
+   corner and wire load, since every start settles within 1.2 us.
+
 Runt pulses at the output's start and stop
    The first pulse of clk_out after a wake and the last one before a standby entry were runts at
    every corner. lsen comes from the reference's logic at any phase of the ring. At the wake it
