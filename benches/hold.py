@@ -26,16 +26,18 @@ OUTSIDE_V = (LINEAR_BEYOND_V / 2, LINEAR_BEYOND_V)
 
 # Every run climbs through its vctrl levels, because the regulator only sinks its output through the
 # ring's load and takes several ns to settle a step down. Each level is read from the moment vreg has
-# settled to its end, and the first one is longer while the ring starts.
+# settled to its end. vreg settled at most 2.3 ns after the restart in every window run of the bench
+# at tt on 1c5504e, whose first level was 12 ns, and at most 2.6 ns in CI's ring runs on 3e7a9c1 at
+# every corner, so the first level is 6 ns.
 RESTART = 65e-12
-FIRST_LEVEL = 12e-9
+FIRST_LEVEL = 6e-9
 LEVEL = 9e-9
 EDGE = 20e-12
 
 # The ring's frequency moves about 1.5 times vreg's relative change, so vreg within 1e-4 of its
 # final value leaves at most 0.015 % on the ring where a read starts, about 0.04 mV of vctrl
 # against margins read to a tenth of a mV. vreg must get there within the first four fifths of its
-# level, about 9.5 ns after the restart and 7.2 ns after a step, or the run fails.
+# level, about 4.7 ns after the restart and 7.2 ns after a step, or the run fails.
 READ_FRACTION = 1e-4
 
 FIXTURE = Path(__file__).resolve().parent / "ring_fixture.sp"

@@ -23,13 +23,14 @@ F_REF = 250e6
 MODULI = (20, 22, 24)
 CODES = 8
 
-# ring runs: vlo until the step at 12 ns and vhi after it to 22 ns, and the small step at 12 ns
-# The ring's frequency moves about 1.5 times vreg's relative change, so vreg within 1e-4 of its
-# final value leaves at most 0.015 % on the ring where a read starts, far below what the loop gains
-# need. The same bound before the small step keeps the restart's tail out of the pole fit.
+# ring runs: vlo until the step at 6 ns and vhi after it to 16 ns, and the small step at 6 ns with
+# 21 ns after it. The ring's frequency moves about 1.5 times vreg's relative change, so vreg within
+# 1e-4 of its final value leaves at most 0.015 % on the ring where a read starts, far below what the
+# loop gains need. The same bound before the small step keeps the restart's tail out of the pole fit.
+# vreg settled at most 2.6 ns after the restart in every band of CI's ring runs on 3e7a9c1.
 RESTART = 65e-12
-STEP_AT = 12.02e-9
-BAND_STOP = 22e-9
+STEP_AT = 6.02e-9
+BAND_STOP = 16e-9
 READ_FRACTION = 1e-4
 SMALL_STEP = 5e-3
 

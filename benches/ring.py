@@ -17,14 +17,16 @@ KVCO_STEP = 0.010
 
 # Each run holds vctrl at a first level, restarts the ring from the clamp at 50 ps and steps vctrl
 # to a second level at STEP_AT. Each level is read from the moment vreg has settled up to the step
-# or the end of the run.
+# or the end of the run. vreg settled at most 2.6 ns after the restart and 6.8 ns after the step
+# in every band of CI's ring runs on 3e7a9c1, whose levels were 12 and 10 ns, so the first level
+# is 6 ns.
 RESTART = 65e-12
-STEP_AT = 12e-9
-STOP_AT = 22e-9
+STEP_AT = 6e-9
+STOP_AT = 16e-9
 
 # The ring's frequency moves about 1.5 times vreg's relative change, so vreg within 1e-4 of its
 # final value leaves at most 0.015 % on the ring where a read starts, well under the range rows'
-# 0.1 %. vreg must get there within the first four fifths of its level, about 9.5 ns after the
+# 0.1 %. vreg must get there within the first four fifths of its level, about 4.7 ns after the
 # restart and 8 ns after the step, or the run fails.
 READ_FRACTION = 1e-4
 

@@ -32,7 +32,7 @@ RAILS = {path: f"v(vdd_{path})" for path in PATHS}
 MAX_STEP = 1 / (200 * loopbench.F_TARGET)
 RETRY_STEPS = (0.75e-12, 0.6e-12)
 
-# The run: the ring's restart, up to SETTLE_LIMIT for vreg to settle, then four modulation periods.
+# The run: the ring's restart, up to SETTLE_LIMIT for vreg to settle, then PERIODS modulation periods.
 # vreg counts as settled once its mean over one modulation period stays within SETTLE_FRACTION of
 # its value at the end of the run. The ring moves by up to twice vreg's relative change, so that
 # leaves at most 200 ppm where the window starts, and its decay puts under 0.15 ps pp into the
@@ -40,7 +40,12 @@ RETRY_STEPS = (0.75e-12, 0.6e-12)
 # vctrl in place, so 16 ns leaves more than half again, and a later settling fails the run.
 SETTLE_LIMIT = 16e-9
 SETTLE_FRACTION = 1e-4
-STOP = SETTLE_LIMIT + supply.LEAST_PERIODS / MODULATION
+
+# Two modulation periods. In CI's supply runs on 3e7a9c1, which held four, the first two, the middle
+# two and the last two read the time-interval error, vreg's tone and vctrl's tone within 0.6% of the
+# four together at tt, ss_hot and ff_cold, and two cost 56 ns of run against 96.
+PERIODS = 2
+STOP = SETTLE_LIMIT + PERIODS / MODULATION
 
 # |1 - H| takes the regulator's pole that the loop model uses by default, not one measured here.
 REG_POLE = {item.name: item.default for item in dataclasses.fields(model.LoopParams)}["reg_pole"]
@@ -93,7 +98,7 @@ def read_run(folder, vdd, driven):
     table = measure.read_table(folder / "supply.txt")
     time = table["time"]
     settled = settle.settled_after(time, table["v(vreg)"], time[0], time[-1], SETTLE_FRACTION, period=1 / MODULATION)
-    found = supply.figures(table, vdd, settled, MODULATION, rails=RAILS.values(), vctrl=VCTRL)
+    found = supply.figures(table, vdd, settled, MODULATION, rails=RAILS.values(), vctrl=VCTRL, least=PERIODS)
     rails = {path: found.rail_amplitude_v[RAILS[path]] for path in PATHS}
     check_rails(rails, driven)
     return found, rails

@@ -1040,8 +1040,10 @@ clocked by the non-overlapping clock from a 250 MHz reference, the filter, the g
 driver and the window. vctrl is held at the lock point through 1 MOhm, which is invisible next to
 vctrl's own 650 Ohm at 50 MHz. A 10 mV, 50 MHz sine sits on every supply and on the logic-driven
 lines at the rail. It takes the output's time-interval error
-against the run's own mean period with a fitted line removed, over four modulation periods after
-vreg has settled, and multiplies its 50 MHz part by the loop's \|1 - H\| there.
+against the run's own mean period with a fitted line removed, over two modulation periods after
+vreg has settled, and multiplies its 50 MHz part by the loop's \|1 - H\| there. In CI's supply runs on
+3e7a9c1, which held four periods, any two of them read the error and the tones on vreg and vctrl
+within 0.6% of the four together at every corner.
 
 .. regulator table begin (written by benches/results.py from a signoff run)
 
@@ -1291,7 +1293,11 @@ alone (``oscillator_fixture.sp``: bias, regulator, ring, level shifters and outp
 with the divider's 1 fF and the 100 fF clock spine) with vctrl forced to vlo and to vhi. Where even
 vhi runs slow, vctrl would settle above the window and the walk steps to less capacitance, and where
 even vlo runs fast it steps to more, as the band search does. The first band whose settled vctrl
-lies inside the window is kept, and its frequencies at vlo and vhi give the counts that icp_cal
+lies inside the window is kept. Since a band with more capacitance runs slower at both ends of the
+window, the side changes only once along the walk, and the bench finds that band by bisection (four
+runs from band 8 down to band 0, where the walk takes up to nine), checking that every band read runs
+in order, that the band found lies inside and that the band before it lies on band 8's side. Its
+frequencies at vlo and vhi give the counts that icp_cal
 takes over its 1024-cycle gate and the code that its rule picks (``rtl/icp_cal.sv``, whose
 parameters the bench reads). A gain deck then reads the ring at 5 mV either side of the lock point,
 and a pump deck the up and down currents there.

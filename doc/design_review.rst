@@ -467,11 +467,12 @@ lock and recal, and are built with that work.
      - The loop bench locked in a band and code of its own choosing (the band nearest mid-window),
        not those that the logic picks near the window's edge.
      - moderate
-     - The bench walks the bands from band 8 by the band search's rule on the oscillator at vlo and
-       vhi, and takes icp_cal's code from the counts at vlo and vhi with the parameters read from
+     - The bench finds the band in which the band search's walk from band 8 ends, by bisection on
+       the oscillator at vlo and vhi with the bands checked to run in order, and takes icp_cal's code from the counts at vlo and vhi with the parameters read from
        ``rtl/icp_cal.sv``.
      - The loop bench prints the band, the code, the frequencies at vlo and vhi and the counts.
-       tests/test_loopbench.py checks the walk and the code against known answers.
+       tests/test_loopbench.py checks the search and the code against known answers, and the
+       search against a walk band by band over 300 drawn banks.
    * - RV3-8
      - A whole run that starts aligned and on frequency shows the loop holding lock, not settling
        from a phase error, and a phase error added to it breaks its use as the pair's run without

@@ -119,29 +119,81 @@ def bands_from(f_low_by_band, span=0.5):
     return read_band, read
 
 
+def literal_walk(read_band, max_steps=32):
+    """The walk band by band, as the band search takes it, for comparison."""
+    band, direction = lb.START_BAND, 0
+    for _ in range(max_steps + 1):
+        side = lb.window_side(*read_band(band))
+        if side == "inside":
+            return band
+        step = -1 if side == "above" else 1
+        if (direction and step != direction) or not 0 <= band + step < lb.BANDS:
+            return None
+        band, direction = band + step, step
+    return None
+
+
 def test_walk_starts_at_band_8_and_stops_inside():
     # band b runs 7.0 - 0.3 b GHz at vlo and 0.5 GHz more at vhi, so 5.5 GHz lies inside bands 5 and 6
-    # and above the window in bands 7 and 8
+    # and above the window in bands 7 and 8: the walk ends in band 6, the first inside from band 8
     read_band, read = bands_from([7.0 - 0.3 * band for band in range(16)])
-    band, walked = lb.walk_bands(read_band)
-    assert band == 6 and read == [8, 7, 6] and list(walked) == [8, 7, 6]
+    band, walked = lb.walk_bands(read_band, max_steps=32)
+    assert band == 6 and read == [8, 4, 6, 7] and list(walked) == [8, 4, 6, 7]
 
 
 def test_walk_steps_to_more_capacitance_when_below():
-    # band b runs 8.6 - 0.3 b GHz at vlo: 5.5 GHz lies inside bands 11 and 12
+    # band b runs 8.6 - 0.3 b GHz at vlo: 5.5 GHz lies inside bands 11 and 12, and the walk meets 11 first
     read_band, read = bands_from([8.6 - 0.3 * band for band in range(16)])
-    assert lb.walk_bands(read_band)[0] == 11 and read == [8, 9, 10, 11]
+    assert lb.walk_bands(read_band, max_steps=32)[0] == 11 and read == [8, 12, 10, 11]
+
+
+def test_walk_ends_where_the_literal_walk_does():
+    rng = np.random.default_rng(7)
+    ends = set()
+    for _ in range(300):
+        lows = np.cumsum(rng.uniform(0.05, 0.5, 16))[::-1] + rng.uniform(2.5, 5.5)
+        span = rng.uniform(0.2, 1.2)
+        expected = literal_walk(bands_from(list(lows), span)[0])
+        read_band, read = bands_from(list(lows), span)
+        if expected is None:
+            with pytest.raises(MeasureError):
+                lb.walk_bands(read_band, max_steps=32)
+        else:
+            assert lb.walk_bands(read_band, max_steps=32)[0] == expected
+            assert len(read) <= 5
+        ends.add(expected)
+    # the draws reach both directions, band 8 itself and failures
+    assert {None, 8} <= ends and min(band for band in ends if band is not None) < 8 < max(
+        band for band in ends if band is not None)
 
 
 def test_walk_fails_at_the_end_of_the_bank_and_on_a_reversal():
-    read_band, read = bands_from([4.0] * 16)
-    with pytest.raises(MeasureError):
-        lb.walk_bands(read_band)
-    assert read == list(range(8, -1, -1))
+    # every band above the window: the walk runs off the bank's end at band 0
+    read_band, read = bands_from([4.5 - 0.01 * band for band in range(16)])
+    with pytest.raises(MeasureError, match="off the bank"):
+        lb.walk_bands(read_band, max_steps=32)
+    assert read == [8, 4, 2, 1, 0]
     # band 7 sits above the window and band 6 below it, so the walk would turn back
-    lows = [7.0] * 7 + [4.0] * 9
-    with pytest.raises(MeasureError):
-        lb.walk_bands(bands_from(lows)[0])
+    lows = [7.0 - 0.01 * band for band in range(7)] + [4.0 - 0.01 * band for band in range(7, 16)]
+    with pytest.raises(MeasureError, match="reverses at band 7"):
+        lb.walk_bands(bands_from(lows)[0], max_steps=32)
+
+
+def test_walk_fails_after_too_many_steps():
+    # the walk needs two steps down to band 6
+    lows = [7.0 - 0.3 * band for band in range(16)]
+    assert lb.walk_bands(bands_from(lows)[0], max_steps=2)[0] == 6
+    with pytest.raises(MeasureError, match="more than 1 steps"):
+        lb.walk_bands(bands_from(lows)[0], max_steps=1)
+
+
+@pytest.mark.parametrize("slow", [4, 12])
+def test_walk_fails_on_bands_out_of_order(slow):
+    # one band runs slower than band 8 on its lower side, or faster on its upper side
+    lows = [7.0 - 0.3 * band for band in range(16)] if slow == 4 else [8.6 - 0.3 * band for band in range(16)]
+    lows[slow] = lows[8] - 0.1 if slow == 4 else lows[8] + 0.1
+    with pytest.raises(MeasureError, match="out of order"):
+        lb.walk_bands(bands_from(lows)[0], max_steps=32)
 
 
 def test_window_side_reads_both_ends():
@@ -637,3 +689,52 @@ def test_rippled_fixture_puts_the_sine_on_the_supply(tmp_path, monkeypatch):
         monkeypatch.setattr(lb, "FIXTURE", fixture)
         with pytest.raises(MeasureError):
             lb.rippled_fixture(tmp_path / "rippled.sp")
+
+
+FAKE_OP_NGSPICE = """#!/bin/sh
+# Deliberate stand-in for ngspice in a test: source stepping fails on every deck whose name starts
+# with 'hard', and gmin stepping fails too on those named 'hardest'. Each start is recorded.
+deck="$1"; [ "$1" = "-b" ] && deck="$2"
+echo "$deck" >> starts.txt
+case "$deck" in
+  hard*)
+    if grep -q "^optran 1 1 1 " "$deck" && [ "${deck#hardest}" = "$deck" ]; then
+      echo "Note: Dynamic gmin stepping completed"
+    else
+      echo "Warning: source stepping failed"; echo "Note: Transient op finished successfully"
+    fi ;;
+  *) echo "Note: Source stepping completed" ;;
+esac
+echo "Total analysis time (seconds) = 0.1"
+"""
+
+
+def op_decks(tmp_path, monkeypatch, names):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(FAKE_OP_NGSPICE)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{Path('/usr/bin')}:{Path('/bin')}")
+    monkeypatch.setitem(lb.CORNER, "temp", 125.0)
+    paths = []
+    for name in names:
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(f"* {name}\n.control\n{lb.ROUTE}\ntran 1p 1.3100e-07 0 1.5000e-12\n.endc\n")
+        paths.append((deck, tmp_path / f"{name}.log"))
+    return paths
+
+
+def test_failed_source_stepping_runs_that_deck_again_by_gmin_stepping(tmp_path, monkeypatch):
+    paths = op_decks(tmp_path, monkeypatch, ("hard", "easy"))
+    found = lb.run_together(paths)
+    assert "gmin stepping completed" in found[0][0] and "Source stepping completed" in found[1][0]
+    assert sorted((tmp_path / "starts.txt").read_text().split()) == ["easy.sp", "hard.sp", "hard.sp"]
+    assert f"\n{lb.GMIN_ROUTE}\n" in paths[0][0].read_text() and f"\n{lb.ROUTE}\n" in paths[1][0].read_text()
+    assert (tmp_path / "hard_source_stepping_failed.log").exists()
+
+
+def test_a_deck_that_fails_both_ways_fails(tmp_path, monkeypatch):
+    paths = op_decks(tmp_path, monkeypatch, ("hardest",))
+    with pytest.raises(MeasureError, match="transient step"):
+        lb.run_together(paths)
+    assert (tmp_path / "starts.txt").read_text().split() == ["hardest.sp", "hardest.sp"]

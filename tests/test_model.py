@@ -208,7 +208,8 @@ def write_bands(folder, tau):
 
 
 def test_ring_figures_read_every_band_once_vreg_has_settled(tmp_path):
-    write_bands(tmp_path, 0.9e-9)
+    # vreg reaches 1e-4 of its level about 2.3 ns after the restart, near the slowest of the ring runs
+    write_bands(tmp_path, 0.4e-9)
     f_lo, f_hi = bench.ring_figures(tmp_path, VDD)
     assert f_lo == pytest.approx([(3.0 + 0.2 * band) * 1e9 for band in range(16)], rel=1e-4)
     assert f_hi == pytest.approx([(4.0 + 0.25 * band) * 1e9 for band in range(16)], rel=1e-4)
@@ -225,9 +226,9 @@ def test_ring_figures_refuse_a_vreg_that_the_fixed_windows_would_have_read(tmp_p
         bench.ring_figures(tmp_path, VDD)
 
 
-def write_step(folder, pole_hz, stop=33e-9):
+def write_step(folder, pole_hz, stop=27e-9):
     segments = ((bench.RESTART, 0.48, 3.0), (bench.STEP_AT, 0.48 + 1.06 * bench.SMALL_STEP, 3.02))
-    write_record(folder / "ring_step.txt", *ring_record(segments, 0.9e-9, stop, pole_hz=pole_hz))
+    write_record(folder / "ring_step.txt", *ring_record(segments, 0.4e-9, stop, pole_hz=pole_hz))
 
 
 @pytest.mark.parametrize("pole_hz", [40e6, 150e6])

@@ -144,8 +144,42 @@ def run_together(runs, may_fail=(), retry_steps=None):
     """Run (deck, log) pairs side by side, each in its deck's folder; returns (log text, CPU seconds) of
     each, raising on any ngspice failure. A stall in any of them starts all of them again at the next
     shorter step (retry_steps, RETRY_STEPS unless given). Below 0 C each deck first takes its walked-down operating point, and its
-    CPU seconds count the walk's."""
+    CPU seconds count the walk's. A deck whose source stepping failed runs again once by GMIN_ROUTE,
+    and its CPU seconds count both runs."""
     runs = [(Path(deck_path), Path(log_path)) for deck_path, log_path in runs]
+    found = _run_together(runs, may_fail, retry_steps, check=False)
+    again = [index for index, (text, _, _) in enumerate(found)
+             if SOURCE_STEPPING_FAILED in text and ROUTE in runs[index][0].read_text()]
+    if again:
+        for index in again:
+            deck_path, log_path = runs[index]
+            deck_path.write_text(deck_path.read_text().replace(f"\n{ROUTE}\n", f"\n{GMIN_ROUTE}\n"))
+            log_path.replace(log_path.with_name(f"{log_path.stem}_source_stepping_failed.log"))
+        print(f"{', '.join(runs[index][0].name for index in again)}: source stepping failed, started again "
+              f"by gmin stepping", flush=True)
+        redone = _run_together([runs[index] for index in again], may_fail, retry_steps, check=False)
+        for index, (text, seconds, code) in zip(again, redone):
+            found[index] = (text, seconds + found[index][1], code)
+    for index, (_, log_path) in enumerate(runs):
+        check_run(found[index][0], found[index][2], log_path, may_fail)
+    return [(text, seconds) for text, seconds, _ in found]
+
+
+def check_run(text, code, log_path, may_fail=()):
+    """A finished run's log: ngspice's exit code, its errors and the way it reached its operating point."""
+    if code != 0:
+        raise measure.MeasureError(f"ngspice exit code {code}, see {log_path}")
+    measure.check_log(text, may_fail)
+    if "could not be simulated" in text:
+        raise measure.MeasureError(f"no operating point, see {log_path}")
+    # The transient step ends after 1 ns, long before the bias's start-up has run, so a run that
+    # needed it starts from a dead bias and its figures mean nothing.
+    if "Transient op finished" in text:
+        raise measure.MeasureError(f"the operating point came only from ngspice's transient step, see {log_path}")
+
+
+def _run_together(runs, may_fail, retry_steps, check):
+    """run_together's runs, with their stall retries, as (log text, CPU seconds, exit code) each."""
     walks = {}
     if CORNER["temp"] is not None and CORNER["temp"] < 0:
         walks = walk_down([deck_path for deck_path, _ in runs])
@@ -185,18 +219,10 @@ def run_together(runs, may_fail=(), retry_steps=None):
         print(f"{', '.join(path.name for path, _ in runs)}: a time step too small, all started again at a "
               f"{step * 1e12:g} ps maximum step", flush=True)
 
-    for index, (_, log_path) in enumerate(runs):
-        text, code = done[index]
-        if code != 0:
-            raise measure.MeasureError(f"ngspice exit code {code}, see {log_path}")
-        measure.check_log(text, may_fail)
-        if "could not be simulated" in text:
-            raise measure.MeasureError(f"no operating point, see {log_path}")
-        # The transient step ends after 1 ns, long before the bias's start-up has run, so a run that
-        # needed it starts from a dead bias and its figures mean nothing.
-        if "Transient op finished" in text:
-            raise measure.MeasureError(f"the operating point came only from ngspice's transient step, see {log_path}")
-    return [(done[index][0], seconds[index]) for index in range(len(runs))]
+    if check:
+        for index, (_, log_path) in enumerate(runs):
+            check_run(*done[index], log_path, may_fail)
+    return [(done[index][0], seconds[index], done[index][1]) for index in range(len(runs))]
 
 
 def max_step_of(deck_path):
@@ -242,6 +268,13 @@ WALK_SECONDS = {}
 # Source stepping alone (no plain Newton, no gmin stepping), the way of every deck to its operating
 # point, and of every step of a walk down in temperature
 ROUTE = "optran 1 0 1 1p 1n 0"
+
+# A deck whose source stepping fails runs again by dynamic gmin stepping first. Source stepping on
+# the supply fixture at ss_hot with doubled wires failed at vctrl = 0.3981 V and passed at 0.3939 V;
+# gmin stepping there found the ring's nodes within 6 mV of the source-stepped solution at 0.3939 V,
+# as the 4 mV of vctrl moves them, where ngspice's transient step left the bias dead.
+GMIN_ROUTE = "optran 1 1 1 1p 1n 0"
+SOURCE_STEPPING_FAILED = "source stepping failed"
 
 
 def set_corner_temperature(temp):
@@ -393,28 +426,65 @@ def window_side(low, high, target_ghz=F_TARGET / 1e9):
 
 
 def walk_bands(read_band, target_ghz=F_TARGET / 1e9, max_steps=None):
-    """The band search's walk from band 8: less capacitance (a lower band) while vctrl would settle above
-    the window, more while below, ending in the first band whose settled vctrl lies inside it.
+    """The band in which the band search's walk from band 8 ends: less capacitance (a lower band) while
+    vctrl would settle above the window, more while below, ending in the first band whose settled vctrl
+    lies inside it. The end of the bank, a reversal and too many steps fail, as cal_fail would.
+
+    A band with more capacitance runs slower at both ends of the window, so along the walk's direction
+    the side can change only once, and the band where it changes is found by bisection: four runs from
+    band 8 to band 0 where the walk takes nine. Every band read is checked to run in that order, the
+    band found must lie inside, and the band before it on the walk must lie on band 8's side, so the
+    bisection ends where the walk would.
 
     read_band(band) returns that band's points at vlo and vhi. Returns the band and the points of every
-    band read, in order. The end of the bank, a reversal and too many steps fail, as cal_fail would.
+    band read, in the order read.
     """
     if max_steps is None:
         max_steps = rtl_parameter("band_search", "MAX_STEPS")
-    band, direction, walked = START_BAND, 0, {}
-    for _ in range(max_steps + 1):
+    walked = {}
+
+    def side_of(band):
         low, high = read_band(band)
         walked[band] = (low, high)
-        side = window_side(low, high, target_ghz)
-        if side == "inside":
-            return band, walked
-        step = -1 if side == "above" else 1
-        if direction and step != direction:
-            raise measure.MeasureError(f"the band search reverses at band {band}")
-        if not 0 <= band + step < BANDS:
-            raise measure.MeasureError(f"the band search runs off the bank at band {band}")
-        band, direction = band + step, step
-    raise measure.MeasureError(f"the band search takes more than {max_steps} steps")
+        check_band_order(walked)
+        return window_side(low, high, target_ghz)
+
+    first = side_of(START_BAND)
+    if first == "inside":
+        return START_BAND, walked
+    step = -1 if first == "above" else 1
+    room = START_BAND if step < 0 else BANDS - 1 - START_BAND
+    reach = min(room, max_steps)
+    # steps known to stay on the first side, and the least step known to leave it (reach + 1: none yet)
+    stays, leaves = 0, reach + 1
+    sides = {}
+    while leaves - stays > 1:
+        middle = (stays + leaves) // 2
+        sides[middle] = side_of(START_BAND + middle * step)
+        if sides[middle] == first:
+            stays = middle
+        else:
+            leaves = middle
+    if leaves > reach:
+        if room > max_steps:
+            raise measure.MeasureError(f"the band search takes more than {max_steps} steps")
+        raise measure.MeasureError(f"the band search runs off the bank at band {START_BAND + reach * step}")
+    band = START_BAND + leaves * step
+    if sides[leaves] != "inside":
+        raise measure.MeasureError(f"the band search reverses at band {band - step}")
+    return band, walked
+
+
+def check_band_order(walked):
+    """Every band read runs slower, at vlo and at vhi, than each band below it that was read."""
+    bands = sorted(walked)
+    for lower, higher in zip(bands, bands[1:]):
+        (low_a, high_a), (low_b, high_b) = walked[lower], walked[higher]
+        if not (low_a.f_ghz > low_b.f_ghz and high_a.f_ghz > high_b.f_ghz):
+            raise measure.MeasureError(
+                f"band {higher} runs {low_b.f_ghz:.4f} and {high_b.f_ghz:.4f} GHz against band {lower}'s "
+                f"{low_a.f_ghz:.4f} and {high_a.f_ghz:.4f}: the bands are out of order, so no bisection "
+                f"stands for the walk")
 
 
 def icp_counts(low, high, n=N):

@@ -150,9 +150,11 @@ class SupplyFigures:
     vctrl_amplitude_v: float = math.nan
 
 
-def figures(table, vdd, settled, freq, rails=(), clock="v(clk_out)", vreg="v(vreg)", vctrl=None):
+def figures(table, vdd, settled, freq, rails=(), clock="v(clk_out)", vreg="v(vreg)", vctrl=None,
+            least=LEAST_PERIODS):
     """The time-interval error's tone (peak to peak), vreg's tone, vctrl's if named, and each rail's
-    (amplitudes), over the whole modulation periods from the settled time to the end of the run."""
+    (amplitudes), over the whole modulation periods from the settled time to the end of the run, at
+    least `least` of them."""
     vdd = _positive(vdd, "vdd")
     try:
         time, clock_wave, vreg_wave = table["time"], table[clock], table[vreg]
@@ -163,12 +165,13 @@ def figures(table, vdd, settled, freq, rails=(), clock="v(clk_out)", vreg="v(vre
     time = _vector(time, "time")
     if len(time) < 2:
         raise MeasureError("the run holds fewer than two samples")
-    periods = whole_periods(settled, time[-1], freq)
+    periods = whole_periods(settled, time[-1], freq, least)
     edges = crossings(time, clock_wave, vdd / 2, "rise")
-    tie = tie_pp(edges, freq, settled, periods)
-    vreg_amplitude = tone_amplitude(time, vreg_wave, freq, settled, periods)
-    rail_amplitude = {name: tone_amplitude(time, wave, freq, settled, periods) for name, wave in rail_waves.items()}
-    vctrl_amplitude = math.nan if vctrl is None else tone_amplitude(time, vctrl_wave, freq, settled, periods)
+    tie = tie_pp(edges, freq, settled, periods, least)
+    vreg_amplitude = tone_amplitude(time, vreg_wave, freq, settled, periods, least)
+    rail_amplitude = {name: tone_amplitude(time, wave, freq, settled, periods, least)
+                      for name, wave in rail_waves.items()}
+    vctrl_amplitude = math.nan if vctrl is None else tone_amplitude(time, vctrl_wave, freq, settled, periods, least)
     return SupplyFigures(tie, vreg_amplitude, rail_amplitude, periods, float(settled), float(settled) + periods / freq,
                          vctrl_amplitude)
 

@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 .param vlo={0.486*vdd} vhi={0.6*vdd} vmid={0.543*vdd}
-.param b0=0 b1=0 b2=0 b3=0 small=0 tstep=12n
+.param b0=0 b1=0 b2=0 b3=0 small=0 tstep=6n
 
 * vctrl through a source impedance, from vlo to vhi or 5 mV up from the middle tap
 .param vfirst={vlo + small*(vmid - vlo)} vsecond={vhi + small*(vmid + 5m - vhi)}
@@ -26,7 +26,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam b2=$&bit2
   alterparam b3=$&bit3
   reset
-  tran 1p 22n 0 3p
+  tran 1p 16n 0 3p
   wrdata ring_band{$band}.txt v(div) v(vreg)
   destroy all
 end
@@ -40,7 +40,7 @@ alterparam b2=0
 alterparam b3=1
 alterparam small=1
 reset
-tran 1p 33n 0 3p
+tran 1p 27n 0 3p
 wrdata ring_step.txt v(div) v(vreg)
 quit
 .endc
