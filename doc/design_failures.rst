@@ -435,3 +435,29 @@ Hold bench near its time-out
    bench's time-out is at least twice its wall in the full CI run, which CI prints. Shorter levels
    were not taken, because vreg took up to 5.5 ns at tt to settle after a step, against 7.2 ns
    that a 9 ns level allows.
+
+CI past its two hours
+   The CI run on 1c5504e did not finish within CI's 7200 s. Causes, read from runs of single decks
+   on this machine on 2026-12-23: the whole loop deck with the step costs 13.5 CPU-s a simulated ns
+   (3648 CPU-s for the 271 ns run at tt, about an hour of wall), where the sign-off run on bc2aa50
+   printed 7.1. The deck of bc2aa50 itself ran 30 ns of the same run in 371 CPU-s against 420 for
+   this design, so the output gate and the regulator's start-up switch add 13% and the machine is
+   about 1.5 times slower than on the day of that run. The supply bench with every block on vctrl
+   took 1400 to 2260 CPU-s a run, its band walk at ss_hot 716 CPU-s, and the ring, hold and model
+   benches held their first vctrl level 12 ns where vreg settled within 2.6 ns. Fixes: the first
+   level is 6 ns in those three benches (the ring bench's range at tt within 0.1 MHz of CI's run on
+   3e7a9c1, the model bench's loop figures at tt to the printed digit, the hold margin at tt 82.6 mV
+   as before); the supply bench reads two modulation periods
+   where it read four (Regulator and supply benches in the datasheet); the band search's end is
+   found by bisection, four runs at ss_hot where the walk took seven; and the project's rows list
+   the longest benches first, since signoff starts the benches in the order of their rows. The
+   whole loop runs are kept at every corner. The supply run at ss_hot went from 2256 to 804 CPU-s
+   and the reg run there from 1124 to 520.
+
+Supply fixture's source stepping at ss_hot with doubled wires
+   The supply bench at ss_hot with doubled wires failed: source stepping did not converge with vctrl
+   held at 0.3981 V, and ngspice's transient step left the bias dead, which the bench refuses. At
+   0.3939 V, the lock point with the wires as drawn, it converged. Wire loads do not enter the
+   operating point, so the lock point alone moved it. Fix: a deck whose source stepping fails runs
+   again once by dynamic gmin stepping first, which there found the ring's nodes within 6 mV of the
+   source-stepped solution at 0.3939 V, as the 4 mV of vctrl moves them; the deck read 7.758 ps.

@@ -732,7 +732,11 @@ among the open items of the sign-off.
        tests/test_times.py). The hold bench took 7.3 minutes of wall at tt with other simulations on
        the machine (17.2 before). In the whole CI on 3e7a9c1, stopped after 61 minutes, the longest
        runs were the supply bench at ss_hot (49 minutes) and the model bench at ff_cold (over 59),
-       so their time-outs are now 120 minutes. That run did not reach the other benches.
+       so their time-outs are now 120 minutes. That run did not reach the other benches. The CI run
+       on 1c5504e did not finish within CI's two hours; the ring, hold, model and supply benches
+       then lost their waits past vreg's settling, the band search's end is found by bisection and
+       the longest benches start first (Design failures, CI past its two hours). The whole CI on
+       943f65b is given in ci_time and ci_whole of signoff/pending.
    * - RV5-8
      - The output's first pulse after the level shifters are enabled is a runt at every corner (at
        tt a 55 ps high and a 42 ps low pulse where the half period is 91 ps), and at a standby entry
