@@ -1657,12 +1657,14 @@ The items below are not met yet. Design failures gives most of their causes in m
 From 0 C up the standby bench still tries six ways into standby, and restarts a mismatch seed that
 fails from the nominal's solution, which is another circuit's solution.
 
-No whole CI has passed on this design yet. The last one that passed, on bc2aa50, took 3313 s of
-wall and 372 CPU-minutes on this 8-core machine. The one on 3e7a9c1 was stopped after 61 minutes,
-when the ring bench at ss_hot and -40 C had lost its operating point with the regulator's first
-start-up switch (Design failures, Regulator slow to start from en). Its supply run at ss_hot alone
-took 49 minutes of wall, and CI's wall is planned at about 100 minutes with the supply bench's
-blocks on vctrl, over the 75-minute limit (ci_time, ci_whole).
+No whole CI has passed on this design yet. The whole CI on a fresh clone of 943f65b (empty HOME)
+ended in SIGNOFF FAIL with exit status 1, in 6160 s (103 minutes) of wall and 751 CPU-minutes on
+this 8-core machine. The one failure not on this list: bench reg at ff_cold gave no figure, because
+its start deck stalled on en's edge at 10 ns (timestep too small at node en), so reg_pole, restart
+and reg_start had no value there (reg_start_stall). The loop bench's longest run took 81.1 minutes
+of wall and the supply bench's 47.7. Every whole loop run is in CI at every corner, and the loop
+deck costs 13.5 CPU-s a simulated ns on this machine, so CI's wall is over the 75-minute limit
+(ci_time, ci_whole, reg_start_stall).
 
 At ff_cold the counted cycles of the whole run still carry the loop's overshoot (their first half
 reads 21.79 ppm above the second on bc2aa50), and lock_ppm there, 89.52 ppm, has the least
