@@ -461,3 +461,9 @@ Supply fixture's source stepping at ss_hot with doubled wires
    operating point, so the lock point alone moved it. Fix: a deck whose source stepping fails runs
    again once by dynamic gmin stepping first, which there found the ring's nodes within 6 mV of the
    source-stepped solution at 0.3939 V, as the 4 mV of vctrl moves them; the deck read 7.758 ps.
+
+Start deck's stall on en's edge at ff_cold, again
+   In the whole CI on 943f65b the reg bench's start deck at ff_cold, 6 us long, stalled on en's edge at
+   10 ns (time step too small at node en), so the bench gave no figure there and the sign-off failed.
+   The same deck had passed when run by hand on b7f6407. Cause: not found yet; the 12 us deck stalled
+   the same way before. Fix: none yet; it stands as reg_start_stall in signoff/pending.

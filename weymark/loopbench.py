@@ -147,7 +147,7 @@ def run_together(runs, may_fail=(), retry_steps=None):
     CPU seconds count the walk's. A deck whose source stepping failed runs again once by GMIN_ROUTE,
     and its CPU seconds count both runs."""
     runs = [(Path(deck_path), Path(log_path)) for deck_path, log_path in runs]
-    found = _run_together(runs, may_fail, retry_steps, check=False)
+    found = _run_together(runs, retry_steps)
     again = [index for index, (text, _, _) in enumerate(found)
              if SOURCE_STEPPING_FAILED in text and ROUTE in runs[index][0].read_text()]
     if again:
@@ -157,7 +157,7 @@ def run_together(runs, may_fail=(), retry_steps=None):
             log_path.replace(log_path.with_name(f"{log_path.stem}_source_stepping_failed.log"))
         print(f"{', '.join(runs[index][0].name for index in again)}: source stepping failed, started again "
               f"by gmin stepping", flush=True)
-        redone = _run_together([runs[index] for index in again], may_fail, retry_steps, check=False)
+        redone = _run_together([runs[index] for index in again], retry_steps)
         for index, (text, seconds, code) in zip(again, redone):
             found[index] = (text, seconds + found[index][1], code)
     for index, (_, log_path) in enumerate(runs):
@@ -178,8 +178,9 @@ def check_run(text, code, log_path, may_fail=()):
         raise measure.MeasureError(f"the operating point came only from ngspice's transient step, see {log_path}")
 
 
-def _run_together(runs, may_fail, retry_steps, check):
-    """run_together's runs, with their stall retries, as (log text, CPU seconds, exit code) each."""
+def _run_together(runs, retry_steps):
+    """run_together's runs, with their stall retries, as (log text, CPU seconds, exit code) each; run_together
+    checks them."""
     walks = {}
     if CORNER["temp"] is not None and CORNER["temp"] < 0:
         walks = walk_down([deck_path for deck_path, _ in runs])
@@ -219,9 +220,6 @@ def _run_together(runs, may_fail, retry_steps, check):
         print(f"{', '.join(path.name for path, _ in runs)}: a time step too small, all started again at a "
               f"{step * 1e12:g} ps maximum step", flush=True)
 
-    if check:
-        for index, (_, log_path) in enumerate(runs):
-            check_run(*done[index], log_path, may_fail)
     return [(done[index][0], seconds[index], done[index][1]) for index in range(len(runs))]
 
 
