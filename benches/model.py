@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -85,8 +86,9 @@ def child_cpu():
 
 # decks
 
-def run_deck(name, folder, corner_files, replace=None):
-    """Copy one deck into the run folder with the corner's files and run it."""
+def run_deck(name, folder, corner_files, replace=None, copy=None):
+    """Copy one deck into the run folder with the corner's files, under the name copy if given, and
+    run it."""
     text = (DECKS / f"{name}.sp").read_text()
     for old, new in (replace or {}).items():
         if old not in text:
@@ -103,14 +105,15 @@ def run_deck(name, folder, corner_files, replace=None):
                     raise MeasureError(f"{name}.sp includes {words[1]}, which does not exist")
             line = f".include {target}"
         lines.append(line)
-    deck = folder / f"{name}.sp"
+    copy = copy or name
+    deck = folder / f"{copy}.sp"
     deck.write_text("\n".join(lines) + "\n")
 
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{copy}.log").write_text(log)
     if done.returncode != 0:
-        raise MeasureError(f"{name}.sp: ngspice exited with {done.returncode}")
+        raise MeasureError(f"{copy}.sp: ngspice exited with {done.returncode}")
     check_log(log)
     return log
 
@@ -137,6 +140,17 @@ def filter_values(netlist):
 
 
 # ring and regulator
+
+# The bands are split over two decks, even and odd, which run beside the other decks, so the bench's
+# wall is about that of one half.
+RING_LOOP = "foreach band " + " ".join(str(band) for band in range(BANDS))
+RING_PARTS = {"ring_even": range(0, BANDS, 2), "ring_odd": range(1, BANDS, 2)}
+
+
+def run_ring_part(copy, folder, corner_files):
+    bands = " ".join(str(band) for band in RING_PARTS[copy])
+    return run_deck("ring", folder, corner_files, replace={RING_LOOP: f"foreach band {bands}"}, copy=copy)
+
 
 def ring_figures(folder, vdd):
     f_lo, f_hi = [], []
@@ -401,11 +415,17 @@ def relock_figures(folder, image, params_file, droop_rate, offsets):
     droops = ",".join(f"{value:.6g}" for value in (drift, drift + DROOP_SPREAD, drift - DROOP_SPREAD))
     offsets = ",".join(f"{value:.6g}" for value in model.relock_offsets(offsets, step=0.5))
     figures = {"lock_before_settled": 0, "failures": 0}
-    for n, fraction in RELOCK_CASES:
+
+    def case(n, fraction):
+        return run_relock(folder, image, params_file,
+                          [f"+n_int={n}", f"+frac={fraction}", f"+standby_us={STANDBY_US}", "+phases=16",
+                           f"+droops={droops}", f"+offsets={offsets}"], f"relock_n{n}_f{fraction}")
+
+    # the cases side by side
+    with ThreadPoolExecutor(max_workers=len(RELOCK_CASES)) as pool:
+        found_cases = list(pool.map(lambda pair: case(*pair), RELOCK_CASES))
+    for (n, fraction), found in zip(RELOCK_CASES, found_cases):
         name = f"relock_n{n}_f{fraction}"
-        found = run_relock(folder, image, params_file,
-                           [f"+n_int={n}", f"+frac={fraction}", f"+standby_us={STANDBY_US}", "+phases=16",
-                            f"+droops={droops}", f"+offsets={offsets}"], name)
         for key in ("relock_us", "lock_rise_us", "lock_before_settled", "assertion_failures", "band", "icp"):
             if key not in found:
                 raise MeasureError(f"{name} prints no {key}")
@@ -534,16 +554,25 @@ def main():
         # block figures
         r1, c1, c2 = filter_values(REPO / "spice" / "pll.sp")
         filter_file.write_text(f".param filter_r1={r1} filter_c1={c1} filter_c2={c2}\n")
-        run_deck("pump", folder, corner_files)
+        # the ring's two halves beside the other decks, which run in turn
+        def others():
+            run_deck("pump", folder, corner_files)
+            share = run_deck("share", folder, corner_files)
+            pwdet = run_deck("pwdet", folder, corner_files)
+            run_deck("ring_step", folder, corner_files)
+            return share, pwdet, first_edge_offsets(folder, corner_files)
+
+        with ThreadPoolExecutor(max_workers=1 + len(RING_PARTS)) as pool:
+            halves = [pool.submit(run_ring_part, copy, folder, corner_files) for copy in RING_PARTS]
+            log, pwdet_log, offsets = pool.submit(others).result()
+            for half in halves:
+                half.result()
         icp, mismatch, vctrl_min, vctrl_max, (vlo, vhi, vmid) = pump_figures(folder)
-        log = run_deck("share", folder, corner_files)
         shared = share_figures(folder, vdd)
-        taus = pwdet_taus(run_deck("pwdet", folder, corner_files))
-        run_deck("ring", folder, corner_files)
+        taus = pwdet_taus(pwdet_log)
         f_lo, f_hi = ring_figures(folder, vdd)
         reg_pole, reg_gain = regulator_pole(folder, vdd)
         droop_rate, cs_offset = HOLD_DROOP_RATE, HOLD_CS_OFFSET
-        offsets = first_edge_offsets(folder, corner_files)
 
         values = {"vdd": vdd, "f_ref": F_REF}
         values |= {f"f_lo_{band}": f_lo[band] for band in range(BANDS)}

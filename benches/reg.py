@@ -41,10 +41,11 @@ RAIL_FREQUENCY = 50e6
 VREG_PRINT = re.compile(r"^v\(vreg\)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # start deck: en rises once the operating point with en low has been found
-# A 12 us run stalled on en's edge at ff_cold, where 6 us, with its other first step, runs through.
+# A stall on en's edge runs the deck once more at the shorter step.
 START_EN_RISE = 10e-9
 START_RUN = 6e-6
 START_MAX_STEP = 0.5e-9
+START_RETRY_STEPS = (0.25e-9,)
 
 
 def environment():
@@ -68,18 +69,17 @@ def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def deck(title, includes, params, body, control, extra_options=""):
-    """A deck on the regulator fixture with the loop chain's method, options and route to its
-    operating point."""
+def deck(title, includes, params, body, control, method=loopbench.METHOD):
+    """A deck on the regulator fixture with the loop chain's options and route to its operating point,
+    and its method unless given."""
     options, route = loopbench.operating_point_route()
-    options += extra_options
     lines = [f"* weymark-pll regulator bench, {title}"]
     lines += [f".include {Path(path).resolve()}" for path in (*includes, FIXTURE)]
     lines += [f".param {name}={value:.9g}" if isinstance(value, float) else f".param {name}={value}"
               for name, value in params.items()]
 
     # Sparse rather than KLU, which breaks .noise
-    lines += [f".options method={loopbench.METHOD} abstol=1e-10 sparse itl1=1000 itl2=1000{options}", *body,
+    lines += [f".options method={method} abstol=1e-10 sparse itl1=1000 itl2=1000{options}", *body,
               "", ".control", "set num_threads=1", route, "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               *control, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -188,17 +188,18 @@ def noise_deck(includes, point, conductance, current):
 # transient of a 5.5 GHz ring costs too much. The deck takes the running ring's equivalent load of the
 # noise deck instead, measured at the lock band and vctrl rather than at the start band and the
 # middle tap. vctrl sits at the middle tap, where the preset holds it through the whole wait.
-# Backward Euler (trap with maxord=1), as in the standby bench: plain trap stopped with a time step
-# too small on en's edge at ff_cold. The figure feeds no other deck.
+# Gear at second order: trap, plain and at first order, each stalled with a time step too small on
+# en's edge at ff_cold for some rise times and stop times (Design failures, start deck). The figure
+# feeds no other deck.
 def start_deck(includes, vdd, conductance, current):
     params = {"en_low": 1, "en_rise": START_EN_RISE, "vpreset": loopbench.window(vdd)[1],
               "load_conductance": conductance, "load_current": current}
     body = ["Vctrl vctrl 0 {vpreset}",
             "Xload vreg starting_load conductance={load_conductance} current={load_current} from={en_rise}"]
-    control = ["save v(vreg) v(en)", f"tran 1n {START_EN_RISE + START_RUN:.4e} 0 {START_MAX_STEP:.4e}",
+    control = ["save v(vreg) v(en)", f"tran 1p {START_EN_RISE + START_RUN:.4e} 0 {START_MAX_STEP:.4e}",
                "rusage all", "wrdata start.txt v(vreg) v(en)"]
     return deck("start from en low with the ring's equivalent load", includes, params, body, control,
-                extra_options=" maxord=1")
+                method="gear")
 
 
 def printed_vreg(text):
@@ -315,7 +316,7 @@ def main():
     def start():
         path = folder / "start.sp"
         path.write_text(start_deck(includes, env["vdd"], conductance, current))
-        _, cpu = loopbench.run_ngspice(path, folder / "start.log")
+        _, cpu = loopbench.run_ngspice(path, folder / "start.log", retry_steps=START_RETRY_STEPS)
         return regulator.start_figures(measure.read_table(folder / "start.txt"), env["vdd"]), cpu
 
     found = part("start", start, failures)

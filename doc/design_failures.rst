@@ -465,5 +465,13 @@ Supply fixture's source stepping at ss_hot with doubled wires
 Start deck's stall on en's edge at ff_cold, again
    In the whole CI on 943f65b the reg bench's start deck at ff_cold, 6 us long, stalled on en's edge at
    10 ns (time step too small at node en), so the bench gave no figure there and the sign-off failed.
-   The same deck had passed when run by hand on b7f6407. Cause: not found yet; the 12 us deck stalled
-   the same way before. Fix: none yet; it stands as reg_start_stall in signoff/pending.
+   It stalled the same way when run alone on 79dde55. The deck's copies, run by hand with en rising
+   at 10, 10.5, 11 and 12 ns and runs of 6 and 6.5 us, showed the cause. Trap at first order stalled
+   at ff_cold only with en at 10 ns (2 of 16 decks there), while plain trap and Gear at second order
+   ran all 16, and all 16 more at tt and ss_hot with both wire loads. Plain trap had stalled on an
+   earlier design, so the stall follows where the time points fall on en's edge, not a corner. The
+   bench's stall retry could not help either, because it finds the step in a "tran 1p" line and the
+   deck's line began "tran 1n". Fix: the start deck runs Gear at second order, its transient line
+   starts at 1 ps, and a stall runs it once more at a 0.25 ns maximum step. On 79dde55's design it
+   read 0.4977 us at ff_cold (0.4748 us with doubled wires), where trap at first order had read
+   0.5107 us in the decks that ran.

@@ -1,4 +1,4 @@
-* model bench: ring frequency of every band at both window ends, and a small regulator step
+* model bench: ring frequency of the bands in the foreach line at both window ends
 .include header.spice
 .include cells.spice
 .param vlo={0.486*vdd} vhi={0.6*vdd} vmid={0.543*vdd}
@@ -30,18 +30,6 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   wrdata ring_band{$band}.txt v(div) v(vreg)
   destroy all
 end
-
-* The small step comes once vreg has settled from the restart, as for the bands. The run lasts
-* 21 ns past the step, five time constants of a 38 MHz pole, and a slower pole fails the bench
-* rather than reading fast.
-alterparam b0=0
-alterparam b1=0
-alterparam b2=0
-alterparam b3=1
-alterparam small=1
-reset
-tran 1p 27n 0 3p
-wrdata ring_step.txt v(div) v(vreg)
 quit
 .endc
 .end
