@@ -1047,7 +1047,7 @@ within 0.6% of the four together at every corner.
 
 .. regulator table begin (written by benches/results.py from a signoff run)
 
-.. list-table:: Regulator and supply benches, wire loads as drawn, in the sign-off run on commit bc2aa50, 2026-12-22 (schematic)
+.. list-table:: Regulator and supply benches, wire loads as drawn, in the sign-off run on commit 4601c50, 2026-12-23 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -1055,59 +1055,67 @@ within 0.6% of the four together at every corner.
      - ss_hot
      - ff_cold
    * - Band, pump code and vctrl at the lock point, V
-     - 8, 2, 0.41471
-     - 2, 3, 0.39406
-     - 8, 0, 0.36615
+     - 8, 2, 0.4146
+     - 2, 3, 0.39393
+     - 8, 0, 0.36609
    * - Kvco, GHz/V, and Icp, uA, that the loop equations take
-     - 31, 37.87
-     - 27.29, 37.99
-     - 47.65, 25.6
+     - 31.03, 37.87
+     - 27.33, 37.99
+     - 47.71, 25.6
    * - Noise referred to vctrl at 10 kHz, 1, 10 and 100 MHz, nV/rtHz
-     - 17.09, 1.734, 1.64, 1.638
-     - 21.07, 2.258, 2.184, 2.181
-     - 11.06, 1.356, 1.257, 1.255
+     - 22.59, 1.79, 1.641, 1.638
+     - 26.78, 2.291, 2.185, 2.181
+     - 15.47, 1.427, 1.257, 1.255
    * - reg_jitter_ps through the loop, 10 kHz to 125 MHz (estimate; row at tt, limit 1.0)
-     - 0.8464
-     - 0.9948
-     - 1.055
+     - 0.8504
+     - 0.9978
+     - 1.062
    * - vctrl-to-vreg pole, MHz (limit 100), and 1 where fitted, 0 where the lowest pole that settles as fast
-     - 980.5, 1
+     - 980.4, 1
      - 286.5, 1
      - 825.7, 0
    * - vreg for a 10 mV, 50 MHz rail sine (ac), mV, and the rejection, dB
-     - 0.0543, 45.3
-     - 0.1244, 38.1
-     - 0.02613, 51.66
+     - 0.05425, 45.31
+     - 0.1241, 38.12
+     - 0.02618, 51.64
    * - restart_ppm from 8 ns after a restart (limit 100)
-     - 4.726
-     - 4.609
-     - 32.93
+     - 2.935
+     - 5.059
+     - 33.84
    * - vreg stopped and running, mV
-     - 535.92, 533.87
-     - 513.16, 509.92
-     - 470.72, 469.7
+     - 535.78, 533.73
+     - 512.98, 509.74
+     - 470.63, 469.62
    * - Ring's current, uA, at the lock point
-     - 540.1
-     - 367.1
-     - 445
+     - 539.8
+     - 366.8
+     - 444.8
+   * - reg_start_us, from en's rise until vreg stays within 1 mV (limit 2.0)
+     - 0.785
+     - 1.153
+     - 0.4977
    * - pj_pp_ps, supply jitter after the loop (limit 12)
-     - 2.758
-     - 4.276
-     - 1.673
+     - 6.244
+     - 7.213
+     - 6.405
    * - Time-interval error's 50 MHz part open loop, ps pp, and the loop's \|1 - H\|
-     - 2.475, 1.115
-     - 3.851, 1.11
-     - 1.517, 1.103
+     - 5.601, 1.115
+     - 6.495, 1.111
+     - 5.806, 1.103
    * - vreg's 50 MHz part in the supply run, mV
-     - 0.0545
-     - 0.1251
-     - 0.02611
+     - 0.1371
+     - 0.1996
+     - 0.1131
+   * - vctrl's 50 MHz part in the supply run, uV
+     - 76.09
+     - 73.27
+     - 74.29
    * - CPU of the reg and supply benches, s
-     - 144.1, 293.7
-     - 334.7, 540
-     - 149.3, 319.4
+     - 285.7, 394.5
+     - 462.8, 550.2
+     - 309.5, 406.2
 
-.. list-table:: Regulator and supply benches, wire loads doubled, in the sign-off run on commit bc2aa50, 2026-12-22 (schematic)
+.. list-table:: Regulator and supply benches, wire loads doubled, in the sign-off run on commit 4601c50, 2026-12-23 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -1115,57 +1123,65 @@ within 0.6% of the four together at every corner.
      - ss_hot
      - ff_cold
    * - Band, pump code and vctrl at the lock point, V
-     - 8, 2, 0.41737
-     - 2, 3, 0.39826
-     - 8, 0, 0.36787
+     - 8, 2, 0.41726
+     - 2, 3, 0.39812
+     - 8, 0, 0.3678
    * - Kvco, GHz/V, and Icp, uA, that the loop equations take
-     - 30.49, 37.87
-     - 26.69, 37.99
-     - 46.85, 25.6
+     - 30.52, 37.87
+     - 26.73, 37.99
+     - 46.91, 25.6
    * - Noise referred to vctrl at 10 kHz, 1, 10 and 100 MHz, nV/rtHz
-     - 17.2, 1.736, 1.641, 1.639
-     - 21.35, 2.261, 2.187, 2.183
-     - 11.14, 1.358, 1.257, 1.255
+     - 22.73, 1.793, 1.642, 1.639
+     - 27.14, 2.295, 2.187, 2.183
+     - 15.58, 1.43, 1.258, 1.255
    * - reg_jitter_ps through the loop, 10 kHz to 125 MHz (estimate; row at tt, limit 1.0)
-     - 0.8391
-     - 0.9832
-     - 1.046
+     - 0.8432
+     - 0.9862
+     - 1.053
    * - vctrl-to-vreg pole, MHz (limit 100), and 1 where fitted, 0 where the lowest pole that settles as fast
      - 981.3, 1
      - 287.4, 1
      - 827.9, 0
    * - vreg for a 10 mV, 50 MHz rail sine (ac), mV, and the rejection, dB
-     - 0.05671, 44.93
-     - 0.1373, 37.25
-     - 0.02599, 51.7
+     - 0.05665, 44.94
+     - 0.1369, 37.27
+     - 0.02605, 51.69
    * - restart_ppm from 8 ns after a restart (limit 100)
-     - 6.622
-     - 2.971
-     - 13.15
+     - 6.964
+     - 4.398
+     - 10.27
    * - vreg stopped and running, mV
-     - 539.41, 537.32
-     - 518.64, 515.32
-     - 473.02, 471.99
+     - 539.27, 537.18
+     - 518.46, 515.14
+     - 472.93, 471.9
    * - Ring's current, uA, at the lock point
-     - 551.4
-     - 378.5
-     - 453.7
+     - 551.1
+     - 378.2
+     - 453.6
+   * - reg_start_us, from en's rise until vreg stays within 1 mV (limit 2.0)
+     - 0.7779
+     - 1.152
+     - 0.4748
    * - pj_pp_ps, supply jitter after the loop (limit 12)
-     - 3.031
-     - 4.72
-     - 1.856
+     - 6.582
+     - 7.758
+     - 6.588
    * - Time-interval error's 50 MHz part open loop, ps pp, and the loop's \|1 - H\|
-     - 2.725, 1.112
-     - 4.261, 1.108
-     - 1.685, 1.101
+     - 5.917, 1.113
+     - 7.003, 1.108
+     - 5.981, 1.101
    * - vreg's 50 MHz part in the supply run, mV
-     - 0.05693
-     - 0.1381
-     - 0.02598
+     - 0.1388
+     - 0.2118
+     - 0.1127
+   * - vctrl's 50 MHz part in the supply run, uV
+     - 75.9
+     - 73.47
+     - 74.18
    * - CPU of the reg and supply benches, s
-     - 143, 298.1
-     - 342.8, 483.2
-     - 153.2, 260.5
+     - 276.6, 489.2
+     - 433.1, 1169
+     - 253.6, 514.7
 
 .. regulator table end
 
@@ -1239,7 +1255,7 @@ averaged over whole reference periods. The regulator stays on in standby and dra
 
 .. output table begin (written by benches/results.py from a signoff run)
 
-.. list-table:: Output clock and standby benches in signoff sim runs of bench clock at each corner and of bench standby at tt on 7a3e547, and of bench standby at ss_hot and ff_cold on f003876 (schematic)
+.. list-table:: Output clock and standby benches in the sign-off run on commit 4601c50, 2026-12-23 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -1259,9 +1275,9 @@ averaged over whole reference periods. The regulator stays on in standby and dra
      - 49.86, 49.84
      - 49.51, 49.47
    * - stopped_excursion_pct, largest excursion of the stopped output, percent of vdd (limit 10)
-     - 0.7078
-     - 0.5165
-     - 0.8599
+     - 0.7083
+     - 0.5162
+     - 0.8625
    * - First output edge after lsen rises, earliest and latest over the phases, ns
      - 2.498, 2.688
      - 3.481, 3.758
@@ -1269,15 +1285,15 @@ averaged over whole reference periods. The regulator stays on in standby and dra
    * - Last output edge after stop rises, earliest and latest over the phases, ps
      - 130.8, 320.2
      - 194.9, 472.3
-     - 97.02, 215
+     - 97, 214.9
    * - Supply current in standby, mA, and power, mW
-     - 3.6691, 2.5684
+     - 3.6692, 2.5684
      - 2.9410, 1.9558
      - 4.6672, 3.4304
    * - CPU of the clock bench, s
-     - 191.7
-     - 185.6
-     - 187.2
+     - 137.3
+     - 137.8
+     - 148
 
 .. output table end
 
@@ -1358,7 +1374,7 @@ step accounts for only part of them (pump_edge_step).
 
 .. loop table begin (written by benches/results.py from a signoff run)
 
-.. list-table:: Loop bench in the sign-off run on commit bc2aa50, 2026-12-22 (schematic, transistor-level, whole runs)
+.. list-table:: Loop bench in the sign-off run on commit 4601c50, 2026-12-23 (schematic, transistor-level, whole runs)
    :header-rows: 1
 
    * - Figure
@@ -1370,93 +1386,93 @@ step accounts for only part of them (pump_edge_step).
      - 2, 3
      - 8, 0
    * - Kvco at the lock point, GHz/V
-     - 31.46
-     - 27.47
-     - 47.12
+     - 31.99
+     - 27.54
+     - 47.49
    * - Icp up, uA, and down minus up, percent
      - 37.89, 0.0124
-     - 38.05, -0.0484
+     - 38.05, -0.0485
      - 25.59, 0.00569
    * - Ring's change from the reference period before the one read to the one read, ppm
-     - 23.07
-     - 21.09
-     - 17.2
+     - 22.93
+     - 21.28
+     - 15.11
    * - Start uncertainty that the bench states, ppm
-     - 48.81
-     - 33.12
-     - 41.58
+     - 34.5
+     - 34.27
+     - 32.04
    * - Run without the step: error at its first edge pair, ppm
-     - -9.795
-     - 0.6086
-     - -16.41
+     - -4.859
+     - -0.2611
+     - -11.5
    * - Start error of the first div edge, ps (step excluded)
-     - -3.425
-     - -9.824
-     - -3.867
+     - -3.574
+     - -10.12
+     - -3.928
    * - Settling predicted by the model, run's allowance, cycles
      - 19, 23
      - 19, 23
      - 21, 26
    * - Last cycle outside 100 ppm, ns
-     - 89.92
-     - 90.13
+     - 89.93
+     - 90.14
      - 97.91
    * - lock_ppm, worst over the last 40 cycles (limit 100)
-     - 43.56
-     - 26.86
-     - 89.52
+     - 43.59
+     - 26.78
+     - 89.39
    * - Mean error of the first half of the 40 counted cycles minus the second, ppm
-     - 3.607
-     - -1.965
-     - 21.79
+     - 3.361
+     - -1.853
+     - 22.29
    * - refd's period spread and rms over the counted cycles, ps
-     - 0.001643, 0.0002174
-     - 0.0001848, 2.801e-05
-     - 0.001522, 0.0002703
+     - 0.001502, 0.0002042
+     - 0.0001854, 2.811e-05
+     - 0.0009293, 0.0002223
    * - count_ok, correction_ok
      - 1, 1
      - 1, 1
      - 1, 1
    * - agreement_pct, cycles 5 to 28 (limit 20)
-     - 5.032
-     - 2.757
-     - 5.231
+     - 6.459
+     - 2.91
+     - 5.216
    * - C1 doubled in the model reads, percent
-     - 35.7
-     - 29.85
-     - 40.19
+     - 35.95
+     - 29.9
+     - 40.26
    * - start_kick_mv
-     - 0.01294
-     - 0.007771
-     - 0.01429
+     - 0.01295
+     - 0.007778
+     - 0.01431
    * - power_mw, last 40 cycles
-     - 3.416
-     - 2.618
-     - 3.841
+     - 3.421
+     - 2.622
+     - 3.847
    * - Maximum step that the runs ended at, ps
      - 1.5
      - 1.5
      - 1.5
    * - CPU of the operating point, s (below 0 C with the walk)
-     - 9.253
-     - 19.86
-     - 14.66
+     - 11.6
+     - 21.65
+     - 18.59
    * - CPU a simulated ns in the release run, s
-     - 7.385
-     - 7.461
-     - 8.188
+     - 6.777
+     - 6.472
+     - 7.025
    * - CPU of the whole run with the step, s, and its simulated ns
-     - 1930, 271
-     - 1756, 271
-     - 2004, 283
+     - 2270, 271
+     - 2098, 271
+     - 2482, 283
    * - CPU of the run without the step, s, and its simulated ns
-     - 1018, 135
-     - 957.3, 135
-     - 1039, 135
+     - 1014, 135
+     - 946.4, 135
+     - 1012, 135
    * - CPU of the bench at the corner, s
-     - 3135
-     - 3183
-     - 3274
+     - 3488
+     - 3391
+     - 3707
 
 .. loop table end
 
@@ -1657,14 +1673,11 @@ The items below are not met yet. Design failures gives most of their causes in m
 From 0 C up the standby bench still tries six ways into standby, and restarts a mismatch seed that
 fails from the nominal's solution, which is another circuit's solution.
 
-No whole CI has passed on this design yet. The whole CI on a fresh clone of 943f65b (empty HOME)
-ended in SIGNOFF FAIL with exit status 1, in 6160 s (103 minutes) of wall and 751 CPU-minutes on
-this 8-core machine. The one failure not on this list: bench reg at ff_cold gave no figure, because
-its start deck stalled on en's edge at 10 ns (timestep too small at node en), so reg_pole, restart
-and reg_start had no value there (reg_start_stall). The loop bench's longest run took 81.1 minutes
-of wall and the supply bench's 47.7. Every whole loop run is in CI at every corner, and the loop
-deck costs 13.5 CPU-s a simulated ns on this machine, so CI's wall is over the 75-minute limit
-(ci_time, ci_whole, reg_start_stall).
+The whole CI on a fresh clone of 4601c50 (empty HOME) ended in SIGNOFF OPEN in 3276 s (55 minutes) of
+wall and 422 CPU-minutes on an 8-core machine. Every whole loop run is in CI at every corner, and
+the loop bench at ff_cold took 46 minutes of it. The CI run on 79dde55, on a machine that needed
+1.77 times the CPU for the same loop bench, took 98 minutes, and on such a machine the loop runs
+alone take over an hour (ci_time).
 
 At ff_cold the counted cycles of the whole run still carry the loop's overshoot (their first half
 reads 21.79 ppm above the second on bc2aa50), and lock_ppm there, 89.52 ppm, has the least

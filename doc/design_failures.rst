@@ -454,6 +454,20 @@ CI past its two hours
    whole loop runs are kept at every corner. The supply run at ss_hot went from 2256 to 804 CPU-s
    and the reg run there from 1124 to 520.
 
+   The CI run on 79dde55 with those cuts took 5857 s and ended in SIGNOFF FAIL on its spec check. The
+   part of its output that was kept does not name the row, and the start deck at ff_cold stalls on that
+   tree when run alone (below). Two more costs lay on the path of the loop runs, as the start times of
+   the run folders in the next CI showed. signoff runs eight benches at once in the order of the rows,
+   and the loop runs are the tenth to twelfth, so they start only once the ring and model benches of
+   the first eight have ended. The fault check runs after the benches, and the pump fault runs the
+   model bench, which ran its decks one after another (315 s at tt by ``signoff sim`` on this machine,
+   214 s of it the ring's 16 bands). Fix: the model bench runs the ring's bands in two decks beside its
+   other decks, and its relock cases side by side, in 147 s at tt with the same figures. In the whole
+   CI on 4601c50 the loop runs started 3 to 5 minutes after the benches, the fault check took 191 s
+   where it had taken 565, and CI took 3276 s. That machine ran the loop deck at 6.5 to 7.0 CPU-s a
+   simulated ns. The machine of the 79dde55 run needed 1.77 times the CPU for the same loop bench, and
+   there CI still takes over 75 minutes (ci_time in signoff/pending).
+
 Supply fixture's source stepping at ss_hot with doubled wires
    The supply bench at ss_hot with doubled wires failed: source stepping did not converge with vctrl
    held at 0.3981 V, and ngspice's transient step left the bias dead, which the bench refuses. At

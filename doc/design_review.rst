@@ -736,7 +736,11 @@ among the open items of the sign-off.
        on 1c5504e did not finish within CI's two hours; the ring, hold, model and supply benches
        then lost their waits past vreg's settling, the band search's end is found by bisection and
        the longest benches start first (Design failures, CI past its two hours). The whole CI on
-       943f65b is given in ci_time and ci_whole of signoff/pending.
+       4601c50, on a fresh clone with an empty HOME, ended in SIGNOFF OPEN in 3276 s of wall and 422
+       CPU-minutes. Its longest runs were the loop bench at ff_cold (46.1 minutes against 170), the
+       supply bench at ss_hot with doubled wires (28.8 against 120) and the ring bench with doubled
+       wires at ff_cold (13.7 against 90), and every bench's time-out is over twice its longest run.
+       CI on a slower machine stands as ci_time.
    * - RV5-8
      - The output's first pulse after the level shifters are enabled is a runt at every corner (at
        tt a 55 ps high and a 42 ps low pulse where the half period is 91 ps), and at a standby entry

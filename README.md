@@ -23,37 +23,37 @@ ref ─► novl ─┬─ refd ─► pfd ─ up/dn ─► cp ─► Cs ─[samp
 ## Results
 
 <!-- results begin -->
-Figures from `signoff run signoff/weymark.toml` on commit bc2aa50, 2026-12-22, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
+Figures from `signoff run signoff/weymark.toml` on commit 4601c50, 2026-12-23, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Lowest frequency reached inside the band-search window (transistors) | at most 5 | 3.7019 | GHz | ff_cold | met on the schematic |
-| Highest frequency reached inside the band-search window, regulator dropout included (transistors) | at least 6 | 6.5492 | GHz | ss_hot | met on the schematic |
+| Lowest frequency reached inside the band-search window (transistors) | at most 5 | 3.7021 | GHz | ff_cold | met on the schematic |
+| Highest frequency reached inside the band-search window, regulator dropout included (transistors) | at least 6 | 6.5491 | GHz | ss_hot | met on the schematic |
 | Least overlap of neighbouring bands inside the window, in percent of a band's span (transistors) | at least 0 | 82.65 | % | ss_hot | met on the schematic |
 | Phase margin (model) | at least 50 | 64.65 | deg | ff_cold | met on the schematic |
-| Loop bandwidth, the open-loop unity-gain frequency (model) | at least 3, at most 9 | 5.285 | MHz | ff_cold | met on the schematic |
+| Loop bandwidth, the open-loop unity-gain frequency (model) | at least 3, at most 9 | 5.286 | MHz | ff_cold | met on the schematic |
 | Relock to within 100 ppm after 10 us of standby (model) | at most 0.4 | 0.3287 | us | tt | met on the schematic |
 | Integrated jitter, 10 kHz to 125 MHz, N = 22 (model estimate) | at most 4 |  | ps |  | not measured |
 | Integrated jitter, 10 kHz to 125 MHz, N.F = 22.3 (model estimate) | at most 20 |  | ps |  | not measured |
 | Fractional jitter, stretch goal (model estimate) | at most 12 |  | ps |  | not measured (stretch) |
 | Reference spur at N = 22, pump mismatch, no trim (transistors, pump-and-sampler bench) | at most -33 |  | dBc |  | not measured |
 | Reference spur, stretch goal (transistors) | at most -35 |  | dBc |  | not measured (stretch) |
-| Peak-to-peak jitter from a 50 MHz, 10 mV sine on the rail (transistors, loop rejection from the model) | at most 12 | 4.276 | ps | ss_hot | met on the schematic |
-| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 43.56 | ppm | tt | met on the schematic |
-| The same at every corner (transistors) | at most 100 | 89.52 | ppm | ff_cold | met on the schematic |
-| Power at N = 22 (transistors, loop run) | at most 20 | 3.416 | mW | tt | met on the schematic |
-| Model against transistors on the response to a phase step | at most 20 | 5.231 | % | ff_cold | met on the schematic |
-| Area estimate from device sizes, reported and never binding | no limit | 31500 | um2 | tt | measured on the schematic (stretch) |
+| Peak-to-peak jitter from a 50 MHz, 10 mV sine on the rail (transistors, loop rejection from the model) | at most 12 | 7.213 | ps | ss_hot | met on the schematic |
+| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 43.59 | ppm | tt | met on the schematic |
+| The same at every corner (transistors) | at most 100 | 89.39 | ppm | ff_cold | met on the schematic |
+| Power at N = 22 (transistors, loop run) | at most 20 | 3.421 | mW | tt | met on the schematic |
+| Model against transistors on the response to a phase step | at most 20 | 6.459 | % | tt | met on the schematic |
+| Area estimate from device sizes, reported and never binding | no limit | 28690 | um2 | tt | measured on the schematic (stretch) |
 | Failed checks and assertions of the logic bench closed around the model | at most 0 | 0 |  | tt | met |
 | A request outside every band ends in a flagged calibration failure (1 if it did) | at least 1 | 1 |  | tt | met |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | met |
 | Worst setup slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not measured |
 | Worst hold slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not measured |
 | Routing and antenna violations left in the routed logic | at most 0 |  |  |  | not measured |
-| range_high at the slow process and -40 C (transistors) | at least 6 | 6.6632 | GHz | ss_hot temp=-40 | met on the schematic |
-| range_low at the fast process, 125 C and 0.665 V (transistors) | at most 5 | 3.3545 | GHz | ff_cold temp=125 vdd=0.665 | met on the schematic |
-| range_low with wire loads doubled | at most 5 | 3.6905 | GHz | ff_cold cwire=3e-16 | met on the schematic |
-| range_high with wire loads doubled | at least 6 | 6.4055 | GHz | ss_hot cwire=3e-16 | met on the schematic |
+| range_high at the slow process and -40 C (transistors) | at least 6 | 6.6636 | GHz | ss_hot temp=-40 | met on the schematic |
+| range_low at the fast process, 125 C and 0.665 V (transistors) | at most 5 | 3.3546 | GHz | ff_cold temp=125 vdd=0.665 | met on the schematic |
+| range_low with wire loads doubled | at most 5 | 3.6904 | GHz | ff_cold cwire=3e-16 | met on the schematic |
+| range_high with wire loads doubled | at least 6 | 6.4056 | GHz | ss_hot cwire=3e-16 | met on the schematic |
 | band_overlap with wire loads doubled | at least 0 | 83.65 | % | ss_hot cwire=3e-16 | met on the schematic |
 | phase_margin with wire loads doubled (model) | at least 50 | 64.53 | deg | ff_cold cwire=3e-16 | met on the schematic |
 | loop_bandwidth with wire loads doubled (model) | at least 3, at most 9 | 5.22 | MHz | ff_cold cwire=3e-16 | met on the schematic |
@@ -61,22 +61,26 @@ Figures from `signoff run signoff/weymark.toml` on commit bc2aa50, 2026-12-22, v
 | jitter_integer with wire loads doubled (model estimate) | at most 4 |  | ps |  | not measured |
 | jitter_fractional with wire loads doubled (model estimate) | at most 20 |  | ps |  | not measured |
 | reference_spur with wire loads doubled (transistors) | at most -33 |  | dBc |  | not measured |
-| supply_jitter with wire loads doubled (transistors) | at most 12 | 4.72 | ps | ss_hot cwire=3e-16 | met on the schematic |
-| range_low at the fast process, 125 C and 0.735 V (transistors) | at most 5 | 4.2177 | GHz | ff_cold temp=125 vdd=0.735 | met on the schematic |
+| supply_jitter with wire loads doubled (transistors) | at most 12 | 7.758 | ps | ss_hot cwire=3e-16 | met on the schematic |
 | Least distance of vctrl inside the linear range after a band chosen at -40 C or 125 C moves to the other end, N = 20 to 24 (transistors) | at least 0 | 74.6 | mV | ss_hot | met on the schematic |
+| Regulator noise referred to vctrl, integrated from 10 kHz to 125 MHz at N = 22 (schematic, estimate through the loop equations) | at most 1 | 0.8504 | ps | tt | met on the schematic |
+| vctrl-to-vreg pole with the ring running at the lock point (transistors) | at least 100 | 286.5 | MHz | ss_hot | met on the schematic |
+| Worst frequency error of the ring from 8 ns after a restart from the stopped state, against its running value (transistors) | at most 100 | 33.84 | ppm | ff_cold | met on the schematic |
+| reg_jitter with wire loads doubled (schematic, estimate through the loop equations) | at most 1 | 0.8432 | ps | tt cwire=3e-16 | met on the schematic |
+| reg_pole with wire loads doubled (transistors) | at least 100 | 287.4 | MHz | ss_hot cwire=3e-16 | met on the schematic |
+| restart with wire loads doubled (transistors) | at most 100 | 10.27 | ppm | ff_cold cwire=3e-16 | met on the schematic |
+| Time from en's rise until vreg stays within 1 mV of its final value, from the bias block off, with the running ring's equivalent load and vctrl at the middle tap (transistors) | at most 2 | 1.153 | us | ss_hot | met on the schematic |
+| reg_start with wire loads doubled (transistors) | at most 2 | 1.152 | us | ss_hot cwire=3e-16 | met on the schematic |
+| range_low at the fast process, 125 C and 0.735 V (transistors) | at most 5 | 4.2177 | GHz | ff_cold temp=125 vdd=0.735 | met on the schematic |
+| vctrl's drift over 10 us of standby (transistors) | at most 0.3 | 0.00531 | mV | ff_cold | met on the schematic |
+| Cs minus vctrl after 10 us of standby (transistors) | at most 5 | 2.9553 | mV | ss_hot | met on the schematic |
+| standby_drift at the fast process and 125 C (transistors) | at most 0.3 | 0.00768 | mV | ff_cold temp=125 | met on the schematic |
+| standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 2.8515 | mV | ff_cold temp=125 | met on the schematic |
+| Shortest high or low time of clk_out over the first three pulses after a wake and the last three before a standby entry, at six phases of the ring, in percent of its period (transistors) | at least 40 | 49.47 | % | ff_cold | met on the schematic |
+| Largest excursion of clk_out from 0 V while stopped, before the wake's first pulse and after the entry's last, at six phases of the ring, in percent of vdd (transistors) | at most 10 | 0.8625 | % | ff_cold | met on the schematic |
 | Assertion failures of the model closed around the logic at the corner (model) | at most 0 | 0 |  | tt | met on the schematic |
 | vctrl's distance from each preset level at the end of the sequencer's 512-cycle wait (transistors) | at most 1 | 0.4243 | mV | ss_hot | met on the schematic |
-| vctrl's drift over 10 us of standby (transistors) | at most 0.3 | 0.0054 | mV | ff_cold | met on the schematic |
-| Cs minus vctrl after 10 us of standby (transistors) | at most 5 | 2.9551 | mV | ss_hot | met on the schematic |
-| standby_drift at the fast process and 125 C (transistors) | at most 0.3 | 0.00799 | mV | ff_cold temp=125 | met on the schematic |
-| standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 2.8517 | mV | ff_cold temp=125 | met on the schematic |
-| First divider cell's highest exact toggle frequency minus the fastest frequency of any selectable band at the pump's compliance limit (transistors) | at least 0 | 3.9522 | GHz | ff_cold | met on the schematic |
-| Regulator noise referred to vctrl, integrated from 10 kHz to 125 MHz at N = 22 (schematic, estimate through the loop equations) | at most 1 | 0.8464 | ps | tt | met on the schematic |
-| vctrl-to-vreg pole with the ring running at the lock point (transistors) | at least 100 | 286.5 | MHz | ss_hot | met on the schematic |
-| Worst frequency error of the ring from 8 ns after a restart from the stopped state, against its running value (transistors) | at most 100 | 32.93 | ppm | ff_cold | met on the schematic |
-| reg_jitter with wire loads doubled (schematic, estimate through the loop equations) | at most 1 | 0.8391 | ps | tt cwire=3e-16 | met on the schematic |
-| reg_pole with wire loads doubled (transistors) | at least 100 | 287.4 | MHz | ss_hot cwire=3e-16 | met on the schematic |
-| restart with wire loads doubled (transistors) | at most 100 | 13.15 | ppm | ff_cold cwire=3e-16 | met on the schematic |
+| First divider cell's highest exact toggle frequency minus the fastest frequency of any selectable band at the pump's compliance limit (transistors) | at least 0 | 3.9523 | GHz | ff_cold | met on the schematic |
 
 A row that was not measured at every corner shows no figure here. The datasheet gives the figures of the corners that ran, each with the run that made it.
 
@@ -87,25 +91,25 @@ The loop bench's runs in the same sign-off (schematic), one column a corner:
 | lock run | whole transistor run with the 50 ps step, from the logic's lock point | whole transistor run with the 50 ps step, from the logic's lock point | whole transistor run with the 50 ps step, from the logic's lock point |
 | band | 8 | 2 | 8 |
 | icp_code | 2 | 3 | 0 |
-| kvco_lock_ghz_per_v | 31.46 | 27.47 | 47.12 |
-| free_drift_ppm | 23.07 | 21.09 | 17.2 |
-| start_uncertainty_ppm | 48.81 | 33.12 | 41.58 |
-| still_first_error_ppm | -9.795 | 0.6086 | -16.41 |
-| start_error_ps | -3.425 | -9.824 | -3.867 |
-| settle_ns | 89.92 | 90.13 | 97.91 |
-| lock_ppm | 43.56 | 26.86 | 89.52 |
-| counted_trend_ppm | 3.607 | -1.965 | 21.79 |
-| refd_spread_ps | 0.001643 | 0.0001848 | 0.001522 |
+| kvco_lock_ghz_per_v | 31.99 | 27.54 | 47.49 |
+| free_drift_ppm | 22.93 | 21.28 | 15.11 |
+| start_uncertainty_ppm | 34.5 | 34.27 | 32.04 |
+| still_first_error_ppm | -4.859 | -0.2611 | -11.5 |
+| start_error_ps | -3.574 | -10.12 | -3.928 |
+| settle_ns | 89.93 | 90.14 | 97.91 |
+| lock_ppm | 43.59 | 26.78 | 89.39 |
+| counted_trend_ppm | 3.361 | -1.853 | 22.29 |
+| refd_spread_ps | 0.001502 | 0.0001854 | 0.0009293 |
 | count_ok | 1 | 1 | 1 |
 | correction_ok | 1 | 1 | 1 |
-| agreement_pct | 5.032 | 2.757 | 5.231 |
-| power_mw | 3.416 | 2.618 | 3.841 |
+| agreement_pct | 6.459 | 2.91 | 5.216 |
+| power_mw | 3.421 | 2.622 | 3.847 |
 | max_step_ps | 1.5 | 1.5 | 1.5 |
-| cpu_op_s | 9.253 | 19.86 | 14.66 |
-| cpu_per_ns_s | 7.385 | 7.461 | 8.188 |
-| cpu_lock_s | 1930 | 1756 | 2004 |
-| cpu_still_s | 1018 | 957.3 | 1039 |
-| cpu_total_s | 3135 | 3183 | 3274 |
+| cpu_op_s | 11.6 | 21.65 | 18.59 |
+| cpu_per_ns_s | 6.777 | 6.472 | 7.025 |
+| cpu_lock_s | 2270 | 2098 | 2482 |
+| cpu_still_s | 1014 | 946.4 | 1012 |
+| cpu_total_s | 3488 | 3391 | 3707 |
 <!-- results end -->
 
 ## Running it
