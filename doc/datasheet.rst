@@ -1014,9 +1014,9 @@ standby load. The tail's mirror gate is filtered (400 kOhm and 10 pF, a 4 us tim
 bias block parks its mirrors while en is low, so at a cold start the filter starts empty, and a
 switch timed from en (1.5 MOhm and 1 pF into an inverter) shorts its resistor for about 1 us after
 en rises. The reference then charges the 10 pF directly, and vreg is within 1 mV of its final value
-well inside the sequencer's 2.05 us preset wait: 0.787 us at tt, 1.154 us at ss_hot and
-0.511 us at ff_cold (bench reg's start deck on the design of f003876, schematic; the regulator
-tables below come from an earlier run and do not have it). The whole IP draws 3.416 mW at tt in the loop run of the sign-off run on bc2aa50 (schematic), against
+well inside the sequencer's 2.05 us preset wait: 0.785 us at tt, 1.153 us at ss_hot and
+0.4977 us at ff_cold (bench reg's start deck in the sign-off run on 4601c50, schematic). The whole
+IP draws 3.421 mW at tt in the loop run of the same sign-off run (schematic), against
 0.894 mW with the first regulator on b362245, and most of the difference is the regulator's pair and
 divider, which buy its low noise.
 
@@ -1033,7 +1033,8 @@ through the loop equations with the Kvco and Icp that the same bench measures, f
 with the ring running, and restart_ppm is the ring's worst 1 ns frequency error from 8 ns after a
 release from 20 ns stopped. The start deck runs from en low, with the bias block off, the running
 ring's equivalent load and vctrl at the middle tap, and reg_start_us is the time from en's rise until
-vreg stays within 1 mV of its final value. Bench ``supply`` runs the bias block, regulator, ring,
+vreg stays within 1 mV of its final value. It runs Gear at second order, because trap stalled on en's
+edge for some of its time points (Design failures, Start deck's stall on en's edge at ff_cold, again). Bench ``supply`` runs the bias block, regulator, ring,
 bank, the three level shifters, the clock gate and the output buffer at the same kind of lock point,
 and with them every block on vctrl in its locked state: the pump between its pulses, the sampler
 clocked by the non-overlapping clock from a 250 MHz reference, the filter, the guard with its preset

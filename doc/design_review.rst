@@ -670,10 +670,9 @@ among the open items of the sign-off.
        Regulator slow to start from en).
      - Bench reg's start deck, from en low with the bias block off, the running ring's equivalent
        load and vctrl at the middle tap, with the reg_start rows at every corner and with doubled
-       wires (at most 2.0 us). The start decks that bench reg wrote on f003876, run by hand at the
-       6 us that b7f6407 sets, read reg_start_us 0.787, 1.154 and 0.511 us at tt, ss_hot and
-       ff_cold (0.784, 1.153 and 0.500 with doubled wires), schematic, and the bench read
-       reg_jitter_ps 0.8504 at tt (0.8432). No whole CI has run this design yet.
+       wires (at most 2.0 us). In the whole CI on 4601c50 (schematic) it read reg_start_us 0.785,
+       1.153 and 0.4977 us at tt, ss_hot and ff_cold (0.7779, 1.152 and 0.4748 with doubled wires),
+       and reg_jitter_ps 0.8504 at tt (0.8432).
        tests/test_regulator.py and tests/test_settle.py for the measure.
    * - RV5-2
      - The supply and reg fixtures forced vctrl with an ideal source, so every path from the rail into
@@ -688,7 +687,9 @@ among the open items of the sign-off.
      - Bench supply with the supply_jitter rows at every corner and with doubled wires. Without the
        clock gate (signoff sim on ff64bd4, schematic) it read 5.883, 6.814 and 6.155 ps at tt, ss_hot
        and ff_cold (6.087 at tt with doubled wires) against 12, with 76.21, 73.36 and 74.43 uV on
-       vctrl, and with the gate 6.236 ps and 76.2 uV at tt (7a3e547).
+       vctrl, and with the gate 6.236 ps and 76.2 uV at tt (7a3e547). In the whole CI on 4601c50 it
+       read 6.244, 7.213 and 6.405 ps (6.582, 7.758 and 6.588 with doubled wires), with 76.09, 73.27
+       and 74.29 uV on vctrl and 0.137, 0.200 and 0.113 mV on vreg.
        The loop bench's closed-loop check (``make supply-closed``, outside CI, on the design before
        the clock gate and the regulator's start-up switch) read 5.375 ps with 87.38 uV on vctrl at
        tt and 5.972 ps with 83.5 uV at ff_cold, against 5.883 and 6.155 ps from the bench on the same
@@ -754,5 +755,6 @@ among the open items of the sign-off.
      - Bench clock with the clock_pulse row (at least 40 percent) and the clock_stopped row (at most
        10 percent of vdd) at every corner, over six phases of the ring at a wake and an entry.
        With signoff sim on 7a3e547 (schematic) min_pulse_pct read 49.66, 49.84 and 49.47 percent at
-       tt, ss_hot and ff_cold, and stopped_excursion_pct 0.71, 0.52 and 0.86. The same bench with a
+       tt, ss_hot and ff_cold, and stopped_excursion_pct 0.71, 0.52 and 0.86, the same in the whole
+       CI on 4601c50. The same bench with a
        plain buffer in place of the gate read 18.2 percent at tt. tests/test_clock.py for the measure.
