@@ -1359,14 +1359,14 @@ the step. The logic's release comes at 6.8 ns, the retimer lets go on the refd e
 9 ns reference edge, and the first edge pair meets at the 13 ns reference edge. P is 7 for the first
 period and 6 after it, as the modulus register presents it.
 
-The table gives the loop bench's figures from the sign-off run on commit bc2aa50 (CI on a fresh
+The table gives the loop bench's figures from the sign-off run on commit 4601c50 (CI on a fresh
 clone, with the rest of CI beside it). At every corner lock_ppm, power and the step run come from
 the whole transistor run, and the run without the step from the same start runs beside it; the
 count, the correction and the agreement come from that pair. The table is written by
 ``benches/results.py`` from the run's folder, and ``plots/lock_transient.png`` (the whole run at tt)
 and ``plots/ring_curves.png`` (the ring bench at tt) are drawn by ``benches/plots.py`` from the same
 run (``make lock`` redraws them from its own run). The first half of the 40 counted cycles reads
-3.607, -1.965 and 21.79 ppm above the second at tt, ss_hot and ff_cold, so at ff_cold the counted
+3.361, -1.853 and 22.29 ppm above the second at tt, ss_hot and ff_cold, so at ff_cold the counted
 cycles still carry the loop's overshoot on its way down. On b362245, with the first regulator, the
 error there rose from 26.4 ppm at the first counted cycle to 85.1 ppm at the twelfth with rises of
 up to about 22 ppm over three cycles. The pump's charge spread at trap 1.5 ps is about 5 aC, and the
@@ -1681,7 +1681,7 @@ the loop bench at ff_cold took 46 minutes of it. The CI run on 79dde55, on a mac
 alone take over an hour (ci_time).
 
 At ff_cold the counted cycles of the whole run still carry the loop's overshoot (their first half
-reads 21.79 ppm above the second on bc2aa50), and lock_ppm there, 89.52 ppm, has the least
+reads 22.29 ppm above the second on 4601c50), and lock_ppm there, 89.39 ppm, has the least
 margin of the three corners (pump_edge_step; Design failures, Lock humps at ff_cold). Trap at 1.5 ps
 leaves a spread of about 5 aC in the pump's charge from cycle to cycle. Trap at 1 ps cuts that to
 0.27 aC and read 77.31 ppm on the tree of 10b3263, at about 1.37 times the loop bench's CPU, with rises
@@ -1690,7 +1690,8 @@ of up to about 10 ppm still there.
 Three limits of the first blocks remain. With a 15 mV sigma threshold offset the pump's up/down
 mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone) against a 3 percent aim, and Design
 failures (Charge pump and bias) describes it. The sharing time constant misses 0.3 ns at ss, and the PFD
-reset pulse reaches 72 ps at ss_hot with every wire load doubled, against a 60 ps aim.
+reset pulse reaches 68.55 ps at ss_hot with every wire load doubled (the model bench in the sign-off
+run on 4601c50), against a 60 ps aim.
 
 The jitter budget (the ring's ISF, the pump's .noise and the modulator's noise) and the
 pump-and-sampler spur bench are not built, so the jitter and spur rows have no figure. The planted sampler slip that must fail the spur row waits for
