@@ -1549,9 +1549,9 @@ detector's two taus from ``benches/model/pwdet.sp``. The ring deck reads each ba
 once vreg has settled to 1e-4 of its final value, taken from its own waveform. The regulator's pole
 is fitted over at least five time constants of a 5 mV vctrl step, or, where the response is too fast
 to fit from ring-period means, the model takes the lowest pole that settles as fast, which only adds
-phase lag (285 MHz at tt and 191.2 MHz at ff_cold, fitted 287.6 MHz at ss_hot, in the sign-off run on
-bc2aa50). The table below predates the regulator's redesign, and the README gives the model's rows
-from the run on bc2aa50.
+phase lag (285 MHz at tt and 191.2 MHz at ff_cold, fitted 287.6 MHz at ss_hot, in the sign-off runs on
+bc2aa50 and 4601c50). The table below predates the regulator's redesign, and the README gives the
+model's rows from the run on 4601c50.
 
 .. list-table:: Loop model at each corner, from the model bench of the sign-off run on d75ce6a (model from schematic block runs)
    :header-rows: 1
