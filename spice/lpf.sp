@@ -2,9 +2,9 @@
 .subckt lpf vctrl vpre vguard preset vdd vss r1=1.5k c1=140p c2=1.5p
 
 * filter
-R1 vctrl zero {r1*rscale}
-C1 zero vss {c1*cscale}
-C2 vctrl vss {c2*cscale}
+R1 vctrl zero {r1*rscale} $ zero resistor, value from the top level
+C1 zero vss {c1*cscale} $ integrating capacitor, value from the top level
+C2 vctrl vss {c2*cscale} $ ripple pole, value from the top level
 
 * preset complement
 Nin presetb preset vss vss nmos_lvt l=20n nfin=1 $ minimum

@@ -6,8 +6,8 @@ Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 $ static line
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1 $ static line
 
 * coupling and self-biased inverter
-Cc in x {4f*cscale}
-Rf y x {100k*rscale}
+Cc in x {4f*cscale} $ small next to the tap's own load, so the ring sees little of the shifter
+Rf y x {100k*rscale} $ biases x at the trip point, 0.4 ns with Cc, far below the ring's frequency
 Nap y x vdd vdd pmos_lvt l=20n nfin=3 $ sized with the NOR for a centred trip point
 Nan y x foot vss nmos_lvt l=20n nfin=3 $ same
 Nfoot foot en vss vss nmos_lvt l=20n nfin=6 $ cuts the bias current when disabled, wide so it barely moves the trip point

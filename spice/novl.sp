@@ -42,15 +42,15 @@ Nno2 phisb sample vss vss nmos_lvt l=20n nfin=4 $ about 2 fF of sampler switches
 * reference delay, two buffered RC sections
 * Half of each section's capacitance is a PMOS gate, whose capacitance rises at the fast corner
 * and falls at the slow one. That offsets most of the spread of the passives and gates in the refd delay.
-R1 ref_buf delay1 {36k*rscale}
-C1 delay1 vss {6.5f*cscale}
+R1 ref_buf delay1 {36k*rscale} $ sets the section's delay with C1 and Npm1
+C1 delay1 vss {6.5f*cscale} $ half of the section's capacitance, Npm1's gate the other half
 Npm1 vdd delay1 vdd vdd pmos_slvt l=100n nfin=30 $ MOS capacitor, inverted while the node is below vdd/2
 Npd1 edge1 delay1 vdd vdd pmos_lvt l=40n nfin=1 $ long L limits crowbar current on the slow RC edge
 Nnd1 edge1 delay1 vss vss nmos_lvt l=40n nfin=1 $ long L limits crowbar current on the slow RC edge
 Npd2 drive1 edge1 vdd vdd pmos_lvt l=20n nfin=2 $ low output resistance next to R2, so the RC sets the delay
 Nnd2 drive1 edge1 vss vss nmos_lvt l=20n nfin=2 $ low output resistance next to R2, so the RC sets the delay
-R2 drive1 delay2 {36k*rscale}
-C2 delay2 vss {6.5f*cscale}
+R2 drive1 delay2 {36k*rscale} $ as R1
+C2 delay2 vss {6.5f*cscale} $ as C1
 Npm2 vdd delay2 vdd vdd pmos_slvt l=100n nfin=30 $ MOS capacitor, inverted while the node is below vdd/2
 Npd3 edge2 delay2 vdd vdd pmos_lvt l=40n nfin=1 $ long L limits crowbar current on the slow RC edge
 Nnd3 edge2 delay2 vss vss nmos_lvt l=40n nfin=1 $ long L limits crowbar current on the slow RC edge

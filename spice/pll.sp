@@ -13,7 +13,7 @@ Xretime refd rstb pfd_rstb rstb_refd pfd_rstb_refd vdd vss retime
 * pump, sampler and filter
 Xcp up upb dn dnb icp0 icp1 icp2 ibias_cp vs vdd vss cp
 Xsampler vs vctrl vguard phis phisb hold vdd vss sampler
-Xlpf vctrl vpdrv vguard preset vdd vss lpf r1=680 c1=180p c2=1.5p
+Xlpf vctrl vpdrv vguard preset vdd vss lpf r1=680 c1=180p c2=1.5p $ 5 to 6.5 MHz of bandwidth and 64 deg or more of phase margin over the corners
 
 * guard follower and preset driver, and the window on vctrl
 Xguard vctrl vpre hold preset en ibias_guard vguard vpdrv vdd vss guard

@@ -18,7 +18,7 @@ Nfoot foot en vss vss nmos_lvt l=20n nfin=2400 $ wide so the enable costs a few 
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
 Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
 Rdelay en late {1.5meg*rscale} $ with Cdelay, lateb falls about 1 us after en rises, 1.4 us at ss_hot
-Cdelay late vss {1p*cscale}
+Cdelay late vss {1p*cscale} $ with Rdelay, the bypass's 1 us
 Nclear late enb vss vss nmos_lvt l=20n nfin=1 $ empties Cdelay at once when en falls, so every start gets the whole bypass
 Nlaten lateb late vss vss nmos_lvt l=20n nfin=1 $ minimum size, its slow input costs only a short crowbar current
 Nlatep lateb late vdd vdd pmos_lvt l=20n nfin=1 $ minimum size, as Nlaten
@@ -37,7 +37,7 @@ Noff gate en vdd vdd pmos_lvt l=20n nfin=4 $ turns the pass device off when disa
 
 * feedback divider and decap
 Rtop vreg fb {100*rscale} $ 77 ohm Thevenin, 1.1 nV/rtHz, and a 1.2 mA standing load that holds vreg while the ring is stopped
-Rbot fb vss {333*rscale}
+Rbot fb vss {333*rscale} $ with Rtop, fb at 0.77 of vreg
 Cdec vreg vss {80p*cscale} $ above 200 MHz closed loop at ss_hot with 55 deg or more inside the regulator loop
 
 * wire load

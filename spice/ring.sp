@@ -27,25 +27,25 @@ Ndum2 p2 vss vss vss nmos_lvt l=20n nfin=8 $ off copy of the clamp, keeps the ta
 Ndum3 p3 vss vss vss nmos_lvt l=20n nfin=8 $ same
 
 * fixed load, sets the top band
-Cf1 p1 vss {18f*cscale}
-Cf2 p2 vss {18f*cscale}
-Cf3 p3 vss {18f*cscale}
+Cf1 p1 vss {18f*cscale} $ fixed load, sets the top band
+Cf2 p2 vss {18f*cscale} $ as Cf1
+Cf3 p3 vss {18f*cscale} $ as Cf1
 
 * band line filters
-Rb0 band0 g0 {120k*rscale}
-Rb1 band1 g1 {120k*rscale}
-Rb2 band2 g2 {120k*rscale}
-Rb3 band3 g3 {120k*rscale}
-Cb0 g0 vss {1p*cscale}
-Cb1 g1 vss {1p*cscale}
-Cb2 g2 vss {1p*cscale}
-Cb3 g3 vss {1p*cscale}
+Rb0 band0 g0 {120k*rscale} $ with Cb0 a 0.12 us filter, far slower than the ring
+Rb1 band1 g1 {120k*rscale} $ as Rb0
+Rb2 band2 g2 {120k*rscale} $ as Rb0
+Rb3 band3 g3 {120k*rscale} $ as Rb0
+Cb0 g0 vss {1p*cscale} $ with Rb0
+Cb1 g1 vss {1p*cscale} $ as Cb0
+Cb2 g2 vss {1p*cscale} $ as Cb0
+Cb3 g3 vss {1p*cscale} $ as Cb0
 
 * band bank, stage 1
-Cb1u0 p1 k10 {3.6f*cscale}
-Cb1u1 p1 k11 {7.2f*cscale}
-Cb1u2 p1 k12 {14.4f*cscale}
-Cb1u3 p1 k13 {28.8f*cscale}
+Cb1u0 p1 k10 {3.6f*cscale} $ LSB of the binary bank, one band step
+Cb1u1 p1 k11 {7.2f*cscale} $ 2 times the LSB
+Cb1u2 p1 k12 {14.4f*cscale} $ 4 times the LSB
+Cb1u3 p1 k13 {28.8f*cscale} $ 8 times the LSB
 Nk10 k10 g0 vss vss nmos_lvt l=20n nfin=3 $ fins scale with the capacitor so every bit has the same RC
 Nk11 k11 g1 vss vss nmos_lvt l=20n nfin=6 $ same
 Nk12 k12 g2 vss vss nmos_lvt l=20n nfin=12 $ same
@@ -59,10 +59,10 @@ Npk12 k12 g2 vreg vdd pmos_lvt l=80n nfin=1 $ same
 Npk13 k13 g3 vreg vdd pmos_lvt l=80n nfin=1 $ same
 
 * band bank, stage 2
-Cb2u0 p2 k20 {3.6f*cscale}
-Cb2u1 p2 k21 {7.2f*cscale}
-Cb2u2 p2 k22 {14.4f*cscale}
-Cb2u3 p2 k23 {28.8f*cscale}
+Cb2u0 p2 k20 {3.6f*cscale} $ as Cb1u0
+Cb2u1 p2 k21 {7.2f*cscale} $ as Cb1u1
+Cb2u2 p2 k22 {14.4f*cscale} $ as Cb1u2
+Cb2u3 p2 k23 {28.8f*cscale} $ as Cb1u3
 Nk20 k20 g0 vss vss nmos_lvt l=20n nfin=3 $ same as stage 1
 Nk21 k21 g1 vss vss nmos_lvt l=20n nfin=6 $ same
 Nk22 k22 g2 vss vss nmos_lvt l=20n nfin=12 $ same
@@ -73,10 +73,10 @@ Npk22 k22 g2 vreg vdd pmos_lvt l=80n nfin=1 $ same as stage 1
 Npk23 k23 g3 vreg vdd pmos_lvt l=80n nfin=1 $ same as stage 1
 
 * band bank, stage 3
-Cb3u0 p3 k30 {3.6f*cscale}
-Cb3u1 p3 k31 {7.2f*cscale}
-Cb3u2 p3 k32 {14.4f*cscale}
-Cb3u3 p3 k33 {28.8f*cscale}
+Cb3u0 p3 k30 {3.6f*cscale} $ as Cb1u0
+Cb3u1 p3 k31 {7.2f*cscale} $ as Cb1u1
+Cb3u2 p3 k32 {14.4f*cscale} $ as Cb1u2
+Cb3u3 p3 k33 {28.8f*cscale} $ as Cb1u3
 Nk30 k30 g0 vss vss nmos_lvt l=20n nfin=3 $ same as stage 1
 Nk31 k31 g1 vss vss nmos_lvt l=20n nfin=6 $ same
 Nk32 k32 g2 vss vss nmos_lvt l=20n nfin=12 $ same

@@ -2,7 +2,7 @@
 .subckt sampler vs vctrl vguard phis phisb hold vdd vss
 
 * sampling capacitor
-Cs vs vss {1p*cscale}
+Cs vs vss {1p*cscale} $ against C2's 1.5 pF sets the sharing step, and 64 uV rms of kT/C at 25 C
 
 * T-switch, gate on the Cs side
 Nsn1 vs phis mid vss nmos_slvt l=20n nfin=28 $ with Nsp1 keeps the whole T near 400 ohm, sharing tau about 0.26 ns at tt
@@ -21,12 +21,12 @@ Ndn2 mid phisb mid_ndn2 vss nmos_slvt l=20n nfin=28 $ two halves, one for each g
 Ndp2 mid phis mid_ndp2 vdd pmos_slvt l=20n nfin=32 $ two halves, as Ndn2
 Ndn3 vctrl phisb vctrl_ndn3 vss nmos_slvt l=20n nfin=14 $ half of Nsn2, absorbs its charge on the vctrl side
 Ndp3 vctrl phis vctrl_ndp3 vdd pmos_slvt l=20n nfin=16 $ half of Nsp2
-Rstrap1 vs vs_ndn1 1
-Rstrap2 vs vs_ndp1 1
-Rstrap3 mid mid_ndn2 1
-Rstrap4 mid mid_ndp2 1
-Rstrap5 vctrl vctrl_ndn3 1
-Rstrap6 vctrl vctrl_ndp3 1
+Rstrap1 vs vs_ndn1 1 $ 1 ohm, nothing beside the switches
+Rstrap2 vs vs_ndp1 1 $ as Rstrap1
+Rstrap3 mid mid_ndn2 1 $ as Rstrap1
+Rstrap4 mid mid_ndp2 1 $ as Rstrap1
+Rstrap5 vctrl vctrl_ndn3 1 $ as Rstrap1
+Rstrap6 vctrl vctrl_ndp3 1 $ as Rstrap1
 
 * hold complement
 Nhn holdb hold vss vss nmos_lvt l=20n nfin=1 $ minimum, drives only the guard gates
