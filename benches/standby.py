@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weymark import loopbench, oppoint  # noqa: E402
 from weymark.measure import MeasureError, signoff_environment, check_log, read_table  # noqa: E402
-from weymark.standby import (ATTEMPTS, START_FAILED, nodeset_from_log, standby_supply, value_at,  # noqa: E402
-                             with_mismatch, worst_signed)
+from weymark.standby import (ATTEMPTS, START_FAILED, closings_while_held, nodeset_from_log,  # noqa: E402
+                             standby_supply, value_at, with_mismatch, worst_signed)
 
 SEEDS = range(1, 9)
 HOLD = 10e-6
@@ -21,6 +21,16 @@ HOLD = 10e-6
 # The preset driver lets go of vctrl and the pump turns off at 20 ns. The hold is timed from
 # 200 ns, once the switches' charge has spread from C2 onto C1 and Cs is back on the guard.
 START = 200e-9
+
+# The reference runs through the clock deck, ten cycles from 1 ns, and novl's sampler clock is read
+# there. It needs steps of 3 ps: at 5 and 10 ps the deck stopped with a time step too small on the
+# first edges in novl. At that step 10 us would take about 10,000 CPU-s a sample, so the hold deck
+# runs with the reference stopped low, the level at which novl's sample gate would close phis
+# without hold.
+CLOCK_RUN = 41e-9
+CLOCK_MAX_STEP = 3e-12
+CLOCK_FROM = 1e-9
+STOPPED = 1.0
 
 FIXTURE = Path(__file__).resolve().parent / "standby_fixture.sp"
 SPICE = Path(__file__).resolve().parent.parent / "spice"
@@ -54,14 +64,21 @@ DECK = """\
 set wr_singlescale
 set wr_vecnames
 alterparam pumpon={pumpon}
+alterparam ref_from={ref_from}
 {start}
 reset
-tran 1n {stop} 0 50n
-wrdata {table} v(vctrl) v(vs) v(vguard)
+tran {tran}
+wrdata {table} {vectors}
 quit
 .endc
 .end
 """
+
+# the two decks of a sample: reference from, transient and the vectors written
+KINDS = {
+    "hold": (STOPPED, f"1n {START + HOLD:.4e} 0 50n", "v(vctrl) v(vs) v(vguard)"),
+    "clock": (CLOCK_FROM, f"1p {CLOCK_RUN:.4e} 0 {CLOCK_MAX_STEP:.4e}", "v(phis) v(hold)"),
+}
 
 TEMPERATURE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+.\deE]+)")
 
@@ -79,42 +96,43 @@ def environment():
         fail(str(error))
 
 
-def simulate(folder, title, header, netlist, temp, nodeset=None):
-    """Run one hold and return vctrl's change, Cs minus vctrl at the end in mV, and the log.
+def write_deck(deck, kind, header, netlist, nodeset, pumpon, options, start):
+    ref_from, tran, vectors = KINDS[kind]
+    deck.write_text(DECK.format(title=deck.stem, header=header, netlist=netlist, fixture=FIXTURE,
+                                nodeset=f".include {nodeset}" if nodeset else "", pumpon=pumpon,
+                                options=options, ref_from=ref_from, start=start, tran=tran,
+                                table=f"{deck.stem}.txt", vectors=vectors))
 
-    Below 0 C a run with no nodeset first walks its own operating point down from 25 C or warmer
-    (weymark.oppoint) and takes it as the nodeset. The answer is None when no way into standby gets
-    through.
-    """
-    deck = folder / f"{title}.sp"
-    table = folder / f"{title}.txt"
-    log = folder / f"{title}.log"
-    attempts = ATTEMPTS
-    if temp < 0 and nodeset is None:
-        # The walk takes ngspice's own solver and stepping with the pump off, and the run first takes
-        # the same way, so that it repeats the walk's last step.
-        walked = (0, "", "")
-        pumpon, options, start = walked
-        deck.write_text(DECK.format(title=title, header=header, netlist=netlist, fixture=FIXTURE, nodeset="",
-                                    pumpon=pumpon, options=options, start=start,
-                                    stop=f"{START + HOLD:.4e}", table=table.name))
-        nodeset, _, temps = oppoint.step_down(deck, temp)
-        attempts = (walked, *ATTEMPTS)
-        print(f"standby: {title}: operating point walked down through {', '.join(f'{t:g}' for t in temps)} C",
-              file=sys.stderr)
-    include = f".include {nodeset}" if nodeset else ""
+
+def walk_down(folder, title, header, netlist, temp):
+    """Below 0 C, the sample's operating point walked down from 25 C or warmer (weymark.oppoint), as
+    a nodeset for both decks. The walk takes ngspice's own solver and stepping with the pump off, and
+    each deck first takes the same way, so that it repeats the walk's last step."""
+    walked = (0, "", "")
+    deck = folder / f"{title}_walk.sp"
+    write_deck(deck, "hold", header, netlist, None, *walked)
+    nodeset, _, temps = oppoint.step_down(deck, temp)
+    print(f"standby: {title}: operating point walked down through {', '.join(f'{t:g}' for t in temps)} C",
+          file=sys.stderr)
+    return nodeset, walked
+
+
+def simulate(folder, title, kind, header, netlist, temp, nodeset=None, walked=None):
+    """Run one deck of a sample and return its table and log, or None when no way into standby gets
+    through."""
+    deck = folder / f"{title}_{kind}.sp"
+    log = deck.with_suffix(".log")
+    attempts = ATTEMPTS if walked is None else (walked, *ATTEMPTS)
     for pumpon, options, start in attempts:
-        deck.write_text(DECK.format(title=title, header=header, netlist=netlist, fixture=FIXTURE,
-                                    nodeset=include, pumpon=pumpon, options=options, start=start,
-                                    stop=f"{START + HOLD:.4e}", table=table.name))
+        write_deck(deck, kind, header, netlist, nodeset, pumpon, options, start)
         with open(log, "w") as out:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                     stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
         if not START_FAILED.search(text):
             break
-        print(f"standby: {title}: failed to start or stopped with pumpon={pumpon}, options '{options}', "
-              f"start '{start}' and {'the nodeset' if nodeset else 'no nodeset'}", file=sys.stderr)
+        print(f"standby: {deck.stem}: failed to start or stopped with pumpon={pumpon}, options '{options}', "
+              f"start '{start}' and {'a nodeset' if nodeset else 'no nodeset'}", file=sys.stderr)
     else:
         return None
     if result.returncode != 0:
@@ -123,13 +141,16 @@ def simulate(folder, title, header, netlist, temp, nodeset=None):
     used = [float(value) for value in TEMPERATURE.findall(text)]
     if not used or any(abs(value - temp) > 1e-6 for value in used):
         raise MeasureError(f"{deck.name}: simulated at {used} C, expected {temp} C")
+    return read_table(deck.with_suffix(".txt")), text
 
-    data = read_table(table)
+
+def hold_figures(data):
+    """vctrl's change over the hold and Cs minus vctrl at its end, mV."""
     time, vctrl, cs = data["time"], data["v(vctrl)"], data["v(vs)"]
     end = START + HOLD
     drift = value_at(time, vctrl, end, "vctrl") - value_at(time, vctrl, START, "vctrl")
     offset = value_at(time, cs, end, "Cs") - value_at(time, vctrl, end, "vctrl")
-    return drift * 1e3, offset * 1e3, text
+    return drift * 1e3, offset * 1e3
 
 
 def supply_deck(env):
@@ -166,8 +187,9 @@ def main():
     temp = float(env["SIGNOFF_TEMP"])
     sigma = float(env["SIGNOFF_VTSIGMA"])
 
-    drifts, offsets = {}, {}
+    drifts, offsets, closures = {}, {}, {}
     try:
+        header = env["SIGNOFF_HEADER"]
         netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
         samples = [("nominal", env["SIGNOFF_NETLIST"])]
         for seed in SEEDS:
@@ -175,30 +197,38 @@ def main():
             path.write_text(with_mismatch(netlist, seed, sigma))
             samples.append((f"seed{seed}", str(path)))
 
-        # A sample whose operating point fails every way from scratch starts again from the operating
+        # A deck whose operating point fails every way from scratch starts again from the operating
         # point of the first sample that got through. The op of this deck is fragile (at tt one
         # 0.34 mV draw on a preset switch device made every way fail), and Newton converges from a
-        # few millivolts away.
+        # few millivolts away. Both decks start from the same state, with the reference low.
         nodeset = folder / "standby_nodeset.sp"
         nodeset.unlink(missing_ok=True)
         outcomes, retry = {}, []
         for label, path in samples:
-            outcomes[label] = simulate(folder, f"standby_{label}", env["SIGNOFF_HEADER"], path, temp)
-            if outcomes[label] is None:
-                retry.append((label, path))
-            elif not nodeset.exists():
-                nodeset.write_text(nodeset_from_log(outcomes[label][2]))
-        for label, path in retry:
+            title = f"standby_{label}"
+            walked_nodeset, walked = walk_down(folder, title, header, path, temp) if temp < 0 else (None, None)
+            for kind in KINDS:
+                outcomes[label, kind] = simulate(folder, title, kind, header, path, temp, walked_nodeset, walked)
+                if outcomes[label, kind] is None:
+                    retry.append((label, path, kind))
+                elif not nodeset.exists():
+                    nodeset.write_text(nodeset_from_log(outcomes[label, kind][1]))
+        for label, path, kind in retry:
             if not nodeset.exists():
                 raise MeasureError("no sample has an operating point")
-            outcomes[label] = simulate(folder, f"standby_{label}", env["SIGNOFF_HEADER"], path, temp, nodeset)
-            if outcomes[label] is None:
-                raise MeasureError(f"standby_{label}: no way into standby got through, with or without the nodeset")
+            outcomes[label, kind] = simulate(folder, f"standby_{label}", kind, header, path, temp, nodeset)
+            if outcomes[label, kind] is None:
+                raise MeasureError(f"standby_{label}_{kind}: no way into standby got through, with or without "
+                                   "the nodeset")
+        vdd = float(env["SIGNOFF_VDD"])
         for label, _ in samples:
-            drifts[label], offsets[label], _ = outcomes[label]
+            drifts[label], offsets[label] = hold_figures(outcomes[label, "hold"][0])
+            data = outcomes[label, "clock"][0]
+            closures[label] = closings_while_held(data["time"], data["v(phis)"], data["v(hold)"], vdd / 2)
         drift_label, drift = worst_signed(drifts)
         offset_label, offset = worst_signed(offsets)
-    except (MeasureError, OSError) as err:
+        closure_label, closure = worst_signed(closures)
+    except (MeasureError, OSError, KeyError) as err:
         fail(str(err))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
@@ -212,6 +242,10 @@ def main():
     print(f"cs_offset_worst_sample = {list(offsets).index(offset_label)}")
     print(f"cs_offset_signed_mv = {offset:.4f}")
     print(f"cs_offset_mv = {abs(offset):.4f}")
+    for label in closures:
+        print(f"phis_closures_{label} = {closures[label]}")
+    print(f"phis_closures_worst_sample = {list(closures).index(closure_label)}")
+    print(f"phis_closures = {int(closure)}")
     print(f"cpu_s = {cpu:.1f}", flush=True)
 
     # whole IP

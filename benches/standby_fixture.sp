@@ -1,4 +1,4 @@
-* vctrl held in standby: pump off, sampler open, guard on Cs and the switch middles
+* vctrl in standby: pump off, guard on Cs and the switch middles, novl on the reference
 .param vstart={0.543*vdd} trelease=20n pumpon=0
 
 * supplies
@@ -35,13 +35,13 @@ Ricp1 icp1src icp1 200
 Vicp2src icp2src 0 0
 Ricp2 icp2src icp2 200
 
-* sampler open, phis low as novl holds it in standby
-Vphissrc phissrc 0 0
-Rphis phissrc phis 200
-Vphisbsrc phisbsrc 0 {vdd}
-Rphisb phisbsrc phisb 200
+* reference through its source impedance, low until ref_from
+.param period=4n edge=30p ref_from=1n
+Vrefsrc refsrc 0 pulse(0 {vdd} {ref_from} {edge} {edge} {period/2-edge} {period})
+Rref refsrc ref 200
 
 * devices under test
+Xnovl ref en phis phisb refd vdd vss novl
 Xbias en sel0 sel1 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd vss bias
 Xguard vctrl vpre hold preset en ibias_guard vguard vpdrv vdd vss guard
 Xcp up upb dn dnb icp0 icp1 icp2 ibias_cp vs vdd vss cp
@@ -50,13 +50,16 @@ Xlpf vctrl vpdrv vguard preset vdd vss lpf r1=680 c1=180p c2=1.5p
 Xreg vctrl en ibias_reg vreg vdd vss reg
 Xwindow vctrl vlo vhi ibias_cmp above below vdd vss window
 
-* next stages: the logic's inputs on the window outputs
-Nabovep aboveb above vdd vdd pmos_lvt l=20n nfin=1
-Naboven aboveb above vss vss nmos_lvt l=20n nfin=1
-Nbelowp belowb below vdd vdd pmos_lvt l=20n nfin=1
-Nbelown belowb below vss vss nmos_lvt l=20n nfin=1
-Cw_aboveb aboveb vss {cwire}
-Cw_belowb belowb vss {cwire}
+* next stages: refd's clock inputs in the detector and the retimer, the logic's inputs on the window's outputs
+.subckt benchinput a vdd vss
+Nn ab a vss vss nmos_lvt l=20n nfin=1
+Np ab a vdd vdd pmos_lvt l=20n nfin=1
+Cw_ab ab vss {cwire}
+.ends benchinput
+Xrefd_pfd refd vdd vss benchinput
+Xrefd_retime refd vdd vss benchinput
+Xabove above vdd vss benchinput
+Xbelow below vdd vss benchinput
 
 * start at the lock point
 * The preset driver holds vctrl at the middle tap through the operating point and lets go at

@@ -8,8 +8,8 @@ import pytest
 
 from weymark.measure import MeasureError
 from weymark import measure
-from weymark.standby import (nodeset_from_log, settling_time, standby_supply, value_at, with_mismatch,
-                             worst_signed)
+from weymark.standby import (closings_while_held, nodeset_from_log, settling_time, standby_supply, value_at,
+                             with_mismatch, worst_signed)
 
 CELLS = (Path(__file__).parent / "cases" / "standby_cells.sp").read_text()
 
@@ -129,6 +129,63 @@ def test_garbled_traces_fail(time, signal):
 def test_window_outside_record_fails():
     with pytest.raises(MeasureError):
         settling_time([0, 1e-6], [0.4, 0.4], 0.4, 1e-3, 0, 2e-6)
+
+
+# sampler closings while held
+
+def pulses(highs, period=4e-9, points=400, amplitude=0.7):
+    """A clock that is high in the second half of each period whose entry in highs is true."""
+    time = np.linspace(0, period * len(highs), points * len(highs) + 1)
+    phase = (time % period) / period
+    cycle = np.minimum((time // period).astype(int), len(highs) - 1)
+    return time, np.where((phase >= 0.5) & np.array(highs)[cycle], amplitude, 0.0)
+
+
+def test_every_closing_counts_while_held():
+    time, phis = pulses([1, 1, 1, 1, 1])
+    assert closings_while_held(time, phis, np.full_like(time, 0.7), 0.35) == 5
+
+
+def test_closings_with_hold_low_do_not_count():
+    time, phis = pulses([1, 1, 1, 1, 1])
+    hold = np.where(time > 11e-9, 0.7, 0.0)
+    assert closings_while_held(time, phis, hold, 0.35) == 2
+    assert closings_while_held(time, phis, 0.7 - hold, 0.35) == 3
+
+
+def test_only_rising_edges_count():
+    # high from the start, then one rise between two falls
+    time = np.linspace(0, 8e-9, 801)
+    phis = np.where((time < 1e-9) | ((time >= 3e-9) & (time < 5e-9)), 0.7, 0.0)
+    held = np.full_like(time, 0.7)
+    assert closings_while_held(time, phis, held, 0.35) == 1
+    assert closings_while_held(time, 0.7 - phis, held, 0.35) == 2
+
+
+def test_a_pulse_below_the_level_does_not_count():
+    time, phis = pulses([1, 1, 1], amplitude=0.3)
+    held = np.full_like(time, 0.7)
+    assert closings_while_held(time, phis, held, 0.35) == 0
+    assert closings_while_held(time, phis, held, 0.175) == 3
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "backwards", "text", "level"])
+def test_closings_of_a_garbled_record_fail(garble):
+    time, phis = pulses([1, 1])
+    hold = np.full_like(time, 0.7)
+    level = 0.35
+    if garble == "short":
+        hold = hold[:-1]
+    elif garble == "nan":
+        phis[10] = np.nan
+    elif garble == "backwards":
+        time[5], time[6] = time[6], time[5]
+    elif garble == "text":
+        phis = ["high"] * len(time)
+    else:
+        level = float("nan")
+    with pytest.raises(MeasureError):
+        closings_while_held(time, phis, hold, level)
 
 
 # worst value

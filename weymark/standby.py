@@ -169,6 +169,17 @@ def settling_time(t, v, target, tolerance, start, stop, what="signal"):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
+def closings_while_held(t, phis, hold, level):
+    """How many times phis rises through level while hold is above it, hold read at each crossing."""
+    t, phis = _trace(t, phis, "phis")
+    _, hold = _trace(t, hold, "hold")
+    level = float(level)
+    if not math.isfinite(level):
+        raise MeasureError("level not finite")
+    edges = measure.crossings(t, phis, level, "rise")
+    return int(np.count_nonzero(np.interp(edges, t, hold) > level))
+
+
 def worst_signed(values):
     """The label and value of largest magnitude, sign kept, from a mapping of label to number."""
     if not values:
