@@ -88,6 +88,13 @@ OUTPUT_ROWS = (
      ("last_edge_min_ps", "last_edge_max_ps")),
     ("Supply current in standby, mA, and power, mW", "standby", ("standby_current_ma", "standby_power_mw")),
     ("CPU of the clock bench, s", "clock", ("cpu_s",)),
+    ("phis_closures, rising edges of phis while hold is high over the first ten reference cycles, worst of "
+     "nominal and eight seeds (limit 0)", "standby", ("phis_closures",)),
+    ("drift_mv, vctrl's drift over 10 us with the reference stopped low, worst sample (limit 0.3)", "standby",
+     ("drift_mv",)),
+    ("cs_offset_mv, Cs minus vctrl after the 10 us, worst sample (limit 5)", "standby", ("cs_offset_mv",)),
+    ("CPU of the standby bench's 18 decks and of its whole-IP supply deck, s", "standby",
+     ("cpu_s", "cpu_standby_supply_s")),
 )
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Standby bench: vctrl and Cs held on transistors for 10 us, nominal and over fixed mismatch seeds, and the
-whole IP's supply current in standby."""
+"""Standby bench: the sampler's clock over the first reference cycles and vctrl and Cs held for 10 us on
+transistors, nominal and over fixed mismatch seeds, and the whole IP's supply current in standby."""
 
 import re
 import resource

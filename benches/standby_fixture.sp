@@ -41,7 +41,7 @@ Vrefsrc refsrc 0 pulse(0 {vdd} {ref_from} {edge} {edge} {period/2-edge} {period}
 Rref refsrc ref 200
 
 * devices under test
-Xnovl ref en phis phisb refd vdd vss novl
+Xnovl ref en hold phis phisb refd vdd vss novl
 Xbias en sel0 sel1 ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd vss bias
 Xguard vctrl vpre hold preset en ibias_guard vguard vpdrv vdd vss guard
 Xcp up upb dn dnb icp0 icp1 icp2 ibias_cp vs vdd vss cp

@@ -81,7 +81,7 @@ Rheld vheld vctrl 1meg
 .ic v(vctrl)={vlock} v(xlpf.zero)={vlock} v(vs)={vlock}
 
 * every block on vctrl as the top level connects it, the filter sized by the including deck
-Xnovl ref en phis phisb refd vdd_loop 0 novl
+Xnovl ref en hold phis phisb refd vdd_loop 0 novl
 Xcp up upb dn dnb icp0 icp1 icp2 ibias_cp vs vdd_loop 0 cp
 Xsampler vs vctrl vguard phis phisb hold vdd_loop 0 sampler
 Xlpf vctrl vpdrv vguard preset vdd_loop 0 lpf r1={filter_r1} c1={filter_c1} c2={filter_c2}

@@ -229,6 +229,27 @@ Preset release measured too early
    preset at 5 us. The preset needs up to 3.4 us at ss to come within 1 mV, so the sequencer must
    hold it for about 1024 reference cycles.
 
+Sampler switching through standby
+   In standby the sampler kept closing every reference cycle. novl's sample gate saw only ref, its
+   delayed copy and en, and en stays high in standby, so phis kept running. hold reached only the
+   small guard switches, which put Cs and the T-switch's middle on vguard, so each closure shared
+   vctrl with Cs sitting at vguard. vguard follows vctrl plus the guard follower's offset, so the
+   offset was integrated rather than held, at about Cs f_ref / (C1 + C2), some 1.4 times the offset
+   a microsecond. With the follower's offset sigma of about 1 mV that is over 10 mV in 10 us of
+   standby. The model's relock testbench at tt (N = 22, restart phase 0) reads 0.433 and 0.441 us
+   from droops of +3 and -3 mV and 0.553 and 0.557 us from +12.3 and -12.3 mV, against 0.241 us
+   with none and the 0.4 us limit. The standby bench missed it because its fixture drove phis low
+   from ideal sources, which novl never did, and the model's relock sweep spans the drift that
+   bench holds. The standby bench now carries novl on the reference, wired as in the top level. On
+   the design before the fix it counted 10 closings in the first 10 reference cycles of every sample
+   at tt, and with the reference stopped low, where the sample gate holds phis closed, read drifts
+   of up to 27.99 mV over 10 us (49.3 mV at tt and 125 C). Fix: novl takes hold into its sample
+   gate (a NOR of en's complement and hold enables it), and refd keeps running for the wake. hold
+   comes from a flop on the rising edge of ref, while phis is already open, so the last closing
+   before standby is whole and the first one after it comes on the next falling edge of ref
+   (novl_tb). The standby bench at tt then counted no closing and read a drift of 0.0049 mV at
+   worst over its nine samples, the figure that the fixture with ideal sources had given.
+
 Phase detector and non-overlapping clock
 ----------------------------------------
 

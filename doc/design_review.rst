@@ -758,3 +758,22 @@ among the open items of the sign-off.
        tt, ss_hot and ff_cold, and stopped_excursion_pct 0.71, 0.52 and 0.86, the same in the whole
        CI on 4601c50. The same bench with a
        plain buffer in place of the gate read 18.2 percent at tt. tests/test_clock.py for the measure.
+
+Standby on the built design
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - SB-1
+     - In standby novl kept closing the sampler every cycle, integrating the guard follower's offset
+       into vctrl (about 1.4 times it a microsecond).
+     - serious (relock)
+     - hold gates novl's sample gate.
+     - Bench standby: standby_phis_closures and standby_drift.

@@ -175,7 +175,7 @@ module filter_model (
         // new inputs
         guarded = (hold === 1'b1);
         guard_offset = cs_offset + offset_extra;
-        closed = (phis === 1'b1) && !guarded && (en === 1'b1);
+        closed = (phis === 1'b1);
         presetting = (preset === 1'b1) && (en === 1'b1);
         mode = int'(closed) + 2 * int'(presetting);
         input_current[0] = guarded ? 0.0 : pump_current;

@@ -4,6 +4,7 @@
 module novl_model (
     input  logic ref_clk,
     input  logic en,
+    input  logic hold,
     output logic phis,
     output logic refd
 );
@@ -18,11 +19,12 @@ module novl_model (
     always @(ref_clk or en)
         refd <= #(refd_delay * 1e12) (ref_clk & en);
 
-    // The sampler closes just after ref falls and opens on the rising edge of ref itself
+    // The sampler closes just after ref falls and opens on the rising edge of ref itself. hold
+    // keeps it open through standby.
     always @(negedge ref_clk)
-        phis <= #(phis_close * 1e12) en;
+        phis <= #(phis_close * 1e12) en & ~hold;
 
-    always @(posedge ref_clk or negedge en)
+    always @(posedge ref_clk or negedge en or posedge hold)
         phis = 1'b0;
 
 endmodule

@@ -36,7 +36,7 @@ module pll_model (
     real  pump_current, vs, vctrl, vc1, frequency;
     int   modulus, bad_moduli;
 
-    novl_model novl (.ref_clk(ref_clk), .en(en), .phis(phis), .refd(refd));
+    novl_model novl (.ref_clk(ref_clk), .en(en), .hold(hold), .phis(phis), .refd(refd));
 
     pfd_model pfd (.refd(refd), .div(div), .rstb(pfd_rstb), .up(up), .dn(dn));
 

@@ -1,5 +1,5 @@
 * weymark-pll non-overlapping sampler clock and delayed reference
-.subckt novl ref en phis phisb refd vdd vss
+.subckt novl ref en hold phis phisb refd vdd vss
 
 * reference input
 Npi1 ref_b ref vdd vdd pmos_lvt l=20n nfin=2 $ small input load on the 200 ohm reference line
@@ -21,13 +21,23 @@ Nnc5 late5 late4 vss vss nmos_lvt l=40n nfin=1 $ long L, sets the close delay
 Npc6 late_b late5 vdd vdd pmos_lvt l=40n nfin=1 $ long L, sets the close delay
 Nnc6 late_b late5 vss vss nmos_lvt l=40n nfin=1 $ long L, sets the close delay
 
+* sample enable, en and not hold
+* hold comes from a flop on the rising edge of ref, while phis is already open, so the sampler
+* opens as phis falls and closes again from the falling edge of ref after hold falls.
+Nenn enb en vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
+Nenp enb en vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
+Nrunn1 run enb vss vss nmos_lvt l=20n nfin=1 $ NOR of enb and hold, static
+Nrunn2 run hold vss vss nmos_lvt l=20n nfin=1 $ NOR of enb and hold, static
+Nrunp1 run enb run_mid vdd pmos_lvt l=20n nfin=1 $ 2-high stack, only holds a static level
+Nrunp2 run_mid hold vdd vdd pmos_lvt l=20n nfin=1 $ 2-high stack, only holds a static level
+
 * sample gate, low while ref and its delayed copy are both low
 Npg1 sample_b ref_b vdd vdd pmos_lvt l=20n nfin=2 $ rb falls first on ref rise, so this device opens the sampler
 Npg2 sample_b late_b vdd vdd pmos_lvt l=20n nfin=1 $ parallel pull-up
-Npg3 sample_b en vdd vdd pmos_lvt l=20n nfin=1 $ en=0 holds the sampler open
+Npg3 sample_b run vdd vdd pmos_lvt l=20n nfin=1 $ run=0 holds the sampler open
 Nng1 sample_b ref_b sample_mid1 vss nmos_lvt l=20n nfin=3 $ 3-high stack
 Nng2 sample_mid1 late_b sample_mid2 vss nmos_lvt l=20n nfin=3 $ 3-high stack
-Nng3 sample_mid2 en vss vss nmos_lvt l=20n nfin=3 $ 3-high stack
+Nng3 sample_mid2 run vss vss nmos_lvt l=20n nfin=3 $ 3-high stack
 
 * phis and phisb drivers
 Nnst sample_b vdd sample_pass vss nmos_lvt l=20n nfin=1 $ pass gate matches the extra inverter of the phisb path
@@ -67,6 +77,9 @@ Nno3 refd refd_b vss vss nmos_lvt l=20n nfin=3 $ drives the PFD clock input
 
 * wire load
 Cw_ref_b ref_b vss {cwire}
+Cw_enb enb vss {cwire}
+Cw_run run vss {cwire}
+Cw_run_mid run_mid vss {cwire}
 Cw_ref_buf ref_buf vss {cwire}
 Cw_late1 late1 vss {cwire}
 Cw_late2 late2 vss {cwire}

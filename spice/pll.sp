@@ -3,7 +3,7 @@
 + pfd_rstb frac above below wide p0 p1 p2 p3 vdd vss
 
 * reference path and detector
-Xnovl ref en phis phisb refd vdd vss novl
+Xnovl ref en hold phis phisb refd vdd vss novl
 Xpfd refd div pfd_rstb_refd up upb dn dnb vdd vss pfd
 Xpwdet up dn frac wide vdd vss pwdet
 

@@ -4,7 +4,7 @@ weymark-pll novl block testbench
 .include ../../spice/pfd.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f vtsigma=0.015
 .temp 25
-* No shunt. Without one this deck has been run at tt only; at -40 C its en input sees only gates.
+* No shunt. Without one this deck has no operating point at SS and -40 C, where its en input sees only gates.
 .options method=trap
 
 * supplies, the PFD load on its own rail
@@ -12,15 +12,19 @@ Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 Vvddp vddp 0 {vdd}
 
-* enable low for the first nanosecond and again from 14.5 ns
-Ven en_src 0 pwl(0 0 1n 0 1.015n {vdd} 14.5n {vdd} 14.515n 0)
+* enable low for the first nanosecond and again from 22.5 ns
+Ven en_src 0 pwl(0 0 1n 0 1.015n {vdd} 22.5n {vdd} 22.515n 0)
 Ren en_src en 200
 
-* 250 MHz reference through 200 ohm with 15 ps edges, rising at 2, 6, 10, 14 and 18 ns
+* standby from the ref edge at 14 ns to the one at 18 ns, 50 ps late as from the logic's flop
+Vhold hold_src 0 pwl(0 0 14.05n 0 14.065n {vdd} 18.05n {vdd} 18.065n 0)
+Rhold hold_src hold 200
+
+* 250 MHz reference through 200 ohm with 15 ps edges, rising at 2 ns and every 4 ns after
 Vref ref_src 0 pulse(0 {vdd} 2n 15p 15p 1.985n 4n)
 Rref ref_src ref 200
 
-Xnovl ref en phis phisb refd vdd vss novl
+Xnovl ref en hold phis phisb refd vdd vss novl
 
 * sampler switches and dummies on phis and phisb, the PFD on refd
 Cphis phis 0 2f
@@ -34,7 +38,7 @@ Cdn dn 0 1f
 Cdnb dnb 0 1f
 
 * At a 2 ps maximum step the run can abort with a too-small timestep on a clock edge.
-.tran 1p 21.9n 0 1p
+.tran 1p 29.9n 0 1p
 
 .control
 run
@@ -50,10 +54,18 @@ meas tran gap trig v(phis) val=$&half fall=1 td=9.5n targ v(refd) val=$&half ris
 meas tran skew_close trig v(phis) val=$&half rise=1 td=9.5n targ v(phisb) val=$&half fall=1 td=9.5n
 meas tran skew_open trig v(phis) val=$&half fall=1 td=9.5n targ v(phisb) val=$&half rise=1 td=9.5n
 
+* held: the last closing before hold is whole, none while it is high, the first after it on time
+meas tran held_width trig v(phis) val=$&half rise=1 td=11.5n targ v(phis) val=$&half fall=1 td=11.5n
+meas tran phis_max_held max v(phis) from=14.2n to=19.9n
+meas tran phisb_min_held min v(phisb) from=14.2n to=19.9n
+meas tran refd_held trig v(ref) val=$&half rise=1 td=15.5n targ v(refd) val=$&half rise=1 td=15.5n
+meas tran resume trig v(hold) val=$&half fall=1 targ v(phis) val=$&half rise=1 td=18.1n
+meas tran resume_close trig v(ref) val=$&half fall=1 td=19.5n targ v(phis) val=$&half rise=1 td=19.5n
+
 * disabled
-meas tran phis_max_off max v(phis) from=15.5n to=21.9n
-meas tran phisb_min_off min v(phisb) from=15.5n to=21.9n
-meas tran refd_max_off max v(refd) from=15.5n to=21.9n
+meas tran phis_max_off max v(phis) from=23.5n to=29.9n
+meas tran phisb_min_off min v(phisb) from=23.5n to=29.9n
+meas tran refd_max_off max v(refd) from=23.5n to=29.9n
 
 meas tran ivdd avg i(vvdd) from=2n to=14n
 
@@ -64,6 +76,12 @@ let phis_open_ps = 1e12*open
 let gap_ps = 1e12*gap
 let skew_close_ps = 1e12*skew_close
 let skew_open_ps = 1e12*skew_open
+let held_width_ns = 1e9*held_width
+let held_phis_mv = 1e3*phis_max_held
+let held_phisb_mv = 1e3*phisb_min_held
+let held_refd_ns = 1e9*refd_held
+let resume_ns = 1e9*resume
+let resume_close_ps = 1e12*resume_close
 let off_phis_mv = 1e3*phis_max_off
 let off_phisb_mv = 1e3*phisb_min_off
 let off_refd_mv = 1e3*refd_max_off
@@ -75,6 +93,12 @@ echo "phis_open_ps = $&phis_open_ps"
 echo "gap_ps = $&gap_ps"
 echo "skew_close_ps = $&skew_close_ps"
 echo "skew_open_ps = $&skew_open_ps"
+echo "held_width_ns = $&held_width_ns"
+echo "held_phis_mv = $&held_phis_mv"
+echo "held_phisb_mv = $&held_phisb_mv"
+echo "held_refd_ns = $&held_refd_ns"
+echo "resume_ns = $&resume_ns"
+echo "resume_close_ps = $&resume_close_ps"
 echo "off_phis_mv = $&off_phis_mv"
 echo "off_phisb_mv = $&off_phisb_mv"
 echo "off_refd_mv = $&off_refd_mv"

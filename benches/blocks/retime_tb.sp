@@ -43,7 +43,8 @@ Np2 y mid vdd vdd pmos_lvt l=20n nfin=2
 Vref refsource 0 pulse(0 {vdd} 2n {edge} {edge} {0.5*tref-edge} {tref})
 Rref refsource ref 200
 Ven en 0 pwl(0 0 {ramp} {vdd})
-Xnovl ref en phis phisb refd vdd 0 novl
+Vhold hold 0 0
+Xnovl ref en hold phis phisb refd vdd 0 novl
 Cphis phis 0 2f
 Cphisb phisb 0 2f
 Cw_refd refd 0 {cwire}

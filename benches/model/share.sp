@@ -40,7 +40,7 @@ Xrstb rstbsrc rstb vdd 0 benchdrive
 * blocks in their loop order
 Xbias high low low ibias_cp ibias_reg ibias_cmp ibias_guard vlo vhi vpre vdd 0 bias
 Ncmp ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=1
-Xnovl ref high phis phisb refd vdd 0 novl
+Xnovl ref high low phis phisb refd vdd 0 novl
 Xpfd refd div rstb up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb icp0 icp1 icp2 ibias_cp vs vdd 0 cp
 Xsampler vs vctrl vguard phis phisb low vdd 0 sampler
