@@ -582,6 +582,49 @@ def test_a_stall_with_no_step_left_fails(tmp_path, monkeypatch):
         lb.run_together([(deck, tmp_path / "lock.log")])
 
 
+FAKE_SOURCE_STEPPING = """#!/bin/sh
+# Deliberate stand-in for ngspice in a test: a lock deck on source stepping reports a failed source
+# stepping and then runs on for 20 s, as ngspice's transient operating point and transient would;
+# every other deck finishes at once. Each start and each finish is recorded.
+deck="$1"; [ "$1" = "-b" ] && deck="$2"
+echo "start $deck" >> record.txt
+case "$deck" in
+  lock*)
+    if grep -q "^optran 1 0 1 1p 1n 0$" "$deck"; then
+      echo "Warning: source stepping failed"
+      sleep 20
+      echo "finish $deck" >> record.txt
+      exit 0
+    fi ;;
+esac
+echo "Initial Transient Solution"
+echo "Total analysis time (seconds) = 0.1"
+echo "finish $deck" >> record.txt
+"""
+
+
+def test_a_failed_source_stepping_is_stopped_and_run_again_by_gmin_stepping(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(FAKE_SOURCE_STEPPING)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{Path('/usr/bin')}:{Path('/bin')}")
+    monkeypatch.setitem(lb.CORNER, "temp", 25.0)
+    paths = []
+    for name in ("lock", "still"):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(f"* {name}\n.control\n{lb.ROUTE}\ntran 1p 1.3100e-07 0 1.5000e-12\n.endc\n")
+        paths.append((deck, tmp_path / f"{name}.log"))
+    lb.run_together(paths)
+    record = (tmp_path / "record.txt").read_text().splitlines()
+    assert record.count("start lock.sp") == 2 and record.count("finish lock.sp") == 1
+    assert record.count("start still.sp") == 1 and record.count("finish still.sp") == 1
+    assert f"\n{lb.GMIN_ROUTE}\n" in paths[0][0].read_text()
+    assert f"\n{lb.ROUTE}\n" in paths[1][0].read_text()
+    assert "source stepping failed" in (tmp_path / "lock_source_stepping_failed.log").read_text()
+    assert "Initial Transient Solution" in paths[0][1].read_text()
+
+
 def test_aligned_start_moves_the_restart_or_the_reference_and_vctrl():
     start = lb.Start(8, 0.40, icp_code=3)
     # on frequency: a first edge 30 ps early needs the ring 30 ps later

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -80,6 +81,9 @@ def run_ngspice(deck_path, log_path, may_fail=(), retry_steps=None):
 # shorter maximum step, so the runs of a pair always end at one step and side by side. The bench
 # prints the step that each run ended at.
 STALL = "Timestep too small"
+
+# How often the runner looks at the logs of runs that are still finding their operating point
+POLL_SECONDS = 0.5
 RETRY_STEPS = (1.2e-12, 1e-12)
 
 
@@ -193,8 +197,34 @@ def _run_together(runs, retry_steps):
         for index, (deck_path, log_path) in enumerate(runs):
             process, output = start_run(deck_path, log_path)
             active[process.pid] = (index, process, output)
+        searching = {index for index, (deck_path, _) in enumerate(runs) if f"\n{ROUTE}\n" in deck_path.read_text()}
         while active:
-            pid, status, usage = os.wait4(-1, 0)
+            pid, status, usage = os.wait4(-1, os.WNOHANG)
+            if pid == 0:
+                # A run whose source stepping failed goes on to ngspice's transient operating point and
+                # its whole transient, which run_together would throw away for a run by gmin stepping.
+                # So it is stopped at the message and started again by gmin stepping at once.
+                for index, process, output in list(active.values()):
+                    if index not in searching:
+                        continue
+                    text = runs[index][1].read_text(errors="replace")
+                    if SOURCE_STEPPING_FAILED in text:
+                        searching.discard(index)
+                        process.kill()
+                        _, _, usage = os.wait4(process.pid, 0)
+                        output.close()
+                        del active[process.pid]
+                        seconds[index] += usage.ru_utime + usage.ru_stime
+                        deck_path, log_path = runs[index]
+                        deck_path.write_text(deck_path.read_text().replace(f"\n{ROUTE}\n", f"\n{GMIN_ROUTE}\n"))
+                        log_path.replace(log_path.with_name(f"{log_path.stem}_source_stepping_failed.log"))
+                        print(f"{deck_path.name}: source stepping failed, started again by gmin stepping", flush=True)
+                        process, output = start_run(deck_path, log_path)
+                        active[process.pid] = (index, process, output)
+                    elif "Initial Transient Solution" in text:
+                        searching.discard(index)
+                time.sleep(POLL_SECONDS)
+                continue
             if pid not in active:
                 continue
             index, _, output = active.pop(pid)

@@ -29,10 +29,11 @@ from weymark.standby import nodeset_from_log
 # loop deck at ff_cold source stepping from the operating point at 25 C failed at -40 C, and from
 # 15 C warmer it converged in about a CPU-s a step; with Newton and gmin stepping, steps of 45 C
 # failed in two runs of three. A step that fails is halved, and the walk stops after a fixed number
-# of operating points.
+# of operating points. The loop's release deck at ff_cold once spent 12 on failed steps to -40 C and
+# reached -39.69 C, from which -40 C converged at once, so the walk allows 20.
 WARM = (25.0, 40.0, 55.0)
 FIRST_STEP = 15.0
-MAX_RUNS = 12
+MAX_RUNS = 20
 
 # The name's end of the file that holds a walk's result for its deck
 NODESET = "_nodeset.sp"
