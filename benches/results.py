@@ -93,7 +93,7 @@ OUTPUT_ROWS = (
     ("drift_mv, vctrl's drift over 10 us with the reference stopped low, worst sample (limit 0.3)", "standby",
      ("drift_mv",)),
     ("cs_offset_mv, Cs minus vctrl after the 10 us, worst sample (limit 5)", "standby", ("cs_offset_mv",)),
-    ("CPU of the standby bench's 18 decks and of its whole-IP supply deck, s", "standby",
+    ("CPU of the standby bench's samples, failed tries and walks included, and of its whole-IP supply deck, s", "standby",
      ("cpu_s", "cpu_standby_supply_s")),
 )
 

@@ -133,7 +133,9 @@ counter, and above, below and wide are synchronised in the logic.
        The output's shifter and its dummy stay on until the clock gate has closed.
    * - hold
      - in
-     - opens the sampler and connects the guard follower to Cs and the T-switch middles
+     - keeps the sampler open through standby. novl holds phis low from the rising edge of ref on
+       which hold rises, and phis closes again on the first falling edge of ref after hold falls.
+       hold also connects the guard follower to Cs and the T-switch middles. refd keeps running.
    * - preset
      - in
      - drives vctrl through the preset switch from the ladder tap chosen by sel
@@ -363,11 +365,13 @@ until the next start.
 
 A standby request is taken only in the lock watch. One made during start-up or calibration waits
 for its end, and none is taken after a failure. Entering standby, the logic sets hold and
-clears lock first, puts the PFD, the divider and the modulator in reset on the next edge, and stops
+clears lock first. hold stops the sampler's clock in novl, and because it rises just after a rising
+edge of ref, while phis is already low, the last closing before standby is whole. The logic then
+puts the PFD, the divider and the modulator in reset on the next edge, and stops
 the ring and the level shifters on the edge after that. The regulator and the bias stay on, and the
 band, the pump code and vctrl are held. Waking, the ring restarts first, the level shifters follow
 two edges later, and two edges after that the PFD and the divider leave reset together with hold,
-on one ref edge. The modulator restarts from its reset state, so the first div edges carry none of
+on one ref edge. The sampler closes again on the falling edge of ref in that cycle. The modulator restarts from its reset state, so the first div edges carry none of
 the phase that it had accumulated. The lock flag then rises after WAKE_COUNT clean cycles.
 
 Writing the start bit runs the whole sequence again from the start preset, with the N.F and
@@ -475,6 +479,18 @@ were copied with the corner's model file, supply, temperature and passive scale 
      - 717
      - 904
      - 727
+   * - Last phis pulse before hold rises, ns, and phis while hold is high, mV (novl_tb)
+     - 1.948, 0.24
+     - 1.928, 0.27
+     - 1.961, 0.27
+     - no operating point
+     - 1.948, 0.32
+   * - hold's fall to the next closing of phis, ns, and that closing after ref falls, ps (novl_tb)
+     - 2.031, 81
+     - 2.060, 110
+     - 2.012, 62
+     - no operating point
+     - 2.031, 81
    * - Icp at code 3 and 0.38 V, uA (cp_tb)
      - 46.0
      - 38.4
@@ -513,7 +529,11 @@ were copied with the corner's model file, supply, temperature and passive scale 
      - 49.6
 
 ``novl_tb`` was run again at tt after rshunt was removed from every deck, and its refd delay and
-phis figures did not change. The divider row was taken before the divider's new reset state, and
+phis figures did not change. With hold in the sample gate it was run again at tt, ss_hot, ff_cold
+and the fast-and-hot crossing, with hold rising 50 ps after one rising edge of ref and falling 50 ps
+after the one two cycles later, and its refd and phis figures in the rows above were unchanged to
+the digits given. Without a shunt the deck has no operating point at the slow-and-cold crossing,
+where its enable sees only gates. The divider row was taken before the divider's new reset state, and
 ``div_tb``'s runs with that state are given under Reset retimer and divider reset.
 
 New analog blocks
@@ -929,37 +949,54 @@ levels and must stay under 1 mV.
      - 260 ns
      - 232 uA
 
-The standby bench (``benches/standby.py``) holds vctrl at 0.543 of vdd for 10 us of standby, with
-the pump off, the sampler open, the guard on Cs and the switch middles, and the regulator and the
-window on vctrl. It reports the worst of the nominal devices and eight fixed mismatch seeds.
-drift_mv is the move of vctrl over the hold and must stay under 0.3 mV. cs_offset_mv is the
-distance of Cs from vctrl at the end, which the first share after the wake brings back onto vctrl,
-and must stay under 5 mV. A seed whose operating point fails in every way starts again from the
-nominal's solution as a nodeset, and the deck integrates with backward Euler. Below 0 C each sample
-first walks its operating point down in temperature from 25 C (40 C where 25 C has none), as the
-loop decks do, and its first way into standby repeats the walk's last step. The figures below come
-from the sign-off run on 814abac, with the two-stage guard follower; at ff_cold every sample went
-through on that first way. Before it, the single-stage
-follower left Cs 10.2 mV from vctrl at tt and 8.2 to 12.2 mV at FF and 125 C.
+The standby bench (``benches/standby.py``) runs the blocks on vctrl in their standby state (the
+pump off, hold high, the guard on Cs and the switch middles, the regulator and the window on vctrl,
+vctrl at 0.543 of vdd) with novl wired as in the top level and fed by the reference through
+200 Ohm. Each of the nominal devices and eight fixed mismatch seeds runs two decks. The clock deck
+runs the first ten reference cycles at a 3 ps maximum step and counts the rising edges of phis while
+hold is high (phis_closures, which must be 0). The hold deck runs 10 us with the reference stopped
+low, the level at which novl's sample gate would close phis if hold did not open it. drift_mv is
+vctrl's move over the hold and must stay under 0.3 mV. cs_offset_mv is the distance of Cs from
+vctrl at the end, which the first share after the wake brings back onto vctrl, and must stay under
+5 mV. The bench reports the worst sample of each. A 10 us hold with the reference running would
+cost about 10,000 CPU-s a sample at the clock deck's step, which is why the two decks split the
+work.
 
-.. list-table:: Standby hold, from ``benches/standby.py`` (schematic, transistor-level, sign-off run on 814abac)
+A deck whose operating point fails in every way starts again from the first sample's solution as a
+nodeset, and both decks integrate with backward Euler. Below 0 C each sample first walks its
+operating point down in temperature from 25 C (40 C where 25 C has none), as the loop decks do, and
+each deck's first way into standby repeats the walk's last step. The generated table under Output
+clock gate and standby supply gives the bench's figures at the three corners, and the table below
+adds the fast process at 125 C from the same run.
+
+.. list-table:: Standby, from ``benches/standby.py`` (schematic, transistor-level, sign-off run on 50cd263)
    :header-rows: 1
 
    * - Corner
+     - phis_closures
      - drift_mv
      - cs_offset_mv
    * - tt
-     - 0.0031
+     - 0
+     - 0.0049
      - 2.69
    * - ss_hot
-     - 0.0025
+     - 0
+     - 0.0047
      - 2.96
    * - ff_cold at 125 C
-     - 0.0052
+     - 0
+     - 0.0077
      - 2.85
    * - ff_cold
-     - 0.0040
+     - 0
+     - 0.0053
      - 2.52
+
+Every sample's drift is negative, the slow leak of the blocks on vctrl, and seed 6 has the
+largest Cs offset at every corner. Before hold reached novl's sample gate, the same bench counted
+10 closings in 10 cycles at tt and read drifts of up to 28 mV (Design failures, Sampler switching
+through standby).
 
 The divider bench (``benches/divider.py``) checks case RV-4 of Design review (Review of the first
 loop). It finds, by bisection on a 0.5 GHz grid from 8 to 23 GHz, the highest input frequency at
@@ -1015,7 +1052,7 @@ bias block parks its mirrors while en is low, so at a cold start the filter star
 switch timed from en (1.5 MOhm and 1 pF into an inverter) shorts its resistor for about 1 us after
 en rises. The reference then charges the 10 pF directly, and vreg is within 1 mV of its final value
 well inside the sequencer's 2.05 us preset wait: 0.785 us at tt, 1.153 us at ss_hot and
-0.4977 us at ff_cold (bench reg's start deck in the sign-off run on 4601c50, schematic). The whole
+0.4977 us at ff_cold (bench reg's start deck in the sign-off run on 50cd263, schematic). The whole
 IP draws 3.421 mW at tt in the loop run of the same sign-off run (schematic), against
 0.894 mW with the first regulator on b362245, and most of the difference is the regulator's pair and
 divider, which buy its low noise.
@@ -1048,7 +1085,7 @@ within 0.6% of the four together at every corner.
 
 .. regulator table begin (written by benches/results.py from a signoff run)
 
-.. list-table:: Regulator and supply benches, wire loads as drawn, in the sign-off run on commit 4601c50, 2026-12-23 (schematic)
+.. list-table:: Regulator and supply benches, wire loads as drawn, in the sign-off run on commit 50cd263, 2026-12-24 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -1102,21 +1139,21 @@ within 0.6% of the four together at every corner.
    * - Time-interval error's 50 MHz part open loop, ps pp, and the loop's \|1 - H\|
      - 5.601, 1.115
      - 6.495, 1.111
-     - 5.806, 1.103
+     - 5.805, 1.103
    * - vreg's 50 MHz part in the supply run, mV
      - 0.1371
      - 0.1996
      - 0.1131
    * - vctrl's 50 MHz part in the supply run, uV
-     - 76.09
+     - 76.08
      - 73.27
      - 74.29
    * - CPU of the reg and supply benches, s
-     - 285.7, 394.5
-     - 462.8, 550.2
-     - 309.5, 406.2
+     - 268.8, 437
+     - 372.9, 640.8
+     - 236.4, 466.7
 
-.. list-table:: Regulator and supply benches, wire loads doubled, in the sign-off run on commit 4601c50, 2026-12-23 (schematic)
+.. list-table:: Regulator and supply benches, wire loads doubled, in the sign-off run on commit 50cd263, 2026-12-24 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -1180,9 +1217,9 @@ within 0.6% of the four together at every corner.
      - 73.47
      - 74.18
    * - CPU of the reg and supply benches, s
-     - 276.6, 489.2
-     - 433.1, 1169
-     - 253.6, 514.7
+     - 228.4, 554.4
+     - 383.6, 671.3
+     - 228.8, 552.2
 
 .. regulator table end
 
@@ -1256,7 +1293,7 @@ averaged over whole reference periods. The regulator stays on in standby and dra
 
 .. output table begin (written by benches/results.py from a signoff run)
 
-.. list-table:: Output clock and standby benches in the sign-off run on commit 4601c50, 2026-12-23 (schematic)
+.. list-table:: Output clock and standby benches in the sign-off run on commit 50cd263, 2026-12-24 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -1288,13 +1325,29 @@ averaged over whole reference periods. The regulator stays on in standby and dra
      - 194.9, 472.3
      - 97, 214.9
    * - Supply current in standby, mA, and power, mW
-     - 3.6692, 2.5684
-     - 2.9410, 1.9558
-     - 4.6672, 3.4304
+     - 3.6670, 2.5669
+     - 2.9391, 1.9545
+     - 4.6648, 3.4287
    * - CPU of the clock bench, s
-     - 137.3
-     - 137.8
-     - 148
+     - 130.8
+     - 124.8
+     - 134.5
+   * - phis_closures, rising edges of phis while hold is high over the first ten reference cycles, worst of nominal and eight seeds (limit 0)
+     - 0
+     - 0
+     - 0
+   * - drift_mv, vctrl's drift over 10 us with the reference stopped low, worst sample (limit 0.3)
+     - 0.00491
+     - 0.00474
+     - 0.00530
+   * - cs_offset_mv, Cs minus vctrl after the 10 us, worst sample (limit 5)
+     - 2.6914
+     - 2.9557
+     - 2.5160
+   * - CPU of the standby bench's samples, failed tries and walks included, and of its whole-IP supply deck, s
+     - 538.5, 330.4
+     - 385.0, 68.8
+     - 444.3, 293.6
 
 .. output table end
 
@@ -1359,7 +1412,7 @@ the step. The logic's release comes at 6.8 ns, the retimer lets go on the refd e
 9 ns reference edge, and the first edge pair meets at the 13 ns reference edge. P is 7 for the first
 period and 6 after it, as the modulus register presents it.
 
-The table gives the loop bench's figures from the sign-off run on commit 4601c50 (CI on a fresh
+The table gives the loop bench's figures from the sign-off run on commit 50cd263 (CI on a fresh
 clone, with the rest of CI beside it). At every corner lock_ppm, power and the step run come from
 the whole transistor run, and the run without the step from the same start runs beside it; the
 count, the correction and the agreement come from that pair. The table is written by
@@ -1375,7 +1428,7 @@ step accounts for only part of them (pump_edge_step).
 
 .. loop table begin (written by benches/results.py from a signoff run)
 
-.. list-table:: Loop bench in the sign-off run on commit 4601c50, 2026-12-23 (schematic, transistor-level, whole runs)
+.. list-table:: Loop bench in the sign-off run on commit 50cd263, 2026-12-24 (schematic, transistor-level, whole runs)
    :header-rows: 1
 
    * - Figure
@@ -1395,21 +1448,21 @@ step accounts for only part of them (pump_edge_step).
      - 38.05, -0.0485
      - 25.59, 0.00569
    * - Ring's change from the reference period before the one read to the one read, ppm
-     - 22.93
+     - 22.89
      - 21.28
-     - 15.11
+     - 15.61
    * - Start uncertainty that the bench states, ppm
-     - 34.5
+     - 34.49
      - 34.27
-     - 32.04
+     - 32.02
    * - Run without the step: error at its first edge pair, ppm
-     - -4.859
-     - -0.2611
-     - -11.5
+     - -5.006
+     - -0.2364
+     - -11.75
    * - Start error of the first div edge, ps (step excluded)
-     - -3.574
+     - -3.571
      - -10.12
-     - -3.928
+     - -3.929
    * - Settling predicted by the model, run's allowance, cycles
      - 19, 23
      - 19, 23
@@ -1419,33 +1472,33 @@ step accounts for only part of them (pump_edge_step).
      - 90.14
      - 97.91
    * - lock_ppm, worst over the last 40 cycles (limit 100)
-     - 43.59
+     - 43.6
      - 26.78
-     - 89.39
+     - 89.37
    * - Mean error of the first half of the 40 counted cycles minus the second, ppm
-     - 3.361
-     - -1.853
-     - 22.29
+     - 3.367
+     - -1.854
+     - 22.34
    * - refd's period spread and rms over the counted cycles, ps
-     - 0.001502, 0.0002042
-     - 0.0001854, 2.811e-05
-     - 0.0009293, 0.0002223
+     - 0.001502, 0.0001974
+     - 0.000185, 2.808e-05
+     - 0.0009293, 0.0002265
    * - count_ok, correction_ok
      - 1, 1
      - 1, 1
      - 1, 1
    * - agreement_pct, cycles 5 to 28 (limit 20)
      - 6.459
-     - 2.91
-     - 5.216
+     - 2.911
+     - 5.202
    * - C1 doubled in the model reads, percent
      - 35.95
      - 29.9
      - 40.26
    * - start_kick_mv
-     - 0.01295
-     - 0.007778
-     - 0.01431
+     - 0.01296
+     - 0.007781
+     - 0.01432
    * - power_mw, last 40 cycles
      - 3.421
      - 2.622
@@ -1455,25 +1508,25 @@ step accounts for only part of them (pump_edge_step).
      - 1.5
      - 1.5
    * - CPU of the operating point, s (below 0 C with the walk)
-     - 11.6
-     - 21.65
-     - 18.59
+     - 18.82
+     - 22.74
+     - 262.8
    * - CPU a simulated ns in the release run, s
-     - 6.777
-     - 6.472
-     - 7.025
+     - 7.526
+     - 8.575
+     - 8.038
    * - CPU of the whole run with the step, s, and its simulated ns
-     - 2270, 271
-     - 2098, 271
-     - 2482, 283
+     - 2799, 271
+     - 2416, 271
+     - 2826, 283
    * - CPU of the run without the step, s, and its simulated ns
-     - 1014, 135
-     - 946.4, 135
-     - 1012, 135
+     - 1526, 135
+     - 1267, 135
+     - 1335, 135
    * - CPU of the bench at the corner, s
-     - 3488
-     - 3391
-     - 3707
+     - 4546
+     - 4084
+     - 4644
 
 .. loop table end
 
@@ -1528,7 +1581,7 @@ Loop model
 
 The model bench measures the blocks at each corner on transistors (every band of the ring at vlo and
 vhi, the pump's current at every code, the sampler's sharing constant, the regulator's pole, the PFD
-and novl delays, the standby drift and the first div edge after a release), writes the model's
+and novl delays and the first div edge after a release), writes the model's
 parameters into its run folder, and runs the control logic around the real-number model to find the
 band and pump code that the logic picks at N = 20, 22 and 24. With those it computes the sampled
 loop in discrete time. ``bw_mhz`` is the open-loop unity-gain frequency, and the closed-loop -3 dB
@@ -1540,18 +1593,20 @@ It measures the first div edge against the next refd edge at two phases of the c
 period apart and prints first_edge_offset_min_periods and first_edge_offset_max_periods. Over every
 phase the offset spans one VCO period, so the relock sweep runs from half a VCO period under the
 least offset to one period over the greatest, in steps of half a period. Each offset is combined
-with 16 restart phases of the ring and with the measured droop and the droop plus and minus 0.3 mV,
-at N = 22 and at N.F = 20.1 and 22.3. In the fractional cases the frequency is judged as a 64-cycle
-mean, because the modulator moves each cycle by about 4000 ppm.
+with 16 restart phases of the ring and with droops of 0 and plus and minus 0.3 mV over the 10 us,
+at N = 22 and at N.F = 20.1 and 22.3. 0.3 mV is the standby_drift limit, which the standby bench
+holds at every corner over its nine samples, with novl and the reference in its fixture. In the
+fractional cases the frequency is judged as a 64-cycle mean, because the modulator moves each cycle
+by about 4000 ppm.
 
-The standby drift comes from a copy of the standby deck with nominal devices, and the pulse-width
-detector's two taus from ``benches/model/pwdet.sp``. The ring deck reads each band at vlo and at vhi
-once vreg has settled to 1e-4 of its final value, taken from its own waveform. The regulator's pole
+The pulse-width detector's two taus come from ``benches/model/pwdet.sp``. The ring deck reads each
+band at vlo and at vhi once vreg has settled to 1e-4 of its final value, taken from its own
+waveform. The regulator's pole
 is fitted over at least five time constants of a 5 mV vctrl step, or, where the response is too fast
 to fit from ring-period means, the model takes the lowest pole that settles as fast, which only adds
 phase lag (285 MHz at tt and 191.2 MHz at ff_cold, fitted 287.6 MHz at ss_hot, in the sign-off runs on
-bc2aa50 and 4601c50). The table below predates the regulator's redesign, and the README gives the
-model's rows from the run on 4601c50.
+bc2aa50, 4601c50 and 50cd263). The table below predates the regulator's redesign, and the README
+gives the model's rows from the run on 50cd263.
 
 .. list-table:: Loop model at each corner, from the model bench of the sign-off run on d75ce6a (model from schematic block runs)
    :header-rows: 1
@@ -1671,17 +1726,17 @@ Open items
 
 The items below are not met yet. Design failures gives most of their causes in more detail.
 
-From 0 C up the standby bench still tries six ways into standby, and restarts a mismatch seed that
-fails from the nominal's solution, which is another circuit's solution.
+From 0 C up the standby bench still tries six ways into standby for each of its two decks, and
+restarts a deck that fails from the first sample's solution, which is another circuit's solution.
 
-The whole CI on a fresh clone of 4601c50 (empty HOME) ended in SIGNOFF OPEN in 3276 s (55 minutes) of
-wall and 422 CPU-minutes on an 8-core machine. Every whole loop run is in CI at every corner, and
-the loop bench at ff_cold took 46 minutes of it. The CI run on 79dde55, on a machine that needed
+The whole CI on a fresh clone of 50cd263 (empty HOME) ended in SIGNOFF OPEN in 4063 s (68 minutes)
+of wall and 502 CPU-minutes on an 8-core machine. Every whole loop run is in CI at every corner, and
+the loop bench at ff_cold took 57 minutes of it. The CI run on 79dde55, on a machine that needed
 1.77 times the CPU for the same loop bench, took 98 minutes, and on such a machine the loop runs
 alone take over an hour (ci_time).
 
 At ff_cold the counted cycles of the whole run still carry the loop's overshoot (their first half
-reads 22.29 ppm above the second on 4601c50), and lock_ppm there, 89.39 ppm, has the least
+reads 22.34 ppm above the second on 50cd263), and lock_ppm there, 89.37 ppm, has the least
 margin of the three corners (pump_edge_step; Design failures, Lock humps at ff_cold). Trap at 1.5 ps
 leaves a spread of about 5 aC in the pump's charge from cycle to cycle. Trap at 1 ps cuts that to
 0.27 aC and read 77.31 ppm on the tree of 10b3263, at about 1.37 times the loop bench's CPU, with rises
@@ -1691,7 +1746,7 @@ Three limits of the first blocks remain. With a 15 mV sigma threshold offset the
 mismatch is 27 percent rms at tt (eight seeds of ``cp`` alone) against a 3 percent aim, and Design
 failures (Charge pump and bias) describes it. The sharing time constant misses 0.3 ns at ss, and the PFD
 reset pulse reaches 68.55 ps at ss_hot with every wire load doubled (the model bench in the sign-off
-run on 4601c50), against a 60 ps aim.
+run on 50cd263), against a 60 ps aim.
 
 The jitter budget (the ring's ISF, the pump's .noise and the modulator's noise) and the
 pump-and-sampler spur bench are not built, so the jitter and spur rows have no figure. The planted sampler slip that must fail the spur row waits for

@@ -510,3 +510,16 @@ Start deck's stall on en's edge at ff_cold, again
    starts at 1 ps, and a stall runs it once more at a 0.25 ns maximum step. On 79dde55's design it
    read 0.4977 us at ff_cold (0.4748 us with doubled wires), where trap at first order had read
    0.5107 us in the decks that ran.
+
+Failed source stepping run through to its end
+   The whole CI on 7e08a7e took 4773 s and ended in SIGNOFF FAIL. At tt the lock and still decks'
+   source stepping failed, ngspice went on to its transient operating point and ran each whole
+   transient (1664 CPU-s for the lock deck), and the runner then threw both runs away and ran them
+   again by gmin stepping, so the loop bench at tt took 72 minutes of wall. Their start differed by
+   15 uV of vctrl from the release deck's, whose source stepping passed, and the same operating
+   point fails the same way with novl as it was before it took hold. At ff_cold the release deck's
+   walk down spent its 12 operating points on failed steps to -40 C and stopped at -39.69 C, from
+   which -40 C converged at once, so lock_corners and model_agreement had no figure there. Fix: the
+   runner watches the log of each run on source stepping until its operating point is found, and
+   stops a run that reports a failed source stepping and starts it again by gmin stepping at once.
+   The walk allows 20 operating points, and on that deck it reached -40 C in 13.

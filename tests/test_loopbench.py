@@ -549,18 +549,29 @@ echo "Total analysis time (seconds) = 0.1"
 """
 
 
-def test_a_stall_starts_every_run_of_the_pair_again(tmp_path, monkeypatch):
+def use_fake_ngspice(tmp_path, monkeypatch, script):
+    """Put a stand-in for ngspice first on PATH, at a corner above 0 C."""
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
-    fake.write_text(FAKE_NGSPICE)
+    fake.write_text(script)
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}:{Path('/usr/bin')}:{Path('/bin')}")
     monkeypatch.setitem(lb.CORNER, "temp", 25.0)
+
+
+def pair_of_decks(tmp_path, control):
+    """lock.sp and still.sp with the given control lines, each with its log path."""
     paths = []
     for name in ("lock", "still"):
         deck = tmp_path / f"{name}.sp"
-        deck.write_text(f"* {name}\n.control\ntran 1p 1.3100e-07 0 3.0000e-12\n.endc\n")
+        deck.write_text(f"* {name}\n.control\n{control}.endc\n")
         paths.append((deck, tmp_path / f"{name}.log"))
+    return paths
+
+
+def test_a_stall_starts_every_run_of_the_pair_again(tmp_path, monkeypatch):
+    use_fake_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
+    paths = pair_of_decks(tmp_path, "tran 1p 1.3100e-07 0 3.0000e-12\n")
     lb.run_together(paths)
     starts = (tmp_path / "starts.txt").read_text().split()
     assert sorted(starts) == ["lock.sp", "lock.sp", "still.sp", "still.sp"]
@@ -569,12 +580,7 @@ def test_a_stall_starts_every_run_of_the_pair_again(tmp_path, monkeypatch):
 
 
 def test_a_stall_with_no_step_left_fails(tmp_path, monkeypatch):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text(FAKE_NGSPICE)
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:{Path('/usr/bin')}:{Path('/bin')}")
-    monkeypatch.setitem(lb.CORNER, "temp", 25.0)
+    use_fake_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
     monkeypatch.setattr(lb, "RETRY_STEPS", ())
     deck = tmp_path / "lock.sp"
     deck.write_text("* lock\n.control\ntran 1p 1.3100e-07 0 3.0000e-12\n.endc\n")
@@ -604,17 +610,8 @@ echo "finish $deck" >> record.txt
 
 
 def test_a_failed_source_stepping_is_stopped_and_run_again_by_gmin_stepping(tmp_path, monkeypatch):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text(FAKE_SOURCE_STEPPING)
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:{Path('/usr/bin')}:{Path('/bin')}")
-    monkeypatch.setitem(lb.CORNER, "temp", 25.0)
-    paths = []
-    for name in ("lock", "still"):
-        deck = tmp_path / f"{name}.sp"
-        deck.write_text(f"* {name}\n.control\n{lb.ROUTE}\ntran 1p 1.3100e-07 0 1.5000e-12\n.endc\n")
-        paths.append((deck, tmp_path / f"{name}.log"))
+    use_fake_ngspice(tmp_path, monkeypatch, FAKE_SOURCE_STEPPING)
+    paths = pair_of_decks(tmp_path, f"{lb.ROUTE}\ntran 1p 1.3100e-07 0 1.5000e-12\n")
     lb.run_together(paths)
     record = (tmp_path / "record.txt").read_text().splitlines()
     assert record.count("start lock.sp") == 2 and record.count("finish lock.sp") == 1

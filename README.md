@@ -23,7 +23,7 @@ ref ─► novl ─┬─ refd ─► pfd ─ up/dn ─► cp ─► Cs ─[samp
 ## Results
 
 <!-- results begin -->
-Figures from `signoff run signoff/weymark.toml` on commit 4601c50, 2026-12-23, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
+Figures from `signoff run signoff/weymark.toml` on commit 50cd263, 2026-12-24, verdict OPEN. Each row's text says where its figure comes from: rows marked transistors come from transistor-level simulation of the hand-written netlists, rows marked model from the model fitted at the same corner, and no figure comes from an extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -39,8 +39,8 @@ Figures from `signoff run signoff/weymark.toml` on commit 4601c50, 2026-12-23, v
 | Reference spur at N = 22, pump mismatch, no trim (transistors, pump-and-sampler bench) | at most -33 |  | dBc |  | not measured |
 | Reference spur, stretch goal (transistors) | at most -35 |  | dBc |  | not measured (stretch) |
 | Peak-to-peak jitter from a 50 MHz, 10 mV sine on the rail (transistors, loop rejection from the model) | at most 12 | 7.213 | ps | ss_hot | met on the schematic |
-| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 43.59 | ppm | tt | met on the schematic |
-| The same at every corner (transistors) | at most 100 | 89.39 | ppm | ff_cold | met on the schematic |
+| Worst per-cycle frequency error over the last 40 reference cycles, N = 22 (transistors) | at most 100 | 43.6 | ppm | tt | met on the schematic |
+| The same at every corner (transistors) | at most 100 | 89.37 | ppm | ff_cold | met on the schematic |
 | Power at N = 22 (transistors, loop run) | at most 20 | 3.421 | mW | tt | met on the schematic |
 | Model against transistors on the response to a phase step | at most 20 | 6.459 | % | tt | met on the schematic |
 | Area estimate from device sizes, reported and never binding | no limit | 28690 | um2 | tt | measured on the schematic (stretch) |
@@ -72,10 +72,11 @@ Figures from `signoff run signoff/weymark.toml` on commit 4601c50, 2026-12-23, v
 | Time from en's rise until vreg stays within 1 mV of its final value, from the bias block off, with the running ring's equivalent load and vctrl at the middle tap (transistors) | at most 2 | 1.153 | us | ss_hot | met on the schematic |
 | reg_start with wire loads doubled (transistors) | at most 2 | 1.152 | us | ss_hot cwire=3e-16 | met on the schematic |
 | range_low at the fast process, 125 C and 0.735 V (transistors) | at most 5 | 4.2177 | GHz | ff_cold temp=125 vdd=0.735 | met on the schematic |
-| vctrl's drift over 10 us of standby (transistors) | at most 0.3 | 0.00531 | mV | ff_cold | met on the schematic |
-| Cs minus vctrl after 10 us of standby (transistors) | at most 5 | 2.9553 | mV | ss_hot | met on the schematic |
-| standby_drift at the fast process and 125 C (transistors) | at most 0.3 | 0.00768 | mV | ff_cold temp=125 | met on the schematic |
-| standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 2.8515 | mV | ff_cold temp=125 | met on the schematic |
+| vctrl's drift over 10 us of standby, with novl on a reference stopped low (transistors) | at most 0.3 | 0.0053 | mV | ff_cold | met on the schematic |
+| Rising edges of phis while hold is high, over the first ten reference cycles of standby, worst of nominal and eight mismatch seeds (transistors) | at most 0 | 0 |  | tt | met on the schematic |
+| Cs minus vctrl after 10 us of standby (transistors) | at most 5 | 2.9557 | mV | ss_hot | met on the schematic |
+| standby_drift at the fast process and 125 C (transistors) | at most 0.3 | 0.00767 | mV | ff_cold temp=125 | met on the schematic |
+| standby_cs_offset at the fast process and 125 C (transistors) | at most 5 | 2.8516 | mV | ff_cold temp=125 | met on the schematic |
 | Shortest high or low time of clk_out over the first three pulses after a wake and the last three before a standby entry, at six phases of the ring, in percent of its period (transistors) | at least 40 | 49.47 | % | ff_cold | met on the schematic |
 | Largest excursion of clk_out from 0 V while stopped, before the wake's first pulse and after the entry's last, at six phases of the ring, in percent of vdd (transistors) | at most 10 | 0.8625 | % | ff_cold | met on the schematic |
 | Assertion failures of the model closed around the logic at the corner (model) | at most 0 | 0 |  | tt | met on the schematic |
@@ -92,24 +93,24 @@ The loop bench's runs in the same sign-off (schematic), one column a corner:
 | band | 8 | 2 | 8 |
 | icp_code | 2 | 3 | 0 |
 | kvco_lock_ghz_per_v | 31.99 | 27.54 | 47.49 |
-| free_drift_ppm | 22.93 | 21.28 | 15.11 |
-| start_uncertainty_ppm | 34.5 | 34.27 | 32.04 |
-| still_first_error_ppm | -4.859 | -0.2611 | -11.5 |
-| start_error_ps | -3.574 | -10.12 | -3.928 |
+| free_drift_ppm | 22.89 | 21.28 | 15.61 |
+| start_uncertainty_ppm | 34.49 | 34.27 | 32.02 |
+| still_first_error_ppm | -5.006 | -0.2364 | -11.75 |
+| start_error_ps | -3.571 | -10.12 | -3.929 |
 | settle_ns | 89.93 | 90.14 | 97.91 |
-| lock_ppm | 43.59 | 26.78 | 89.39 |
-| counted_trend_ppm | 3.361 | -1.853 | 22.29 |
-| refd_spread_ps | 0.001502 | 0.0001854 | 0.0009293 |
+| lock_ppm | 43.6 | 26.78 | 89.37 |
+| counted_trend_ppm | 3.367 | -1.854 | 22.34 |
+| refd_spread_ps | 0.001502 | 0.000185 | 0.0009293 |
 | count_ok | 1 | 1 | 1 |
 | correction_ok | 1 | 1 | 1 |
-| agreement_pct | 6.459 | 2.91 | 5.216 |
+| agreement_pct | 6.459 | 2.911 | 5.202 |
 | power_mw | 3.421 | 2.622 | 3.847 |
 | max_step_ps | 1.5 | 1.5 | 1.5 |
-| cpu_op_s | 11.6 | 21.65 | 18.59 |
-| cpu_per_ns_s | 6.777 | 6.472 | 7.025 |
-| cpu_lock_s | 2270 | 2098 | 2482 |
-| cpu_still_s | 1014 | 946.4 | 1012 |
-| cpu_total_s | 3488 | 3391 | 3707 |
+| cpu_op_s | 18.82 | 22.74 | 262.8 |
+| cpu_per_ns_s | 7.526 | 8.575 | 8.038 |
+| cpu_lock_s | 2799 | 2416 | 2826 |
+| cpu_still_s | 1526 | 1267 | 1335 |
+| cpu_total_s | 4546 | 4084 | 4644 |
 <!-- results end -->
 
 ## Running it
@@ -140,9 +141,11 @@ point and prints its noise through the loop equations, its pole and the ring's r
 bench puts a 10 mV, 50 MHz sine on every supply, with every block on vctrl in its locked state and
 vctrl held at the lock point through 1 MOhm, and prints the output's jitter after the loop. The reg
 bench also starts the regulator from en low and prints how long vreg takes to settle, and the clock
-bench enables and stops the output at six phases of the ring and prints its shortest pulse.
-CI runs `.ci/run`, which installs what it uses,
-calls `make test`, then `signoff run signoff/weymark.toml` whole, prints each bench run's wall and
+bench enables and stops the output at six phases of the ring and prints its shortest pulse. The
+standby bench runs every block on vctrl in standby with novl on the running reference, counts the
+sampler's closings while hold is high over ten reference cycles, and holds vctrl for 10 us, for the
+nominal devices and eight mismatch seeds.
+CI runs `.ci/run`, which installs what it uses, calls `make test`, then `signoff run signoff/weymark.toml` whole, prints each bench run's wall and
 CPU beside its time-out (`benches/times.py`) and `signoff/pending`, and ends with its wall time and
 total CPU.
 
