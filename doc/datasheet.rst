@@ -529,11 +529,12 @@ were copied with the corner's model file, supply, temperature and passive scale 
      - 49.6
 
 ``novl_tb`` was run again at tt after rshunt was removed from every deck, and its refd delay and
-phis figures did not change. With hold in the sample gate it was run again at tt, ss_hot, ff_cold
-and the fast-and-hot crossing, with hold rising 50 ps after one rising edge of ref and falling 50 ps
-after the one two cycles later, and its refd and phis figures in the rows above were unchanged to
-the digits given. Without a shunt the deck has no operating point at the slow-and-cold crossing,
-where its enable sees only gates. The divider row was taken before the divider's new reset state, and
+phis figures did not change. The two hold rows come from ``novl_tb`` on the novl of 7e08a7e, run
+by hand at tt, ss_hot, ff_cold and the fast-and-hot crossing, with hold rising 50 ps after one
+rising edge of ref and falling 50 ps after the one two cycles later. In those runs the refd and phis
+figures of the rows above read the same to the digits given. Without a shunt the deck has no
+operating point at the slow-and-cold crossing, where its enable sees only gates
+(novl_tb_slow_cold in signoff/pending). The divider row was taken before the divider's new reset state, and
 ``div_tb``'s runs with that state are given under Reset retimer and divider reset.
 
 New analog blocks
@@ -959,8 +960,8 @@ low, the level at which novl's sample gate would close phis if hold did not open
 vctrl's move over the hold and must stay under 0.3 mV. cs_offset_mv is the distance of Cs from
 vctrl at the end, which the first share after the wake brings back onto vctrl, and must stay under
 5 mV. The bench reports the worst sample of each. A 10 us hold with the reference running would
-cost about 10,000 CPU-s a sample at the clock deck's step, which is why the two decks split the
-work.
+cost about 10,000 CPU-s a sample at the clock deck's step (195 CPU-s for 200 ns of the fixture at
+tt), which is why the two decks split the work.
 
 A deck whose operating point fails in every way starts again from the first sample's solution as a
 nodeset, and both decks integrate with backward Euler. Below 0 C each sample first walks its
@@ -994,9 +995,7 @@ adds the fast process at 125 C from the same run.
      - 2.52
 
 Every sample's drift is negative, the slow leak of the blocks on vctrl, and seed 6 has the
-largest Cs offset at every corner. Before hold reached novl's sample gate, the same bench counted
-10 closings in 10 cycles at tt and read drifts of up to 28 mV (Design failures, Sampler switching
-through standby).
+largest Cs offset at every corner.
 
 The divider bench (``benches/divider.py``) checks case RV-4 of Design review (Review of the first
 loop). It finds, by bisection on a 0.5 GHz grid from 8 to 23 GHz, the highest input frequency at

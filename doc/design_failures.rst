@@ -236,19 +236,31 @@ Sampler switching through standby
    vctrl with Cs sitting at vguard. vguard follows vctrl plus the guard follower's offset, so the
    offset was integrated rather than held, at about Cs f_ref / (C1 + C2), some 1.4 times the offset
    a microsecond. With the follower's offset sigma of about 1 mV that is over 10 mV in 10 us of
-   standby. The model's relock testbench at tt (N = 22, restart phase 0) reads 0.433 and 0.441 us
+   standby. The model's relock testbench (N = 22, restart phase 0, with the parameters of the model
+   bench at tt on the tree of 7e08a7e) reads 0.433 and 0.441 us
    from droops of +3 and -3 mV and 0.553 and 0.557 us from +12.3 and -12.3 mV, against 0.241 us
    with none and the 0.4 us limit. The standby bench missed it because its fixture drove phis low
    from ideal sources, which novl never did, and the model's relock sweep spans the drift that
    bench holds. The standby bench now carries novl on the reference, wired as in the top level. On
-   the design before the fix it counted 10 closings in the first 10 reference cycles of every sample
-   at tt, and with the reference stopped low, where the sample gate holds phis closed, read drifts
+   the design before the fix (signoff sim on 5f32559) it counted 10 closings in the first 10
+   reference cycles of every sample at tt, and with the reference stopped low, where the sample gate holds phis closed, read drifts
    of up to 27.99 mV over 10 us (49.3 mV at tt and 125 C). Fix: novl takes hold into its sample
    gate (a NOR of en's complement and hold enables it), and refd keeps running for the wake. hold
    comes from a flop on the rising edge of ref, while phis is already open, so the last closing
    before standby is whole and the first one after it comes on the next falling edge of ref
-   (novl_tb). The standby bench at tt then counted no closing and read a drift of 0.0049 mV at
-   worst over its nine samples, the figure that the fixture with ideal sources had given.
+   (novl_tb). The standby bench at tt (signoff sim on 7e08a7e) then counted no closing and read a
+   drift of 0.0049 mV at worst over its nine samples, the figure that the fixture with ideal
+   sources had given.
+
+Standby clock deck stalled above 3 ps
+   With novl and the reference in the standby fixture, transients at maximum steps of 5, 10 and
+   20 ps stopped with a time step too small on the first edges in novl at tt, and 3 ps ran through.
+   A bare pair of kit inverters fed through 200 Ohm stalls the same way at a 50 ns maximum step, and
+   runs with the cards' gate tunnelling current off (igcmod = 0), which the design keeps on because
+   it is the gate leakage that drains vctrl in standby. At 3 ps the fixture costs 195 CPU-s for
+   200 ns, so 10 us with the reference running would cost about 10,000 CPU-s a sample. Fix: the
+   clock deck runs ten reference cycles at 3 ps, and the 10 us hold deck runs with the reference
+   stopped low, where the sample gate would hold the sampler closed without hold.
 
 Phase detector and non-overlapping clock
 ----------------------------------------

@@ -549,20 +549,20 @@ echo "Total analysis time (seconds) = 0.1"
 """
 
 
-def use_fake_ngspice(tmp_path, monkeypatch, script):
-    """Put a stand-in for ngspice first on PATH, at a corner above 0 C."""
+def use_fake_ngspice(tmp_path, monkeypatch, script, temp=25.0):
+    """Put a stand-in for ngspice first on PATH, at a corner temperature of 0 C or more."""
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
     fake.write_text(script)
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}:{Path('/usr/bin')}:{Path('/bin')}")
-    monkeypatch.setitem(lb.CORNER, "temp", 25.0)
+    monkeypatch.setitem(lb.CORNER, "temp", temp)
 
 
-def pair_of_decks(tmp_path, control):
-    """lock.sp and still.sp with the given control lines, each with its log path."""
+def decks(tmp_path, names, control):
+    """A deck of each name with the given control lines, each with its log path."""
     paths = []
-    for name in ("lock", "still"):
+    for name in names:
         deck = tmp_path / f"{name}.sp"
         deck.write_text(f"* {name}\n.control\n{control}.endc\n")
         paths.append((deck, tmp_path / f"{name}.log"))
@@ -571,7 +571,7 @@ def pair_of_decks(tmp_path, control):
 
 def test_a_stall_starts_every_run_of_the_pair_again(tmp_path, monkeypatch):
     use_fake_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
-    paths = pair_of_decks(tmp_path, "tran 1p 1.3100e-07 0 3.0000e-12\n")
+    paths = decks(tmp_path, ("lock", "still"), "tran 1p 1.3100e-07 0 3.0000e-12\n")
     lb.run_together(paths)
     starts = (tmp_path / "starts.txt").read_text().split()
     assert sorted(starts) == ["lock.sp", "lock.sp", "still.sp", "still.sp"]
@@ -586,40 +586,6 @@ def test_a_stall_with_no_step_left_fails(tmp_path, monkeypatch):
     deck.write_text("* lock\n.control\ntran 1p 1.3100e-07 0 3.0000e-12\n.endc\n")
     with pytest.raises(MeasureError):
         lb.run_together([(deck, tmp_path / "lock.log")])
-
-
-FAKE_SOURCE_STEPPING = """#!/bin/sh
-# Deliberate stand-in for ngspice in a test: a lock deck on source stepping reports a failed source
-# stepping and then runs on for 20 s, as ngspice's transient operating point and transient would;
-# every other deck finishes at once. Each start and each finish is recorded.
-deck="$1"; [ "$1" = "-b" ] && deck="$2"
-echo "start $deck" >> record.txt
-case "$deck" in
-  lock*)
-    if grep -q "^optran 1 0 1 1p 1n 0$" "$deck"; then
-      echo "Warning: source stepping failed"
-      sleep 20
-      echo "finish $deck" >> record.txt
-      exit 0
-    fi ;;
-esac
-echo "Initial Transient Solution"
-echo "Total analysis time (seconds) = 0.1"
-echo "finish $deck" >> record.txt
-"""
-
-
-def test_a_failed_source_stepping_is_stopped_and_run_again_by_gmin_stepping(tmp_path, monkeypatch):
-    use_fake_ngspice(tmp_path, monkeypatch, FAKE_SOURCE_STEPPING)
-    paths = pair_of_decks(tmp_path, f"{lb.ROUTE}\ntran 1p 1.3100e-07 0 1.5000e-12\n")
-    lb.run_together(paths)
-    record = (tmp_path / "record.txt").read_text().splitlines()
-    assert record.count("start lock.sp") == 2 and record.count("finish lock.sp") == 1
-    assert record.count("start still.sp") == 1 and record.count("finish still.sp") == 1
-    assert f"\n{lb.GMIN_ROUTE}\n" in paths[0][0].read_text()
-    assert f"\n{lb.ROUTE}\n" in paths[1][0].read_text()
-    assert "source stepping failed" in (tmp_path / "lock_source_stepping_failed.log").read_text()
-    assert "Initial Transient Solution" in paths[0][1].read_text()
 
 
 def test_aligned_start_moves_the_restart_or_the_reference_and_vctrl():
@@ -749,19 +715,12 @@ echo "Total analysis time (seconds) = 0.1"
 """
 
 
+OP_CONTROL = f"{lb.ROUTE}\ntran 1p 1.3100e-07 0 1.5000e-12\n"
+
+
 def op_decks(tmp_path, monkeypatch, names):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text(FAKE_OP_NGSPICE)
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:{Path('/usr/bin')}:{Path('/bin')}")
-    monkeypatch.setitem(lb.CORNER, "temp", 125.0)
-    paths = []
-    for name in names:
-        deck = tmp_path / f"{name}.sp"
-        deck.write_text(f"* {name}\n.control\n{lb.ROUTE}\ntran 1p 1.3100e-07 0 1.5000e-12\n.endc\n")
-        paths.append((deck, tmp_path / f"{name}.log"))
-    return paths
+    use_fake_ngspice(tmp_path, monkeypatch, FAKE_OP_NGSPICE, temp=125.0)
+    return decks(tmp_path, names, OP_CONTROL)
 
 
 def test_failed_source_stepping_runs_that_deck_again_by_gmin_stepping(tmp_path, monkeypatch):
@@ -771,6 +730,40 @@ def test_failed_source_stepping_runs_that_deck_again_by_gmin_stepping(tmp_path, 
     assert sorted((tmp_path / "starts.txt").read_text().split()) == ["easy.sp", "hard.sp", "hard.sp"]
     assert f"\n{lb.GMIN_ROUTE}\n" in paths[0][0].read_text() and f"\n{lb.ROUTE}\n" in paths[1][0].read_text()
     assert (tmp_path / "hard_source_stepping_failed.log").exists()
+
+
+FAKE_SOURCE_STEPPING = """#!/bin/sh
+# Deliberate stand-in for ngspice in a test: a lock deck on source stepping reports a failed source
+# stepping and then runs on for 20 s, as ngspice's transient operating point and transient would;
+# every other deck finishes at once. Each start and each finish is recorded.
+deck="$1"; [ "$1" = "-b" ] && deck="$2"
+echo "start $deck" >> record.txt
+case "$deck" in
+  lock*)
+    if grep -q "^optran 1 0 1 1p 1n 0$" "$deck"; then
+      echo "Warning: source stepping failed"
+      sleep 20
+      echo "finish $deck" >> record.txt
+      exit 0
+    fi ;;
+esac
+echo "Initial Transient Solution"
+echo "Total analysis time (seconds) = 0.1"
+echo "finish $deck" >> record.txt
+"""
+
+
+def test_a_failed_source_stepping_is_stopped_at_its_message(tmp_path, monkeypatch):
+    use_fake_ngspice(tmp_path, monkeypatch, FAKE_SOURCE_STEPPING)
+    paths = decks(tmp_path, ("lock", "still"), OP_CONTROL)
+    lb.run_together(paths)
+    record = (tmp_path / "record.txt").read_text().splitlines()
+    assert record.count("start lock.sp") == 2 and record.count("finish lock.sp") == 1
+    assert record.count("start still.sp") == 1 and record.count("finish still.sp") == 1
+    assert f"\n{lb.GMIN_ROUTE}\n" in paths[0][0].read_text()
+    assert f"\n{lb.ROUTE}\n" in paths[1][0].read_text()
+    assert "source stepping failed" in (tmp_path / "lock_source_stepping_failed.log").read_text()
+    assert "Initial Transient Solution" in paths[0][1].read_text()
 
 
 def test_a_deck_that_fails_both_ways_fails(tmp_path, monkeypatch):

@@ -148,22 +148,10 @@ def run_together(runs, may_fail=(), retry_steps=None):
     """Run (deck, log) pairs side by side, each in its deck's folder; returns (log text, CPU seconds) of
     each, raising on any ngspice failure. A stall in any of them starts all of them again at the next
     shorter step (retry_steps, RETRY_STEPS unless given). Below 0 C each deck first takes its walked-down operating point, and its
-    CPU seconds count the walk's. A deck whose source stepping failed runs again once by GMIN_ROUTE,
-    and its CPU seconds count both runs."""
+    CPU seconds count the walk's. A deck whose source stepping failed runs again by GMIN_ROUTE from
+    the moment its log says so, and its CPU seconds count both runs."""
     runs = [(Path(deck_path), Path(log_path)) for deck_path, log_path in runs]
     found = _run_together(runs, retry_steps)
-    again = [index for index, (text, _, _) in enumerate(found)
-             if SOURCE_STEPPING_FAILED in text and ROUTE in runs[index][0].read_text()]
-    if again:
-        for index in again:
-            deck_path, log_path = runs[index]
-            deck_path.write_text(deck_path.read_text().replace(f"\n{ROUTE}\n", f"\n{GMIN_ROUTE}\n"))
-            log_path.replace(log_path.with_name(f"{log_path.stem}_source_stepping_failed.log"))
-        print(f"{', '.join(runs[index][0].name for index in again)}: source stepping failed, started again "
-              f"by gmin stepping", flush=True)
-        redone = _run_together([runs[index] for index in again], retry_steps)
-        for index, (text, seconds, code) in zip(again, redone):
-            found[index] = (text, seconds + found[index][1], code)
     for index, (_, log_path) in enumerate(runs):
         check_run(found[index][0], found[index][2], log_path, may_fail)
     return [(text, seconds) for text, seconds, _ in found]
@@ -198,29 +186,33 @@ def _run_together(runs, retry_steps):
             process, output = start_run(deck_path, log_path)
             active[process.pid] = (index, process, output)
         searching = {index for index, (deck_path, _) in enumerate(runs) if f"\n{ROUTE}\n" in deck_path.read_text()}
+
+        def by_gmin_stepping(index):
+            """Start a run whose source stepping failed again by GMIN_ROUTE."""
+            searching.discard(index)
+            deck_path, log_path = runs[index]
+            deck_path.write_text(deck_path.read_text().replace(f"\n{ROUTE}\n", f"\n{GMIN_ROUTE}\n"))
+            log_path.replace(log_path.with_name(f"{log_path.stem}_source_stepping_failed.log"))
+            print(f"{deck_path.name}: source stepping failed, started again by gmin stepping", flush=True)
+            process, output = start_run(deck_path, log_path)
+            active[process.pid] = (index, process, output)
+
         while active:
             pid, status, usage = os.wait4(-1, os.WNOHANG)
             if pid == 0:
                 # A run whose source stepping failed goes on to ngspice's transient operating point and
-                # its whole transient, which run_together would throw away for a run by gmin stepping.
-                # So it is stopped at the message and started again by gmin stepping at once.
+                # its whole transient, which check_run refuses. So it is stopped at the message.
                 for index, process, output in list(active.values()):
                     if index not in searching:
                         continue
                     text = runs[index][1].read_text(errors="replace")
                     if SOURCE_STEPPING_FAILED in text:
-                        searching.discard(index)
                         process.kill()
                         _, _, usage = os.wait4(process.pid, 0)
                         output.close()
                         del active[process.pid]
                         seconds[index] += usage.ru_utime + usage.ru_stime
-                        deck_path, log_path = runs[index]
-                        deck_path.write_text(deck_path.read_text().replace(f"\n{ROUTE}\n", f"\n{GMIN_ROUTE}\n"))
-                        log_path.replace(log_path.with_name(f"{log_path.stem}_source_stepping_failed.log"))
-                        print(f"{deck_path.name}: source stepping failed, started again by gmin stepping", flush=True)
-                        process, output = start_run(deck_path, log_path)
-                        active[process.pid] = (index, process, output)
+                        by_gmin_stepping(index)
                     elif "Initial Transient Solution" in text:
                         searching.discard(index)
                 time.sleep(POLL_SECONDS)
@@ -232,6 +224,9 @@ def _run_together(runs, retry_steps):
             seconds[index] += usage.ru_utime + usage.ru_stime
             text = runs[index][1].read_text(errors="replace")
             code = os.waitstatus_to_exitcode(status)
+            if not stalled and SOURCE_STEPPING_FAILED in text and f"\n{ROUTE}\n" in runs[index][0].read_text():
+                by_gmin_stepping(index)
+                continue
             done[index] = (text, code)
             if code == 0 and STALL in text and retries and not stalled:
                 stalled = True
